@@ -7,9 +7,29 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS   := $(basename $(notdir $(wildcard xschem/pll_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all netlist loop test signoff clean
+.PHONY: all setup schematics netlist loop test signoff clean
 
 all: netlist
+
+# ============================================================================
+# Python packages
+# ============================================================================
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# ============================================================================
+# Schematics
+# ============================================================================
+
+# Rewrites the generated xschem/pll_*.sch and .sym from xschem/generate/.
+schematics:
+	@for script in $(filter-out __init__ sheet,$(basename $(notdir $(wildcard xschem/generate/*.py)))); do \
+	    echo "xschem/generate/$$script.py"; $(PYTHON) -m xschem.generate.$$script || exit 1; done
 
 # ============================================================================
 # Netlists
@@ -31,13 +51,13 @@ build/%.spice: xschem/%.sch xschem/%.sym
 # Main job, tests and sign-off
 # ============================================================================
 
-loop: netlist
+loop: setup netlist
 	signoff sim signoff/pll.toml loop --corner tt
 
-test: netlist
-	$(PYTHON) -m pytest -q tests
+test: setup netlist
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: setup netlist
 	signoff run signoff/pll.toml
 
 clean:

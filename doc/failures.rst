@@ -1,0 +1,173 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each failure met while the blocks and the loop were brought up is kept here,
+with its cause and its fix, so that the same slip is not made twice.
+
+1. Oscillator
+-------------
+
+No crossing of the tuning curves at 1.4 mA
+   With the real divider, buffer and window loads on the tank, the pair's
+   and the loads' own AM-to-FM (frequency rising with amplitude) was larger
+   than the 50 fF varactor could cancel, so the three tuning curves never
+   crossed (smallest spread 0.035 % at tt). The tail was raised to 2.4 mA
+   (mirror of 24 from the 100 uA reference) and the varactor from 5 to 11
+   units a side. The amplitude is now 0.37 to 0.39 V a side.
+
+Oxide stress on the bank switches
+   PMOS pull-ups held the off switches' nodes at VDD, which put VDD plus the
+   tank swing (about 2.2 V at ff) across an off switch's gate oxide, above
+   1.98 V. The switch nodes are now held at VSS through 50 kohm of
+   res_high_po.
+
+Start-up kick biased the frequency
+   An .ic kick charged the varactor coupling MIMs differentially and the
+   gates recovered with a 3.5 ns time constant, which pulled the nominal
+   frequency. The bench now starts the tank with a 60 ps current pulse.
+
+Varactor gate bias too slow
+   With 46 kohm of gate bias resistor the gate time constant was 35 ns, so a
+   tail step's result depended on the history of the run. The resistor is
+   now 3 kohm, at a cost of about 4 % of amplitude.
+
+Drift of the loads' bias after start-up
+   The frequency drifts by about 0.03 % over the first 15 ns while the
+   loads' bias nodes settle. Tail steps are bracketed by nominal segments and
+   a linear drift is removed.
+
+f_low at ff missed 3.92 GHz
+   f_low was 3.919 GHz at ff. The bank unit MIM was widened from 2.85 to
+   2.92 um, giving 3.891 GHz.
+
+Lock band off by one
+   The band predicted from the centre band's curve was one code off at tt.
+   The bench now checks three candidate bands at VCEN and keeps the nearest.
+
+2. Window
+---------
+
+Window centred on the replica failed am_fm
+   The crossing of the tuning curves lay 34 to 85 mV above the replica's
+   VCEN and the edges sat at 0.38 of the amplitude (about 140 mV at 0.37 V),
+   so am_fm read 0.061 % at tt and 0.058 % at ff at the lower edge. VCEN was
+   moved three tap steps (about 68 mV) up the replica's string and the edge
+   resistors cut from 5 to 3 units (0.23 of the amplitude), giving 0.036 %,
+   0.027 % and 0.040 % at tt, ss and ff.
+
+Edges too narrow at first
+   The edge resistor was too small against the detector's tail resistors,
+   which gave edges of only +-52 mV. It was resized.
+
+Edges drifted with temperature
+   The detector's loss grows with temperature, which moved the edges -10 %
+   at ss and +7 % at ff. Biasing the reference device at four times the
+   detector's current density cancels it to within 3 %.
+
+Edges formed in the preamplifiers were asymmetric
+   The preamplifier pairs saturate near 90 mV, so small tail differences
+   moved the thresholds to -140 and +102 mV. The edges are now formed by
+   currents in resistors around VCEN.
+
+Edge mismatch
+   The edge current is a small difference of two larger currents, which
+   magnifies mirror mismatch (10 to 15 % one sigma). Mirrors of four times
+   the area bring it to 5 to 7 %, which is still above the 10 % aim at three
+   sigma.
+
+Decision on the flip point counted as a truth-table error
+   The coarse and fine sweeps each decided once at the same VCTRL right on
+   a flip, with opposite results. The count now ignores decisions within
+   1 mV of that output's own flip point.
+
+3. Dividers and output buffer
+-----------------------------
+
+div2 did not toggle
+   A 106 ohm load gave a hold gain below one, because res_high_po reads
+   about 330 ohm a square. The loads are now 2.85 um wide and 830 ohm.
+
+div2 stayed at its symmetric point
+   ngspice leaves the unreset CML divider balanced. Decks set an imbalance
+   on its outputs with .ic.
+
+div2 tail in triode at ss
+   The clock pair's Vgs was 0.99 V. The pair is now lvt, with its gates at
+   0.67 VDD through MIM coupling.
+
+div2 ran free at ff hot
+   At ff, 125 °C and 1.71 V the divider oscillated near 5.3 GHz input
+   referred and would not divide below 4.6 GHz. A 24 um regeneration pair,
+   0.9 mA tails and larger loads fixed it.
+
+div16 divided by 4 at ss cold
+   The converter's output was not full swing. Its NMOS devices are now lvt.
+
+div16 short period at ff hot
+   Dynamic nodes sagged to 1.05 V and clocked the next stage badly. Inverter
+   pairs were put between the stages.
+
+Output buffer latched
+   A cross-coupled first stage latched, and at ss with 0.2 V of input the
+   chain gave no output. An NMOS pair preamplifier on the tank, mirrored
+   from IB, was put in front.
+
+4. Bias, PFD and pump
+---------------------
+
+PFD oscillated while REF was high
+   With a nand2 reset the pulse was too short to clear the flip-flops'
+   master latches. The reset is now an a21oi_2 with an and2_1 and buf_1
+   holding stage, so RESET_B stays low until Q falls, with a pulse near
+   250 ps.
+
+Fatal model error at ss
+   A pfet of W=0.42 L=20 gave a negative PCLM at ss. The start-up pull-up
+   now uses L=8.
+
+Bias output device in triode
+   A quarter-size cascode bias diode left 0.12 V across the output device.
+   A one-eighth-size diode gives 0.23 V.
+
+Net charge of -9.5 fC a cycle in lock
+   The skew of DN against DNB, with switch thresholds near 1.56 V, left a
+   net charge each cycle. The output chains were reordered so that each
+   dummy switch opens only after its VCTRL switch has closed, which gives
+   -0.7 fC.
+
+Follower offset of -54 mV at the top of the range
+   The NMOS input pair of the dummy-node follower went into triode under
+   its PMOS loads. lvt loads, an lvt PMOS input pair and L=1 inputs bring it
+   to -17 mV.
+
+5. Loop
+-------
+
+Loop bandwidth and margin off at ss
+   With the measured Kvco (about 200 to 250 MHz/V instead of 180) and about
+   0.5 pF already on VCTRL, the loop ran at 2.6 MHz with 53 degrees at ss.
+   The pump was cut from 9 to 7 units (68 uA) and the C2 MIM from 0.44 to
+   0.2 pF.
+
+Divider delay taken modulo one VCO period
+   The loop delay used the divider's delay less whole input periods (28 to
+   76 ps) instead of its whole latency (0.8 to 1.3 ns). The loop bench now
+   uses the latency.
+
+Settling run never settled
+   The pump's net charge per cycle, with a fast FB edge in the phase-domain
+   model, left over 100 ps of static phase error. FB now has the
+   reference's 100 ps edge, and the pump charge was mended as above.
+
+First feedback edge 51 ps early in the ten-cycle runs
+   In the warm-up run REF was tied straight to FB and loaded it. REF is now
+   a copy of FB through 50 ohm, and the first edge lands within 2.4 ps.
+
+Tank wire loads counted twice
+   Wire loads on the tank nets at the top level would have put the top 0.1 %
+   away from the oscillator bench's tuning curve. They are kept in pll_vco
+   only.

@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# make_plots.py    datasheet plots from the sign-off run folders
+# ----------------------------------------------------------------------------
+"""Datasheet plots at tt from the run folders that signoff leaves.
+
+Run from the project's root after the vco, model and loop benches have run
+at tt, by `signoff run signoff/pll.toml` or by `signoff sim signoff/pll.toml
+BENCH --corner tt`:
+
+    python3 doc/plots/make_plots.py [--signoff build/signoff] [--out doc/plots]
+
+A whole run's folder (pll/spec/BENCH/tt) and a sim's (pll.sim.BENCH/spec/BENCH/tt)
+are both searched, and the newer complete one is read. A later sim of the
+same bench empties its folder, so --signoff may name a copy laid out alike.
+"""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import loop_bench, loopmodel, measure, ngspice, pump_bench  # noqa: E402
+
+CORNER     = "tt"
+SIZE_IN    = (6, 4)
+DPI        = 80
+MOST_BYTES = 100_000
+NEIGHBOURS = 2
+CYCLE_LINE = re.compile(r"^cycle\s+(\d+):\s+transistors\s+(\S+)\s+ps,\s+model\s+(\S+)\s+ps\s*$")
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Run folders
+# ============================================================================
+
+def run_folder(signoff, bench, needed):
+    """Newest folder of bench at tt holding every needed file, from a whole run or a sim."""
+    signoff = Path(signoff)
+    tried = [signoff / "pll" / "spec" / bench / CORNER, signoff / f"pll.sim.{bench}" / "spec" / bench / CORNER]
+    complete = [folder for folder in tried if all((folder / name).is_file() for name in ["command.log"] + needed)]
+    if not complete:
+        raise PlotError(f"no {bench} run at {CORNER} holding {', '.join(['command.log'] + needed)}; tried "
+                        + ", ".join(str(folder) for folder in tried))
+    folder = max(complete, key=lambda path: (path / "command.log").stat().st_mtime)
+    print(f"read {folder}")
+    return folder
+
+
+def figures(folder):
+    """Every name = value that the bench printed."""
+    values = {}
+    for line in (Path(folder) / "command.log").read_text().splitlines():
+        match = ngspice.VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def need(values, names, folder):
+    absent = [name for name in names if name not in values or not np.isfinite(values[name])]
+    if absent:
+        raise PlotError(f"{folder}/command.log gives no " + ", ".join(absent))
+    return [values[name] for name in names]
+
+
+def loop_parameters(values, folder):
+    icp, r, c1, c2, kvco, delay = need(values, ["icp_ua", "r_kohm", "c1_pf", "c2_pf", "kvco_lock_mhz_per_v",
+                                                "loop_delay_ns"], folder)
+    return loopmodel.LoopParameters(icp_a=icp * 1e-6, r_ohm=r * 1e3, c1_f=c1 * 1e-12, c2_f=c2 * 1e-12,
+                                    kvco_hz_per_v=kvco * 1e6, n=loop_bench.RATIO, f_ref_hz=loop_bench.F_REF,
+                                    delay_s=delay * 1e-9)
+
+
+def header_value(folder, pattern, name):
+    match = re.search(pattern, (Path(folder) / "header.spice").read_text(), re.MULTILINE)
+    if not match:
+        raise PlotError(f"{folder}/header.spice gives no {name}")
+    return float(match.group(1))
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    size = Path(path).stat().st_size
+    if size >= MOST_BYTES:
+        raise PlotError(f"{path} is {size} bytes, not under {MOST_BYTES}")
+    print(f"wrote {path} ({size // 1000} kB)")
+
+
+# ============================================================================
+# Tuning curves
+# ============================================================================
+
+def read_tuning(folder):
+    try:
+        data = json.loads((Path(folder) / "tuning.json").read_text())
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{folder}/tuning.json: {error}") from None
+    names = ["bottom_v", "top_v", "bottom_hz", "top_hz", "shape_band", "shape_v", "shape_hz", "lock_band",
+             "points_v", "minus_hz", "nominal_hz", "plus_hz", "vcen_v", "edge_low_v", "edge_high_v",
+             "crossing_v"]
+    absent = [name for name in names if name not in data]
+    if absent:
+        raise PlotError(f"{folder}/tuning.json gives no " + ", ".join(absent))
+    return {name: np.asarray(value, dtype=float) for name, value in data.items()}
+
+
+def band_curve(data, band, vctrl):
+    """A band's curve as the surveyed band's shape fitted to its own two end points."""
+    shape = np.interp(vctrl, data["shape_v"], data["shape_hz"])
+    low, high = data["shape_hz"][0], data["shape_hz"][-1]
+    bottom, top = data["bottom_hz"][band], data["top_hz"][band]
+    return bottom + (top - bottom) * (shape - low) / (high - low)
+
+
+def plot_bands(data, path):
+    lock = int(data["lock_band"])
+    bands = [band for band in range(lock - NEIGHBOURS, lock + NEIGHBOURS + 1) if 0 <= band < data["bottom_hz"].size]
+    vctrl = np.linspace(float(data["bottom_v"]), float(data["top_v"]), 60)
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    for band in bands:
+        line, = axes.plot(vctrl, band_curve(data, band, vctrl) / 1e9, lw=1.2 if band == lock else 0.8,
+                          label=f"band {band}" + (" (lock)" if band == lock else ""))
+        axes.plot([data["bottom_v"], data["top_v"]], [data["bottom_hz"][band] / 1e9, data["top_hz"][band] / 1e9],
+                  "o", ms=3, color=line.get_color())
+    axes.plot(data["points_v"], data["nominal_hz"] / 1e9, "kx", ms=5, label=f"band {lock}, measured")
+    crossing_hz = np.interp(data["crossing_v"], data["points_v"], data["nominal_hz"])
+    axes.plot([data["crossing_v"]], [crossing_hz / 1e9], "r*", ms=9, label="crossing")
+    for index, edge in enumerate((data["edge_low_v"], data["edge_high_v"])):
+        axes.axvline(edge, color="0.4", ls="--", lw=0.8, label="window edges" if index == 0 else None)
+    axes.axvline(data["vcen_v"], color="0.4", ls=":", lw=0.8, label="VCEN")
+    axes.axhline(4.0, color="0.6", lw=0.6)
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("Frequency (GHz)")
+    axes.set_title(f"Bands at {CORNER}: end points measured, band {int(data['shape_band'])}'s shape between them",
+                   fontsize=9)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+def plot_crossing(data, path):
+    nominal = data["nominal_hz"]
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    for name, label in (("minus_hz", "tail \u221210 %"), ("plus_hz", "tail +10 %")):
+        axes.plot(data["points_v"], 100 * (data[name] / nominal - 1), "o-", ms=4, label=label)
+    axes.axhline(0, color="0.6", lw=0.6)
+    axes.axvspan(data["edge_low_v"], data["edge_high_v"], color="0.9", label="window")
+    axes.axvline(data["vcen_v"], color="0.4", ls=":", lw=0.8, label="VCEN")
+    axes.plot([data["crossing_v"]], [0], "r*", ms=9, label="crossing")
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("Frequency change (%)")
+    axes.set_title(f"Band {int(data['lock_band'])} at {CORNER}: tail current stepped \u00b110 %", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+# ============================================================================
+# Loop runs
+# ============================================================================
+
+def plot_settling(folder, path):
+    values = figures(folder)
+    params = loop_parameters(values, folder)
+    vdd = header_value(folder, r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", "vdd")
+    table = loop_bench.increasing(ngspice.read_table(Path(folder) / "loop_bench_loop" / "settle" / "settle.txt",
+                                                     ["ref", "fb", "vctrl"]))
+    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
+    record = measure.phase_record(ref, fb)
+    model = loopmodel.settle_model(params, loop_bench.SETTLE_PHASE_S, loop_bench.SETTLE_VCTRL_V, ref.size)
+    settle_us, = need(values, ["settle_us"], folder)
+
+    shown = ref < max(4 * settle_us * 1e-6, 0.4e-6)
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    axes.plot(ref[shown] * 1e6, record[shown] * 1e12, ".-", ms=3, lw=0.8, label="transistor PFD and pump")
+    axes.plot(ref[shown] * 1e6, model[shown] * 1e12, "--", lw=1.0, label="sampled model")
+    for level in (-loop_bench.SETTLE_TOL_S, loop_bench.SETTLE_TOL_S):
+        axes.axhline(level * 1e12, color="0.5", ls=":", lw=0.8)
+    axes.axvline(settle_us, color="r", lw=0.8, label=f"settled, {settle_us:.3f} us")
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("FB minus REF (ps)")
+    axes.set_title(f"Settling run at {CORNER}, 1 ns and 20 mV from lock", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+def plot_step(folder, path):
+    cycles = []
+    for line in (Path(folder) / "command.log").read_text().splitlines():
+        match = CYCLE_LINE.match(line.strip())
+        if match:
+            cycles.append((int(match.group(1)), float(match.group(2)), float(match.group(3))))
+    if not cycles or [cycle for cycle, _, _ in cycles] != list(range(len(cycles))):
+        raise PlotError(f"{folder}/command.log holds no whole list of cycles")
+    cycle, measured, model = (np.array(column) for column in zip(*cycles))
+    step_ps = loop_bench.STEP_S * 1e12
+
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    axes.plot(cycle, measured, "o-", ms=4, label="transistors, paired difference")
+    axes.plot(cycle, model, "s--", ms=4, mfc="none", label="sampled model")
+    axes.axhline(step_ps, color="0.6", lw=0.6)
+    axes.set_xlabel("Reference cycle after the step")
+    axes.set_ylabel("FB edge shift (ps)")
+    axes.set_title(f"Response to a {step_ps:.0f} ps reference step at {CORNER}", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+# ============================================================================
+# Phase noise
+# ============================================================================
+
+def reset_pulse(folder, vdd):
+    """PFD reset pulse from the pump bench's lock run at 0.9 V, measured as that bench does."""
+    path = Path(folder) / "loop_bench_model" / "pump" / "pump_lock_0p90" / "pump.txt"
+    try:
+        table = ngspice.read_table(path, pump_bench.COLUMNS)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{path}: {error}") from None
+    _, start = pump_bench._window_charge(table, vdd)
+    stop = start + pump_bench.CYCLES * pump_bench.PERIOD
+    widths = [pump_bench.pulse_widths(table["time"], drive, vdd / 2, start, stop)
+              for drive in (vdd - table["upb"], table["dn"])]
+    return float(np.mean(widths))
+
+
+def plot_noise(folder, path):
+    values = figures(folder)
+    params = loop_parameters(values, folder)
+    vco_pn, jitter_ps = need(values, ["vco_pn_1mhz_dbc", "jitter_ps"], folder)
+    vdd = header_value(folder, r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", "vdd")
+    kelvin = header_value(folder, r"^\.temp\s+([0-9.eE+-]+)", "temperature") + 273.15
+    pump_noise = loop_bench.pump_noise(params.icp_a, reset_pulse(folder, vdd), kelvin)
+
+    # the sources must add up to the jitter that the bench printed
+    jitter = loopmodel.jitter_rms(params, vco_pn, pump_noise, kelvin, loop_bench.REF_PN_DBC) * 1e12
+    if abs(jitter / jitter_ps - 1) > 0.01:
+        raise PlotError(f"noise sources give {jitter:.4f} ps, the model bench printed {jitter_ps:.4f} ps")
+
+    offset = np.geomspace(10e3, 62.5e6, 300)
+    sources = loopmodel.output_phase_noise(params, offset, vco_pn, pump_noise, kelvin, loop_bench.REF_PN_DBC)
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    for name, density in sources.items():
+        axes.semilogx(offset, 10 * np.log10(density / 2), lw=1.0, label=name)
+    axes.semilogx(offset, 10 * np.log10(sum(sources.values()) / 2), "k", lw=1.4, label="total")
+    axes.set_ylim(-170, -80)
+    axes.set_xlabel("Offset from 4 GHz (Hz)")
+    axes.set_ylabel("Phase noise (dBc/Hz)")
+    axes.set_title(f"Output phase noise by source at {CORNER}, estimates from the loop model", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    save(figure, path)
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="make_plots.py")
+    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"), help="folder of the signoff runs")
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent), help="folder for the PNG files")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+
+    vco = run_folder(arguments.signoff, "vco", ["tuning.json"])
+    loop = run_folder(arguments.signoff, "loop", ["header.spice", "loop_bench_loop/settle/settle.txt"])
+    model = run_folder(arguments.signoff, "model", ["header.spice",
+                                                    "loop_bench_model/pump/pump_lock_0p90/pump.txt"])
+
+    tuning = read_tuning(vco)
+    plot_bands(tuning, out / "tuning_bands.png")
+    plot_crossing(tuning, out / "tuning_crossing.png")
+    plot_settling(loop, out / "settling.png")
+    plot_step(loop, out / "step_response.png")
+    plot_noise(model, out / "phase_noise.png")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (PlotError, ngspice.SimulationError, measure.MeasurementError, loop_bench.BenchError,
+            pump_bench.PumpError, ValueError) as error:
+        print(f"make_plots failed: {error}", file=sys.stderr)
+        sys.exit(1)

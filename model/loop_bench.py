@@ -1,0 +1,816 @@
+# ----------------------------------------------------------------------------
+# loop_bench.py    loop model and closed-loop runs of the PLL
+# ----------------------------------------------------------------------------
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model import loopmodel, measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "pll_top.spice"
+VCO_LEVEL = ROOT / "spice" / "pll_vco.spice"
+PHASE_VCO = ROOT / "spice" / "pll_phase_vco.spice"
+
+F_REF = 125e6
+RATIO = 32
+F_OUT = RATIO * F_REF
+PERIOD = 1 / F_REF
+
+# ============================================================================
+# Bench settings
+# ============================================================================
+
+STEP_S          = 100e-12    # reference step of the ten-cycle run
+TEN_CYCLES      = 10
+LEAD_S          = 1.0e-9     # first reference edge of the ten-cycle run
+STEPS_PER_CYCLE = 200        # fixed step of the ten-cycle run, per VCO cycle
+WARMUP_S        = (19e-9, 30e-9)   # saved part of the warm-up run
+WORKERS         = 2          # block benches run at once, each with its own ngspice runs
+
+# The PFD's static phase error moves with the FB edge rate (23 ps against 37 ps
+# at tt for 100 and 50 ps edges), so FB gets the same 100 ps edge as REF.
+SETTLE_STOP_S   = 5e-6
+SETTLE_PHASE_S  = 1e-9       # FB starts late by this much
+SETTLE_VCTRL_V  = -0.020     # and VCTRL low by this much, so both errors add
+SETTLE_TOL_S    = 80e-12
+SETTLE_STEP_S   = 50e-12
+SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
+STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
+
+KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
+LOCK_POINTS_V   = (-0.040, 0.0, 0.040)
+BANDWIDTH_MHZ   = (1.4, 2.6)
+
+COIL_Q          = 11.0
+RP_SIDE_OHM     = 275.0
+GAMMA           = 2.0 / 3.0
+PUMP_VOV_V      = 0.2
+REF_PN_DBC      = -150.0
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Pure helpers
+# ============================================================================
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (22f, 1.5meg, 3k3 is not accepted)."""
+    token = text.strip().lower()
+    for suffix in sorted(SUFFIX, key=len, reverse=True):
+        if token.endswith(suffix):
+            head = token[: -len(suffix)]
+            try:
+                return float(head) * SUFFIX[suffix]
+            except ValueError:
+                break
+    try:
+        return float(token)
+    except ValueError:
+        raise BenchError(f"not a SPICE number: {text!r}") from None
+
+
+def wire_capacitance(text, net, ground="VSS"):
+    """Sum of the plain capacitors from net to ground in a SPICE text."""
+    total = 0.0
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0][0] in "cC":
+            continue
+        nodes = {fields[1].upper(), fields[2].upper()}
+        if nodes == {net.upper(), ground.upper()}:
+            total += spice_number(fields[3])
+    if total <= 0:
+        raise BenchError(f"no capacitor from {net} to {ground}")
+    return total
+
+
+def subckt_nets(text, cell, left_out=("VSS",)):
+    """Nets inside a .subckt, ports included, in order of first use."""
+    body, inside = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            continue
+        if inside and fields[0].lower().startswith(".ends"):
+            break
+        if inside:
+            body.append(fields)
+    if not body:
+        raise BenchError(f"no .subckt {cell} or an empty one")
+    counts = {"r": 2, "c": 2, "l": 2, "m": 4}
+    nets = []
+    for fields in body:
+        plain = [field for field in fields if "=" not in field]
+        kind = fields[0][0].lower()
+        if kind == "x":
+            pins = plain[1:-1]
+        elif kind in counts:
+            pins = plain[1:1 + counts[kind]]
+        else:
+            raise BenchError(f"unexpected line in .subckt {cell}: {' '.join(fields)}")
+        for pin in pins:
+            if pin.upper() not in {name.upper() for name in left_out} and pin not in nets:
+                nets.append(pin)
+    return nets
+
+
+def fit_filter(frequency_hz, admittance):
+    """R, C1 and C2 of C2 in parallel with R in series with C1, fitted to a
+    measured admittance over frequency."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency_hz.ndim != 1 or frequency_hz.size < 4 or admittance.shape != frequency_hz.shape:
+        raise BenchError("need four or more admittance points")
+    if not (np.all(np.isfinite(frequency_hz)) and np.all(np.isfinite(admittance))) or np.any(frequency_hz <= 0):
+        raise BenchError("admittance holds nan, inf or a frequency not above zero")
+    omega = 2 * np.pi * frequency_hz
+
+    c_total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    r = 1 / admittance[-1].real if admittance[-1].real > 0 else 0.0
+    if not (c_total > 0 and c2 > 0 and r > 0 and c_total > c2):
+        raise BenchError("admittance does not look like a second-order loop filter")
+
+    def model(log_values):
+        r, c1, c2 = np.exp(log_values)
+        return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+
+    def residual(log_values):
+        error = (model(log_values) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([r, c_total - c2, c2])
+    result = least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
+    worst = float(np.max(np.abs(residual(result.x))))
+    if not result.success or worst > 0.05:
+        raise BenchError(f"filter fit misses the admittance by {100 * worst:.1f} %")
+    r, c1, c2 = np.exp(result.x)
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "fit_error": worst}
+
+
+def tuning_fit(vctrl_v, frequency_hz, target_hz=F_OUT):
+    """Quadratic through the tuning points, its VCTRL at target_hz (inside the
+    points) and the slope there."""
+    vctrl_v = np.asarray(vctrl_v, dtype=float)
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if vctrl_v.size < 3 or vctrl_v.shape != frequency_hz.shape:
+        raise BenchError("need three or more tuning points")
+    if not (np.all(np.isfinite(vctrl_v)) and np.all(np.isfinite(frequency_hz))):
+        raise BenchError("tuning points hold nan or inf")
+    order = np.argsort(vctrl_v)
+    vctrl_v, frequency_hz = vctrl_v[order], frequency_hz[order]
+    if np.any(np.diff(frequency_hz) <= 0):
+        raise BenchError("frequency does not rise with VCTRL")
+    if not frequency_hz[0] <= target_hz <= frequency_hz[-1]:
+        raise BenchError(f"{target_hz / 1e9:.4f} GHz lies outside the tuning points "
+                         f"({frequency_hz[0] / 1e9:.4f} to {frequency_hz[-1] / 1e9:.4f} GHz)")
+    a2, a1, a0 = np.polyfit(vctrl_v, frequency_hz, 2)
+    roots = np.roots([a2, a1, a0 - target_hz])
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= vctrl_v[0] - 1e-9) & (roots <= vctrl_v[-1] + 1e-9)]
+    if roots.size != 1:
+        raise BenchError("tuning fit has no single crossing of the target")
+    v_lock = float(roots[0])
+    return {"v_lock": v_lock, "kvco": float(2 * a2 * v_lock + a1), "kvco2": float(a2)}
+
+
+def kvco_at(points, frequency_hz, span=KVCO_SPAN_V):
+    """Kvco at each centre from tuning points taken at centre - span and centre + span."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if frequency_hz.size != 2 * len(points):
+        raise BenchError("need two tuning points for each Kvco")
+    slopes = (frequency_hz[1::2] - frequency_hz[0::2]) / (2 * span)
+    if np.any(~np.isfinite(slopes)) or np.any(slopes <= 0):
+        raise BenchError("Kvco is not positive at every point")
+    return slopes
+
+
+def tuning_points(centres, span=KVCO_SPAN_V):
+    return [value for centre in centres for value in (centre - span, centre + span)]
+
+
+def worst_bandwidth(bandwidths_hz, limits_mhz=BANDWIDTH_MHZ):
+    """The bandwidth nearest a limit (or furthest outside one)."""
+    values = np.asarray(bandwidths_hz, dtype=float) / 1e6
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no bandwidths to judge")
+    low, high = limits_mhz
+    margin = np.minimum(values - low, high - values)
+    return float(values[int(np.argmin(margin))]) * 1e6
+
+
+def pump_current(pump, vctrl_v):
+    """Mean of the up and down currents at vctrl_v, linear between the pump bench's points."""
+    try:
+        points = np.asarray(pump["vctrl_v"], dtype=float)
+        up = np.abs(np.asarray(pump["i_up_a"], dtype=float))
+        down = np.abs(np.asarray(pump["i_dn_a"], dtype=float))
+    except KeyError as missing:
+        raise BenchError(f"pump bench gave no {missing}") from None
+    if points.size < 2 or up.shape != points.shape or down.shape != points.shape:
+        raise BenchError("pump currents do not match their VCTRL points")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))) or np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("pump currents hold nan, inf or zero")
+    if not points[0] <= vctrl_v <= points[-1]:
+        raise BenchError(f"VCTRL {vctrl_v:.3f} V lies outside the pump bench's points")
+    return float(0.5 * (np.interp(vctrl_v, points, up) + np.interp(vctrl_v, points, down)))
+
+
+def increasing(table):
+    """Rows of a wrdata table whose time increases; XSPICE and breakpoints repeat time points."""
+    time_values = table["time"]
+    keep = np.concatenate([[True], np.diff(time_values) > 0])
+    if np.any(np.diff(time_values[keep]) <= 0):
+        raise BenchError("time runs backwards in the table")
+    return {name: values[keep] for name, values in table.items()}
+
+
+def cycle_average(time_values, value, edges):
+    """Mean of value from the first to the last edge, by the trapezoid rule."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise BenchError("need two edges for a whole-cycle average")
+    start, stop = edges[0], edges[-1]
+    if start < time_values[0] or stop > time_values[-1]:
+        raise BenchError("edges lie outside the record")
+    grid = np.concatenate([[start], time_values[(time_values > start) & (time_values < stop)], [stop]])
+    samples = np.interp(grid, time_values, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def reference_pwl(vdd, edges, high_s=PERIOD / 2, rise_s=100e-12, stop_s=None):
+    """PWL text of a clock whose rising edges cross vdd/2 at the given times."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) <= high_s + rise_s) or edges[0] < rise_s / 2:
+        raise BenchError("reference edges must be spaced by more than the high time")
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - rise_s / 2, 0.0), (edge + rise_s / 2, vdd),
+                   (edge + high_s - rise_s / 2, vdd), (edge + high_s + rise_s / 2, 0.0)]
+    if stop_s is not None and stop_s > points[-1][0]:
+        points.append((stop_s, 0.0))
+    return " ".join(f"{when:.6e} {level:.6g}" for when, level in points)
+
+
+def step_edges(first_s, cycles, step_s):
+    """Reference edges of the ten-cycle run: cycle 0 on time, the rest delayed by step_s."""
+    edges = first_s + PERIOD * np.arange(cycles + 1)
+    edges[1:] += step_s
+    return edges
+
+
+# ============================================================================
+# Raw files and initial conditions
+# ============================================================================
+
+def read_raw(path):
+    """Names and data (points x variables) of a binary ngspice raw file of a transient."""
+    blob = Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path}: no binary section")
+    header = blob[:marker].decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1])
+                continue
+            in_variables = False
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        else:
+            fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: header gives no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise BenchError(f"{path}: complex data, not a transient")
+    if len(names) != count:
+        raise BenchError(f"{path}: {len(names)} names for {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size < count * points:
+        raise BenchError(f"{path}: {data.size} values for {points} points of {count}")
+    return names, data[: count * points].reshape(points, count)
+
+
+def snapshot(names, data, when):
+    """Every variable at time when, linear between points."""
+    if names[0] != "time":
+        raise BenchError("first variable is not time")
+    time_values = data[:, 0]
+    if not time_values[0] <= when <= time_values[-1]:
+        raise BenchError(f"snapshot time {when:.4g} s lies outside the run")
+    return {name: float(np.interp(when, time_values, data[:, index])) for index, name in enumerate(names)}
+
+
+def initial_conditions(values, overrides=None):
+    """.ic line and alter commands that restart a transient from a snapshot.
+
+    Node voltages go on one .ic. ngspice ignores .ic on the devices' internal
+    body nodes (names holding #), so they are left out. Inductor currents go
+    on alter commands of the inductor's ic, because .ic cannot hold a branch
+    current and a run with uic would otherwise start every coil at zero
+    current.
+    """
+    overrides = {key.lower(): value for key, value in (overrides or {}).items()}
+    nodes, alters = [], []
+    for name, value in values.items():
+        key = name.lower()
+        if not np.isfinite(value):
+            raise BenchError(f"snapshot value of {name} is not finite")
+        if key.startswith("v(") and key.endswith(")") and "," not in key and "#" not in key:
+            node = key[2:-1]
+            nodes.append((node, overrides.pop(node, value)))
+        elif key.startswith("i(l") and key.endswith(")"):
+            alters.append(f"alter @{key[2:-1]}[ic] = {value:.9e}")
+        elif key.startswith("l") and key.endswith("#branch"):
+            alters.append(f"alter @{key[: -len('#branch')]}[ic] = {value:.9e}")
+    if overrides:
+        raise BenchError("no snapshot node for " + ", ".join(sorted(overrides)))
+    if not nodes:
+        raise BenchError("snapshot holds no node voltages")
+    text = ".ic " + " ".join(f"v({node})={value:.9e}" for node, value in nodes)
+    return text, alters
+
+
+def wrap(text, width=100):
+    """Continue long SPICE lines with +."""
+    words, lines, line = text.split(), [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+CONTROL = "set num_threads=1"
+
+
+def band_sources(vdd, band):
+    return "\n".join(f"VB{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(5))
+
+
+def filter_deck(corner, vctrl_v):
+    body = f"""
+VC      vctrl  0  DC {vctrl_v:.6f} AC 1
+xlpf    vctrl  0  pll_lpf
+.control
+{CONTROL}
+ac dec 10 10k 3g
+let y = -i(vc)
+wrdata filter.txt real(y) imag(y)
+.endc
+"""
+    return ngspice.deck("loop filter admittance", corner, body)
+
+
+def node_deck(corner, band, vctrl_v, vcen_v):
+    """VCTRL load of the bank and window, and of the pump, without the filter."""
+    vdd = corner.vdd
+    body = f"""
+VDD     vdd    0  {vdd}
+{band_sources(vdd, band)}
+VTANK   vdd    tank  0
+VWCLK   wclk   0  0
+IAUX    vdd    ibaux 10u
+VCB     vcb    0  DC {vctrl_v:.6f} AC 1
+xbank   tank tank vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
+xwin    vdd 0 tank tank vcb ibaux wclk vb vcen hi mid lo  pll_window
+VUP     up     0  0
+VUPB    upb    0  {vdd}
+IICP    vdd    ibcp 20u
+VCP     vcp    0  DC {vctrl_v:.6f} AC 1
+VPRE    vpre   0  {vcen_v:.6f}
+xcp     vdd 0 up upb up upb ibcp 0 vpre vcp          pll_cp
+.control
+{CONTROL}
+ac lin 3 5meg 20meg
+let cb = -imag(i(vcb)) / (2 * pi * real(frequency))
+let cp = -imag(i(vcp)) / (2 * pi * real(frequency))
+wrdata node.txt cb cp
+.endc
+"""
+    return ngspice.deck("VCTRL node capacitance", corner, body)
+
+
+def settle_deck(corner, fit, vcen_v, c_vctrl_f):
+    """PFD, pump, filter and bias as transistors around pll_phase_vco."""
+    vdd = corner.vdd
+    start = fit["v_lock"] + SETTLE_VCTRL_V
+    first_edge = 2e-9
+    # PH is the FB phase less f_ref*time; the first FB edge comes SETTLE_PHASE_S after the first reference edge.
+    phase0 = (-F_REF * (first_edge + SETTLE_PHASE_S)) % 1
+    lpf_ic = " ".join(f"v(xlpf.{net})={start:.6f}" for net in fit["lpf_nets"])
+    body = f"""
+VDD     vdd    0  {vdd}
+VEN     en     0  {vdd}
+VREFS   refs   0  PULSE(0 {vdd} {first_edge - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+RREF    refs   ref  50
+CREF    ref    0  20f
+VPRE    vpre   0  {vcen_v:.6f}
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibaux       pll_bias
+xpfd    vdd 0 ref fb up upb dn dnb                 pll_pfd
+xcp     vdd 0 up upb dn dnb ibcp 0 vpre vctrl       pll_cp
+xlpf    vctrl 0                                    pll_lpf
+xphase  vctrl fb vdd 0 pll_phase_vco f_lock={F_OUT:.6e} v_lock={fit["v_lock"]:.6f} kvco={fit["kvco"]:.6e}
++ kvco2={fit["kvco2"]:.6e} ratio={RATIO} f_ref={F_REF:.6e} c_vctrl={c_vctrl_f:.4e} edge={SETTLE_EDGE_S:.3e}
+
+* bias loads, diodes as at each consumer
+XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLAUX1  ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLAUX2  ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+.ic v(vctrl)={start:.6f} {lpf_ic} v(xphase.ph)={phase0:.6f}
+.control
+{CONTROL}
+tran {SETTLE_STEP_S / 2:.3e} {SETTLE_STOP_S:.3e} 0 {SETTLE_STEP_S:.3e}
+wrdata settle.txt v(ref) v(fb) v(vctrl)
+.endc
+"""
+    return ngspice.deck("settling run", corner, body, includes=[PHASE_VCO])
+
+
+def top_instance(vdd, band, ref_net):
+    return f"""
+VDD     vdd    0  {vdd}
+VEN     en     0  {vdd}
+VPRESET preset 0  0
+VRSTB   rstb   0  {vdd}
+VWCLK   wclk   0  0
+VDCLK   dclk   0  0
+{band_sources(vdd, band)}
+xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 wclk dclk clkp clkn fb vctrl vcen
++ vc_hi vc_mid vc_lo duty_hi pll_top
+CLOADP  clkp   0  100f
+CLOADN  clkn   0  100f
+"""
+
+
+def warmup_deck(corner, band, v_lock, lpf_nets, kick_v):
+    """The whole loop with REF a copy of FB, so that the PFD sits idle, run
+    until the oscillator and dividers are steady. Its state becomes the
+    start of both ten-cycle runs."""
+    vdd = corner.vdd
+    lpf_ic = " ".join(f"v(xtop.xlpf.{net})={v_lock:.6f}" for net in lpf_nets)
+    # REF copies FB through a source so that FB carries no more load than in the ten-cycle runs.
+    body = top_instance(vdd, band, "ref") + f"""
+BREF    refs   0  V = V(fb)
+RREF    refs   ref  50
+CREF    ref    0  20f
+.ic v(vctrl)={v_lock:.6f} {lpf_ic} v(xtop.outp)={vdd - kick_v:.6f} v(xtop.outn)={vdd + kick_v:.6f}
+.control
+{CONTROL}
+tran 2.5p {WARMUP_S[1]:.4e} {WARMUP_S[0]:.4e} 2.5p
+write warmup.raw
+.endc
+"""
+    return ngspice.deck("warm-up of the ten-cycle run", corner, wrap_ic(body), includes=[TOP])
+
+
+def wrap_ic(body):
+    return "\n".join(wrap(line) if line.startswith(".ic") else line for line in body.splitlines())
+
+
+def tenref_deck(corner, band, ic_line, alters, edges, stop_s):
+    vdd = corner.vdd
+    step = 1 / (F_OUT * STEPS_PER_CYCLE)
+    alter_text = "\n".join(alters)
+    body = top_instance(vdd, band, "ref") + f"""
+VREFS   refs   0  PWL({reference_pwl(vdd, edges, stop_s=stop_s)})
+RREF    refs   ref  50
+CREF    ref    0  20f
+{wrap(ic_line)}
+.control
+{CONTROL}
+{alter_text}
+tran {step:.4e} {stop_s:.4e} 0 {step:.4e} uic
+wrdata tenref.txt v(ref) v(fb) v(xtop.outp, xtop.outn) i(vdd)
+.endc
+"""
+    return ngspice.deck("ten reference cycles on transistors", corner, body, includes=[TOP])
+
+
+# ============================================================================
+# Block measurements
+# ============================================================================
+
+def run_parallel(calls):
+    """Run (function, arguments) pairs at once; each may start its own ngspice runs."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        return [future.result() for future in futures]
+
+
+def lpf_nets(corner):
+    text = Path(corner.netlist).read_text()
+    return [net for net in subckt_nets(text, "pll_lpf") if net.upper() != "VCTRL"]
+
+
+def measure_filter(corner, folder, vctrl_v):
+    ngspice.run(folder, filter_deck(corner, vctrl_v))
+    table = ngspice.read_table(Path(folder) / "filter.txt", ["real", "imag"])
+    return fit_filter(table["time"], table["real"] + 1j * table["imag"])
+
+
+def measure_node(corner, folder, band, vctrl_v, vcen_v):
+    ngspice.run(folder, node_deck(corner, band, vctrl_v, vcen_v))
+    table = ngspice.read_table(Path(folder) / "node.txt", ["bank", "pump"])
+    bank, pump = float(np.median(table["bank"])), float(np.median(table["pump"]))
+    if not (0 < bank < 2e-12 and 0 < pump < 1e-12):
+        raise BenchError(f"VCTRL node capacitance out of range: bank and window {bank:.3g} F, pump {pump:.3g} F")
+    wires = wire_capacitance(TOP.read_text(), "VCTRL") + wire_capacitance(VCO_LEVEL.read_text(), "VCTRL")
+    return {"bank_f": bank, "pump_f": pump, "wire_f": wires}
+
+
+def measure_blocks(corner, folder, mode):
+    """Everything the loop needs at this corner, from the block benches."""
+    from model import divider_bench, pump_bench, vco_bench
+
+    folder = Path(folder)
+    band = vco_bench.choose_band(corner, folder / "band")
+    for key in ("band", "vctrl_v", "kvco_hz_per_v", "vcen_v", "edge_low_v", "edge_high_v", "amplitude_v"):
+        if key not in band or not np.isfinite(band[key]):
+            raise BenchError(f"choose_band gave no {key}")
+    code = int(band["band"])
+
+    if mode == "model":
+        centres = [band["edge_low_v"], band["vcen_v"], band["edge_high_v"]]
+        points = tuning_points(centres)
+    else:
+        points = [band["vctrl_v"] + offset for offset in LOCK_POINTS_V]
+
+    curve, pump, filter_values, node, divider_delay = run_parallel([
+        (vco_bench.tuning_curve, (corner, folder / "tuning", code, points)),
+        (pump_bench.pump, (corner, folder / "pump")),
+        (measure_filter, (corner, folder / "filter", band["vctrl_v"])),
+        (measure_node, (corner, folder / "node", code, band["vctrl_v"], band["vcen_v"])),
+        (divider_bench.latency_s, (corner, folder / "divider", F_OUT, band["amplitude_v"])),
+    ])
+    curve = np.asarray(curve, dtype=float)
+    if curve.shape != (len(points),) or not np.all(np.isfinite(curve)):
+        raise BenchError("tuning curve does not match its points")
+
+    if mode == "model":
+        kvco = kvco_at(centres, curve)
+        lock = {"v_lock": band["vctrl_v"], "kvco": band["kvco_hz_per_v"]}
+    else:
+        kvco = None
+        lock = tuning_fit(points, curve)
+    icp = pump_current(pump, lock["v_lock"])
+    for key in ("pfd_delay_s", "reset_s", "charge_per_cycle_c"):
+        if key not in pump or not np.isfinite(pump[key]):
+            raise BenchError(f"pump bench gave no {key}")
+    if not 0 < divider_delay < 1 / F_REF:
+        raise BenchError(f"divider latency {divider_delay:.3g} s outside one reference period")
+
+    c2 = filter_values["c2_f"] + node["bank_f"] + node["pump_f"] + node["wire_f"]
+    return {
+        "band": band, "code": code, "kvco": kvco, "lock": lock, "pump": pump, "icp_a": icp,
+        "filter": filter_values, "node": node, "c2_f": c2,
+        "delay_s": float(pump["pfd_delay_s"] + divider_delay), "divider_delay_s": float(divider_delay),
+    }
+
+
+def parameters(blocks, kvco_hz_per_v):
+    return loopmodel.LoopParameters(icp_a=blocks["icp_a"], r_ohm=blocks["filter"]["r_ohm"],
+                                    c1_f=blocks["filter"]["c1_f"], c2_f=blocks["c2_f"],
+                                    kvco_hz_per_v=float(kvco_hz_per_v), n=RATIO, f_ref_hz=F_REF,
+                                    delay_s=blocks["delay_s"])
+
+
+# ============================================================================
+# Model bench
+# ============================================================================
+# jitter_ps, ref_spur_dbc and vco_pn_1mhz_dbc are first-cut estimates, not
+# noise simulations. The VCO noise at 1 MHz comes from Leeson's form with the
+# coil Q, the measured amplitude and a noise factor of 1 + gamma for the
+# pair. The pump noise is the channel noise of one up and one down source,
+# each on for the measured reset pulse once a reference cycle. The jitter
+# integrates both, with the filter resistor and the reference, over 10 kHz to
+# 62.5 MHz through the loop model. The spur comes from the net charge per
+# cycle of the PFD-and-pump bench.
+
+def leeson_1mhz(amplitude_v, temperature_k):
+    """VCO phase noise at 1 MHz from Leeson's form, with the differential
+    tank (2 Rp) and noise factor 1 + gamma of the cross-coupled pair."""
+    power = (2 * amplitude_v) ** 2 / (2 * 2 * RP_SIDE_OHM)
+    return float(loopmodel.leeson_dbc(1e6, F_OUT, COIL_Q, power, 1 + GAMMA, temperature_k))
+
+
+def pump_noise(icp_a, reset_s, temperature_k):
+    """Channel noise of one up and one down source, on for reset_s each cycle."""
+    gm = 2 * icp_a / PUMP_VOV_V
+    return 2 * 4 * loopmodel.BOLTZMANN * temperature_k * GAMMA * gm * reset_s * F_REF
+
+
+def model_figures(corner, blocks):
+    figures = {}
+    results = []
+    for name, kvco in zip(("low", "centre", "high"), blocks["kvco"]):
+        bandwidth, margin = loopmodel.bandwidth_and_margin(parameters(blocks, kvco))
+        results.append((bandwidth, margin))
+        figures[f"kvco_{name}_mhz_per_v"] = kvco / 1e6
+        figures[f"bandwidth_{name}_mhz"] = bandwidth / 1e6
+        figures[f"phase_margin_{name}_deg"] = margin
+    figures["bandwidth_mhz"] = worst_bandwidth([bandwidth for bandwidth, _ in results]) / 1e6
+    figures["phase_margin_deg"] = min(margin for _, margin in results)
+    figures["phase_margin_kvco110_deg"] = min(loopmodel.bandwidth_and_margin(parameters(blocks, 1.1 * kvco))[1]
+                                              for kvco in blocks["kvco"])
+    params = parameters(blocks, blocks["lock"]["kvco"])
+    figures["zero_khz"] = 1 / (2 * np.pi * params.r_ohm * params.c1_f) / 1e3
+    figures["pole_mhz"] = 1 / (2 * np.pi * params.r_ohm * params.series_c_f) / 1e6
+
+    temperature = corner.temp + 273.15
+    vco_pn = leeson_1mhz(blocks["band"]["amplitude_v"], temperature)
+    icp_noise = pump_noise(blocks["icp_a"], blocks["pump"]["reset_s"], temperature)
+    figures["jitter_ps"] = loopmodel.jitter_rms(params, vco_pn, icp_noise, temperature, REF_PN_DBC) * 1e12
+    charge = blocks["pump"]["charge_per_cycle_c"]
+    if charge == 0:
+        raise BenchError("pump bench gave exactly zero charge per cycle")
+    figures["ref_spur_dbc"] = loopmodel.ref_spur_dbc(params, charge_per_cycle_c=charge)
+    figures["vco_pn_1mhz_dbc"] = vco_pn
+    return figures
+
+
+# ============================================================================
+# Loop bench
+# ============================================================================
+
+def settle(corner, folder, blocks):
+    """Settling time, or None with the reason, and the phase error left at the end."""
+    fit = dict(blocks["lock"], lpf_nets=lpf_nets(corner))
+    c_vctrl = blocks["node"]["bank_f"] + blocks["node"]["wire_f"]
+    ngspice.run(folder, settle_deck(corner, fit, blocks["band"]["vcen_v"], c_vctrl))
+    table = increasing(ngspice.read_table(Path(folder) / "settle.txt", ["ref", "fb", "vctrl"]))
+    ref = measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
+    record = measure.phase_record(ref, fb)
+    if abs(record[0] - SETTLE_PHASE_S) > 0.1e-9:
+        raise BenchError(f"settling run starts {record[0] * 1e9:.3f} ns from lock, not {SETTLE_PHASE_S * 1e9:.1f}")
+    result = {"static_s": float(np.mean(record[ref > SETTLE_STOP_S - STATIC_WINDOW_S])), "settle_s": None}
+    try:
+        result["settle_s"] = measure.settle_time(ref, record, SETTLE_TOL_S, start=0.0)
+    except measure.MeasurementError as error:
+        result["error"] = f"settling run: {error}"
+
+    # the sampled model from the same start, for comparison
+    model = loopmodel.settle_model(parameters(blocks, blocks["lock"]["kvco"]), SETTLE_PHASE_S, SETTLE_VCTRL_V,
+                                   ref.size)
+    result["model_s"] = measure.settle_time(ref, model, SETTLE_TOL_S, start=0.0)
+    return result
+
+
+def warm_start(corner, folder, blocks):
+    """The .ic line and inductor currents that start both ten-cycle runs
+    LEAD_S before an FB edge."""
+    folder = Path(folder)
+    kick = 0.1 * blocks["band"]["amplitude_v"]
+    ngspice.run(folder, warmup_deck(corner, blocks["code"], blocks["lock"]["v_lock"], lpf_nets(corner), kick))
+    names, data = read_raw(folder / "warmup.raw")
+    lowered = [name.lower() for name in names]
+    fb = data[:, lowered.index("v(fb)")]
+    edges = measure.crossings(data[:, 0], fb, corner.vdd / 2, "rise")
+    edges = edges[edges >= WARMUP_S[0] + LEAD_S]
+    if edges.size == 0:
+        raise BenchError("no FB edge in the warm-up window")
+    values = snapshot(lowered, data, edges[-1] - LEAD_S)
+    (folder / "warmup.raw").unlink()
+    return initial_conditions(values, {"ref": 0.0, "refs": 0.0})
+
+
+def tenref(corner, folder, blocks):
+    folder = Path(folder)
+    ic_line, alters = warm_start(corner, folder / "warmup", blocks)
+    stop = LEAD_S + TEN_CYCLES * PERIOD + 0.6e-9
+    jobs = []
+    for name, step in (("step", STEP_S), ("plain", 0.0)):
+        edges = step_edges(LEAD_S, TEN_CYCLES, step)
+        jobs.append((folder / name, tenref_deck(corner, blocks["code"], ic_line, alters, edges, stop), ()))
+    ngspice.run_all(jobs)
+
+    runs = {}
+    for name in ("step", "plain"):
+        table = increasing(ngspice.read_table(folder / name / "tenref.txt", ["ref", "fb", "vco", "supply"]))
+        runs[name] = {
+            "table": table,
+            "ref": measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise"),
+            "fb": measure.crossings(table["time"], table["fb"], corner.vdd / 2, "rise"),
+            "vco": measure.crossings(table["time"], table["vco"], 0.0, "rise"),
+        }
+    plain_ref = runs["plain"]["ref"]
+    for name, step in (("step", STEP_S), ("plain", 0.0)):
+        placed, seen = step_edges(LEAD_S, TEN_CYCLES, step), runs[name]["ref"]
+        if seen.size != placed.size or np.ptp(seen - placed) > 2e-12:
+            raise BenchError(f"reference edges of the {name} run are not where they were placed")
+    record_step = measure.phase_record(plain_ref, runs["step"]["fb"])
+    record_plain = measure.phase_record(plain_ref, runs["plain"]["fb"])
+    difference = measure.paired_difference(record_step, record_plain)[1:]
+
+    model = loopmodel.step_response(parameters(blocks, blocks["lock"]["kvco"]), STEP_S, difference.size)
+    step, plain = runs["step"], runs["plain"]
+    slipped = (measure.slips(step["fb"], step["vco"], RATIO, difference=difference, model=model,
+                             vco_period=1 / F_OUT)
+               + measure.slips(plain["fb"], plain["vco"], RATIO))
+
+    supply = cycle_average(plain["table"]["time"], plain["table"]["supply"], plain_ref)
+    return {
+        "tenref_slips": slipped,
+        "tenref_sign": measure.first_correction_sign(difference, STEP_S),
+        "step_error_pct": measure.step_error_pct(difference, model, STEP_S),
+        "power_mw": -corner.vdd * supply * 1e3,
+        "tenref_first_phase_ps": record_plain[0] * 1e12,
+        "difference": difference, "model": model,
+    }
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "loop"):
+        print("usage: python3 -m model.loop_bench model|loop", file=sys.stderr)
+        return 2
+    mode = argv[1]
+    started = time.time()
+    corner = ngspice.corner()
+    folder = Path(corner.folder) / f"loop_bench_{mode}"
+    blocks = measure_blocks(corner, folder, mode)
+
+    # band choice and loop parameters
+    band = blocks["band"]
+    show("lock_band", blocks["code"])
+    show("vctrl_lock_v", blocks["lock"]["v_lock"])
+    show("vctrl_band_v", band["vctrl_v"])
+    show("vcen_v", band["vcen_v"])
+    show("edge_low_v", band["edge_low_v"])
+    show("edge_high_v", band["edge_high_v"])
+    show("kvco_lock_mhz_per_v", blocks["lock"]["kvco"] / 1e6)
+    show("icp_ua", blocks["icp_a"] * 1e6)
+    show("r_kohm", blocks["filter"]["r_ohm"] / 1e3)
+    show("c1_pf", blocks["filter"]["c1_f"] * 1e12)
+    show("c2_pf", blocks["c2_f"] * 1e12)
+    show("loop_delay_ns", blocks["delay_s"] * 1e9)
+
+    if mode == "model":
+        for name, value in model_figures(corner, blocks).items():
+            show(name, value)
+    else:
+        settling, ten = run_parallel([(settle, (corner, folder / "settle", blocks)),
+                                      (tenref, (corner, folder / "tenref", blocks))])
+        for name in ("tenref_slips", "tenref_sign", "step_error_pct", "power_mw", "tenref_first_phase_ps"):
+            show(name, ten[name])
+        for cycle, (measured, model) in enumerate(zip(ten["difference"], ten["model"])):
+            print(f"cycle {cycle}: transistors {measured * 1e12:8.3f} ps, model {model * 1e12:8.3f} ps")
+        show("static_phase_ps", settling["static_s"] * 1e12)
+        show("settle_model_us", settling["model_s"] * 1e6)
+        if settling["settle_s"] is None:
+            print(f"loop bench failed: {settling['error']}", file=sys.stderr)
+            return 1
+        show("settle_us", settling["settle_s"] * 1e6)
+
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    print(f"bench time {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except Exception as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

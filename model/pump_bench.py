@@ -1,0 +1,235 @@
+# ----------------------------------------------------------------------------
+# pump_bench.py    PFD and charge-pump currents, reset and charge
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from model import measure, ngspice
+
+NS = 1e-9
+PS = 1e-12
+
+PERIOD     = 8 * NS
+FIRST_EDGE = 3 * NS
+OFFSET     = 2 * NS
+NEAR       = 30 * PS
+QUIET      = 3 * NS
+WARM_UP    = 2
+CYCLES     = 3
+STOP       = FIRST_EDGE + OFFSET + (WARM_UP + CYCLES) * PERIOD
+STEP       = 5 * PS
+VCTRL_LOW  = 0.40
+VCTRL_MID  = 0.90
+HEADROOM   = 0.40
+COLUMNS    = ["i_vctrl", "ref", "fb", "up", "dn", "upb"]
+
+# Consumer diodes on the other bias outputs, nfet W=2 L=1 per 10 uA
+LOADS = {"IBVCO": 10, "IBDIV": 5, "IBBUF": 5, "IBAUX": 2}
+BIAS_NAMES = ["ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_aux"]
+
+
+class PumpError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Measurements
+# ============================================================================
+
+def charge(time, current, start, stop):
+    """Integral of current from start to stop, with the ends interpolated."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise PumpError("time and current must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise PumpError("charge record holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise PumpError("time does not increase")
+    if not time[0] <= start < stop <= time[-1]:
+        raise PumpError(f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
+
+
+def pulse_current(charge_offset, charge_lock, offset):
+    """Average current over the extra pulse: charge per cycle with edges offset, less that with edges together."""
+    if not offset > 0:
+        raise PumpError(f"offset must be positive, got {offset}")
+    for value in (charge_offset, charge_lock):
+        if not np.isfinite(value):
+            raise PumpError("charge is not a finite number")
+    return (charge_offset - charge_lock) / offset
+
+
+def pulse_widths(time, value, level, start=None, stop=None):
+    """High time of every whole pulse (rise followed by fall) that rises between start and stop."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    if start is not None:
+        rises = rises[rises >= start]
+    if stop is not None:
+        rises = rises[rises < stop]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise PumpError(f"no whole pulse above {level} V")
+    return np.array(widths)
+
+
+def mismatch_pct(i_up, i_dn):
+    """Difference of the UP and DN currents in % of their mean, signed (UP larger is positive)."""
+    i_up, i_dn = float(i_up), float(i_dn)
+    if not (np.isfinite(i_up) and np.isfinite(i_dn)) or i_up <= 0 or i_dn <= 0:
+        raise PumpError(f"pump currents must be positive, got UP {i_up} and DN {i_dn}")
+    return 200 * (i_up - i_dn) / (i_up + i_dn)
+
+
+def worst_mismatch_pct(i_up, i_dn):
+    """Largest mismatch in magnitude over matching lists of UP and DN currents."""
+    if len(i_up) != len(i_dn) or not len(i_up):
+        raise PumpError("UP and DN lists must be equal and not empty")
+    values = [mismatch_pct(up, dn) for up, dn in zip(i_up, i_dn)]
+    return max(abs(value) for value in values)
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+def _bias(vdd):
+    lines = [f"VDD VDD 0 {vdd}",
+             "XB VDD 0 VDD IBCP IBVCO IBDIV IBBUF IBAUX pll_bias",
+             "VIB IBCP IBPUMP 0"]
+    for net, units in LOADS.items():
+        lines.append(f"VM{net} {net} {net}D 0")
+        lines.append(f"XL{net} {net}D {net}D 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 mult={units} m={units}")
+    return lines
+
+
+def transient_deck(corner, vctrl, lead):
+    """REF and FB through 50 ohm; lead is the time by which REF leads FB (negative when FB leads)."""
+    vdd = corner.vdd
+    ref_delay = FIRST_EDGE + max(-lead, 0.0)
+    fb_delay = FIRST_EDGE + max(lead, 0.0)
+    high = PERIOD / 2 - 100 * PS
+    body = _bias(vdd) + [
+        f"VREF REFS 0 pulse(0 {vdd} {ref_delay:.4e} 100p 100p {high:.4e} {PERIOD:.4e})",
+        f"VFB FBS 0 pulse(0 {vdd} {fb_delay:.4e} 100p 100p {high:.4e} {PERIOD:.4e})",
+        "RREF REFS REF 50",
+        "RFB FBS FB 50",
+        "XPFD VDD 0 REF FB UP UPB DN DNB pll_pfd",
+        "XCP VDD 0 UP UPB DN DNB IBPUMP PRESET VPRE VCTRL pll_cp",
+        "VPRESET PRESET 0 0",
+        f"VVPRE VPRE 0 {VCTRL_MID}",
+        f"VCTRL VCTRL 0 {vctrl}",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}",
+        "wrdata pump.txt i(VCTRL) v(REF) v(FB) v(UP) v(DN) v(UPB)",
+        ".endc",
+    ]
+    return ngspice.deck(f"pump transient, VCTRL {vctrl:.2f} V, REF lead {lead / NS:+.1f} ns", corner, "\n".join(body))
+
+
+def static_deck(corner, vctrl_values):
+    """Bias and idle pump at each VCTRL: leakage into VCTRL and the bias currents."""
+    vdd = corner.vdd
+    body = _bias(vdd) + [
+        "XCP VDD 0 0 UPB 0 DNB IBPUMP 0 VPRE VCTRL pll_cp",
+        f"VUPB UPB 0 {vdd}",
+        f"VDNB DNB 0 {vdd}",
+        f"VVPRE VPRE 0 {VCTRL_MID}",
+        f"VCTRL VCTRL 0 {vctrl_values[0]}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, vctrl in enumerate(vctrl_values):
+        body += [f"alter VCTRL dc = {vctrl}", "op", f"let leak_{index} = i(VCTRL)", f"print leak_{index}"]
+    for net in ["IBCP"] + list(LOADS):
+        name = "ib_" + net[2:].lower()
+        ammeter = "VIB" if net == "IBCP" else f"VM{net}"
+        body += [f"let {name} = i({ammeter})", f"print {name}"]
+    body += ["let idd = -i(VDD)", "print idd", ".endc"]
+    return ngspice.deck("pump leakage and bias currents", corner, "\n".join(body))
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def _window_charge(table, vdd):
+    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    if ref.size < WARM_UP + 1:
+        raise PumpError(f"{ref.size} reference edges, expected at least {WARM_UP + 1}")
+    start = ref[WARM_UP] - QUIET
+    return charge(table["time"], table["i_vctrl"], start, start + CYCLES * PERIOD) / CYCLES, start
+
+
+def _edges_in(edges, start):
+    chosen = edges[(edges >= start) & (edges < start + CYCLES * PERIOD)]
+    if chosen.size != CYCLES:
+        raise PumpError(f"{chosen.size} edges in the window, expected {CYCLES}")
+    return chosen
+
+
+def pump(corner, folder, workers=2):
+    """Pump currents at three control voltages, gain near lock, PFD reset and delay, leakage, charge per cycle."""
+    vdd = corner.vdd
+    vctrl_values = [VCTRL_LOW, VCTRL_MID, round(vdd - HEADROOM, 3)]
+    jobs, keys = [], []
+    for vctrl in vctrl_values:
+        for name, lead in (("lock", 0.0), ("up", OFFSET), ("dn", -OFFSET)):
+            keys.append((vctrl, name))
+            jobs.append((folder / f"pump_{name}_{vctrl:.2f}".replace(".", "p"), transient_deck(corner, vctrl, lead), ()))
+    for name, lead in (("near_up", NEAR), ("near_dn", -NEAR)):
+        keys.append((VCTRL_MID, name))
+        jobs.append((folder / f"pump_{name}_0p90", transient_deck(corner, VCTRL_MID, lead), ()))
+    static_folder = folder / "pump_static"
+    jobs.append((static_folder, static_deck(corner, vctrl_values),
+                 [f"leak_{index}" for index in range(len(vctrl_values))] + BIAS_NAMES + ["idd"]))
+    results = ngspice.run_all(jobs, workers=workers)
+    static = results[-1]
+
+    tables = {key: ngspice.read_table(job[0] / "pump.txt", COLUMNS) for key, job in zip(keys, jobs)}
+    charges = {key: _window_charge(table, vdd)[0] for key, table in tables.items()}
+    i_up = [pulse_current(charges[(v, "up")], charges[(v, "lock")], OFFSET) for v in vctrl_values]
+    i_dn = [-pulse_current(charges[(v, "dn")], charges[(v, "lock")], OFFSET) for v in vctrl_values]
+    i_near = pulse_current(charges[(VCTRL_MID, "near_up")], charges[(VCTRL_MID, "near_dn")], 2 * NEAR)
+
+    lock = tables[(VCTRL_MID, "lock")]
+    _, start = _window_charge(lock, vdd)
+    drives = (vdd - lock["upb"], lock["dn"])
+    widths = [pulse_widths(lock["time"], drive, vdd / 2, start, start + CYCLES * PERIOD) for drive in drives]
+    if any(width.size != CYCLES for width in widths):
+        raise PumpError(f"reset pulses in the window: {[width.size for width in widths]}, expected {CYCLES} each")
+
+    leading = tables[(VCTRL_MID, "up")]
+    _, start = _window_charge(leading, vdd)
+    ref = _edges_in(measure.crossings(leading["time"], leading["ref"], vdd / 2, "rise"), start)
+    switch_on = _edges_in(measure.crossings(leading["time"], leading["upb"], vdd / 2, "fall"), start)
+    delay = switch_on - ref
+    if np.any(delay <= 0) or np.any(delay > OFFSET):
+        raise PumpError(f"UPB does not follow REF: delays {delay}")
+
+    middle = vctrl_values.index(VCTRL_MID)
+    leakage = [static[f"leak_{index}"] for index in range(len(vctrl_values))]
+    return {
+        "vctrl_v": vctrl_values,
+        "i_up_a": i_up,
+        "i_dn_a": i_dn,
+        "icp_a": (i_up[middle] + i_dn[middle]) / 2,
+        "mismatch_pct": worst_mismatch_pct(i_up, i_dn),
+        "reset_s": float(np.mean(widths)),
+        "pfd_delay_s": float(np.mean(delay)),
+        "icp_near_lock_a": i_near,
+        "charge_per_cycle_c": charges[(VCTRL_MID, "lock")],
+        "charge_per_cycle_by_vctrl_c": [charges[(v, "lock")] for v in vctrl_values],
+        "leakage_a": leakage,
+        "bias_a": {name[3:]: static[name] for name in BIAS_NAMES},
+        "idd_static_a": static["idd"],
+    }

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# tuning.py    band, AM-FM and window figures from tuning curves
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+
+class TuningError(ValueError):
+    pass
+
+
+def _array(values, name, size=None, least=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TuningError(f"{name}: not numbers") from error
+    if array.ndim != 1 or array.size < least:
+        raise TuningError(f"{name}: need a list of {least} or more values")
+    if size is not None and array.size != size:
+        raise TuningError(f"{name}: {array.size} values, expected {size}")
+    if not np.all(np.isfinite(array)):
+        raise TuningError(f"{name}: holds nan or inf")
+    return array
+
+
+def _curve(vctrl, *frequencies):
+    vctrl = _array(vctrl, "vctrl", least=2)
+    curves = [_array(f, "frequency", vctrl.size) for f in frequencies]
+    if np.any(np.diff(vctrl) <= 0):
+        raise TuningError("vctrl must rise")
+    if any(np.any(f <= 0) for f in curves):
+        raise TuningError("frequencies must be positive")
+    return vctrl, curves
+
+
+# ============================================================================
+# Bank coverage
+# ============================================================================
+
+def band_edges(f_bottom, f_top):
+    """Coverage of a bank from each code's frequency at the bottom and top of the control range.
+
+    Index is the code, code 0 the fastest band.  Returns f_low (slowest code at the bottom),
+    f_high (code 0 at the top) and the least overlap of adjacent bands in % of the step between them.
+    """
+    bottom = _array(f_bottom, "f_bottom", least=2)
+    top = _array(f_top, "f_top", bottom.size)
+    if np.any(bottom <= 0) or np.any(top <= bottom):
+        raise TuningError("every band must rise from the bottom to the top of the control range")
+    step = 0.5 * ((bottom[:-1] - bottom[1:]) + (top[:-1] - top[1:]))
+    if np.any(step <= 0):
+        code = int(np.nonzero(step <= 0)[0][0])
+        raise TuningError(f"code {code + 1} is not slower than code {code}")
+    overlap = 100.0 * (top[1:] - bottom[:-1]) / step
+    worst = int(np.argmin(overlap))
+    return {"f_low": float(bottom[-1]), "f_high": float(top[0]), "overlap_pct": float(overlap[worst]),
+            "overlap_code": worst}
+
+
+def step_fraction(f_bottom, f_top, band):
+    """Largest relative frequency step from a band to its neighbours, averaged over both ends."""
+    bottom = _array(f_bottom, "f_bottom", least=2)
+    top = _array(f_top, "f_top", bottom.size)
+    if not 0 <= band < bottom.size:
+        raise TuningError(f"band {band} outside 0..{bottom.size - 1}")
+    steps = []
+    for low, high in ((band, band + 1), (band - 1, band)):
+        if 0 <= low and high < bottom.size:
+            steps.append(0.5 * (bottom[low] / bottom[high] + top[low] / top[high]) - 1.0)
+    worst = max(steps)
+    if worst <= 0:
+        raise TuningError(f"band {band} is not between a faster and a slower neighbour")
+    return worst
+
+
+# ============================================================================
+# AM-to-FM conversion
+# ============================================================================
+
+def drift_corrected(before, minus, between, plus, after):
+    """Low, nominal and high tail-current frequencies from one run stepped nominal, low, nominal, high, nominal.
+
+    Each stepped frequency is referred to the mean of the nominal ones on either side, which removes
+    a linear drift of the run.  The nominal curve is the middle segment.
+    """
+    size = _array(before, "before").size
+    before, minus, between, plus, after = (_array(values, name, size) for values, name in
+                                           ((before, "before"), (minus, "minus"), (between, "between"),
+                                            (plus, "plus"), (after, "after")))
+    if any(np.any(values <= 0) for values in (before, minus, between, plus, after)):
+        raise TuningError("frequencies must be positive")
+    return (minus * between / (0.5 * (before + between)), between,
+            plus * between / (0.5 * (between + after)))
+
+
+def am_fm_pct(vctrl, f_nominal, f_minus, f_plus, edge_low, edge_high):
+    """Largest frequency change, in %, for either tail step at the points inside the window edges."""
+    vctrl, (nominal, minus, plus) = _curve(vctrl, f_nominal, f_minus, f_plus)
+    if not edge_low < edge_high:
+        raise TuningError(f"window edges out of order: {edge_low} and {edge_high}")
+    inside = (vctrl >= edge_low - 1e-6) & (vctrl <= edge_high + 1e-6)
+    if np.count_nonzero(inside) < 2:
+        raise TuningError("fewer than two tuning points inside the window")
+    change = np.maximum(np.abs(minus / nominal - 1.0), np.abs(plus / nominal - 1.0))
+    return float(100.0 * np.max(change[inside]))
+
+
+def crossing(vctrl, f_minus, f_nominal, f_plus, near):
+    """Control voltage where the tuning curves of the low and high tail currents cross, nearest near."""
+    vctrl, (minus, nominal, plus) = _curve(vctrl, f_minus, f_nominal, f_plus)
+    spread = (plus - minus) / nominal
+    found = list(vctrl[spread == 0.0])
+    for index in np.nonzero(spread[:-1] * spread[1:] < 0)[0]:
+        v0, v1, s0, s1 = vctrl[index], vctrl[index + 1], spread[index], spread[index + 1]
+        found.append(v0 - s0 * (v1 - v0) / (s1 - s0))
+    if not found:
+        raise TuningError(f"the tuning curves do not cross between {vctrl[0]:.3f} and {vctrl[-1]:.3f} V")
+    found = np.asarray(found)
+    return float(found[np.argmin(np.abs(found - near))])
+
+
+# ============================================================================
+# Slope, lock point and window
+# ============================================================================
+
+def slope(vctrl, frequency, at):
+    """df/dV at a control voltage, from a parabola through the three nearest points."""
+    vctrl, (frequency,) = _curve(vctrl, frequency)
+    if vctrl.size < 3:
+        raise TuningError("need three points for a slope")
+    if not vctrl[0] <= at <= vctrl[-1]:
+        raise TuningError(f"{at} V outside the tuning points")
+    nearest = np.sort(np.argsort(np.abs(vctrl - at))[:3])
+    a, b, _ = np.polyfit(vctrl[nearest], frequency[nearest], 2)
+    return float(2 * a * at + b)
+
+
+def vctrl_at(vctrl, frequency, target):
+    """Control voltage at which a rising tuning curve reaches target."""
+    vctrl, (frequency,) = _curve(vctrl, frequency)
+    if np.any(np.diff(frequency) <= 0):
+        raise TuningError("tuning curve does not rise")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise TuningError(f"{target / 1e9:.4f} GHz outside {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, frequency, vctrl))
+
+
+def window_steps(vctrl, f_nominal, edge_low, edge_high, step_hz):
+    """Window width over one bank step, both taken along the tuning curve."""
+    vctrl, (nominal,) = _curve(vctrl, f_nominal)
+    if not edge_low < edge_high:
+        raise TuningError(f"window edges out of order: {edge_low} and {edge_high}")
+    if edge_low < vctrl[0] - 1e-6 or edge_high > vctrl[-1] + 1e-6:
+        raise TuningError("window edges outside the tuning points")
+    if not step_hz > 0:
+        raise TuningError("bank step must be positive")
+    width_hz = np.interp(edge_high, vctrl, nominal) - np.interp(edge_low, vctrl, nominal)
+    if width_hz <= 0:
+        raise TuningError("tuning curve does not rise across the window")
+    return float(width_hz / step_hz)
