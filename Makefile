@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS   := $(basename $(notdir $(wildcard xschem/pll_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all setup schematics netlist loop test signoff clean
+.PHONY: all setup schematics netlist loop test signoff crossings clean
 
 all: netlist
 
@@ -59,6 +59,42 @@ test: setup netlist
 
 signoff: setup netlist
 	signoff run signoff/pll.toml
+
+# ============================================================================
+# Crossing runs, outside CI
+# ============================================================================
+
+CROSSINGS := ss_cold ff_hot_low ss_cap_low ff_cap_high
+
+# One run at a time, since each bench starts its own ngspice processes. A
+# failed run or missed row is logged and the rest still run, then the target
+# fails. The whole target takes about half an hour.
+crossings: setup netlist
+	@mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	    echo "vco at $$corner"; \
+	    VCO_BENCH_WORKERS=4 signoff sim benches/crossings.toml vco --corner $$corner \
+	        --out build/crossings/vco-$$corner > build/crossings/vco-$$corner.log 2>&1 || status=1; \
+	    tail -n 1 build/crossings/vco-$$corner.log; \
+	done; \
+	echo "duty, nominal devices"; \
+	signoff sim benches/crossings.toml duty -j 2 \
+	    --out build/crossings/duty > build/crossings/duty.log 2>&1 || status=1; \
+	tail -n 1 build/crossings/duty.log; \
+	echo "pump"; \
+	signoff sim benches/crossings.toml pump -j 1 \
+	    --out build/crossings/pump > build/crossings/pump.log 2>&1 || status=1; \
+	tail -n 1 build/crossings/pump.log; \
+	for bench in model loop; do \
+	    for corner in $(CROSSINGS); do \
+	        echo "$$bench at $$corner"; \
+	        VCO_BENCH_WORKERS=2 signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
+	        tail -n 1 build/crossings/$$bench-$$corner.log; \
+	    done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ The plan was read against the specification by reviewers who had no part in
 it, each hunting one kind of failure (ordinary operation, limits and mode
 changes, budgets) and one reading the whole. Every finding below came with a
 failing case that was worked through by hand. A second reading of the plan
-added the cases W-1 to W-3. The table gives each case, its severity, the fix
+added the cases W-1 to W-3, and B-1 was found in a block bench. The table gives each case, its severity, the fix
 taken into the plan, and the test or run that covers it today. Where nothing
 covers a case yet, the table says so and names the part that will carry it.
 
@@ -58,8 +58,8 @@ The findings and their coverage are listed below.
      - Zero at fc/5, pole at 5 fc, node capacitance counted in C2, Icp and
        R reset from the measured Kvco.
      - model bench prints bandwidth_mhz and phase_margin_deg at every corner
-       at the worst point of the window. The run with Kvco raised by 10 % is
-       not made yet.
+       at the worst point of the window, and phase_margin_kvco110_deg with
+       the oscillator gain raised by 10 %.
    * - DR-4
      - A binary search that decides on the window edges always ends on a
        boundary code, up to 170 mV from the null, where the loop drops to
@@ -86,7 +86,11 @@ The findings and their coverage are listed below.
        differenced; the tail current is stepped inside one transient at 200
        or more steps a cycle.
      - tests/test_measure.py (synthetic step response with a common drift);
-       loop bench paired runs; vco bench tail steps in one transient.
+       loop bench paired runs; vco bench tail steps in one transient. A
+       preset 20 mV off lock moved the paired response at tt by 0.8 ps (+20
+       mV) and 1.6 ps (-20 mV), against the aim of under 1 ps (pending row
+       preset_offset_pairing). The free-running runs at 50, 100 and 250 steps
+       a cycle are not made.
    * - DR-7
      - The pair's own capacitance moves with amplitude, so the curves cross
        50 to 130 mV away from the bare varactor's null and a window centred
@@ -158,3 +162,14 @@ The findings and their coverage are listed below.
        calibration reads, and the duty monitor has its own clock.
      - The transistor loop runs with the window clock held low. The logic's
        clock output is pending (row logic).
+   * - B-1
+     - Found in the duty bench, not in the plan's review. The monitor
+       compares the averages of CLKP and CLKN, so a duty error that both
+       outputs share is invisible to it. pll_outbuf drives each output from
+       its own chain, and under mismatch at ss the two share up to +1.7 % of
+       duty, which puts the row at +1.53 % in one sample of sixteen.
+     - medium
+     - The output pull-down is split between an lvt and a regular device,
+       whose duty shifts from tt to ss cancel, and the last cross-coupling of
+       the two chains is twice as strong.
+     - duty bench at every corner with 16 mismatch samples (row duty_error).

@@ -111,6 +111,15 @@ div16 short period at ff hot
    Dynamic nodes sagged to 1.05 V and clocked the next stage badly. Inverter
    pairs were put between the stages.
 
+Duty error shared by CLKP and CLKN
+   The duty monitor cannot see a duty error that both outputs share, and
+   under mismatch at ss the two output chains shared up to +1.7 % of duty,
+   so one sample of sixteen read +1.53 % against the 1.5 % row. Used alone,
+   the lvt output pull-down moved both duties together by about +0.65 % from
+   tt to ss, and a regular device by about -0.9 %. The pull-down is now split
+   between the two kinds, and the last cross-coupling is twice as strong,
+   which brought ss to -0.67 to +0.78 % over sixteen samples.
+
 Output buffer latched
    A cross-coupled first stage latched, and at ss with 0.2 V of input the
    chain gave no output. An NMOS pair preamplifier on the tank, mirrored

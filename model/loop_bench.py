@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from model import loopmodel, measure, ngspice
+from model import loopmodel, measure, ngspice, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "pll_top.spice"
@@ -46,12 +46,6 @@ STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
 LOCK_POINTS_V   = (-0.040, 0.0, 0.040)
 BANDWIDTH_MHZ   = (1.4, 2.6)
-
-COIL_Q          = 11.0
-RP_SIDE_OHM     = 275.0
-GAMMA           = 2.0 / 3.0
-PUMP_VOV_V      = 0.2
-REF_PN_DBC      = -150.0
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -610,29 +604,17 @@ def parameters(blocks, kvco_hz_per_v):
 # ============================================================================
 # Model bench
 # ============================================================================
-# jitter_ps, ref_spur_dbc and vco_pn_1mhz_dbc are first-cut estimates, not
-# noise simulations. The VCO noise at 1 MHz comes from Leeson's form with the
-# coil Q, the measured amplitude and a noise factor of 1 + gamma for the
-# pair. The pump noise is the channel noise of one up and one down source,
-# each on for the measured reset pulse once a reference cycle. The jitter
-# integrates both, with the filter resistor and the reference, over 10 kHz to
-# 62.5 MHz through the loop model. The spur comes from the net charge per
-# cycle of the PFD-and-pump bench.
+# jitter_ps, vco_pn_1mhz_dbc and ref_spur_dbc are estimates, not noise
+# simulations. model.noise takes the tank's impulse sensitivity from charge
+# kicks in one transient and the device noise from .noise at points of the
+# cycle, and the pump noise from .noise with UP and DN on, then integrates
+# every source with the filter resistor and the reference over 10 kHz to
+# 62.5 MHz through the loop model. The dividers and the VB network are left
+# out. The inputs of every source are kept in noise_sources.json beside the
+# noise runs for the phase-noise plot. The spur comes from the net charge
+# per cycle of the PFD-and-pump bench.
 
-def leeson_1mhz(amplitude_v, temperature_k):
-    """VCO phase noise at 1 MHz from Leeson's form, with the differential
-    tank (2 Rp) and noise factor 1 + gamma of the cross-coupled pair."""
-    power = (2 * amplitude_v) ** 2 / (2 * 2 * RP_SIDE_OHM)
-    return float(loopmodel.leeson_dbc(1e6, F_OUT, COIL_Q, power, 1 + GAMMA, temperature_k))
-
-
-def pump_noise(icp_a, reset_s, temperature_k):
-    """Channel noise of one up and one down source, on for reset_s each cycle."""
-    gm = 2 * icp_a / PUMP_VOV_V
-    return 2 * 4 * loopmodel.BOLTZMANN * temperature_k * GAMMA * gm * reset_s * F_REF
-
-
-def model_figures(corner, blocks):
+def model_figures(corner, blocks, folder):
     figures = {}
     results = []
     for name, kvco in zip(("low", "centre", "high"), blocks["kvco"]):
@@ -649,15 +631,15 @@ def model_figures(corner, blocks):
     figures["zero_khz"] = 1 / (2 * np.pi * params.r_ohm * params.c1_f) / 1e3
     figures["pole_mhz"] = 1 / (2 * np.pi * params.r_ohm * params.series_c_f) / 1e6
 
-    temperature = corner.temp + 273.15
-    vco_pn = leeson_1mhz(blocks["band"]["amplitude_v"], temperature)
-    icp_noise = pump_noise(blocks["icp_a"], blocks["pump"]["reset_s"], temperature)
-    figures["jitter_ps"] = loopmodel.jitter_rms(params, vco_pn, icp_noise, temperature, REF_PN_DBC) * 1e12
+    # noise estimate
+    estimate = noise.estimate(corner, folder, blocks["code"], blocks["lock"]["v_lock"],
+                              blocks["pump"]["reset_s"], params)
+    figures.update(estimate)
+
     charge = blocks["pump"]["charge_per_cycle_c"]
     if charge == 0:
         raise BenchError("pump bench gave exactly zero charge per cycle")
     figures["ref_spur_dbc"] = loopmodel.ref_spur_dbc(params, charge_per_cycle_c=charge)
-    figures["vco_pn_1mhz_dbc"] = vco_pn
     return figures
 
 
@@ -786,7 +768,8 @@ def main(argv):
     show("loop_delay_ns", blocks["delay_s"] * 1e9)
 
     if mode == "model":
-        for name, value in model_figures(corner, blocks).items():
+        print("# jitter and phase noise are estimates from .noise and impulse sensitivity")
+        for name, value in model_figures(corner, blocks, folder / "noise").items():
             show(name, value)
     else:
         settling, ten = run_parallel([(settle, (corner, folder / "settle", blocks)),

@@ -101,7 +101,7 @@ def worst_mismatch_pct(i_up, i_dn):
 # Decks
 # ============================================================================
 
-def _bias(vdd):
+def bias_lines(vdd):
     lines = [f"VDD VDD 0 {vdd}",
              "XB VDD 0 VDD IBCP IBVCO IBDIV IBBUF IBAUX pll_bias",
              "VIB IBCP IBPUMP 0"]
@@ -117,7 +117,7 @@ def transient_deck(corner, vctrl, lead):
     ref_delay = FIRST_EDGE + max(-lead, 0.0)
     fb_delay = FIRST_EDGE + max(lead, 0.0)
     high = PERIOD / 2 - 100 * PS
-    body = _bias(vdd) + [
+    body = bias_lines(vdd) + [
         f"VREF REFS 0 pulse(0 {vdd} {ref_delay:.4e} 100p 100p {high:.4e} {PERIOD:.4e})",
         f"VFB FBS 0 pulse(0 {vdd} {fb_delay:.4e} 100p 100p {high:.4e} {PERIOD:.4e})",
         "RREF REFS REF 50",
@@ -139,7 +139,7 @@ def transient_deck(corner, vctrl, lead):
 def static_deck(corner, vctrl_values):
     """Bias and idle pump at each VCTRL: leakage into VCTRL and the bias currents."""
     vdd = corner.vdd
-    body = _bias(vdd) + [
+    body = bias_lines(vdd) + [
         "XCP VDD 0 0 UPB 0 DNB IBPUMP 0 VPRE VCTRL pll_cp",
         f"VUPB UPB 0 {vdd}",
         f"VDNB DNB 0 {vdd}",

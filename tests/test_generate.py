@@ -12,7 +12,8 @@ from xschem.generate.sheet import Sheet
 ROOT = Path(__file__).resolve().parents[1]
 
 # every script writes the cell of its own name, prefixed pll_
-SCRIPTS = ["bias", "pfd", "cp", "lpf", "vco_core", "vco_bank", "window", "div2", "div16", "outbuf"]
+SCRIPTS = ["bias", "pfd", "cp", "lpf", "vco_core", "vco_bank", "window", "div2", "div16", "outbuf",
+           "duty_mon"]
 
 LPF_PORTS = [("VCTRL", "iopin"), ("VSS", "iopin")]
 

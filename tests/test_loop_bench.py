@@ -283,18 +283,3 @@ def test_wrap_keeps_every_word():
     assert all(len(row) <= 80 for row in wrapped.splitlines())
     assert wrapped.replace("\n+ ", " ") == line
 
-
-# ============================================================================
-# Estimates
-# ============================================================================
-
-def test_leeson_estimate_scales_with_amplitude():
-    base = loop_bench.leeson_1mhz(0.25, 300.0)
-    assert -125 < base < -105
-    assert loop_bench.leeson_1mhz(0.5, 300.0) == pytest.approx(base - 6.02, abs=0.05)
-
-
-def test_pump_noise_scales_with_on_time():
-    base = loop_bench.pump_noise(90e-6, 250 * PS, 300.0)
-    assert base > 0
-    assert loop_bench.pump_noise(90e-6, 500 * PS, 300.0) == pytest.approx(2 * base)

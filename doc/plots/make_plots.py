@@ -30,14 +30,15 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model import loop_bench, loopmodel, measure, ngspice, pump_bench  # noqa: E402
+from model import loop_bench, loopmodel, measure, ngspice, noise  # noqa: E402
 
-CORNER     = "tt"
-SIZE_IN    = (6, 4)
-DPI        = 80
-MOST_BYTES = 100_000
-NEIGHBOURS = 2
-CYCLE_LINE = re.compile(r"^cycle\s+(\d+):\s+transistors\s+(\S+)\s+ps,\s+model\s+(\S+)\s+ps\s*$")
+CORNER       = "tt"
+NOISE_RECORD = "loop_bench_model/noise/" + noise.SOURCES_FILE
+SIZE_IN      = (6, 4)
+DPI          = 80
+MOST_BYTES   = 100_000
+NEIGHBOURS   = 2
+CYCLE_LINE   = re.compile(r"^cycle\s+(\d+):\s+transistors\s+(\S+)\s+ps,\s+model\s+(\S+)\s+ps\s*$")
 
 
 class PlotError(RuntimeError):
@@ -230,43 +231,38 @@ def plot_step(folder, path):
 # Phase noise
 # ============================================================================
 
-def reset_pulse(folder, vdd):
-    """PFD reset pulse from the pump bench's lock run at 0.9 V, measured as that bench does."""
-    path = Path(folder) / "loop_bench_model" / "pump" / "pump_lock_0p90" / "pump.txt"
-    try:
-        table = ngspice.read_table(path, pump_bench.COLUMNS)
-    except (OSError, ValueError) as error:
-        raise PlotError(f"{path}: {error}") from None
-    _, start = pump_bench._window_charge(table, vdd)
-    stop = start + pump_bench.CYCLES * pump_bench.PERIOD
-    widths = [pump_bench.pulse_widths(table["time"], drive, vdd / 2, start, stop)
-              for drive in (vdd - table["upb"], table["dn"])]
-    return float(np.mean(widths))
+SOURCE_LABELS = {"vco": "VCO", "pump": "pump", "r": "filter resistor", "ref": "reference"}
+
+
+def noise_spectra(folder):
+    """Output phase noise (rad^2/Hz) by source from the model bench's noise
+    record, checked against the jitter that the bench printed."""
+    values = figures(folder)
+    params = loop_parameters(values, folder)
+    jitter_ps, = need(values, ["jitter_ps"], folder)
+    sources = noise.read_sources(Path(folder) / NOISE_RECORD)
+    band = sources.pop("band_hz")
+    offset = np.geomspace(band[0], band[1], 4000)
+    spectra = noise.source_spectra(params, offset, **sources)
+
+    total = loopmodel.integrated_jitter(offset, sum(spectra.values()), params.n * params.f_ref_hz) * 1e12
+    if abs(total / jitter_ps - 1) > 0.01:
+        raise PlotError(f"noise sources give {total:.4f} ps, the model bench printed {jitter_ps:.4f} ps")
+    return offset, spectra, total
 
 
 def plot_noise(folder, path):
-    values = figures(folder)
-    params = loop_parameters(values, folder)
-    vco_pn, jitter_ps = need(values, ["vco_pn_1mhz_dbc", "jitter_ps"], folder)
-    vdd = header_value(folder, r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", "vdd")
-    kelvin = header_value(folder, r"^\.temp\s+([0-9.eE+-]+)", "temperature") + 273.15
-    pump_noise = loop_bench.pump_noise(params.icp_a, reset_pulse(folder, vdd), kelvin)
-
-    # the sources must add up to the jitter that the bench printed
-    jitter = loopmodel.jitter_rms(params, vco_pn, pump_noise, kelvin, loop_bench.REF_PN_DBC) * 1e12
-    if abs(jitter / jitter_ps - 1) > 0.01:
-        raise PlotError(f"noise sources give {jitter:.4f} ps, the model bench printed {jitter_ps:.4f} ps")
-
-    offset = np.geomspace(10e3, 62.5e6, 300)
-    sources = loopmodel.output_phase_noise(params, offset, vco_pn, pump_noise, kelvin, loop_bench.REF_PN_DBC)
+    offset, spectra, jitter_ps = noise_spectra(folder)
     figure, axes = plt.subplots(figsize=SIZE_IN)
-    for name, density in sources.items():
-        axes.semilogx(offset, 10 * np.log10(density / 2), lw=1.0, label=name)
-    axes.semilogx(offset, 10 * np.log10(sum(sources.values()) / 2), "k", lw=1.4, label="total")
+    for name, density in spectra.items():
+        axes.semilogx(offset, 10 * np.log10(density / 2), lw=1.0, label=SOURCE_LABELS.get(name, name))
+    axes.semilogx(offset, 10 * np.log10(sum(spectra.values()) / 2), "k", lw=1.4,
+                  label=f"total, {jitter_ps:.3f} ps rms")
     axes.set_ylim(-170, -80)
     axes.set_xlabel("Offset from 4 GHz (Hz)")
     axes.set_ylabel("Phase noise (dBc/Hz)")
-    axes.set_title(f"Output phase noise by source at {CORNER}, estimates from the loop model", fontsize=9)
+    axes.set_title(f"Output phase noise by source at {CORNER}, estimates from ISF, .noise and the loop model",
+                   fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
     save(figure, path)
@@ -285,8 +281,7 @@ def main(argv):
 
     vco = run_folder(arguments.signoff, "vco", ["tuning.json"])
     loop = run_folder(arguments.signoff, "loop", ["header.spice", "loop_bench_loop/settle/settle.txt"])
-    model = run_folder(arguments.signoff, "model", ["header.spice",
-                                                    "loop_bench_model/pump/pump_lock_0p90/pump.txt"])
+    model = run_folder(arguments.signoff, "model", [NOISE_RECORD])
 
     tuning = read_tuning(vco)
     plot_bands(tuning, out / "tuning_bands.png")
@@ -301,6 +296,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
     except (PlotError, ngspice.SimulationError, measure.MeasurementError, loop_bench.BenchError,
-            pump_bench.PumpError, ValueError) as error:
+            noise.NoiseError, ValueError) as error:
         print(f"make_plots failed: {error}", file=sys.stderr)
         sys.exit(1)

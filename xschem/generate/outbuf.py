@@ -41,11 +41,12 @@ CROSS_P         = 0.84
 THIRD_N         = 4.0
 THIRD_P         = 12.5
 THIRD_FINGERS   = 2
-LAST_CROSS_N    = 1.0
-LAST_CROSS_P    = 2.5
-OUTPUT_N        = 6.5
+LAST_CROSS_N    = 2.0
+LAST_CROSS_P    = 5.0
+OUTPUT_N        = 3.5
 OUTPUT_P        = 22.0
-OUTPUT_FINGERS  = 4
+OUTPUT_FINGERS  = 2
+REGULAR_N       = 4.0
 
 # side, title, input, other side, first device number, output
 PATHS = [("P", "True path", "PP", "N", 10, "CLKP"), ("N", "Complement path", "PN", "P", 30, "CLKN")]
@@ -77,9 +78,15 @@ def build():
         sheet.inverter(f"M{number + 9}", f"M{number + 10}", third, second, THIRD_P, THIRD_N, LENGTH,
                        "taper x1.5", fingers=THIRD_FINGERS, n_model=FAST_MODEL)
         sheet.inverter(f"M{number + 13}", f"M{number + 14}", f"D{other}", third, LAST_CROSS_P, LAST_CROSS_N,
-                       LENGTH, "keeps the last stage complementary")
+                       LENGTH, "holds DP and DN complementary")
+
+        # The pull-down is split between an lvt and a regular device. Alone, each shifts the duty of CLKP and
+        # CLKN together between tt and ss, in opposite directions, so the mix keeps the pair complementary.
         sheet.inverter(f"M{number + 11}", f"M{number + 12}", output, third, OUTPUT_P, OUTPUT_N, LENGTH,
-                       "100 fF at 4 GHz", fingers=OUTPUT_FINGERS, n_model=FAST_MODEL)
+                       "100 fF at 4 GHz", "lvt half of the pull-down", fingers=OUTPUT_FINGERS,
+                       n_model=FAST_MODEL)
+        sheet.nfet(f"M{number + 17}", output, third, "VSS", REGULAR_N, LENGTH, "regular half of the pull-down",
+                   fingers=OUTPUT_FINGERS)
     return sheet
 
 

@@ -1,0 +1,320 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    4 GHz sampling-clock PLL datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================
+4 GHz Sampling-Clock PLL on SKY130
+=====================================
+
+1. Description
+==============
+
+The IP is an integer-N charge-pump PLL that multiplies a 125 MHz reference by
+32 and gives a 4.000 GHz clock, true and complement, for a high-speed ADC. It
+runs from one supply of 1.71 to 1.89 V between -40 and 125 °C on the SKY130
+PDK. The oscillator is an NMOS cross-coupled LC VCO with a tail current
+source, a coil modelled as a pi network with a Q of 11 outside the drawn
+blocks, a 5-bit binary MIM bank, and nfet_01v8 varactors coupled to the tank
+through MIM capacitors. A CML divide-by-2 and a TSPC divide-by-16 close the
+loop through a tri-state PFD, a current-steering charge pump with a replica
+buffer and a passive second-order filter. A bandgap-free beta-multiplier
+bias feeds every analog block, so the pump current and the VCO tail track
+each other.
+
+The band is chosen so that the locked control voltage lies in a calibration
+window centred on the crossing of the VCO's tuning curves for three tail
+currents. There the effective capacitance of the varactors does not depend
+on the amplitude (Hegazi and Abidi, Section II-B), and tail-current noise,
+which modulates only the amplitude, is not converted into phase noise
+(Section III). The window is made in pll_window from a replica varactor whose
+gate sits at the same bias VB as the bank's varactors, so the centre follows
+the null over process, supply and temperature. The edges are set at a fixed
+fraction of the tank amplitude by a small amplitude detector.
+
+Every figure in this datasheet names its source (schematic or model) and the
+run that made it. No block is drawn yet, so no figure comes from an
+extracted layout. The logic (sequencer, band search, lock detector and
+registers) is not built yet. Its outputs are held in the benches as the
+DC levels that the logic would hold.
+
+2. Operating conditions and frequency plan
+==========================================
+
+The sign-off corners are given below. The corner names are those of
+``signoff/pll.limits.toml``.
+
+====== ======= ======== =========== ============================
+Corner Process Supply   Temperature res_high_po and MIM
+====== ======= ======== =========== ============================
+tt     tt      1.80 V   27 °C       typical
+ss     ss      1.71 V   125 °C      high
+ff     ff      1.89 V   -40 °C      low
+====== ======= ======== =========== ============================
+
+The frequency plan and the loop values as built are listed below. The loop
+was set from the measured oscillator gain, not from the plan's estimate.
+
+=============================== ============================ ==============================
+Quantity                        Value                        Note
+=============================== ============================ ==============================
+Reference                       125 MHz                      square, 100 ps edges, 50 ohm
+Division                        32 = 2 (CML) x 16 (TSPC)     fixed
+Output                          4.000 GHz                    CLKP and CLKN, 100 fF each
+Coil                            2 x 1.0 nH, 2.3 ohm each     25 fF at each end, Q about 11
+Tail current                    2.4 mA                       mirror of 24 from 100 uA
+Tank amplitude                  0.37 to 0.39 V per side      vco bench, all corners
+Oscillator gain at VCEN         196 to 245 MHz/V             vco bench, all corners
+Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
+Control range                   0.40 V to VDD - 0.40 V       band edges taken here
+Charge pump                     68 uA at tt                  7 units from the 20 uA IB_CP
+Filter                          R 27 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
+Node capacitance on VCTRL       about 0.47 pF                counted in C2
+Window half-width               0.23 of the tank amplitude   about 85 mV at tt
+Window centre                   replica source + 3 taps      about 68 mV above the replica
+=============================== ============================ ==============================
+
+The plan started from a 1.4 mA tail and 0.25 V per side. With the real
+loads on the tank, the pair's and the loads' own AM-to-FM was larger than the
+varactor could cancel and the curves did not cross, so the tail was raised to
+2.4 mA and the varactor to 11 units a side (doc/failures.rst, section 1).
+
+3. Blocks and ports
+===================
+
+Each leaf block is one xschem schematic in ``xschem/``, written by its
+generator in ``xschem/generate/`` and netlisted to SPICE with xschem. The
+level ``pll_vco`` (core, bank, coil and wire loads) and the top level
+``pll_top`` (every block with estimated wire loads on the nets between them)
+are hand-written SPICE in ``spice/``. The blocks and their ports are listed
+below. Currents flow into the named port.
+
+============== ======================================================== =====================================================
+Cell           Function                                                 Ports
+============== ======================================================== =====================================================
+pll_bias       beta multiplier with res_high_po and start-up            VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_AUX
+pll_pfd        tri-state PFD of two dfrtp flip-flops, delayed reset     VDD VSS REF FB UP UPB DN DNB
+pll_cp         current-steering pump, replica follower, preset switch   VDD VSS UP UPB DN DNB IB PRESET VPRE VCTRL
+pll_lpf        R and C1 in series, C2 in parallel                       VCTRL VSS
+pll_vco_core   NMOS cross-coupled pair and NMOS tail mirror             OUTP OUTN IB VSS
+pll_vco_bank   5-bit MIM bank and MIM-coupled nfet_01v8 varactors       OUTP OUTN VCTRL VB B0 B1 B2 B3 B4 VDD VSS
+pll_div2       CML master-slave divide-by-2                             VDD VSS CKP CKN OUTP OUTN IB
+pll_div16      CML-to-CMOS converter and four TSPC stages               VDD VSS INP INN RSTB FB
+pll_outbuf     preamplifier and CMOS chains, true and complement        VDD VSS INP INN IB CLKP CLKN
+pll_window     VB, replica centre, amplitude edges, three comparators   VDD VSS OUTP OUTN VCTRL IB CLK VB VCEN VC_HI VC_MID VC_LO
+pll_duty_mon   RC averages of CLKP and CLKN, clocked comparator         VDD VSS CLKP CLKN CLK IB DUTY_HI
+============== ======================================================== =====================================================
+
+The bias currents are listed below. Each consumer has a diode-connected
+nfet_01v8 at its IB port and mirrors from it. IB_AUX feeds the joined IB ports
+of pll_window and pll_duty_mon, whose diodes are equal, so each takes half.
+
+======= ======== ====================================
+Output  Current  Consumer
+======= ======== ====================================
+IB_CP   20 uA    pll_cp (pump of 7 units)
+IB_VCO  100 uA   pll_vco_core (tail of 24)
+IB_DIV  50 uA    pll_div2
+IB_BUF  50 uA    pll_outbuf
+IB_AUX  20 uA    pll_window and pll_duty_mon, 10 uA each
+======= ======== ====================================
+
+A bank bit at VDD switches its capacitors into the tank, so code 0 is the
+fastest band and code 31 the slowest. The VCO frequency rises with VCTRL.
+The pump sources current into VCTRL while UP is high, and PRESET ties VCTRL
+to VPRE (driven by VCEN) and turns the pump current off.
+
+The window comparators decide on the rising edge of CLK and hold their
+outputs until the next rising edge. With CLK held low they draw no dynamic
+current and put no kickback on VCTRL, so the clock is meant to run only for
+calibration reads. The outputs follow the truth table below, which the logic
+will use too.
+
+================================ ===== ====== =====
+VCTRL                            VC_HI VC_MID VC_LO
+================================ ===== ====== =====
+below the lower edge             0     0      1
+lower half of the window         0     0      0
+upper half of the window         0     1      0
+above the upper edge             1     1      0
+================================ ===== ====== =====
+
+DUTY_HI is high when the average of CLKP exceeds that of CLKN, decided on
+the rising edge of the monitor's own clock.
+
+4. Results
+==========
+
+The results of the last whole sign-off run are given in the tables below,
+which ``doc/results.py`` writes from that run's folder. Every row is judged
+by ``signoff run signoff/pll.toml`` at each corner it names. A row marked
+missed is on the pending list (section 9) with its reason.
+
+.. include:: results.rst
+
+5. Oscillator
+=============
+
+The oscillator bench (``python3 -m model.vco_bench``) measures every band at
+both ends of the control range in one transient per band, at a fixed step
+of 100 a VCO cycle, with the real bias, window, dividers and output buffer
+on the tank. The band edges are reported at that step. Frequencies that a
+row compares at the 0.05 % level are taken at 200 steps a cycle, because
+trap integration at 50 steps runs a 4 GHz tank about 0.13 % slow.
+
+The AM-to-FM row is measured on the band that locks nearest the window
+centre. At each of seven control points around the window, one transient
+steps the tail reference by -10 % and +10 % between nominal segments, so
+the three tail currents share one time-step history. The loads' bias nodes
+pull the frequency by about 0.03 % over the first 15 ns, so each step is
+referred to the mean of the nominal segments around it. The crossing of the
+three tuning curves is where the +10 % and -10 % curves meet. The window
+thresholds are read from pll_window alone, driven at the measured tank
+amplitude, and the divider range from div2 and div16 alone, driven at the
+same amplitude.
+
+The tuning curves around the lock band at tt and the frequency change for a
+tail step are shown below.
+
+.. image:: plots/tuning_bands.png
+
+.. image:: plots/tuning_crossing.png
+
+The window is centred on the crossing by a tap three units up the replica
+varactor's resistor string, about 68 mV above the replica's own source. The
+crossing moves by about 50 mV over the corners (section 4), against which the
+window's half-width of 0.23 of the amplitude (about 85 to 90 mV) leaves the
+AM-to-FM row met at every corner. The edges track the amplitude within 3 %
+over the corners, but their transistor mismatch is 5 to 7 % one sigma, which
+was measured in an 8-sample run at tt outside sign-off.
+
+The itemised tank capacitance at the three corners is given below. It is
+written by ``model/tank_table.py`` from small-signal AC runs of each part at
+its bias, on the schematic. The 20 fF per side kept for the extraction of
+the drawn bank is included in the total.
+
+.. include:: tank_table.rst
+
+6. Loop
+=======
+
+The loop bench (``python3 -m model.loop_bench loop``) first measures what the
+loop needs at the corner: the lock band and its tuning curve, the pump
+currents, the filter values by a small AC run of pll_lpf, the capacitance on
+VCTRL and the divider's latency. It then makes two kinds of run.
+
+The settling run keeps the bias, PFD, pump and filter as transistors and
+replaces the VCO and dividers by a phase-domain model fitted to the
+measured tuning curve at that corner (``spice/pll_phase_vco.spice``). It
+starts 1 ns and 20 mV from lock and runs 5 us. settle_us is the time after
+which the phase error stays within 80 ps to the end.
+
+The ten-cycle runs are all transistors (``spice/pll_top.spice`` with the
+lock band's code as DC levels and the window and duty clocks held low). A
+warm-up run, with REF a copy of FB through 50 ohm, gives the state from
+which both ten-cycle runs start with the same .ic and step control, one with
+a 100 ps reference step and one without. The cycle-by-cycle difference of
+their feedback phase records is the step response, which cancels the preset
+error and the integration's frequency error. tenref_slips counts feedback
+periods that do not hold 32 VCO periods and cycles where the difference
+departs from the model by more than half a VCO period. power_mw is the
+supply power of the run without the step.
+
+The model bench (``python3 -m model.loop_bench model``) builds the sampled
+z-domain model of ``model/loopmodel.py`` from the measured pump current, R,
+C1, C2 with the node capacitance, the oscillator gain and the loop delay
+(PFD delay plus divider latency). Bandwidth and phase margin are taken at
+the window's lower edge, centre and upper edge, and the printed figure is
+the worst of the three. The jitter, spur and phase-noise figures are
+estimates (section 6.1).
+
+The settling run and the step response at tt are shown below.
+
+.. image:: plots/settling.png
+
+.. image:: plots/step_response.png
+
+6.1 Noise estimates
+-------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so no transient run here shows random jitter. The jitter and
+phase-noise figures are estimates of the loop model from simulated device
+noise and sensitivities, and are marked as model figures in section 4. The
+output phase noise by source at tt is shown below.
+
+.. image:: plots/phase_noise.png
+
+The estimate is made in ``model/noise.py`` as follows.
+
+- The VCO's impulse sensitivity comes from one transient of pll_vco with its
+  real loads at the lock band, at 200 steps a cycle, in which 30 charge
+  kicks of 20 fC (24 phases) and 40 fC (6 repeats, as a linearity check) are
+  injected across the tank. Each kick's phase shift is read from a local fit
+  of the zero crossings around it.
+- The VCO's device noise comes from .noise at 8 points of the measured tank
+  waveform (pair, tail and bias, bank switches, varactors and their
+  resistors, coil loss). White noise is weighted by the squared impulse
+  sensitivity, and flicker by its mean, device by device.
+- The pump's noise comes from .noise on pll_cp and pll_bias with both
+  switches on, scaled by the fraction of the reference period that the reset
+  pulse takes.
+- The filter resistor's thermal noise and a reference at -150 dBc/Hz go
+  through the loop model, which integrates every source from 10 kHz to
+  62.5 MHz.
+
+The estimate leaves out the dividers, noise on VB and VCTRL acting through
+the varactors, tail noise through the residual AM-to-FM, kicks into the tail
+node, PFD timing noise and the pump's noise while only one switch is on. The
+pump dominates the estimate (about 0.78 ps of 0.81 ps at ss), against 0.4 ps
+in the plan's budget. Its largest source is the bias mirror of the pump's
+PMOS current, whose noise the 1 to 3.5 mirror ratio multiplies.
+
+The pump's small-signal gain near lock is about 17 % above its large-signal
+current, because the PFD's output pulse grows by 1.2 ps per ps of phase
+error within 30 ps of lock. The model uses the large-signal current, which
+matches the 100 ps step response of the transistors within the
+model_agreement figure.
+
+7. Duty monitor
+===============
+
+The duty bench (``benches/duty.sp``, with ``model/duty_post.py``) drives
+pll_outbuf from a tank-like source whose duty is swept out and back over
+500 ns each way, and reads the CLKP duty at the two moments when DUTY_HI
+flips. The mean of the two readings cancels the lag of the 20 ns averages.
+Sign-off runs it with 16 fixed-seed mismatch samples at each corner.
+
+The monitor compares the averages of CLKP and CLKN, so it flips where the
+two outputs' duties are equal. A duty error that both outputs share is
+therefore not seen by the monitor and lands directly in the figure. pll_outbuf therefore splits
+each output's pull-down between an lvt and a regular device, whose duty
+shifts from tt to ss cancel, and couples the two chains' last stages twice
+as strongly as before. Section 4 gives the flip points over the mismatch
+samples at each corner.
+
+8. Simulation cost
+==================
+
+The CPU time of each bench at each corner in the last whole run is given in
+section 4 (cpu_s). A duty run takes 31 to 35 CPU-seconds (measured by
+``time signoff sim`` of one sample at tt and ss). The budget of the plan is
+under 150 CPU-minutes for the whole sign-off and no single ngspice run over
+10 minutes at ss. The longest single runs are the ten-cycle and settling
+runs of the loop bench, about 85 s each at ss.
+
+9. Open items
+=============
+
+The pending list ``signoff/pending`` holds every row that is not met and
+every part of the specification that is not built yet, each with its reason.
+The main open parts are the logic (pll_ctrl with its cocotb bench and its
+flow), the drawn bank with its own analog configuration and the band edges
+re-measured on its extraction, and the four planted faults.
+
+The block benches were also run once, outside CI, at the corner crossings
+(slow transistors cold, fast transistors hot at 1.71 V, and transistors
+against passives), as recorded in the document Corner Crossings
+(``doc/crossings.rst``). There the AM-to-FM row is missed at all four
+crossings, because the tank amplitude follows the bias current's resistor
+corner and the crossing of the tuning curves leaves the window, and the
+output buffer gives no clock at ss_cold. Both are on the pending list.

@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# test_plots.py    phase-noise plot from a noise record
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.loopmodel import LoopParameters
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("make_plots", ROOT / "doc" / "plots" / "make_plots.py")
+make_plots = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(make_plots)
+
+LOOP = LoopParameters(icp_a=70e-6, r_ohm=30e3, c1_f=15e-12, c2_f=0.65e-12, kvco_hz_per_v=200e6, n=32,
+                      f_ref_hz=125e6, delay_s=1.5e-9)
+PUMP_HZ = np.geomspace(1e3, 1e8, 51)
+PUMP_A2 = np.full(PUMP_HZ.size, 2e-24)
+VCO_DBC = -115.0
+CORNER_HZ = 200e3
+KELVIN = 300.15
+
+
+def model_folder(tmp_path, pump_a2=PUMP_A2, jitter_scale=1.0):
+    """A model run folder with a printed figure list and a noise record."""
+    record = tmp_path / make_plots.NOISE_RECORD
+    record.parent.mkdir(parents=True)
+    noise.write_sources(record, VCO_DBC, CORNER_HZ, PUMP_HZ, pump_a2, KELVIN)
+    jitter = noise.jitter_parts(LOOP, VCO_DBC, CORNER_HZ, PUMP_HZ, pump_a2, KELVIN)["total"]
+    lines = [f"icp_ua = {LOOP.icp_a * 1e6:.6g}", f"r_kohm = {LOOP.r_ohm / 1e3:.6g}",
+             f"c1_pf = {LOOP.c1_f * 1e12:.6g}", f"c2_pf = {LOOP.c2_f * 1e12:.6g}",
+             f"kvco_lock_mhz_per_v = {LOOP.kvco_hz_per_v / 1e6:.6g}", f"loop_delay_ns = {LOOP.delay_s * 1e9:.6g}",
+             f"jitter_ps = {jitter * jitter_scale * 1e12:.6g}"]
+    (tmp_path / "command.log").write_text("\n".join(lines) + "\n")
+    return tmp_path, jitter
+
+
+# ============================================================================
+# Noise record
+# ============================================================================
+
+def test_spectra_add_up_to_the_printed_jitter(tmp_path):
+    folder, jitter = model_folder(tmp_path)
+    offset, spectra, total_ps = make_plots.noise_spectra(folder)
+    assert total_ps == pytest.approx(jitter * 1e12, rel=1e-4)
+    assert set(spectra) == {"vco", "pump", "r", "ref"}
+    assert offset[0] == pytest.approx(noise.JITTER_BAND_HZ[0])
+    assert offset[-1] == pytest.approx(noise.JITTER_BAND_HZ[1])
+
+    # the VCO flicker corner lifts the VCO alone, by (1 + corner / f)
+    plain = noise.source_spectra(LOOP, offset, VCO_DBC, 0.0, PUMP_HZ, PUMP_A2, KELVIN)
+    assert spectra["vco"][0] / plain["vco"][0] == pytest.approx(1 + CORNER_HZ / offset[0], rel=1e-3)
+    assert spectra["pump"] == pytest.approx(plain["pump"], rel=1e-3)
+
+
+def test_doubled_pump_density_doubles_the_pump_source(tmp_path):
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    _, single, _ = make_plots.noise_spectra(model_folder(tmp_path / "one")[0])
+    _, double, _ = make_plots.noise_spectra(model_folder(tmp_path / "two", pump_a2=2 * PUMP_A2)[0])
+    assert double["pump"] == pytest.approx(2 * single["pump"], rel=1e-6)
+    assert double["vco"] == pytest.approx(single["vco"], rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [0.98, 1.02])
+def test_jitter_off_by_two_percent_fails(tmp_path, scale):
+    folder, _ = model_folder(tmp_path, jitter_scale=scale)
+    with pytest.raises(make_plots.PlotError):
+        make_plots.noise_spectra(folder)
+
+
+def test_plot_is_written(tmp_path):
+    (tmp_path / "run").mkdir()
+    folder, _ = model_folder(tmp_path / "run")
+    make_plots.plot_noise(folder, tmp_path / "phase_noise.png")
+    size = (tmp_path / "phase_noise.png").stat().st_size
+    assert 0 < size < make_plots.MOST_BYTES
+
+
+# ============================================================================
+# Bad records
+# ============================================================================
+
+def test_missing_key_fails(tmp_path):
+    folder, _ = model_folder(tmp_path)
+    record = folder / make_plots.NOISE_RECORD
+    record.write_text(record.read_text().replace('"vco_corner_hz"', '"vco_corner"'))
+    with pytest.raises(noise.NoiseError, match="vco_corner_hz"):
+        make_plots.noise_spectra(folder)
+
+
+@pytest.mark.parametrize("text", ["", "{\"vco_white_1mhz_dbc\": ", "[1, 2]"])
+def test_garbled_record_fails(tmp_path, text):
+    folder, _ = model_folder(tmp_path)
+    (folder / make_plots.NOISE_RECORD).write_text(text)
+    with pytest.raises(noise.NoiseError):
+        make_plots.noise_spectra(folder)
+
+
+def test_absent_record_fails(tmp_path):
+    folder, _ = model_folder(tmp_path)
+    (folder / make_plots.NOISE_RECORD).unlink()
+    with pytest.raises(noise.NoiseError):
+        make_plots.noise_spectra(folder)
+
+
+def test_pump_sweep_short_of_the_band_fails(tmp_path):
+    folder, _ = model_folder(tmp_path)
+    record = folder / make_plots.NOISE_RECORD
+    noise.write_sources(record, VCO_DBC, CORNER_HZ, [1e5, 1e7], [1e-24, 1e-24], KELVIN)
+    with pytest.raises(noise.NoiseError):
+        make_plots.noise_spectra(folder)
