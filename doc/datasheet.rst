@@ -52,7 +52,8 @@ ff     ff      1.89 V   -40 °C      low
 ====== ======= ======== =========== ============================
 
 The frequency plan and the loop values as built are listed below. The loop
-was set from the measured oscillator gain, not from the plan's estimate.
+was set from the measured oscillator gain, not from the hand estimate of
+the architecture (4 GHz Sampling-Clock PLL: Architecture, section 2).
 
 =============================== ============================ ==============================
 Quantity                        Value                        Note
@@ -62,8 +63,8 @@ Division                        32 = 2 (CML) x 16 (TSPC)     fixed
 Output                          4.000 GHz                    CLKP and CLKN, 100 fF each
 Coil                            2 x 1.0 nH, 2.3 ohm each     25 fF at each end, Q about 11
 Tail current                    2.4 mA                       mirror of 24 from 100 uA
-Tank amplitude                  0.37 to 0.39 V per side      vco bench, all corners
-Oscillator gain at VCEN         196 to 245 MHz/V             vco bench, all corners
+Tank amplitude                  0.37 to 0.39 V per side      vco bench, CI run 60bfa66
+Oscillator gain at VCEN         196 to 245 MHz/V             vco bench, CI run 60bfa66
 Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
 Control range                   0.40 V to VDD - 0.40 V       band edges taken here
 Charge pump                     68 uA at tt                  7 units from the 20 uA IB_CP
@@ -73,10 +74,10 @@ Window half-width               0.23 of the tank amplitude   about 85 mV at tt
 Window centre                   replica source + 3 taps      about 68 mV above the replica
 =============================== ============================ ==============================
 
-The plan started from a 1.4 mA tail and 0.25 V per side. With the real
+The architecture started from a 1.4 mA tail and 0.25 V per side. With the real
 loads on the tank, the pair's and the loads' own AM-to-FM was larger than the
 varactor could cancel and the curves did not cross, so the tail was raised to
-2.4 mA and the varactor to 11 units a side (doc/failures.rst, section 1).
+2.4 mA and the varactor to 11 units a side (Design Failures, section 1).
 
 3. Blocks and ports
 ===================
@@ -172,8 +173,10 @@ thresholds are read from pll_window alone, driven at the measured tank
 amplitude, and the divider range from div2 and div16 alone, driven at the
 same amplitude.
 
-The tuning curves around the lock band at tt and the frequency change for a
-tail step are shown below.
+The plots of this datasheet are written by ``doc/plots/make_plots.py`` from
+the run folders of the CI run of commit 60bfa66. The tuning curves around
+the lock band at tt and the frequency change for a tail step are shown
+below.
 
 .. image:: plots/tuning_bands.png
 
@@ -266,7 +269,7 @@ The estimate leaves out the dividers, noise on VB and VCTRL acting through
 the varactors, tail noise through the residual AM-to-FM, kicks into the tail
 node, PFD timing noise and the pump's noise while only one switch is on. The
 pump dominates the estimate (about 0.78 ps of 0.81 ps at ss), against 0.4 ps
-in the plan's budget. Its largest source is the bias mirror of the pump's
+in the jitter budget of the architecture (section 5). Its largest source is the bias mirror of the pump's
 PMOS current, whose noise the 1 to 3.5 mirror ratio multiplies.
 
 The pump's small-signal gain near lock is about 17 % above its large-signal
@@ -295,12 +298,17 @@ samples at each corner.
 8. Simulation cost
 ==================
 
-The CPU time of each bench at each corner in the last whole run is given in
-section 4 (cpu_s). A duty run takes 31 to 35 CPU-seconds (measured by
-``time signoff sim`` of one sample at tt and ss). The budget of the plan is
-under 150 CPU-minutes for the whole sign-off and no single ngspice run over
-10 minutes at ss. The longest single runs are the ten-cycle and settling
-runs of the loop bench, about 85 s each at ss.
+The CPU time of each command bench at each corner is given in section 4
+(cpu_s): about 280 to 295 s for the oscillator bench, 185 to 195 s for the
+model bench and 285 to 300 s for the loop bench in the CI run of commit
+60bfa66. A duty run takes 31 to 35 CPU-seconds (``time signoff sim`` of one
+sample at tt and ss), and sign-off makes 48 of them. The whole CI run of that
+commit (build, sign-off and tests) took 8 min 52 s on 8 cores and 67 minutes
+of user CPU time, against the budget of 150 CPU-minutes. The longest
+single ngspice runs are the ten-cycle and settling runs of the loop bench,
+about 85 s each at ss in the loop bench's development runs, against the
+limit of 10 minutes. A whole run pinned to
+two cores has not been made.
 
 9. Open items
 =============
@@ -313,8 +321,7 @@ re-measured on its extraction, and the four planted faults.
 
 The block benches were also run once, outside CI, at the corner crossings
 (slow transistors cold, fast transistors hot at 1.71 V, and transistors
-against passives), as recorded in the document Corner Crossings
-(``doc/crossings.rst``). There the AM-to-FM row is missed at all four
+against passives), as recorded in the document Corner Crossings. There the AM-to-FM row is missed at all four
 crossings, because the tank amplitude follows the bias current's resistor
 corner and the crossing of the tuning curves leaves the window, and the
 output buffer gives no clock at ss_cold. Both are on the pending list.

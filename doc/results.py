@@ -150,7 +150,8 @@ def write(run, label):
            "amplitude_v", "kvco_mhz_per_v", "step_mv", "f_max_ghz", "cpu_s"]
     model = ["kvco_low_mhz_per_v", "kvco_centre_mhz_per_v", "kvco_high_mhz_per_v", "bandwidth_low_mhz",
              "bandwidth_centre_mhz", "bandwidth_high_mhz", "phase_margin_kvco110_deg", "icp_ua", "r_kohm", "c1_pf",
-             "c2_pf", "loop_delay_ns", "cpu_s"]
+             "c2_pf", "loop_delay_ns", "vco_isf_rms", "jitter_vco_ps", "jitter_pump_ps", "jitter_r_ps", "jitter_ref_ps",
+             "cpu_s"]
     loop = ["lock_band", "vctrl_lock_v", "kvco_lock_mhz_per_v", "tenref_first_phase_ps", "static_phase_ps",
             "settle_model_us", "cpu_s"]
     text = "\n\n".join([
