@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import ngspice
-from model.measure import MeasurementError, crossings, frequency
+from model.measure import MeasurementError, crossings, edge_list, frequency
 
 RATIO          = 32
 JUDGED_PERIODS = 6
@@ -29,21 +29,10 @@ STDCELLS       = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # Edge counting and judgement
 # ============================================================================
 
-def _edges(edges, name):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1:
-        raise MeasurementError(f"{name} edges must be a 1-D list")
-    if not np.all(np.isfinite(edges)):
-        raise MeasurementError(f"{name} edges hold nan or inf")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasurementError(f"{name} edges do not increase")
-    return edges
-
-
 def input_periods_per_feedback(fb_edges, input_edges):
     """Input rising edges inside each feedback period [fb[i], fb[i+1])."""
-    fb_edges = _edges(fb_edges, "feedback")
-    input_edges = _edges(input_edges, "input")
+    fb_edges = edge_list(fb_edges, "feedback edges", least=0)
+    input_edges = edge_list(input_edges, "input edges", least=0)
     if input_edges.size == 0:
         raise MeasurementError("no input edges")
     if fb_edges.size < 2:
@@ -82,8 +71,8 @@ def last_good(rungs, verdicts, good=None):
 
 def edge_delay(input_edges, fb_edges, period):
     """Mean delay from an input rising edge to each feedback rising edge, modulo the input period."""
-    input_edges = _edges(input_edges, "input")
-    fb_edges = _edges(fb_edges, "feedback")
+    input_edges = edge_list(input_edges, "input edges", least=0)
+    fb_edges = edge_list(fb_edges, "feedback edges", least=0)
     if not period > 0:
         raise MeasurementError("input period must be positive")
     if fb_edges.size == 0 or input_edges.size == 0:
@@ -108,7 +97,7 @@ def causal_delay(edge_lists, skipped=SKIPPED):
     """
     if len(edge_lists) < 2:
         raise MeasurementError("a delay needs two or more stages")
-    stages = [_edges(edges, f"stage {index}") for index, edges in enumerate(edge_lists)]
+    stages = [edge_list(edges, f"stage {index} edges", least=0) for index, edges in enumerate(edge_lists)]
     finals = stages[-1][skipped:]
     if finals.size == 0:
         raise MeasurementError("no output edges after start-up")

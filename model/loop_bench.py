@@ -277,22 +277,7 @@ def read_raw(path):
     marker = blob.find(b"Binary:\n")
     if marker < 0:
         raise BenchError(f"{path}: no binary section")
-    header = blob[:marker].decode("latin-1").splitlines()
-    fields = {}
-    names = []
-    in_variables = False
-    for line in header:
-        if in_variables:
-            parts = line.split()
-            if len(parts) >= 3 and parts[0].isdigit():
-                names.append(parts[1])
-                continue
-            in_variables = False
-        key, _, value = line.partition(":")
-        if key == "Variables":
-            in_variables = True
-        else:
-            fields[key.strip()] = value.strip()
+    fields, names = measure.raw_header(blob[:marker].decode("latin-1").splitlines())
     try:
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except (KeyError, ValueError):

@@ -2,6 +2,8 @@
 # measure.py    waveform measurements shared by the benches
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -9,41 +11,46 @@ class MeasurementError(ValueError):
     pass
 
 
-def _checked(time, value):
+# ============================================================================
+# Input checks
+# ============================================================================
+
+def waveform(time, value, error=MeasurementError):
+    """Time and value as float arrays, checked to be equal, finite and in increasing time."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value must be equal 1-D arrays of two or more points")
+        raise error("time and value must be equal 1-D arrays of two or more points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds nan or inf")
+        raise error("waveform holds nan or inf")
     if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
+        raise error("time does not increase")
     return time, value
 
 
-def _edges(edges, name, least=2):
+def _numbers(values, name, least, unit):
     try:
-        edges = np.asarray(edges, dtype=float)
+        values = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
-        raise MeasurementError(f"{name} is not a list of times") from None
-    if edges.ndim != 1 or edges.size < least:
-        raise MeasurementError(f"{name} needs {least} or more edges")
-    if not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name} is not a list of numbers") from None
+    if values.ndim != 1:
+        raise MeasurementError(f"{name} is not a 1-D list")
+    if values.size < least:
+        raise MeasurementError(f"{name} needs {least} or more {unit}")
+    if not np.all(np.isfinite(values)):
         raise MeasurementError(f"{name} holds nan or inf")
+    return values
+
+
+def edge_list(edges, name, least=2):
+    """Edge times as a float array, checked to be finite, increasing and no fewer than least."""
+    edges = _numbers(edges, name, least, "edges")
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError(f"{name} does not increase")
     return edges
 
 
 def _record(record, name, least=1):
-    try:
-        record = np.asarray(record, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} is not a list of numbers") from None
-    if record.ndim != 1 or record.size < least:
-        raise MeasurementError(f"{name} needs {least} or more cycles")
-    if not np.all(np.isfinite(record)):
-        raise MeasurementError(f"{name} holds nan or inf")
-    return record
+    return _numbers(record, name, least, "cycles")
 
 
 def _scalar(value, name):
@@ -57,6 +64,42 @@ def _scalar(value, name):
 
 
 # ============================================================================
+# Simulator files
+# ============================================================================
+
+def raw_header(lines):
+    """Header fields and variable names of an ngspice raw file, from the lines before its data."""
+    fields, names, listing = {}, [], False
+    for line in lines:
+        if listing:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1])
+                continue
+            listing = False
+        key, _, value = line.partition(":")
+        if key.strip() == "Variables":
+            listing = True
+        else:
+            fields[key.strip()] = value.strip()
+    return fields, names
+
+
+def read_columns(path, columns, least, stop, error=MeasurementError):
+    """A single-scale wrdata file as rows, checked for its columns, its length and its last time."""
+    path = Path(path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise error(f"{path}: {problem}") from None
+    if data.shape[1] != columns or data.shape[0] < least:
+        raise error(f"{path}: {data.shape} values, expected {least} or more rows of {columns} columns")
+    if data[-1, 0] < 0.999 * stop:
+        raise error(f"{path}: ends at {data[-1, 0]:.3e} s, before {stop:.3e} s")
+    return data
+
+
+# ============================================================================
 # Crossings and frequency
 # ============================================================================
 
@@ -64,7 +107,7 @@ def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level, linearly interpolated; edge is rise, fall or both."""
     if edge not in ("rise", "fall", "both"):
         raise MeasurementError(f"unknown edge {edge}")
-    time, value = _checked(time, value)
+    time, value = waveform(time, value)
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     rising = above[index + 1]
@@ -101,8 +144,8 @@ def phase_record(ref_edges, fb_edges):
     the loop model gives. Against each run's own reference edges the
     difference is the phase error, which is that change less the step.
     """
-    ref_edges = _edges(ref_edges, "reference edges")
-    fb_edges = _edges(fb_edges, "FB edges")
+    ref_edges = edge_list(ref_edges, "reference edges")
+    fb_edges = edge_list(fb_edges, "FB edges")
 
     after = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
     late, early = fb_edges[after] - ref_edges, fb_edges[after - 1] - ref_edges
@@ -126,8 +169,8 @@ def paired_difference(record_step, record_plain):
 
 def vco_periods_per_feedback(fb_edges, vco_edges):
     """VCO rising edges in each FB period, counted from an FB edge up to the next."""
-    fb_edges = _edges(fb_edges, "FB edges")
-    vco_edges = _edges(vco_edges, "VCO edges")
+    fb_edges = edge_list(fb_edges, "FB edges")
+    vco_edges = edge_list(vco_edges, "VCO edges")
     if vco_edges[0] > fb_edges[0] or vco_edges[-1] < fb_edges[-1]:
         raise MeasurementError("VCO edges do not span the FB edges")
     return np.diff(np.searchsorted(vco_edges, fb_edges))
@@ -150,7 +193,7 @@ def slips(fb_edges, vco_edges, ratio=32, difference=None, model=None, vco_period
     if difference.size != model.size:
         raise MeasurementError(f"difference of {difference.size} and model of {model.size} cycles")
     if vco_period is None:
-        vco_period = np.median(np.diff(_edges(vco_edges, "VCO edges")))
+        vco_period = np.median(np.diff(edge_list(vco_edges, "VCO edges")))
     vco_period = abs(_scalar(vco_period, "VCO period"))
     return miscounted + int(np.count_nonzero(np.abs(difference - model) > vco_period / 2))
 
@@ -184,7 +227,7 @@ def settle_time(time, error, tolerance, start=0.0, hold_fraction=0.25):
     start. A record that only enters the band near its end, for example
     ringing that happens to end on a zero crossing, is not taken as settled.
     """
-    time, error = _checked(time, error)
+    time, error = waveform(time, error)
     tolerance = abs(_scalar(tolerance, "tolerance"))
     start = float(start)
     if not np.isfinite(start) or start >= time[-1]:

@@ -333,19 +333,7 @@ def read_ascii_raw(path):
     head, marker, body = text.partition("\nValues:\n")
     if not marker:
         raise NoiseError(f"{path}: no Values section")
-    fields, names, listing = {}, [], False
-    for line in head.splitlines():
-        if listing:
-            parts = line.split()
-            if len(parts) >= 2 and parts[0].isdigit():
-                names.append(parts[1])
-                continue
-            listing = False
-        key, _, value = line.partition(":")
-        if key.strip() == "Variables":
-            listing = True
-        else:
-            fields[key.strip()] = value.strip()
+    fields, names = measure.raw_header(head.splitlines())
     try:
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except (KeyError, ValueError):
@@ -542,13 +530,7 @@ def coil_half_h(text=None):
 
 
 def read_tank(folder, stop_s):
-    path = Path(folder) / "tank.txt"
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise NoiseError(f"{path}: {error}") from None
-    if data.shape[1] != 4 or data.shape[0] < 1000 or data[-1, 0] < 0.999 * stop_s:
-        raise NoiseError(f"{path}: {data.shape} values ending at {data[-1, 0]:.3g} s, not a whole run")
+    data = measure.read_columns(Path(folder) / "tank.txt", 4, 1000, stop_s, NoiseError)
     keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
     return data[keep, 0], data[keep, 1], data[keep, 2]
 

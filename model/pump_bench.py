@@ -38,13 +38,7 @@ class PumpError(RuntimeError):
 
 def charge(time, current, start, stop):
     """Integral of current from start to stop, with the ends interpolated."""
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise PumpError("time and current must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise PumpError("charge record holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise PumpError("time does not increase")
+    time, current = measure.waveform(time, current, PumpError)
     if not time[0] <= start < stop <= time[-1]:
         raise PumpError(f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
     inside = (time > start) & (time < stop)

@@ -118,15 +118,7 @@ wrdata tank.txt v(OUTP) v(OUTN) v(VCTRL)
 
 
 def _table(folder, stop):
-    path = Path(folder) / "tank.txt"
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from error
-    if data.shape[1] != 4 or data.shape[0] < 100:
-        raise BenchError(f"{path}: {data.shape} values, expected 4 columns")
-    if data[-1, 0] < 0.999 * stop:
-        raise BenchError(f"{path}: ends at {data[-1, 0]:.3e} s, before {stop:.3e} s")
+    data = measure.read_columns(Path(folder) / "tank.txt", 4, 100, stop, BenchError)
     return {"time": data[:, 0], "outp": data[:, 1], "outn": data[:, 2], "vctrl": data[:, 3]}
 
 

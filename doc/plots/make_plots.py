@@ -104,6 +104,15 @@ def save(figure, path):
     print(f"wrote {path} ({size // 1000} kB)")
 
 
+def finish(figure, axes, path, xlabel, ylabel, title, legend_at="best", grid="major"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, loc=legend_at)
+    axes.grid(alpha=0.3, which=grid)
+    save(figure, path)
+
+
 # ============================================================================
 # Tuning curves
 # ============================================================================
@@ -147,13 +156,9 @@ def plot_bands(data, path):
         axes.axvline(edge, color="0.4", ls="--", lw=0.8, label="window edges" if index == 0 else None)
     axes.axvline(data["vcen_v"], color="0.4", ls=":", lw=0.8, label="VCEN")
     axes.axhline(4.0, color="0.6", lw=0.6)
-    axes.set_xlabel("VCTRL (V)")
-    axes.set_ylabel("Frequency (GHz)")
-    axes.set_title(f"Bands at {CORNER}: end points measured, band {int(data['shape_band'])}'s shape between them",
-                   fontsize=9)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.grid(alpha=0.3)
-    save(figure, path)
+    finish(figure, axes, path, "VCTRL (V)", "Frequency (GHz)",
+           f"Bands at {CORNER}: end points measured, band {int(data['shape_band'])}'s shape between them",
+           legend_at="upper left")
 
 
 def plot_crossing(data, path):
@@ -165,12 +170,8 @@ def plot_crossing(data, path):
     axes.axvspan(data["edge_low_v"], data["edge_high_v"], color="0.9", label="window")
     axes.axvline(data["vcen_v"], color="0.4", ls=":", lw=0.8, label="VCEN")
     axes.plot([data["crossing_v"]], [0], "r*", ms=9, label="crossing")
-    axes.set_xlabel("VCTRL (V)")
-    axes.set_ylabel("Frequency change (%)")
-    axes.set_title(f"Band {int(data['lock_band'])} at {CORNER}: tail current stepped \u00b110 %", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    save(figure, path)
+    finish(figure, axes, path, "VCTRL (V)", "Frequency change (%)",
+           f"Band {int(data['lock_band'])} at {CORNER}: tail current stepped \u00b110 %")
 
 
 # ============================================================================
@@ -196,12 +197,7 @@ def plot_settling(folder, path):
     for level in (-loop_bench.SETTLE_TOL_S, loop_bench.SETTLE_TOL_S):
         axes.axhline(level * 1e12, color="0.5", ls=":", lw=0.8)
     axes.axvline(settle_us, color="r", lw=0.8, label=f"settled, {settle_us:.3f} us")
-    axes.set_xlabel("Time (us)")
-    axes.set_ylabel("FB minus REF (ps)")
-    axes.set_title(f"Settling run at {CORNER}, 1 ns and 20 mV from lock", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    save(figure, path)
+    finish(figure, axes, path, "Time (us)", "FB minus REF (ps)", f"Settling run at {CORNER}, 1 ns and 20 mV from lock")
 
 
 def plot_step(folder, path):
@@ -219,12 +215,8 @@ def plot_step(folder, path):
     axes.plot(cycle, measured, "o-", ms=4, label="transistors, paired difference")
     axes.plot(cycle, model, "s--", ms=4, mfc="none", label="sampled model")
     axes.axhline(step_ps, color="0.6", lw=0.6)
-    axes.set_xlabel("Reference cycle after the step")
-    axes.set_ylabel("FB edge shift (ps)")
-    axes.set_title(f"Response to a {step_ps:.0f} ps reference step at {CORNER}", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    save(figure, path)
+    finish(figure, axes, path, "Reference cycle after the step", "FB edge shift (ps)",
+           f"Response to a {step_ps:.0f} ps reference step at {CORNER}")
 
 
 # ============================================================================
@@ -259,13 +251,8 @@ def plot_noise(folder, path):
     axes.semilogx(offset, 10 * np.log10(sum(spectra.values()) / 2), "k", lw=1.4,
                   label=f"total, {jitter_ps:.3f} ps rms")
     axes.set_ylim(-170, -80)
-    axes.set_xlabel("Offset from 4 GHz (Hz)")
-    axes.set_ylabel("Phase noise (dBc/Hz)")
-    axes.set_title(f"Output phase noise by source at {CORNER}, estimates from ISF, .noise and the loop model",
-                   fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3, which="both")
-    save(figure, path)
+    finish(figure, axes, path, "Offset from 4 GHz (Hz)", "Phase noise (dBc/Hz)",
+           f"Output phase noise by source at {CORNER}, estimates from ISF, .noise and the loop model", grid="both")
 
 
 # ============================================================================
