@@ -307,8 +307,9 @@ commit (build, sign-off and tests) took 8 min 52 s on 8 cores and 67 minutes
 of user CPU time, against the budget of 150 CPU-minutes. The longest
 single ngspice runs are the ten-cycle and settling runs of the loop bench,
 about 85 s each at ss in the loop bench's development runs, against the
-limit of 10 minutes. A whole run pinned to
-two cores has not been made.
+limit of 10 minutes. A whole sign-off run of commit 2cd21eb pinned to two
+cores (``taskset -c 0,1 signoff run signoff/pll.toml``) took 34 min 47 s and
+ended in the same verdict with the same figures.
 
 9. Open items
 =============
