@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS   := $(basename $(notdir $(wildcard xschem/pll_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all setup schematics netlist loop test signoff crossings clean
+.PHONY: all setup netlist loop test signoff crossings clean
 
 all: netlist
 
@@ -21,15 +21,6 @@ build/setup.stamp: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
-
-# ============================================================================
-# Schematics
-# ============================================================================
-
-# Rewrites the generated xschem/pll_*.sch and .sym from xschem/generate/.
-schematics:
-	@for script in $(filter-out __init__ sheet,$(basename $(notdir $(wildcard xschem/generate/*.py)))); do \
-	    echo "xschem/generate/$$script.py"; $(PYTHON) -m xschem.generate.$$script || exit 1; done
 
 # ============================================================================
 # Netlists

@@ -82,8 +82,8 @@ varactor could cancel and the curves did not cross, so the tail was raised to
 3. Blocks and ports
 ===================
 
-Each leaf block is one xschem schematic in ``xschem/``, written by its
-generator in ``xschem/generate/`` and netlisted to SPICE with xschem. The
+Each leaf block is one xschem schematic in ``xschem/``, netlisted to SPICE
+with xschem. The
 level ``pll_vco`` (core, bank, coil and wire loads) and the top level
 ``pll_top`` (every block with estimated wire loads on the nets between them)
 are hand-written SPICE in ``spice/``. The blocks and their ports are listed

@@ -85,19 +85,19 @@ Two commands do all the set-up on a fresh machine (Python packages from
 | Command | What it does |
 |---|---|
 | `make loop` | the loop bench at tt: band choice, settling run, ten-cycle transistor runs, power |
-| `make test` | the measurement, model, netlist and generator tests (pytest) |
+| `make test` | the measurement, model and netlist tests (pytest) |
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run`, and
 `make crossings` runs the block benches once at the corner crossings, outside
 CI (`benches/crossings.toml`, results in `doc/crossings.rst`). The
-schematics in `xschem/` are written by the scripts in `xschem/generate/`
-(`make schematics`), and `make netlist` turns them into SPICE with xschem.
+schematics in `xschem/` are the sources, and `make netlist` turns them into
+SPICE with xschem.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one schematic and symbol per block, and their generators |
+| xschem/ | one schematic and symbol per block |
 | spice/ | the pll_vco and pll_top levels, the coil model, the phase-domain VCO, behavioural stand-ins |
 | benches/ | ngspice decks |
 | model/ | loop model, measurements and the command benches |
