@@ -381,13 +381,14 @@ VWCLK   wclk   0  0
 IAUX    vdd    ibaux 10u
 VCB     vcb    0  DC {vctrl_v:.6f} AC 1
 xbank   tank tank vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
-xwin    vdd 0 tank tank vcb ibaux wclk vb vcen hi mid lo  pll_window
+xwin    vdd 0 vdd tank tank vcb ibaux wclk 0 vb vcen hi mid lo  pll_window
 VUP     up     0  0
 VUPB    upb    0  {vdd}
 IICP    vdd    ibcp 20u
 VCP     vcp    0  DC {vctrl_v:.6f} AC 1
 VPRE    vpre   0  {vcen_v:.6f}
-xcp     vdd 0 up upb up upb ibcp 0 vpre vcp          pll_cp
+{ngspice.trim_sources(vdd)}
+xcp     vdd 0 up upb up upb ibcp t0 t1 t2 t3 t4 0 vpre vcp  pll_cp
 .control
 {CONTROL}
 ac lin 3 5meg 20meg
@@ -416,7 +417,8 @@ CREF    ref    0  20f
 VPRE    vpre   0  {vcen_v:.6f}
 xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibaux       pll_bias
 xpfd    vdd 0 ref fb up upb dn dnb                 pll_pfd
-xcp     vdd 0 up upb dn dnb ibcp 0 vpre vctrl       pll_cp
+{ngspice.trim_sources(vdd)}
+xcp     vdd 0 up upb dn dnb ibcp t0 t1 t2 t3 t4 0 vpre vctrl  pll_cp
 xlpf    vctrl 0                                    pll_lpf
 xphase  vctrl fb vdd 0 pll_phase_vco f_lock={F_OUT:.6e} v_lock={fit["v_lock"]:.6f} kvco={fit["kvco"]:.6e}
 + kvco2={fit["kvco2"]:.6e} ratio={RATIO} f_ref={F_REF:.6e} c_vctrl={c_vctrl_f:.4e} edge={SETTLE_EDGE_S:.3e}
@@ -445,9 +447,11 @@ VEN     en     0  {vdd}
 VPRESET preset 0  0
 VRSTB   rstb   0  {vdd}
 VWCLK   wclk   0  0
+VACLK   aclk   0  0
 VDCLK   dclk   0  0
 {band_sources(vdd, band)}
-xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 wclk dclk clkp clkn fb vctrl vcen
+{ngspice.trim_sources(vdd)}
+xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 wclk aclk dclk clkp clkn fb vctrl vcen
 + vc_hi vc_mid vc_lo duty_hi pll_top
 CLOADP  clkp   0  100f
 CLOADN  clkn   0  100f

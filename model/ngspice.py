@@ -16,8 +16,16 @@ FAILURES = re.compile(r"(?i)(^error|\berror:|measure.*failed|failed!|timestep to
                       r"could not find a valid modelname|unknown subckt|doAnalyses: )")
 
 
+MID_TRIM = 16
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def trim_sources(vdd, code=MID_TRIM):
+    """Held trim bits T0 to T4, as the logic holds them."""
+    return "\n".join(f"VT{bit} T{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in range(5))
 
 
 @dataclass

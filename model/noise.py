@@ -460,11 +460,13 @@ VDD    VDD    0  {vdd}
 VSS    VSS    0  0
 VEN    EN     0  {vdd}
 VCLK   CLK    0  0
+VACLK  ACLK   0  0
 VCT    VCTRL  0  {vctrl_v:.6f}
 {bits}
+{ngspice.trim_sources(vdd)}
 xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBAUX                    pll_bias
-xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 OUTP OUTN           pll_vco
-xwin   VDD VSS OUTP OUTN VCTRL IBAUX CLK VB VCEN VCHI VCMID VCLO  pll_window
+xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
+xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO  pll_window
 XDCP   IBCP IBCP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * tank held, currents read through unit transresistances
@@ -489,7 +491,7 @@ def pump_noise_deck(corner, vctrl_v):
     """Pump with UP and DN both on, as during the reset pulse, VCTRL held."""
     vdd = corner.vdd
     body = pump_bench.bias_lines(vdd) + [
-        "XCP VDD 0 UP UPB DN DNB IBPUMP PRESET VPRE VCTRL pll_cp",
+        "XCP VDD 0 UP UPB DN DNB IBPUMP T0 T1 T2 T3 T4 PRESET VPRE VCTRL pll_cp",
         f"VUP UP 0 {vdd}",
         "VUPB UPB 0 0",
         f"VDN DN 0 {vdd}",

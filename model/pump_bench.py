@@ -98,7 +98,8 @@ def worst_mismatch_pct(i_up, i_dn):
 def bias_lines(vdd):
     lines = [f"VDD VDD 0 {vdd}",
              "XB VDD 0 VDD IBCP IBVCO IBDIV IBBUF IBAUX pll_bias",
-             "VIB IBCP IBPUMP 0"]
+             "VIB IBCP IBPUMP 0",
+             ngspice.trim_sources(vdd)]
     for net, units in LOADS.items():
         lines.append(f"VM{net} {net} {net}D 0")
         lines.append(f"XL{net} {net}D {net}D 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 mult={units} m={units}")
@@ -117,7 +118,7 @@ def transient_deck(corner, vctrl, lead):
         "RREF REFS REF 50",
         "RFB FBS FB 50",
         "XPFD VDD 0 REF FB UP UPB DN DNB pll_pfd",
-        "XCP VDD 0 UP UPB DN DNB IBPUMP PRESET VPRE VCTRL pll_cp",
+        "XCP VDD 0 UP UPB DN DNB IBPUMP T0 T1 T2 T3 T4 PRESET VPRE VCTRL pll_cp",
         "VPRESET PRESET 0 0",
         f"VVPRE VPRE 0 {VCTRL_MID}",
         f"VCTRL VCTRL 0 {vctrl}",
@@ -134,7 +135,7 @@ def static_deck(corner, vctrl_values):
     """Bias and idle pump at each VCTRL: leakage into VCTRL and the bias currents."""
     vdd = corner.vdd
     body = bias_lines(vdd) + [
-        "XCP VDD 0 0 UPB 0 DNB IBPUMP 0 VPRE VCTRL pll_cp",
+        "XCP VDD 0 0 UPB 0 DNB IBPUMP T0 T1 T2 T3 T4 0 VPRE VCTRL pll_cp",
         f"VUPB UPB 0 {vdd}",
         f"VDNB DNB 0 {vdd}",
         f"VVPRE VPRE 0 {VCTRL_MID}",

@@ -269,6 +269,10 @@ def _bits(code):
     return " ".join("VDD" if code >> bit & 1 else "0" for bit in range(5))
 
 
+def _trim_bits(code=ngspice.MID_TRIM):
+    return _bits(code)
+
+
 def deck(corner, lock_band, bank_parts):
     """Every part on its own pair of tank drives, bias shared through ideal copies."""
     cells = "\n".join(f".subckt tank_{name} {' '.join(BANK_PORTS)}\n" + "\n".join(lines) + f"\n.ends tank_{name}"
@@ -296,7 +300,7 @@ EVB     vbank  0       vb    0  1
 {drives}
 
 * parts
-xcore   tp_core tn_core ibcore 0                                           pll_vco_core
+xcore   tp_core tn_core ibcore {_trim_bits()} 0                            pll_vco_core
 xvar    tp_varactor tn_varactor vctrl vbank {_bits(0)} VDD 0               tank_varactor
 xsw0    tp_switched_0 tn_switched_0 vctrl vbank {_bits(0)} VDD 0           tank_switched
 xsw     tp_switched tn_switched vctrl vbank {_bits(lock_band)} VDD 0       tank_switched
@@ -306,7 +310,7 @@ xbank   tp_bank_0 tn_bank_0 vctrl vbank {_bits(0)} VDD 0                   pll_v
 xdiv2   VDD 0 tp_div2 tn_div2 d2p d2n ibdiv                                pll_div2
 xdiv16  VDD 0 d2p d2n VDD fb                                               pll_div16
 xbuf    VDD 0 tp_outbuf tn_outbuf ibbuf clkp clkn                          pll_outbuf
-xwin    VDD 0 tp_window tn_window vctrl ibwin 0 vb vcen hi mid lo          pll_window
+xwin    VDD 0 VDD tp_window tn_window vctrl ibwin 0 0 vb vcen hi mid lo    pll_window
 
 * next stages
 CFB     fb     0       5f

@@ -78,7 +78,9 @@ VSS    VSS    0       0
 VEN    EN     0       {vdd}
 VRSTB  RSTB   0       {vdd}
 VCLK   CLK    0       0
+VACLK  ACLK   0       0
 {bits}
+{ngspice.trim_sources(vdd)}
 
 * control voltage through the filter's own impedance
 VCT    VCS    0       {_pwl(vctrl_points)}
@@ -90,8 +92,8 @@ ISTEP  0      IBVCO   {_pwl(tail_points)}
 
 * blocks
 xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBAUX                    pll_bias
-xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 OUTP OUTN           pll_vco
-xwin   VDD VSS OUTP OUTN VCTRL IBAUX CLK VB VCEN VCHI VCMID VCLO  pll_window
+xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
+xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
 xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf

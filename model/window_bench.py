@@ -164,7 +164,7 @@ CHI  vc_hi  0 10f
 CMI  vc_mid 0 10f
 CLO  vc_lo  0 10f
 
-XDUT vdd vss outp outn vctrl ib clk vb vcen vc_hi vc_mid vc_lo pll_window
+XDUT vdd vss vdd outp outn vctrl ib clk 0 vb vcen vc_hi vc_mid vc_lo pll_window
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 
 .include pll_vco.spice
 
-.subckt pll_top VDD VSS REF EN PRESET DIV_RSTB B0 B1 B2 B3 B4 WCLK DCLK
+.subckt pll_top VDD VSS REF EN PRESET DIV_RSTB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 WCLK ACLK DCLK
 + CLKP CLKN FB VCTRL VCEN VC_HI VC_MID VC_LO DUTY_HI
 
 * ============================================================================
@@ -13,13 +13,13 @@
 
 xbias   VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_AUX                   pll_bias
 xpfd    VDD VSS REF FB UP UPB DN DNB                                   pll_pfd
-xcp     VDD VSS UP UPB DN DNB IB_CP PRESET VCEN VCTRL                  pll_cp
+xcp     VDD VSS UP UPB DN DNB IB_CP T0 T1 T2 T3 T4 PRESET VCEN VCTRL   pll_cp
 xlpf    VCTRL VSS                                                      pll_lpf
-xvco    VDD VSS IB_VCO VCTRL VB B0 B1 B2 B3 B4 OUTP OUTN               pll_vco
+xvco    VDD VSS IB_VCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN pll_vco
 xdiv2   VDD VSS OUTP OUTN DIV2P DIV2N IB_DIV                           pll_div2
 xdiv16  VDD VSS DIV2P DIV2N DIV_RSTB FB                                pll_div16
 xbuf    VDD VSS OUTP OUTN IB_BUF CLKP CLKN                             pll_outbuf
-xwin    VDD VSS OUTP OUTN VCTRL IB_AUX WCLK VB VCEN VC_HI VC_MID VC_LO  pll_window
+xwin    VDD VSS EN OUTP OUTN VCTRL IB_AUX WCLK ACLK VB VCEN VC_HI VC_MID VC_LO pll_window
 xduty   VDD VSS CLKP CLKN DCLK IB_AUX DUTY_HI                          pll_duty_mon
 
 * ============================================================================
@@ -66,7 +66,13 @@ CWB1     B1       VSS   22f
 CWB2     B2       VSS   22f
 CWB3     B3       VSS   22f
 CWB4     B4       VSS   22f
+CWT0     T0       VSS   22f
+CWT1     T1       VSS   22f
+CWT2     T2       VSS   22f
+CWT3     T3       VSS   22f
+CWT4     T4       VSS   22f
 CWWCLK   WCLK     VSS   22f
+CWACLK   ACLK     VSS   22f
 CWDCLK   DCLK     VSS   22f
 CWVCHI   VC_HI    VSS   22f
 CWVCMID  VC_MID   VSS   22f

@@ -4,8 +4,8 @@
 
 .include pll_coil.spice
 
-.subckt pll_vco VDD VSS IB VCTRL VB B0 B1 B2 B3 B4 OUTP OUTN
-xcore  OUTP OUTN IB VSS                                  pll_vco_core
+.subckt pll_vco VDD VSS IB VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN
+xcore  OUTP OUTN IB T0 T1 T2 T3 T4 VSS                   pll_vco_core
 xbank  OUTP OUTN VCTRL VB B0 B1 B2 B3 B4 VDD VSS        pll_vco_bank
 xcoil  OUTP OUTN VDD VSS                                 pll_coil
 

@@ -12,14 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 PORTS = {
     "pll_bias":     "VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_AUX",
     "pll_pfd":      "VDD VSS REF FB UP UPB DN DNB",
-    "pll_cp":       "VDD VSS UP UPB DN DNB IB PRESET VPRE VCTRL",
+    "pll_cp":       "VDD VSS UP UPB DN DNB IB T0 T1 T2 T3 T4 PRESET VPRE VCTRL",
     "pll_lpf":      "VCTRL VSS",
-    "pll_vco_core": "OUTP OUTN IB VSS",
+    "pll_vco_core": "OUTP OUTN IB T0 T1 T2 T3 T4 VSS",
     "pll_vco_bank": "OUTP OUTN VCTRL VB B0 B1 B2 B3 B4 VDD VSS",
     "pll_div2":     "VDD VSS CKP CKN OUTP OUTN IB",
     "pll_div16":    "VDD VSS INP INN RSTB FB",
     "pll_outbuf":   "VDD VSS INP INN IB CLKP CLKN",
-    "pll_window":   "VDD VSS OUTP OUTN VCTRL IB CLK VB VCEN VC_HI VC_MID VC_LO",
+    "pll_window":   "VDD VSS EN OUTP OUTN VCTRL IB CLK ACLK VB VCEN VC_HI VC_MID VC_LO",
     "pll_duty_mon": "VDD VSS CLKP CLKN CLK IB DUTY_HI",
 }
 

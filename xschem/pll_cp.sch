@@ -17,6 +17,11 @@ C {iopin.sym} -400 -10 0 0 {name=p7 lab=IB}
 C {ipin.sym} -400 30 0 0 {name=p8 lab=PRESET}
 C {iopin.sym} -400 70 0 0 {name=p9 lab=VPRE}
 C {iopin.sym} -400 110 0 0 {name=p10 lab=VCTRL}
+C {ipin.sym} -400 150 0 0 {name=p11 lab=T0}
+C {ipin.sym} -400 190 0 0 {name=p12 lab=T1}
+C {ipin.sym} -400 230 0 0 {name=p13 lab=T2}
+C {ipin.sym} -400 270 0 0 {name=p14 lab=T3}
+C {ipin.sym} -400 310 0 0 {name=p15 lab=T4}
 T {Reference and preset gating} -40 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MB1 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=IB}

@@ -11,6 +11,11 @@ C {iopin.sym} -400 -250 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -400 -210 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -400 -170 0 0 {name=p3 lab=IB}
 C {iopin.sym} -400 -130 0 0 {name=p4 lab=VSS}
+C {ipin.sym} -400 -90 0 0 {name=p5 lab=T0}
+C {ipin.sym} -400 -50 0 0 {name=p6 lab=T1}
+C {ipin.sym} -400 -10 0 0 {name=p7 lab=T2}
+C {ipin.sym} -400 30 0 0 {name=p8 lab=T3}
+C {ipin.sym} -400 70 0 0 {name=p9 lab=T4}
 T {Cross-coupled pair} -40 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=OUTP}
