@@ -381,7 +381,7 @@ VWCLK   wclk   0  0
 IAUX    vdd    ibaux 10u
 VCB     vcb    0  DC {vctrl_v:.6f} AC 1
 xbank   tank tank vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
-xwin    vdd 0 vdd tank tank vcb ibaux wclk 0 vb vcen hi mid lo  pll_window
+xwin    vdd 0 vdd tank tank vcb ibaux wclk 0 vb vcen hi mid lo amphi amplo  pll_window
 VUP     up     0  0
 VUPB    upb    0  {vdd}
 IICP    vdd    ibcp 20u
@@ -452,7 +452,7 @@ VDCLK   dclk   0  0
 {band_sources(vdd, band)}
 {ngspice.trim_sources(vdd)}
 xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 wclk aclk dclk clkp clkn fb vctrl vcen
-+ vc_hi vc_mid vc_lo duty_hi pll_top
++ vc_hi vc_mid vc_lo duty_hi amp_hi amp_lo pll_top
 CLOADP  clkp   0  100f
 CLOADN  clkn   0  100f
 """

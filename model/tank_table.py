@@ -310,7 +310,7 @@ xbank   tp_bank_0 tn_bank_0 vctrl vbank {_bits(0)} VDD 0                   pll_v
 xdiv2   VDD 0 tp_div2 tn_div2 d2p d2n ibdiv                                pll_div2
 xdiv16  VDD 0 d2p d2n VDD fb                                               pll_div16
 xbuf    VDD 0 tp_outbuf tn_outbuf ibbuf clkp clkn                          pll_outbuf
-xwin    VDD 0 VDD tp_window tn_window vctrl ibwin 0 0 vb vcen hi mid lo    pll_window
+xwin    VDD 0 VDD tp_window tn_window vctrl ibwin 0 0 vb vcen hi mid lo amphi amplo    pll_window
 
 * next stages
 CFB     fb     0       5f

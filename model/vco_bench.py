@@ -93,7 +93,7 @@ ISTEP  0      IBVCO   {_pwl(tail_points)}
 * blocks
 xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBAUX                    pll_bias
 xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
-xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO  pll_window
+xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
 xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf

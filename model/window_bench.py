@@ -2,6 +2,7 @@
 # window_bench.py    window thresholds of pll_window alone
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -164,7 +165,7 @@ CHI  vc_hi  0 10f
 CMI  vc_mid 0 10f
 CLO  vc_lo  0 10f
 
-XDUT vdd vss vdd outp outn vctrl ib clk 0 vb vcen vc_hi vc_mid vc_lo pll_window
+XDUT vdd vss vdd outp outn vctrl ib clk 0 vb vcen vc_hi vc_mid vc_lo amp_hi amp_lo pll_window
 
 .control
 set num_threads=1
@@ -221,17 +222,170 @@ def thresholds(corner, folder, amplitude_v, frequency_hz):
 
 
 # ============================================================================
+# Amplitude comparators
+# ============================================================================
+
+TARGET_FRACTION  = 0.21
+BAND_HIGH        = 1.035
+BAND_LOW         = 0.965
+ACLK_PERIOD      = 10e-9
+ACLK_HIGH        = 4e-9
+ACLK_DELAY       = 2e-9
+TANK_HZ          = 4.0e9
+AMP_STEPS        = 20
+AMP_TIMELINE     = (
+    # start, stop, amplitude over target at start and stop, test point
+    (0.0,     60e-9, 0.90, 0.90, "below"),
+    (60e-9,  210e-9, 0.93, 0.99, None),
+    (210e-9, 250e-9, 1.00, 1.00, "inside"),
+    (250e-9, 400e-9, 1.01, 1.07, None),
+    (400e-9, 440e-9, 1.10, 1.10, "above"),
+)
+AMP_SETTLE       = 20e-9
+AMP_OUTPUTS      = ("amp_hi", "amp_lo")
+
+
+def envelope(timeline=AMP_TIMELINE):
+    """PWL points of the amplitude over target, as (time, ratio)."""
+    points = []
+    for start, stop, first, last, _ in timeline:
+        if stop <= start or (points and start < points[-1][0]):
+            raise ValueError(f"timeline segment {start} to {stop} out of order")
+        if points and start == points[-1][0]:
+            start += 1e-9
+        points += [(start, first), (stop, last)]
+    return points
+
+
+def ratio_at(times, timeline=AMP_TIMELINE):
+    """Amplitude over target at each time."""
+    points = envelope(timeline)
+    return np.interp(times, [t for t, _ in points], [r for _, r in points])
+
+
+def test_point(times, timeline=AMP_TIMELINE, settle=AMP_SETTLE):
+    """The test point (below, inside, above) that holds each time, or None while ramping or settling."""
+    names = []
+    for time in np.atleast_1d(times):
+        name = None
+        for start, stop, first, last, point in timeline:
+            if point and start + min(settle, 0.5 * (stop - start)) <= time < stop:
+                name = point
+        names.append(name)
+    return names
+
+
+def amplitude_deck(corner, steps_per_cycle=AMP_STEPS):
+    """pll_window biased from pll_bias, its tank pins driven by a 4 GHz source of stepped and ramped amplitude."""
+    vdd = corner.vdd
+    target = TARGET_FRACTION * vdd
+    stop = AMP_TIMELINE[-1][1]
+    edges = ACLK_DELAY + ACLK_PERIOD * np.arange(int((stop - ACLK_DELAY) / ACLK_PERIOD))
+    points = " ".join(f"{time:.6e} {ratio * target:.6f}" for time, ratio in envelope())
+
+    body = f"""
+.option temp={corner.temp} interp
+VDD  vdd  0 {vdd}
+VSS  vss  0 0
+VEN  en   0 {vdd}
+
+* bias, the monitor's diode shares IB_AUX
+xbias vdd vss en ib_cp ib_vco ib_div ib_buf ib_aux pll_bias
+XDCP ib_cp  ib_cp  vss vss sky130_fd_pr__nfet_01v8 L=1 W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XDVC ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6 nrd=0.029 nrs=0.029
+XDDV ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 L=1 W=5  nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 nrd=0.058 nrs=0.058
+XDBF ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XDDM ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 L=1 W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+VIB  ib_aux ib    0
+
+* tank, 50 ohm differential around VDD
+VENV env  0 PWL({points})
+BTP  tp   0 V = v(vdd) + v(env) * sin(2 * pi * {TANK_HZ} * time)
+BTN  tn   0 V = v(vdd) - v(env) * sin(2 * pi * {TANK_HZ} * time)
+RTP  tp   outp 25
+RTN  tn   outn 25
+
+* clocks and control voltage
+VCK  ck   0 PULSE(0 {vdd} {ACLK_DELAY} 100p 100p {ACLK_HIGH - 100e-12} {ACLK_PERIOD})
+RCK  ck   aclk 50
+VCT  vctrl 0 {0.45 * vdd}
+
+* logic inputs
+CAH  amp_hi 0 10f
+CAL  amp_lo 0 10f
+CHI  vc_hi  0 10f
+CMI  vc_mid 0 10f
+CLO  vc_lo  0 10f
+
+XDUT vdd vss en outp outn vctrl ib 0 aclk vb vcen vc_hi vc_mid vc_lo amp_hi amp_lo pll_window
+
+.control
+set num_threads=1
+tran 0.1n {stop} 0 {1 / (steps_per_cycle * TANK_HZ)}
+wrdata amplitude.txt v(amp_hi) v(amp_lo) i(VIB)
+meas tran ib_window_a avg i(VIB) from=0 to={stop}
+print ib_window_a
+echo amplitude_done = 1
+.endc
+"""
+    return ngspice.deck("pll_window amplitude thresholds", corner, body), edges
+
+
+def amp_table_errors(ratios, hi, lo, points, flip_high, flip_low):
+    """Held decisions off the AMP_HI and AMP_LO truth table, one for each output that never flips,
+    one for flips out of order, and one for each test point never held."""
+    ratios, hi = _checked_decisions(ratios, hi)
+    _, lo = _checked_decisions(ratios, lo)
+    if len(points) != ratios.size:
+        raise MeasurementError("one test point name is needed for each decision")
+    expected = {"below": (0, 1), "inside": (0, 0), "above": (1, 0)}
+    errors = int(np.isnan(flip_high)) + int(np.isnan(flip_low))
+    if not errors and not flip_low < flip_high:
+        errors += 1
+    for name, (want_hi, want_lo) in expected.items():
+        held = np.array([point == name for point in points])
+        if not held.any():
+            errors += 1
+        errors += int(np.count_nonzero(held & ((hi != want_hi) | (lo != want_lo))))
+    return errors
+
+
+def band_pct(flip_ratio):
+    """Threshold over target, less 100 %."""
+    return 100.0 * (flip_ratio - 1.0)
+
+
+def amplitude_thresholds(corner, folder):
+    """AMP_HI and AMP_LO flip points and their truth table from one run."""
+    text, edges = amplitude_deck(corner)
+    values = ngspice.run(folder, text, wanted=("amplitude_done", "ib_window_a"))
+    table = ngspice.read_table(Path(folder) / "amplitude.txt", AMP_OUTPUTS + ("ib",))
+    time = table["time"]
+    reads = edges + ACLK_PERIOD - 2e-9
+    if time[-1] < reads[-1]:
+        raise MeasurementError(f"run stopped at {time[-1]:.3g} s, before the last decision")
+    bits = {name: logic_levels(np.interp(reads, time, table[name]), corner.vdd) for name in AMP_OUTPUTS}
+    ratios = ratio_at(edges)
+    flip_high = flip_point(ratios, bits["amp_hi"], rising=True)
+    flip_low = flip_point(ratios, bits["amp_lo"], rising=False)
+    errors = amp_table_errors(ratios, bits["amp_hi"], bits["amp_lo"], test_point(edges), flip_high, flip_low)
+    return dict(amp_hi_pct=band_pct(flip_high), amp_lo_pct=band_pct(flip_low), amp_table_errors=errors,
+                ib_window_ua=1e6 * values["ib_window_a"])
+
+
+# ============================================================================
 # Command bench
 # ============================================================================
 
 def main(arguments):
-    amplitudes = [float(value) for value in arguments] or [0.25]
     corner = ngspice.corner()
-    for amplitude in amplitudes:
-        result = thresholds(corner, corner.folder / f"window_{amplitude:.3f}", amplitude, 4.0e9)
-        tag = f"a{round(amplitude * 1000):03d}"
-        for name, value in result.items():
-            print(f"{name}_{tag} = {value:.6g}")
+    start = os.times()
+    result = amplitude_thresholds(corner, corner.folder / "amplitude")
+    used = os.times()
+    result["cpu_s"] = (used.children_user + used.children_system + used.user + used.system
+                       - start.children_user - start.children_system - start.user - start.system)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

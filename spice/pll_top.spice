@@ -5,7 +5,7 @@
 .include pll_vco.spice
 
 .subckt pll_top VDD VSS REF EN PRESET DIV_RSTB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 WCLK ACLK DCLK
-+ CLKP CLKN FB VCTRL VCEN VC_HI VC_MID VC_LO DUTY_HI
++ CLKP CLKN FB VCTRL VCEN VC_HI VC_MID VC_LO DUTY_HI AMP_HI AMP_LO
 
 * ============================================================================
 * Blocks
@@ -19,7 +19,7 @@ xvco    VDD VSS IB_VCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN pll_vco
 xdiv2   VDD VSS OUTP OUTN DIV2P DIV2N IB_DIV                           pll_div2
 xdiv16  VDD VSS DIV2P DIV2N DIV_RSTB FB                                pll_div16
 xbuf    VDD VSS OUTP OUTN IB_BUF CLKP CLKN                             pll_outbuf
-xwin    VDD VSS EN OUTP OUTN VCTRL IB_AUX WCLK ACLK VB VCEN VC_HI VC_MID VC_LO pll_window
+xwin    VDD VSS EN OUTP OUTN VCTRL IB_AUX WCLK ACLK VB VCEN VC_HI VC_MID VC_LO AMP_HI AMP_LO pll_window
 xduty   VDD VSS CLKP CLKN DCLK IB_AUX DUTY_HI                          pll_duty_mon
 
 * ============================================================================
@@ -78,4 +78,6 @@ CWVCHI   VC_HI    VSS   22f
 CWVCMID  VC_MID   VSS   22f
 CWVCLO   VC_LO    VSS   22f
 CWDUTY   DUTY_HI  VSS   22f
+CWAMPHI  AMP_HI   VSS   22f
+CWAMPLO  AMP_LO   VSS   22f
 .ends pll_top

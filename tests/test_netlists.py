@@ -19,7 +19,7 @@ PORTS = {
     "pll_div2":     "VDD VSS CKP CKN OUTP OUTN IB",
     "pll_div16":    "VDD VSS INP INN RSTB FB",
     "pll_outbuf":   "VDD VSS INP INN IB CLKP CLKN",
-    "pll_window":   "VDD VSS EN OUTP OUTN VCTRL IB CLK ACLK VB VCEN VC_HI VC_MID VC_LO",
+    "pll_window":   "VDD VSS EN OUTP OUTN VCTRL IB CLK ACLK VB VCEN VC_HI VC_MID VC_LO AMP_HI AMP_LO",
     "pll_duty_mon": "VDD VSS CLKP CLKN CLK IB DUTY_HI",
 }
 

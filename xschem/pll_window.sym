@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
+L 4 80 -20 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -20 {}
 L 7 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
 T {VDD} 75 -4 0 1 0.2 0.2 {}
@@ -53,6 +53,12 @@ T {VC_MID} 75 96 0 1 0.2 0.2 {}
 L 7 80 120 100 120 {}
 B 5 97.5 117.5 102.5 122.5 {name=VC_LO dir=out}
 T {VC_LO} 75 116 0 1 0.2 0.2 {}
-T {@symname} -60 150 0 0 0.3 0.3 {}
+L 7 80 140 100 140 {}
+B 5 97.5 137.5 102.5 142.5 {name=AMP_HI dir=out}
+T {AMP_HI} 75 136 0 1 0.2 0.2 {}
+L 7 80 160 100 160 {}
+B 5 97.5 157.5 102.5 162.5 {name=AMP_LO dir=out}
+T {AMP_LO} 75 156 0 1 0.2 0.2 {}
+T {@symname} -60 190 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}
-T {pll_window.sym    window comparators, VB and VCEN} -60 190 0 0 0.1 0.1 {hide=instance}
+T {pll_window.sym    window and amplitude comparators, VB and VCEN} -60 230 0 0 0.1 0.1 {hide=instance}
