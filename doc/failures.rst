@@ -180,3 +180,30 @@ Tank wire loads counted twice
    Wire loads on the tank nets at the top level would have put the top 0.1 %
    away from the oscillator bench's tuning curve. They are kept in pll_vco
    only.
+
+6. Window amplitude comparators and VB start-up
+-----------------------------------------------
+
+Detector offset moved with the corner
+   The copy of the peak detector compares its output with a replica
+   follower whose gate sits on the threshold ladder. With the replica at a
+   quarter of the peak pair's width, as in the window edges, the threshold
+   moved by 1.0 % of the amplitude over the five corners, and at an eighth
+   it moved by 12 %. The replica is now 2.5 against 8, where the spread is
+   0.4 %, and the coupling MIM was raised to 0.5 pF so that the corner of
+   the MIM against the follower's gate capacitance moves the gain by under
+   0.3 %.
+
+AMP_HI stuck high at ss_cold
+   At ss_cold the detector copy sits at 0.66 V, about one threshold above
+   VSS, and the StrongARM input pair (4/0.5) had not resolved at the end
+   of a 4 ns clock pulse. The SR latch kept its old state, so AMP_HI read
+   high at every amplitude. The inputs are now 8/0.5 with a 4/0.15 tail,
+   and the bench holds ACLK high for 10 ns, as a logic clock of 62.5 MHz
+   does.
+
+VB bypass switch too weak
+   The precharge switch was a 1/0.5 PMOS. With VB at 0.8 VDD its gate had
+   only about 0.3 V of overdrive, so it carried 5 uA and VB was still 20 mV
+   short when the one-shot ended. A 4/0.15 switch (about 2 kohm) settles VB
+   to 0.2 mV within the one-shot.

@@ -226,20 +226,18 @@ def thresholds(corner, folder, amplitude_v, frequency_hz):
 # ============================================================================
 
 TARGET_FRACTION  = 0.21
-BAND_HIGH        = 1.035
-BAND_LOW         = 0.965
-ACLK_PERIOD      = 10e-9
-ACLK_HIGH        = 4e-9
+ACLK_PERIOD      = 20e-9
+ACLK_HIGH        = 10e-9
 ACLK_DELAY       = 2e-9
 TANK_HZ          = 4.0e9
 AMP_STEPS        = 20
 AMP_TIMELINE     = (
     # start, stop, amplitude over target at start and stop, test point
     (0.0,     60e-9, 0.90, 0.90, "below"),
-    (60e-9,  210e-9, 0.93, 0.99, None),
-    (210e-9, 250e-9, 1.00, 1.00, "inside"),
-    (250e-9, 400e-9, 1.01, 1.07, None),
-    (400e-9, 440e-9, 1.10, 1.10, "above"),
+    (60e-9,  200e-9, 0.93, 0.99, None),
+    (200e-9, 240e-9, 1.00, 1.00, "inside"),
+    (240e-9, 380e-9, 1.01, 1.07, None),
+    (380e-9, 440e-9, 1.10, 1.10, "above"),
 )
 AMP_SETTLE       = 20e-9
 AMP_OUTPUTS      = ("amp_hi", "amp_lo")
@@ -263,7 +261,7 @@ def ratio_at(times, timeline=AMP_TIMELINE):
     return np.interp(times, [t for t, _ in points], [r for _, r in points])
 
 
-def test_point(times, timeline=AMP_TIMELINE, settle=AMP_SETTLE):
+def held_point(times, timeline=AMP_TIMELINE, settle=AMP_SETTLE):
     """The test point (below, inside, above) that holds each time, or None while ramping or settling."""
     names = []
     for time in np.atleast_1d(times):
@@ -355,22 +353,29 @@ def band_pct(flip_ratio):
     return 100.0 * (flip_ratio - 1.0)
 
 
+def amplitude_figures(table, edges, vdd):
+    """Flip points and truth-table errors from the AMP_HI and AMP_LO records, read just before each next clock edge."""
+    time = table["time"]
+    edges = np.asarray(edges, dtype=float)
+    reads = edges + ACLK_PERIOD - 2e-9
+    if time.size < 2 or time[-1] < reads[-1]:
+        raise MeasurementError(f"record stops at {time[-1]:.3g} s, before the last decision")
+    bits = {name: logic_levels(np.interp(reads, time, table[name]), vdd) for name in AMP_OUTPUTS}
+    ratios = ratio_at(edges)
+    flip_high = flip_point(ratios, bits["amp_hi"], rising=True)
+    flip_low = flip_point(ratios, bits["amp_lo"], rising=False)
+    errors = amp_table_errors(ratios, bits["amp_hi"], bits["amp_lo"], held_point(edges), flip_high, flip_low)
+    return dict(amp_hi_pct=band_pct(flip_high), amp_lo_pct=band_pct(flip_low), amp_table_errors=errors)
+
+
 def amplitude_thresholds(corner, folder):
     """AMP_HI and AMP_LO flip points and their truth table from one run."""
     text, edges = amplitude_deck(corner)
     values = ngspice.run(folder, text, wanted=("amplitude_done", "ib_window_a"))
     table = ngspice.read_table(Path(folder) / "amplitude.txt", AMP_OUTPUTS + ("ib",))
-    time = table["time"]
-    reads = edges + ACLK_PERIOD - 2e-9
-    if time[-1] < reads[-1]:
-        raise MeasurementError(f"run stopped at {time[-1]:.3g} s, before the last decision")
-    bits = {name: logic_levels(np.interp(reads, time, table[name]), corner.vdd) for name in AMP_OUTPUTS}
-    ratios = ratio_at(edges)
-    flip_high = flip_point(ratios, bits["amp_hi"], rising=True)
-    flip_low = flip_point(ratios, bits["amp_lo"], rising=False)
-    errors = amp_table_errors(ratios, bits["amp_hi"], bits["amp_lo"], test_point(edges), flip_high, flip_low)
-    return dict(amp_hi_pct=band_pct(flip_high), amp_lo_pct=band_pct(flip_low), amp_table_errors=errors,
-                ib_window_ua=1e6 * values["ib_window_a"])
+    result = amplitude_figures(table, edges, corner.vdd)
+    result["ib_window_ua"] = 1e6 * values["ib_window_a"]
+    return result
 
 
 # ============================================================================
