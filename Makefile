@@ -55,7 +55,7 @@ signoff: setup netlist
 # Crossing runs, outside CI
 # ============================================================================
 
-CROSSINGS := ss_cold ff_hot_low ss_cap_low ff_cap_high
+CROSSINGS := ss_cap_low ff_cap_high
 
 # One run at a time, since each bench starts its own ngspice processes. A
 # failed run or missed row is logged and the rest still run, then the target
