@@ -1,0 +1,386 @@
+# ----------------------------------------------------------------------------
+# logic_model.py    analog side of the PLL as the logic sees it
+# ----------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+from model import loopmodel
+
+N_DIVIDE     = 32
+F_REF_HZ     = 125e6
+MID_TRIM     = 16
+FIXED_UNITS  = 24
+AMP_TARGET   = 0.21     # of VDD, single-ended peak
+AMP_HIGH     = 1.035    # of the target
+AMP_LOW      = 0.965
+VB_TAU_S     = 16e-6    # 10 kHz pole of the VB filter
+PRECHARGE_S  = 1e-6
+AM_FM_PCT    = 0.03     # residual pull at a window edge for a 10 % amplitude change
+RAIL_MARGIN  = 0.05     # pump output range from each rail, V
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:            str
+    vdd_v:           float
+    vcen_v:          float
+    window_lo_v:     float
+    window_hi_v:     float
+    kvco_mhz_per_v:  float
+    band_step_pct:   float
+    f_centre_ghz:    float
+    lock_band:       int
+    amp_per_unit_mv: float
+    div_max_ghz:     float
+    trim_lock_code:  int
+    r_kohm:          float
+    c1_pf:           float
+    c2_pf:           float
+    icp_ua:          float
+
+    def __post_init__(self):
+        for item in fields(self)[1:]:
+            value = getattr(self, item.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TableError(f"{self.name}: {item.name} is not a finite number ({value!r})")
+        if not self.window_lo_v < self.vcen_v < self.window_hi_v:
+            raise TableError(f"{self.name}: window edges do not straddle VCEN")
+        for name in ("lock_band", "trim_lock_code"):
+            if getattr(self, name) != int(getattr(self, name)) or not 0 <= getattr(self, name) <= 31:
+                raise TableError(f"{self.name}: {name} is not a code from 0 to 31")
+        for name in ("vdd_v", "kvco_mhz_per_v", "band_step_pct", "f_centre_ghz", "amp_per_unit_mv",
+                      "div_max_ghz", "r_kohm", "c1_pf", "c2_pf", "icp_ua"):
+            if getattr(self, name) <= 0:
+                raise TableError(f"{self.name}: {name} must be positive")
+
+    def loop(self, trim=None):
+        """Loop values of loopmodel at a trim code; the pump follows the tail's ratio."""
+        code = self.trim_lock_code if trim is None else trim
+        icp = self.icp_ua * 1e-6 * (FIXED_UNITS + code) / (FIXED_UNITS + self.trim_lock_code)
+        return loopmodel.LoopParameters(icp_a=icp, r_ohm=self.r_kohm * 1e3, c1_f=self.c1_pf * 1e-12,
+                                        c2_f=self.c2_pf * 1e-12, kvco_hz_per_v=self.kvco_mhz_per_v * 1e6,
+                                        n=N_DIVIDE, f_ref_hz=F_REF_HZ)
+
+    def band_frequency(self, band):
+        """VCO frequency at VCEN on a band, Hz."""
+        return self.f_centre_ghz * 1e9 * (1 + self.band_step_pct / 100) ** (MID_TRIM - band)
+
+    def lock_point(self, band, f_ref_hz=F_REF_HZ):
+        """VCTRL at which a band gives N f_ref, ignoring the amplitude pull."""
+        return self.vcen_v + (N_DIVIDE * f_ref_hz - self.band_frequency(band)) / (self.kvco_mhz_per_v * 1e6)
+
+    def amplitude(self, band, trim):
+        """Tank amplitude per side, V; the coil's Rp grows with f squared."""
+        ratio = self.band_frequency(band) / self.band_frequency(MID_TRIM)
+        return self.amp_per_unit_mv * 1e-3 * (FIXED_UNITS + trim) * ratio ** 2
+
+    def best_band(self, f_ref_hz=F_REF_HZ):
+        """Band whose lock point lies nearest VCEN."""
+        return min(range(32), key=lambda band: abs(self.lock_point(band, f_ref_hz) - self.vcen_v))
+
+
+def load_table(path):
+    """Corner from one table file written by model/logic_tables.py."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        figures = data["figures"]
+        return Corner(name=data["corner"], **{item.name: figures[item.name] for item in fields(Corner)[1:]})
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: {error}") from None
+
+
+# ============================================================================
+# Analog model
+# ============================================================================
+
+class AnalogModel:
+    """Event model of every analog block around the logic. Times in seconds.
+
+    The bench sets the logic's outputs with set_controls, asks for the next
+    clock edge with next_event, and commits it with take_event once the
+    simulator reaches it. Comparators are read with the read_ methods.
+    """
+
+    def __init__(self, corner, precharge=True):
+        self.corner     = corner
+        self.precharge  = precharge
+        self.amp_scale  = 1.0
+        self.duty_high  = False
+        self.div_max_hz = corner.div_max_ghz * 1e9
+
+        self.time = 0.0
+        self.v1 = self.v2 = 0.0
+        self.vb_state, self.vb_time, self.enabled_at = 0.0, 0.0, None
+        self.fb_phase, self.fb_level = 0.0, 0
+        self.up = self.down = False
+        self.ref_level = 0
+        self.ref_period, self.ref_origin, self.ref_index = 1 / F_REF_HZ, 0.0, 2
+        self.forced = None
+
+        self.band, self.trim = MID_TRIM, MID_TRIM
+        self.preset, self.div_run, self.en_bias, self.en_vco = True, False, False, False
+        self._set_loop()
+
+    # ------------------------------------------------------------------------
+    # Controls from the logic
+    # ------------------------------------------------------------------------
+
+    def set_controls(self, band=None, trim=None, preset=None, div_run=None, en_bias=None, en_vco=None):
+        if en_bias is not None and bool(en_bias) != self.en_bias:
+            self._settle_vb(self.time)
+            self.en_bias = bool(en_bias)
+            self.enabled_at = self.time if self.en_bias else None
+        if band is not None:
+            self.band = int(band)
+        if trim is not None and int(trim) != self.trim:
+            self.trim = int(trim)
+            self._set_loop()
+        if preset is not None:
+            self.preset = bool(preset)
+        if div_run is not None and bool(div_run) != self.div_run:
+            self.div_run = bool(div_run)
+            self.fb_phase, self.fb_level = 0.0, 0
+        if en_vco is not None:
+            self.en_vco = bool(en_vco)
+
+    def _set_loop(self):
+        loop = self.corner.loop(self.trim)
+        self.icp, self.r, self.c1, self.c2 = loop.icp_a, loop.r_ohm, loop.c1_f, loop.c2_f
+        self.c_total = self.c1 + self.c2
+        self.tau_series = self.r * self.c1 * self.c2 / self.c_total
+
+    # ------------------------------------------------------------------------
+    # Reference and forced feedback
+    # ------------------------------------------------------------------------
+
+    def set_reference(self, f_hz):
+        """New reference frequency from the next rising edge on."""
+        self.ref_origin = self._next_ref_rise()
+        self.ref_index = 0 if self.ref_index % 2 == 0 else -1
+        self.ref_period = 1 / f_hz
+
+    def jump_reference(self, shift_s):
+        """Delay every reference edge from the next rising one on by shift_s."""
+        self.ref_origin = self._next_ref_rise() + shift_s
+        self.ref_index = 0 if self.ref_index % 2 == 0 else -1
+
+    def force_feedback(self, ppm, offset_s):
+        """Feedback at f_ref (1 + ppm), its first rising edge offset_s after the
+        next reference rising edge, whatever the loop does."""
+        self.forced = [self._next_ref_rise() + offset_s, self.ref_period / (1 + ppm * 1e-6), 0]
+
+    def _next_ref_rise(self):
+        index = self.ref_index + self.ref_index % 2
+        return self.ref_origin + index * self.ref_period / 2
+
+    def _next_ref_edge(self):
+        return self.ref_origin + self.ref_index * self.ref_period / 2, 1 - self.ref_index % 2
+
+    # ------------------------------------------------------------------------
+    # VB and window
+    # ------------------------------------------------------------------------
+
+    def _vb_tau(self, time):
+        if self.en_bias and self.precharge and time - self.enabled_at < PRECHARGE_S:
+            return PRECHARGE_S / 7
+        return VB_TAU_S
+
+    def vcen(self, time):
+        target = self.corner.vcen_v if self.en_bias else 0.0
+        start, value = self.vb_time, self.vb_state
+        if self.en_bias and self.precharge and start - self.enabled_at < PRECHARGE_S < time - self.enabled_at:
+            switch = self.enabled_at + PRECHARGE_S
+            value = target + (value - target) * math.exp(-(switch - start) / self._vb_tau(start))
+            start = switch
+        return target + (value - target) * math.exp(-(time - start) / self._vb_tau(start))
+
+    def _settle_vb(self, time):
+        self.vb_state, self.vb_time = self.vcen(time), time
+
+    def read_window(self, time):
+        """(vc_hi, vc_mid, vc_lo) at a rising edge of the window clock."""
+        if not self.en_bias:
+            return 0, 0, 0
+        centre = self.vcen(time)
+        vctrl = self.vctrl(time)
+        high = centre + self.corner.window_hi_v - self.corner.vcen_v
+        low = centre - (self.corner.vcen_v - self.corner.window_lo_v)
+        return int(vctrl > high), int(vctrl > centre), int(vctrl < low)
+
+    # ------------------------------------------------------------------------
+    # Amplitude and duty
+    # ------------------------------------------------------------------------
+
+    def amplitude(self):
+        if not self.en_vco:
+            return 0.0
+        return self.corner.amplitude(self.band, self.trim) * self.amp_scale
+
+    def read_amplitude(self):
+        """(amp_hi, amp_lo) at a rising edge of the amplitude clock."""
+        if not self.en_bias:
+            return 0, 0
+        target = AMP_TARGET * self.corner.vdd_v
+        amplitude = self.amplitude()
+        return int(amplitude > AMP_HIGH * target), int(amplitude < AMP_LOW * target)
+
+    def read_duty(self):
+        return int(self.duty_high)
+
+    # ------------------------------------------------------------------------
+    # Loop
+    # ------------------------------------------------------------------------
+    # While released, C1 and C2 share the pump charge through R. The mean
+    # voltage of the pair ramps with the current and their difference decays
+    # with R C1 C2 / (C1 + C2), the same equations as loopmodel's sampled loop.
+    # While preset, VCTRL follows VCEN and C1 charges to it through R.
+
+    def _current(self):
+        if self.preset:
+            return 0.0
+        return self.icp * (int(self.up) - int(self.down))
+
+    def _segment(self, dt):
+        """(v1, v2, integral of v2) after dt with the present pump current."""
+        if self.preset:
+            centre = self.vcen(self.time)
+            v1 = centre + (self.v1 - centre) * math.exp(-dt / (self.r * self.c1))
+            return v1, centre, centre * dt
+        current = self._current()
+        mean = (self.c1 * self.v1 + self.c2 * self.v2) / self.c_total
+        diff = self.v2 - self.v1
+        final = current * self.tau_series / self.c2
+        decay = math.exp(-dt / self.tau_series)
+        mean_end = mean + current * dt / self.c_total
+        diff_end = final + (diff - final) * decay
+        share = self.c1 / self.c_total
+        integral = (mean * dt + current * dt * dt / (2 * self.c_total)
+                    + share * (final * dt + (diff - final) * self.tau_series * (1 - decay)))
+        v2 = mean_end + share * diff_end
+        v1 = mean_end - (self.c2 / self.c_total) * diff_end
+        return v1, v2, integral
+
+    def vctrl(self, time):
+        low, high = RAIL_MARGIN, self.corner.vdd_v - RAIL_MARGIN
+        return min(max(self._segment(max(time - self.time, 0.0))[1], low), high)
+
+    def frequency(self, vctrl):
+        """VCO frequency, Hz, with the residual amplitude pull about the null."""
+        if not self.en_vco:
+            return 0.0
+        corner = self.corner
+        base = corner.band_frequency(self.band) + corner.kvco_mhz_per_v * 1e6 * (vctrl - corner.vcen_v)
+        target = AMP_TARGET * corner.vdd_v
+        half_width = (corner.window_hi_v - corner.window_lo_v) / 2
+        pull = AM_FM_PCT / 100 * (vctrl - corner.vcen_v) / half_width * (self.amplitude() / target - 1) / 0.1
+        return base * (1 + pull)
+
+    def _divided(self, f_hz):
+        """Feedback frequency; above its limit the divider drops every other pulse."""
+        if f_hz > self.div_max_hz:
+            f_hz /= 2
+        return f_hz / N_DIVIDE
+
+    def _rate(self, vctrl):
+        """(offset, slope) of the feedback rate, cycles/s, linear in VCTRL about vctrl."""
+        f_now = self.frequency(vctrl)
+        if f_now <= 0:
+            return 0.0, 0.0
+        step = 1e-3
+        slope = (self.frequency(vctrl + step) - f_now) / step
+        scale = self._divided(f_now) / f_now
+        return (f_now - slope * vctrl) * scale, slope * scale
+
+    def _phase_after(self, dt, rate=None):
+        if not (self.div_run and self.en_vco) or dt <= 0:
+            return self.fb_phase
+        offset, slope = rate or self._rate(self.vctrl(self.time))
+        _, _, integral = self._segment(dt)
+        return self.fb_phase + max(offset * dt + slope * integral, 0.0)
+
+    def _fb_crossing(self, horizon):
+        """Time of the next feedback edge up to horizon, or None."""
+        if self.forced is not None:
+            start, period, index = self.forced
+            edge = start + index * period / 2
+            return (edge, 1 - index % 2) if edge <= horizon else None
+        if not (self.div_run and self.en_vco):
+            return None
+        rate = self._rate(self.vctrl(self.time))
+        goal = (math.floor(self.fb_phase * 2) + 1) / 2
+        span = horizon - self.time
+        if self._phase_after(span, rate) < goal:
+            return None
+
+        # Newton on the phase, bisection where it strays
+        low, high = 0.0, span
+        guess = span * (goal - self.fb_phase) / (self._phase_after(span, rate) - self.fb_phase)
+        for _ in range(40):
+            error = self._phase_after(guess, rate) - goal
+            if abs(error) < 1e-9:
+                break
+            if error < 0:
+                low = guess
+            else:
+                high = guess
+            offset, slope = rate
+            speed = offset + slope * self._segment(guess)[1]
+            step = guess - error / speed if speed > 0 else -1.0
+            guess = step if low < step < high else (low + high) / 2
+        level = 1 if round(goal * 2) % 2 == 1 else 0
+        return self.time + guess, level
+
+    def next_event(self):
+        """(time, signal, level) of the next ref_clk or fb_clk edge."""
+        ref_time, ref_level = self._next_ref_edge()
+        fb = self._fb_crossing(ref_time)
+        if fb is not None and fb[0] <= ref_time:
+            return fb[0], "fb_clk", fb[1]
+        return ref_time, "ref_clk", ref_level
+
+    def advance(self, time):
+        """Move the loop state on to time with the present controls."""
+        dt = time - self.time
+        if dt <= 0:
+            return
+        # An edge that falls on the horizon is left for the next event.
+        phase = self._phase_after(dt)
+        if self.forced is None and self.div_run and self.en_vco:
+            goal = (math.floor(self.fb_phase * 2) + 1) / 2
+            self.fb_phase = min(phase, goal - 1e-12)
+        self.v1, self.v2, _ = self._segment(dt)
+        low, high = RAIL_MARGIN, self.corner.vdd_v - RAIL_MARGIN
+        self.v1, self.v2 = min(max(self.v1, low), high), min(max(self.v2, low), high)
+        self._settle_vb(time)
+        self.time = time
+
+    def take_event(self, time, signal, level):
+        """Commit an edge from next_event; the tri-state PFD sees rising edges."""
+        self.advance(time)
+        if signal == "ref_clk":
+            self.ref_index += 1
+            self.ref_level = level
+            if level:
+                if self.down:
+                    self.down = False
+                else:
+                    self.up = True
+        else:
+            if self.forced is None:
+                self.fb_phase = 0.5 if level else 0.0
+            else:
+                self.forced[2] += 1
+            self.fb_level = level
+            if level:
+                if self.up:
+                    self.up = False
+                else:
+                    self.down = True
