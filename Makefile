@@ -87,5 +87,26 @@ crossings: setup netlist
 	done; \
 	exit $$status
 
+# ============================================================================
+# Logic bench
+# ============================================================================
+
+.PHONY: logic logic-tables
+
+CASES ?= tests/cases/logic_figures.toml
+
+# The cocotb bench of pll_ctrl against the analog model, one simulator.
+logic: setup
+	$(PYTHON) -m tb.cocotb.run
+
+# Tables of the model from a sign-off run (make logic-tables RUN=folder),
+# or provisional ones from the typed figures of the untrimmed loop.
+logic-tables:
+ifdef RUN
+	$(PYTHON) -m model.logic_tables $(RUN)
+else
+	$(PYTHON) -m model.logic_tables --provisional $(CASES)
+endif
+
 clean:
 	rm -rf build
