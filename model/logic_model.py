@@ -19,7 +19,7 @@ AMP_LOW      = 0.965
 VB_TAU_S     = 16e-6    # 10 kHz pole of the VB filter
 PRECHARGE_S  = 1e-6
 AM_FM_PCT    = 0.03     # residual pull at a window edge for a 10 % amplitude change
-RAIL_MARGIN  = 0.05     # pump output range from each rail, V
+RAIL_MARGIN  = 0.40     # pump compliance from each rail, V
 
 
 class TableError(ValueError):
@@ -126,6 +126,7 @@ class AnalogModel:
         self.forced = None
 
         self.band, self.trim = MID_TRIM, MID_TRIM
+        self._tuning_key = None
         self.preset, self.div_run, self.en_bias, self.en_vco = True, False, False, False
         self._set_loop()
 
@@ -269,19 +270,29 @@ class AnalogModel:
         return v1, v2, integral
 
     def vctrl(self, time):
+        if time <= self.time and not self.preset:
+            return self.v2
         low, high = RAIL_MARGIN, self.corner.vdd_v - RAIL_MARGIN
         return min(max(self._segment(max(time - self.time, 0.0))[1], low), high)
+
+    def _tuning(self):
+        """(f at VCEN, Kvco, VCEN, pull per volt), kept until the band, trim or corner moves."""
+        key = (self.corner, self.band, self.trim, self.amp_scale, self.en_vco)
+        if key != self._tuning_key:
+            corner = self.corner
+            target = AMP_TARGET * corner.vdd_v
+            half_width = (corner.window_hi_v - corner.window_lo_v) / 2
+            pull = AM_FM_PCT / 100 / half_width * (self.amplitude() / target - 1) / 0.1
+            self._tuning_key = key
+            self._tuning_value = (corner.band_frequency(self.band), corner.kvco_mhz_per_v * 1e6, corner.vcen_v, pull)
+        return self._tuning_value
 
     def frequency(self, vctrl):
         """VCO frequency, Hz, with the residual amplitude pull about the null."""
         if not self.en_vco:
             return 0.0
-        corner = self.corner
-        base = corner.band_frequency(self.band) + corner.kvco_mhz_per_v * 1e6 * (vctrl - corner.vcen_v)
-        target = AMP_TARGET * corner.vdd_v
-        half_width = (corner.window_hi_v - corner.window_lo_v) / 2
-        pull = AM_FM_PCT / 100 * (vctrl - corner.vcen_v) / half_width * (self.amplitude() / target - 1) / 0.1
-        return base * (1 + pull)
+        f_centre, kvco, centre, pull = self._tuning()
+        return (f_centre + kvco * (vctrl - centre)) * (1 + pull * (vctrl - centre))
 
     def _divided(self, f_hz):
         """Feedback frequency; above its limit the divider drops every other pulse."""
@@ -294,17 +305,23 @@ class AnalogModel:
         f_now = self.frequency(vctrl)
         if f_now <= 0:
             return 0.0, 0.0
-        step = 1e-3
-        slope = (self.frequency(vctrl + step) - f_now) / step
+        f_centre, kvco, centre, pull = self._tuning()
+        slope = kvco * (1 + pull * (vctrl - centre)) + (f_centre + kvco * (vctrl - centre)) * pull
         scale = self._divided(f_now) / f_now
         return (f_now - slope * vctrl) * scale, slope * scale
 
-    def _phase_after(self, dt, rate=None):
-        if not (self.div_run and self.en_vco) or dt <= 0:
-            return self.fb_phase
-        offset, slope = rate or self._rate(self.vctrl(self.time))
-        _, _, integral = self._segment(dt)
-        return self.fb_phase + max(offset * dt + slope * integral, 0.0)
+    def _ahead(self, dt, rate):
+        """(feedback phase, v1, VCTRL) after dt; VCTRL held inside the pump's compliance."""
+        v1, v2, integral = self._segment(dt)
+        low, high = RAIL_MARGIN, self.corner.vdd_v - RAIL_MARGIN
+        if not low <= v2 <= high:
+            v2 = min(max(v2, low), high)
+            v1 = min(max(v1, low), high)
+            integral = dt * (min(max(self.v2, low), high) + v2) / 2
+        if not (self.div_run and self.en_vco) or self.forced is not None:
+            return self.fb_phase, v1, v2
+        offset, slope = rate
+        return self.fb_phase + max(offset * dt + slope * integral, 0.0), v1, v2
 
     def _fb_crossing(self, horizon):
         """Time of the next feedback edge up to horizon, or None."""
@@ -317,22 +334,24 @@ class AnalogModel:
         rate = self._rate(self.vctrl(self.time))
         goal = (math.floor(self.fb_phase * 2) + 1) / 2
         span = horizon - self.time
-        if self._phase_after(span, rate) < goal:
+        end = self._ahead(span, rate)[0]
+        if end < goal:
             return None
 
         # Newton on the phase, bisection where it strays
         low, high = 0.0, span
-        guess = span * (goal - self.fb_phase) / (self._phase_after(span, rate) - self.fb_phase)
+        guess = span * (goal - self.fb_phase) / (end - self.fb_phase)
+        offset, slope = rate
         for _ in range(40):
-            error = self._phase_after(guess, rate) - goal
+            phase, _, vctrl = self._ahead(guess, rate)
+            error = phase - goal
             if abs(error) < 1e-9:
                 break
             if error < 0:
                 low = guess
             else:
                 high = guess
-            offset, slope = rate
-            speed = offset + slope * self._segment(guess)[1]
+            speed = offset + slope * vctrl
             step = guess - error / speed if speed > 0 else -1.0
             guess = step if low < step < high else (low + high) / 2
         level = 1 if round(goal * 2) % 2 == 1 else 0
@@ -352,13 +371,11 @@ class AnalogModel:
         if dt <= 0:
             return
         # An edge that falls on the horizon is left for the next event.
-        phase = self._phase_after(dt)
+        rate = self._rate(self.vctrl(self.time)) if self.div_run and self.en_vco else (0.0, 0.0)
+        phase, self.v1, self.v2 = self._ahead(dt, rate)
         if self.forced is None and self.div_run and self.en_vco:
             goal = (math.floor(self.fb_phase * 2) + 1) / 2
             self.fb_phase = min(phase, goal - 1e-12)
-        self.v1, self.v2, _ = self._segment(dt)
-        low, high = RAIL_MARGIN, self.corner.vdd_v - RAIL_MARGIN
-        self.v1, self.v2 = min(max(self.v1, low), high), min(max(self.v2, low), high)
         self._settle_vb(time)
         self.time = time
 

@@ -109,12 +109,12 @@ def test_preset_charges_c1_through_r():
     model = AnalogModel(tt)
     model.set_controls(en_bias=1, en_vco=1, preset=1)
     run(model, 2e-6)
-    model.v1 = 0.2
+    model.v1 = 0.5
     start, centre = model.time, model.vcen(model.time)
     tau = 27e3 * 14.7e-12
     run(model, start + tau)
     assert model.vctrl(model.time) == pytest.approx(model.vcen(model.time), abs=1e-12)
-    assert model.v1 == pytest.approx(centre + (0.2 - centre) * math.exp(-1), abs=1e-4)
+    assert model.v1 == pytest.approx(centre + (0.5 - centre) * math.exp(-1), abs=1e-4)
 
 
 def test_locked_count_is_4096():

@@ -1,0 +1,330 @@
+# ----------------------------------------------------------------------------
+# test_pll_ctrl.py    cases of pll_ctrl against the analog model
+# ----------------------------------------------------------------------------
+
+import cocotb
+from cocotb.triggers import Timer
+
+from harness import (AUTO_RECAL, BAND, COUNT_HI, COUNT_LO, CTRL, DONE, ENABLE, FAILED, LOCKED, LOSS, MANUAL,
+                     RESTART, STATUS, TRIM, TRIMSTAT, WINDOW, Harness, corner, level, now)
+from model.logic_model import AMP_HIGH, AMP_LOW, AMP_TARGET, F_REF_HZ, N_DIVIDE
+
+CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+CAL_LIMIT = 40e-6
+
+
+def at_null(table, band):
+    """Table whose band (a fraction allowed) gives 4 GHz at VCEN."""
+    step = 1 + table.band_step_pct / 100
+    return table.__class__(**{**table.__dict__, "f_centre_ghz": N_DIVIDE * F_REF_HZ / 1e9 / step ** (16 - band)})
+
+
+async def wait_us(value):
+    await Timer(round(value * 1000), unit="ns")
+
+
+def amplitude_in_band(model):
+    target = AMP_TARGET * model.corner.vdd_v
+    return AMP_LOW * target <= model.amplitude() <= AMP_HIGH * target
+
+
+async def locked_bench(dut, table_name="tt", control=ENABLE):
+    bench = Harness(dut, corner(table_name))
+    await bench.start()
+    took = await bench.calibrate(control)
+    assert took is not None, "calibration neither done nor failed in 60 us"
+    assert await bench.wait_status(LOCKED, 3 * WINDOW) is not None, "not locked within three lock windows"
+    return bench
+
+
+# ============================================================================
+# Calibration and lock
+# ============================================================================
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+@cocotb.parametrize(name=CORNERS)
+async def calibration_and_lock(dut, name):
+    table = corner(name)
+    bench = Harness(dut, table)
+    await bench.start()
+    took = await bench.calibrate()
+    assert took is not None, "calibration neither done nor failed in 60 us"
+    status = await bench.status()
+    band = await bench.read(BAND)
+    locked = await bench.wait_status(LOCKED, 3 * WINDOW)
+    trim = await bench.read(TRIM)
+    dut._log.info("%s: band %d, trim %d, calibration %.1f us, STATUS %#04x", name, band, trim, took * 1e6, status)
+
+    # every check is made, so that one failure does not hide another
+    problems = []
+    if not status & DONE or status & FAILED:
+        problems.append(f"STATUS {status:#04x} after calibration")
+    if took >= CAL_LIMIT:
+        problems.append(f"calibration took {took * 1e6:.1f} us")
+    if band != table.best_band():
+        problems.append(f"band {band} (lock point {table.lock_point(band):.3f} V), nearest VCEN "
+                        f"({table.vcen_v:.3f} V) is {table.best_band()} ({table.lock_point(table.best_band()):.3f} V)")
+    if locked is None:
+        problems.append("not locked within three lock windows")
+    if not amplitude_in_band(bench.model):
+        problems.append(f"trim {trim} leaves the amplitude at {bench.model.amplitude():.3f} V, out of its band")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def no_band_in_window(dut):
+    bench = Harness(dut, corner("tt"))
+    bench.model.set_reference(140e6)
+    await bench.start()
+    took = await bench.calibrate()
+    assert took is not None, "calibration neither done nor failed in 60 us"
+    status = await bench.status()
+    assert status & FAILED, f"calibration failed not set, STATUS {status:#04x}"
+    held = await bench.read(BAND)
+    assert level(dut.band) == held
+    seen, _ = await bench.watch_status(WINDOW)
+    assert await bench.read(BAND) == held, "band moved after the failed calibration"
+    assert not seen & LOCKED, "locked set at 140 MHz"
+
+
+# ============================================================================
+# DR-4: decisions on the window centre
+# ============================================================================
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.parametrize(null=[13.0, 13.4])
+async def null_band_choice(dut, null):
+    bench = Harness(dut, at_null(corner("tt"), null))
+    await bench.start()
+    took = await bench.calibrate()
+    assert took is not None and await bench.status() & DONE, "calibration not done"
+    band = await bench.read(BAND)
+    assert band == 13, f"null at band {null} picked band {band}"
+
+
+# ============================================================================
+# DR-5: lock windows
+# ============================================================================
+
+async def manual_forced(dut, ppm, offset_s):
+    table = corner("tt")
+    bench = Harness(dut, table)
+    await bench.start()
+    await bench.write(BAND, table.best_band())
+    bench.model.force_feedback(ppm, offset_s)
+    await bench.write(CTRL, ENABLE | MANUAL)
+    return bench
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+@cocotb.parametrize(ppm=[520, -520, 600, -600, 700, -700])
+async def frequency_error_flagged(dut, ppm):
+    bench = await manual_forced(dut, ppm, 0.0)
+    await wait_us(4)
+    counts = []
+    for _ in range(4):
+        seen, _ = await bench.watch_status(WINDOW, step_s=2e-6)
+        counts.append(await bench.count())
+        assert not seen & LOCKED, f"locked set at {ppm} ppm"
+    assert all(abs(count - 4096) >= 2 for count in counts[1:]), f"counts {counts} at {ppm} ppm"
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+@cocotb.parametrize(offset_ps=[-20, 0, 20])
+async def locked_count_never_flagged(dut, offset_ps):
+    bench = await manual_forced(dut, 0, offset_ps * 1e-12)
+    assert await bench.wait_status(LOCKED, 3 * WINDOW) is not None, "not locked at 0 ppm"
+    bench.model.jump_reference(4e-9)
+    bench.model.force_feedback(0, (offset_ps + 4000) * 1e-12 - 4e-9)
+    seen, held = await bench.watch_status(3 * WINDOW)
+    assert not seen & LOSS and held & LOCKED, f"flagged at 0 ppm, STATUS {seen:#04x}"
+    count = await bench.count()
+    assert abs(count - 4096) <= 1, f"count {count}"
+
+
+# ============================================================================
+# DR-10, DR-11: divider limit and manual mode
+# ============================================================================
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def divider_limit_first_trial(dut):
+    table = corner("ff")
+    table = table.__class__(**{**table.__dict__, "div_max_ghz": 0.998 * table.band_frequency(16) / 1e9})
+    bench = Harness(dut, table)
+    await bench.start()
+    took = await bench.calibrate()
+    status = await bench.status()
+    band = await bench.read(BAND)
+    assert took is not None, "calibration neither done nor failed"
+    assert status & DONE and not status & FAILED and band == table.best_band(), \
+        f"band {band} (good band {table.best_band()}), STATUS {status:#04x}"
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+@cocotb.parametrize(offset=[1, -1, 4, -4])
+async def manual_band_off(dut, offset):
+    table = corner("ss")
+    bench = Harness(dut, table)
+    await bench.start()
+    await bench.write(BAND, table.best_band())
+    await bench.write(CTRL, ENABLE | MANUAL | AUTO_RECAL)
+    assert await bench.wait_status(LOCKED, 3 * WINDOW) is not None, "manual band at the lock band did not lock"
+    written = table.best_band() + offset
+    await bench.write(BAND, written)
+    seen, _ = await bench.watch_status(3 * WINDOW)
+    band = await bench.read(BAND)
+    assert band == written and level(dut.band) == written, f"band {band}, written {written}"
+    assert not seen & FAILED, "calibration failed set in manual mode"
+    if abs(offset) == 4:
+        assert seen & LOSS, "loss of lock not set four bands off"
+
+
+# ============================================================================
+# AR-3: cold start of VB
+# ============================================================================
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.parametrize(precharge=[True, False])
+async def cold_start(dut, precharge):
+    table = corner("tt")
+    bench = Harness(dut, table, precharge=precharge)
+    await bench.start()
+    took = await bench.calibrate()
+    time, vcen = bench.first_window_read
+    status = await bench.status()
+    band = await bench.read(BAND)
+    dut._log.info("precharge %s: VCEN %.3f V of %.3f V at the first window read, STATUS %#04x, band %d",
+                  precharge, vcen, table.vcen_v, status, band)
+    if precharge:
+        assert abs(vcen - table.vcen_v) < 2e-3, f"VCEN {vcen:.3f} V at the first read"
+        assert took is not None and status & DONE and band == table.best_band()
+    else:
+        # Without the precharge only the hazard is checked: the first read sees a low VCEN.
+        assert table.vcen_v - vcen > 0.05, f"VCEN {vcen:.3f} V at the first read without the precharge"
+
+
+# ============================================================================
+# Loss of lock, reset and trim
+# ============================================================================
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def loss_and_recovery(dut):
+    bench = await locked_bench(dut, control=ENABLE | AUTO_RECAL)
+    table = bench.model.corner
+    moved = table.__class__(**{**table.__dict__, "f_centre_ghz": table.f_centre_ghz * (1 + 3 * table.band_step_pct / 100)})
+    bench.model.corner = moved
+    assert await bench.wait_status(LOSS, 3 * WINDOW) is not None, "loss of lock not set"
+    assert await bench.wait_status(LOCKED, 5 * WINDOW) is not None, "not locked again"
+    band = await bench.read(BAND)
+    assert band == moved.best_band(), f"band {band} after recovery, nearest VCEN is {moved.best_band()}"
+    await bench.write(STATUS, LOSS)
+    assert not await bench.status() & LOSS, "loss of lock not cleared by writing 1"
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+@cocotb.parametrize(stage=["trim", "band"])
+async def reset_in_search(dut, stage):
+    table = corner("tt")
+    bench = Harness(dut, table)
+    await bench.start()
+    await bench.write(CTRL, ENABLE)
+    await wait_us(3.3 if stage == "trim" else 10.0)
+    await bench.reset()
+    expected = dict(band=16, trim=16, preset=1, div_rst_n=0, en_bias=0, en_vco=0, wclk=0, aclk=0, dclk=0)
+    found = {name: level(getattr(dut, name), None) for name in expected}
+    assert found == expected, f"after reset {found}"
+    took = await bench.calibrate()
+    assert took is not None and await bench.status() & DONE, "calibration after reset not done"
+    assert await bench.read(BAND) == table.best_band()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.parametrize(scale=[0.5, 2.0])
+async def trim_end_codes(dut, scale):
+    bench = Harness(dut, corner("tt"))
+    bench.model.amp_scale = scale
+    await bench.start()
+    assert await bench.calibrate() is not None, "calibration neither done nor failed"
+    trim = await bench.read(TRIM)
+    flags = await bench.read(TRIMSTAT)
+    assert trim == (31 if scale < 1 else 0), f"trim {trim} with the amplitude scaled by {scale}"
+    assert flags & 4, f"TRIMSTAT {flags:#04x} at an end code"
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def amplitude_drift_in_lock(dut):
+    bench = await locked_bench(dut)
+    start_trim = await bench.read(TRIM)
+    codes, lows = [start_trim], 0
+    for window in range(8):
+        bench.model.amp_scale = 1 - 0.02 * (window + 1)
+        seen, held = await bench.watch_status(WINDOW, step_s=2e-6)
+        assert held & LOCKED and not seen & LOSS, f"lock lost in drift window {window}"
+        codes.append(await bench.read(TRIM))
+    steps = [later - earlier for earlier, later in zip(codes, codes[1:])]
+    assert all(step in (0, 1) for step in steps), f"trim codes {codes}"
+    assert codes[-1] > start_trim, f"trim codes {codes}"
+    assert amplitude_in_band(bench.model) or codes[-1] == 31, f"amplitude left its band, codes {codes}"
+    assert await bench.read(TRIMSTAT) & 8, "TRIMSTAT bit 3 not set"
+    await bench.write(TRIMSTAT, 8)
+    assert not await bench.read(TRIMSTAT) & 8, "TRIMSTAT bit 3 not cleared by writing 1"
+
+
+# ============================================================================
+# Registers and comparator clocks
+# ============================================================================
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def registers(dut):
+    table = corner("tt")
+    bench = Harness(dut, table)
+    await bench.start()
+    readings = [await bench.read(address) for address in range(8)]
+    assert readings == [0, 16, 0, 0, 0, 16, 0, 0], f"after reset {readings}"
+
+    # manual codes
+    await bench.write(BAND, 0xE0 | 21)
+    await bench.write(TRIM, 0xE0 | 9)
+    await bench.write(CTRL, ENABLE | MANUAL)
+    assert await bench.read(CTRL) == ENABLE | MANUAL
+    await bench.cycles(4)
+    assert await bench.read(BAND) == 21 and await bench.read(TRIM) == 9
+    assert level(dut.band) == 21 and level(dut.trim) == 9
+
+    # read-only registers
+    for address in (COUNT_LO, COUNT_HI, 7):
+        before = await bench.read(address)
+        await bench.write(address, 0xFF)
+        assert await bench.read(address) == before, f"register {address} took a write"
+    await bench.write(STATUS, 0xFF)
+    assert await bench.status() & (DONE | FAILED | LOSS) == 0
+
+    # automatic mode, then a self-clearing restart
+    await bench.write(CTRL, ENABLE)
+    assert await bench.wait_status(DONE, 60e-6) is not None, "calibration not done"
+    assert await bench.wait_status(LOCKED, 3 * WINDOW) is not None, "not locked"
+    count = await bench.count()
+    assert abs(count - 4096) <= 1, f"COUNT {count}"
+    await bench.write(CTRL, ENABLE | AUTO_RECAL | RESTART)
+    assert await bench.read(CTRL) == ENABLE | AUTO_RECAL, "restart bit did not clear"
+    assert await bench.wait_status(DONE, 5e-6, step_s=0.1e-6, clear=True) is not None, "restart did not start"
+    assert await bench.wait_status(DONE, 60e-6) is not None, "calibration after restart not done"
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def quiet_clocks_in_lock(dut):
+    bench = await locked_bench(dut)
+    await wait_us(2)
+    start = now()
+    for name in bench.edges:
+        bench.edges[name] = []
+    seen, held = await bench.watch_status(3 * WINDOW)
+    assert held & LOCKED, "lock not held"
+    assert not bench.edges["wclk"], f"{len(bench.edges['wclk'])} window clock edges in lock"
+    reads, last = 0, None
+    for time in bench.edges["aclk"]:
+        if last is None or time - last > 1e-6:
+            reads += 1
+        last = time
+    assert 2 <= reads <= 4, f"{reads} amplitude reads in three lock windows"
+    assert not bench.unknown, f"unknown outputs {sorted(bench.unknown)} after {now() - start:.2e} s"

@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# test_logic_bench.py    result parsing of the logic bench
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from model.logic_bench import BenchError, cocotb_failures, unknown_outputs
+
+CASES = Path(__file__).resolve().parent / "cases" / "logic_results"
+
+
+def test_all_pass():
+    assert cocotb_failures(CASES / "all_pass.xml") == ([], 3)
+
+
+def test_failure_error_and_skip_all_count():
+    failed, cases = cocotb_failures(CASES / "three_missed.xml")
+    assert cases == 5
+    assert failed == ["calibration_and_lock/name=ss", "divider_limit_first_trial", "registers"]
+
+
+@pytest.mark.parametrize("name, words", [("garbled.xml", "line"), ("no_cases.xml", "no cases"),
+                                         ("missing.xml", "no such file")])
+def test_unreadable_results_fail(name, words):
+    with pytest.raises(BenchError, match=words):
+        cocotb_failures(CASES / name)
+
+
+@pytest.mark.parametrize("text, count", [("vvp build/reset/tb\nunknown_outputs = 0\n", 0),
+                                         ("reset test\n  unknown_outputs = 3\nFAIL\n", 3),
+                                         ("unknown_outputs = 12\nunknown_outputs = 12\n", 12)])
+def test_unknown_outputs(text, count):
+    assert unknown_outputs(text) == count
+
+
+@pytest.mark.parametrize("text", ["", "reset test passed\n", "unknown_outputs = x\n", "unknown_outputs = -1\n",
+                                  "unknown_outputs = 1.5\n", "unknown_outputs = 0\nunknown_outputs = 2\n"])
+def test_unknown_outputs_unparsed_fails(text):
+    with pytest.raises(BenchError):
+        unknown_outputs(text)
