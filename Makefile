@@ -97,7 +97,7 @@ CASES ?= tests/cases/logic_figures.toml
 
 # The cocotb bench of pll_ctrl against the analog model, one simulator.
 logic: setup
-	$(PYTHON) -m tb.cocotb.run
+	$(PYTHON) tb/cocotb/run.py
 
 # Tables of the model from a sign-off run (make logic-tables RUN=folder),
 # or provisional ones from the typed figures of the untrimmed loop.

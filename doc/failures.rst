@@ -180,3 +180,42 @@ Tank wire loads counted twice
    Wire loads on the tank nets at the top level would have put the top 0.1 %
    away from the oscillator bench's tuning curve. They are kept in pll_vco
    only.
+
+6. Logic bench and its analog model
+-----------------------------------
+
+Feedback edges lost in lock
+   The event model searched for the next half cycle of the divider's phase
+   with a small tolerance, so a phase that ended a step just short of a
+   half cycle aimed at the one after it. Edges that fell within a
+   femtosecond of a reference edge were lost that way, and the pump then
+   ran for a whole reference period (VCTRL jumped by up to 0.7 V). The
+   search now starts from the exact half cycle, and a step that reaches it
+   stops there, so the edge is always taken as its own event.
+
+Reference edges skipped at the end of a run
+   The next reference edge was found from the time by rounding down, and a
+   run that stopped on an edge by a rounding error skipped it. The
+   reference edges are now counted by index from their origin, which a
+   phase jump or a new period moves.
+
+Model time restarted in every cocotb case
+   Every case shares one simulation, whose time runs on, while each new
+   model started from zero. The first case ran at the right speed, and each
+   later one first replayed the earlier cases' time in Python without
+   advancing the simulator. The harness now keeps the simulator time of its
+   start as the model's origin.
+
+Bench could not import the project
+   The cocotb runner hands its own sys.path to the simulator as PYTHONPATH,
+   so a PYTHONPATH given in its extra environment was dropped. The runner
+   script now puts the project and the bench folder on its sys.path first.
+
+Trim range short of the target at ss_cold in the provisional tables
+   With the trim unit scaled so that code 16 gives the target at tt, the
+   untrimmed amplitude of the Corner Crossings (0.245 V a side at ss_cold
+   against 0.368 V at tt) needs 57 units at ss_cold, more than the 55 of
+   code 31. The trim search ends at code 31 with the amplitude 3.7 % under
+   the target there. It is not mended here. The five-corner sign-off run,
+   whose oscillator bench prints the amplitude per unit of the trimmed
+   core, replaces these figures.

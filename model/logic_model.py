@@ -176,7 +176,11 @@ class AnalogModel:
     def force_feedback(self, ppm, offset_s):
         """Feedback at f_ref (1 + ppm), its first rising edge offset_s after the
         next reference rising edge, whatever the loop does."""
-        self.forced = [self._next_ref_rise() + offset_s, self.ref_period / (1 + ppm * 1e-6), 0]
+        period = self.ref_period / (1 + ppm * 1e-6)
+        start = self._next_ref_rise() + offset_s
+        while start <= self.time:
+            start += period
+        self.forced = [start, period, 0]
 
     def _next_ref_rise(self):
         index = self.ref_index + self.ref_index % 2

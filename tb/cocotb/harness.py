@@ -43,6 +43,9 @@ class Harness:
         self.unknown = set()
         self.changed = True
 
+        # The simulator's time runs on from case to case, the model's from zero.
+        self.origin = get_sim_time("fs")
+
     # ========================================================================
     # Start-up
     # ========================================================================
@@ -74,6 +77,10 @@ class Harness:
     # Analog side
     # ========================================================================
 
+    def time(self):
+        """Model time of the simulator's present step, s."""
+        return (get_sim_time("fs") - self.origin) * 1e-15
+
     def _controls(self):
         dut = self.dut
         for name in CONTROLS:
@@ -97,7 +104,7 @@ class Harness:
             if self.changed:
                 self._controls()
             time, signal, value = model.next_event()
-            delay = round(time * 1e15) - get_sim_time("fs")
+            delay = self.origin + round(time * 1e15) - get_sim_time("fs")
             if delay > 0:
                 await Timer(delay, unit="fs")
             model.take_event(time, signal, value)
@@ -106,7 +113,7 @@ class Harness:
     async def _window(self):
         while True:
             await RisingEdge(self.dut.wclk)
-            time = now()
+            time = self.time()
             self.edges["wclk"].append(time)
             if self.first_window_read is None:
                 self.first_window_read = (time, self.model.vcen(time))
@@ -116,14 +123,14 @@ class Harness:
     async def _amplitude(self):
         while True:
             await RisingEdge(self.dut.aclk)
-            self.edges["aclk"].append(now())
+            self.edges["aclk"].append(self.time())
             high, low = self.model.read_amplitude()
             self.dut.amp_hi.value, self.dut.amp_lo.value = high, low
 
     async def _duty(self):
         while True:
             await RisingEdge(self.dut.dclk)
-            self.edges["dclk"].append(now())
+            self.edges["dclk"].append(self.time())
             self.dut.duty_hi.value = self.model.read_duty()
 
     # ========================================================================

@@ -26,7 +26,7 @@ def results(path):
         if problem is None:
             problem = case.find("error")
         skipped = case.find("skipped") is not None
-        message = "" if problem is None else (problem.get("message") or problem.text or "").strip()
+        message = "" if problem is None else (problem.get("error_msg") or problem.get("message") or "").strip()
         state = "skip" if skipped else "pass" if problem is None else "FAIL"
         cases.append((case.get("name"), state, message.splitlines()[0] if message else ""))
     return cases

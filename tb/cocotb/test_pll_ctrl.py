@@ -134,8 +134,9 @@ async def frequency_error_flagged(dut, ppm):
 async def locked_count_never_flagged(dut, offset_ps):
     bench = await manual_forced(dut, 0, offset_ps * 1e-12)
     assert await bench.wait_status(LOCKED, 3 * WINDOW) is not None, "not locked at 0 ppm"
+    # The reference moves 4 ns later and the feedback stays where it was.
     bench.model.jump_reference(4e-9)
-    bench.model.force_feedback(0, (offset_ps + 4000) * 1e-12 - 4e-9)
+    bench.model.force_feedback(0, offset_ps * 1e-12 - 4e-9)
     seen, held = await bench.watch_status(3 * WINDOW)
     assert not seen & LOSS and held & LOCKED, f"flagged at 0 ppm, STATUS {seen:#04x}"
     count = await bench.count()
@@ -163,12 +164,14 @@ async def divider_limit_first_trial(dut):
 @cocotb.test(timeout_time=300, timeout_unit="us")
 @cocotb.parametrize(offset=[1, -1, 4, -4])
 async def manual_band_off(dut, offset):
-    table = corner("ss")
+    # null on band 4 at ss, so four bands either way put the lock point outside the pump's range
+    table = at_null(corner("ss"), 4)
     bench = Harness(dut, table)
     await bench.start()
     await bench.write(BAND, table.best_band())
+    await bench.write(TRIM, table.trim_lock_code)
     await bench.write(CTRL, ENABLE | MANUAL | AUTO_RECAL)
-    assert await bench.wait_status(LOCKED, 3 * WINDOW) is not None, "manual band at the lock band did not lock"
+    assert await bench.wait_status(LOCKED, 4 * WINDOW) is not None, "manual band at the lock band did not lock"
     written = table.best_band() + offset
     await bench.write(BAND, written)
     seen, _ = await bench.watch_status(3 * WINDOW)
@@ -211,7 +214,9 @@ async def cold_start(dut, precharge):
 async def loss_and_recovery(dut):
     bench = await locked_bench(dut, control=ENABLE | AUTO_RECAL)
     table = bench.model.corner
-    moved = table.__class__(**{**table.__dict__, "f_centre_ghz": table.f_centre_ghz * (1 + 3 * table.band_step_pct / 100)})
+    # six bands of drift put the lock point below the pump's range
+    moved = table.__class__(**{**table.__dict__,
+                               "f_centre_ghz": table.f_centre_ghz * (1 + table.band_step_pct / 100) ** 6})
     bench.model.corner = moved
     assert await bench.wait_status(LOSS, 3 * WINDOW) is not None, "loss of lock not set"
     assert await bench.wait_status(LOCKED, 5 * WINDOW) is not None, "not locked again"
