@@ -88,6 +88,36 @@ crossings: setup netlist
 	exit $$status
 
 # ============================================================================
+# Logic
+# ============================================================================
+
+.PHONY: rtl rtl-lint reset-test
+
+RTL       := $(sort $(wildcard rtl/*.sv))
+RTL_BUILD := build/rtl
+SYNTH     := read_slang $(RTL) --top pll_ctrl; synth -top pll_ctrl; check -nolatches; \
+             tee -o $(RTL_BUILD)/stat.txt stat; flatten; opt_clean; write_json $(RTL_BUILD)/pll_ctrl.json
+
+# Synthesis check. read_slang reports no latch and check ignores an output
+# that nothing drives, so check -nolatches and check_outputs.py cover them.
+rtl: $(RTL) rtl/check_outputs.py
+	@mkdir -p $(RTL_BUILD)
+	yosys -q -l $(RTL_BUILD)/yosys.log -p '$(SYNTH)' > /dev/null
+	@! grep -E '^Warning: .*(latch|driver|undriven|logic loop)' $(RTL_BUILD)/yosys.log
+	@! grep -E '_DLATCH|\$$dlatch' $(RTL_BUILD)/stat.txt
+	@$(PYTHON) rtl/check_outputs.py $(RTL_BUILD)/pll_ctrl.json pll_ctrl
+	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/stat.txt | tail -n 1
+
+rtl-lint: $(RTL)
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
+
+reset-test: $(RTL) tb/reset/pll_ctrl_reset_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -s pll_ctrl_reset_tb -o $(RTL_BUILD)/reset.vvp \
+	    $(RTL) tb/reset/pll_ctrl_reset_tb.sv
+	vvp -n $(RTL_BUILD)/reset.vvp
+
+# ============================================================================
 # Logic bench
 # ============================================================================
 

@@ -83,13 +83,13 @@ module pll_sequencer #(
     logic       released;
 
     function automatic logic [8:0] cycles(input int count);
-        return 9'(count - 1);
+        return 9'($unsigned(count - 1));
     endfunction
 
     assign calibrating = state == SETTLE || state == PRESET || state == LOOP || state == READ || state == NEXT;
     assign read_step   = cycles(READ_CYCLES) - timer;
     assign capture     = reading && timer == '0;
-    assign pulse       = reading && read_step < 9'(2 * READ_PULSES) && !read_step[0];
+    assign pulse       = reading && read_step < cycles(2 * READ_PULSES + 1) && !read_step[0];
 
     // ========================================================================
     // Next state
