@@ -219,3 +219,77 @@ Trim range short of the target at ss_cold in the provisional tables
    the target there. It is not mended here. The five-corner sign-off run,
    whose oscillator bench prints the amplitude per unit of the trimmed
    core, replaces these figures.
+
+7. Control logic
+----------------
+
+pll_ctrl departs from the sequence of architecture section 4 in the points
+below. Each keeps the calibration under 40 us or fills a case the section
+leaves open.
+
+================================ ==============================================================
+Point                            Behaviour of pll_ctrl
+================================ ==============================================================
+First band trial                 No preset wait, since VCTRL has been preset at band 16 since
+                                 the VCO was enabled (at least 1 us)
+Verification of the chosen code  Taken from the reads of the trial that chose it. A code below
+                                 the window is judged on the reads of the latest trial found
+                                 too slow, which is always its slower neighbour. Only a code
+                                 above the window, or code 0 when it was never tried, costs
+                                 another trial.
+Divider during trials            Held in reset with the preset and released with the loop for
+                                 the 4 us of each trial
+Failed band search               Final window check skipped, last code held, trim searched at
+                                 that code, loop released and lock detection run
+Manual mode                      STATUS bit 2 (calibration done) stays clear
+BAND and TRIM reads              The code in use, which is the written code only in manual mode
+TRIMSTAT bit 2                   Also set when tracking in lock is held at an end code with the
+                                 amplitude outside its band, and cleared when a calibration starts
+COUNT                            Read as two bytes with no snapshot, so a read pair that spans
+                                 the end of a lock window can mix two counts
+================================ ==============================================================
+
+Calibration over 40 us
+   With a fresh trial for the verification and for each neighbour, the
+   worst sequence took 2650 clk cycles (42.4 us). Reusing the reads of the
+   search trials brings the worst case to six trials and 35.4 us. The
+   cocotb cases at the five provisional corner tables took 31.1 to 32.7 us.
+
+Trim reads released the loop
+   The first sequencer decoded PRESET and DIV_RST_N from its read state,
+   so every amplitude read of the trim search released the loop for six
+   cycles. Reads and the decision step after them now keep the settings of
+   the step before.
+
+Clock-domain reset missing in simulation
+   With rst_n low from time zero there is no falling edge, and the logic
+   clock does not run while the divider is in reset, so the flops of the
+   clk domain stayed unknown in Icarus. In silicon the clear is a level. The
+   reset test drives rst_n from unknown to low, which Icarus sees as an
+   edge.
+
+Latches and undriven outputs not reported by Yosys
+   With read_slang an incomplete always_comb shows only as a logic loop,
+   an always_latch maps to latch cells with no warning, and check ignores a
+   top-level output that nothing drives. make rtl runs check -nolatches,
+   rejects latch cells and logic loops, and reads the flattened netlist
+   with rtl/check_outputs.py for undriven output bits.
+
+Enum values in a conditional expression
+   Icarus 13 rejects an enum variable assigned from "c ? A : B" without an
+   explicit cast. Those assignments are written as if and else.
+
+Band one step from the nearest (open)
+   The search keeps the highest code whose lock point lies below the
+   window centre. When the next code lies nearer VCEN, both are inside the
+   window and the three comparators cannot tell them apart, so the result
+   is within one step, as architecture section 4 states. The cocotb cases
+   that ask for the exact nearest band fail at ss, ff and ff_hot, and with
+   the lock point of band 13 exactly on VCEN, where the model's VC_MID reads
+   high and band 12 is kept.
+
+Divider limit under the first trial (open)
+   When div16 drops pulses on a too-fast trial, VCTRL rails high and the
+   trial reads as too slow, exactly as a slow band does. The logic has no
+   way to tell the two apart, so the search runs to band 0 and calibration
+   fails. The remedy stays in the dividers (row divider_range).
