@@ -251,9 +251,17 @@ COUNT                            Read as two bytes with no snapshot, so a read p
 
 Calibration over 40 us
    With a fresh trial for the verification and for each neighbour, the
-   worst sequence took 2650 clk cycles (42.4 us). Reusing the reads of the
-   search trials brings the worst case to six trials and 35.4 us. The
-   cocotb cases at the five provisional corner tables took 31.1 to 32.7 us.
+   worst sequence took 2738 clk cycles (43.8 us). Reusing the reads of the
+   search trials brings the worst case to six trials and 39.2 us, with two
+   full trim searches. The cocotb cases at the five provisional corner
+   tables took 31.6 to 34.9 us.
+
+Trim read before the amplitude detector settles
+   The first sequencer read the amplitude comparators 0.13 us after each
+   trim step. After a step down, the detector's hold (0.8 pF on 200 kohm)
+   decays with about 160 ns, so a read could still see the old amplitude
+   and clear a bit wrongly. The wait is now 0.32 us, which the 40 us
+   calibration limit allows.
 
 Trim reads released the loop
    The first sequencer decoded PRESET and DIV_RST_N from its read state,

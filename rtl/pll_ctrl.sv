@@ -24,8 +24,9 @@ module pll_ctrl (
     output logic       aclk,
     output logic       dclk,
 
-    // Synchronous to clk (ref_clk divided by 2). reg_rdata is registered and
-    // follows reg_addr one clk edge later.
+    // Synchronous to clk (ref_clk divided by 2). A write takes effect at the
+    // clk edge that samples reg_we. reg_rdata is registered and shows the
+    // register at reg_addr one clk edge after the address.
     input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,

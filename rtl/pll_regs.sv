@@ -6,9 +6,7 @@ module pll_regs (
     input  logic        clk,
     input  logic        rst_n,
 
-    // Register port. A write takes effect on the clk edge that samples
-    // reg_we. Read data is registered: reg_rdata shows the register at
-    // reg_addr one clk edge after the address is presented.
+    // Register port
     input  logic [2:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     input  logic        reg_we,

@@ -7,7 +7,11 @@ module pll_sequencer #(
     parameter int VCO_CYCLES    = 63,       // 1.0 us
     parameter int PRESET_CYCLES = 32,       // 0.51 us
     parameter int LOOP_CYCLES   = 250,      // 4.0 us
-    parameter int SETTLE_CYCLES = 8,        // 0.13 us
+
+    // After a step down in trim the amplitude detector's hold (0.8 pF on
+    // 200 kohm) decays with about 160 ns, so a read waits two time constants.
+    // A longer wait would take the worst calibration past 40 us.
+    parameter int SETTLE_CYCLES = 20,       // 0.32 us
     parameter int READ_PULSES   = 2
 ) (
     input  logic clk,
