@@ -119,9 +119,8 @@ class AnalogModel:
         self.time = 0.0
         self.v1 = self.v2 = 0.0
         self.vb_state, self.vb_time, self.enabled_at = 0.0, 0.0, None
-        self.fb_phase, self.fb_level = 0.0, 0
+        self.fb_phase = 0.0
         self.up = self.down = False
-        self.ref_level = 0
         self.ref_period, self.ref_origin, self.ref_index = 1 / F_REF_HZ, 0.0, 2
         self.forced = None
 
@@ -148,7 +147,7 @@ class AnalogModel:
             self.preset = bool(preset)
         if div_run is not None and bool(div_run) != self.div_run:
             self.div_run = bool(div_run)
-            self.fb_phase, self.fb_level = 0.0, 0
+            self.fb_phase = 0.0
         if en_vco is not None:
             self.en_vco = bool(en_vco)
 
@@ -388,7 +387,6 @@ class AnalogModel:
         self.advance(time)
         if signal == "ref_clk":
             self.ref_index += 1
-            self.ref_level = level
             if level:
                 if self.down:
                     self.down = False
@@ -399,7 +397,6 @@ class AnalogModel:
                 self.fb_phase = 0.5 if level else 0.0
             else:
                 self.forced[2] += 1
-            self.fb_level = level
             if level:
                 if self.up:
                     self.up = False

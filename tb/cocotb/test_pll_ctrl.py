@@ -2,6 +2,8 @@
 # test_pll_ctrl.py    cases of pll_ctrl against the analog model
 # ----------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import cocotb
 from cocotb.triggers import Timer
 
@@ -16,7 +18,7 @@ CAL_LIMIT = 40e-6
 def at_null(table, band):
     """Table whose band (a fraction allowed) gives 4 GHz at VCEN."""
     step = 1 + table.band_step_pct / 100
-    return table.__class__(**{**table.__dict__, "f_centre_ghz": N_DIVIDE * F_REF_HZ / 1e9 / step ** (16 - band)})
+    return replace(table, f_centre_ghz=N_DIVIDE * F_REF_HZ / 1e9 / step ** (16 - band))
 
 
 async def wait_us(value):
@@ -150,7 +152,7 @@ async def locked_count_never_flagged(dut, offset_ps):
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def divider_limit_first_trial(dut):
     table = corner("ff")
-    table = table.__class__(**{**table.__dict__, "div_max_ghz": 0.998 * table.band_frequency(16) / 1e9})
+    table = replace(table, div_max_ghz=0.998 * table.band_frequency(16) / 1e9)
     bench = Harness(dut, table)
     await bench.start()
     took = await bench.calibrate()
@@ -193,7 +195,7 @@ async def cold_start(dut, precharge):
     bench = Harness(dut, table, precharge=precharge)
     await bench.start()
     took = await bench.calibrate()
-    time, vcen = bench.first_window_read
+    _, vcen = bench.first_window_read
     status = await bench.status()
     band = await bench.read(BAND)
     dut._log.info("precharge %s: VCEN %.3f V of %.3f V at the first window read, STATUS %#04x, band %d",
@@ -215,8 +217,7 @@ async def loss_and_recovery(dut):
     bench = await locked_bench(dut, control=ENABLE | AUTO_RECAL)
     table = bench.model.corner
     # six bands of drift put the lock point below the pump's range
-    moved = table.__class__(**{**table.__dict__,
-                               "f_centre_ghz": table.f_centre_ghz * (1 + table.band_step_pct / 100) ** 6})
+    moved = replace(table, f_centre_ghz=table.f_centre_ghz * (1 + table.band_step_pct / 100) ** 6)
     bench.model.corner = moved
     assert await bench.wait_status(LOSS, 3 * WINDOW) is not None, "loss of lock not set"
     assert await bench.wait_status(LOCKED, 5 * WINDOW) is not None, "not locked again"
