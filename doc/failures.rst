@@ -241,7 +241,10 @@ Divider during trials            Held in reset with the preset and released with
                                  the 4 us of each trial
 Failed band search               Final window check skipped, last code held, trim searched at
                                  that code, loop released and lock detection run
-Manual mode                      STATUS bit 2 (calibration done) stays clear
+Manual mode                      STATUS bit 2 (calibration done) stays clear. Setting it during
+                                 a calibration ends the calibration and releases the loop.
+Leaving manual mode              The codes return to the last search result, and a new
+                                 calibration needs CTRL bit 3
 BAND and TRIM reads              The code in use, which is the written code only in manual mode
 TRIMSTAT bit 2                   Also set when tracking in lock is held at an end code with the
                                  amplitude outside its band, and cleared when a calibration starts
