@@ -239,6 +239,8 @@ Verification of the chosen code  Taken from the reads of the trial that chose it
                                  another trial.
 Divider during trials            Held in reset with the preset and released with the loop for
                                  the 4 us of each trial
+Trial feedback count             A trial whose feedback count is under three quarters of the
+                                 reference count reads as too fast, whatever the comparators say
 Failed band search               Final window check skipped, last code held, trim searched at
                                  that code, loop released and lock detection run
 Manual mode                      STATUS bit 2 (calibration done) stays clear. Setting it during
@@ -295,12 +297,18 @@ Band one step from the nearest (open)
    window centre. When the next code lies nearer VCEN, both are inside the
    window and the three comparators cannot tell them apart, so the result
    is within one step, as architecture section 4 states. The cocotb cases
-   that ask for the exact nearest band fail at ss, ff and ff_hot, and with
-   the lock point of band 13 exactly on VCEN, where the model's VC_MID reads
-   high and band 12 is kept.
+   that ask for the exact nearest band fail at ss, ff and ff_hot and in the
+   divider limit case. With the lock point of band 13 exactly on VCEN the
+   model's VC_MID reads high (VCTRL 0.16 mV above VCEN after the trial), so
+   band 12 is kept, 82 mV below VCEN and inside the 88 mV half-window.
 
-Divider limit under the first trial (open)
+Divider limit under the first trial
    When div16 drops pulses on a too-fast trial, VCTRL rails high and the
-   trial reads as too slow, exactly as a slow band does. The logic has no
-   way to tell the two apart, so the search runs to band 0 and calibration
-   fails. The remedy stays in the dividers (row divider_range).
+   comparators read the trial as too slow, as they would a slow band. The
+   search ran to band 0 and calibration failed. The lock detector's feedback
+   counter now also counts each trial's 4 us release (500 reference
+   cycles). A count under 375 is judged as a too-fast band, because the
+   slowest band at the bottom of the control range still runs at about
+   86 % of 4 GHz (band_low, 3.437 GHz at ss). In the cocotb case calibration now
+   ends on band 28 with the good band at 29, one step away. The dividers
+   must still meet row divider_range.

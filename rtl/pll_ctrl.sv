@@ -108,6 +108,12 @@ module pll_ctrl (
     logic        amplitude_valid;
     logic        duty_valid;
     logic        lock_active;
+    logic        trial_start;
+    logic        trial_end;
+    logic        feedback_short;
+    logic        vc_hi_trial;
+    logic        vc_mid_trial;
+    logic        vc_lo_trial;
     logic        cal_done;
     logic        cal_failed;
     logic [4:0]  band_code;
@@ -124,14 +130,21 @@ module pll_ctrl (
 
     assign restart = restart_write || (loss && auto_recal && !manual);
 
+    // Feedback under three quarters of the reference over a trial can only
+    // come from a divider that drops pulses on a band too fast for it, while
+    // VCTRL runs high as if the band were slow. Such a trial reads as too fast.
+    assign vc_hi_trial  = vc_hi_sync && !feedback_short;
+    assign vc_mid_trial = vc_mid_sync && !feedback_short;
+    assign vc_lo_trial  = vc_lo_sync || feedback_short;
+
     pll_sequencer sequencer (
         .clk             (clk),
         .rst_n           (clk_rst_n),
         .enable          (enable),
         .manual          (manual),
         .restart         (restart),
-        .vc_hi           (vc_hi_sync),
-        .vc_lo           (vc_lo_sync),
+        .vc_hi           (vc_hi_trial),
+        .vc_lo           (vc_lo_trial),
         .band_busy       (band_busy),
         .band_failed     (band_failed),
         .trim_busy       (trim_busy),
@@ -145,6 +158,8 @@ module pll_ctrl (
         .amplitude_valid (amplitude_valid),
         .duty_valid      (duty_valid),
         .lock_active     (lock_active),
+        .trial_start     (trial_start),
+        .trial_end       (trial_end),
         .cal_done        (cal_done),
         .cal_failed      (cal_failed),
         .en_bias         (en_bias),
@@ -161,9 +176,9 @@ module pll_ctrl (
         .rst_n        (clk_rst_n),
         .start        (band_start),
         .result_valid (band_valid),
-        .vc_hi        (vc_hi_sync),
-        .vc_mid       (vc_mid_sync),
-        .vc_lo        (vc_lo_sync),
+        .vc_hi        (vc_hi_trial),
+        .vc_mid       (vc_mid_trial),
+        .vc_lo        (vc_lo_trial),
         .code         (band_code),
         .busy         (band_busy),
         .failed       (band_failed)
@@ -185,15 +200,18 @@ module pll_ctrl (
     );
 
     pll_lock_detect lock_detect (
-        .clk        (clk),
-        .rst_n      (clk_rst_n),
-        .fb_clk     (fb_clk),
-        .fb_rst_n   (fb_rst_n),
-        .active     (lock_active),
-        .window_end (window_end),
-        .locked     (locked),
-        .loss       (loss),
-        .count      (count)
+        .clk            (clk),
+        .rst_n          (clk_rst_n),
+        .fb_clk         (fb_clk),
+        .fb_rst_n       (fb_rst_n),
+        .active         (lock_active),
+        .trial_start    (trial_start),
+        .trial_end      (trial_end),
+        .feedback_short (feedback_short),
+        .window_end     (window_end),
+        .locked         (locked),
+        .loss           (loss),
+        .count          (count)
     );
 
     pll_regs regs (

@@ -5,13 +5,17 @@
 module pll_lock_detect #(
     parameter int WINDOW_CYCLES = 2048,     // 4096 reference cycles, 32.8 us
     parameter int EXPECTED      = 4096,
-    parameter int BAD_OFFSET    = 2
+    parameter int BAD_OFFSET    = 2,
+    parameter int TRIAL_MINIMUM = 375       // 3/4 of the 500 reference cycles of a trial
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        fb_clk,
     input  logic        fb_rst_n,
     input  logic        active,
+    input  logic        trial_start,
+    input  logic        trial_end,
+    output logic        feedback_short,
     output logic        window_end,
     output logic        locked,
     output logic        loss,
@@ -21,6 +25,7 @@ module pll_lock_detect #(
     localparam logic [12:0] HIGH_BAD = 13'(EXPECTED + BAD_OFFSET);
     localparam logic [12:0] LOW_BAD  = 13'(EXPECTED - BAD_OFFSET);
     localparam logic [10:0] LAST     = 11'(WINDOW_CYCLES - 1);
+    localparam logic [12:0] SHORT    = 13'(TRIAL_MINIMUM);
 
     // ========================================================================
     // Feedback domain
@@ -80,6 +85,21 @@ module pll_lock_detect #(
             sampled <= '0;
         end else begin
             sampled <= gray_to_binary(gray_sampled);
+        end
+    end
+
+    // Feedback count of a band trial
+    logic [12:0] trial_origin;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trial_origin   <= '0;
+            feedback_short <= 1'b0;
+        end else if (trial_start) begin
+            trial_origin   <= sampled;
+            feedback_short <= 1'b0;
+        end else if (trial_end) begin
+            feedback_short <= sampled - trial_origin < SHORT;
         end
     end
 

@@ -37,6 +37,8 @@ module pll_sequencer #(
     output logic amplitude_valid,
     output logic duty_valid,
     output logic lock_active,
+    output logic trial_start,
+    output logic trial_end,
     output logic cal_done,
     output logic cal_failed,
 
@@ -232,6 +234,8 @@ module pll_sequencer #(
     assign track_valid     = amplitude_valid && state == LOCK && !manual;
     assign duty_valid      = capture && state == LOCK;
     assign lock_active     = state == LOCK;
+    assign trial_start     = state_next == LOOP && state != LOOP;
+    assign trial_end       = state == LOOP && state_next == READ;
 
     assign released          = state_next == LOOP || state_next == LOCK;
     assign begin_calibration = state_next == VCO && (state != VCO || restart);
