@@ -309,6 +309,6 @@ Divider limit under the first trial
    counter now also counts each trial's 4 us release (500 reference
    cycles). A count under 375 is judged as a too-fast band, because the
    slowest band at the bottom of the control range still runs at about
-   86 % of 4 GHz (band_low, 3.437 GHz at ss). In the cocotb case calibration now
-   ends on band 28 with the good band at 29, one step away. The dividers
-   must still meet row divider_range.
+   86 % of 4 GHz (band_low, 3.437 GHz at ss). In the cocotb case
+   calibration now ends on band 28 with the good band at 29, one step
+   away. The dividers must still meet row divider_range.
