@@ -279,7 +279,13 @@ class AnalogModel:
         return min(max(self._segment(max(time - self.time, 0.0))[1], low), high)
 
     def _tuning(self):
-        """(f at VCEN, Kvco, VCEN, pull per volt), kept until the band, trim or corner moves."""
+        """(f at VCEN, Kvco, VCEN, pull per volt). The first, second and last are
+        kept until the band, trim or corner moves.
+
+        The varactors sit between VB and VCTRL and the window centre is a
+        replica at VB, so the null is taken at the present VCEN. A fixed table
+        VCEN put the lock point off the window centre by VB's slow tail, which
+        is still 0.15 mV about 25 us after enable."""
         key = (self.corner, self.band, self.trim, self.amp_scale, self.en_vco)
         if key != self._tuning_key:
             corner = self.corner
@@ -287,8 +293,9 @@ class AnalogModel:
             half_width = (corner.window_hi_v - corner.window_lo_v) / 2
             pull = AM_FM_PCT / 100 / half_width * (self.amplitude() / target - 1) / 0.1
             self._tuning_key = key
-            self._tuning_value = (corner.band_frequency(self.band), corner.kvco_mhz_per_v * 1e6, corner.vcen_v, pull)
-        return self._tuning_value
+            self._tuning_value = (corner.band_frequency(self.band), corner.kvco_mhz_per_v * 1e6, pull)
+        f_centre, kvco, pull = self._tuning_value
+        return f_centre, kvco, self.vcen(self.time), pull
 
     def frequency(self, vctrl):
         """VCO frequency, Hz, with the residual amplitude pull about the null."""

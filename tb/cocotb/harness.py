@@ -6,7 +6,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.logic_model import AnalogModel, load_table
@@ -101,12 +101,20 @@ class Harness:
         model = self.model
         self._controls()
         while True:
-            if self.changed:
-                self._controls()
             time, signal, value = model.next_event()
             delay = self.origin + round(time * 1e15) - get_sim_time("fs")
+
+            # Let the flops of this step settle before the model moves on. A
+            # control set on a clock edge otherwise reached the model one event
+            # late, which started the divider half a reference period late.
             if delay > 0:
+                await ReadOnly()
+                if self.changed:
+                    self._controls()
+                    time, signal, value = model.next_event()
+                    delay = self.origin + round(time * 1e15) - get_sim_time("fs")
                 await Timer(delay, unit="fs")
+
             model.take_event(time, signal, value)
             getattr(self.dut, signal).value = value
 
