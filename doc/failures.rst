@@ -211,6 +211,20 @@ Bench could not import the project
    so a PYTHONPATH given in its extra environment was dropped. The runner
    script now puts the project and the bench folder on its sys.path first.
 
+Null of the model fixed at the table's VCEN
+   The model took the varactor null at the table's VCEN while the window
+   centre follows VB, whose slow tail is still 0.15 mV short about 25 us
+   after enable, so every lock point sat that far off its place against
+   the window centre. The varactors sit between VB and VCTRL, so the null
+   now follows the present VCEN.
+
+Controls reached the model one event late
+   The harness handed the logic's outputs to the model before the flops of
+   the present clock edge had settled, so a control set on an edge took
+   effect only at the next event, and the divider started half a reference
+   period late. The harness now waits for the read-only phase of the step
+   before the model moves on.
+
 Trim range short of the target at ss_cold in the provisional tables
    With the trim unit scaled so that code 16 gives the target at tt, the
    untrimmed amplitude of the Corner Crossings (0.245 V a side at ss_cold
@@ -223,6 +237,24 @@ Trim range short of the target at ss_cold in the provisional tables
 7. Control logic
 ----------------
 
+pll_ctrl runs its calibration from the logic clock clk (62.5 MHz, 16 ns),
+and every wait is a count of clk cycles. The steps are listed below with the
+number of times each runs in the longest calibration, which takes 2450
+cycles (39.2 us) from enable to calibration done.
+
+=============================================  ==========  =======  ===========
+Step                                           clk cycles  us       Worst count
+=============================================  ==========  =======  ===========
+Enable and bias start, VB precharged           126         2.02     1
+VCO start at band 16, VCTRL preset             63          1.01     1
+Trim read at band 16 (settle, read, decide)    27          0.43     5
+First band trial, no preset (loop, read)       257         4.11     1
+Band trial (preset 32, loop 250, read 7)       289         4.62     4
+Pair trial of the two bracketing codes         289         4.62     1
+Trim read at the chosen band                   27          0.43     5
+Final window check                             289         4.62     1
+=============================================  ==========  =======  ===========
+
 pll_ctrl departs from the sequence of architecture section 4 in the points
 below. Each keeps the calibration under 40 us or fills a case the section
 leaves open.
@@ -232,11 +264,15 @@ Point                            Behaviour of pll_ctrl
 ================================ ==============================================================
 First band trial                 No preset wait, since VCTRL has been preset at band 16 since
                                  the VCO was enabled (at least 1 us)
-Verification of the chosen code  Taken from the reads of the trial that chose it. A code below
-                                 the window is judged on the reads of the latest trial found
-                                 too slow, which is always its slower neighbour. Only a code
-                                 above the window, or code 0 when it was never tried, costs
-                                 another trial.
+Nearest band                     After the binary search, one trial runs the two codes that
+                                 bracket VCEN in turn, one clk cycle each. VC_MID of that trial
+                                 picks the code whose lock point is nearer VCEN.
+Verification of the chosen code  Taken from the reads of the search trial of that code. A code
+                                 outside the window falls back to the other code of the pair,
+                                 and no further code is tried, because it lies further out on
+                                 the same side. Code 0, which no trial runs alone when every
+                                 search trial reads too slow, is judged by the final window
+                                 check.
 Divider during trials            Held in reset with the preset and released with the loop for
                                  the 4 us of each trial
 Trial feedback count             A trial whose feedback count is under three quarters of the
@@ -256,10 +292,11 @@ COUNT                            Read as two bytes with no snapshot, so a read p
 
 Calibration over 40 us
    With a fresh trial for the verification and for each neighbour, the
-   worst sequence took 2738 clk cycles (43.8 us). Reusing the reads of the
-   search trials brings the worst case to six trials and 39.2 us, with two
-   full trim searches. The cocotb cases at the five provisional corner
-   tables took 31.6 to 34.9 us.
+   worst sequence took 2738 clk cycles (43.8 us). The verification now
+   reuses the reads of the search trials, so the worst case is seven trials
+   (five search trials, the pair trial and the final check) and two full
+   trim searches, 2450 clk cycles or 39.2 us. The cocotb cases at the five
+   provisional corner tables took 35.8 to 39.2 us.
 
 Trim read before the amplitude detector settles
    The first sequencer read the amplitude comparators 0.13 us after each
@@ -292,15 +329,35 @@ Enum values in a conditional expression
    Icarus 13 rejects an enum variable assigned from "c ? A : B" without an
    explicit cast. Those assignments are written as if and else.
 
-Band one step from the nearest (open)
-   The search keeps the highest code whose lock point lies below the
-   window centre. When the next code lies nearer VCEN, both are inside the
-   window and the three comparators cannot tell them apart, so the result
-   is within one step, as architecture section 4 states. The cocotb cases
-   that ask for the exact nearest band fail at ss, ff and ff_hot and in the
-   divider limit case. With the lock point of band 13 exactly on VCEN the
-   model's VC_MID reads high (VCTRL 0.16 mV above VCEN after the trial), so
-   band 12 is kept, 82 mV below VCEN and inside the 88 mV half-window.
+Band one step from the nearest
+   The binary search on VC_MID keeps the highest code whose lock point
+   lies below the window centre. When the next code lay nearer VCEN, both
+   were inside the window and the three comparators could not tell them
+   apart, so the search ended one band fast of the nearest (cocotb cases
+   at ss, ff and ff_hot and the divider limit case). A pair trial now
+   follows the search, with the code switched between the two bracketing
+   codes every clk cycle. The loop settles at the mean of their lock
+   points, and VC_MID reads which code lies nearer. In the model at the
+   five provisional tables the pair settles within 1.2 mV of that mean,
+   with 2.5 to 3.3 mV of ripple at the 31 MHz switching rate. The trial
+   costs 289 cycles.
+
+Preset shorter than 5 R C1
+   Each band trial after the first presets VCTRL for 32 clk cycles
+   (0.51 us), while C1 charges to VCEN through R with R C1 up to 0.54 us
+   (ss). Up to 0.23 V of the previous trial is left on C1 at release. A
+   preset of 5 R C1 (2.7 us) on five trials would take the calibration
+   past 40 us, so the preset was kept and the trials were checked with C1
+   modelled. The model charges C1 through R while VCTRL is preset and
+   shares the charge with C2 at release. With C1 starting at either end of
+   the pump's range, every band and pair trial within 0.3 V of VCEN at the
+   five provisional tables ends within 0.5 mV of the same VCTRL and reads
+   VC_MID on the side of its lock point. The loop is within 1 mV of its
+   final VCTRL 2.5 us into the 4 us trial at worst (ss, C1 from the upper
+   end). Where the lock point is off VCEN, VCTRL is on its side of VCEN
+   within 1 us. The cocotb cases check
+   every window read of each calibration against the side of its lock
+   point.
 
 Divider limit under the first trial
    When div16 drops pulses on a too-fast trial, VCTRL rails high and the
@@ -310,5 +367,5 @@ Divider limit under the first trial
    cycles). A count under 375 is judged as a too-fast band, because the
    slowest band at the bottom of the control range still runs at about
    86 % of 4 GHz (band_low, 3.437 GHz at ss). In the cocotb case
-   calibration now ends on band 28 with the good band at 29, one step
-   away. The dividers must still meet row divider_range.
+   calibration now ends on the good band (29). The dividers must still
+   meet row divider_range.

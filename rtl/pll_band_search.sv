@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// pll_band_search.sv    binary band search and window verification
+// pll_band_search.sv    band search, nearest-band pair trial and verification
 // ----------------------------------------------------------------------------
 
 module pll_band_search (
@@ -16,94 +16,80 @@ module pll_band_search (
 );
 
     localparam logic [4:0] CENTRE = 5'd16;
+    localparam logic [4:0] LAST   = 5'd31;
 
-    typedef enum logic [1:0] {
+    typedef enum logic {
         SEARCH,
-        VERIFY,
-        NEIGHBOUR
+        PAIR
     } phase_t;
 
     phase_t     phase;
-    logic [4:0] kept;
     logic [4:0] bit_mask;
 
-    // Reads of the trial that chose the current code
+    // Latest trial found too fast (lock point below VCEN)
+    logic [4:0] kept;
     logic       kept_valid;
     logic       kept_hi;
     logic       kept_lo;
 
-    // Reads of the latest trial found too slow
+    // Latest trial found too slow (lock point above VCEN)
+    logic [4:0] rejected;
     logic       rejected_valid;
-    logic [4:0] rejected_code;
     logic       rejected_hi;
     logic       rejected_lo;
 
     // ========================================================================
-    // Decision on the chosen code
+    // End of the binary search
     // ========================================================================
 
-    // A code below the window (vc_lo) moves to its slower neighbour, which is
-    // the latest trial found too slow whenever there was one, so the reads of
-    // that trial decide it. A code above the window (vc_hi) needs a trial of
-    // its faster neighbour.
-    typedef enum logic [1:0] {
-        ACCEPT,
-        FAIL,
-        TRY
-    } verdict_t;
-
-    verdict_t   verdict;
-    logic [4:0] verdict_code;
-    logic [4:0] chosen;
-    logic       chosen_known;
-    logic       chosen_hi;
-    logic       chosen_lo;
-    logic       upper_known;
-    logic       upper_hi;
-    logic       upper_lo;
+    logic [4:0] fast_code;
+    logic       fast_hi;
+    logic       fast_lo;
 
     always_comb begin
-        chosen       = code;
-        chosen_known = 1'b1;
-        chosen_hi    = vc_hi;
-        chosen_lo    = vc_lo;
-        upper_known  = rejected_valid && rejected_code == code + 5'd1;
-        upper_hi     = rejected_hi;
-        upper_lo     = rejected_lo;
-
-        if (phase == SEARCH && vc_mid) begin
-            chosen       = kept;
-            chosen_known = kept_valid;
-            chosen_hi    = kept_hi;
-            chosen_lo    = kept_lo;
-            upper_known  = 1'b1;
-            upper_hi     = vc_hi;
-            upper_lo     = vc_lo;
+        fast_code = code;
+        fast_hi   = vc_hi;
+        fast_lo   = vc_lo;
+        if (vc_mid) begin
+            fast_code = kept_valid ? kept : 5'd0;
+            fast_hi   = kept_hi;
+            fast_lo   = kept_lo;
         end
+    end
 
-        verdict      = TRY;
-        verdict_code = chosen;
+    // ========================================================================
+    // Choice after the pair trial
+    // ========================================================================
 
-        if (!chosen_known) begin
-            verdict = TRY;
-        end else if (!chosen_hi && !chosen_lo) begin
-            verdict = ACCEPT;
-        end else if (phase == NEIGHBOUR) begin
-            verdict = FAIL;
-        end else if (chosen_hi) begin
-            if (chosen == 5'd0) begin
-                verdict = FAIL;
-            end else begin
-                verdict_code = chosen - 5'd1;
-            end
-        end else if (chosen == 5'd31) begin
-            verdict = FAIL;
+    // During the pair trial the code alternates between kept and kept + 1
+    // every clk cycle, so the loop settles at the mean of their lock points.
+    // VC_MID high there puts the slower band further from VCEN than the
+    // faster one, so kept is nearer.
+    logic [4:0] near_code;
+    logic       near_known;
+    logic       near_inside;
+    logic [4:0] far_code;
+    logic       far_known;
+    logic       far_inside;
+    logic       slow_known;
+
+    assign slow_known = rejected_valid && rejected == kept + 5'd1;
+
+    always_comb begin
+        if (vc_mid) begin
+            near_code   = kept;
+            near_known  = kept_valid;
+            near_inside = !kept_hi && !kept_lo;
+            far_code    = kept + 5'd1;
+            far_known   = slow_known;
+            far_inside  = !rejected_hi && !rejected_lo;
         end else begin
-            verdict_code = chosen + 5'd1;
-            if (upper_known && !upper_hi && !upper_lo)
-                verdict = ACCEPT;
-            else if (upper_known)
-                verdict = FAIL;
+            near_code   = kept + 5'd1;
+            near_known  = slow_known;
+            near_inside = !rejected_hi && !rejected_lo;
+            far_code    = kept;
+            far_known   = kept_valid;
+            far_inside  = !kept_hi && !kept_lo;
         end
     end
 
@@ -115,67 +101,71 @@ module pll_band_search (
         if (!rst_n) begin
             phase          <= SEARCH;
             code           <= CENTRE;
-            kept           <= '0;
             bit_mask       <= CENTRE;
             busy           <= 1'b0;
             failed         <= 1'b0;
+            kept           <= '0;
             kept_valid     <= 1'b0;
             kept_hi        <= 1'b0;
             kept_lo        <= 1'b0;
+            rejected       <= '0;
             rejected_valid <= 1'b0;
-            rejected_code  <= '0;
             rejected_hi    <= 1'b0;
             rejected_lo    <= 1'b0;
         end else if (start) begin
             phase          <= SEARCH;
             code           <= CENTRE;
-            kept           <= '0;
             bit_mask       <= CENTRE;
             busy           <= 1'b1;
             failed         <= 1'b0;
+            kept           <= '0;
             kept_valid     <= 1'b0;
             rejected_valid <= 1'b0;
-        end else if (result_valid && busy) begin
+        end else if (busy && phase == SEARCH && result_valid) begin
 
             // Binary search on vc_mid, MSB first
-            if (phase == SEARCH) begin
-                if (vc_mid) begin
-                    rejected_valid <= 1'b1;
-                    rejected_code  <= code;
-                    rejected_hi    <= vc_hi;
-                    rejected_lo    <= vc_lo;
-                end else begin
-                    kept       <= code;
-                    kept_valid <= 1'b1;
-                    kept_hi    <= vc_hi;
-                    kept_lo    <= vc_lo;
-                end
+            if (vc_mid) begin
+                rejected       <= code;
+                rejected_valid <= 1'b1;
+                rejected_hi    <= vc_hi;
+                rejected_lo    <= vc_lo;
+            end else begin
+                kept       <= code;
+                kept_valid <= 1'b1;
+                kept_hi    <= vc_hi;
+                kept_lo    <= vc_lo;
             end
 
-            if (phase == SEARCH && !bit_mask[0]) begin
+            if (!bit_mask[0]) begin
                 bit_mask <= bit_mask >> 1;
                 code     <= (vc_mid ? kept : code) | (bit_mask >> 1);
+            end else if (fast_code == LAST) begin
+                // No slower band to pair with
+                busy   <= 1'b0;
+                failed <= fast_hi || fast_lo;
             end else begin
+                phase <= PAIR;
+                kept  <= fast_code;
+                code  <= fast_code;
+            end
 
-                // Verification on vc_hi and vc_lo
-                case (verdict)
-                    ACCEPT: begin
-                        code <= verdict_code;
-                        busy <= 1'b0;
-                    end
-                    FAIL: begin
-                        code   <= verdict_code;
-                        busy   <= 1'b0;
-                        failed <= 1'b1;
-                    end
-                    default: begin
-                        code  <= verdict_code;
-                        if (chosen_known)
-                            phase <= NEIGHBOUR;
-                        else
-                            phase <= VERIFY;
-                    end
-                endcase
+        end else if (busy && phase == PAIR) begin
+            if (result_valid) begin
+                busy <= 1'b0;
+
+                // A code never tried alone is left to the final window check.
+                // A known miss falls back to the other code of the pair, since
+                // any further code lies further out on the same side.
+                if (!near_known || near_inside) begin
+                    code <= near_code;
+                end else if (far_known && far_inside) begin
+                    code <= far_code;
+                end else begin
+                    code   <= near_code;
+                    failed <= 1'b1;
+                end
+            end else begin
+                code <= code == kept ? kept + 5'd1 : kept;
             end
         end
     end

@@ -4,15 +4,18 @@
 
 import json
 import math
+from pathlib import Path
 
 import pytest
 
-from model.logic_model import AMP_TARGET, AnalogModel, Corner, TableError, load_table
+from model.logic_model import AMP_TARGET, RAIL_MARGIN, AnalogModel, Corner, TableError, load_table
 
 TT = dict(name="tt", vdd_v=1.8, vcen_v=0.84, window_lo_v=0.755, window_hi_v=0.925, kvco_mhz_per_v=230.0,
           band_step_pct=0.5, f_centre_ghz=3.96, lock_band=14, amp_per_unit_mv=9.45, div_max_ghz=8.0,
           trim_lock_code=16, r_kohm=27.0, c1_pf=14.7, c2_pf=0.65, icp_ua=68.0)
 PERIOD = 8e-9
+CLK    = 2 * PERIOD
+TABLES = Path(__file__).resolve().parents[1] / "tb" / "tables"
 
 
 def corner(**changes):
@@ -156,6 +159,48 @@ def test_forced_feedback_count():
     count = run(model, 4096 * PERIOD + 1e-9)
     assert count["ref_clk"] == 4096
     assert count["fb_clk"] == 4093
+
+
+# ============================================================================
+# Band trials as the sequencer runs them
+# ============================================================================
+
+def trial(table, bands, c1_v, preset_cycles=32, loop_cycles=250):
+    """VCTRL less VCEN and the window read after one trial. C1 starts at c1_v,
+    where the trial before left it; the code steps through bands every clk."""
+    model = AnalogModel(table)
+    model.set_controls(en_bias=1, en_vco=1, band=bands[0], trim=table.trim_lock_code, preset=1)
+    run(model, 3e-6)
+    model.v1 = c1_v
+    time = model.time
+    for cycle in range(preset_cycles + loop_cycles):
+        if cycle == preset_cycles:
+            model.set_controls(preset=0, div_run=1)
+        time += CLK
+        run(model, time)
+        model.set_controls(band=bands[(cycle + 1) % len(bands)])
+    return model.vctrl(time) - model.vcen(time), model.read_window(time)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff", "ss_cold", "ff_hot"])
+def test_trials_decide_after_short_preset(name):
+    # The 0.51 us preset leaves C1 up to 0.23 V off VCEN (R C1 is 0.54 us at
+    # ss), so each trial starts from C1 at either end of the pump's range.
+    table = load_table(TABLES / f"{name}.json")
+    rails = (RAIL_MARGIN, table.vdd_v - RAIL_MARGIN)
+    singles = [((band,), table.lock_point(band) - table.vcen_v) for band in range(32)]
+    pairs = [((band, band + 1), (table.lock_point(band) + table.lock_point(band + 1)) / 2 - table.vcen_v)
+             for band in range(31)]
+    cases = [(bands, offset) for bands, offset in singles if abs(offset) < 0.3]
+    cases += [(bands, offset) for bands, offset in pairs if abs(offset) < 0.1]
+    assert any(len(bands) == 2 for bands, _ in cases)
+    for bands, offset in cases:
+        ends = [trial(table, bands, rail) for rail in rails]
+        assert ends[0][0] == pytest.approx(ends[1][0], abs=0.5e-3), f"bands {bands}"
+        if len(bands) == 2:
+            assert ends[0][0] == pytest.approx(offset, abs=3e-3), f"pair {bands} away from its mean lock point"
+        if abs(offset) >= 1e-3:
+            assert all(middle == (offset > 0) for _, (_, middle, _) in ends), f"bands {bands}"
 
 
 # ============================================================================

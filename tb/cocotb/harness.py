@@ -43,6 +43,12 @@ class Harness:
         self.unknown = set()
         self.changed = True
 
+        # Bands run since the loop was last released, and each window read as
+        # (bands, vc_mid, mean lock point less VCEN in V)
+        self.trial_bands = set()
+        self.decisions = []
+        self._preset = True
+
         # The simulator's time runs on from case to case, the model's from zero.
         self.origin = get_sim_time("fs")
 
@@ -86,9 +92,14 @@ class Harness:
         for name in CONTROLS:
             if not getattr(dut, name).value.is_resolvable and level(dut.rst_n):
                 self.unknown.add(name)
-        self.model.set_controls(band=level(dut.band, 16), trim=level(dut.trim, 16), preset=level(dut.preset, 1),
-                                div_run=level(dut.div_rst_n), en_bias=level(dut.en_bias),
-                                en_vco=level(dut.en_vco))
+        band, preset = level(dut.band, 16), level(dut.preset, 1)
+        self.model.set_controls(band=band, trim=level(dut.trim, 16), preset=preset, div_run=level(dut.div_rst_n),
+                                en_bias=level(dut.en_bias), en_vco=level(dut.en_vco))
+        if not preset:
+            if self._preset:
+                self.trial_bands = set()
+            self.trial_bands.add(band)
+        self._preset = preset
         self.changed = False
 
     async def _watch(self, name):
@@ -127,6 +138,18 @@ class Harness:
                 self.first_window_read = (time, self.model.vcen(time))
             high, middle, low = self.model.read_window(time)
             self.dut.vc_hi.value, self.dut.vc_mid.value, self.dut.vc_lo.value = high, middle, low
+            if self.trial_bands:
+                self.decisions.append((tuple(sorted(self.trial_bands)), middle, self.lock_offset(self.trial_bands)))
+
+    def lock_offset(self, bands):
+        """Mean lock point of bands run in turn, less VCEN, V."""
+        corner, f_ref = self.model.corner, 1 / self.model.ref_period
+        return sum(corner.lock_point(band, f_ref) for band in bands) / len(bands) - corner.vcen_v
+
+    def wrong_decisions(self, tie_v=1e-3):
+        """Window reads whose vc_mid disagrees with the side of the lock point."""
+        return [(bands, middle, offset) for bands, middle, offset in self.decisions
+                if abs(offset) >= tie_v and middle != (offset > 0)]
 
     async def _amplitude(self):
         while True:
@@ -198,4 +221,4 @@ class Harness:
     async def calibrate(self, control=ENABLE, timeout_s=60e-6):
         """Enable and wait for calibration done or failed; the time it took, or None."""
         await self.write(CTRL, control)
-        return await self.wait_status(DONE | FAILED, timeout_s)
+        return await self.wait_status(DONE | FAILED, timeout_s, step_s=0.1e-6)

@@ -55,7 +55,9 @@ async def calibration_and_lock(dut, name):
     band = await bench.read(BAND)
     locked = await bench.wait_status(LOCKED, 3 * WINDOW)
     trim = await bench.read(TRIM)
-    dut._log.info("%s: band %d, trim %d, calibration %.1f us, STATUS %#04x", name, band, trim, took * 1e6, status)
+    margin = min(abs(offset) for _, _, offset in bench.decisions)
+    dut._log.info("%s: band %d, trim %d, calibration %.1f us, STATUS %#04x, %d window reads, smallest lock point "
+                  "offset %.1f mV", name, band, trim, took * 1e6, status, len(bench.decisions), margin * 1e3)
 
     # every check is made, so that one failure does not hide another
     problems = []
@@ -68,6 +70,8 @@ async def calibration_and_lock(dut, name):
                         f"({table.vcen_v:.3f} V) is {table.best_band()} ({table.lock_point(table.best_band()):.3f} V)")
     if locked is None:
         problems.append("not locked within three lock windows")
+    for bands, middle, offset in bench.wrong_decisions():
+        problems.append(f"vc_mid {middle} on bands {bands} with the lock point {offset * 1e3:+.1f} mV from VCEN")
     if not amplitude_in_band(bench.model):
         problems.append(f"trim {trim} leaves the amplitude at {bench.model.amplitude():.3f} V, out of its band")
     assert not problems, "; ".join(problems)
@@ -94,7 +98,7 @@ async def no_band_in_window(dut):
 # ============================================================================
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
-@cocotb.parametrize(null=[13.0, 13.4])
+@cocotb.parametrize(null=[13.0, 13.4, 12.6])
 async def null_band_choice(dut, null):
     bench = Harness(dut, at_null(corner("tt"), null))
     await bench.start()
@@ -102,6 +106,7 @@ async def null_band_choice(dut, null):
     assert took is not None and await bench.status() & DONE, "calibration not done"
     band = await bench.read(BAND)
     assert band == 13, f"null at band {null} picked band {band}"
+    assert not bench.wrong_decisions(), f"window reads against the lock point {bench.wrong_decisions()}"
 
 
 # ============================================================================
