@@ -129,8 +129,10 @@ CASES ?= tests/cases/logic_figures.toml
 logic: setup
 	$(PYTHON) tb/cocotb/run.py
 
-# Tables of the model from a sign-off run (make logic-tables RUN=folder),
-# or provisional ones from the typed figures of the untrimmed loop.
+# Tables of the model from sign-off runs, or provisional ones from the typed
+# figures of the untrimmed loop. RUN takes a whole run's folder or several
+# signoff sim folders of one bench and corner each, or a folder above them
+# (make logic-tables RUN="build/tables/vco-tt build/tables/model-tt ...").
 logic-tables:
 ifdef RUN
 	$(PYTHON) -m model.logic_tables $(RUN)

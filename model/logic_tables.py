@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
 # logic_tables.py    analog figures per corner for the logic's bench
 # ----------------------------------------------------------------------------
-"""Writes tb/tables/CORNER.json from a sign-off run's folder, or from the
-typed figures of the untrimmed loop, which gives provisional tables.
+"""Writes tb/tables/CORNER.json from the command logs of sign-off runs, or
+from the typed figures of the untrimmed loop, which gives provisional tables.
+A folder may be a whole run, a signoff sim run of one bench and corner, or a
+folder holding several of them.
 
-    python3 -m model.logic_tables RUN_FOLDER [--commit HASH]
+    python3 -m model.logic_tables FOLDER [FOLDER ...] [--commit HASH]
     python3 -m model.logic_tables --provisional tests/cases/logic_figures.toml
 """
 
@@ -85,14 +87,52 @@ def printed(path, wanted):
     return found
 
 
-def from_run(run, corner, vdd):
-    """Table entries of one corner from a sign-off run's folder."""
-    run = Path(run)
-    if not (run / "spec" / "values.csv").is_file():
-        raise FigureError(f"{run}: no spec/values.csv, so not a finished sign-off run")
+def runs_in(folder):
+    """Sign-off run folders at or under folder, whole runs and signoff sim runs
+    alike. A run's own fault runs inside it are not searched."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise FigureError(f"{folder}: no such folder")
+    if (folder / "spec").is_dir():
+        if not (folder / "spec" / "values.csv").is_file():
+            raise FigureError(f"{folder}: no spec/values.csv, so not a finished sign-off run")
+        return [folder]
+    runs = []
+    for child in sorted(folder.iterdir()):
+        if child.is_dir() and not child.is_symlink():
+            runs += runs_in(child)
+    return runs
+
+
+def command_logs(folders):
+    """Command log of each bench and corner that the tables need, from one or more folders."""
+    logs = {}
+    for folder in folders:
+        runs = runs_in(folder)
+        if not runs:
+            raise FigureError(f"{folder}: no sign-off run in it")
+        for run in runs:
+            for bench in ("vco", "model"):
+                for corner in CORNERS:
+                    path = run / "spec" / bench / corner / "command.log"
+                    if not path.is_file():
+                        continue
+                    if logs.get((bench, corner), path) != path:
+                        raise FigureError(f"{bench} at {corner} is in two runs ({logs[bench, corner]} and {path}), "
+                                          "so give the folders of one")
+                    logs[bench, corner] = path
+    missing = [f"{bench} at {corner}" for corner in CORNERS for bench in ("vco", "model")
+               if (bench, corner) not in logs]
+    if missing:
+        raise FigureError(f"{' '.join(str(folder) for folder in folders)}: no run of {', '.join(missing)}")
+    return logs
+
+
+def from_run(logs, corner, vdd):
+    """Table entries of one corner from the command logs of its benches."""
     figures, sources = {"vdd_v": vdd}, {"vdd_v": "locked limits, corner supply"}
     for bench in ("vco", "model"):
-        path = run / "spec" / bench / corner / "command.log"
+        path = logs[bench, corner]
         wanted = {printed_name: entry for entry, (owner, printed_name) in PRINTED.items() if owner == bench}
         found = printed(path, wanted)
         missing = sorted(f"{bench}.{name}" for name in wanted if name not in found)
@@ -211,14 +251,19 @@ def commit_of_project():
     return result.stdout.strip()
 
 
-def tables_from_run(run, commit=None):
-    run = Path(run)
+def tables_from_run(folders, commit=None):
+    folders = [Path(folders)] if isinstance(folders, (str, Path)) else [Path(folder) for folder in folders]
     vdd = supplies()
-    stamp = (run / "spec" / "values.csv")
-    date = (datetime.datetime.fromtimestamp(stamp.stat().st_mtime, datetime.timezone.utc).date().isoformat()
-            if stamp.is_file() else None)
-    about = {"folder": str(run), "commit": commit or commit_of_project(), "date": date}
-    return {corner: table(corner, *from_run(run, corner, vdd[corner]), about, False) for corner in CORNERS}
+    logs = command_logs(folders)
+    tables = {}
+    for corner in CORNERS:
+        stamps = [logs[bench, corner].parents[2] / "values.csv" for bench in ("vco", "model")]
+        date = max(datetime.datetime.fromtimestamp(stamp.stat().st_mtime, datetime.timezone.utc).date()
+                   for stamp in stamps)
+        about = {"folder": " ".join(str(folder) for folder in folders), "commit": commit or commit_of_project(),
+                 "date": date.isoformat(), "logs": {bench: str(logs[bench, corner]) for bench in ("vco", "model")}}
+        tables[corner] = table(corner, *from_run(logs, corner, vdd[corner]), about, False)
+    return tables
 
 
 def tables_from_cases(path):
@@ -252,12 +297,12 @@ def write(tables, folder=TABLES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tables of the logic's bench")
-    parser.add_argument("run", nargs="?", help="sign-off run folder (its --out)")
+    parser.add_argument("run", nargs="*", help="sign-off run folders (their --out), or folders that hold them")
     parser.add_argument("--commit", help="commit of the run, if not the project's HEAD")
     parser.add_argument("--provisional", metavar="CASES", help="typed figures of the untrimmed loop")
     parser.add_argument("--out", default=str(TABLES))
     args = parser.parse_args(argv)
-    if (args.run is None) == (args.provisional is None):
+    if bool(args.run) == (args.provisional is not None):
         parser.error("give a run folder or --provisional CASES")
     try:
         tables = tables_from_run(args.run, args.commit) if args.run else tables_from_cases(args.provisional)

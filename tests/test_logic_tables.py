@@ -16,11 +16,13 @@ VCO = dict(vcen_v=0.84, window_lo_v=0.755, window_hi_v=0.925, kvco_mhz_per_v=230
 MODEL = dict(r_kohm=27.0, c1_pf=14.7, c2_pf=0.65, icp_small_ua=80.0)
 
 
-def make_run(folder, vco=VCO, model=MODEL, corners=CORNERS):
+def make_run(folder, vco=VCO, model=MODEL, corners=CORNERS, benches=("vco", "model")):
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     for corner in corners:
         for bench, figures in (("vco", vco), ("model", model)):
+            if bench not in benches:
+                continue
             path = folder / "spec" / bench / corner / "command.log"
             path.parent.mkdir(parents=True)
             lines = ["# bench at " + corner, "steps_per_cycle = 100"]
@@ -66,6 +68,36 @@ def test_missing_corner_and_unfinished_run_fail(tmp_path):
     (run / "spec" / "values.csv").unlink()
     with pytest.raises(FigureError, match="values.csv"):
         tables_from_run(run, commit="abc1234")
+
+
+def test_sim_runs_one_bench_and_corner_each(tmp_path):
+    # signoff sim leaves OUT/spec/BENCH/CORNER/command.log, one folder a run
+    for corner in CORNERS:
+        make_run(tmp_path / "sims" / f"vco-{corner}", corners=(corner,), benches=("vco",))
+        make_run(tmp_path / "sims" / f"model-{corner}", vco=VCO, model={**MODEL, "r_kohm": 30.0},
+                 corners=(corner,), benches=("model",))
+    tables = tables_from_run(tmp_path / "sims", commit="abc1234")
+    assert tables["ff_hot"]["figures"]["r_kohm"] == 30.0
+    assert tables["ff_hot"]["run"]["logs"]["vco"].endswith("vco-ff_hot/spec/vco/ff_hot/command.log")
+
+    # the same folders given one by one
+    folders = sorted((tmp_path / "sims").iterdir())
+    assert tables_from_run(folders, commit="abc1234")["tt"]["figures"] == tables["tt"]["figures"]
+    assert main([*map(str, folders), "--commit", "abc1234", "--out", str(tmp_path / "tables")]) == 0
+    assert load_table(tmp_path / "tables" / "ss.json").r_kohm == 30.0
+
+    # a bench and corner run twice is refused, and so is one left out
+    make_run(tmp_path / "sims" / "vco-tt-again", corners=("tt",), benches=("vco",))
+    with pytest.raises(FigureError, match="two runs"):
+        tables_from_run(tmp_path / "sims", commit="abc1234")
+    with pytest.raises(FigureError, match="model at ss_cold"):
+        tables_from_run([folder for folder in folders if folder.name != "model-ss_cold"], commit="abc1234")
+
+
+def test_fault_runs_inside_a_run_are_not_read(tmp_path):
+    run = make_run(tmp_path / "run")
+    make_run(run / "faults" / "moved_row" / "run", model={**MODEL, "r_kohm": 99.0}, corners=("tt",))
+    assert tables_from_run(tmp_path, commit="abc1234")["tt"]["figures"]["r_kohm"] == 27.0
 
 
 @pytest.mark.parametrize("garbled", ["kvco_mhz_per_v = 2x30", "kvco_mhz_per_v = nan", "kvco_mhz_per_v = "])
