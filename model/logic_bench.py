@@ -2,6 +2,7 @@
 # logic_bench.py    cocotb bench and reset test of pll_ctrl
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import resource
@@ -23,9 +24,10 @@ class BenchError(RuntimeError):
 # Results
 # ============================================================================
 
-def cocotb_failures(path):
-    """(failing cases, cases) of a cocotb results file. A skipped or errored
-    case could not run and counts as a failure."""
+def cocotb_failures(path, patterns=()):
+    """(failing cases, cases) of a cocotb results file, or of its cases that
+    patterns find. A skipped or errored case could not run and counts as a
+    failure."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
@@ -33,8 +35,10 @@ def cocotb_failures(path):
         cases = list(ElementTree.parse(path).iter("testcase"))
     except ElementTree.ParseError as error:
         raise BenchError(f"{path}: {error}") from None
+    if patterns:
+        cases = [case for case in cases if any(re.search(pattern, case.get("name") or "") for pattern in patterns)]
     if not cases:
-        raise BenchError(f"{path}: no cases")
+        raise BenchError(f"{path}: no cases" + f" that {', '.join(patterns)} find" * bool(patterns))
     failed = [case.get("name") for case in cases
               if any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))]
     if any(name is None for name in failed) or any(case.get("name") is None for case in cases):
@@ -58,14 +62,15 @@ def unknown_outputs(text):
 # Runs
 # ============================================================================
 
-def run_cocotb(folder):
+def run_cocotb(folder, patterns=()):
     out = folder / "cocotb"
     command = [sys.executable, str(ROOT / "tb" / "cocotb" / "run.py"), "--out", str(out)]
+    command += [word for pattern in patterns for word in ("--case", pattern)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "cocotb.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"cocotb bench exited with {result.returncode}, see {folder / 'cocotb.log'}")
-    return cocotb_failures(out / "results.xml")
+    return cocotb_failures(out / "results.xml", patterns)
 
 
 def run_reset_test(folder):
@@ -78,13 +83,18 @@ def run_reset_test(folder):
                          f"see {folder / 'reset_test.log'})") from None
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="cocotb bench and reset test of pll_ctrl")
+    parser.add_argument("--case", action="append", default=[],
+                        help="run only the cases that this pattern finds, and no reset test")
+    args = parser.parse_args(argv)
+
     started = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        failed, cases = run_cocotb(folder)
-        unknown = run_reset_test(folder)
+        failed, cases = run_cocotb(folder, args.case)
+        unknown = None if args.case else run_reset_test(folder)
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
@@ -94,8 +104,10 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cases = {cases}")
     print(f"failures = {len(failed)}")
-    print(f"unknown_outputs = {unknown}")
-    print(f"bench time {time.time() - started:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -5,6 +5,10 @@
 module pll_sequencer #(
     parameter int BIAS_CYCLES   = 125,      // 2.0 us
     parameter int VCO_CYCLES    = 63,       // 1.0 us
+
+    // The preset is shorter than 5 R C1 (2.7 us at ss), so C1 keeps part of
+    // the previous trial's VCTRL at release. The loop removes it well within
+    // its 4 us, and a longer preset would take calibration past 40 us.
     parameter int PRESET_CYCLES = 32,       // 0.51 us
     parameter int LOOP_CYCLES   = 250,      // 4.0 us
 

@@ -21,6 +21,14 @@ def test_failure_error_and_skip_all_count():
     assert failed == ["calibration_and_lock/name=ss", "divider_limit_first_trial", "registers"]
 
 
+def test_short_run_counts_only_its_cases():
+    assert cocotb_failures(CASES / "three_missed.xml", ["calibration"]) == (["calibration_and_lock/name=ss"], 2)
+    # a case that the pattern finds and that did not run still counts
+    assert cocotb_failures(CASES / "three_missed.xml", ["registers"]) == (["registers"], 1)
+    with pytest.raises(BenchError, match="no cases that frequency_error"):
+        cocotb_failures(CASES / "three_missed.xml", ["frequency_error"])
+
+
 @pytest.mark.parametrize("name, words", [("garbled.xml", "line"), ("no_cases.xml", "no cases"),
                                          ("missing.xml", "no such file")])
 def test_unreadable_results_fail(name, words):

@@ -78,19 +78,21 @@ async def calibration_and_lock(dut, name):
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
-async def no_band_in_window(dut):
+@cocotb.parametrize(f_ref_mhz=[140, 110])
+async def no_band_in_window(dut, f_ref_mhz):
+    # every band too slow at 140 MHz and too fast at 110 MHz
     bench = Harness(dut, corner("tt"))
-    bench.model.set_reference(140e6)
+    bench.model.set_reference(f_ref_mhz * 1e6)
     await bench.start()
     took = await bench.calibrate()
     assert took is not None, "calibration neither done nor failed in 60 us"
     status = await bench.status()
     assert status & FAILED, f"calibration failed not set, STATUS {status:#04x}"
     held = await bench.read(BAND)
-    assert level(dut.band) == held
+    assert level(dut.band) == held and held == (0 if f_ref_mhz > 125 else 31), f"band {held} held"
     seen, _ = await bench.watch_status(WINDOW)
     assert await bench.read(BAND) == held, "band moved after the failed calibration"
-    assert not seen & LOCKED, "locked set at 140 MHz"
+    assert not seen & LOCKED, f"locked set at {f_ref_mhz} MHz"
 
 
 # ============================================================================
