@@ -111,23 +111,29 @@ class Harness:
     async def _clocks(self):
         model = self.model
         self._controls()
+        clock_edge = False
         while True:
+            if self.changed:
+                self._controls()
             time, signal, value = model.next_event()
             delay = self.origin + round(time * 1e15) - get_sim_time("fs")
 
-            # Let the flops of this step settle before the model moves on. A
+            # Let the flops of a clk edge settle before the model moves on. A
             # control set on a clock edge otherwise reached the model one event
             # late, which started the divider half a reference period late.
+            # Only a rising ref_clk edge moves clk, so other steps skip the wait.
             if delay > 0:
-                await ReadOnly()
-                if self.changed:
-                    self._controls()
-                    time, signal, value = model.next_event()
-                    delay = self.origin + round(time * 1e15) - get_sim_time("fs")
+                if clock_edge:
+                    await ReadOnly()
+                    if self.changed:
+                        self._controls()
+                        time, signal, value = model.next_event()
+                        delay = self.origin + round(time * 1e15) - get_sim_time("fs")
                 await Timer(delay, unit="fs")
 
             model.take_event(time, signal, value)
             getattr(self.dut, signal).value = value
+            clock_edge = signal == "ref_clk" and value == 1
 
     async def _window(self):
         while True:
