@@ -337,27 +337,28 @@ Band one step from the nearest
    at ss, ff and ff_hot and the divider limit case). A pair trial now
    follows the search, with the code switched between the two bracketing
    codes every clk cycle. The loop settles at the mean of their lock
-   points, and VC_MID reads which code lies nearer. In the model at the
-   five provisional tables the pair settles within 1.2 mV of that mean,
-   with 2.5 to 3.3 mV of ripple at the 31 MHz switching rate. The trial
-   costs 289 cycles.
+   points, and VC_MID reads which code lies nearer. The trial costs 289
+   cycles.
 
 Preset shorter than 5 R C1
    Each band trial after the first presets VCTRL for 32 clk cycles
    (0.51 us), while C1 charges to VCEN through R with R C1 up to 0.54 us
    (ss). Up to 0.23 V of the previous trial is left on C1 at release. A
-   preset of 5 R C1 (2.7 us) on five trials would take the calibration
-   past 40 us, so the preset was kept and the trials were checked with C1
-   modelled. The model charges C1 through R while VCTRL is preset and
-   shares the charge with C2 at release. With C1 starting at either end of
-   the pump's range, every band and pair trial within 0.3 V of VCEN at the
-   five provisional tables ends within 0.5 mV of the same VCTRL and reads
+   preset of 5 R C1 (2.7 us) on the six preset trials would take the
+   calibration past 40 us, so the preset was kept and the trials were
+   checked with C1 modelled. The model charges C1 through R while VCTRL is
+   preset and shares the charge with C2 at release. With C1 starting at
+   either end of the pump's range, every band trial with its lock point
+   within 0.3 V of VCEN and every pair trial within 0.1 V, at the five
+   provisional tables, ends within 0.5 mV of the same VCTRL and reads
    VC_MID on the side of its lock point. The loop is within 1 mV of its
-   final VCTRL 2.5 us into the 4 us trial at worst (ss, C1 from the upper
-   end). Where the lock point is off VCEN, VCTRL is on its side of VCEN
-   within 1 us. The cocotb cases check
-   every window read of each calibration against the side of its lock
-   point.
+   final VCTRL 2.6 us into the 4 us trial at worst (ss_cold, band 1, C1
+   from the upper end), and on the side of its lock point 1.6 us in at the
+   latest (the tt pair 3.8 mV above VCEN). From 2.5 us on, a pair sits
+   within 1.3 mV of the mean of its lock points, with 2.5 to 3.9 mV of
+   ripple at the 31 MHz switching rate. The model's known-answer tests (tests/test_logic_model.py) hold
+   these figures with some margin. The cocotb cases check every window
+   read of each calibration against the side of its lock point.
 
 Divider limit under the first trial
    When div16 drops pulses on a too-fast trial, VCTRL rails high and the

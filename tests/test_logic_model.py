@@ -165,21 +165,25 @@ def test_forced_feedback_count():
 # Band trials as the sequencer runs them
 # ============================================================================
 
-def trial(table, bands, c1_v, preset_cycles=32, loop_cycles=250):
-    """VCTRL less VCEN and the window read after one trial. C1 starts at c1_v,
-    where the trial before left it; the code steps through bands every clk."""
+def trial(table, bands, c1_v, preset_cycles=32, loop_cycles=250, samples=4):
+    """VCTRL less VCEN through the loop part of one trial, samples a clk
+    cycle, and the window read at its end. C1 starts at c1_v, where the trial
+    before left it, and the code steps through bands every clk cycle."""
     model = AnalogModel(table)
     model.set_controls(en_bias=1, en_vco=1, band=bands[0], trim=table.trim_lock_code, preset=1)
     run(model, 3e-6)
     model.v1 = c1_v
-    time = model.time
+    time, trace = model.time, []
     for cycle in range(preset_cycles + loop_cycles):
         if cycle == preset_cycles:
             model.set_controls(preset=0, div_run=1)
-        time += CLK
-        run(model, time)
+        for _ in range(samples):
+            time += CLK / samples
+            run(model, time)
+            if cycle >= preset_cycles:
+                trace.append(model.vctrl(time) - model.vcen(time))
         model.set_controls(band=bands[(cycle + 1) % len(bands)])
-    return model.vctrl(time) - model.vcen(time), model.read_window(time)
+    return trace, model.read_window(time)
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff", "ss_cold", "ff_hot"])
@@ -194,13 +198,29 @@ def test_trials_decide_after_short_preset(name):
     cases = [(bands, offset) for bands, offset in singles if abs(offset) < 0.3]
     cases += [(bands, offset) for bands, offset in pairs if abs(offset) < 0.1]
     assert any(len(bands) == 2 for bands, _ in cases)
+    step = CLK / 4
     for bands, offset in cases:
-        ends = [trial(table, bands, rail) for rail in rails]
-        assert ends[0][0] == pytest.approx(ends[1][0], abs=0.5e-3), f"bands {bands}"
-        if len(bands) == 2:
-            assert ends[0][0] == pytest.approx(offset, abs=3e-3), f"pair {bands} away from its mean lock point"
-        if abs(offset) >= 1e-3:
-            assert all(middle == (offset > 0) for _, (_, middle, _) in ends), f"bands {bands}"
+        for rail in rails:
+            trace, (_, middle, _) = trial(table, bands, rail)
+            end = trace[-1]
+            if rail == rails[0]:
+                first_end = end
+            assert end == pytest.approx(first_end, abs=0.5e-3), f"bands {bands} from C1 at {rail} V"
+
+            # settled within 1 mV by 3 us, on the lock point's side by 2 us
+            late = [value for index, value in enumerate(trace) if index * step >= 2.5e-6]
+            if len(bands) == 1:
+                assert all(abs(value - end) < 1e-3 for index, value in enumerate(trace)
+                           if index * step >= 3e-6), f"band {bands} from C1 at {rail} V"
+            if abs(offset) >= 1e-3:
+                assert middle == (offset > 0), f"bands {bands} from C1 at {rail} V"
+                assert all((value > 0) == (offset > 0) for index, value in enumerate(trace)
+                           if index * step >= 2e-6), f"bands {bands} from C1 at {rail} V"
+
+            # a pair settles near the mean of its lock points, with little ripple
+            if len(bands) == 2:
+                assert sum(late) / len(late) == pytest.approx(offset, abs=1.5e-3), f"pair {bands}"
+                assert max(late) - min(late) < 4.5e-3, f"pair {bands}"
 
 
 # ============================================================================
