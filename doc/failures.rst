@@ -296,7 +296,8 @@ Calibration over 40 us
    reuses the reads of the search trials, so the worst case is seven trials
    (five search trials, the pair trial and the final check) and two full
    trim searches, 2450 clk cycles or 39.2 us. The cocotb cases at the five
-   provisional corner tables took 35.8 to 39.2 us.
+   provisional corner tables took 35.8 to 39.2 us (signoff sim of the logic
+   bench at commit 99ef865).
 
 Trim read before the amplitude detector settles
    The first sequencer read the amplitude comparators 0.13 us after each
