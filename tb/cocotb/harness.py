@@ -49,6 +49,11 @@ class Harness:
         self.decisions = []
         self._preset = True
 
+        # Amplitude comparator reads as (time, amp_hi, amp_lo), and trim codes
+        # as (time, code) whenever the code moves
+        self.amplitude_reads = []
+        self.trim_codes = []
+
         # The simulator's time runs on from case to case, the model's from zero.
         self.origin = get_sim_time("fs")
 
@@ -92,9 +97,11 @@ class Harness:
         for name in CONTROLS:
             if not getattr(dut, name).value.is_resolvable and level(dut.rst_n):
                 self.unknown.add(name)
-        band, preset = level(dut.band, 16), level(dut.preset, 1)
-        self.model.set_controls(band=band, trim=level(dut.trim, 16), preset=preset, div_run=level(dut.div_rst_n),
+        band, trim, preset = level(dut.band, 16), level(dut.trim, 16), level(dut.preset, 1)
+        self.model.set_controls(band=band, trim=trim, preset=preset, div_run=level(dut.div_rst_n),
                                 en_bias=level(dut.en_bias), en_vco=level(dut.en_vco))
+        if not self.trim_codes or self.trim_codes[-1][1] != trim:
+            self.trim_codes.append((self.time(), trim))
         if not preset:
             if self._preset:
                 self.trial_bands = set()
@@ -163,6 +170,7 @@ class Harness:
             self.edges["aclk"].append(self.time())
             high, low = self.model.read_amplitude()
             self.dut.amp_hi.value, self.dut.amp_lo.value = high, low
+            self.amplitude_reads.append((self.time(), high, low))
 
     async def _duty(self):
         while True:

@@ -268,7 +268,8 @@ async def trim_end_codes(dut, scale):
 async def amplitude_drift_in_lock(dut):
     bench = await locked_bench(dut)
     start_trim = await bench.read(TRIM)
-    codes, lows = [start_trim], 0
+    start = bench.time()
+    codes = [start_trim]
     for window in range(8):
         bench.model.amp_scale = 1 - 0.02 * (window + 1)
         seen, held = await bench.watch_status(WINDOW, step_s=2e-6)
@@ -278,6 +279,32 @@ async def amplitude_drift_in_lock(dut):
     assert all(step in (0, 1) for step in steps), f"trim codes {codes}"
     assert codes[-1] > start_trim, f"trim codes {codes}"
     assert amplitude_in_band(bench.model) or codes[-1] == 31, f"amplitude left its band, codes {codes}"
+
+    # Each read in lock moves the trim one LSB toward the band when a flag is
+    # set, and leaves it when none is. Pulses under 1 us apart are one read,
+    # and a read whose pulses disagree (a drift step between them) is left out.
+    reads = []
+    for time, high, low in bench.amplitude_reads:
+        if time < start:
+            continue
+        if reads and time - reads[-1][-1][0] < 1e-6:
+            reads[-1].append((time, high, low))
+        else:
+            reads.append([(time, high, low)])
+    flagged = 0
+    for pulses in reads[:-1]:
+        time, high, low = pulses[-1]
+        if any(pulse[1:] != (high, low) for pulse in pulses):
+            continue
+        before = [code for moved, code in bench.trim_codes if moved <= pulses[0][0]][-1]
+        after = [code for moved, code in bench.trim_codes if moved <= time + 1e-6][-1]
+        expected = before - 1 if high else before + 1 if low else before
+        assert after == min(max(expected, 0), 31), \
+            f"read at {time * 1e6:.1f} us with amp_hi {high}, amp_lo {low} moved the trim {before} to {after}"
+        flagged += high or low
+    dut._log.info("trim codes %s, %d reads in lock, %d flagged", codes, len(reads), flagged)
+    assert flagged >= 2, f"{flagged} of {len(reads)} reads in lock flagged"
+
     assert await bench.read(TRIMSTAT) & 8, "TRIMSTAT bit 3 not set"
     await bench.write(TRIMSTAT, 8)
     assert not await bench.read(TRIMSTAT) & 8, "TRIMSTAT bit 3 not cleared by writing 1"
