@@ -207,3 +207,194 @@ VB bypass switch too weak
    only about 0.3 V of overdrive, so it carried 5 uA and VB was still 20 mV
    short when the one-shot ended. A 4/0.15 switch (about 2 kohm) settles VB
    to 0.2 mV within the one-shot.
+
+7. Logic bench and its analog model
+-----------------------------------
+
+Feedback edges lost in lock
+   The event model searched for the next half cycle of the divider's phase
+   with a small tolerance, so a phase that ended a step just short of a
+   half cycle aimed at the one after it. Edges that fell within a
+   femtosecond of a reference edge were lost that way, and the pump then
+   ran for a whole reference period (VCTRL jumped by up to 0.7 V). The
+   search now starts from the exact half cycle, and a step that reaches it
+   stops there, so the edge is always taken as its own event.
+
+Reference edges skipped at the end of a run
+   The next reference edge was found from the time by rounding down, and a
+   run that stopped on an edge by a rounding error skipped it. The
+   reference edges are now counted by index from their origin, which a
+   phase jump or a new period moves.
+
+Model time restarted in every cocotb case
+   Every case shares one simulation, whose time runs on, while each new
+   model started from zero. The first case ran at the right speed, and each
+   later one first replayed the earlier cases' time in Python without
+   advancing the simulator. The harness now keeps the simulator time of its
+   start as the model's origin.
+
+Bench could not import the project
+   The cocotb runner hands its own sys.path to the simulator as PYTHONPATH,
+   so a PYTHONPATH given in its extra environment was dropped. The runner
+   script now puts the project and the bench folder on its sys.path first.
+
+Null of the model fixed at the table's VCEN
+   The model took the varactor null at the table's VCEN while the window
+   centre follows VB, whose slow tail is still 0.15 mV short about 25 us
+   after enable, so every lock point sat that far off its place against
+   the window centre. The varactors sit between VB and VCTRL, so the null
+   now follows the present VCEN.
+
+Controls reached the model one event late
+   The harness handed the logic's outputs to the model before the flops of
+   the present clock edge had settled, so a control set on an edge took
+   effect only at the next event, and the divider started half a reference
+   period late. The harness now waits for the read-only phase of the step
+   before the model moves on.
+
+Trim range short of the target at ss_cold in the provisional tables
+   With the trim unit scaled so that code 16 gives the target at tt, the
+   untrimmed amplitude of the Corner Crossings (0.245 V a side at ss_cold
+   against 0.368 V at tt) needs 57 units at ss_cold, more than the 55 of
+   code 31. The trim search ends at code 31 with the amplitude 3.7 % under
+   the target there. It is not mended here. The five-corner sign-off run,
+   whose oscillator bench prints the amplitude per unit of the trimmed
+   core, replaces these figures.
+
+8. Control logic
+----------------
+
+pll_ctrl runs its calibration from the logic clock clk (62.5 MHz, 16 ns),
+and every wait is a count of clk cycles. The steps are listed below with the
+number of times each runs in the longest calibration, which takes 2450
+cycles (39.2 us) from enable to calibration done.
+
+=============================================  ==========  =======  ===========
+Step                                           clk cycles  us       Worst count
+=============================================  ==========  =======  ===========
+Enable and bias start, VB precharged           126         2.02     1
+VCO start at band 16, VCTRL preset             63          1.01     1
+Trim read at band 16 (settle, read, decide)    27          0.43     5
+First band trial, no preset (loop, read)       257         4.11     1
+Band trial (preset 32, loop 250, read 7)       289         4.62     4
+Pair trial of the two bracketing codes         289         4.62     1
+Trim read at the chosen band                   27          0.43     5
+Final window check                             289         4.62     1
+=============================================  ==========  =======  ===========
+
+pll_ctrl departs from the sequence of architecture section 4 in the points
+below. Each keeps the calibration under 40 us or fills a case the section
+leaves open.
+
+================================ ==============================================================
+Point                            Behaviour of pll_ctrl
+================================ ==============================================================
+First band trial                 No preset wait, since VCTRL has been preset at band 16 since
+                                 the VCO was enabled (at least 1 us)
+Nearest band                     After the binary search, one trial runs the two codes that
+                                 bracket VCEN in turn, one clk cycle each. VC_MID of that trial
+                                 picks the code whose lock point is nearer VCEN.
+Verification of the chosen code  Taken from the reads of the search trial of that code. A code
+                                 outside the window falls back to the other code of the pair,
+                                 and no further code is tried, because it lies further out on
+                                 the same side. Code 0, which no trial runs alone when every
+                                 search trial reads too slow, is judged by the final window
+                                 check.
+Divider during trials            Held in reset with the preset and released with the loop for
+                                 the 4 us of each trial
+Trial feedback count             A trial whose feedback count is under three quarters of the
+                                 reference count reads as too fast, whatever the comparators say
+Failed band search               Final window check skipped, last code held, trim searched at
+                                 that code, loop released and lock detection run
+Manual mode                      STATUS bit 2 (calibration done) stays clear. Setting it during
+                                 a calibration ends the calibration and releases the loop.
+Leaving manual mode              The codes return to the last search result, and a new
+                                 calibration needs CTRL bit 3
+BAND and TRIM reads              The code in use, which is the written code only in manual mode
+TRIMSTAT bit 2                   Also set when tracking in lock is held at an end code with the
+                                 amplitude outside its band, and cleared when a calibration starts
+COUNT                            Read as two bytes with no snapshot, so a read pair that spans
+                                 the end of a lock window can mix two counts
+================================ ==============================================================
+
+Calibration over 40 us
+   With a fresh trial for the verification and for each neighbour, the
+   worst sequence took 2738 clk cycles (43.8 us). The verification now
+   reuses the reads of the search trials, so the worst case is seven trials
+   (five search trials, the pair trial and the final check) and two full
+   trim searches, 2450 clk cycles or 39.2 us. The cocotb cases at the five
+   provisional corner tables took 35.8 to 39.2 us (signoff sim of the logic
+   bench at commit 99ef865).
+
+Trim read before the amplitude detector settles
+   The first sequencer read the amplitude comparators 0.13 us after each
+   trim step. After a step down, the detector's hold (0.8 pF on 200 kohm)
+   decays with about 160 ns, so a read could still see the old amplitude
+   and clear a bit wrongly. The wait is now 0.32 us, which the 40 us
+   calibration limit allows.
+
+Trim reads released the loop
+   The first sequencer decoded PRESET and DIV_RST_N from its read state,
+   so every amplitude read of the trim search released the loop for six
+   cycles. Reads and the decision step after them now keep the settings of
+   the step before.
+
+Clock-domain reset missing in simulation
+   With rst_n low from time zero there is no falling edge, and the logic
+   clock does not run while the divider is in reset, so the flops of the
+   clk domain stayed unknown in Icarus. In silicon the clear is a level. The
+   reset test drives rst_n from unknown to low, which Icarus sees as an
+   edge.
+
+Latches and undriven outputs not reported by Yosys
+   With read_slang an incomplete always_comb shows only as a logic loop,
+   an always_latch maps to latch cells with no warning, and check ignores a
+   top-level output that nothing drives. make rtl runs check -nolatches,
+   rejects latch cells and logic loops, and reads the flattened netlist
+   with rtl/check_outputs.py for undriven output bits.
+
+Enum values in a conditional expression
+   Icarus 13 rejects an enum variable assigned from "c ? A : B" without an
+   explicit cast. Those assignments are written as if and else.
+
+Band one step from the nearest
+   The binary search on VC_MID keeps the highest code whose lock point
+   lies below the window centre. When the next code lay nearer VCEN, both
+   were inside the window and the three comparators could not tell them
+   apart, so the search ended one band fast of the nearest (cocotb cases
+   at ss, ff and ff_hot and the divider limit case). A pair trial now
+   follows the search, with the code switched between the two bracketing
+   codes every clk cycle. The loop settles at the mean of their lock
+   points, and VC_MID reads which code lies nearer. The trial costs 289
+   cycles.
+
+Preset shorter than 5 R C1
+   Each band trial after the first presets VCTRL for 32 clk cycles
+   (0.51 us), while C1 charges to VCEN through R with R C1 up to 0.54 us
+   (ss). Up to 0.23 V of the previous trial is left on C1 at release. A
+   preset of 5 R C1 (2.7 us) on the six preset trials would take the
+   calibration past 40 us, so the preset was kept and the trials were
+   checked with C1 modelled. The model charges C1 through R while VCTRL is
+   preset and shares the charge with C2 at release. With C1 starting at
+   either end of the pump's range, every band trial with its lock point
+   within 0.3 V of VCEN and every pair trial within 0.1 V, at the five
+   provisional tables, ends within 0.5 mV of the same VCTRL and reads
+   VC_MID on the side of its lock point. The loop is within 1 mV of its
+   final VCTRL 2.6 us into the 4 us trial at worst (ss_cold, band 1, C1
+   from the upper end), and on the side of its lock point 1.6 us in at the
+   latest (the tt pair 3.8 mV above VCEN). From 2.5 us on, a pair sits
+   within 1.3 mV of the mean of its lock points, with 2.5 to 3.9 mV of
+   ripple at the 31 MHz switching rate. The model's known-answer tests (tests/test_logic_model.py) hold
+   these figures with some margin. The cocotb cases check every window
+   read of each calibration against the side of its lock point.
+
+Divider limit under the first trial
+   When div16 drops pulses on a too-fast trial, VCTRL rails high and the
+   comparators read the trial as too slow, as they would a slow band. The
+   search ran to band 0 and calibration failed. The lock detector's feedback
+   counter now also counts each trial's 4 us release (500 reference
+   cycles). A count under 375 is judged as a too-fast band, because the
+   slowest band at the bottom of the control range still runs at about
+   86 % of 4 GHz (band_low, 3.437 GHz at ss). In the cocotb case
+   calibration now ends on the good band (29). The dividers must still
+   meet row divider_range.
