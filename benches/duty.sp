@@ -14,9 +14,9 @@
 
 .param vdd     = 1.8
 .param centre  = 0
-.param swing   = 0.6
-.param ramp    = 500n
-.param amp     = 0.25
+.param swing   = 0.3
+.param ramp    = 100n
+.param amp     = {0.21 * vdd}
 .param sharp   = 4
 
 * ============================================================================
@@ -40,10 +40,9 @@ Xwin ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 * ============================================================================
 
 * The offset moves the zero crossings of the sine before the soft limit,
-* which sets the duty at INP and INN. The output buffer passes only about a
-* quarter of that duty change to CLKP, hence the wide swing. The sweep goes
-* out and back so that the lag of the averages cancels in the mean of the
-* two flips.
+* which sets the duty at INP and INN. The output buffer passes only part of
+* that duty change to CLKP, hence the wide swing. The sweep goes out and back
+* so that the lag of the averages cancels in the mean of the two flips.
 Voff off 0 PWL(0 {centre - swing} {ramp} {centre + swing} {2 * ramp} {centre - swing})
 BP   tp 0 V = {vdd} + {amp} * tanh({sharp} * (sin(2 * pi * 4e9 * time) + v(off))) / tanh({sharp})
 BN   tn 0 V = {vdd} - {amp} * tanh({sharp} * (sin(2 * pi * 4e9 * time) + v(off))) / tanh({sharp})
@@ -58,7 +57,10 @@ CLN  clkn 0 100f
 * Monitor and its clock
 * ============================================================================
 
-VCK  ck0 0 PULSE(0 {vdd} 5n 100p 100p 7.9n 16n)
+* The monitor is clocked at 500 MHz rather than the logic's 62.5 MHz, so a
+* decision falls every 2 ns and the flip time is quantised to under 0.1 % of
+* duty at the sweep's rate.
+VCK  ck0 0 PULSE(0 {vdd} 5n 100p 100p 0.9n 2n)
 RCK  ck0 ck 50
 Xmon vdd 0 clkp clkn ck ib_aux duty_hi pll_duty_mon
 CDH  duty_hi 0 5f
@@ -66,8 +68,11 @@ CDH  duty_hi 0 5f
 * Both averages start at mid-supply, so the sweep needs no settling time.
 .ic v(xmon.avp)={vdd / 2} v(xmon.avn)={vdd / 2}
 
-* The record starts after the output buffer's first uneven periods.
-.tran 4p {2 * ramp} 5n 4p
+* The record starts after the output buffer's first uneven periods and runs
+* 40 ns past the sweep for the last flip, which lags by about two RC, and
+* only the four vectors that the post script reads are kept.
+.save v(clkp) v(clkn) v(duty_hi) v(vdd)
+.tran 5p {2 * ramp + 40n} 5n 5p
 
 .control
 set num_threads=1

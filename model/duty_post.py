@@ -12,7 +12,7 @@ from model.measure import MeasurementError, crossings
 
 RECORD  = "duty.txt"
 HEADER  = ("time", "v(clkp)", "v(clkn)", "v(duty_hi)", "v(vdd)")
-SPAN    = 30e-9     # s of duty record fitted on each side of a flip
+SPAN    = 12e-9     # s of duty record fitted on each side of a flip
 SMOOTH  = 64        # cycles averaged to find the turn of the sweep
 FEWEST  = 16        # cycles wanted on each side of a flip
 
