@@ -270,3 +270,31 @@ def test_post_fails_without_a_figure(tmp_path, monkeypatch, capsys, damage):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert duty_post.main() != 0
     assert "error_pct" not in capsys.readouterr().out
+
+
+# ============================================================================
+# Resolution at the bench's sweep rate
+# ============================================================================
+
+@pytest.mark.parametrize("late_up, late_down", [(0.0, 1.9e-9), (1.9e-9, 0.0), (1.0e-9, 1.0e-9)])
+def test_error_resolves_a_tenth_of_a_percent_at_the_bench_rate(late_up, late_down):
+    # 800 periods sweep +-2.7 % out and back, as the bench does in 2 x 100 ns,
+    # and each flip may land up to one monitor clock late
+    low, high, count = 0.473, 0.527, 800
+    data = record(0.512, 0.488, count=count, low=low, high=high)
+    rate = (high - low) / (count * PERIOD / 2)
+    half = count * PERIOD / 2
+    up_at = (0.512 - low) / rate + late_up
+    down_at = half + (high - 0.488) / rate + late_down
+    data["duty_hi"] = flag(data["time"], up_at, down_at)
+    error, _, _, _ = duty_post.flip_error(data)
+    assert abs(error) < 0.1
+    assert error == pytest.approx(50 * rate * (late_up - late_down), abs=0.005)
+
+
+def test_error_rejects_a_flip_too_near_the_end_of_the_record():
+    data = record(0.51, 0.49, count=800, low=0.473, high=0.527)
+    end = data["time"][-1]
+    data["duty_hi"] = flag(data["time"], 40e-9, end - 5e-9)
+    with pytest.raises(MeasurementError):
+        duty_post.flip_error(data)
