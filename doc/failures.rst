@@ -180,3 +180,33 @@ Tank wire loads counted twice
    Wire loads on the tank nets at the top level would have put the top 0.1 %
    away from the oscillator bench's tuning curve. They are kept in pll_vco
    only.
+
+6. Output buffer at 0.2 V a side
+--------------------------------
+
+Buffer latched at ss_cold with 0.2 V at its input
+   The preamplifier gave 0.54 V at ss_cold, and the first self-biased
+   inverter passed it on with a gain of only 1.3 at 4 GHz, because its
+   regular pfet sat close to its threshold at the trip point with a 1.71 V
+   supply. The stage driving DP and DN could then not overturn the 5/2 um
+   inverters that hold DP and DN complementary, and their regular pull-down
+   put their trip point above that of the lvt chain at -40 °C. CLKP stayed
+   low and CLKN high. The first two inverters now use pfet_01v8_lvt at
+   L 0.35 um, and the holding inverters are cut to 1.5/0.5 um with an lvt
+   pull-down.
+
+Output edges too slow at ss and -40 °C
+   The 22 um output pfet gave 80 ps edges into 100 fF, so CLKP reached only
+   1.53 V (89 % of VDD) with a 44 % duty. The output pfet is now 30 um, its
+   driver 16/5 um and the first inverter 8/3 um.
+
+Preamplifier in triode at ss and 125 °C
+   A tail of 15 units into 1.5 kohm loads dropped the load common mode so far
+   at ss and 125 °C (bias 52 uA, resistors high) that PP and PN swung only
+   between 0.75 and 1.34 V. The tail is now 12 units into 1.25 kohm, which
+   gives 0.5 to 0.65 V at every corner and moves the load pole above 4 GHz.
+
+Last duty flip outside a shortened record
+   With 100 ns ramps the flip on the way back lagged the sweep by about two
+   RC and fell 6 ns before the end of the record at ss, inside the fitting
+   span. The record now runs 40 ns past the sweep.
