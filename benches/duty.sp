@@ -65,8 +65,9 @@ RCK  ck0 ck 50
 Xmon vdd 0 clkp clkn ck ib_aux duty_hi pll_duty_mon
 CDH  duty_hi 0 5f
 
-* Both averages start at mid-supply, so the sweep needs no settling time.
-.ic v(xmon.avp)={vdd / 2} v(xmon.avn)={vdd / 2}
+* Both averages and the buffer's duty loop start at mid-supply, so the sweep
+* needs no settling time.
+.ic v(xmon.avp)={vdd / 2} v(xmon.avn)={vdd / 2} v(xbuf.s)={vdd / 2}
 
 * The record starts after the output buffer's first uneven periods and runs
 * 40 ns past the sweep for the last flip, which lags by about two RC, and

@@ -54,7 +54,9 @@ CLN   clkn 0 100f
 Xmon  vdd 0 clkp clkn dclk ib_aux duty_hi pll_duty_mon
 CDH   duty_hi 0 5f
 
-.tran 2.5p 6.5n 0 2.5p
+* The duty loop's average starts at its balance, so it settles in a few ns.
+.ic v(xbuf.s)={vdd / 2}
+.tran 2.5p 10.5n 0 2.5p
 
 * ============================================================================
 * Swing and duty over the last eight cycles
@@ -64,10 +66,10 @@ CDH   duty_hi 0 5f
 set num_threads=1
 option method=trap
 
-* The coupling capacitors' bias settles in about three time constants, so
-* only the last 2 ns of each run are read.
+* The coupling capacitors and the duty loop settle within 8 ns, so only
+* the last eight periods of each run are read.
 let period = 1 / 4e9
-let start  = 4e-9
+let start  = 8e-9
 let cycles = 8
 
 foreach level 0.2 0.6
@@ -78,8 +80,8 @@ foreach level 0.2 0.6
   let mid = supply / 2
   echo "input at $level V a side"
 
-  meas tran ibuf avg i(vbuf) from=$&start to=6n
-  meas tran ibias avg i(vib) from=$&start to=6n
+  meas tran ibuf avg i(vbuf) from=$&start to=10n
+  meas tran ibias avg i(vib) from=$&start to=10n
   let ibuf_ma = -1000 * ibuf
   let ib_buf_ua = 1e6 * ibias
   echo "ibuf_ma = $&ibuf_ma"
