@@ -191,20 +191,35 @@ Buffer latched at ss_cold with 0.2 V at its input
    supply. The stage driving DP and DN could then not overturn the 5/2 um
    inverters that hold DP and DN complementary, and their regular pull-down
    put their trip point above that of the lvt chain at -40 °C. CLKP stayed
-   low and CLKN high. The first two inverters now use pfet_01v8_lvt at
-   L 0.35 um, and the holding inverters are cut to 1.5/0.5 um with an lvt
-   pull-down.
+   low and CLKN high. The first inverter now uses pfet_01v8_lvt at L 0.35 um,
+   and the holding inverters are 4/1 um with an lvt pull-down.
 
 Output edges too slow at ss and -40 °C
    The 22 um output pfet gave 80 ps edges into 100 fF, so CLKP reached only
-   1.53 V (89 % of VDD) with a 44 % duty. The output pfet is now 30 um, its
-   driver 16/5 um and the first inverter 8/3 um.
+   1.53 V (89 % of VDD) with a 44 % duty. The output pfet is now 30 um and
+   its driver 20/5 um.
 
 Preamplifier in triode at ss and 125 °C
    A tail of 15 units into 1.5 kohm loads dropped the load common mode so far
    at ss and 125 °C (bias 52 uA, resistors high) that PP and PN swung only
    between 0.75 and 1.34 V. The tail is now 12 units into 1.25 kohm, which
    gives 0.5 to 0.65 V at every corner and moves the load pole above 4 GHz.
+
+Shared duty error of 5 % over temperature
+   With the chain working at every corner, CLKP and CLKN still shared a duty
+   error of -2.8 % at ss_cold and +3.2 % at ss, which the monitor cannot see.
+   A self-biased inverter whose output swings nearly rail to rail settles
+   with its output average at its own trip point, so its duty follows the
+   trip point's share of VDD, and the output stage's rise and fall times
+   differ with temperature. Splitting the output pull-down between lvt and
+   regular devices fixed ss_cold and doubled the error at ss, a replica bias
+   for the self-biased stages left the first stage short of swing at
+   ss_cold, and cross-coupled inverters on CLKP and CLKN did not move the
+   duty. A loop now compares the average of CLKP plus CLKN with VDD / 2 and
+   moves the bias of the second, AC-coupled stage of both paths together.
+   It acts on the shared duty only, so the difference of the two duties,
+   which the monitor measures, is left free. The shared duty is now 50.1 to
+   51.6 % at the five corners.
 
 Last duty flip outside a shortened record
    With 100 ns ramps the flip on the way back lagged the sweep by about two
