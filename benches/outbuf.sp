@@ -71,6 +71,7 @@ option method=trap
 let period = 1 / 4e9
 let start  = 8e-9
 let cycles = 8
+let after  = cycles + 1
 
 foreach level 0.2 0.6
   alterparam amp = $level
@@ -104,7 +105,7 @@ foreach level 0.2 0.6
       let k = k + 1
     end
     meas tran first_rise when v($node)=$&mid rise=1 td=$&start
-    meas tran last_rise when v($node)=$&mid rise=9 td=$&start
+    meas tran last_rise when v($node)=$&mid rise=$&after td=$&start
     let periods = (last_rise - first_rise) / (cycles * period)
 
     * A skipped or extra edge is counted as no swing at all.
