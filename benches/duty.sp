@@ -13,11 +13,12 @@
 * ============================================================================
 
 .param vdd     = 1.8
-.param centre  = 0
-.param swing   = 0.3
-.param ramp    = 100n
+.param swing   = 0.35
+.param ramp    = 125n
 .param amp     = {0.21 * vdd}
 .param sharp   = 4
+.param width   = 0.2
+.param start   = 0.1
 
 * ============================================================================
 * Supply and bias
@@ -36,44 +37,66 @@ Xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5  nf=1 ad=1.45 as=1.45 pd=
 Xwin ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * ============================================================================
-* Tank-like source with a swept duty
+* Tank-like source and the buffer
 * ============================================================================
 
-* The offset moves the zero crossings of the sine before the soft limit,
-* which sets the duty at INP and INN. The output buffer passes only part of
-* that duty change to CLKP, hence the wide swing. The sweep goes out and back
-* so that the lag of the averages cancels in the mean of the two flips.
-Voff off 0 PWL(0 {centre - swing} {ramp} {centre + swing} {2 * ramp} {centre - swing})
-BP   tp 0 V = {vdd} + {amp} * tanh({sharp} * (sin(2 * pi * 4e9 * time) + v(off))) / tanh({sharp})
-BN   tn 0 V = {vdd} - {amp} * tanh({sharp} * (sin(2 * pi * 4e9 * time) + v(off))) / tanh({sharp})
+BP   tp 0 V = {vdd} + {amp} * tanh({sharp} * sin(2 * pi * 4e9 * time)) / tanh({sharp})
+BN   tn 0 V = {vdd} - {amp} * tanh({sharp} * sin(2 * pi * 4e9 * time)) / tanh({sharp})
 RP   tp inp 275
 RN   tn inn 275
 
-Xbuf vdd 0 inp inn ib_buf clkp clkn pll_outbuf
-CLP  clkp 0 100f
-CLN  clkn 0 100f
+Xbuf vdd 0 inp inn ib_buf bufp bufn pll_outbuf
+CLP  bufp 0 100f
+CLN  bufn 0 100f
+
+* ============================================================================
+* Swept duty
+* ============================================================================
+
+* The buffer's AC-coupled stages take out most of a duty error at its input,
+* and more at ff and 125 C, so the duty is swept after it. Each output is
+* sliced at VDD / 2 moved by the sweep, in opposite senses for the two, and
+* given edges of about 10 ps again. The slices keep the buffer's own duty
+* error.
+* The sweep goes out and back so that the lag of the averages cancels in the
+* mean of the two flips.
+Vsh  shift 0 PWL(0 {-swing} {ramp} {swing} {2 * ramp} {-swing})
+BSP  slicep 0 V = {vdd / 2} * (1 + tanh((v(bufp) - {vdd / 2} - v(shift)) / {width}))
+BSN  slicen 0 V = {vdd / 2} * (1 + tanh((v(bufn) - {vdd / 2} + v(shift)) / {width}))
+RSP  slicep clkp 100
+RSN  slicen clkn 100
+CSP  clkp 0 50f
+CSN  clkn 0 50f
 
 * ============================================================================
 * Monitor and its clock
 * ============================================================================
 
 * The monitor is clocked at 500 MHz rather than the logic's 62.5 MHz, so a
-* decision falls every 2 ns and the flip time is quantised to under 0.1 % of
-* duty at the sweep's rate.
+* decision falls every 2 ns and the mean of the two flips is quantised to
+* under 0.2 % of duty at the sweep's rate. At 1 GHz the comparator did not
+* recover between decisions at ss and added 2.5 % of hysteresis.
 VCK  ck0 0 PULSE(0 {vdd} 5n 100p 100p 0.9n 2n)
 RCK  ck0 ck 50
 Xmon vdd 0 clkp clkn ck ib_aux duty_hi pll_duty_mon
 CDH  duty_hi 0 5f
 
-* Both averages and the buffer's duty loop start at mid-supply, so the sweep
-* needs no settling time.
-.ic v(xmon.avp)={vdd / 2} v(xmon.avn)={vdd / 2} v(xbuf.s)={vdd / 2}
+* The averages start near the duty at the start of the sweep (7 to 12 %
+* over half at the five corners) and the buffer's loop at its reference.
+* The rest of their start error is still in the first flip, so it is kept
+* small.
+.ic v(xmon.avp)={vdd * (0.5 + start)} v(xmon.avn)={vdd * (0.5 - start)} v(xbuf.s)={0.495 * vdd}
 
-* The record starts after the output buffer's first uneven periods and runs
-* 40 ns past the sweep for the last flip, which lags by about two RC, and
-* only the four vectors that the post script reads are kept.
+* The flips lag the sweep by about one RC of the monitor (20 to 30 ns), so
+* the ramps are long against it and the record runs 10 ns past the sweep.
+* Only the four vectors that the post script reads are kept.
 .save v(clkp) v(clkn) v(duty_hi) v(vdd)
-.tran 5p {2 * ramp + 40n} 5n 5p
+
+* The deck runs at reltol 1e-3 rather than the project's 1e-4, because the
+* comparator's regeneration near balance otherwise halves the time step. At
+* ff this moved error_pct by 0.02 % and cut the run from 39 to 19 CPU-s.
+.option reltol=1e-3
+.tran 5p {2 * ramp + 10n} 5n 5p
 
 .control
 set num_threads=1

@@ -54,9 +54,9 @@ CLN   clkn 0 100f
 Xmon  vdd 0 clkp clkn dclk ib_aux duty_hi pll_duty_mon
 CDH   duty_hi 0 5f
 
-* The duty loop's average starts at its balance, so it settles in a few ns.
-.ic v(xbuf.s)={vdd / 2}
-.tran 2.5p 10.5n 0 2.5p
+* The duty loop's average starts at its reference, so it settles in about 20 ns.
+.ic v(xbuf.s)={0.495 * vdd}
+.tran 2.5p 30.5n 0 2.5p
 
 * ============================================================================
 * Swing and duty over the last eight cycles
@@ -66,10 +66,10 @@ CDH   duty_hi 0 5f
 set num_threads=1
 option method=trap
 
-* The coupling capacitors and the duty loop settle within 8 ns, so only
+* The coupling capacitors and the duty loop settle within 25 ns, so only
 * the last eight periods of each run are read.
 let period = 1 / 4e9
-let start  = 8e-9
+let start  = 28e-9
 let cycles = 8
 let after  = cycles + 1
 
@@ -81,8 +81,8 @@ foreach level 0.2 0.6
   let mid = supply / 2
   echo "input at $level V a side"
 
-  meas tran ibuf avg i(vbuf) from=$&start to=10n
-  meas tran ibias avg i(vib) from=$&start to=10n
+  meas tran ibuf avg i(vbuf) from=$&start to=30n
+  meas tran ibias avg i(vib) from=$&start to=30n
   let ibuf_ma = -1000 * ibuf
   let ib_buf_ua = 1e6 * ibias
   echo "ibuf_ma = $&ibuf_ma"

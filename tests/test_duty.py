@@ -277,10 +277,10 @@ def test_post_fails_without_a_figure(tmp_path, monkeypatch, capsys, damage):
 # ============================================================================
 
 @pytest.mark.parametrize("late_up, late_down", [(0.0, 1.9e-9), (1.9e-9, 0.0), (1.0e-9, 1.0e-9)])
-def test_error_resolves_a_tenth_of_a_percent_at_the_bench_rate(late_up, late_down):
-    # 800 periods sweep +-2.7 % out and back, as the bench does in 2 x 100 ns,
-    # and each flip may land up to one monitor clock late
-    low, high, count = 0.473, 0.527, 800
+def test_error_resolves_two_tenths_of_a_percent_at_the_bench_rate(late_up, late_down):
+    # 1000 periods sweep +-11 % out and back, as the bench does at ss in
+    # 2 x 125 ns, and each flip may land up to one monitor clock late
+    low, high, count = 0.39, 0.61, 1000
     data = record(0.512, 0.488, count=count, low=low, high=high)
     rate = (high - low) / (count * PERIOD / 2)
     half = count * PERIOD / 2
@@ -288,7 +288,7 @@ def test_error_resolves_a_tenth_of_a_percent_at_the_bench_rate(late_up, late_dow
     down_at = half + (high - 0.488) / rate + late_down
     data["duty_hi"] = flag(data["time"], up_at, down_at)
     error, _, _, _ = duty_post.flip_error(data)
-    assert abs(error) < 0.1
+    assert abs(error) < 0.2
     assert error == pytest.approx(50 * rate * (late_up - late_down), abs=0.005)
 
 

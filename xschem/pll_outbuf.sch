@@ -208,34 +208,36 @@ C {lab_pin.sym} 2020 1750 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 2020 1720 0 1 {name=l122 lab=VSS}
 T {100 fF at 4 GHz} 2040 1765 0 0 0.2 0.2 {}
 T {Duty loop on CLKP plus CLKN} -40 2080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2200 0 0 {name=R51 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 2200 0 0 {name=R51 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2170 0 1 {name=l123 lab=CLKP}
 C {lab_pin.sym} 0 2230 0 1 {name=l124 lab=S}
 C {lab_pin.sym} -20 2200 0 0 {name=l125 lab=VSS}
-T {38 kohm, sum of both outputs} 40 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2200 0 0 {name=R52 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+T {9.6 kohm, sum of both outputs} 40 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2200 0 0 {name=R52 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2170 0 1 {name=l126 lab=CLKN}
 C {lab_pin.sym} 400 2230 0 1 {name=l127 lab=S}
 C {lab_pin.sym} 380 2200 0 0 {name=l128 lab=VSS}
-T {38 kohm, sum of both outputs} 440 2245 0 0 0.2 0.2 {}
+T {9.6 kohm, sum of both outputs} 440 2245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2200 0 0 {name=C51 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 2170 0 1 {name=l129 lab=S}
 C {lab_pin.sym} 800 2230 0 1 {name=l130 lab=VSS}
-T {0.45 pF, 9 ns average} 840 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2200 0 0 {name=R53 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
+T {0.45 pF, 2 ns average} 840 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2200 0 0 {name=R53 W=1 L=303 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 2170 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 1200 2230 0 1 {name=l132 lab=REF}
 C {lab_pin.sym} 1180 2200 0 0 {name=l133 lab=VSS}
-T {VDD / 2 reference} 1240 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 2200 0 0 {name=R54 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
+T {REF 0.5 % under VDD / 2} 1240 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2200 0 0 {name=R54 W=1 L=297 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 2170 0 1 {name=l134 lab=REF}
 C {lab_pin.sym} 1600 2230 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1580 2200 0 0 {name=l136 lab=VSS}
-T {VDD / 2 reference} 1640 2245 0 0 0.2 0.2 {}
+T {REF 0.5 % under VDD / 2} 1640 2245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2200 0 0 {name=C52 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 2170 0 1 {name=l137 lab=REF}
 C {lab_pin.sym} 2000 2230 0 1 {name=l138 lab=VSS}
 T {filters the reference} 2040 2245 0 0 0.2 0.2 {}
+T {CLKP and CLKN average about 0.5 % of VDD below their duty at mid-supply, because their edges are not
+symmetric, so REF is set that much low to centre the shared duty on 50 %.} 1200 2110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2480 0 0 {name=M51 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2450 0 1 {name=l139 lab=DT}
 C {lab_pin.sym} -20 2480 0 0 {name=l140 lab=IB}
@@ -243,38 +245,59 @@ C {lab_pin.sym} 20 2510 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 20 2480 0 1 {name=l142 lab=VSS}
 T {tail x1, 50 uA} 40 2525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2480 0 0 {name=M52 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2450 0 1 {name=l143 lab=SD}
+C {lab_pin.sym} 420 2450 0 1 {name=l143 lab=VC}
 C {lab_pin.sym} 380 2480 0 0 {name=l144 lab=S}
 C {lab_pin.sym} 420 2510 0 1 {name=l145 lab=DT}
 C {lab_pin.sym} 420 2480 0 1 {name=l146 lab=VSS}
 T {L 1 for matching} 440 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2480 0 0 {name=M53 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 2450 0 1 {name=l147 lab=EP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2480 0 0 {name=M53 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2450 0 1 {name=l147 lab=SD}
 C {lab_pin.sym} 780 2480 0 0 {name=l148 lab=REF}
 C {lab_pin.sym} 820 2510 0 1 {name=l149 lab=DT}
 C {lab_pin.sym} 820 2480 0 1 {name=l150 lab=VSS}
-T {half pair, sinks from EP} 840 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2480 0 0 {name=M54 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 2450 0 1 {name=l151 lab=EN}
-C {lab_pin.sym} 1180 2480 0 0 {name=l152 lab=REF}
-C {lab_pin.sym} 1220 2510 0 1 {name=l153 lab=DT}
-C {lab_pin.sym} 1220 2480 0 1 {name=l154 lab=VSS}
-T {half pair, sinks from EN} 1240 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2480 0 0 {name=M55 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2510 0 1 {name=l155 lab=SD}
+T {L 1 for matching} 840 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2480 0 0 {name=M54 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2510 0 1 {name=l151 lab=SD}
+C {lab_pin.sym} 1180 2480 0 0 {name=l152 lab=SD}
+C {lab_pin.sym} 1220 2450 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 1220 2480 0 1 {name=l154 lab=VDD}
+T {mirror diode} 1240 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2480 0 0 {name=M55 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 2510 0 1 {name=l155 lab=VC}
 C {lab_pin.sym} 1580 2480 0 0 {name=l156 lab=SD}
 C {lab_pin.sym} 1620 2450 0 1 {name=l157 lab=VDD}
 C {lab_pin.sym} 1620 2480 0 1 {name=l158 lab=VDD}
-T {mirror diode} 1640 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2480 0 0 {name=M56 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2510 0 1 {name=l159 lab=EP}
-C {lab_pin.sym} 1980 2480 0 0 {name=l160 lab=SD}
-C {lab_pin.sym} 2020 2450 0 1 {name=l161 lab=VDD}
-C {lab_pin.sym} 2020 2480 0 1 {name=l162 lab=VDD}
-T {half mirror into EP} 2040 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2480 0 0 {name=M57 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 2510 0 1 {name=l163 lab=EN}
-C {lab_pin.sym} 2380 2480 0 0 {name=l164 lab=SD}
-C {lab_pin.sym} 2420 2450 0 1 {name=l165 lab=VDD}
-C {lab_pin.sym} 2420 2480 0 1 {name=l166 lab=VDD}
-T {half mirror into EN} 2440 2525 0 0 0.2 0.2 {}
+T {mirror, integrates on C53} 1640 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2480 0 0 {name=R55 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2450 0 1 {name=l159 lab=VC}
+C {lab_pin.sym} 2000 2510 0 1 {name=l160 lab=VZ}
+C {lab_pin.sym} 1980 2480 0 0 {name=l161 lab=VSS}
+T {2.6 kohm zero, damps the loop} 2040 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2480 0 0 {name=C53 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2450 0 1 {name=l162 lab=VDD}
+C {lab_pin.sym} 2400 2510 0 1 {name=l163 lab=VZ}
+T {0.8 pF integrator} 2440 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2760 0 0 {name=M56 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2790 0 1 {name=l164 lab=EP}
+C {lab_pin.sym} -20 2760 0 0 {name=l165 lab=VC}
+C {lab_pin.sym} 20 2730 0 1 {name=l166 lab=VDD}
+C {lab_pin.sym} 20 2760 0 1 {name=l167 lab=VDD}
+T {25 uA into EP at balance} 40 2805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2760 0 0 {name=M57 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2790 0 1 {name=l168 lab=EN}
+C {lab_pin.sym} 380 2760 0 0 {name=l169 lab=VC}
+C {lab_pin.sym} 420 2730 0 1 {name=l170 lab=VDD}
+C {lab_pin.sym} 420 2760 0 1 {name=l171 lab=VDD}
+T {25 uA into EN at balance} 440 2805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2760 0 0 {name=M58 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2730 0 1 {name=l172 lab=EP}
+C {lab_pin.sym} 780 2760 0 0 {name=l173 lab=IB}
+C {lab_pin.sym} 820 2790 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 820 2760 0 1 {name=l175 lab=VSS}
+T {x0.5, 25 uA from EP} 840 2805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2760 0 0 {name=M59 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2730 0 1 {name=l176 lab=EN}
+C {lab_pin.sym} 1180 2760 0 0 {name=l177 lab=IB}
+C {lab_pin.sym} 1220 2790 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 1220 2760 0 1 {name=l179 lab=VSS}
+T {x0.5, 25 uA from EN} 1240 2805 0 0 0.2 0.2 {}
