@@ -13,12 +13,13 @@
 * ============================================================================
 
 .param vdd     = 1.8
-.param swing   = 0.35
+.param swing   = 0.28
+.param centre  = 0
 .param ramp    = 125n
 .param amp     = {0.21 * vdd}
 .param sharp   = 4
 .param width   = 0.2
-.param start   = 0.1
+.param start   = 0.08
 
 * ============================================================================
 * Supply and bias
@@ -59,8 +60,10 @@ CLN  bufn 0 100f
 * given edges of about 10 ps again. The slices keep the buffer's own duty
 * error.
 * The sweep goes out and back so that the lag of the averages cancels in the
-* mean of the two flips.
-Vsh  shift 0 PWL(0 {-swing} {ramp} {swing} {2 * ramp} {-swing})
+* mean of the two flips. Its centre is where the slices of CLKP and CLKN
+* have the same duty, found by a short run before it, because mismatch
+* leaves the buffer's outputs up to 5 % of duty apart at ss_cold.
+Vsh  shift 0 PWL(0 {centre - swing} {ramp} {centre + swing} {2 * ramp} {centre - swing})
 BSP  slicep 0 V = {vdd / 2} * (1 + tanh((v(bufp) - {vdd / 2} - v(shift)) / {width}))
 BSN  slicen 0 V = {vdd / 2} * (1 + tanh((v(bufn) - {vdd / 2} + v(shift)) / {width}))
 RSP  slicep clkp 100
@@ -81,25 +84,73 @@ RCK  ck0 ck 50
 Xmon vdd 0 clkp clkn ck ib_aux duty_hi pll_duty_mon
 CDH  duty_hi 0 5f
 
-* The averages start near the duty at the start of the sweep (7 to 12 %
+* The averages start near the duty at the start of the sweep (6 to 10 %
 * over half at the five corners) and the buffer's loop at its reference.
 * The rest of their start error is still in the first flip, so it is kept
 * small.
 .ic v(xmon.avp)={vdd * (0.5 + start)} v(xmon.avn)={vdd * (0.5 - start)} v(xbuf.s)={0.495 * vdd}
 
 * The flips lag the sweep by about one RC of the monitor (20 to 30 ns), so
-* the ramps are long against it and the record runs 10 ns past the sweep.
-* Only the four vectors that the post script reads are kept.
-.save v(clkp) v(clkn) v(duty_hi) v(vdd)
+* the ramps are long against it. Only the vectors that the centring and the
+* post script read are kept.
+.save v(clkp) v(clkn) v(duty_hi) v(vdd) v(bufp) v(bufn)
 
 * The deck runs at reltol 1e-3 rather than the project's 1e-4, because the
 * comparator's regeneration near balance otherwise halves the time step. At
 * ff this moved error_pct by 0.02 % and cut the run from 39 to 19 CPU-s.
 .option reltol=1e-3
-.tran 5p {2 * ramp + 10n} 5n 5p
+.tran 5p {2 * ramp} 5n 5p
 
 .control
 set num_threads=1
+
+* ============================================================================
+* Centre of the sweep
+* ============================================================================
+
+* The buffer's loop settles in 15 ns, so eight periods from 17 ns give the
+* duty of each output at mid-supply and 0.1 V off it. The sweep acts after
+* the buffer and does not touch this run.
+tran 5p 20n 0 5p
+let period = 1 / 4e9
+let cycles = 8
+let mid    = v(vdd)[0] / 2
+let high   = 0 * vector(4)
+let levels = vector(4)
+let levels[0] = mid
+let levels[1] = mid + 0.1
+let levels[2] = mid
+let levels[3] = mid - 0.1
+
+let j = 0
+while j < 4
+  let level = levels[j]
+  let k = 1
+  while k <= cycles
+    if j < 2
+      meas tran rise_at when v(bufp)=$&level rise=$&k td=17n
+      meas tran fall_at when v(bufp)=$&level fall=1 td=$&rise_at
+    else
+      meas tran rise_at when v(bufn)=$&level rise=$&k td=17n
+      meas tran fall_at when v(bufn)=$&level fall=1 td=$&rise_at
+    end
+    let high[j] = high[j] + fall_at - rise_at
+    let k = k + 1
+  end
+  let j = j + 1
+end
+
+let duty  = high / (cycles * period)
+let slope = (duty[0] - duty[1] + duty[3] - duty[2]) / 0.1
+let middle = (duty[0] - duty[2]) / slope
+echo "sweep centred at $&middle V"
+
+* ============================================================================
+* Sweep
+* ============================================================================
+
+alterparam centre = $&middle
+reset
 run
 set numdgt=12
 set wr_singlescale
