@@ -15,7 +15,7 @@
 .param vdd     = 1.8
 .param swing   = 0.28
 .param centre  = 0
-.param ramp    = 125n
+.param ramp    = 115n
 .param amp     = {0.21 * vdd}
 .param sharp   = 4
 .param width   = 0.2
@@ -62,7 +62,8 @@ CLN  bufn 0 100f
 * The sweep goes out and back so that the lag of the averages cancels in the
 * mean of the two flips. Its centre is where the slices of CLKP and CLKN
 * have the same duty, found by a short run before it, because mismatch
-* leaves the buffer's outputs up to 5 % of duty apart at ss_cold.
+* leaves the duty of CLKP up to 5 % off half at ss_cold, and CLKN the
+* other way.
 Vsh  shift 0 PWL(0 {centre - swing} {ramp} {centre + swing} {2 * ramp} {centre - swing})
 BSP  slicep 0 V = {vdd / 2} * (1 + tanh((v(bufp) - {vdd / 2} - v(shift)) / {width}))
 BSN  slicen 0 V = {vdd / 2} * (1 + tanh((v(bufn) - {vdd / 2} + v(shift)) / {width}))
@@ -108,10 +109,10 @@ set num_threads=1
 * Centre of the sweep
 * ============================================================================
 
-* The buffer's loop settles in 15 ns, so eight periods from 17 ns give the
-* duty of each output at mid-supply and 0.1 V off it. The sweep acts after
-* the buffer and does not touch this run.
-tran 5p 20n 0 5p
+* The buffer's loop settles in 15 ns, so eight periods from 15.5 ns give
+* the duty of each output at mid-supply and 0.1 V off it. The sweep acts
+* after the buffer and does not touch this run.
+tran 5p 18n 0 5p
 let period = 1 / 4e9
 let cycles = 8
 let mid    = v(vdd)[0] / 2
@@ -128,10 +129,10 @@ while j < 4
   let k = 1
   while k <= cycles
     if j < 2
-      meas tran rise_at when v(bufp)=$&level rise=$&k td=17n
+      meas tran rise_at when v(bufp)=$&level rise=$&k td=15.5n
       meas tran fall_at when v(bufp)=$&level fall=1 td=$&rise_at
     else
-      meas tran rise_at when v(bufn)=$&level rise=$&k td=17n
+      meas tran rise_at when v(bufn)=$&level rise=$&k td=15.5n
       meas tran fall_at when v(bufn)=$&level fall=1 td=$&rise_at
     end
     let high[j] = high[j] + fall_at - rise_at
