@@ -251,4 +251,83 @@ Shared duty error of 5 % over temperature
 Last duty flip outside a shortened record
    With 100 ns ramps the flip on the way back lagged the sweep by about two
    RC and fell 6 ns before the end of the record at ss, inside the fitting
-   span. The record now runs 40 ns past the sweep.
+   span. The record then ran 40 ns past the sweep.
+
+Shared duty left by the loop's own error
+   The first duty loop fed the currents of its pair straight into EP and EN,
+   where the 18 kohm self-bias resistors turned them into a bias shift. Its
+   gain was about three, so the average of CLKP and CLKN stood 14 mV above
+   the reference at ss and 20 mV below it at ss_cold. That moved the shared
+   duty by +0.9 % at ss and ff_hot, and the sixteen duty samples at ss read
+   0.94 to 1.70 % where they gave a figure. Longer self-bias resistors made
+   the loop ring and skip output pulses at ss_cold, and a larger tail raised
+   the mirror's systematic offset. The pair now charges a 0.8 pF integrator
+   (VC) through a 2.6 kohm zero, and VC sets two 25 uA sources into EP and
+   EN against fixed 25 uA sinks. The average holds the reference within
+   1.5 mV and settles in about 15 ns. A 4.8 kohm zero rang, and skipped
+   pulses at ss_cold once the input carried a duty offset.
+
+Average of the outputs against their duty
+   With the average held, the shared duty was still the gap between the
+   average of an output and its duty at mid-supply crossings, because the
+   rising and falling edges differ in shape. The gap ran from +0.06 % at ss
+   and ff_hot to +0.9 % at ss_cold. The reference is now 0.5 % of VDD below
+   mid-supply (R53 303 um, R54 297 um), which leaves a shared duty of -0.33
+   to +0.31 % at the flips in the nominal duty runs of the five corners.
+
+Duty sweep lost in the buffer
+   The AC-coupled stages restore the duty of each path, so an offset of 0.6
+   on the tanh source moved CLKP by only 0.5 % at ff_hot and stopped the
+   clock at ss_cold. The duty bench now sweeps after the buffer. Each output
+   is sliced at VDD / 2 moved by the sweep, in opposite senses for CLKP and
+   CLKN, and the slices keep the duty error of the buffer.
+
+Flips outside a narrow sweep
+   A sweep of 0.3 on the tanh source covered about 2.7 % of duty, while the
+   flips lag by one RC of the monitor (20 ns at tt, 26 ns at ss). At ss only
+   10 of 16 samples gave a figure, and at ss_cold 4. The slicer sweep covers
+   about 5.6 % (ff) to 9.8 % (ss) of duty each way over 115 ns ramps.
+
+Runt pulses at the ends of the sweep
+   A slicer sweep of 0.35 V reached 11 to 13 % of duty at ss and ss_cold.
+   There the slices cut the narrow part of the slow output edges, and one
+   sample of sixteen at ss_cold gave low pulses of CLKP that did not cross
+   mid-supply. The sweep is now 0.28 V each way.
+
+Output duties apart under mismatch
+   Mismatch between the two output chains leaves the duty of CLKP up to 5 %
+   off half at ss_cold (-3.9 to +5.1 % over fifteen samples), with CLKN off
+   the other way, and up to 2.4 % off at ss. Centred on zero, the sweep
+   missed the flip of one sample at ss_cold. An 18 ns run before the sweep
+   now measures the duty of BUFP and BUFN at mid-supply and 0.1 V off it,
+   and the sweep is centred where the two slices have the same duty.
+
+Hysteresis of the comparator at 1 GHz
+   Clocking the monitor at 1 GHz, to halve the quantisation of the flips,
+   left the comparator short of its reset at ss and added about 2.5 % of
+   hysteresis. The error read -0.96 % against -0.24 % at 500 MHz in the
+   nominal run, so the clock stays at 500 MHz.
+
+Start error of the averages in the first flip
+   The sweep starts 6 to 10 % of duty away from half, and averages that
+   started at mid-supply were still short of it at the first flip. In the
+   nominal run at ss this moved the error by +0.33 % (-0.07 % against
+   -0.40 % with the averages started at 8 %). They now start at 8 %, which
+   leaves about a fifth of that at ss.
+
+Cost of a duty sample
+   At reltol 1e-4 the regeneration of the comparator near balance cut the
+   time step, and one sample took 39 CPU-s at ff. The deck runs at reltol
+   1e-3, which moved the figure by 0.02 % at ff. The five corners then took
+   27 to 33 CPU-s a sample, two samples at a time (time of signoff sim with
+   -j 2 over sixteen samples, commit 1254f21).
+
+Supply current over the budget
+   pll_outbuf draws 4.57 mA at tt (outbuf bench, 0.2 V a side) against
+   3.5 mA in the power budget. The output stages take 1.81 mA of it and
+   their drivers 0.98 mA for the 100 fF loads, the preamplifier 0.64 mA, the
+   two self-biased stages 0.45 and 0.55 mA, and the duty loop 0.10 mA
+   (split supplies, tanh source at tt). Cutting the second stage, the
+   drivers and the output devices by a fifth gave 4.13 mA at tt, but no
+   clock at ff and ff_hot and a swing of 86 % at ss. Cutting the second
+   stage alone stopped the clock at ss_cold. The sizes stand.

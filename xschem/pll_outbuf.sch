@@ -237,7 +237,7 @@ C {lab_pin.sym} 2000 2170 0 1 {name=l137 lab=REF}
 C {lab_pin.sym} 2000 2230 0 1 {name=l138 lab=VSS}
 T {filters the reference} 2040 2245 0 0 0.2 0.2 {}
 T {CLKP and CLKN average about 0.5 % of VDD below their duty at mid-supply, because their edges are not
-symmetric, so REF is set that much low to centre the shared duty on 50 %.} 1200 2110 0 0 0.2 0.2 {}
+symmetric, so REF is set that much low to centre the shared duty on 50 %.} -40 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2480 0 0 {name=M51 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2450 0 1 {name=l139 lab=DT}
 C {lab_pin.sym} -20 2480 0 0 {name=l140 lab=IB}
