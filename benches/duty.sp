@@ -59,6 +59,7 @@ CLN  bufn 0 100f
 * sliced at VDD / 2 moved by the sweep, in opposite senses for the two, and
 * given edges of about 10 ps again. The slices keep the buffer's own duty
 * error.
+*
 * The sweep goes out and back so that the lag of the averages cancels in the
 * mean of the two flips. Its centre is where the slices of CLKP and CLKN
 * have the same duty, found by a short run before it, because mismatch
@@ -97,8 +98,9 @@ CDH  duty_hi 0 5f
 .save v(clkp) v(clkn) v(duty_hi) v(vdd) v(bufp) v(bufn)
 
 * The deck runs at reltol 1e-3 rather than the project's 1e-4, because the
-* comparator's regeneration near balance otherwise halves the time step. At
-* ff this moved error_pct by 0.02 % and cut the run from 39 to 19 CPU-s.
+* comparator's regeneration near balance otherwise halves the time step. In
+* a 180 ns run at ff this moved error_pct by 0.02 % and cut the run from 39
+* to 19 CPU-s.
 .option reltol=1e-3
 .tran 5p {2 * ramp} 5n 5p
 
