@@ -208,6 +208,18 @@ VB bypass switch too weak
    short when the one-shot ended. A 4/0.15 switch (about 2 kohm) settles VB
    to 0.2 mV within the one-shot.
 
+VB pushed by the supply through the bank
+   Above the VB filter's pole the bank's coupling to the tank, about 2 pF
+   from a node at VDD, against the 5 pF filter capacitor passed 0.29 of any
+   VDD ripple to VB, and supply_ripple read -38.2 dBc at ss_cold and
+   -38.9 dBc at ff_hot (signoff sim of the model bench at commit 77dad92).
+   The filter capacitor is now 15 pF, so 0.12 passes. The divider that sets
+   VB went from 120 to 60 kohm, which halves its source resistance, and the
+   bypass switch from 4/0.15 to 16/0.15, so the larger capacitor still
+   settles within the one-shot. With 12/0.15, vb_startup read 1.23 mV at
+   ss_cold, and with 20/0.15 the switch's charge at turn-off gave 0.36 mV
+   at tt (signoff sim of window_start).
+
 7. Logic bench and its analog model
 -----------------------------------
 
