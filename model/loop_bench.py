@@ -26,7 +26,7 @@ PERIOD = 1 / F_REF
 # Bench settings
 # ============================================================================
 
-STEP_S          = 100e-12    # reference step of the ten-cycle run
+STEPS_S         = (100e-12, 20e-12)   # reference steps of the ten-cycle runs, each paired with the plain run
 TEN_CYCLES      = 10
 LEAD_S          = 1.0e-9     # first reference edge of the ten-cycle run
 STEPS_PER_CYCLE = 200        # fixed step of the ten-cycle run, per VCO cycle
@@ -42,10 +42,22 @@ SETTLE_TOL_S    = 80e-12
 SETTLE_STEP_S   = 50e-12
 SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
+LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
+BAND_STEPS      = 100        # steps a cycle of the band choice; the loop's own tuning points run at 200
 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
 LOCK_POINTS_V   = (-0.040, 0.0, 0.040)
 BANDWIDTH_MHZ   = (1.4, 2.6)
+
+# Supply ripple: one transient steps VDD with VB held, then VB, then both back,
+# and an AC run gives the VB network's transfer from VDD.
+RIPPLE_V        = 1e-3
+RIPPLE_BAND_HZ  = (0.1e6, 20e6)
+RIPPLE_VDD_STEP = 0.030
+RIPPLE_VB_STEP  = 0.010
+RIPPLE_START_S  = 6e-9
+RIPPLE_SETTLE_S = 8e-9
+RIPPLE_HOLD_S   = 2.5e-9
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -224,6 +236,72 @@ def pump_current(pump, vctrl_v):
     return float(0.5 * (np.interp(vctrl_v, points, up) + np.interp(vctrl_v, points, down)))
 
 
+def drift_free_steps(frequencies):
+    """Frequency changes of the two steps of a four-segment record.
+
+    The segments are nominal, VDD stepped, VDD and VB stepped, nominal, at
+    equal spacing, and a drift linear in time is taken out. Returns the
+    change from the VDD step and the further change from the VB step (Hz).
+    """
+    values = np.asarray(frequencies, dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)):
+        raise BenchError("need four finite segment frequencies")
+    drift = (values[3] - values[0]) / 3
+    return float(values[1] - values[0] - drift), float(values[2] - values[1] - drift)
+
+
+def ripple_sidebands(f_hz, pushing_hz_per_v, error_transfer, ripple_v=RIPPLE_V):
+    """Sideband (dBc) of a supply ripple of ripple_v peak at each offset f_hz:
+    narrow-band FM of index ripple_v |P| |E| / f, one side at 20 log10(index / 2).
+
+    pushing_hz_per_v is the complex pushing P(f) from VDD to frequency and
+    error_transfer the loop's E(f) = 1 / (1 + G), both at f_hz.
+    """
+    f_hz = np.asarray(f_hz, dtype=float)
+    pushing = np.asarray(pushing_hz_per_v, dtype=complex)
+    error = np.asarray(error_transfer, dtype=complex)
+    if f_hz.ndim != 1 or f_hz.size == 0 or pushing.shape != f_hz.shape or error.shape != f_hz.shape:
+        raise BenchError("offsets, pushing and error transfer must match")
+    if not (np.all(np.isfinite(f_hz)) and np.all(np.isfinite(pushing)) and np.all(np.isfinite(error))):
+        raise BenchError("ripple inputs hold nan or inf")
+    if np.any(f_hz <= 0) or not ripple_v > 0:
+        raise BenchError("offsets and ripple must be positive")
+    index = ripple_v * np.abs(pushing) * np.abs(error) / f_hz
+    if np.any(index <= 0):
+        raise BenchError("no pushing at some offset")
+    return 20 * np.log10(index / 2)
+
+
+def worst_sideband(f_hz, sidebands_dbc):
+    """Largest sideband and its offset."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    sidebands_dbc = np.asarray(sidebands_dbc, dtype=float)
+    if f_hz.size == 0 or sidebands_dbc.shape != f_hz.shape or not np.all(np.isfinite(sidebands_dbc)):
+        raise BenchError("no sidebands to judge")
+    worst = int(np.argmax(sidebands_dbc))
+    return float(sidebands_dbc[worst]), float(f_hz[worst])
+
+
+def far_edge(v_lock, edge_low, edge_high):
+    """The window edge farther from the lock point."""
+    if not edge_low < edge_high:
+        raise BenchError(f"window edges {edge_low:.3f} and {edge_high:.3f} V are not in order")
+    return edge_low if abs(v_lock - edge_low) >= abs(v_lock - edge_high) else edge_high
+
+
+def curve_at(points_v, frequency_hz, at_v):
+    """Quadratic through every tuning point: the frequency's slope and curvature at at_v."""
+    points_v = np.asarray(points_v, dtype=float)
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if points_v.size < 3 or frequency_hz.shape != points_v.shape or not np.all(np.isfinite(frequency_hz)):
+        raise BenchError("need three or more finite tuning points")
+    a2, a1, _ = np.polyfit(points_v, frequency_hz, 2)
+    slope = 2 * a2 * at_v + a1
+    if not slope > 0:
+        raise BenchError(f"tuning slope at {at_v:.3f} V is not positive")
+    return float(slope), float(a2)
+
+
 def increasing(table):
     """Rows of a wrdata table whose time increases; XSPICE and breakpoints repeat time points."""
     time_values = table["time"]
@@ -370,7 +448,7 @@ wrdata filter.txt real(y) imag(y)
     return ngspice.deck("loop filter admittance", corner, body)
 
 
-def node_deck(corner, band, vctrl_v, vcen_v):
+def node_deck(corner, band, vctrl_v, vcen_v, code=ngspice.MID_TRIM):
     """VCTRL load of the bank and window, and of the pump, without the filter."""
     vdd = corner.vdd
     body = f"""
@@ -387,7 +465,7 @@ VUPB    upb    0  {vdd}
 IICP    vdd    ibcp 20u
 VCP     vcp    0  DC {vctrl_v:.6f} AC 1
 VPRE    vpre   0  {vcen_v:.6f}
-{ngspice.trim_sources(vdd)}
+{ngspice.trim_sources(vdd, code)}
 xcp     vdd 0 up upb up upb ibcp t0 t1 t2 t3 t4 0 vpre vcp  pll_cp
 .control
 {CONTROL}
@@ -400,47 +478,61 @@ wrdata node.txt cb cp
     return ngspice.deck("VCTRL node capacitance", corner, body)
 
 
-def settle_deck(corner, fit, vcen_v, c_vctrl_f):
-    """PFD, pump, filter and bias as transistors around pll_phase_vco."""
-    vdd = corner.vdd
-    start = fit["v_lock"] + SETTLE_VCTRL_V
+def settle_loop(vdd, name, fit, start_v, lpf_nets, c_vctrl_f, code):
+    """PFD, pump, filter and bias as transistors around pll_phase_vco, nets suffixed by name."""
     first_edge = 2e-9
     # PH is the FB phase less f_ref*time; the first FB edge comes SETTLE_PHASE_S after the first reference edge.
     phase0 = (-F_REF * (first_edge + SETTLE_PHASE_S)) % 1
-    lpf_ic = " ".join(f"v(xlpf.{net})={start:.6f}" for net in fit["lpf_nets"])
+    lpf_ic = " ".join(f"v(xlpf_{name}.{net})={start_v:.6f}" for net in lpf_nets)
+    text = f"""
+RREF_{name}  refs   ref_{name}  50
+CREF_{name}  ref_{name}  0  20f
+xbias_{name} vdd 0 en ibcp_{name} ibvco_{name} ibdiv_{name} ibbuf_{name} ibaux_{name}  pll_bias
+xpfd_{name}  vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name}  pll_pfd
+xcp_{name}   vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} ibcp_{name} t0 t1 t2 t3 t4 0 vpre vctrl_{name}  pll_cp
+xlpf_{name}  vctrl_{name} 0  pll_lpf
+xphase_{name} vctrl_{name} fb_{name} vdd 0 pll_phase_vco f_lock={F_OUT:.6e} v_lock={fit["v_lock"]:.6f}
++ kvco={fit["kvco"]:.6e} kvco2={fit["kvco2"]:.6e} ratio={RATIO} f_ref={F_REF:.6e} c_vctrl={c_vctrl_f:.4e}
++ edge={SETTLE_EDGE_S:.3e}
+XLVCO_{name}  ibvco_{name} ibvco_{name} 0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XLDIV_{name}  ibdiv_{name} ibdiv_{name} 0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLBUF_{name}  ibbuf_{name} ibbuf_{name} 0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLAUXA_{name} ibaux_{name} ibaux_{name} 0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLAUXB_{name} ibaux_{name} ibaux_{name} 0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+"""
+    ic = f"v(vctrl_{name})={start_v:.6f} {lpf_ic} v(xphase_{name}.ph)={phase0:.6f}"
+    return text, ic
+
+
+def settle_deck(corner, loops, vcen_v, c_vctrl_f, code=ngspice.MID_TRIM):
+    """Settling runs side by side in one transient, so that they share the
+    reference edges' time steps. loops maps a name to (fit, start VCTRL)."""
+    vdd = corner.vdd
+    first_edge = 2e-9
+    parts, ics, saved = [], [], []
+    for name, (fit, start_v) in loops.items():
+        text, ic = settle_loop(vdd, name, fit, start_v, fit["lpf_nets"], c_vctrl_f, code)
+        parts.append(text)
+        ics.append(ic)
+        saved.append(f"v(ref_{name}) v(fb_{name}) v(vctrl_{name})")
     body = f"""
 VDD     vdd    0  {vdd}
 VEN     en     0  {vdd}
 VREFS   refs   0  PULSE(0 {vdd} {first_edge - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
-RREF    refs   ref  50
-CREF    ref    0  20f
 VPRE    vpre   0  {vcen_v:.6f}
-xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibaux       pll_bias
-xpfd    vdd 0 ref fb up upb dn dnb                 pll_pfd
-{ngspice.trim_sources(vdd)}
-xcp     vdd 0 up upb dn dnb ibcp t0 t1 t2 t3 t4 0 vpre vctrl  pll_cp
-xlpf    vctrl 0                                    pll_lpf
-xphase  vctrl fb vdd 0 pll_phase_vco f_lock={F_OUT:.6e} v_lock={fit["v_lock"]:.6f} kvco={fit["kvco"]:.6e}
-+ kvco2={fit["kvco2"]:.6e} ratio={RATIO} f_ref={F_REF:.6e} c_vctrl={c_vctrl_f:.4e} edge={SETTLE_EDGE_S:.3e}
-
-* bias loads, diodes as at each consumer
-XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLAUX1  ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XLAUX2  ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-
-.ic v(vctrl)={start:.6f} {lpf_ic} v(xphase.ph)={phase0:.6f}
+{ngspice.trim_sources(vdd, code)}
+{"".join(parts)}
+{wrap(".ic " + " ".join(ics))}
 .control
 {CONTROL}
 tran {SETTLE_STEP_S / 2:.3e} {SETTLE_STOP_S:.3e} 0 {SETTLE_STEP_S:.3e}
-wrdata settle.txt v(ref) v(fb) v(vctrl)
+wrdata settle.txt {" ".join(saved)}
 .endc
 """
-    return ngspice.deck("settling run", corner, body, includes=[PHASE_VCO])
+    return ngspice.deck("settling and lock-time runs", corner, body, includes=[PHASE_VCO])
 
 
-def top_instance(vdd, band, ref_net):
+def top_instance(vdd, band, ref_net, code=ngspice.MID_TRIM):
     return f"""
 VDD     vdd    0  {vdd}
 VEN     en     0  {vdd}
@@ -450,7 +542,7 @@ VWCLK   wclk   0  0
 VACLK   aclk   0  0
 VDCLK   dclk   0  0
 {band_sources(vdd, band)}
-{ngspice.trim_sources(vdd)}
+{ngspice.trim_sources(vdd, code)}
 xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 wclk aclk dclk clkp clkn fb vctrl vcen
 + vc_hi vc_mid vc_lo duty_hi pll_top
 CLOADP  clkp   0  100f
@@ -458,14 +550,14 @@ CLOADN  clkn   0  100f
 """
 
 
-def warmup_deck(corner, band, v_lock, lpf_nets, kick_v):
+def warmup_deck(corner, band, v_lock, lpf_nets, kick_v, code=ngspice.MID_TRIM):
     """The whole loop with REF a copy of FB, so that the PFD sits idle, run
     until the oscillator and dividers are steady. Its state becomes the
     start of both ten-cycle runs."""
     vdd = corner.vdd
     lpf_ic = " ".join(f"v(xtop.xlpf.{net})={v_lock:.6f}" for net in lpf_nets)
     # REF copies FB through a source so that FB carries no more load than in the ten-cycle runs.
-    body = top_instance(vdd, band, "ref") + f"""
+    body = top_instance(vdd, band, "ref", code) + f"""
 BREF    refs   0  V = V(fb)
 RREF    refs   ref  50
 CREF    ref    0  20f
@@ -483,11 +575,11 @@ def wrap_ic(body):
     return "\n".join(wrap(line) if line.startswith(".ic") else line for line in body.splitlines())
 
 
-def tenref_deck(corner, band, ic_line, alters, edges, stop_s):
+def tenref_deck(corner, band, ic_line, alters, edges, stop_s, code=ngspice.MID_TRIM):
     vdd = corner.vdd
     step = 1 / (F_OUT * STEPS_PER_CYCLE)
     alter_text = "\n".join(alters)
-    body = top_instance(vdd, band, "ref") + f"""
+    body = top_instance(vdd, band, "ref", code) + f"""
 VREFS   refs   0  PWL({reference_pwl(vdd, edges, stop_s=stop_s)})
 RREF    refs   ref  50
 CREF    ref    0  20f
@@ -502,9 +594,111 @@ wrdata tenref.txt v(ref) v(fb) v(xtop.outp, xtop.outn) i(vdd)
     return ngspice.deck("ten reference cycles on transistors", corner, body, includes=[TOP])
 
 
+def ripple_segments(vdd, vb_v):
+    """PWL points of VDD and VB and the four measuring windows (nominal, VDD
+    up, VDD and VB up, nominal), evenly spaced."""
+    ramp = 100e-12
+    windows, vdd_points, vb_points = [], [(0.0, vdd)], [(0.0, vb_v)]
+    levels = [(vdd, vb_v), (vdd + RIPPLE_VDD_STEP, vb_v), (vdd + RIPPLE_VDD_STEP, vb_v + RIPPLE_VB_STEP),
+              (vdd, vb_v)]
+    time = RIPPLE_START_S
+    for index, (supply, bias) in enumerate(levels):
+        if index:
+            before = levels[index - 1]
+            vdd_points += [(time, before[0]), (time + ramp, supply)]
+            vb_points += [(time, before[1]), (time + ramp, bias)]
+            time += RIPPLE_SETTLE_S
+        windows.append((time, time + RIPPLE_HOLD_S))
+        time += RIPPLE_HOLD_S
+    return vdd_points, vb_points, windows, time
+
+
+def ripple_deck(corner, band, vctrl_v, vb_v, code=ngspice.MID_TRIM):
+    """VCO, window and bias as transistors with their loads, VB held by a
+    source, VDD and then VB stepped inside one transient."""
+    from model import vco_bench
+
+    vdd = corner.vdd
+    vdd_points, vb_points, windows, stop = ripple_segments(vdd, vb_v)
+    step = 1.0 / (F_OUT * STEPS_PER_CYCLE)
+    pwl = lambda points: "PWL(" + " ".join(f"{when:.6e} {value:.6g}" for when, value in points) + ")"
+    body = f"""
+VDD    VDD    0       {pwl(vdd_points)}
+VSS    VSS    0       0
+VEN    EN     0       {vdd}
+VRSTB  RSTB   0       {vdd}
+VCLK   CLK    0       0
+VACLK  ACLK   0       0
+VVB    VB     0       {pwl(vb_points)}
+{band_sources(vdd, band)}
+{ngspice.trim_sources(vdd, code)}
+VCT    VCS    0       {vctrl_v:.6f}
+RCT    VCS    VCTRL   500
+CCT    VCTRL  0       1p
+xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBAUX                    pll_bias
+xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
+xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VBW VCEN VCHI VCMID VCLO  pll_window
+xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
+xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
+xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
+XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+CFB    FB     0       5f
+CCKP   CLKP   0       100f
+CCKN   CLKN   0       100f
+IKICK  OUTN   OUTP    PULSE(0 2m 0 20p 20p 60p 1)
+.control
+{CONTROL}
+set wr_singlescale
+option method=trap
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata ripple.txt v(OUTP) v(OUTN)
+.endc
+"""
+    return ngspice.deck("supply and VB pushing", corner, body, includes=vco_bench.LEVELS), windows, stop
+
+
+def vb_network_deck(corner, band, vctrl_v, frequencies_hz):
+    """Transfer from VDD to VB through pll_window's divider and filter, with the bank's varactor gates on VB."""
+    vdd = corner.vdd
+    body = f"""
+VDD     vdd    0  DC {vdd} AC 1
+VEN     en     0  {vdd}
+{band_sources(vdd, band)}
+VWCLK   wclk   0  0
+VACLK   aclk   0  0
+VCB     vcb    0  {vctrl_v:.6f}
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibaux  pll_bias
+xbank   vdd vdd vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
+xwin    vdd 0 en vdd vdd vcb ibaux wclk aclk vb vcen hi mid lo  pll_window
+XLCP    ibcp   ibcp   0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+.control
+{CONTROL}
+op
+let vbdc = v(vb)
+print vbdc
+ac dec 20 {min(frequencies_hz) / 2:.4e} {max(frequencies_hz) * 2:.4e}
+wrdata vbnet.txt real(v(vb)) imag(v(vb))
+.endc
+"""
+    return ngspice.deck("VB network transfer from VDD", corner, body)
+
+
 # ============================================================================
 # Block measurements
 # ============================================================================
+
+def trim_code(corner):
+    """Trim code at which the loop is measured.
+
+    The tail trim of pll_vco_core does not act yet, so the search that the
+    logic runs would read nothing. The middle code stands in for it until
+    then, at every corner.
+    """
+    return ngspice.MID_TRIM
+
 
 def run_parallel(calls):
     """Run (function, arguments) pairs at once; each may start its own ngspice runs."""
@@ -524,8 +718,8 @@ def measure_filter(corner, folder, vctrl_v):
     return fit_filter(table["time"], table["real"] + 1j * table["imag"])
 
 
-def measure_node(corner, folder, band, vctrl_v, vcen_v):
-    ngspice.run(folder, node_deck(corner, band, vctrl_v, vcen_v))
+def measure_node(corner, folder, band, vctrl_v, vcen_v, code):
+    ngspice.run(folder, node_deck(corner, band, vctrl_v, vcen_v, code))
     table = ngspice.read_table(Path(folder) / "node.txt", ["bank", "pump"])
     bank, pump = float(np.median(table["bank"])), float(np.median(table["pump"]))
     if not (0 < bank < 2e-12 and 0 < pump < 1e-12):
@@ -539,23 +733,27 @@ def measure_blocks(corner, folder, mode):
     from model import divider_bench, pump_bench, vco_bench
 
     folder = Path(folder)
-    band = vco_bench.choose_band(corner, folder / "band")
+    trim = trim_code(corner)
+    band = vco_bench.choose_band(corner, folder / "band", steps_per_cycle=BAND_STEPS)
     for key in ("band", "vctrl_v", "kvco_hz_per_v", "vcen_v", "edge_low_v", "edge_high_v", "amplitude_v"):
         if key not in band or not np.isfinite(band[key]):
             raise BenchError(f"choose_band gave no {key}")
     code = int(band["band"])
+    edge = far_edge(band["vctrl_v"], band["edge_low_v"], band["edge_high_v"])
 
+    # The band choice runs at 100 steps a cycle, so the lock point and Kvco come from these points at 200.
+    lock_points = [band["vctrl_v"] + offset for offset in LOCK_POINTS_V]
     if mode == "model":
         centres = [band["edge_low_v"], band["vcen_v"], band["edge_high_v"]]
         points = tuning_points(centres)
     else:
-        points = [band["vctrl_v"] + offset for offset in LOCK_POINTS_V]
+        points = lock_points + [edge]
 
     curve, pump, filter_values, node, divider_delay = run_parallel([
         (vco_bench.tuning_curve, (corner, folder / "tuning", code, points)),
-        (pump_bench.pump, (corner, folder / "pump")),
+        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim)),
         (measure_filter, (corner, folder / "filter", band["vctrl_v"])),
-        (measure_node, (corner, folder / "node", code, band["vctrl_v"], band["vcen_v"])),
+        (measure_node, (corner, folder / "node", code, band["vctrl_v"], band["vcen_v"], trim)),
         (divider_bench.latency_s, (corner, folder / "divider", F_OUT, band["amplitude_v"])),
     ])
     curve = np.asarray(curve, dtype=float)
@@ -564,27 +762,70 @@ def measure_blocks(corner, folder, mode):
 
     if mode == "model":
         kvco = kvco_at(centres, curve)
-        lock = {"v_lock": band["vctrl_v"], "kvco": band["kvco_hz_per_v"]}
+        lock = tuning_fit(points, curve)
+        edge_fit = None
     else:
         kvco = None
-        lock = tuning_fit(points, curve)
+        lock = tuning_fit(lock_points, curve[:3])
+        slope, curvature = curve_at(points, curve, edge)
+        edge_fit = {"v_lock": edge, "kvco": slope, "kvco2": curvature}
     icp = pump_current(pump, lock["v_lock"])
-    for key in ("pfd_delay_s", "reset_s", "charge_per_cycle_c"):
+    for key in ("pfd_delay_s", "reset_s", "charge_per_cycle_c", "icp_small_a"):
         if key not in pump or not np.isfinite(pump[key]):
             raise BenchError(f"pump bench gave no {key}")
     if not 0 < divider_delay < 1 / F_REF:
         raise BenchError(f"divider latency {divider_delay:.3g} s outside one reference period")
 
+    if not 0.5 * icp < pump["icp_small_a"] < 2 * icp:
+        raise BenchError(f"small-signal pump gain {pump['icp_small_a'] * 1e6:.1f} uA against {icp * 1e6:.1f} uA")
+
     c2 = filter_values["c2_f"] + node["bank_f"] + node["pump_f"] + node["wire_f"]
     return {
-        "band": band, "code": code, "kvco": kvco, "lock": lock, "pump": pump, "icp_a": icp,
+        "band": band, "code": code, "trim": trim, "kvco": kvco, "lock": lock, "edge_fit": edge_fit,
+        "pump": pump, "icp_a": icp, "icp_small_a": float(pump["icp_small_a"]),
         "filter": filter_values, "node": node, "c2_f": c2,
         "delay_s": float(pump["pfd_delay_s"] + divider_delay), "divider_delay_s": float(divider_delay),
     }
 
 
+def pushing(corner, folder, band, vctrl_v, trim):
+    """Frequency response of the supply pushing at the ripple offsets: the
+    core's own pushing (VB held) plus the VB pushing through the VB network."""
+    folder = Path(folder)
+    offsets = np.geomspace(*RIPPLE_BAND_HZ, 60)
+    values = ngspice.run(folder / "vbnet", vb_network_deck(corner, band, vctrl_v, offsets), ["vbdc"])
+    vb_v = values["vbdc"]
+    if not 0.3 * corner.vdd < vb_v < corner.vdd:
+        raise BenchError(f"VB {vb_v:.3f} V outside its range")
+    table = ngspice.read_table(folder / "vbnet" / "vbnet.txt", ["real", "imag"])
+    transfer = np.interp(offsets, table["time"], table["real"]) + 1j * np.interp(offsets, table["time"], table["imag"])
+
+    text, windows, stop = ripple_deck(corner, band, vctrl_v, vb_v, trim)
+    ngspice.run(folder / "steps", text)
+    data = measure.read_columns(folder / "steps" / "ripple.txt", 3, 100, stop, BenchError)
+    differential = data[:, 1] - data[:, 2]
+    frequencies = [measure.frequency(data[:, 0], differential, 0.0, start, end) for start, end in windows]
+    core_step, vb_step = drift_free_steps(frequencies)
+    core = core_step / RIPPLE_VDD_STEP
+    varactor = vb_step / RIPPLE_VB_STEP
+    return {"offsets_hz": offsets, "pushing_hz_per_v": core + varactor * transfer, "core_hz_per_v": core,
+            "vb_hz_per_v": varactor, "vb_transfer": transfer, "vb_v": vb_v}
+
+
+def ripple_figures(params, push):
+    offsets = push["offsets_hz"]
+    gain = loopmodel.open_loop_gain(params, offsets)
+    sidebands = ripple_sidebands(offsets, push["pushing_hz_per_v"], 1 / (1 + gain))
+    worst, where = worst_sideband(offsets, sidebands)
+    return {"supply_ripple_dbc": worst, "supply_ripple_offset_mhz": where / 1e6,
+            "pushing_core_mhz_per_v": push["core_hz_per_v"] / 1e6,
+            "pushing_vb_mhz_per_v": push["vb_hz_per_v"] / 1e6,
+            "vb_transfer_100khz": float(np.abs(push["vb_transfer"][0])), "vb_v": push["vb_v"]}
+
+
 def parameters(blocks, kvco_hz_per_v):
-    return loopmodel.LoopParameters(icp_a=blocks["icp_a"], r_ohm=blocks["filter"]["r_ohm"],
+    """Loop parameters with the pump's small-signal gain at the lock point."""
+    return loopmodel.LoopParameters(icp_a=blocks["icp_small_a"], r_ohm=blocks["filter"]["r_ohm"],
                                     c1_f=blocks["filter"]["c1_f"], c2_f=blocks["c2_f"],
                                     kvco_hz_per_v=float(kvco_hz_per_v), n=RATIO, f_ref_hz=F_REF,
                                     delay_s=blocks["delay_s"])
@@ -604,7 +845,8 @@ def parameters(blocks, kvco_hz_per_v):
 # per cycle of the PFD-and-pump bench.
 
 def model_figures(corner, blocks, folder):
-    figures = {}
+    figures = {"icp_large_ua": blocks["icp_a"] * 1e6, "icp_small_ua": blocks["icp_small_a"] * 1e6,
+               "pump_lock_lead_ps": blocks["pump"]["lock_lead_s"] * 1e12}
     results = []
     for name, kvco in zip(("low", "centre", "high"), blocks["kvco"]):
         bandwidth, margin = loopmodel.bandwidth_and_margin(parameters(blocks, kvco))
@@ -621,7 +863,7 @@ def model_figures(corner, blocks, folder):
     figures["pole_mhz"] = 1 / (2 * np.pi * params.r_ohm * params.series_c_f) / 1e6
 
     # noise estimate
-    estimate = noise.estimate(corner, folder, blocks["code"], blocks["lock"]["v_lock"],
+    estimate = noise.estimate(corner, folder / "noise", blocks["code"], blocks["lock"]["v_lock"],
                               blocks["pump"]["reset_s"], params)
     figures.update(estimate)
 
@@ -629,6 +871,9 @@ def model_figures(corner, blocks, folder):
     if charge == 0:
         raise BenchError("pump bench gave exactly zero charge per cycle")
     figures["ref_spur_dbc"] = loopmodel.ref_spur_dbc(params, charge_per_cycle_c=charge)
+
+    push = pushing(corner, folder / "ripple", blocks["code"], blocks["band"]["vctrl_v"], blocks["trim"])
+    figures.update(ripple_figures(params, push))
     return figures
 
 
@@ -637,21 +882,39 @@ def model_figures(corner, blocks, folder):
 # ============================================================================
 
 def settle(corner, folder, blocks):
-    """Settling time, or None with the reason, and the phase error left at the end."""
-    fit = dict(blocks["lock"], lpf_nets=lpf_nets(corner))
+    """Settling time from 1 ns and 20 mV, and lock time from VCEN with the lock
+    point at the far window edge, each None with the reason when not found."""
+    nets = lpf_nets(corner)
+    fits = {"s": dict(blocks["lock"], lpf_nets=nets), "l": dict(blocks["edge_fit"], lpf_nets=nets)}
+    loops = {"s": (fits["s"], fits["s"]["v_lock"] + SETTLE_VCTRL_V), "l": (fits["l"], blocks["band"]["vcen_v"])}
     c_vctrl = blocks["node"]["bank_f"] + blocks["node"]["wire_f"]
-    ngspice.run(folder, settle_deck(corner, fit, blocks["band"]["vcen_v"], c_vctrl))
-    table = increasing(ngspice.read_table(Path(folder) / "settle.txt", ["ref", "fb", "vctrl"]))
-    ref = measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    fb = measure.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
-    record = measure.phase_record(ref, fb)
-    if abs(record[0] - SETTLE_PHASE_S) > 0.1e-9:
-        raise BenchError(f"settling run starts {record[0] * 1e9:.3f} ns from lock, not {SETTLE_PHASE_S * 1e9:.1f}")
-    result = {"static_s": float(np.mean(record[ref > SETTLE_STOP_S - STATIC_WINDOW_S])), "settle_s": None}
+    ngspice.run(folder, settle_deck(corner, loops, blocks["band"]["vcen_v"], c_vctrl, blocks["trim"]))
+    columns = [f"{kind}_{name}" for name in loops for kind in ("ref", "fb", "vctrl")]
+    table = increasing(ngspice.read_table(Path(folder) / "settle.txt", columns))
+
+    records = {}
+    for name in loops:
+        ref = measure.crossings(table["time"], table[f"ref_{name}"], corner.vdd / 2, "rise")
+        fb = measure.crossings(table["time"], table[f"fb_{name}"], corner.vdd / 2, "rise")
+        record = measure.phase_record(ref, fb)
+        if abs(record[0] - SETTLE_PHASE_S) > 0.1e-9:
+            raise BenchError(f"settling run {name} starts {record[0] * 1e9:.3f} ns from lock, "
+                             f"not {SETTLE_PHASE_S * 1e9:.1f}")
+        records[name] = (ref, record)
+
+    ref, record = records["s"]
+    result = {"static_s": float(np.mean(record[ref > SETTLE_STOP_S - STATIC_WINDOW_S])), "settle_s": None,
+              "lock_s": None, "lock_distance_v": blocks["band"]["vcen_v"] - fits["l"]["v_lock"]}
     try:
         result["settle_s"] = measure.settle_time(ref, record, SETTLE_TOL_S, start=0.0)
     except measure.MeasurementError as error:
         result["error"] = f"settling run: {error}"
+
+    ref, record = records["l"]
+    try:
+        result["lock_s"] = lock_time(ref, record)
+    except measure.MeasurementError as error:
+        result["lock_error"] = f"lock-time run: {error}"
 
     # the sampled model from the same start, for comparison
     model = loopmodel.settle_model(parameters(blocks, blocks["lock"]["kvco"]), SETTLE_PHASE_S, SETTLE_VCTRL_V,
@@ -660,12 +923,28 @@ def settle(corner, folder, blocks):
     return result
 
 
+def lock_time(ref_edges, record, tolerance=LOCK_TOL_S, window=STATIC_WINDOW_S):
+    """Time from the first reference edge until the phase error stays within
+    tolerance of its mean over the last window of the run."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    record = np.asarray(record, dtype=float)
+    if ref_edges.size < 4 or record.shape != ref_edges.shape:
+        raise measure.MeasurementError("lock-time record and its edges do not match")
+    final = ref_edges > ref_edges[-1] - window
+    if np.count_nonzero(final) < 2 or np.count_nonzero(~final) < 2:
+        raise measure.MeasurementError("lock-time record is shorter than its final window")
+    static = float(np.mean(record[final]))
+    return measure.settle_time(ref_edges, record - static, tolerance, start=ref_edges[0],
+                               hold_fraction=0.1)
+
+
 def warm_start(corner, folder, blocks):
     """The .ic line and inductor currents that start both ten-cycle runs
     LEAD_S before an FB edge."""
     folder = Path(folder)
     kick = 0.1 * blocks["band"]["amplitude_v"]
-    ngspice.run(folder, warmup_deck(corner, blocks["code"], blocks["lock"]["v_lock"], lpf_nets(corner), kick))
+    ngspice.run(folder, warmup_deck(corner, blocks["code"], blocks["lock"]["v_lock"], lpf_nets(corner), kick,
+                                           blocks["trim"]))
     names, data = read_raw(folder / "warmup.raw")
     lowered = [name.lower() for name in names]
     fb = data[:, lowered.index("v(fb)")]
@@ -682,45 +961,63 @@ def tenref(corner, folder, blocks):
     folder = Path(folder)
     ic_line, alters = warm_start(corner, folder / "warmup", blocks)
     stop = LEAD_S + TEN_CYCLES * PERIOD + 0.6e-9
+    runs = {"plain": 0.0, **{f"step{round(step * 1e12)}": step for step in STEPS_S}}
     jobs = []
-    for name, step in (("step", STEP_S), ("plain", 0.0)):
+    for name, step in runs.items():
         edges = step_edges(LEAD_S, TEN_CYCLES, step)
-        jobs.append((folder / name, tenref_deck(corner, blocks["code"], ic_line, alters, edges, stop), ()))
-    ngspice.run_all(jobs)
+        jobs.append((folder / name, tenref_deck(corner, blocks["code"], ic_line, alters, edges, stop,
+                                                blocks["trim"]), ()))
+    ngspice.run_all(jobs, workers=WORKERS)
 
-    runs = {}
-    for name in ("step", "plain"):
+    records = {}
+    for name, step in runs.items():
         table = increasing(ngspice.read_table(folder / name / "tenref.txt", ["ref", "fb", "vco", "supply"]))
-        runs[name] = {
+        records[name] = {
             "table": table,
             "ref": measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise"),
             "fb": measure.crossings(table["time"], table["fb"], corner.vdd / 2, "rise"),
             "vco": measure.crossings(table["time"], table["vco"], 0.0, "rise"),
         }
-    plain_ref = runs["plain"]["ref"]
-    for name, step in (("step", STEP_S), ("plain", 0.0)):
-        placed, seen = step_edges(LEAD_S, TEN_CYCLES, step), runs[name]["ref"]
+        placed, seen = step_edges(LEAD_S, TEN_CYCLES, step), records[name]["ref"]
         if seen.size != placed.size or np.ptp(seen - placed) > 2e-12:
             raise BenchError(f"reference edges of the {name} run are not where they were placed")
-    record_step = measure.phase_record(plain_ref, runs["step"]["fb"])
-    record_plain = measure.phase_record(plain_ref, runs["plain"]["fb"])
-    difference = measure.paired_difference(record_step, record_plain)[1:]
 
-    model = loopmodel.step_response(parameters(blocks, blocks["lock"]["kvco"]), STEP_S, difference.size)
-    step, plain = runs["step"], runs["plain"]
-    slipped = (measure.slips(step["fb"], step["vco"], RATIO, difference=difference, model=model,
-                             vco_period=1 / F_OUT)
-               + measure.slips(plain["fb"], plain["vco"], RATIO))
+    plain = records["plain"]
+    record_plain = measure.phase_record(plain["ref"], plain["fb"])
+    params = parameters(blocks, blocks["lock"]["kvco"])
+    slipped = measure.slips(plain["fb"], plain["vco"], RATIO)
+    steps = {}
+    for name, step in runs.items():
+        if name == "plain":
+            continue
+        stepped = records[name]
+        record_step = measure.phase_record(plain["ref"], stepped["fb"])
+        difference = measure.paired_difference(record_step, record_plain)[1:]
+        model = loopmodel.step_response(params, step, difference.size)
+        slipped += measure.slips(stepped["fb"], stepped["vco"], RATIO, difference=difference, model=model,
+                                 vco_period=1 / F_OUT)
+        steps[name] = {"step_s": step, "difference": difference, "model": model,
+                       "sign": measure.first_correction_sign(difference, step),
+                       "error_pct": measure.step_error_pct(difference, model, step)}
 
-    supply = cycle_average(plain["table"]["time"], plain["table"]["supply"], plain_ref)
+    first = steps[f"step{round(STEPS_S[0] * 1e12)}"]
+    supply = cycle_average(plain["table"]["time"], plain["table"]["supply"], plain["ref"])
     return {
         "tenref_slips": slipped,
-        "tenref_sign": measure.first_correction_sign(difference, STEP_S),
-        "step_error_pct": measure.step_error_pct(difference, model, STEP_S),
+        "tenref_sign": first["sign"],
+        "step_error_pct": worst_step_error(steps),
         "power_mw": -corner.vdd * supply * 1e3,
         "tenref_first_phase_ps": record_plain[0] * 1e12,
-        "difference": difference, "model": model,
+        "steps": steps,
     }
+
+
+def worst_step_error(steps):
+    """The larger model error of the paired step runs, in % of each one's step."""
+    values = [entry["error_pct"] for entry in steps.values()]
+    if not values or not all(np.isfinite(value) for value in values):
+        raise BenchError("no step error to judge")
+    return float(max(values))
 
 
 # ============================================================================
@@ -750,7 +1047,9 @@ def main(argv):
     show("edge_low_v", band["edge_low_v"])
     show("edge_high_v", band["edge_high_v"])
     show("kvco_lock_mhz_per_v", blocks["lock"]["kvco"] / 1e6)
+    show("trim_code", blocks["trim"])
     show("icp_ua", blocks["icp_a"] * 1e6)
+    show("icp_small_ua", blocks["icp_small_a"] * 1e6)
     show("r_kohm", blocks["filter"]["r_ohm"] / 1e3)
     show("c1_pf", blocks["filter"]["c1_f"] * 1e12)
     show("c2_pf", blocks["c2_f"] * 1e12)
@@ -758,25 +1057,33 @@ def main(argv):
 
     if mode == "model":
         print("# jitter and phase noise are estimates from .noise and impulse sensitivity")
-        for name, value in model_figures(corner, blocks, folder / "noise").items():
+        for name, value in model_figures(corner, blocks, folder).items():
             show(name, value)
     else:
         settling, ten = run_parallel([(settle, (corner, folder / "settle", blocks)),
                                       (tenref, (corner, folder / "tenref", blocks))])
         for name in ("tenref_slips", "tenref_sign", "step_error_pct", "power_mw", "tenref_first_phase_ps"):
             show(name, ten[name])
-        for cycle, (measured, model) in enumerate(zip(ten["difference"], ten["model"])):
-            print(f"cycle {cycle}: transistors {measured * 1e12:8.3f} ps, model {model * 1e12:8.3f} ps")
+        for name, entry in ten["steps"].items():
+            show(f"{name}_error_pct", entry["error_pct"])
+            show(f"{name}_sign", entry["sign"])
+            for cycle, (measured, model) in enumerate(zip(entry["difference"], entry["model"])):
+                print(f"{name} cycle {cycle}: transistors {measured * 1e12:8.3f} ps, model {model * 1e12:8.3f} ps")
         show("static_phase_ps", settling["static_s"] * 1e12)
         show("settle_model_us", settling["model_s"] * 1e6)
-        if settling["settle_s"] is None:
-            print(f"loop bench failed: {settling['error']}", file=sys.stderr)
+        show("lock_distance_mv", settling["lock_distance_v"] * 1e3)
+        failed = [settling[key] for key in ("error", "lock_error") if key in settling]
+        if failed:
+            for reason in failed:
+                print(f"loop bench failed: {reason}", file=sys.stderr)
             return 1
         show("settle_us", settling["settle_s"] * 1e6)
+        show("lock_time_us", settling["lock_s"] * 1e6)
 
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(usage.ru_utime + usage.ru_stime for usage in used)
     print(f"bench time {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
+    show("cpu_s", cpu)
     return 0
 
 

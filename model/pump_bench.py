@@ -12,7 +12,8 @@ PS = 1e-12
 PERIOD     = 8 * NS
 FIRST_EDGE = 3 * NS
 OFFSET     = 2 * NS
-NEAR       = 30 * PS
+NEAR_LEADS = (-45 * PS, -30 * PS, -15 * PS, 0.0, 15 * PS, 30 * PS, 45 * PS)
+NEAR_SPAN  = 20 * PS
 QUIET      = 3 * NS
 WARM_UP    = 2
 CYCLES     = 3
@@ -75,6 +76,33 @@ def pulse_widths(time, value, level, start=None, stop=None):
     return np.array(widths)
 
 
+def small_signal_gain(leads, charges, span=NEAR_SPAN):
+    """Lead at which the charge per cycle crosses zero, and the slope of the
+    charge against the lead (A) over the points within span of it.
+
+    leads are REF ahead of FB (s) and charges the net charge per cycle into
+    VCTRL (C), which must rise with the lead.
+    """
+    leads = np.asarray(leads, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if leads.ndim != 1 or leads.size < 3 or charges.shape != leads.shape:
+        raise PumpError("need three or more leads, each with its charge")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges))):
+        raise PumpError("leads or charges hold nan or inf")
+    order = np.argsort(leads)
+    leads, charges = leads[order], charges[order]
+    if np.any(np.diff(leads) <= 0) or np.any(np.diff(charges) <= 0):
+        raise PumpError("charge does not rise with the lead")
+    if not charges[0] < 0 < charges[-1]:
+        raise PumpError(f"charge does not cross zero between leads {leads[0] / PS:.0f} and {leads[-1] / PS:.0f} ps")
+    lock = float(np.interp(0.0, charges, leads))
+    near = np.abs(leads - lock) <= span
+    if np.count_nonzero(near) < 2:
+        near = np.argsort(np.abs(leads - lock))[:2]
+    slope = np.polyfit(leads[near], charges[near], 1)[0]
+    return lock, float(slope)
+
+
 def mismatch_pct(i_up, i_dn):
     """Difference of the UP and DN currents in % of their mean, signed (UP larger is positive)."""
     i_up, i_dn = float(i_up), float(i_dn)
@@ -95,24 +123,24 @@ def worst_mismatch_pct(i_up, i_dn):
 # Decks
 # ============================================================================
 
-def bias_lines(vdd):
+def bias_lines(vdd, code=ngspice.MID_TRIM):
     lines = [f"VDD VDD 0 {vdd}",
              "XB VDD 0 VDD IBCP IBVCO IBDIV IBBUF IBAUX pll_bias",
              "VIB IBCP IBPUMP 0",
-             ngspice.trim_sources(vdd)]
+             ngspice.trim_sources(vdd, code)]
     for net, units in LOADS.items():
         lines.append(f"VM{net} {net} {net}D 0")
         lines.append(f"XL{net} {net}D {net}D 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 mult={units} m={units}")
     return lines
 
 
-def transient_deck(corner, vctrl, lead):
+def transient_deck(corner, vctrl, lead, code=ngspice.MID_TRIM):
     """REF and FB through 50 ohm; lead is the time by which REF leads FB (negative when FB leads)."""
     vdd = corner.vdd
     ref_delay = FIRST_EDGE + max(-lead, 0.0)
     fb_delay = FIRST_EDGE + max(lead, 0.0)
     high = PERIOD / 2 - 100 * PS
-    body = bias_lines(vdd) + [
+    body = bias_lines(vdd, code) + [
         f"VREF REFS 0 pulse(0 {vdd} {ref_delay:.4e} 100p 100p {high:.4e} {PERIOD:.4e})",
         f"VFB FBS 0 pulse(0 {vdd} {fb_delay:.4e} 100p 100p {high:.4e} {PERIOD:.4e})",
         "RREF REFS REF 50",
@@ -131,10 +159,10 @@ def transient_deck(corner, vctrl, lead):
     return ngspice.deck(f"pump transient, VCTRL {vctrl:.2f} V, REF lead {lead / NS:+.1f} ns", corner, "\n".join(body))
 
 
-def static_deck(corner, vctrl_values):
+def static_deck(corner, vctrl_values, code=ngspice.MID_TRIM):
     """Bias and idle pump at each VCTRL: leakage into VCTRL and the bias currents."""
     vdd = corner.vdd
-    body = bias_lines(vdd) + [
+    body = bias_lines(vdd, code) + [
         "XCP VDD 0 0 UPB 0 DNB IBPUMP T0 T1 T2 T3 T4 0 VPRE VCTRL pll_cp",
         f"VUPB UPB 0 {vdd}",
         f"VDNB DNB 0 {vdd}",
@@ -172,20 +200,24 @@ def _edges_in(edges, start):
     return chosen
 
 
-def pump(corner, folder, workers=2):
-    """Pump currents at three control voltages, gain near lock, PFD reset and delay, leakage, charge per cycle."""
+def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2):
+    """Pump currents at three control voltages, PFD reset and delay, leakage, charge per cycle, and the
+    small-signal gain at vctrl_lock and the trim code."""
     vdd = corner.vdd
     vctrl_values = [VCTRL_LOW, VCTRL_MID, round(vdd - HEADROOM, 3)]
+    if not vctrl_values[0] <= vctrl_lock <= vctrl_values[-1]:
+        raise PumpError(f"lock point {vctrl_lock:.3f} V outside the pump's range")
     jobs, keys = [], []
     for vctrl in vctrl_values:
         for name, lead in (("lock", 0.0), ("up", OFFSET), ("dn", -OFFSET)):
             keys.append((vctrl, name))
-            jobs.append((folder / f"pump_{name}_{vctrl:.2f}".replace(".", "p"), transient_deck(corner, vctrl, lead), ()))
-    for name, lead in (("near_up", NEAR), ("near_dn", -NEAR)):
-        keys.append((VCTRL_MID, name))
-        jobs.append((folder / f"pump_{name}_0p90", transient_deck(corner, VCTRL_MID, lead), ()))
+            jobs.append((folder / f"pump_{name}_{vctrl:.2f}".replace(".", "p"),
+                         transient_deck(corner, vctrl, lead, code), ()))
+    for index, lead in enumerate(NEAR_LEADS):
+        keys.append(("near", index))
+        jobs.append((folder / f"pump_near{index}", transient_deck(corner, vctrl_lock, lead, code), ()))
     static_folder = folder / "pump_static"
-    jobs.append((static_folder, static_deck(corner, vctrl_values),
+    jobs.append((static_folder, static_deck(corner, vctrl_values, code),
                  [f"leak_{index}" for index in range(len(vctrl_values))] + BIAS_NAMES + ["idd"]))
     results = ngspice.run_all(jobs, workers=workers)
     static = results[-1]
@@ -194,7 +226,7 @@ def pump(corner, folder, workers=2):
     charges = {key: _window_charge(table, vdd)[0] for key, table in tables.items()}
     i_up = [pulse_current(charges[(v, "up")], charges[(v, "lock")], OFFSET) for v in vctrl_values]
     i_dn = [-pulse_current(charges[(v, "dn")], charges[(v, "lock")], OFFSET) for v in vctrl_values]
-    i_near = pulse_current(charges[(VCTRL_MID, "near_up")], charges[(VCTRL_MID, "near_dn")], 2 * NEAR)
+    lock_lead, i_small = small_signal_gain(NEAR_LEADS, [charges[("near", index)] for index in range(len(NEAR_LEADS))])
 
     lock = tables[(VCTRL_MID, "lock")]
     _, start = _window_charge(lock, vdd)
@@ -221,7 +253,10 @@ def pump(corner, folder, workers=2):
         "mismatch_pct": worst_mismatch_pct(i_up, i_dn),
         "reset_s": float(np.mean(widths)),
         "pfd_delay_s": float(np.mean(delay)),
-        "icp_near_lock_a": i_near,
+        "icp_small_a": i_small,
+        "lock_lead_s": lock_lead,
+        "vctrl_lock_v": float(vctrl_lock),
+        "trim_code": int(code),
         "charge_per_cycle_c": charges[(VCTRL_MID, "lock")],
         "charge_per_cycle_by_vctrl_c": [charges[(v, "lock")] for v in vctrl_values],
         "leakage_a": leakage,

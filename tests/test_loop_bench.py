@@ -283,3 +283,144 @@ def test_wrap_keeps_every_word():
     assert all(len(row) <= 80 for row in wrapped.splitlines())
     assert wrapped.replace("\n+ ", " ") == line
 
+
+
+# ============================================================================
+# Trim, lock time and paired steps
+# ============================================================================
+
+def test_trim_code_is_the_middle_code():
+    assert loop_bench.trim_code(None) == 16
+
+
+@pytest.mark.parametrize("v_lock, edge", [(0.90, 0.81), (0.86, 0.99), (0.95, 0.81)])
+def test_far_edge_on_either_side(v_lock, edge):
+    assert loop_bench.far_edge(v_lock, 0.81, 0.99) == edge
+
+
+def test_far_edge_rejects_swapped_edges():
+    with pytest.raises(BenchError):
+        loop_bench.far_edge(0.9, 0.99, 0.81)
+
+
+def test_curve_at_gives_slope_and_curvature():
+    points = np.array([0.86, 0.90, 0.94, 0.99])
+    frequency = 4e9 + 180e6 * (points - 0.9) - 200e6 * (points - 0.9) ** 2
+    slope, curvature = loop_bench.curve_at(points, frequency, 0.99)
+    assert slope == pytest.approx(180e6 - 400e6 * 0.09, rel=1e-6)
+    assert curvature == pytest.approx(-200e6, rel=1e-6)
+    with pytest.raises(BenchError):
+        loop_bench.curve_at(points[:2], frequency[:2], 0.9)
+    with pytest.raises(BenchError):
+        loop_bench.curve_at(points, -frequency, 0.9)
+
+
+def settling_record(tau, static, cycles=600, start=1e-9):
+    edges = 2e-9 + loop_bench.PERIOD * np.arange(cycles)
+    return edges, static + start * np.exp(-(edges - edges[0]) / tau)
+
+
+@pytest.mark.parametrize("tau", [0.2e-6, 0.3e-6])
+def test_lock_time_of_an_exponential(tau):
+    edges, record = settling_record(tau, static=25 * PS)
+    expected = tau * np.log(1e-9 / 1e-12)
+    assert loop_bench.lock_time(edges, record) == pytest.approx(expected, abs=loop_bench.PERIOD)
+
+
+def test_lock_time_follows_the_sign_of_the_error():
+    edges, record = settling_record(0.2e-6, static=-30 * PS)
+    mirrored = -30 * PS - (record + 30 * PS)
+    assert loop_bench.lock_time(edges, mirrored) == pytest.approx(loop_bench.lock_time(edges, record))
+
+
+def test_lock_time_fails_when_the_run_is_too_short():
+    edges, record = settling_record(1.5e-6, static=0.0)
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.lock_time(edges, record)
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.lock_time(edges[:3], record[:3])
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.lock_time(edges, record[:-1])
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 12.0), (12.0, 3.0)])
+def test_worst_step_error_in_either_order(first, second):
+    steps = {"step100": {"error_pct": first}, "step20": {"error_pct": second}}
+    assert loop_bench.worst_step_error(steps) == 12.0
+
+
+def test_worst_step_error_needs_values():
+    with pytest.raises(BenchError):
+        loop_bench.worst_step_error({})
+    with pytest.raises(BenchError):
+        loop_bench.worst_step_error({"step20": {"error_pct": np.nan}})
+
+
+# ============================================================================
+# Supply ripple
+# ============================================================================
+
+def test_drift_free_steps_removes_a_linear_drift():
+    core, vb = 0.6e6, 1.8e6
+    drift = np.array([0.0, 1.0, 2.0, 3.0]) * 0.4e6
+    frequencies = 4e9 + np.array([0.0, core, core + vb, 0.0]) + drift
+    assert loop_bench.drift_free_steps(frequencies) == pytest.approx((core, vb), abs=1.0)
+
+
+def test_drift_free_steps_rejects_bad_records():
+    with pytest.raises(BenchError):
+        loop_bench.drift_free_steps([4e9, 4e9, 4e9])
+    with pytest.raises(BenchError):
+        loop_bench.drift_free_steps([4e9, np.nan, 4e9, 4e9])
+
+
+def test_ripple_sideband_known_answer():
+    # 1 mV at 100 MHz/V is 100 kHz of deviation, index 0.1 at 1 MHz, sideband 20 log10(0.05)
+    sideband = loop_bench.ripple_sidebands([1e6], [100e6], [1.0])
+    assert sideband[0] == pytest.approx(-26.0206, abs=1e-3)
+    halved = loop_bench.ripple_sidebands([1e6], [100e6], [0.5j])
+    assert halved[0] == pytest.approx(-26.0206 - 6.0206, abs=1e-3)
+    doubled = loop_bench.ripple_sidebands([2e6], [100e6], [1.0])
+    assert doubled[0] == pytest.approx(-32.0412, abs=1e-3)
+
+
+def test_ripple_sideband_adds_paths_as_phasors():
+    cancel = loop_bench.ripple_sidebands([1e6], [100e6 - 99e6], [1.0])
+    assert cancel[0] == pytest.approx(20 * np.log10(0.5e-3), abs=1e-3)
+
+
+def test_ripple_sideband_rejects_bad_input():
+    with pytest.raises(BenchError):
+        loop_bench.ripple_sidebands([1e6, 2e6], [100e6], [1.0])
+    with pytest.raises(BenchError):
+        loop_bench.ripple_sidebands([0.0], [100e6], [1.0])
+    with pytest.raises(BenchError):
+        loop_bench.ripple_sidebands([1e6], [np.nan], [1.0])
+    with pytest.raises(BenchError):
+        loop_bench.ripple_sidebands([1e6], [0.0], [1.0])
+
+
+@pytest.mark.parametrize("values, worst, where", [([-45.0, -38.0, -50.0], -38.0, 1e6),
+                                                  ([-50.0, -38.0, -45.0], -38.0, 1e6)])
+def test_worst_sideband_in_either_order(values, worst, where):
+    assert loop_bench.worst_sideband([0.5e6, 1e6, 2e6], values) == (worst, where)
+
+
+def test_worst_sideband_rejects_bad_input():
+    with pytest.raises(BenchError):
+        loop_bench.worst_sideband([], [])
+    with pytest.raises(BenchError):
+        loop_bench.worst_sideband([1e6], [np.nan])
+
+
+def test_ripple_segments_are_evenly_spaced():
+    vdd_points, vb_points, windows, stop = loop_bench.ripple_segments(1.8, 1.44)
+    starts = np.array([start for start, _ in windows])
+    assert np.allclose(np.diff(starts), np.diff(starts)[0])
+    assert stop == pytest.approx(windows[-1][1])
+    level = lambda points, when: np.interp(when, *zip(*points))
+    middle = [0.5 * (start + end) for start, end in windows]
+    assert [level(vdd_points, when) for when in middle] == pytest.approx(
+        [1.8, 1.8 + loop_bench.RIPPLE_VDD_STEP, 1.8 + loop_bench.RIPPLE_VDD_STEP, 1.8])
+    assert [level(vb_points, when) for when in middle] == pytest.approx(
+        [1.44, 1.44, 1.44 + loop_bench.RIPPLE_VB_STEP, 1.44])

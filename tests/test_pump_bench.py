@@ -181,3 +181,50 @@ def test_deck_delays_fb_when_ref_leads(tmp_path):
               for name in ("VREF", "VFB")}
     assert delays["VREF"] - delays["VFB"] == pytest.approx(OFFSET, rel=1e-3)
     assert re.search(r"^VCTRL VCTRL 0 0.9$", text, re.M)
+
+
+def test_deck_holds_the_trim_code(tmp_path):
+    corner = SimpleNamespace(vdd=VDD, header=Path(tmp_path / "header.spice"), netlist=Path(tmp_path / "cells.spice"))
+    text = transient_deck(corner, 0.9, 0.0, code=5)
+    levels = [float(re.search(rf"^VT{bit} T{bit} 0 (\S+)$", text, re.M).group(1)) for bit in range(5)]
+    assert levels == [VDD, 0.0, VDD, 0.0, 0.0]
+
+
+# ============================================================================
+# Small-signal gain
+# ============================================================================
+
+def pfd_charge(leads, lock, small, large, knee=30 * PS):
+    """Charge per cycle of a pump whose gain is small within knee of lock and large beyond."""
+    offset = np.asarray(leads) - lock
+    inside = np.clip(offset, -knee, knee)
+    return small * inside + large * (offset - inside)
+
+
+@pytest.mark.parametrize("lock", [-22 * PS, 0.0, 12 * PS])
+def test_small_signal_gain_at_the_lock_point(lock):
+    leads = np.array(pump_bench.NEAR_LEADS)
+    charges = pfd_charge(leads, lock, 1.2 * ICP, ICP)
+    found, gain = pump_bench.small_signal_gain(leads, charges)
+    assert found == pytest.approx(lock, abs=0.01 * PS)
+    assert gain == pytest.approx(1.2 * ICP, rel=1e-6)
+
+
+def test_small_signal_gain_in_either_order():
+    leads = np.array(pump_bench.NEAR_LEADS)
+    charges = pfd_charge(leads, 5 * PS, 1.2 * ICP, ICP)
+    forward = pump_bench.small_signal_gain(leads, charges)
+    backward = pump_bench.small_signal_gain(leads[::-1], charges[::-1])
+    assert forward == pytest.approx(backward)
+
+
+@pytest.mark.parametrize("leads, charges", [
+    ([0.0, 15 * PS], [-1e-15, 1e-15]),
+    ([-15 * PS, 0.0, 15 * PS], [1e-15, 2e-15, 3e-15]),
+    ([-15 * PS, 0.0, 15 * PS], [1e-15, -1e-15, 3e-15]),
+    ([-15 * PS, 0.0, 15 * PS], [-1e-15, np.nan, 1e-15]),
+    ([-15 * PS, 0.0, 15 * PS], [-1e-15, 1e-15]),
+])
+def test_small_signal_gain_rejects_bad_records(leads, charges):
+    with pytest.raises(PumpError):
+        pump_bench.small_signal_gain(leads, charges)
