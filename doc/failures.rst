@@ -180,3 +180,21 @@ Tank wire loads counted twice
    Wire loads on the tank nets at the top level would have put the top 0.1 %
    away from the oscillator bench's tuning curve. They are kept in pll_vco
    only.
+
+6. Pump trim and loop re-centring
+---------------------------------
+
+Narrow pump units ran 25 % apart
+   The first trimmed pump mirrored units of 2.4 um (UP) and 1.2 um (DN) at
+   L = 2 from the old reference diodes of 16 um and 8 um. The narrow-width
+   shift of the threshold went opposite ways in the two devices, so UP ran
+   77 uA and DN 50 uA at ss where 60 uA was designed, and the charge per
+   cycle at zero phase error reached 11 fC. The IB diode and both reference
+   diodes are now built from the same unit devices as the pump (14 of each),
+   and UP and DN agree within 4 %.
+
+Trim switch gate nets miswired by the bit name
+   The unit switches of the first draft were labelled with the bit name in
+   place of its net (TBT4, TT4), which left them floating, and xschem stopped
+   with exit code 10 and an empty log. A netlist test now checks every unit
+   switch's gate and every group's weight.

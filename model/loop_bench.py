@@ -27,17 +27,20 @@ PERIOD = 1 / F_REF
 # ============================================================================
 
 STEPS_S         = (100e-12, 20e-12)   # reference steps of the ten-cycle runs, each paired with the plain run
+STEP_S          = STEPS_S[0]  # the step whose sign and cycles are printed unlabelled
 TEN_CYCLES      = 10
 LEAD_S          = 1.0e-9     # first reference edge of the ten-cycle run
-STEPS_PER_CYCLE = 200        # fixed step of the ten-cycle run, per VCO cycle
+# Trap runs the tank 0.033 % slow at 100 steps a cycle, the same in every run
+# of a pair, so the paired difference cancels it and the ten-cycle runs use
+# half the steps that a frequency comparison needs.
+STEPS_PER_CYCLE = 100        # fixed step of the ten-cycle run, per VCO cycle
 WARMUP_S        = (19e-9, 30e-9)   # saved part of the warm-up run
 WORKERS         = 2          # block benches run at once, each with its own ngspice runs
 
 # The PFD's static phase error moves with the FB edge rate (23 ps against 37 ps
 # at tt for 100 and 50 ps edges), so FB gets the same 100 ps edge as REF.
 SETTLE_STOP_S   = 5e-6
-SETTLE_PHASE_S  = 1e-9       # FB starts late by this much
-SETTLE_VCTRL_V  = -0.020     # and VCTRL low by this much, so both errors add
+SETTLE_PHASE_S  = 1e-9       # FB starts late by this much, and VCTRL at VCEN
 SETTLE_TOL_S    = 80e-12
 SETTLE_STEP_S   = 50e-12
 SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
@@ -58,6 +61,7 @@ RIPPLE_VB_STEP  = 0.010
 RIPPLE_START_S  = 6e-9
 RIPPLE_SETTLE_S = 8e-9
 RIPPLE_HOLD_S   = 2.5e-9
+RIPPLE_STEPS    = 200        # steps a VCO cycle
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -478,58 +482,43 @@ wrdata node.txt cb cp
     return ngspice.deck("VCTRL node capacitance", corner, body)
 
 
-def settle_loop(vdd, name, fit, start_v, lpf_nets, c_vctrl_f, code):
-    """PFD, pump, filter and bias as transistors around pll_phase_vco, nets suffixed by name."""
+def settle_deck(corner, fit, start_v, vcen_v, c_vctrl_f, code=ngspice.MID_TRIM):
+    """PFD, pump, filter and bias as transistors around pll_phase_vco."""
+    vdd = corner.vdd
     first_edge = 2e-9
     # PH is the FB phase less f_ref*time; the first FB edge comes SETTLE_PHASE_S after the first reference edge.
     phase0 = (-F_REF * (first_edge + SETTLE_PHASE_S)) % 1
-    lpf_ic = " ".join(f"v(xlpf_{name}.{net})={start_v:.6f}" for net in lpf_nets)
-    text = f"""
-RREF_{name}  refs   ref_{name}  50
-CREF_{name}  ref_{name}  0  20f
-xbias_{name} vdd 0 en ibcp_{name} ibvco_{name} ibdiv_{name} ibbuf_{name} ibaux_{name}  pll_bias
-xpfd_{name}  vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name}  pll_pfd
-xcp_{name}   vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} ibcp_{name} t0 t1 t2 t3 t4 0 vpre vctrl_{name}  pll_cp
-xlpf_{name}  vctrl_{name} 0  pll_lpf
-xphase_{name} vctrl_{name} fb_{name} vdd 0 pll_phase_vco f_lock={F_OUT:.6e} v_lock={fit["v_lock"]:.6f}
-+ kvco={fit["kvco"]:.6e} kvco2={fit["kvco2"]:.6e} ratio={RATIO} f_ref={F_REF:.6e} c_vctrl={c_vctrl_f:.4e}
-+ edge={SETTLE_EDGE_S:.3e}
-XLVCO_{name}  ibvco_{name} ibvco_{name} 0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XLDIV_{name}  ibdiv_{name} ibdiv_{name} 0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLBUF_{name}  ibbuf_{name} ibbuf_{name} 0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLAUXA_{name} ibaux_{name} ibaux_{name} 0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XLAUXB_{name} ibaux_{name} ibaux_{name} 0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-"""
-    ic = f"v(vctrl_{name})={start_v:.6f} {lpf_ic} v(xphase_{name}.ph)={phase0:.6f}"
-    return text, ic
-
-
-def settle_deck(corner, loops, vcen_v, c_vctrl_f, code=ngspice.MID_TRIM):
-    """Settling runs side by side in one transient, so that they share the
-    reference edges' time steps. loops maps a name to (fit, start VCTRL)."""
-    vdd = corner.vdd
-    first_edge = 2e-9
-    parts, ics, saved = [], [], []
-    for name, (fit, start_v) in loops.items():
-        text, ic = settle_loop(vdd, name, fit, start_v, fit["lpf_nets"], c_vctrl_f, code)
-        parts.append(text)
-        ics.append(ic)
-        saved.append(f"v(ref_{name}) v(fb_{name}) v(vctrl_{name})")
+    lpf_ic = " ".join(f"v(xlpf.{net})={start_v:.6f}" for net in fit["lpf_nets"])
     body = f"""
 VDD     vdd    0  {vdd}
 VEN     en     0  {vdd}
 VREFS   refs   0  PULSE(0 {vdd} {first_edge - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+RREF    refs   ref  50
+CREF    ref    0  20f
 VPRE    vpre   0  {vcen_v:.6f}
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibaux       pll_bias
+xpfd    vdd 0 ref fb up upb dn dnb                 pll_pfd
 {ngspice.trim_sources(vdd, code)}
-{"".join(parts)}
-{wrap(".ic " + " ".join(ics))}
+xcp     vdd 0 up upb dn dnb ibcp t0 t1 t2 t3 t4 0 vpre vctrl  pll_cp
+xlpf    vctrl 0                                    pll_lpf
+xphase  vctrl fb vdd 0 pll_phase_vco f_lock={F_OUT:.6e} v_lock={fit["v_lock"]:.6f} kvco={fit["kvco"]:.6e}
++ kvco2={fit["kvco2"]:.6e} ratio={RATIO} f_ref={F_REF:.6e} c_vctrl={c_vctrl_f:.4e} edge={SETTLE_EDGE_S:.3e}
+
+* bias loads, diodes as at each consumer
+XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLAUX1  ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLAUX2  ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+.ic v(vctrl)={start_v:.6f} {lpf_ic} v(xphase.ph)={phase0:.6f}
 .control
 {CONTROL}
 tran {SETTLE_STEP_S / 2:.3e} {SETTLE_STOP_S:.3e} 0 {SETTLE_STEP_S:.3e}
-wrdata settle.txt {" ".join(saved)}
+wrdata settle.txt v(ref) v(fb) v(vctrl)
 .endc
 """
-    return ngspice.deck("settling and lock-time runs", corner, body, includes=[PHASE_VCO])
+    return ngspice.deck("settling run", corner, body, includes=[PHASE_VCO])
 
 
 def top_instance(vdd, band, ref_net, code=ngspice.MID_TRIM):
@@ -620,7 +609,7 @@ def ripple_deck(corner, band, vctrl_v, vb_v, code=ngspice.MID_TRIM):
 
     vdd = corner.vdd
     vdd_points, vb_points, windows, stop = ripple_segments(vdd, vb_v)
-    step = 1.0 / (F_OUT * STEPS_PER_CYCLE)
+    step = 1.0 / (F_OUT * RIPPLE_STEPS)
     pwl = lambda points: "PWL(" + " ".join(f"{when:.6e} {value:.6g}" for when, value in points) + ")"
     body = f"""
 VDD    VDD    0       {pwl(vdd_points)}
@@ -751,7 +740,7 @@ def measure_blocks(corner, folder, mode):
 
     curve, pump, filter_values, node, divider_delay = run_parallel([
         (vco_bench.tuning_curve, (corner, folder / "tuning", code, points)),
-        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim)),
+        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 2, mode == "model")),
         (measure_filter, (corner, folder / "filter", band["vctrl_v"])),
         (measure_node, (corner, folder / "node", code, band["vctrl_v"], band["vcen_v"], trim)),
         (divider_bench.latency_s, (corner, folder / "divider", F_OUT, band["amplitude_v"])),
@@ -769,7 +758,7 @@ def measure_blocks(corner, folder, mode):
         lock = tuning_fit(lock_points, curve[:3])
         slope, curvature = curve_at(points, curve, edge)
         edge_fit = {"v_lock": edge, "kvco": slope, "kvco2": curvature}
-    icp = pump_current(pump, lock["v_lock"])
+    icp = pump_current(pump, lock["v_lock"]) if mode == "model" else float(pump["icp_a"])
     for key in ("pfd_delay_s", "reset_s", "charge_per_cycle_c", "icp_small_a"):
         if key not in pump or not np.isfinite(pump[key]):
             raise BenchError(f"pump bench gave no {key}")
@@ -882,43 +871,33 @@ def model_figures(corner, blocks, folder):
 # ============================================================================
 
 def settle(corner, folder, blocks):
-    """Settling time from 1 ns and 20 mV, and lock time from VCEN with the lock
-    point at the far window edge, each None with the reason when not found."""
-    nets = lpf_nets(corner)
-    fits = {"s": dict(blocks["lock"], lpf_nets=nets), "l": dict(blocks["edge_fit"], lpf_nets=nets)}
-    loops = {"s": (fits["s"], fits["s"]["v_lock"] + SETTLE_VCTRL_V), "l": (fits["l"], blocks["band"]["vcen_v"])}
+    """Settling time and lock time of one run from VCEN, with the lock point
+    at the far window edge and FB 1 ns late, each None with the reason when
+    not found."""
+    fit = dict(blocks["edge_fit"], lpf_nets=lpf_nets(corner))
+    vcen = blocks["band"]["vcen_v"]
     c_vctrl = blocks["node"]["bank_f"] + blocks["node"]["wire_f"]
-    ngspice.run(folder, settle_deck(corner, loops, blocks["band"]["vcen_v"], c_vctrl, blocks["trim"]))
-    columns = [f"{kind}_{name}" for name in loops for kind in ("ref", "fb", "vctrl")]
-    table = increasing(ngspice.read_table(Path(folder) / "settle.txt", columns))
+    ngspice.run(folder, settle_deck(corner, fit, vcen, vcen, c_vctrl, blocks["trim"]))
+    table = increasing(ngspice.read_table(Path(folder) / "settle.txt", ["ref", "fb", "vctrl"]))
+    ref = measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
+    record = measure.phase_record(ref, fb)
+    if abs(record[0] - SETTLE_PHASE_S) > 0.1e-9:
+        raise BenchError(f"settling run starts {record[0] * 1e9:.3f} ns from lock, not {SETTLE_PHASE_S * 1e9:.1f}")
 
-    records = {}
-    for name in loops:
-        ref = measure.crossings(table["time"], table[f"ref_{name}"], corner.vdd / 2, "rise")
-        fb = measure.crossings(table["time"], table[f"fb_{name}"], corner.vdd / 2, "rise")
-        record = measure.phase_record(ref, fb)
-        if abs(record[0] - SETTLE_PHASE_S) > 0.1e-9:
-            raise BenchError(f"settling run {name} starts {record[0] * 1e9:.3f} ns from lock, "
-                             f"not {SETTLE_PHASE_S * 1e9:.1f}")
-        records[name] = (ref, record)
-
-    ref, record = records["s"]
     result = {"static_s": float(np.mean(record[ref > SETTLE_STOP_S - STATIC_WINDOW_S])), "settle_s": None,
-              "lock_s": None, "lock_distance_v": blocks["band"]["vcen_v"] - fits["l"]["v_lock"]}
+              "lock_s": None, "lock_distance_v": vcen - fit["v_lock"]}
     try:
         result["settle_s"] = measure.settle_time(ref, record, SETTLE_TOL_S, start=0.0)
     except measure.MeasurementError as error:
         result["error"] = f"settling run: {error}"
-
-    ref, record = records["l"]
     try:
         result["lock_s"] = lock_time(ref, record)
     except measure.MeasurementError as error:
-        result["lock_error"] = f"lock-time run: {error}"
+        result["lock_error"] = f"lock time: {error}"
 
     # the sampled model from the same start, for comparison
-    model = loopmodel.settle_model(parameters(blocks, blocks["lock"]["kvco"]), SETTLE_PHASE_S, SETTLE_VCTRL_V,
-                                   ref.size)
+    model = loopmodel.settle_model(parameters(blocks, fit["kvco"]), SETTLE_PHASE_S, vcen - fit["v_lock"], ref.size)
     result["model_s"] = measure.settle_time(ref, model, SETTLE_TOL_S, start=0.0)
     return result
 
@@ -1000,7 +979,7 @@ def tenref(corner, folder, blocks):
                        "sign": measure.first_correction_sign(difference, step),
                        "error_pct": measure.step_error_pct(difference, model, step)}
 
-    first = steps[f"step{round(STEPS_S[0] * 1e12)}"]
+    first = steps[f"step{round(STEP_S * 1e12)}"]
     supply = cycle_average(plain["table"]["time"], plain["table"]["supply"], plain["ref"])
     return {
         "tenref_slips": slipped,
@@ -1067,8 +1046,9 @@ def main(argv):
         for name, entry in ten["steps"].items():
             show(f"{name}_error_pct", entry["error_pct"])
             show(f"{name}_sign", entry["sign"])
+            label = "" if entry["step_s"] == STEP_S else f"{name} "
             for cycle, (measured, model) in enumerate(zip(entry["difference"], entry["model"])):
-                print(f"{name} cycle {cycle}: transistors {measured * 1e12:8.3f} ps, model {model * 1e12:8.3f} ps")
+                print(f"{label}cycle {cycle}: transistors {measured * 1e12:8.3f} ps, model {model * 1e12:8.3f} ps")
         show("static_phase_ps", settling["static_s"] * 1e12)
         show("settle_model_us", settling["model_s"] * 1e6)
         show("lock_distance_mv", settling["lock_distance_v"] * 1e3)

@@ -12,7 +12,7 @@ PS = 1e-12
 PERIOD     = 8 * NS
 FIRST_EDGE = 3 * NS
 OFFSET     = 2 * NS
-NEAR_LEADS = (-45 * PS, -30 * PS, -15 * PS, 0.0, 15 * PS, 30 * PS, 45 * PS)
+NEAR_LEADS = (-30 * PS, -15 * PS, 0.0, 15 * PS, 30 * PS)
 NEAR_SPAN  = 20 * PS
 QUIET      = 3 * NS
 WARM_UP    = 2
@@ -200,12 +200,13 @@ def _edges_in(edges, start):
     return chosen
 
 
-def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2):
-    """Pump currents at three control voltages, PFD reset and delay, leakage, charge per cycle, and the
+def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2, sweep=True):
+    """Pump currents at three control voltages (or at the middle one alone
+    without sweep), PFD reset and delay, leakage, charge per cycle, and the
     small-signal gain at vctrl_lock and the trim code."""
     vdd = corner.vdd
-    vctrl_values = [VCTRL_LOW, VCTRL_MID, round(vdd - HEADROOM, 3)]
-    if not vctrl_values[0] <= vctrl_lock <= vctrl_values[-1]:
+    vctrl_values = [VCTRL_LOW, VCTRL_MID, round(vdd - HEADROOM, 3)] if sweep else [VCTRL_MID]
+    if not VCTRL_LOW <= vctrl_lock <= vdd - HEADROOM:
         raise PumpError(f"lock point {vctrl_lock:.3f} V outside the pump's range")
     jobs, keys = [], []
     for vctrl in vctrl_values:

@@ -23,12 +23,12 @@ C {ipin.sym} -400 230 0 0 {name=p13 lab=T2}
 C {ipin.sym} -400 270 0 0 {name=p14 lab=T3}
 C {ipin.sym} -400 310 0 0 {name=p15 lab=T4}
 T {Reference and preset gating} -40 80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MB1 L=2 W=1.2 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MB1 L=2 W=1.2 nf=1 mult=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=VSS}
-T {IB diode, 13 DN units so J_unit = IB/13} 40 245 0 0 0.2 0.2 {}
+T {IB diode, 14 DN units, so J_unit = IB/14} 40 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l5 lab=PRB}
 C {lab_pin.sym} 380 200 0 0 {name=l6 lab=PRESET}
@@ -72,18 +72,18 @@ C {lab_pin.sym} 2820 170 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 2820 200 0 1 {name=l32 lab=VDD}
 T {0.9 pF against switch kick} 2840 245 0 0 0.2 0.2 {}
 T {Pump current sources} -40 560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=MF1 L=2 W=1.2 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=MF1 L=2 W=1.2 nf=1 mult=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l33 lab=VPG}
 C {lab_pin.sym} -20 680 0 0 {name=l34 lab=VNG}
 C {lab_pin.sym} 20 710 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 680 0 1 {name=l36 lab=VSS}
-T {13 DN units, 20 uA into the PMOS diode} 40 725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 680 0 0 {name=MF2 L=2 W=2.4 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {14 DN units, 20 uA into the PMOS diode} 40 725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 680 0 0 {name=MF2 L=2 W=2.4 nf=1 mult=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 710 0 1 {name=l37 lab=VPG}
 C {lab_pin.sym} 380 680 0 0 {name=l38 lab=VPG}
 C {lab_pin.sym} 420 650 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 420 680 0 1 {name=l40 lab=VDD}
-T {13 UP units, reference of the UP side} 440 725 0 0 0.2 0.2 {}
+T {14 UP units, reference of the UP side} 440 725 0 0 0.2 0.2 {}
 T {Steering switches} -40 1040 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1160 0 0 {name=MSU1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1190 0 1 {name=l49 lab=VCTRL}
