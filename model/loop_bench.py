@@ -58,9 +58,11 @@ RIPPLE_V        = 1e-3
 RIPPLE_BAND_HZ  = (0.1e6, 20e6)
 RIPPLE_VDD_STEP = 0.030
 RIPPLE_VB_STEP  = 0.010
-RIPPLE_START_S  = 6e-9
-RIPPLE_SETTLE_S = 8e-9
-RIPPLE_HOLD_S   = 2.5e-9
+# The varactor gates follow VB and the tank's common mode with about 5 ns, so
+# each step settles for nearly three of those; the drift correction takes the rest.
+RIPPLE_START_S  = 10e-9
+RIPPLE_SETTLE_S = 14e-9
+RIPPLE_HOLD_S   = 2e-9
 RIPPLE_STEPS    = 200        # steps a VCO cycle
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
