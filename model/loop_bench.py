@@ -465,7 +465,7 @@ VWCLK   wclk   0  0
 IAUX    vdd    ibaux 10u
 VCB     vcb    0  DC {vctrl_v:.6f} AC 1
 xbank   tank tank vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
-xwin    vdd 0 vdd tank tank vcb ibaux wclk 0 vb vcen hi mid lo  pll_window
+xwin    vdd 0 vdd tank tank vcb ibaux wclk 0 vb vcen hi mid lo amphi amplo  pll_window
 VUP     up     0  0
 VUPB    upb    0  {vdd}
 IICP    vdd    ibcp 20u
@@ -535,7 +535,7 @@ VDCLK   dclk   0  0
 {band_sources(vdd, band)}
 {ngspice.trim_sources(vdd, code)}
 xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 wclk aclk dclk clkp clkn fb vctrl vcen
-+ vc_hi vc_mid vc_lo duty_hi pll_top
++ vc_hi vc_mid vc_lo duty_hi amp_hi amp_lo pll_top
 CLOADP  clkp   0  100f
 CLOADN  clkn   0  100f
 """
@@ -628,7 +628,7 @@ RCT    VCS    VCTRL   500
 CCT    VCTRL  0       1p
 xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBAUX                    pll_bias
 xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
-xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VBW VCEN VCHI VCMID VCLO  pll_window
+xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VBW VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
 xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
@@ -660,7 +660,7 @@ VACLK   aclk   0  0
 VCB     vcb    0  {vctrl_v:.6f}
 xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibaux  pll_bias
 xbank   vdd vdd vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
-xwin    vdd 0 en vdd vdd vcb ibaux wclk aclk vb vcen hi mid lo  pll_window
+xwin    vdd 0 en vdd vdd vcb ibaux wclk aclk vb vcen hi mid lo amphi amplo  pll_window
 XLCP    ibcp   ibcp   0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
