@@ -40,4 +40,4 @@ B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 T {VSS} 75 36 0 1 0.2 0.2 {}
 T {@symname} -60 130 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}
-T {pll_vco_core.sym    NMOS cross-coupled pair and tail mirror} -60 170 0 0 0.1 0.1 {hide=instance}
+T {pll_vco_core.sym    NMOS cross-coupled pair and trimmed tail} -60 170 0 0 0.1 0.1 {hide=instance}
