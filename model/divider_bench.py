@@ -177,8 +177,18 @@ def _tank_source(frequency_hz, amplitude_v, vdd):
             f"rtn tn ckn {SOURCE_OHM}\n")
 
 
-def chain_deck(corner, frequency_hz, amplitude_v, feedback_periods):
-    """div2 and div16 from a differential tank-like source, FB into a PFD flip-flop."""
+BIAS_SOURCE = """xbias vddi 0 vddi bcp bvco ib bbuf baux pll_bias
+xdcp  bcp  bcp  0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xdvco bvco bvco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+xdbuf bbuf bbuf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xdaux baux baux 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"""
+
+
+def chain_deck(corner, frequency_hz, amplitude_v, feedback_periods, bias=False):
+    """div2 and div16 from a differential tank-like source, FB into a PFD flip-flop.
+
+    bias = True feeds div2 from pll_bias at the corner in place of the fixed IB_A.
+    """
     vdd = corner.vdd
     stop = RESET_S + (feedback_periods + 1.5) * RATIO / frequency_hz
     step = 1 / (frequency_hz * STEPS)
@@ -188,7 +198,7 @@ vdd16 vdd16 0 {vdd}
 vddl  vddl  0 {vdd}
 vddi  vddi  0 {vdd}
 {_tank_source(frequency_hz, amplitude_v, vdd)}
-iib vddi ib {IB_A}
+{BIAS_SOURCE if bias else f"iib vddi ib {IB_A}"}
 vrst rst 0 pwl(0 0 {RESET_S} 0 {RESET_S + 100e-12} {vdd})
 rrst rst rstb 50
 xdiv2  vdd2  0 ckp ckn d2p d2n ib pll_div2
@@ -230,16 +240,16 @@ def read_chain(folder, vdd, stages=False):
     return [input_edges] + [edges[edges > RESET_S] for edges in inner] + [fb_edges]
 
 
-def _chain_jobs(corner, folder, frequencies, amplitude_v, periods):
+def _chain_jobs(corner, folder, frequencies, amplitude_v, periods, bias=False):
     jobs = []
     for frequency in frequencies:
         run = folder / f"chain_{frequency / 1e6:.0f}mhz"
-        jobs.append((run, chain_deck(corner, frequency, amplitude_v, periods), ("idiv2", "idiv16")))
+        jobs.append((run, chain_deck(corner, frequency, amplitude_v, periods, bias), ("idiv2", "idiv16")))
     return jobs
 
 
-def _judge(corner, folder, frequencies, amplitude_v, workers):
-    jobs = _chain_jobs(corner, folder, frequencies, amplitude_v, SKIPPED + JUDGED_PERIODS + 1)
+def _judge(corner, folder, frequencies, amplitude_v, workers, bias=False):
+    jobs = _chain_jobs(corner, folder, frequencies, amplitude_v, SKIPPED + JUDGED_PERIODS + 1, bias)
     ngspice.run_all(jobs, workers=min(workers, len(jobs)))
     verdicts = []
     for run, _, _ in jobs:
@@ -252,7 +262,7 @@ def _judge(corner, folder, frequencies, amplitude_v, workers):
 # Chain figures
 # ============================================================================
 
-def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS):
+def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS, bias=False):
     """Highest input frequency that div2 and div16 divide by 32.
 
     Rungs climb from f_start_hz in 5 % steps to +40 % and, when all divide, once more from the top, so a
@@ -267,7 +277,7 @@ def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS):
     base = f_start_hz
     for climb in range(CLIMBS):
         rungs = [base * (1 + step) for step in LADDER[1 if climb else 0:]]
-        verdicts = _judge(corner, folder / f"up{climb}", rungs, amplitude_v, workers)
+        verdicts = _judge(corner, folder / f"up{climb}", rungs, amplitude_v, workers, bias)
         good, bad = last_good(rungs, verdicts, good)
         if bad is not None:
             break
@@ -278,7 +288,7 @@ def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS):
     # Walk down when the start itself fails
     if good is None:
         rungs = [f_start_hz * (1 - step) for step in LADDER[1:]]
-        verdicts = _judge(corner, folder / "down", rungs, amplitude_v, workers)
+        verdicts = _judge(corner, folder / "down", rungs, amplitude_v, workers, bias)
         if not any(verdicts):
             raise MeasurementError(f"the chain divides nowhere between {rungs[-1] / 1e9:.3f} and "
                                    f"{f_start_hz / 1e9:.3f} GHz")
@@ -287,7 +297,7 @@ def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS):
 
     # Refine between the last good rung and the first bad one
     points = [good + (bad - good) * (k + 1) / (REFINE + 1) for k in range(REFINE)]
-    good, _ = last_good(points, _judge(corner, folder / "refine", points, amplitude_v, workers), good)
+    good, _ = last_good(points, _judge(corner, folder / "refine", points, amplitude_v, workers, bias), good)
     return good
 
 

@@ -158,3 +158,107 @@ def window_steps(vctrl, f_nominal, edge_low, edge_high, step_hz):
     if width_hz <= 0:
         raise TuningError("tuning curve does not rise across the window")
     return float(width_hz / step_hz)
+
+
+# ============================================================================
+# Amplitude trim
+# ============================================================================
+
+TRIM_BITS      = 5
+TRIM_FIXED     = 24
+TARGET_SHARE   = 0.21
+BAND_HIGH      = 1.035
+BAND_LOW       = 0.965
+
+
+def amplitude_target(vdd):
+    """Single-ended peak amplitude that the trim aims at."""
+    if not vdd > 0:
+        raise TuningError(f"bad supply {vdd}")
+    return TARGET_SHARE * vdd
+
+
+def amplitude_flags(amplitude, vdd):
+    """AMP_HI and AMP_LO as ideal comparators with the block's thresholds would read them."""
+    amplitude = float(amplitude)
+    if not np.isfinite(amplitude) or amplitude <= 0:
+        raise TuningError(f"bad amplitude {amplitude}")
+    target = amplitude_target(vdd)
+    return amplitude > BAND_HIGH * target, amplitude < BAND_LOW * target
+
+
+def trim_search(read, bits=TRIM_BITS):
+    """Successive approximation, MSB first, on the two comparator flags.
+
+    read(code) applies a trial code and returns (amp_hi, amp_lo). The search ends at the first trial
+    read inside the band, and otherwise at the code left after the last bit. Returns the code and the
+    trials as (code, amp_hi, amp_lo).
+    """
+    code, trials = 0, []
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        high, low = read(trial)
+        if not isinstance(high, (bool, np.bool_)) or not isinstance(low, (bool, np.bool_)):
+            raise TuningError(f"trial {trial}: flags must be True or False, not {high!r} and {low!r}")
+        if high and low:
+            raise TuningError(f"trial {trial}: AMP_HI and AMP_LO both set")
+        trials.append((trial, bool(high), bool(low)))
+        if not high and not low:
+            return trial, trials
+        if low:
+            code = trial
+    return code, trials
+
+
+def amplitude_per_unit(codes, amplitudes, fixed=TRIM_FIXED):
+    """Slope of amplitude over tail units (fixed part plus code), from two or more distinct trials."""
+    codes = _array(codes, "codes", least=2)
+    amplitudes = _array(amplitudes, "amplitudes", codes.size)
+    if np.unique(codes).size < 2:
+        raise TuningError("need two different codes for a slope")
+    slope, _ = np.polyfit(fixed + codes, amplitudes, 1)
+    return float(slope)
+
+
+# ============================================================================
+# Settling of slow nodes
+# ============================================================================
+
+def time_constant(time, value, start, still=1e-6):
+    """Time constant of a first-order settling after start, from three equally spaced means.
+
+    The record after start is split in three equal spans. For v = v_end + a exp(-t/tau) the steps
+    between their means fall by exp(-span/tau). A node whose means move by less than still is taken
+    as not moving (0). One that settles within the first span gives an upper bound of span/ln(1000).
+    A record that moves the wrong way for one exponential raises.
+    """
+    time = _array(time, "time", least=6)
+    value = _array(value, "value", time.size)
+    kept = time >= start
+    time, value = time[kept], value[kept]
+    if time.size < 6 or np.any(np.diff(time) <= 0):
+        raise TuningError("need a rising record of six or more points after start")
+    span = (time[-1] - time[0]) / 3
+    means = [np.mean(value[(time >= time[0] + k * span) & (time <= time[0] + (k + 1) * span)]) for k in range(3)]
+    first, second = means[1] - means[0], means[2] - means[1]
+    if abs(first) < still and abs(second) < still:
+        return 0.0
+    if abs(second) <= 1e-3 * abs(first):
+        return float(span / np.log(1e3))
+    ratio = second / first
+    if not 0 < ratio < 1:
+        raise TuningError(f"not a first-order settling: mean steps {first:.3g} then {second:.3g}")
+    return float(-span / np.log(ratio))
+
+
+def settled_change(time, value, step_time, wait, measure):
+    """Mean of value over measure seconds starting wait after a step, less its mean before the step."""
+    time = _array(time, "time", least=4)
+    value = _array(value, "value", time.size)
+    if not wait >= 0 or not measure > 0:
+        raise TuningError("wait must be zero or more and the measuring window positive")
+    before = (time >= step_time - measure) & (time < step_time)
+    after = (time >= step_time + wait) & (time <= step_time + wait + measure)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise TuningError("record does not cover the windows before and after the step")
+    return float(np.mean(value[after]) - np.mean(value[before]))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# vco_bench.py    oscillator bench: bands, AM-FM, window and divider
+# vco_bench.py    oscillator bench: trim, bands, AM-FM, window, divider
 # ----------------------------------------------------------------------------
 
 import json
@@ -10,34 +10,44 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, ngspice, tuning
+from model import measure, ngspice, tuning, window_bench
 
 ROOT        = Path(__file__).resolve().parents[1]
 LEVELS      = [ROOT / "spice" / "pll_vco.spice"]
 
 F_TARGET    = 4.0e9
 CODES       = 32
-CENTRE_BAND = 15
-WORKERS     = int(os.environ.get("VCO_BENCH_WORKERS", "8"))
+CENTRE_BAND = 16
+WORKERS     = int(os.environ.get("VCO_BENCH_WORKERS", "3"))
 
 # ============================================================================
 # Run timing (s) and stimulus
 # ============================================================================
 
-# The loads' bias nodes pull the frequency by about 0.03 % for 15 ns after
-# start-up, so tail steps are bracketed by nominal segments and referred to
-# their mean (tuning.drift_corrected). Band edges tolerate the drift.
 START          = 3e-9
 SETTLED_START  = 6e-9
 EDGE_MEASURE   = 2e-9
 MEASURE        = 2.5e-9
 VCTRL_SETTLE   = 2.5e-9
-TAIL_SETTLE    = 6e-9
 
 EDGE_STEPS     = 100
 TAIL_STEPS     = 200
-TAIL_STEP_A    = 10e-6
+TRIM_STEPS     = 80
+PROBE_STEPS    = 100
 CONTROL_MARGIN = 0.40
+
+TRIM_STOP      = 10.5e-9
+TRIM_MEASURE   = 2.5e-9
+TAIL_SHARE     = 0.10
+PROBE_STEP_AT  = 12e-9
+PROBE_AFTER    = 24e-9
+PROBE_SKIP     = 0.3e-9
+SETTLE_TAUS    = 5
+
+# Nodes that move after a tail step, probed for their time constants
+PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "xdiv2.gp", "outbuf_bias": "xbuf.ap"}
+
+BIAS_OUTPUTS = ("cp", "vco", "div", "buf", "aux")
 
 
 class BenchError(RuntimeError):
@@ -66,21 +76,39 @@ def _steps(levels, first, hold, settle, ramp=100e-12):
     return points, windows, time
 
 
-def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle):
-    """The VCO with its real loads: bias, window, dividers and output buffer."""
+def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ngspice.MID_TRIM, probes=False):
+    """The VCO with its real loads: bias, window, dividers and output buffer.
+
+    stop = 0 gives an operating point that prints the bias currents, the tail and VCEN.
+    """
     vdd = corner.vdd
-    step = 1.0 / (F_TARGET * steps_per_cycle)
     bits = "\n".join(f"VB{bit:<3d} B{bit}     0       {vdd if band >> bit & 1 else 0.0}" for bit in range(5))
+    if stop:
+        step = 1.0 / (F_TARGET * steps_per_cycle)
+        nodes = " ".join(f"v({node})" for node in PROBES.values()) if probes else ""
+        analysis = f"""option method=trap
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata tank.txt v(OUTP) v(OUTN) v(VCTRL) i(VDDV) {nodes}"""
+    else:
+        names = " ".join(f"ib_{name}" for name in BIAS_OUTPUTS)
+        lets = "\n".join(f"let ib_{name} = i(vs{name})" for name in BIAS_OUTPUTS)
+        analysis = f"""op
+{lets}
+let tail = -i(vddv)
+let vcen_op = v(vcen)
+let vb_op = v(vb)
+print {names} tail vcen_op vb_op"""
     body = f"""
 * supplies and held controls
 VDD    VDD    0       {vdd}
+VDDV   VDDO   0       {vdd}
 VSS    VSS    0       0
 VEN    EN     0       {vdd}
 VRSTB  RSTB   0       {vdd}
 VCLK   CLK    0       0
 VACLK  ACLK   0       0
 {bits}
-{ngspice.trim_sources(vdd)}
+{ngspice.trim_sources(vdd, trim)}
 
 * control voltage through the filter's own impedance
 VCT    VCS    0       {_pwl(vctrl_points)}
@@ -90,9 +118,16 @@ CCT    VCTRL  0       1p
 * tail step into the mirror diode
 ISTEP  0      IBVCO   {_pwl(tail_points)}
 
+* bias outputs through ammeters
+xbias  VDD VSS EN SCP SVCO SDIV SBUF SAUX                         pll_bias
+VSCP   SCP    IBCP    0
+VSVCO  SVCO   IBVCO   0
+VSDIV  SDIV   IBDIV   0
+VSBUF  SBUF   IBBUF   0
+VSAUX  SAUX   IBAUX   0
+
 * blocks
-xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBAUX                    pll_bias
-xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
+xvco   VDDO VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
 xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
 xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
@@ -100,7 +135,6 @@ xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
 
 * next stages
 XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XDDM   IBAUX  IBAUX VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 CFB    FB     0       5f
 CCKP   CLKP   0       100f
 CCKN   CLKN   0       100f
@@ -111,21 +145,20 @@ IKICK  OUTN   OUTP    PULSE(0 2m 0 20p 20p 60p 1)
 .control
 set num_threads=1
 set wr_singlescale
-option method=trap
-tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata tank.txt v(OUTP) v(OUTN) v(VCTRL)
+{analysis}
 .endc
 """
-    return ngspice.deck(f"oscillator bench, band {band}", corner, body, includes=LEVELS)
+    return ngspice.deck(f"oscillator bench, band {band}, trim {trim}", corner, body, includes=LEVELS)
 
 
-def _table(folder, stop):
-    data = measure.read_columns(Path(folder) / "tank.txt", 4, 100, stop, BenchError)
-    return {"time": data[:, 0], "outp": data[:, 1], "outn": data[:, 2], "vctrl": data[:, 3]}
+def _table(folder, stop, probes=False):
+    names = ["outp", "outn", "vctrl", "ivdd"] + (list(PROBES) if probes else [])
+    data = measure.read_columns(Path(folder) / "tank.txt", len(names) + 1, 100, stop, BenchError)
+    return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(names)}}
 
 
 def _read(table, windows):
-    """Frequency, single-ended peak amplitude and mean VCTRL in each window."""
+    """Frequency, single-ended peak amplitude, mean VCTRL and mean tail current in each window."""
     time, differential = table["time"], table["outp"] - table["outn"]
     results = []
     for start, stop in windows:
@@ -134,7 +167,8 @@ def _read(table, windows):
         if amplitude < 0.02:
             raise BenchError(f"tank not oscillating between {start:.2e} and {stop:.2e} s")
         frequency = measure.frequency(time, differential, 0.0, start, stop)
-        results.append((frequency, amplitude, float(table["vctrl"][inside].mean())))
+        results.append((frequency, amplitude, float(table["vctrl"][inside].mean()),
+                        float(-table["ivdd"][inside].mean())))
     return results
 
 
@@ -148,24 +182,156 @@ def _run(jobs):
 # Runs
 # ============================================================================
 
-def _band_job(corner, folder, band, levels, steps_per_cycle=EDGE_STEPS):
+def _band_job(corner, folder, band, levels, trim=ngspice.MID_TRIM, steps_per_cycle=EDGE_STEPS):
     points, windows, stop = _steps(levels, START, EDGE_MEASURE, VCTRL_SETTLE)
-    text = deck(corner, band, points, [(0.0, 0.0)], stop, steps_per_cycle)
+    text = deck(corner, band, points, [(0.0, 0.0)], stop, steps_per_cycle, trim)
     return (Path(folder) / f"band{band:02d}", text, stop, windows)
 
 
-def _point_jobs(corner, folder, band, vctrl_values, steps_per_cycle, tail_step):
+def _point_jobs(corner, folder, band, vctrl_values, steps_per_cycle, trim=ngspice.MID_TRIM):
     jobs = []
     for index, vctrl in enumerate(vctrl_values):
-        if tail_step:
-            levels = [0.0, -TAIL_STEP_A, 0.0, TAIL_STEP_A, 0.0]
-            tail, windows, stop = _steps(levels, SETTLED_START, MEASURE, TAIL_SETTLE)
-        else:
-            start = START if steps_per_cycle < TAIL_STEPS else SETTLED_START
-            tail, windows, stop = [(0.0, 0.0)], [(start, start + MEASURE)], start + MEASURE
-        text = deck(corner, band, [(0.0, vctrl)], tail, stop, steps_per_cycle)
-        jobs.append((Path(folder) / f"band{band:02d}_point{index}", text, stop, windows))
+        start = START if steps_per_cycle < TAIL_STEPS else SETTLED_START
+        text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], start + MEASURE, steps_per_cycle, trim)
+        jobs.append((Path(folder) / f"band{band:02d}_point{index}", text, start + MEASURE, [(start, start + MEASURE)]))
     return jobs
+
+
+def _steady_jobs(corner, folder, band, vctrl_values, trim, step_a, start):
+    """Three runs a point, tail reference low, nominal and high from t = 0, sharing one start."""
+    jobs = []
+    for index, vctrl in enumerate(vctrl_values):
+        for name, offset in (("minus", -step_a), ("nominal", 0.0), ("plus", step_a)):
+            text = deck(corner, band, [(0.0, vctrl)], [(0.0, offset)], start + MEASURE, TAIL_STEPS, trim)
+            jobs.append((Path(folder) / f"point{index}_{name}", text, start + MEASURE, [(start, start + MEASURE)]))
+    return jobs
+
+
+def operating_point(corner, folder):
+    """Bias currents (A), tail (A), VCEN and VB at the middle trim code, from one operating point."""
+    wanted = tuple(f"ib_{name}" for name in BIAS_OUTPUTS) + ("tail", "vcen_op", "vb_op")
+    values = ngspice.run(Path(folder) / "op", deck(corner, CENTRE_BAND, [(0.0, 0.9)], [(0.0, 0.0)], 0, 1), wanted)
+    if not all(values[f"ib_{name}"] > 1e-6 for name in BIAS_OUTPUTS) or not values["tail"] > 1e-4:
+        raise BenchError(f"bias currents out of range: {values}")
+    return values
+
+
+# ============================================================================
+# Trim search
+# ============================================================================
+
+def read_trim(corner, folder, band, vctrl, code):
+    """Tank amplitude and frequency after a trial code has settled, from one run."""
+    stop = TRIM_STOP
+    text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], stop, TRIM_STEPS, code)
+    run = Path(folder) / f"trial{code:02d}"
+    ngspice.run(run, text)
+    frequency, amplitude, _, tail = _read(_table(run, stop), [(stop - TRIM_MEASURE, stop)])[0]
+    return {"amplitude_v": amplitude, "frequency_hz": frequency, "tail_a": tail}
+
+
+def comparator_flags(reading, vdd):
+    """AMP_HI and AMP_LO for one trial, from the tank amplitude against the comparator thresholds."""
+    return tuning.amplitude_flags(reading["amplitude_v"], vdd)
+
+
+def search_trim(corner, folder, band, vctrl):
+    """The logic's trim search at one band and control voltage; returns the code and every reading."""
+    readings = {}
+
+    def trial(code):
+        readings[code] = read_trim(corner, folder, band, vctrl, code)
+        return comparator_flags(readings[code], corner.vdd)
+
+    code, trials = tuning.trim_search(trial)
+    if code not in readings:
+        readings[code] = read_trim(corner, folder, band, vctrl, code)
+    for trial_code, high, low in trials:
+        print(f"# trim band {band} code {trial_code:2d}: {readings[trial_code]['amplitude_v']:.4f} V, "
+              f"AMP_HI {int(high)} AMP_LO {int(low)}", flush=True)
+    return code, readings
+
+
+# ============================================================================
+# Window thresholds, biased from pll_bias
+# ============================================================================
+
+WINDOW_BIAS = """XWBIAS vdd vss vdd wcp wvco wdiv wbuf ib pll_bias
+XWD1 wcp wcp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XWD2 wvco wvco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+XWD3 wdiv wdiv vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XWD4 wbuf wbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"""
+
+
+def _window_run(corner, folder, levels, amplitude_v):
+    text, edges = window_bench.window_deck(corner, levels, amplitude_v, F_TARGET)
+    lines = text.splitlines()
+    ideal = [index for index, line in enumerate(lines) if line.split()[:3] == ["IIB", "vdd", "ib"]]
+    if len(ideal) != 1:
+        raise BenchError("window deck has no single ideal IB source to replace with pll_bias")
+    lines[ideal[0]] = WINDOW_BIAS
+    ngspice.run(folder, "\n".join(lines) + "\n", wanted=("window_done",))
+    table = ngspice.read_table(Path(folder) / "window.txt", ("vctrl",) + window_bench.OUTPUTS + ("vb", "vcen"))
+    vctrl, bits = window_bench._decide(table, edges, corner.vdd)
+    settled = table["time"] >= edges[0]
+    return vctrl, bits, float(np.mean(table["vb"][settled])), float(np.mean(table["vcen"][settled]))
+
+
+def _window(corner, folder, amplitude_v):
+    """Window thresholds of pll_window at the corner, fed by pll_bias, at a tank amplitude."""
+    folder = Path(folder) / "window"
+    vctrl, bits, vb, vcen = _window_run(corner, folder / "coarse", window_bench.coarse_levels(corner.vdd), amplitude_v)
+    levels = window_bench.fine_levels(window_bench._flips(vctrl, bits), corner.vdd)
+    if levels.size:
+        fine_vctrl, fine_bits, _, _ = _window_run(corner, folder / "fine", levels, amplitude_v)
+        vctrl = np.concatenate((vctrl, fine_vctrl))
+        bits = {name: np.concatenate((bits[name], fine_bits[name])) for name in window_bench.OUTPUTS}
+    edge_low, centre, edge_high = window_bench._flips(vctrl, bits)
+    errors = window_bench.table_errors(vctrl, bits["vc_hi"], bits["vc_mid"], bits["vc_lo"], edge_low, centre,
+                                       edge_high, tolerance=window_bench.FINE_STEP_V / 2)
+    result = dict(vb_v=vb, vcen_v=vcen, edge_low_v=edge_low, mid_v=centre, edge_high_v=edge_high,
+                  table_errors=errors)
+    for name, value in result.items():
+        if not np.isfinite(value):
+            raise BenchError(f"window thresholds gave no {name}")
+    return result
+
+
+# ============================================================================
+# Settling probe
+# ============================================================================
+
+def cycle_means(time, value, period, start):
+    """Means of value over whole periods from start, at the middle of each period."""
+    time, value = measure.waveform(time, value, BenchError)
+    count = int(np.floor((time[-1] - start) / period))
+    if count < 6:
+        raise BenchError("fewer than six whole periods to average")
+    edges = start + period * np.arange(count + 1)
+    grid = np.linspace(start, edges[-1], 32 * count + 1)
+    sampled = np.interp(grid, time, value).reshape(-1)[:-1].reshape(count, 32)
+    return edges[:-1] + period / 2, sampled.mean(axis=1)
+
+
+def probe_settling(corner, folder, band, vctrl, code, step_a):
+    """Time constant (s) of every probed node and of the frequency after a +10 % tail step."""
+    stop = PROBE_STEP_AT + PROBE_AFTER
+    tail = [(0.0, 0.0), (PROBE_STEP_AT, 0.0), (PROBE_STEP_AT + 100e-12, step_a)]
+    run = Path(folder) / "probe"
+    ngspice.run(run, deck(corner, band, [(0.0, vctrl)], tail, stop, PROBE_STEPS, code, probes=True))
+    table = _table(run, stop, probes=True)
+    time = table["time"]
+    period = 1.0 / measure.frequency(time, table["outp"] - table["outn"], 0.0, PROBE_STEP_AT - 3e-9, PROBE_STEP_AT)
+    start = PROBE_STEP_AT + PROBE_SKIP
+    taus = {}
+    for name in PROBES:
+        centres, means = cycle_means(time, table[name], period, start)
+        taus[name] = tuning.time_constant(centres, means, start)
+    edges = measure.crossings(time, table["outp"] - table["outn"], 0.0, "rise")
+    edges = edges[edges >= start]
+    taus["frequency"] = tuning.time_constant(0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges), start,
+                                             still=1e3)
+    return taus
 
 
 def tuning_curve(corner, folder, band, vctrl_values, steps_per_cycle=200):
@@ -180,8 +346,7 @@ def tuning_curve(corner, folder, band, vctrl_values, steps_per_cycle=200):
     if len(bands) != values.size:
         raise BenchError(f"{len(bands)} bands for {values.size} control voltages")
     jobs = [job for index, (code, vctrl) in enumerate(zip(bands, values))
-            for job in _point_jobs(corner, Path(folder) / f"point{index}", code, [vctrl], steps_per_cycle,
-                                   tail_step=False)]
+            for job in _point_jobs(corner, Path(folder) / f"point{index}", code, [vctrl], steps_per_cycle)]
     results = _run(jobs)
     return np.array([result[0][0] for result in results])
 
@@ -202,23 +367,14 @@ def _predict_band(vcen, shape_v, shape_f, bottom, top):
     return best
 
 
-def _window(corner, folder, amplitude_v):
-    from model import window_bench
-    result = window_bench.thresholds(corner, Path(folder) / "window", amplitude_v, F_TARGET)
-    for name in ("vb_v", "vcen_v", "edge_low_v", "edge_high_v", "table_errors"):
-        if name not in result or not np.isfinite(result[name]):
-            raise BenchError(f"window thresholds gave no {name}")
-    return result
-
-
 def choose_band(corner, folder, steps_per_cycle=200):
     """Band whose locked VCTRL at 4.000 GHz lies nearest VCEN, from a few runs."""
     folder = Path(folder)
     middle = 0.5 * corner.vdd
     shape_v = np.linspace(CONTROL_MARGIN, corner.vdd - CONTROL_MARGIN, 5)
-    jobs = _point_jobs(corner, folder / "survey", CENTRE_BAND, shape_v, EDGE_STEPS, tail_step=False)
+    jobs = _point_jobs(corner, folder / "survey", CENTRE_BAND, shape_v, EDGE_STEPS)
     jobs += [job for band in (CENTRE_BAND - 8, CENTRE_BAND + 8)
-             for job in _point_jobs(corner, folder / "survey", band, [middle], EDGE_STEPS, tail_step=False)]
+             for job in _point_jobs(corner, folder / "survey", band, [middle], EDGE_STEPS)]
     results = _run(jobs)
     shape_f = np.array([row[0][0] for row in results[:5]])
     amplitude = float(np.interp(F_TARGET, shape_f, [row[0][1] for row in results[:5]]))
@@ -236,7 +392,7 @@ def choose_band(corner, folder, steps_per_cycle=200):
     candidates = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < CODES]
     around = np.array([vcen - 0.1, vcen, vcen + 0.1])
     jobs = [job for band in candidates for job in _point_jobs(corner, folder / "verify", band, around,
-                                                               steps_per_cycle, tail_step=False)]
+                                                               steps_per_cycle)]
     results = _run(jobs)
     best = None
     for index, band in enumerate(candidates):
@@ -255,6 +411,7 @@ def choose_band(corner, folder, steps_per_cycle=200):
     return best
 
 
+
 # ============================================================================
 # Whole bench
 # ============================================================================
@@ -271,62 +428,136 @@ class Figures(dict):
         self.update(**{name: value})
 
 
+def _at(vctrl, values, where):
+    return float(np.interp(where, vctrl, values))
+
+
 def bench(corner, folder):
     folder = Path(folder)
     figures = Figures()
     bottom_v, top_v = CONTROL_MARGIN, corner.vdd - CONTROL_MARGIN
 
-    # every band at both ends, code 0 also at VDD, and the centre band's shape
-    jobs = [_band_job(corner, folder / "bands", band, [bottom_v, top_v, corner.vdd] if band == 0 else [bottom_v, top_v])
+    # bias currents at the corner
+    bias = operating_point(corner, folder)
+    figures.update(**{f"ib_{name}_ua": 1e6 * bias[f"ib_{name}"] for name in BIAS_OUTPUTS})
+    figures.update(vcen_op_v=bias["vcen_op"])
+
+    # trim at the centre band with VCTRL preset to VCEN
+    centre_code, centre_readings = search_trim(corner, folder / "trim_centre", CENTRE_BAND, bias["vcen_op"])
+    codes = sorted(centre_readings)
+    figures.update(trim_centre_code=centre_code,
+                   amp_per_unit_mv=1e3 * tuning.amplitude_per_unit(
+                       codes, [centre_readings[code]["amplitude_v"] for code in codes]))
+
+    # every band at both ends at the centre code, code 0 also at VDD, and the centre band's shape
+    jobs = [_band_job(corner, folder / "bands", band,
+                      [bottom_v, top_v, corner.vdd] if band == 0 else [bottom_v, top_v], centre_code)
             for band in range(CODES)]
     shape_v = np.linspace(bottom_v, top_v, 5)
-    jobs += _point_jobs(corner, folder / "shape", CENTRE_BAND, shape_v, EDGE_STEPS, tail_step=False)
+    jobs += _point_jobs(corner, folder / "shape", CENTRE_BAND, shape_v, EDGE_STEPS, trim=centre_code)
     results = _run(jobs)
     bands, shape = results[:CODES], results[CODES:]
     bottom = np.array([band[0][0] for band in bands])
     top = np.array([band[1][0] for band in bands])
     coverage = tuning.band_edges(bottom, top)
     f_max, amplitude_max = bands[0][2][0], bands[0][2][1]
+    shape_f = np.array([row[0][0] for row in shape])
     figures.update(steps_per_cycle=EDGE_STEPS, f_low_ghz=coverage["f_low"] / 1e9, f_high_ghz=coverage["f_high"] / 1e9,
                    overlap_pct=coverage["overlap_pct"], f_max_ghz=f_max / 1e9)
 
-    # window thresholds at the amplitude that the bands show at 4 GHz
-    pairs = sorted((row[0], row[1]) for band in bands for row in band[:2])
-    amplitude_estimate = float(np.interp(F_TARGET, [p[0] for p in pairs], [p[1] for p in pairs]))
-    window = _window(corner, folder, amplitude_estimate)
+    # every band at VCEN, scaled from the centre band's shape
+    vcen_guess = bias["vcen_op"]
+    level = (np.interp(vcen_guess, shape_v, shape_f) - shape_f[0]) / (shape_f[-1] - shape_f[0])
+    at_vcen = bottom + level * (top - bottom)
+    figures.update(f_centre_ghz=np.interp(vcen_guess, shape_v, shape_f) / 1e9,
+                   band_step_pct=100.0 * float(np.mean(at_vcen[:-1] / at_vcen[1:] - 1.0)))
+
+    # lock band at the centre code, three candidates checked at VCEN
+    guess, _ = _predict_band(vcen_guess, shape_v, shape_f, bottom, top)
+    candidates = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < CODES]
+    around = np.array([vcen_guess - 0.1, vcen_guess, vcen_guess + 0.1])
+    candidate_rows = _run([job for band in candidates for job in _point_jobs(
+        corner, folder / "candidates", band, around, EDGE_STEPS, trim=centre_code)])
+    best = None
+    for index, band in enumerate(candidates):
+        frequency = np.array([row[0][0] for row in candidate_rows[3 * index:3 * index + 3]])
+        try:
+            vlock = tuning.vctrl_at(around, frequency, F_TARGET)
+        except tuning.TuningError:
+            continue
+        if best is None or abs(vlock - vcen_guess) < abs(best[1] - vcen_guess):
+            best = (band, vlock)
+    if best is None:
+        raise BenchError(f"none of bands {candidates} reaches {F_TARGET / 1e9:.3f} GHz within 0.1 V of VCEN")
+    lock_band, lock_guess = best
+
+    # trim again at the lock band, at its lock point
+    lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, lock_guess)
+    figures.update(lock_band=lock_band, trim_lock_code=lock_code)
+
+    # window thresholds at the trimmed amplitude
+    window = _window(corner, folder, lock_readings[lock_code]["amplitude_v"])
     vcen, edge_low, edge_high = window["vcen_v"], window["edge_low_v"], window["edge_high_v"]
     if not edge_low < vcen < edge_high:
         raise BenchError(f"window out of order: {edge_low:.3f}, {vcen:.3f}, {edge_high:.3f} V")
     figures.update(vb_v=window["vb_v"], vcen_v=vcen, edge_low_v=edge_low, edge_high_v=edge_high,
-                   window_table_errors=window["table_errors"])
+                   window_lo_v=edge_low, window_hi_v=edge_high, window_table_errors=window["table_errors"])
 
-    # lock band with the tail stepped +-10 % at each control point
-    shape_f = np.array([row[0][0] for row in shape])
-    guess, _ = _predict_band(vcen, shape_v, shape_f, bottom, top)
-    candidates = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < CODES]
-    at_centre = tuning_curve(corner, folder / "centre", candidates, [vcen] * len(candidates))
-    lock_band = candidates[int(np.argmin(np.abs(at_centre - F_TARGET)))]
+    # slowest node after a tail step, and the wait it sets
+    step_a = TAIL_SHARE * bias["ib_vco"]
+    taus = probe_settling(corner, folder, lock_band, vcen, lock_code, step_a)
+    figures.update(**{f"tau_{name}_ns": 1e9 * tau for name, tau in taus.items()})
+    slowest = max(taus, key=taus.get)
+    start = max(SETTLED_START, START + SETTLE_TAUS * taus[slowest])
+    print(f"# slowest node after a tail step: {slowest}", flush=True)
+    figures.update(settle_wait_ns=1e9 * (start - START))
+
+    # AM-FM from steady runs at -10 %, 0 and +10 % of the tail, at the lock code
     points = np.array([edge_low - 0.1, edge_low, vcen, edge_high, edge_high + 0.1])
-    results = _run(_point_jobs(corner, folder / "amfm", lock_band, points, TAIL_STEPS, tail_step=True))
-    minus, nominal, plus = tuning.drift_corrected(*(np.array([row[segment][0] for row in results])
-                                                    for segment in range(5)))
+    rows = _run(_steady_jobs(corner, folder / "amfm", lock_band, points, lock_code, step_a, start))
+    minus, nominal, plus = (np.array([rows[3 * index + k][0][0] for index in range(points.size)]) for k in range(3))
+    tails = np.array([[rows[3 * index + k][0][3] for k in range(3)] for index in range(points.size)])
     for name, curve in (("f_minus", minus), ("f_nominal", nominal), ("f_plus", plus)):
         print(f"# {name}_ghz at " + " ".join(f"{v:.3f}:{f / 1e9:.5f}" for v, f in zip(points, curve)))
+    tail = float(np.interp(vcen, points, tails[:, 1]))
+    figures.update(tail_ma=1e3 * tail, tail_step_ua=1e6 * step_a,
+                   tail_step_pct=100.0 * float(np.mean((tails[:, 2] - tails[:, 0]) / (2 * tails[:, 1]))))
     figures.update(am_fm_pct=tuning.am_fm_pct(points, nominal, minus, plus, edge_low, edge_high),
-                   kvco_mhz_per_v=tuning.slope(points, nominal, vcen) / 1e6, lock_band=lock_band)
+                   kvco_mhz_per_v=tuning.slope(points, nominal, vcen) / 1e6)
     lock_vctrl = tuning.vctrl_at(points, nominal, F_TARGET)
-    amplitude = float(np.interp(lock_vctrl, points, [row[2][1] for row in results]))
+    amplitude = _at(points, [row[0][1] for row in rows[1::3]], lock_vctrl)
+    target = tuning.amplitude_target(corner.vdd)
     step_hz = F_TARGET * tuning.step_fraction(bottom, top, lock_band)
     steps = tuning.window_steps(points, nominal, edge_low, edge_high, step_hz)
-    figures.update(amplitude_v=amplitude, lock_vctrl_v=lock_vctrl,
+    figures.update(amplitude_lock_v=amplitude, amplitude_v=amplitude,
+                   amplitude_error_pct=100.0 * (amplitude / target - 1.0), lock_vctrl_v=lock_vctrl,
+                   lock_in_window=float(edge_low <= lock_vctrl <= edge_high),
                    step_mv=1e3 * (edge_high - edge_low) / steps, window_steps=steps)
 
-    # divider range from the lower of the lock and top-speed amplitudes
+    # divider range from pll_bias at the lower of the lock and top-speed amplitudes
     from model import divider_bench
-    f_divider = divider_bench.highest_frequency(corner, folder / "divider", min(amplitude, amplitude_max), f_max)
+    f_divider = divider_bench.highest_frequency(corner, folder / "divider", min(amplitude, amplitude_max), f_max,
+                                                workers=WORKERS, bias=True)
     if not np.isfinite(f_divider) or f_divider <= 0:
         raise BenchError(f"divider bench gave {f_divider}")
-    figures["div_margin_pct"] = 100.0 * (f_divider / f_max - 1.0)
+    figures.update(div_max_ghz=f_divider / 1e9, div_margin_pct=100.0 * (f_divider / f_max - 1.0))
+
+    # tables for the logic's model of the analog side
+    tables = {"corner": corner.name, "target_hz": F_TARGET, "trim_centre_code": centre_code,
+              "trim_lock_code": lock_code, "lock_band": lock_band, "vcen_v": vcen, "window_lo_v": edge_low,
+              "window_hi_v": edge_high, "bands": []}
+    for band in range(CODES):
+        levels = [bottom_v, top_v, corner.vdd] if band == 0 else [bottom_v, top_v]
+        tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": levels,
+                                "frequency_hz": [row[0] for row in bands[band]]})
+    tables["bands"].append({"band": CENTRE_BAND, "trim": centre_code, "vctrl_v": shape_v.tolist(),
+                            "frequency_hz": shape_f.tolist()})
+    for index, band in enumerate(candidates):
+        tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": around.tolist(),
+                                "frequency_hz": [row[0][0] for row in candidate_rows[3 * index:3 * index + 3]]})
+    tables["bands"].append({"band": lock_band, "trim": lock_code, "vctrl_v": points.tolist(),
+                            "frequency_hz": nominal.tolist()})
+    (Path(corner.folder) / "logic_tables.json").write_text(json.dumps(tables, indent=1))
 
     # crossing last, so that a missing one leaves the other figures printed
     cross = tuning.crossing(points, minus, nominal, plus, vcen)
@@ -344,9 +575,11 @@ def bench(corner, folder):
 
 def main():
     corner = ngspice.corner()
-    bench(corner, corner.folder / "vco")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    try:
+        bench(corner, corner.folder / "vco")
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# test_trim.py    trim search, amplitude flags and settled readings
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model import tuning, vco_bench
+
+VDD = 1.8
+TARGET = 0.21 * VDD
+
+
+def reader(millivolts_per_unit, offset_units=0.0, log=None):
+    """Comparator flags of a tank whose amplitude is linear in tail units."""
+    def read(code):
+        amplitude = 1e-3 * millivolts_per_unit * (24 + code - offset_units)
+        if log is not None:
+            log.append(code)
+        return tuning.amplitude_flags(amplitude, VDD)
+    return read
+
+
+# ============================================================================
+# Amplitude flags
+# ============================================================================
+
+@pytest.mark.parametrize("share, expected", [(1.04, (True, False)), (1.0, (False, False)),
+                                             (0.96, (False, True)), (1.03, (False, False)),
+                                             (0.97, (False, False))])
+def test_flags_around_the_target(share, expected):
+    assert tuning.amplitude_flags(share * TARGET, VDD) == expected
+
+
+@pytest.mark.parametrize("amplitude, vdd", [(float("nan"), VDD), (-0.3, VDD), (0.0, VDD), (0.3, 0.0), ("x", VDD)])
+def test_bad_amplitude_or_supply_raises(amplitude, vdd):
+    with pytest.raises((tuning.TuningError, ValueError)):
+        tuning.amplitude_flags(amplitude, vdd)
+
+
+# ============================================================================
+# Search
+# ============================================================================
+
+def test_search_starts_at_sixteen_and_lands_in_the_band():
+    trials = []
+    code, record = tuning.trim_search(reader(9.5, log=trials))
+    assert trials[0] == 16
+    amplitude = 9.5e-3 * (24 + code)
+    assert 0.965 * TARGET <= amplitude <= 1.035 * TARGET
+    assert code == 16
+    assert record[-1][0] == code and not record[-1][1] and not record[-1][2]
+
+
+def test_search_walks_down_and_up_as_the_logic_does():
+    trials = []
+    code, _ = tuning.trim_search(reader(7.0, log=trials))
+    assert trials[:3] == [16, 24, 28]
+    assert 0.965 * TARGET <= 7e-3 * (24 + code) <= 1.035 * TARGET
+
+
+def test_high_keeps_the_bit_clear():
+    trials = []
+    code, _ = tuning.trim_search(reader(14.0, log=trials))
+    assert trials[:2] == [16, 8]
+    assert 0.965 * TARGET <= 14e-3 * (24 + code) <= 1.035 * TARGET
+
+
+@pytest.mark.parametrize("millivolts, expected", [(3.0, 31), (40.0, 0)])
+def test_search_ends_at_an_end_code_when_the_band_is_out_of_reach(millivolts, expected):
+    code, record = tuning.trim_search(reader(millivolts))
+    assert code == expected
+    assert len(record) == 5
+
+
+@pytest.mark.parametrize("flags", [(True, True), (1, 0), (None, False)])
+def test_search_with_impossible_flags_raises(flags):
+    with pytest.raises(tuning.TuningError):
+        tuning.trim_search(lambda code: flags)
+
+
+def test_amplitude_per_unit_known_slope():
+    codes = [16, 8, 12, 14]
+    amplitudes = [10.5e-3 * (24 + code) - 0.03 for code in codes]
+    assert tuning.amplitude_per_unit(codes, amplitudes) == pytest.approx(10.5e-3)
+
+
+@pytest.mark.parametrize("codes, amplitudes", [([16], [0.3]), ([16, 16], [0.3, 0.31]), ([16, 8], [0.3]),
+                                               ([16, 8], [0.3, float("nan")])])
+def test_amplitude_per_unit_garbled_raises(codes, amplitudes):
+    with pytest.raises(tuning.TuningError):
+        tuning.amplitude_per_unit(codes, amplitudes)
+
+
+# ============================================================================
+# Settling
+# ============================================================================
+
+TIME = np.linspace(0, 40e-9, 4001)
+
+
+@pytest.mark.parametrize("tau, sign", [(3.5e-9, 1), (3.5e-9, -1), (8e-9, 1), (2.5e-9, -1)])
+def test_time_constant_of_a_first_order_node(tau, sign):
+    value = 0.9 + sign * 0.05 * (1 - np.exp(-TIME / tau))
+    assert tuning.time_constant(TIME, value, 0.0) == pytest.approx(tau, rel=0.02)
+
+
+def test_a_node_settled_in_the_first_span_gives_a_bound():
+    value = 0.05 * np.exp(-TIME / 0.5e-9)
+    tau = tuning.time_constant(TIME, value, 0.0)
+    assert 0.5e-9 < tau <= 40e-9 / 3 / np.log(1e3) * 1.0001
+
+
+def test_a_node_that_does_not_move_has_no_time_constant():
+    assert tuning.time_constant(TIME, np.full(TIME.size, 1.37), 0.0) == 0.0
+
+
+def test_fast_and_slow_nodes_are_told_apart_in_either_order():
+    fast = 0.05 * (1 - np.exp(-TIME / 1e-9))
+    slow = 0.05 * (1 - np.exp(-TIME / 6e-9))
+    taus = {"a": tuning.time_constant(TIME, fast, 0.0), "b": tuning.time_constant(TIME, slow, 0.0)}
+    assert max(taus, key=taus.get) == "b"
+    taus = {"a": tuning.time_constant(TIME, slow, 0.0), "b": tuning.time_constant(TIME, fast, 0.0)}
+    assert max(taus, key=taus.get) == "a"
+
+
+@pytest.mark.parametrize("value", [TIME * 1e6, np.where(TIME < 14e-9, 0.0, np.where(TIME < 27e-9, 1.0, 0.5)), TIME[:10],
+                                   np.full(TIME.size, np.nan)])
+def test_time_constant_of_a_garbled_record_raises(value):
+    with pytest.raises(tuning.TuningError):
+        tuning.time_constant(TIME, value, 0.0)
+
+
+def test_slow_node_under_reads_a_step_that_the_settled_reading_gets_right():
+    tau, step_at, change = 3.5e-9, 10e-9, 4e-4
+    time = np.linspace(0, 60e-9, 6001)
+    response = np.where(time < step_at, 0.0, change * (1 - np.exp(-(time - step_at) / tau)))
+    quick = tuning.settled_change(time, response, step_at, 6e-9 - 2.5e-9, 2.5e-9)
+    assert quick < 0.85 * change
+    measured = tuning.time_constant(time, response, step_at)
+    settled = tuning.settled_change(time, response, step_at, 5 * measured, 2.5e-9)
+    assert settled == pytest.approx(change, rel=0.01)
+
+
+def test_settled_change_outside_the_record_raises():
+    with pytest.raises(tuning.TuningError):
+        tuning.settled_change(TIME, TIME, 39e-9, 5e-9, 2.5e-9)
+
+
+def test_cycle_means_remove_the_carrier():
+    time = np.linspace(0, 5e-9, 5001)
+    value = 1.2 + 0.3 * np.sin(2 * np.pi * 4e9 * time) + 0.01 * time / 5e-9
+    centres, means = vco_bench.cycle_means(time, value, 0.25e-9, 0.0)
+    assert means == pytest.approx(1.2 + 0.01 * centres / 5e-9, abs=2e-4)
+    with pytest.raises(vco_bench.BenchError):
+        vco_bench.cycle_means(time[:500], value[:500], 0.25e-9, 0.0)
