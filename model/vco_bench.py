@@ -76,16 +76,19 @@ def _steps(levels, first, hold, settle, ramp=100e-12):
     return points, windows, time
 
 
-def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ngspice.MID_TRIM, probes=False):
+def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ngspice.MID_TRIM, probes=False,
+         clock=False, temperature=None):
     """The VCO with its real loads: bias, window, dividers and output buffer.
 
-    stop = 0 gives an operating point that prints the bias currents, the tail and VCEN.
+    stop = 0 gives an operating point that prints the bias currents, the tail and VCEN. probes and
+    clock add the probed nodes and CLKP, CLKN to the table. temperature overrides the corner's.
     """
     vdd = corner.vdd
     bits = "\n".join(f"VB{bit:<3d} B{bit}     0       {vdd if band >> bit & 1 else 0.0}" for bit in range(5))
     if stop:
         step = 1.0 / (F_TARGET * steps_per_cycle)
         nodes = " ".join(f"v({node})" for node in PROBES.values()) if probes else ""
+        nodes += " v(CLKP) v(CLKN)" if clock else ""
         analysis = f"""option method=trap
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata tank.txt v(OUTP) v(OUTN) v(VCTRL) i(VDDV) {nodes}"""
@@ -99,6 +102,8 @@ let vcen_op = v(vcen)
 let vb_op = v(vb)
 print {names} tail vcen_op vb_op"""
     body = f"""
+{f".options temp={temperature}" if temperature is not None else ""}
+
 * supplies and held controls
 VDD    VDD    0       {vdd}
 VDDV   VDDO   0       {vdd}
@@ -151,8 +156,8 @@ set wr_singlescale
     return ngspice.deck(f"oscillator bench, band {band}, trim {trim}", corner, body, includes=LEVELS)
 
 
-def _table(folder, stop, probes=False):
-    names = ["outp", "outn", "vctrl", "ivdd"] + (list(PROBES) if probes else [])
+def _table(folder, stop, probes=False, clock=False):
+    names = ["outp", "outn", "vctrl", "ivdd"] + (list(PROBES) if probes else []) + (["clkp", "clkn"] if clock else [])
     data = measure.read_columns(Path(folder) / "tank.txt", len(names) + 1, 100, stop, BenchError)
     return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(names)}}
 
@@ -220,14 +225,19 @@ def operating_point(corner, folder):
 # Trim search
 # ============================================================================
 
-def read_trim(corner, folder, band, vctrl, code):
+def read_trim(corner, folder, band, vctrl, code, temperature=None, clock=False):
     """Tank amplitude and frequency after a trial code has settled, from one run."""
     stop = TRIM_STOP
-    text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], stop, TRIM_STEPS, code)
+    text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], stop, TRIM_STEPS, code, clock=clock,
+                temperature=temperature)
     run = Path(folder) / f"trial{code:02d}"
     ngspice.run(run, text)
-    frequency, amplitude, _, tail = _read(_table(run, stop), [(stop - TRIM_MEASURE, stop)])[0]
-    return {"amplitude_v": amplitude, "frequency_hz": frequency, "tail_a": tail}
+    table = _table(run, stop, clock=clock)
+    frequency, amplitude, _, tail = _read(table, [(stop - TRIM_MEASURE, stop)])[0]
+    reading = {"amplitude_v": amplitude, "frequency_hz": frequency, "tail_a": tail}
+    if clock:
+        reading["table"] = table
+    return reading
 
 
 def comparator_flags(reading, vdd):
@@ -235,17 +245,17 @@ def comparator_flags(reading, vdd):
     return tuning.amplitude_flags(reading["amplitude_v"], vdd)
 
 
-def search_trim(corner, folder, band, vctrl):
+def search_trim(corner, folder, band, vctrl, temperature=None):
     """The logic's trim search at one band and control voltage; returns the code and every reading."""
     readings = {}
 
     def trial(code):
-        readings[code] = read_trim(corner, folder, band, vctrl, code)
+        readings[code] = read_trim(corner, folder, band, vctrl, code, temperature)
         return comparator_flags(readings[code], corner.vdd)
 
     code, trials = tuning.trim_search(trial)
     if code not in readings:
-        readings[code] = read_trim(corner, folder, band, vctrl, code)
+        readings[code] = read_trim(corner, folder, band, vctrl, code, temperature)
     for trial_code, high, low in trials:
         print(f"# trim band {band} code {trial_code:2d}: {readings[trial_code]['amplitude_v']:.4f} V, "
               f"AMP_HI {int(high)} AMP_LO {int(low)}", flush=True)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.divider_bench import (causal_delay, capacitance, divides, duty_and_edges, edge_delay,
+from model.divider_bench import (chain_deck, causal_delay, capacitance, divides, duty_and_edges, edge_delay,
                                  input_periods_per_feedback, last_good, read_chain)
 from model.measure import MeasurementError
 
@@ -252,3 +252,26 @@ def test_garbled_chain_record_raises():
 def test_missing_chain_record_raises(tmp_path):
     with pytest.raises(OSError):
         read_chain(tmp_path, 1.8)
+
+
+# ============================================================================
+# Bias of the chain deck
+# ============================================================================
+
+def _corner():
+    from model import ngspice
+    return ngspice.Corner(name="ss_cold", process="ss", vdd=1.71, temp=-40, res="high", cap="high",
+                          header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+
+
+def test_chain_deck_takes_its_bias_from_pll_bias():
+    text = chain_deck(_corner(), 4.2e9, 0.36, 8, bias=True)
+    assert "pll_bias" in text
+    assert "xdiv2  vdd2  0 ckp ckn d2p d2n ib pll_div2" in text
+    assert not any(line.split()[:1] == ["iib"] for line in text.splitlines())
+
+
+def test_chain_deck_default_keeps_the_fixed_reference():
+    text = chain_deck(_corner(), 4.2e9, 0.36, 8)
+    assert "pll_bias" not in text
+    assert any(line.split()[:3] == ["iib", "vddi", "ib"] for line in text.splitlines())
