@@ -225,30 +225,33 @@ def amplitude_per_unit(codes, amplitudes, fixed=TRIM_FIXED):
 # ============================================================================
 
 def time_constant(time, value, start, still=1e-6):
-    """Time constant of a first-order settling after start, from three equally spaced means.
+    """Time constant of a first-order settling after start, by least squares over a grid of taus.
 
-    The record after start is split in three equal spans. For v = v_end + a exp(-t/tau) the steps
-    between their means fall by exp(-span/tau). A node whose means move by less than still is taken
-    as not moving (0). One that settles within the first span gives an upper bound of span/ln(1000).
-    A record that moves the wrong way for one exponential raises.
+    v = a + b exp(-(t - start)/tau) is fitted for each tau on a log grid from 1/300 to 2 of the
+    record's length. A node whose fitted move |b| is below still is taken as not moving (0). A best
+    tau at the top of the grid means the node does not settle within the record, which raises.
     """
     time = _array(time, "time", least=6)
     value = _array(value, "value", time.size)
     kept = time >= start
-    time, value = time[kept], value[kept]
+    time, value = time[kept] - start, value[kept]
     if time.size < 6 or np.any(np.diff(time) <= 0):
         raise TuningError("need a rising record of six or more points after start")
-    span = (time[-1] - time[0]) / 3
-    means = [np.mean(value[(time >= time[0] + k * span) & (time <= time[0] + (k + 1) * span)]) for k in range(3)]
-    first, second = means[1] - means[0], means[2] - means[1]
-    if abs(first) < still and abs(second) < still:
+    length = time[-1]
+    taus = np.geomspace(length / 300, 2 * length, 600)
+    best = None
+    for tau in taus:
+        basis = np.column_stack((np.ones(time.size), np.exp(-time / tau)))
+        coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+        residual = float(np.sum((basis @ coefficients - value) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients[1])
+    _, tau, move = best
+    if abs(move) < still:
         return 0.0
-    if abs(second) <= 1e-3 * abs(first):
-        return float(span / np.log(1e3))
-    ratio = second / first
-    if not 0 < ratio < 1:
-        raise TuningError(f"not a first-order settling: mean steps {first:.3g} then {second:.3g}")
-    return float(-span / np.log(ratio))
+    if tau >= taus[-2]:
+        raise TuningError(f"the node does not settle within {length * 1e9:.1f} ns")
+    return float(tau)
 
 
 def settled_change(time, value, step_time, wait, measure):

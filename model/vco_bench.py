@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from model import measure, ngspice, tuning, window_bench
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT        = Path(__file__).resolve().parents[1]
 LEVELS      = [ROOT / "spice" / "pll_vco.spice"]
@@ -30,7 +31,7 @@ EDGE_MEASURE   = 2e-9
 MEASURE        = 2.5e-9
 VCTRL_SETTLE   = 2.5e-9
 
-EDGE_STEPS     = 100
+EDGE_STEPS     = 50
 TAIL_STEPS     = 200
 TRIM_STEPS     = 80
 PROBE_STEPS    = 100
@@ -43,6 +44,8 @@ PROBE_STEP_AT  = 12e-9
 PROBE_AFTER    = 24e-9
 PROBE_SKIP     = 0.3e-9
 SETTLE_TAUS    = 5
+STEADY_STOP    = 14e-9
+STEADY_BIN     = 1e-9
 
 # Nodes that move after a tail step, probed for their time constants
 PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "xdiv2.gp", "outbuf_bias": "xbuf.ap"}
@@ -202,14 +205,49 @@ def _point_jobs(corner, folder, band, vctrl_values, steps_per_cycle, trim=ngspic
     return jobs
 
 
-def _steady_jobs(corner, folder, band, vctrl_values, trim, step_a, start):
+def _steady_jobs(corner, folder, band, vctrl_values, trim, step_a, stop):
     """Three runs a point, tail reference low, nominal and high from t = 0, sharing one start."""
     jobs = []
     for index, vctrl in enumerate(vctrl_values):
         for name, offset in (("minus", -step_a), ("nominal", 0.0), ("plus", step_a)):
-            text = deck(corner, band, [(0.0, vctrl)], [(0.0, offset)], start + MEASURE, TAIL_STEPS, trim)
-            jobs.append((Path(folder) / f"point{index}_{name}", text, start + MEASURE, [(start, start + MEASURE)]))
+            text = deck(corner, band, [(0.0, vctrl)], [(0.0, offset)], stop, TAIL_STEPS, trim)
+            jobs.append((Path(folder) / f"point{index}_{name}", text, stop, [(stop - MEASURE, stop)]))
     return jobs
+
+
+def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
+    """Frequency (Hz) and tail (A) at -10 %, 0 and +10 % a point, measured five time constants after start.
+
+    The time constant is that of the frequency difference between the stepped and nominal runs, in
+    1 ns bins from START. When the record is too short for five of them, the runs are repeated longer.
+    Returns minus, nominal, plus, tails (points x 3), the time constant and the measuring start.
+    """
+    stop = STEADY_STOP
+    for attempt in range(2):
+        jobs = _steady_jobs(corner, Path(folder) / f"run{attempt}", band, vctrl_values, trim, step_a, stop)
+        ngspice.run_all([(run, text, ()) for run, text, _, _ in jobs], workers=min(WORKERS, len(jobs)))
+        tables = [_table(run, stop) for run, _, _, _ in jobs]
+        bins = np.arange(START, stop - STEADY_BIN / 2, STEADY_BIN)
+        taus = []
+        for index in range(len(vctrl_values)):
+            binned = [np.array([measure.frequency(table["time"], table["outp"] - table["outn"], 0.0, start,
+                                                  start + STEADY_BIN) for start in bins])
+                      for table in tables[3 * index:3 * index + 3]]
+            for stepped in (binned[0], binned[2]):
+                taus.append(tuning.time_constant(bins + STEADY_BIN / 2, stepped / binned[1] - 1.0, START, still=2e-6))
+        tau = max(taus)
+        start = START + SETTLE_TAUS * tau
+        if stop - MEASURE >= start:
+            break
+        stop = start + MEASURE
+    else:
+        raise BenchError(f"tail steps not settled: {SETTLE_TAUS} x {tau * 1e9:.2f} ns after {START * 1e9:.0f} ns")
+    rows = [_read(table, [(stop - MEASURE, stop)])[0] for table in tables]
+    minus, nominal, plus = (np.array([rows[3 * index + k][0] for index in range(len(vctrl_values))])
+                            for k in range(3))
+    tails = np.array([[rows[3 * index + k][3] for k in range(3)] for index in range(len(vctrl_values))])
+    amplitudes = np.array([rows[3 * index + 1][1] for index in range(len(vctrl_values))])
+    return minus, nominal, plus, tails, amplitudes, tau, stop - MEASURE
 
 
 def operating_point(corner, folder):
@@ -336,11 +374,10 @@ def probe_settling(corner, folder, band, vctrl, code, step_a):
     taus = {}
     for name in PROBES:
         centres, means = cycle_means(time, table[name], period, start)
-        taus[name] = tuning.time_constant(centres, means, start)
-    edges = measure.crossings(time, table["outp"] - table["outn"], 0.0, "rise")
-    edges = edges[edges >= start]
-    taus["frequency"] = tuning.time_constant(0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges), start,
-                                             still=1e3)
+        try:
+            taus[name] = tuning.time_constant(centres, means, start, still=1e-4)
+        except tuning.TuningError:
+            taus[name] = float("inf")
     return taus
 
 
@@ -452,6 +489,13 @@ def bench(corner, folder):
     figures.update(**{f"ib_{name}_ua": 1e6 * bias[f"ib_{name}"] for name in BIAS_OUTPUTS})
     figures.update(vcen_op_v=bias["vcen_op"])
 
+    # The window runs alone for minutes, so it takes one worker from the start, read at the target
+    # amplitude that the trim holds within its band.
+    global WORKERS
+    background = ThreadPoolExecutor(max_workers=1)
+    pending_window = background.submit(_window, corner, folder, tuning.amplitude_target(corner.vdd))
+    WORKERS = max(1, WORKERS - 1)
+
     # trim at the centre band with VCTRL preset to VCEN
     centre_code, centre_readings = search_trim(corner, folder / "trim_centre", CENTRE_BAND, bias["vcen_op"])
     codes = sorted(centre_readings)
@@ -505,44 +549,53 @@ def bench(corner, folder):
     lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, lock_guess)
     figures.update(lock_band=lock_band, trim_lock_code=lock_code)
 
-    # window thresholds at the trimmed amplitude
-    window = _window(corner, folder, lock_readings[lock_code]["amplitude_v"])
+    # window thresholds, read at the target amplitude
+    window = pending_window.result()
+    background.shutdown()
+    WORKERS += 1
     vcen, edge_low, edge_high = window["vcen_v"], window["edge_low_v"], window["edge_high_v"]
     if not edge_low < vcen < edge_high:
         raise BenchError(f"window out of order: {edge_low:.3f}, {vcen:.3f}, {edge_high:.3f} V")
     figures.update(vb_v=window["vb_v"], vcen_v=vcen, edge_low_v=edge_low, edge_high_v=edge_high,
                    window_lo_v=edge_low, window_hi_v=edge_high, window_table_errors=window["table_errors"])
 
-    # slowest node after a tail step, and the wait it sets
+    # time constants of the nodes that move after a tail step inside one run
     step_a = TAIL_SHARE * bias["ib_vco"]
     taus = probe_settling(corner, folder, lock_band, vcen, lock_code, step_a)
-    figures.update(**{f"tau_{name}_ns": 1e9 * tau for name, tau in taus.items()})
+    for name, tau in taus.items():
+        if np.isfinite(tau):
+            figures[f"tau_{name}_ns"] = 1e9 * tau
+        else:
+            print(f"# {name} does not settle within {PROBE_AFTER * 1e9:.0f} ns of a tail step", flush=True)
     slowest = max(taus, key=taus.get)
-    start = max(SETTLED_START, START + SETTLE_TAUS * taus[slowest])
-    print(f"# slowest node after a tail step: {slowest}", flush=True)
-    figures.update(settle_wait_ns=1e9 * (start - START))
+    print(f"# slowest node after a tail step in one run: {slowest}", flush=True)
 
     # AM-FM from steady runs at -10 %, 0 and +10 % of the tail, at the lock code
-    points = np.array([edge_low - 0.1, edge_low, vcen, edge_high, edge_high + 0.1])
-    rows = _run(_steady_jobs(corner, folder / "amfm", lock_band, points, lock_code, step_a, start))
-    minus, nominal, plus = (np.array([rows[3 * index + k][0][0] for index in range(points.size)]) for k in range(3))
-    tails = np.array([[rows[3 * index + k][0][3] for k in range(3)] for index in range(points.size)])
+    points = np.array([edge_low, vcen, edge_high])
+    minus, nominal, plus, tails, amplitudes, tau, start = steady_tail_steps(
+        corner, folder / "amfm", lock_band, points, lock_code, step_a)
+    figures.update(tau_steady_ns=1e9 * tau, settle_wait_ns=1e9 * (start - START), measure_start_ns=1e9 * start)
     for name, curve in (("f_minus", minus), ("f_nominal", nominal), ("f_plus", plus)):
         print(f"# {name}_ghz at " + " ".join(f"{v:.3f}:{f / 1e9:.5f}" for v, f in zip(points, curve)))
-    tail = float(np.interp(vcen, points, tails[:, 1]))
+    tail = float(tails[1, 1])
     figures.update(tail_ma=1e3 * tail, tail_step_ua=1e6 * step_a,
                    tail_step_pct=100.0 * float(np.mean((tails[:, 2] - tails[:, 0]) / (2 * tails[:, 1]))))
     figures.update(am_fm_pct=tuning.am_fm_pct(points, nominal, minus, plus, edge_low, edge_high),
                    kvco_mhz_per_v=tuning.slope(points, nominal, vcen) / 1e6)
-    lock_vctrl = tuning.vctrl_at(points, nominal, F_TARGET)
-    amplitude = _at(points, [row[0][1] for row in rows[1::3]], lock_vctrl)
     target = tuning.amplitude_target(corner.vdd)
     step_hz = F_TARGET * tuning.step_fraction(bottom, top, lock_band)
     steps = tuning.window_steps(points, nominal, edge_low, edge_high, step_hz)
+    figures.update(step_mv=1e3 * (edge_high - edge_low) / steps, window_steps=steps)
+    try:
+        lock_vctrl = tuning.vctrl_at(points, nominal, F_TARGET)
+    except tuning.TuningError:
+        lock_vctrl = float("nan")
+    inside = bool(np.isfinite(lock_vctrl))
+    amplitude = _at(points, amplitudes, lock_vctrl if inside else vcen)
     figures.update(amplitude_lock_v=amplitude, amplitude_v=amplitude,
-                   amplitude_error_pct=100.0 * (amplitude / target - 1.0), lock_vctrl_v=lock_vctrl,
-                   lock_in_window=float(edge_low <= lock_vctrl <= edge_high),
-                   step_mv=1e3 * (edge_high - edge_low) / steps, window_steps=steps)
+                   amplitude_error_pct=100.0 * (amplitude / target - 1.0), lock_in_window=float(inside))
+    if inside:
+        figures["lock_vctrl_v"] = lock_vctrl
 
     # divider range from pll_bias at the lower of the lock and top-speed amplitudes
     from model import divider_bench

@@ -105,12 +105,6 @@ def test_time_constant_of_a_first_order_node(tau, sign):
     assert tuning.time_constant(TIME, value, 0.0) == pytest.approx(tau, rel=0.02)
 
 
-def test_a_node_settled_in_the_first_span_gives_a_bound():
-    value = 0.05 * np.exp(-TIME / 0.5e-9)
-    tau = tuning.time_constant(TIME, value, 0.0)
-    assert 0.5e-9 < tau <= 40e-9 / 3 / np.log(1e3) * 1.0001
-
-
 def test_a_node_that_does_not_move_has_no_time_constant():
     assert tuning.time_constant(TIME, np.full(TIME.size, 1.37), 0.0) == 0.0
 
@@ -124,8 +118,7 @@ def test_fast_and_slow_nodes_are_told_apart_in_either_order():
     assert max(taus, key=taus.get) == "a"
 
 
-@pytest.mark.parametrize("value", [TIME * 1e6, np.where(TIME < 14e-9, 0.0, np.where(TIME < 27e-9, 1.0, 0.5)), TIME[:10],
-                                   np.full(TIME.size, np.nan)])
+@pytest.mark.parametrize("value", [TIME * 1e6, TIME[:10], np.full(TIME.size, np.nan)])
 def test_time_constant_of_a_garbled_record_raises(value):
     with pytest.raises(tuning.TuningError):
         tuning.time_constant(TIME, value, 0.0)
