@@ -180,3 +180,36 @@ Tank wire loads counted twice
    Wire loads on the tank nets at the top level would have put the top 0.1 %
    away from the oscillator bench's tuning curve. They are kept in pll_vco
    only.
+
+6. Oscillator trim and its bench
+--------------------------------
+
+Tail unit scaled from the untrimmed amplitudes
+   The first choice of unit, 0.65 IB, was scaled from the untrimmed
+   amplitudes as if the amplitude were proportional to the tail. At ss_cold
+   it is not: the amplitude rises about 7 mV a unit above an offset of about
+   4.6 units, so code 31 gave 0.356 V at the lock band against a 0.359 V
+   target. The unit is now 0.68 IB, which centres the 25 to 53 units that
+   ff_hot and ss_cold need inside the law's 24 to 55.
+
+Tail step read 6 ns after the step
+   A tail step inside one transient moves the varactor gates' bias, held
+   through 3 kohm, and the loads' bias nodes. At tt the frequency after a
+   +10 % step first fell 0.020 % and then rose for over 20 ns, so a reading
+   6 ns after the step had the wrong size and could have the wrong sign. The
+   AM-to-FM figure now comes from three steady runs a point, which share one
+   start and differ only in the tail reference. They are measured five time
+   constants of their own frequency difference after the oscillation has
+   built up, and repeated longer when the record is too short for that.
+
+Window thresholds read with an ideal reference
+   The window bench fed pll_window from an ideal 10 uA, so the edges were
+   taken at the typical bias whatever the corner. The oscillator bench now
+   replaces that source with pll_bias in its own copy of the deck and stops
+   when the deck has no single reference line to replace.
+
+Band edges cost more than the budget
+   One band run of 9.5 ns at 100 steps a cycle took 8.9 CPU-seconds on the
+   shared machine, so the 32 band runs alone used the whole 300 CPU-seconds
+   of the bench. Band edges are now taken at 50 steps a cycle, where trap
+   reads the tank about 0.13 % slow, and the step is printed with them.

@@ -147,3 +147,15 @@ def test_cycle_means_remove_the_carrier():
     assert means == pytest.approx(1.2 + 0.01 * centres / 5e-9, abs=2e-4)
     with pytest.raises(vco_bench.BenchError):
         vco_bench.cycle_means(time[:500], value[:500], 0.25e-9, 0.0)
+
+
+# ============================================================================
+# Window deck fed from pll_bias
+# ============================================================================
+
+def test_window_deck_without_an_ideal_reference_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco_bench.window_bench, "window_deck",
+                        lambda corner, levels, amplitude, frequency: ("* window\nXDUT vdd vss pll_window\n.end\n",
+                                                                      np.array([1e-6])))
+    with pytest.raises(vco_bench.BenchError):
+        vco_bench._window_run(None, tmp_path, [0.8], 0.38)
