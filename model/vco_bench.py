@@ -33,12 +33,14 @@ VCTRL_SETTLE   = 2.5e-9
 
 EDGE_STEPS     = 50
 TAIL_STEPS     = 200
-TRIM_STEPS     = 80
+TRIM_STEPS     = 40
 PROBE_STEPS    = 100
 CONTROL_MARGIN = 0.40
 
-TRIM_STOP      = 10.5e-9
+TRIM_STOP      = 32e-9
 TRIM_MEASURE   = 2.5e-9
+ACLK_AT        = 20e-9
+ACLK_HIGH      = 10e-9
 TAIL_SHARE     = 0.10
 PROBE_STEP_AT  = 12e-9
 PROBE_AFTER    = 24e-9
@@ -80,11 +82,12 @@ def _steps(levels, first, hold, settle, ramp=100e-12):
 
 
 def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ngspice.MID_TRIM, probes=False,
-         clock=False, temperature=None):
+         clock=False, temperature=None, aclk_at=None):
     """The VCO with its real loads: bias, window, dividers and output buffer.
 
     stop = 0 gives an operating point that prints the bias currents, the tail and VCEN. probes and
     clock add the probed nodes and CLKP, CLKN to the table. temperature overrides the corner's.
+    aclk_at gives one ACLK pulse at that time and adds AMP_HI and AMP_LO to the table.
     """
     vdd = corner.vdd
     bits = "\n".join(f"VB{bit:<3d} B{bit}     0       {vdd if band >> bit & 1 else 0.0}" for bit in range(5))
@@ -92,6 +95,7 @@ def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ng
         step = 1.0 / (F_TARGET * steps_per_cycle)
         nodes = " ".join(f"v({node})" for node in PROBES.values()) if probes else ""
         nodes += " v(CLKP) v(CLKN)" if clock else ""
+        nodes += " v(AMPHI) v(AMPLO)" if aclk_at is not None else ""
         analysis = f"""option method=trap
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata tank.txt v(OUTP) v(OUTN) v(VCTRL) i(VDDV) {nodes}"""
@@ -114,7 +118,9 @@ VSS    VSS    0       0
 VEN    EN     0       {vdd}
 VRSTB  RSTB   0       {vdd}
 VCLK   CLK    0       0
-VACLK  ACLK   0       0
+{f"VACLK  ACK    0       PULSE(0 {vdd} {aclk_at:.4e} 100p 100p {ACLK_HIGH - 100e-12:.4e} 1)" if aclk_at is not None
+ else "VACLK  ACK    0       0"}
+RACLK  ACK    ACLK    50
 {bits}
 {ngspice.trim_sources(vdd, trim)}
 
@@ -136,7 +142,7 @@ VSAUX  SAUX   IBAUX   0
 
 * blocks
 xvco   VDDO VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
-xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO  pll_window
+xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
 xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
@@ -144,6 +150,8 @@ xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
 * next stages
 XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 CFB    FB     0       5f
+CAHI   AMPHI  0       10f
+CALO   AMPLO  0       10f
 CCKP   CLKP   0       100f
 CCKN   CLKN   0       100f
 
@@ -159,8 +167,9 @@ set wr_singlescale
     return ngspice.deck(f"oscillator bench, band {band}, trim {trim}", corner, body, includes=LEVELS)
 
 
-def _table(folder, stop, probes=False, clock=False):
+def _table(folder, stop, probes=False, clock=False, comparators=False):
     names = ["outp", "outn", "vctrl", "ivdd"] + (list(PROBES) if probes else []) + (["clkp", "clkn"] if clock else [])
+    names += ["amp_hi", "amp_lo"] if comparators else []
     data = measure.read_columns(Path(folder) / "tank.txt", len(names) + 1, 100, stop, BenchError)
     return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(names)}}
 
@@ -264,23 +273,40 @@ def operating_point(corner, folder):
 # ============================================================================
 
 def read_trim(corner, folder, band, vctrl, code, temperature=None, clock=False):
-    """Tank amplitude and frequency after a trial code has settled, from one run."""
+    """Tank amplitude, frequency and the AMP_HI, AMP_LO decision after a trial code has settled, from one run.
+
+    ACLK rises once the tank and the window's detector have settled, and the outputs are read after
+    it falls, while the comparators hold them.
+    """
     stop = TRIM_STOP
     text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], stop, TRIM_STEPS, code, clock=clock,
-                temperature=temperature)
+                temperature=temperature, aclk_at=ACLK_AT)
     run = Path(folder) / f"trial{code:02d}"
     ngspice.run(run, text)
-    table = _table(run, stop, clock=clock)
-    frequency, amplitude, _, tail = _read(table, [(stop - TRIM_MEASURE, stop)])[0]
-    reading = {"amplitude_v": amplitude, "frequency_hz": frequency, "tail_a": tail}
+    table = _table(run, stop, clock=clock, comparators=True)
+    frequency, amplitude, _, tail = _read(table, [(ACLK_AT - TRIM_MEASURE, ACLK_AT)])[0]
+    reading = {"amplitude_v": amplitude, "frequency_hz": frequency, "tail_a": tail,
+               **comparator_levels(table, ACLK_AT + ACLK_HIGH + 1e-9, corner.vdd)}
     if clock:
         reading["table"] = table
     return reading
 
 
+def comparator_levels(table, read_at, vdd):
+    """AMP_HI and AMP_LO at read_at as 1 or 0; a level between the logic thresholds raises."""
+    time = table["time"]
+    if not time[0] <= read_at <= time[-1]:
+        raise BenchError(f"no comparator record at {read_at:.3e} s")
+    levels = {name: float(np.interp(read_at, time, table[name])) for name in ("amp_hi", "amp_lo")}
+    bits = window_bench.logic_levels(list(levels.values()), vdd)
+    if np.any(bits < 0):
+        raise BenchError(f"comparator outputs undecided: {levels}")
+    return {"amp_hi": int(bits[0]), "amp_lo": int(bits[1])}
+
+
 def comparator_flags(reading, vdd):
-    """AMP_HI and AMP_LO for one trial, from the tank amplitude against the comparator thresholds."""
-    return tuning.amplitude_flags(reading["amplitude_v"], vdd)
+    """AMP_HI and AMP_LO for one trial, as pll_window's comparators decided them."""
+    return bool(reading["amp_hi"]), bool(reading["amp_lo"])
 
 
 def search_trim(corner, folder, band, vctrl, temperature=None):
@@ -295,8 +321,10 @@ def search_trim(corner, folder, band, vctrl, temperature=None):
     if code not in readings:
         readings[code] = read_trim(corner, folder, band, vctrl, code, temperature)
     for trial_code, high, low in trials:
-        print(f"# trim band {band} code {trial_code:2d}: {readings[trial_code]['amplitude_v']:.4f} V, "
-              f"AMP_HI {int(high)} AMP_LO {int(low)}", flush=True)
+        amplitude = readings[trial_code]["amplitude_v"]
+        direct = tuning.amplitude_flags(amplitude, corner.vdd)
+        print(f"# trim band {band} code {trial_code:2d}: {amplitude:.4f} V, AMP_HI {int(high)} AMP_LO {int(low)}, "
+              f"ideal thresholds {int(direct[0])} {int(direct[1])}", flush=True)
     return code, readings
 
 

@@ -159,3 +159,26 @@ def test_window_deck_without_an_ideal_reference_raises(monkeypatch, tmp_path):
                                                                       np.array([1e-6])))
     with pytest.raises(vco_bench.BenchError):
         vco_bench._window_run(None, tmp_path, [0.8], 0.38)
+
+
+# ============================================================================
+# Comparator outputs
+# ============================================================================
+
+def comparator_table(high, low):
+    time = np.linspace(0, 32e-9, 321)
+    after = time > 21e-9
+    return {"time": time, "amp_hi": np.where(after, high, 0.9), "amp_lo": np.where(after, low, 0.9)}
+
+
+@pytest.mark.parametrize("high, low, expected", [(VDD, 0.0, (1, 0)), (0.0, VDD, (0, 1)), (0.02, 0.01, (0, 0))])
+def test_comparator_levels_read_after_the_clock(high, low, expected):
+    bits = vco_bench.comparator_levels(comparator_table(high, low), 31e-9, VDD)
+    assert (bits["amp_hi"], bits["amp_lo"]) == expected
+    assert vco_bench.comparator_flags(bits, VDD) == tuple(bool(bit) for bit in expected)
+
+
+@pytest.mark.parametrize("read_at", [20e-9, 40e-9])
+def test_comparator_levels_undecided_or_outside_the_record_raise(read_at):
+    with pytest.raises(vco_bench.BenchError):
+        vco_bench.comparator_levels(comparator_table(VDD, 0.0), read_at, VDD)
