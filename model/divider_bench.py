@@ -262,11 +262,13 @@ def _judge(corner, folder, frequencies, amplitude_v, workers, bias=False):
 # Chain figures
 # ============================================================================
 
-def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS, bias=False):
+def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS, bias=False, ladder=LADDER,
+                      climbs=CLIMBS):
     """Highest input frequency that div2 and div16 divide by 32.
 
     Rungs climb from f_start_hz in 5 % steps to +40 % and, when all divide, once more from the top, so a
     result of 1.96 f_start_hz is a lower bound. The step at the first failing rung is then split in four.
+    A shorter ladder or fewer climbs give a lower bound sooner.
     """
     if not f_start_hz > 0 or not amplitude_v > 0:
         raise MeasurementError("start frequency and amplitude must be positive")
@@ -275,8 +277,8 @@ def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS, 
     # Climb while every rung divides
     good, bad = None, None
     base = f_start_hz
-    for climb in range(CLIMBS):
-        rungs = [base * (1 + step) for step in LADDER[1 if climb else 0:]]
+    for climb in range(climbs):
+        rungs = [base * (1 + step) for step in ladder[1 if climb else 0:]]
         verdicts = _judge(corner, folder / f"up{climb}", rungs, amplitude_v, workers, bias)
         good, bad = last_good(rungs, verdicts, good)
         if bad is not None:
@@ -287,7 +289,7 @@ def highest_frequency(corner, folder, amplitude_v, f_start_hz, workers=WORKERS, 
 
     # Walk down when the start itself fails
     if good is None:
-        rungs = [f_start_hz * (1 - step) for step in LADDER[1:]]
+        rungs = [f_start_hz * (1 - step) for step in ladder[1:]]
         verdicts = _judge(corner, folder / "down", rungs, amplitude_v, workers, bias)
         if not any(verdicts):
             raise MeasurementError(f"the chain divides nowhere between {rungs[-1] / 1e9:.3f} and "

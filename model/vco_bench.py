@@ -46,13 +46,16 @@ PROBE_STEP_AT  = 12e-9
 PROBE_AFTER    = 24e-9
 PROBE_SKIP     = 0.3e-9
 SETTLE_TAUS    = 5
-STEADY_STOP    = 14e-9
+STEADY_STOP    = 12.5e-9
 STEADY_BIN     = 1e-9
 
 # Nodes that move after a tail step, probed for their time constants
 PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "xdiv2.gp", "outbuf_bias": "xbuf.ap"}
 
 BIAS_OUTPUTS = ("cp", "vco", "div", "buf", "aux")
+
+# Rungs over the fastest band; a chain that divides at the top rung is printed as that lower bound
+DIVIDER_LADDER = (0.0, 0.10, 0.20, 0.30)
 
 
 class BenchError(RuntimeError):
@@ -628,7 +631,7 @@ def bench(corner, folder):
     # divider range from pll_bias at the lower of the lock and top-speed amplitudes
     from model import divider_bench
     f_divider = divider_bench.highest_frequency(corner, folder / "divider", min(amplitude, amplitude_max), f_max,
-                                                workers=WORKERS, bias=True)
+                                                workers=WORKERS, bias=True, ladder=DIVIDER_LADDER, climbs=1)
     if not np.isfinite(f_divider) or f_divider <= 0:
         raise BenchError(f"divider bench gave {f_divider}")
     figures.update(div_max_ghz=f_divider / 1e9, div_margin_pct=100.0 * (f_divider / f_max - 1.0))
