@@ -46,7 +46,10 @@ SETTLE_STEP_S   = 50e-12
 SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
-BAND_STEPS      = 100        # steps a cycle of the band choice; the loop's own tuning points run at 200
+BAND_STEPS      = 100        # steps a cycle of the band choice
+WINDOW_SPAN_V   = 0.16       # window levels around VCEN
+WINDOW_STEP_V   = 0.010
+TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
 LOCK_POINTS_V   = (-0.040, 0.0, 0.040)
@@ -681,14 +684,59 @@ wrdata vbnet.txt real(v(vb)) imag(v(vb))
 # Block measurements
 # ============================================================================
 
-def trim_code(corner):
-    """Trim code at which the loop is measured.
+def trim_code(corner, folder):
+    """Trim code, lock band and centre code as the logic finds them.
 
-    The tail trim of pll_vco_core does not act yet, so the search that the
-    logic runs would read nothing. The middle code stands in for it until
-    then, at every corner.
+    The search runs at the centre band with VCTRL at VCEN, the band is
+    chosen, and the search runs again at the lock band and its lock point.
+    The centre search and the band choice run side by side, one ngspice
+    run each, because the band choice does not read the trim.
     """
-    return ngspice.MID_TRIM
+    from model import vco_bench
+
+    folder = Path(folder)
+    vco_bench.WORKERS = 1
+    vcen = vco_bench.operating_point(corner, folder)["vcen_op"]
+
+    # The oscillator bench reads the window over the whole control range and
+    # again finely, about 500 CPU-s. The band choice here reads it once on a
+    # grid around VCEN instead, which is all the lock point needs.
+    whole_range = vco_bench._window
+    vco_bench._window = lambda corner, folder, amplitude_v: narrow_window(corner, folder, amplitude_v, vcen)
+    try:
+        (centre_code, _), band = run_parallel([
+            (vco_bench.search_trim, (corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen)),
+            (vco_bench.choose_band, (corner, folder / "band", BAND_STEPS)),
+        ])
+    finally:
+        vco_bench._window = whole_range
+    lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), band["vctrl_v"])
+    return int(lock_code), band, int(centre_code)
+
+
+def narrow_window(corner, folder, amplitude_v, vcen_v):
+    """Window edges and VCEN of pll_window from one run on a grid around vcen_v."""
+    from model import vco_bench, window_bench
+
+    levels = np.round(vcen_v + np.arange(-WINDOW_SPAN_V, WINDOW_SPAN_V + 1e-9, WINDOW_STEP_V), 6)
+    vctrl, bits, vb, vcen = vco_bench._window_run(corner, Path(folder) / "window", levels, amplitude_v)
+    edge_low, centre, edge_high = window_bench._flips(vctrl, bits)
+    result = dict(vb_v=vb, vcen_v=vcen, edge_low_v=edge_low, mid_v=centre, edge_high_v=edge_high)
+    if not all(np.isfinite(value) for value in result.values()):
+        raise BenchError(f"window edges not found within {WINDOW_SPAN_V * 1e3:.0f} mV of VCEN: {result}")
+    if not edge_low < vcen < edge_high:
+        raise BenchError(f"window out of order: {edge_low:.3f}, {vcen:.3f}, {edge_high:.3f} V")
+    return result
+
+
+def trimmed_curve(corner, folder, band, code, points):
+    """Frequency at each control voltage at the trim code, one run a point."""
+    from model import vco_bench
+
+    jobs = [job for index, vctrl in enumerate(points)
+            for job in vco_bench._point_jobs(corner, Path(folder) / f"point{index}", band, [vctrl], TUNING_STEPS,
+                                             trim=code)]
+    return np.array([row[0][0] for row in vco_bench._run(jobs)])
 
 
 def run_parallel(calls):
@@ -724,8 +772,7 @@ def measure_blocks(corner, folder, mode):
     from model import divider_bench, pump_bench, vco_bench
 
     folder = Path(folder)
-    trim = trim_code(corner)
-    band = vco_bench.choose_band(corner, folder / "band", steps_per_cycle=BAND_STEPS)
+    trim, band, centre_trim = trim_code(corner, folder / "trim")
     for key in ("band", "vctrl_v", "kvco_hz_per_v", "vcen_v", "edge_low_v", "edge_high_v", "amplitude_v"):
         if key not in band or not np.isfinite(band[key]):
             raise BenchError(f"choose_band gave no {key}")
@@ -741,8 +788,8 @@ def measure_blocks(corner, folder, mode):
         points = lock_points + [edge]
 
     curve, pump, filter_values, node, divider_delay = run_parallel([
-        (vco_bench.tuning_curve, (corner, folder / "tuning", code, points)),
-        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 2, mode == "model")),
+        (trimmed_curve, (corner, folder / "tuning", code, trim, points)),
+        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 1, mode == "model")),
         (measure_filter, (corner, folder / "filter", band["vctrl_v"])),
         (measure_node, (corner, folder / "node", code, band["vctrl_v"], band["vcen_v"], trim)),
         (divider_bench.latency_s, (corner, folder / "divider", F_OUT, band["amplitude_v"])),
@@ -756,7 +803,7 @@ def measure_blocks(corner, folder, mode):
         lock = tuning_fit(points, curve)
         edge_fit = None
     else:
-        kvco = None
+        kvco, centres = None, None
         lock = tuning_fit(lock_points, curve[:3])
         slope, curvature = curve_at(points, curve, edge)
         edge_fit = {"v_lock": edge, "kvco": slope, "kvco2": curvature}
@@ -772,7 +819,8 @@ def measure_blocks(corner, folder, mode):
 
     c2 = filter_values["c2_f"] + node["bank_f"] + node["pump_f"] + node["wire_f"]
     return {
-        "band": band, "code": code, "trim": trim, "kvco": kvco, "lock": lock, "edge_fit": edge_fit,
+        "band": band, "code": code, "trim": trim, "centre_trim": centre_trim, "kvco": kvco,
+        "centres": centres, "lock": lock, "edge_fit": edge_fit,
         "pump": pump, "icp_a": icp, "icp_small_a": float(pump["icp_small_a"]),
         "filter": filter_values, "node": node, "c2_f": c2,
         "delay_s": float(pump["pfd_delay_s"] + divider_delay), "divider_delay_s": float(divider_delay),
@@ -814,9 +862,18 @@ def ripple_figures(params, push):
             "vb_transfer_100khz": float(np.abs(push["vb_transfer"][0])), "vb_v": push["vb_v"]}
 
 
-def parameters(blocks, kvco_hz_per_v):
+def small_pump_gain(blocks, vctrl_v=None):
+    """The pump's small-signal gain at the lock point, or at vctrl_v scaled by
+    the large-signal currents there and at the lock point."""
+    if vctrl_v is None:
+        return blocks["icp_small_a"]
+    lock = pump_current(blocks["pump"], blocks["band"]["vctrl_v"])
+    return blocks["icp_small_a"] * pump_current(blocks["pump"], vctrl_v) / lock
+
+
+def parameters(blocks, kvco_hz_per_v, vctrl_v=None):
     """Loop parameters with the pump's small-signal gain at the lock point."""
-    return loopmodel.LoopParameters(icp_a=blocks["icp_small_a"], r_ohm=blocks["filter"]["r_ohm"],
+    return loopmodel.LoopParameters(icp_a=small_pump_gain(blocks, vctrl_v), r_ohm=blocks["filter"]["r_ohm"],
                                     c1_f=blocks["filter"]["c1_f"], c2_f=blocks["c2_f"],
                                     kvco_hz_per_v=float(kvco_hz_per_v), n=RATIO, f_ref_hz=F_REF,
                                     delay_s=blocks["delay_s"])
@@ -839,23 +896,25 @@ def model_figures(corner, blocks, folder):
     figures = {"icp_large_ua": blocks["icp_a"] * 1e6, "icp_small_ua": blocks["icp_small_a"] * 1e6,
                "pump_lock_lead_ps": blocks["pump"]["lock_lead_s"] * 1e12}
     results = []
-    for name, kvco in zip(("low", "centre", "high"), blocks["kvco"]):
-        bandwidth, margin = loopmodel.bandwidth_and_margin(parameters(blocks, kvco))
+    for name, kvco, centre in zip(("low", "centre", "high"), blocks["kvco"], blocks["centres"]):
+        bandwidth, margin = loopmodel.bandwidth_and_margin(parameters(blocks, kvco, centre))
         results.append((bandwidth, margin))
         figures[f"kvco_{name}_mhz_per_v"] = kvco / 1e6
+        figures[f"icp_small_{name}_ua"] = small_pump_gain(blocks, centre) * 1e6
         figures[f"bandwidth_{name}_mhz"] = bandwidth / 1e6
         figures[f"phase_margin_{name}_deg"] = margin
     figures["bandwidth_mhz"] = worst_bandwidth([bandwidth for bandwidth, _ in results]) / 1e6
     figures["phase_margin_deg"] = min(margin for _, margin in results)
-    figures["phase_margin_kvco110_deg"] = min(loopmodel.bandwidth_and_margin(parameters(blocks, 1.1 * kvco))[1]
-                                              for kvco in blocks["kvco"])
+    figures["phase_margin_kvco110_deg"] = min(
+        loopmodel.bandwidth_and_margin(parameters(blocks, 1.1 * kvco, centre))[1]
+        for kvco, centre in zip(blocks["kvco"], blocks["centres"]))
     params = parameters(blocks, blocks["lock"]["kvco"])
     figures["zero_khz"] = 1 / (2 * np.pi * params.r_ohm * params.c1_f) / 1e3
     figures["pole_mhz"] = 1 / (2 * np.pi * params.r_ohm * params.series_c_f) / 1e6
 
     # noise estimate
     estimate = noise.estimate(corner, folder / "noise", blocks["code"], blocks["lock"]["v_lock"],
-                              blocks["pump"]["reset_s"], params)
+                              blocks["pump"]["reset_s"], params, blocks["trim"])
     figures.update(estimate)
 
     charge = blocks["pump"]["charge_per_cycle_c"]
@@ -948,7 +1007,8 @@ def tenref(corner, folder, blocks):
         edges = step_edges(LEAD_S, TEN_CYCLES, step)
         jobs.append((folder / name, tenref_deck(corner, blocks["code"], ic_line, alters, edges, stop,
                                                 blocks["trim"]), ()))
-    ngspice.run_all(jobs, workers=WORKERS)
+    # the settling run takes the other worker
+    ngspice.run_all(jobs, workers=max(1, WORKERS - 1))
 
     records = {}
     for name, step in runs.items():
@@ -1029,6 +1089,7 @@ def main(argv):
     show("edge_high_v", band["edge_high_v"])
     show("kvco_lock_mhz_per_v", blocks["lock"]["kvco"] / 1e6)
     show("trim_code", blocks["trim"])
+    show("trim_centre_code", blocks["centre_trim"])
     show("icp_ua", blocks["icp_a"] * 1e6)
     show("icp_small_ua", blocks["icp_small_a"] * 1e6)
     show("r_kohm", blocks["filter"]["r_ohm"] / 1e3)

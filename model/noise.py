@@ -438,16 +438,16 @@ def kick_source(plan):
     return _pwl(points)
 
 
-def isf_deck(corner, band, vctrl_v, plan, stop_s):
+def isf_deck(corner, band, vctrl_v, plan, stop_s, code=ngspice.MID_TRIM):
     """The oscillator bench's deck with a floating kick source from OUTN into OUTP."""
-    text = vco_bench.deck(corner, band, [(0.0, vctrl_v)], [(0.0, 0.0)], stop_s, ISF_STEPS)
+    text = vco_bench.deck(corner, band, [(0.0, vctrl_v)], [(0.0, 0.0)], stop_s, ISF_STEPS, code)
     if text.count("\n.control") != 1:
         raise NoiseError("oscillator deck has no single .control block")
     source = f"\n* charge kicks\nIQKICK OUTN OUTP {kick_source(plan)}\n"
     return text.replace("\n.control", source + "\n.control", 1)
 
 
-def tank_noise_deck(corner, band, vctrl_v, outp_v, outn_v):
+def tank_noise_deck(corner, band, vctrl_v, outp_v, outn_v, code=ngspice.MID_TRIM):
     """Bias, VCO and window with the tank held at one point of the cycle;
     the output is the difference of the currents into OUTP and OUTN (1 V/A)."""
     # The tail node and the varactor gates settle to their DC values for the
@@ -463,7 +463,7 @@ VCLK   CLK    0  0
 VACLK  ACLK   0  0
 VCT    VCTRL  0  {vctrl_v:.6f}
 {bits}
-{ngspice.trim_sources(vdd)}
+{ngspice.trim_sources(vdd, code)}
 xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBAUX                    pll_bias
 xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
 xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
@@ -487,10 +487,10 @@ write tank_noise.raw
                         includes=[ROOT / "spice" / "pll_vco.spice"])
 
 
-def pump_noise_deck(corner, vctrl_v):
+def pump_noise_deck(corner, vctrl_v, code=ngspice.MID_TRIM):
     """Pump with UP and DN both on, as during the reset pulse, VCTRL held."""
     vdd = corner.vdd
-    body = pump_bench.bias_lines(vdd) + [
+    body = pump_bench.bias_lines(vdd, code) + [
         "XCP VDD 0 UP UPB DN DNB IBPUMP T0 T1 T2 T3 T4 PRESET VPRE VCTRL pll_cp",
         f"VUP UP 0 {vdd}",
         "VUPB UPB 0 0",
@@ -532,17 +532,18 @@ def coil_half_h(text=None):
 
 
 def read_tank(folder, stop_s):
-    data = measure.read_columns(Path(folder) / "tank.txt", 4, 1000, stop_s, NoiseError)
-    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
-    return data[keep, 0], data[keep, 1], data[keep, 2]
+    # the oscillator bench's own reader, so the columns follow its deck
+    table = vco_bench._table(folder, stop_s)
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    return table["time"][keep], table["outp"][keep], table["outn"][keep]
 
 
-def isf_run(corner, folder, band, vctrl_v):
+def isf_run(corner, folder, band, vctrl_v, code=ngspice.MID_TRIM):
     """Impulse sensitivity of the tank from one transient of charge kicks."""
     folder = Path(folder)
     plan = kick_plan(ISF_WARMUP_S)
     stop = plan[-1][0] + (KICK_SPACING + 1) * PERIOD_OUT
-    ngspice.run(folder, isf_deck(corner, band, vctrl_v, plan, stop))
+    ngspice.run(folder, isf_deck(corner, band, vctrl_v, plan, stop, code))
     time, outp, outn = read_tank(folder, stop)
     differential = outp - outn
     rising = measure.crossings(time, differential, 0.0, "rise")
@@ -585,11 +586,11 @@ def isf_run(corner, folder, band, vctrl_v):
     }
 
 
-def tank_noise(corner, folder, band, vctrl_v, outp_v, outn_v):
+def tank_noise(corner, folder, band, vctrl_v, outp_v, outn_v, code=ngspice.MID_TRIM):
     """White and flicker density of the floating noise current across the
     tank at each bias point, with the white part by device group."""
     folder = Path(folder)
-    jobs = [(folder / f"point{index}", tank_noise_deck(corner, band, vctrl_v, p, n), ())
+    jobs = [(folder / f"point{index}", tank_noise_deck(corner, band, vctrl_v, p, n, code), ())
             for index, (p, n) in enumerate(zip(outp_v, outn_v))]
     ngspice.run_all(jobs, workers=WORKERS)
     white, flicker, groups = [], {}, []
@@ -617,7 +618,7 @@ def pump_spectrum(folder):
     return table["frequency"], table["total"], np.minimum(flicker, table["total"])
 
 
-def estimate(corner, folder, band, vctrl_v, reset_s, params):
+def estimate(corner, folder, band, vctrl_v, reset_s, params, code=ngspice.MID_TRIM):
     """Noise figures of the locked loop: VCO phase noise from the ISF and
     .noise, pump noise from .noise, and the jitter of each source."""
     folder = Path(folder)
@@ -625,11 +626,11 @@ def estimate(corner, folder, band, vctrl_v, reset_s, params):
         raise NoiseError(f"reset pulse {reset_s:.3g} s outside one reference period")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        isf_job = pool.submit(isf_run, corner, folder / "isf", band, vctrl_v)
-        pump_job = pool.submit(ngspice.run, folder / "pump", pump_noise_deck(corner, vctrl_v))
+        isf_job = pool.submit(isf_run, corner, folder / "isf", band, vctrl_v, code)
+        pump_job = pool.submit(ngspice.run, folder / "pump", pump_noise_deck(corner, vctrl_v, code))
         isf = isf_job.result()
         pump_job.result()
-    tank = tank_noise(corner, folder / "tank", band, vctrl_v, isf["outp_v"], isf["outn_v"])
+    tank = tank_noise(corner, folder / "tank", band, vctrl_v, isf["outp_v"], isf["outn_v"], code)
 
     products = effective_noise(isf["coefficients"], isf["points_rad"], tank["white"], tank["flicker"])
     vco = vco_phase_noise(products["white"], products["flicker"], FLICKER_HZ, isf["q_max_c"])

@@ -289,8 +289,29 @@ def test_wrap_keeps_every_word():
 # Trim, lock time and paired steps
 # ============================================================================
 
-def test_trim_code_is_the_middle_code():
-    assert loop_bench.trim_code(None) == 16
+def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
+    from model import vco_bench
+
+    searches = []
+
+    def search(corner, folder, band, vctrl, temperature=None):
+        searches.append((band, vctrl))
+        return (21 if band == vco_bench.CENTRE_BAND else 23), {}
+
+    monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.81})
+    monkeypatch.setattr(vco_bench, "search_trim", search)
+    monkeypatch.setattr(vco_bench, "choose_band", lambda corner, folder, steps: {"band": 9, "vctrl_v": 0.77})
+    code, band, centre = loop_bench.trim_code(None, tmp_path)
+    assert (code, band["band"], centre) == (23, 9, 21)
+    assert searches[0] == (vco_bench.CENTRE_BAND, 0.81)
+    assert searches[-1] == (9, 0.77)
+
+
+def test_pump_gain_scales_with_large_signal_current():
+    pump = {"vctrl_v": [0.4, 0.9, 1.4], "i_up_a": [50e-6, 60e-6, 40e-6], "i_dn_a": [-50e-6, -60e-6, -60e-6]}
+    blocks = {"pump": pump, "band": {"vctrl_v": 0.9}, "icp_small_a": 70e-6}
+    assert loop_bench.small_pump_gain(blocks) == pytest.approx(70e-6)
+    assert loop_bench.small_pump_gain(blocks, 1.4) == pytest.approx(70e-6 * 50 / 60)
 
 
 @pytest.mark.parametrize("v_lock, edge", [(0.90, 0.81), (0.86, 0.99), (0.95, 0.81)])
