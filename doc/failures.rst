@@ -258,3 +258,17 @@ Trim switch gate nets miswired by the bit name
    place of its net (TBT4, TT4), which left them floating, and xschem stopped
    with exit code 10 and an empty log. A netlist test now checks every unit
    switch's gate and every group's weight.
+
+Noise run read the oscillator deck with a column short
+   The oscillator deck now also writes the supply current, so its table has
+   five columns. The charge-kick run of the noise estimate still expected
+   four and stopped at tt. It now reads the deck through the oscillator
+   bench's own table reader.
+
+Band choice spent half the budget on the window
+   The band choice of the oscillator bench reads the window over the whole
+   control range and then finely around each flip. In the model bench at tt
+   that took two runs of 264 s and 249 s, because each run first settles
+   for 1 us. The loop benches read the window once, on a 10 mV grid within
+   160 mV of VCEN (200 s at ss_cold), which is all that the lock point and
+   the window edges need.

@@ -912,9 +912,13 @@ def model_figures(corner, blocks, folder):
     figures["zero_khz"] = 1 / (2 * np.pi * params.r_ohm * params.c1_f) / 1e3
     figures["pole_mhz"] = 1 / (2 * np.pi * params.r_ohm * params.series_c_f) / 1e6
 
-    # noise estimate
-    estimate = noise.estimate(corner, folder / "noise", blocks["code"], blocks["lock"]["v_lock"],
-                              blocks["pump"]["reset_s"], params, blocks["trim"])
+    # noise estimate beside the pushing run, one ngspice run each
+    noise.WORKERS = 1
+    estimate, push = run_parallel([
+        (noise.estimate, (corner, folder / "noise", blocks["code"], blocks["lock"]["v_lock"],
+                          blocks["pump"]["reset_s"], params, blocks["trim"])),
+        (pushing, (corner, folder / "ripple", blocks["code"], blocks["lock"]["v_lock"], blocks["trim"])),
+    ])
     figures.update(estimate)
 
     charge = blocks["pump"]["charge_per_cycle_c"]
@@ -922,7 +926,6 @@ def model_figures(corner, blocks, folder):
         raise BenchError("pump bench gave exactly zero charge per cycle")
     figures["ref_spur_dbc"] = loopmodel.ref_spur_dbc(params, charge_per_cycle_c=charge)
 
-    push = pushing(corner, folder / "ripple", blocks["code"], blocks["band"]["vctrl_v"], blocks["trim"])
     figures.update(ripple_figures(params, push))
     return figures
 
