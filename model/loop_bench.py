@@ -46,6 +46,7 @@ SETTLE_STEP_S   = 50e-12
 SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
+LOCK_AVERAGE    = 16         # reference cycles
 BAND_STEPS      = 100        # steps a cycle of the band choice
 WINDOW_SPAN_V   = 0.16       # window levels around VCEN
 WINDOW_STEP_V   = 0.010
@@ -977,7 +978,12 @@ def lock_time(ref_edges, record, tolerance=LOCK_TOL_S, window=STATIC_WINDOW_S):
     if np.count_nonzero(final) < 2 or np.count_nonzero(~final) < 2:
         raise measure.MeasurementError("lock-time record is shorter than its final window")
     static = float(np.mean(record[final]))
-    return measure.settle_time(ref_edges, record - static, tolerance, start=ref_edges[0],
+    # Each edge of the settling run carries about 0.7 ps rms of time-step
+    # noise, so the error is read as a trailing mean over LOCK_AVERAGE cycles.
+    if record.size <= LOCK_AVERAGE:
+        raise measure.MeasurementError("lock-time record is shorter than its average")
+    mean = np.convolve(record - static, np.ones(LOCK_AVERAGE) / LOCK_AVERAGE, mode="valid")
+    return measure.settle_time(ref_edges[LOCK_AVERAGE - 1:], mean, tolerance, start=ref_edges[0],
                                hold_fraction=0.1)
 
 

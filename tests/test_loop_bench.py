@@ -344,8 +344,17 @@ def settling_record(tau, static, cycles=600, start=1e-9):
 @pytest.mark.parametrize("tau", [0.2e-6, 0.3e-6])
 def test_lock_time_of_an_exponential(tau):
     edges, record = settling_record(tau, static=25 * PS)
-    expected = tau * np.log(1e-9 / 1e-12)
+    # a trailing mean of an exponential is the exponential scaled by this
+    scale = np.mean(np.exp(loop_bench.PERIOD * np.arange(loop_bench.LOCK_AVERAGE) / tau))
+    expected = tau * np.log(1e-9 * scale / 1e-12)
     assert loop_bench.lock_time(edges, record) == pytest.approx(expected, abs=loop_bench.PERIOD)
+
+
+def test_lock_time_ignores_edge_noise():
+    edges, record = settling_record(0.2e-6, static=25 * PS)
+    noise = 0.7 * PS * np.random.default_rng(3).standard_normal(edges.size)
+    assert loop_bench.lock_time(edges, record + noise) == pytest.approx(loop_bench.lock_time(edges, record),
+                                                                      abs=10 * loop_bench.PERIOD)
 
 
 def test_lock_time_follows_the_sign_of_the_error():
