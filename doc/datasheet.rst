@@ -67,7 +67,7 @@ Tank amplitude                  0.37 to 0.39 V per side      vco bench, CI run 6
 Oscillator gain at VCEN         196 to 245 MHz/V             vco bench, CI run 60bfa66
 Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
 Control range                   0.40 V to VDD - 0.40 V       band edges taken here
-Charge pump                     68 uA at tt                  7 units from the 20 uA IB_CP
+Charge pump                     24 + code units (T0 to T4)   same code as the tail trim
 Filter                          R 27 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
 Node capacitance on VCTRL       about 0.47 pF                counted in C2
 Window half-width               0.23 of the tank amplitude   about 85 mV at tt
@@ -94,7 +94,7 @@ Cell           Function                                                 Ports
 ============== ======================================================== =====================================================
 pll_bias       beta multiplier with res_high_po and start-up            VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_AUX
 pll_pfd        tri-state PFD of two dfrtp flip-flops, delayed reset     VDD VSS REF FB UP UPB DN DNB
-pll_cp         current-steering pump, replica follower, preset switch   VDD VSS UP UPB DN DNB IB PRESET VPRE VCTRL
+pll_cp         current-steering pump, replica follower, preset switch   VDD VSS UP UPB DN DNB IB T0..T4 PRESET VPRE VCTRL
 pll_lpf        R and C1 in series, C2 in parallel                       VCTRL VSS
 pll_vco_core   NMOS cross-coupled pair and NMOS tail mirror             OUTP OUTN IB VSS
 pll_vco_bank   5-bit MIM bank and MIM-coupled nfet_01v8 varactors       OUTP OUTN VCTRL VB B0 B1 B2 B3 B4 VDD VSS
@@ -112,7 +112,7 @@ of pll_window and pll_duty_mon, whose diodes are equal, so each takes half.
 ======= ======== ====================================
 Output  Current  Consumer
 ======= ======== ====================================
-IB_CP   20 uA    pll_cp (pump of 7 units)
+IB_CP   20 uA    pll_cp (24 to 55 units)
 IB_VCO  100 uA   pll_vco_core (tail of 24)
 IB_DIV  50 uA    pll_div2
 IB_BUF  50 uA    pll_outbuf
@@ -201,21 +201,26 @@ the drawn bank is included in the total.
 =======
 
 The loop bench (``python3 -m model.loop_bench loop``) first measures what the
-loop needs at the corner: the lock band and its tuning curve, the pump
-currents, the filter values by a small AC run of pll_lpf, the capacitance on
+loop needs at the corner: the trim code and lock band as the logic finds
+them (trim search at band 16 and VCEN, band choice, trim search at the lock
+band), the tuning curve at that code, the pump currents, the filter values by a small AC run of pll_lpf, the capacitance on
 VCTRL and the divider's latency. It then makes two kinds of run.
 
 The settling run keeps the bias, PFD, pump and filter as transistors and
 replaces the VCO and dividers by a phase-domain model fitted to the
-measured tuning curve at that corner (``spice/pll_phase_vco.spice``). It
-starts 1 ns and 20 mV from lock and runs 5 us. settle_us is the time after
-which the phase error stays within 80 ps to the end.
+measured tuning curve at that corner (``spice/pll_phase_vco.spice``). The
+lock point is placed at the window edge farther from VCEN, and the run starts
+with VCTRL at VCEN and FB 1 ns late, as after calibration, and lasts 5 us.
+settle_us is the time after which the phase error stays within 80 ps to the
+end. lock_time_us is the time after which the mean of the phase error over
+16 reference cycles stays within 1 ps of its final value. The mean is needed
+because each edge of this run carries about 0.7 ps rms of time-step noise.
 
 The ten-cycle runs are all transistors (``spice/pll_top.spice`` with the
 lock band's code as DC levels and the window and duty clocks held low). A
 warm-up run, with REF a copy of FB through 50 ohm, gives the state from
-which both ten-cycle runs start with the same .ic and step control, one with
-a 100 ps reference step and one without. The cycle-by-cycle difference of
+which the ten-cycle runs start with the same .ic and step control: one
+without a reference step, one with a 100 ps step and one with a 20 ps step. The cycle-by-cycle difference of
 their feedback phase records is the step response, which cancels the preset
 error and the integration's frequency error. tenref_slips counts feedback
 periods that do not hold 32 VCO periods and cycles where the difference
@@ -223,11 +228,19 @@ departs from the model by more than half a VCO period. power_mw is the
 supply power of the run without the step.
 
 The model bench (``python3 -m model.loop_bench model``) builds the sampled
-z-domain model of ``model/loopmodel.py`` from the measured pump current, R,
+z-domain model of ``model/loopmodel.py`` from the pump gain, R,
 C1, C2 with the node capacitance, the oscillator gain and the loop delay
 (PFD delay plus divider latency). Bandwidth and phase margin are taken at
 the window's lower edge, centre and upper edge, and the printed figure is
-the worst of the three. The jitter, spur and phase-noise figures are
+the worst of the three. The pump's small-signal gain (icp_small_ua) is
+measured at the lock point and scaled to each edge by the large-signal
+currents there. step_error_pct is the worse of the two paired steps.
+
+supply_ripple_dbc is the largest sideband that 1 mV of VDD ripple gives from
+0.1 to 20 MHz. One transient steps VDD with VB held and then VB, which gives
+the core's pushing and the varactors' pushing from VB, and an AC run gives
+the transfer from VDD to VB through pll_window's divider and filter. Their
+sum passes through the loop's error transfer. The jitter, spur and phase-noise figures are
 estimates (section 6.1).
 
 The settling run and the step response at tt are shown below.
@@ -274,9 +287,8 @@ PMOS current, whose noise the 1 to 3.5 mirror ratio multiplies.
 
 The pump's small-signal gain near lock is about 17 % above its large-signal
 current, because the PFD's output pulse grows by 1.2 ps per ps of phase
-error within 30 ps of lock. The model uses the large-signal current, which
-matches the 100 ps step response of the transistors within the
-model_agreement figure.
+error within 30 ps of lock. The model uses the small-signal gain, and the 20 ps
+paired step, which stays inside that region, checks it.
 
 7. Duty monitor
 ===============

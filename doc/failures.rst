@@ -269,6 +269,8 @@ Band choice spent half the budget on the window
    The band choice of the oscillator bench reads the window over the whole
    control range and then finely around each flip. In the model bench at tt
    that took two runs of 264 s and 249 s, because each run first settles
-   for 1 us. The loop benches read the window once, on a 10 mV grid within
-   160 mV of VCEN (200 s at ss_cold), which is all that the lock point and
-   the window edges need.
+   for 1 us. The loop benches read the window once, on a grid of 33 levels
+   around VCEN (200 s at ss_cold), which is all that the lock point and the
+   window edges need. A span of 160 mV missed the upper edge at ff_hot,
+   where the trim reaches code 0 and the amplitude stays high, so the grid
+   is 15 mV steps over 240 mV on either side.

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # loop_bench.py    loop model and closed-loop runs of the PLL
 # ----------------------------------------------------------------------------
+import os
 import resource
 import sys
 import time
@@ -35,7 +36,7 @@ LEAD_S          = 1.0e-9     # first reference edge of the ten-cycle run
 # half the steps that a frequency comparison needs.
 STEPS_PER_CYCLE = 100        # fixed step of the ten-cycle run, per VCO cycle
 WARMUP_S        = (19e-9, 30e-9)   # saved part of the warm-up run
-WORKERS         = 2          # block benches run at once, each with its own ngspice runs
+WORKERS         = int(os.environ.get("LOOP_BENCH_WORKERS", "2"))   # ngspice runs at once
 
 # The PFD's static phase error moves with the FB edge rate (23 ps against 37 ps
 # at tt for 100 and 50 ps edges), so FB gets the same 100 ps edge as REF.
@@ -48,8 +49,8 @@ STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase 
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
 LOCK_AVERAGE    = 16         # reference cycles
 BAND_STEPS      = 100        # steps a cycle of the band choice
-WINDOW_SPAN_V   = 0.16       # window levels around VCEN
-WINDOW_STEP_V   = 0.010
+WINDOW_SPAN_V   = 0.24       # window levels around VCEN
+WINDOW_STEP_V   = 0.015
 TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
