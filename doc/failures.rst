@@ -274,3 +274,21 @@ Band choice spent half the budget on the window
    window edges need. A span of 160 mV missed the upper edge at ff_hot,
    where the trim reaches code 0 and the amplitude stays high, so the grid
    is 15 mV steps over 240 mV on either side.
+
+Lock time never inside 1 ps
+   In the first settling run at tt the phase error after lock moved 2.7 ps
+   peak to peak from one edge to the next (0.69 ps rms over the last 0.5 us),
+   which is the noise of the 50 ps time step and not of the loop. The error
+   entered the 1 ps band only 63 ns before the end of the run, and the bench
+   stopped. The error is now averaged over 16 reference cycles, which gives
+   1.33 us from the same record.
+
+Supply ripple held up by the bank's coupling to VB
+   At ss_cold 1 mV of VDD ripple gives -38.2 dBc at 1.13 MHz. The VB filter
+   sets the resistive path to 0.08 at 100 kHz, but the bank couples the tank
+   (at VDD) to VB through about 2 pF against the 5 pF filter capacitor, so
+   0.29 of the ripple reaches VB at every offset above 10 kHz. With -227
+   MHz/V from VB and 16 MHz/V from the core, the sum passes the loop near its
+   bandwidth almost unattenuated. By hand arithmetic a VB capacitor of about
+   10 pF would bring the divider near 0.17 and the sideband near -45 dBc.
+   That change belongs to pll_window and is not made yet.

@@ -54,7 +54,9 @@ WINDOW_STEP_V   = 0.015
 TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
-LOCK_POINTS_V   = (-0.040, 0.0, 0.040)
+# The band choice runs at the middle trim code, and the trim moves the lock
+# point by up to about 55 mV (ff_hot), so the points reach 80 mV either side.
+LOCK_POINTS_V   = (-0.080, -0.040, 0.0, 0.040, 0.080)
 BANDWIDTH_MHZ   = (1.4, 2.6)
 
 # Supply ripple: one transient steps VDD with VB held, then VB, then both back,
@@ -806,7 +808,7 @@ def measure_blocks(corner, folder, mode):
         edge_fit = None
     else:
         kvco, centres = None, None
-        lock = tuning_fit(lock_points, curve[:3])
+        lock = tuning_fit(lock_points, curve[:len(lock_points)])
         slope, curvature = curve_at(points, curve, edge)
         edge_fit = {"v_lock": edge, "kvco": slope, "kvco2": curvature}
     icp = pump_current(pump, lock["v_lock"]) if mode == "model" else float(pump["icp_a"])
