@@ -719,9 +719,15 @@ def trim_code(corner, folder):
 
 
 def narrow_window(corner, folder, amplitude_v, vcen_v):
-    """Window edges and VCEN of pll_window from one run on a grid around vcen_v."""
-    from model import vco_bench, window_bench
+    """Window edges and VCEN of pll_window from one run on a grid around vcen_v.
 
+    The band choice passes the amplitude at the middle code, but the edges
+    scale with the amplitude, so they are read at the target that the trim
+    holds, as the oscillator bench reads them.
+    """
+    from model import tuning, vco_bench, window_bench
+
+    amplitude_v = tuning.amplitude_target(corner.vdd)
     levels = np.round(vcen_v + np.arange(-WINDOW_SPAN_V, WINDOW_SPAN_V + 1e-9, WINDOW_STEP_V), 6)
     vctrl, bits, vb, vcen = vco_bench._window_run(corner, Path(folder) / "window", levels, amplitude_v)
     edge_low, centre, edge_high = window_bench._flips(vctrl, bits)
