@@ -292,3 +292,18 @@ Supply ripple held up by the bank's coupling to VB
    bandwidth almost unattenuated. By hand arithmetic a VB capacitor of about
    10 pF would bring the divider near 0.17 and the sideband near -45 dBc.
    That change belongs to pll_window and is not made yet.
+
+Window edges read at the untrimmed amplitude
+   The band choice reads the window at the amplitude of the middle code,
+   and the window's half-width scales with the amplitude. At ff_hot that
+   amplitude is high, the edges came out at 0.780 and 1.095 V, and the
+   oscillator gain at the upper edge was 109 MHz/V, which put the bandwidth
+   at 0.97 MHz. At ss_cold the amplitude is low and the edges came out only
+   45 mV from VCEN. The loop benches now read the window at the amplitude
+   target that the trim holds.
+
+Lock points placed from the middle code
+   The band choice gives the lock point at the middle code. At ff_hot the
+   trim (code 1) moved it 54 mV lower, outside the three tuning points at
+   40 mV spacing, and the loop bench stopped. The points now reach 80 mV on
+   either side.
