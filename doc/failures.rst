@@ -307,3 +307,9 @@ Lock points placed from the middle code
    trim (code 1) moved it 54 mV lower, outside the three tuning points at
    40 mV spacing, and the loop bench stopped. The points now reach 80 mV on
    either side.
+
+Loop bench past the 30-minute limit
+   With one worker on a loaded machine the loop bench at ff_hot was stopped
+   by the 30-minute limit during the third ten-cycle run, after the settling
+   run had finished (lock time 1.44 us from its record). At tt with two
+   workers it took about 26 minutes. The bench is allowed 45 minutes.
