@@ -410,7 +410,7 @@ Divider limit under the first trial
    86 % of 4 GHz (band_low, 3.437 GHz at ss). In the cocotb case
    calibration now ends on the good band (29). The dividers must still
    meet row divider_range.
-=======
+
 9. Output buffer at 0.2 V a side
 --------------------------------
 
@@ -534,3 +534,109 @@ Supply current over the budget
    drivers and the output devices by a fifth gave 4.13 mA at tt, but no
    clock at ff and ff_hot and a swing of 86 % at ss. Cutting the second
    stage alone stopped the clock at ss_cold. The sizes stand.
+
+10. Oscillator trim and its bench
+---------------------------------
+
+Tail unit scaled from the untrimmed amplitudes
+   The first choice of unit, 0.65 IB, was scaled from the untrimmed
+   amplitudes as if the amplitude were proportional to the tail. At ss_cold
+   it is not: the amplitude rises about 7 mV a unit above an offset of about
+   4.6 units, so code 31 gave 0.356 V at the lock band against a 0.359 V
+   target. The unit is now 0.68 IB, which centres the 25 to 53 units that
+   ff_hot and ss_cold need inside the law's 24 to 55.
+
+Tail step read 6 ns after the step
+   A tail step inside one transient moves the varactor gates' bias, held
+   through 3 kohm, and the loads' bias nodes. At tt the frequency after a
+   +10 % step first fell 0.020 % and then rose for over 20 ns, so a reading
+   6 ns after the step had the wrong size and could have the wrong sign. The
+   AM-to-FM figure now comes from three steady runs a point, which share one
+   start and differ only in the tail reference. They are measured five time
+   constants of their own frequency difference after the oscillation has
+   built up, and repeated longer when the record is too short for that.
+
+Window thresholds read with an ideal reference
+   The window bench fed pll_window from an ideal 10 uA, so the edges were
+   taken at the typical bias whatever the corner. The oscillator bench now
+   replaces that source with pll_bias in its own copy of the deck and stops
+   when the deck has no single reference line to replace.
+
+Band edges cost more than the budget
+   One band run of 9.5 ns at 100 steps a cycle took 8.9 CPU-seconds on the
+   shared machine, so the 32 band runs alone used the whole 300 CPU-seconds
+   of the bench. Band edges are now taken at 50 steps a cycle, where trap
+   reads the tank about 0.13 % slow, and the step is printed with them.
+
+11. Pump trim and loop re-centring
+----------------------------------
+
+Narrow pump units ran 25 % apart
+   The first trimmed pump mirrored units of 2.4 um (UP) and 1.2 um (DN) at
+   L = 2 from the old reference diodes of 16 um and 8 um. The narrow-width
+   shift of the threshold went opposite ways in the two devices, so UP ran
+   77 uA and DN 50 uA at ss where 60 uA was designed, and the charge per
+   cycle at zero phase error reached 11 fC. The IB diode and both reference
+   diodes are now built from the same unit devices as the pump (14 of each),
+   and UP and DN agree within 4 %.
+
+Trim switch gate nets miswired by the bit name
+   The unit switches of the first draft were labelled with the bit name in
+   place of its net (TBT4, TT4), which left them floating, and xschem stopped
+   with exit code 10 and an empty log. A netlist test now checks every unit
+   switch's gate and every group's weight.
+
+Noise run read the oscillator deck with a column short
+   The oscillator deck now also writes the supply current, so its table has
+   five columns. The charge-kick run of the noise estimate still expected
+   four and stopped at tt. It now reads the deck through the oscillator
+   bench's own table reader.
+
+Band choice spent half the budget on the window
+   The band choice of the oscillator bench reads the window over the whole
+   control range and then finely around each flip. In the model bench at tt
+   that took two runs of 264 s and 249 s, because each run first settles
+   for 1 us. The loop benches read the window once, on a grid of 33 levels
+   around VCEN (200 s at ss_cold), which is all that the lock point and the
+   window edges need. A span of 160 mV missed the upper edge at ff_hot,
+   where the trim reaches code 0 and the amplitude stays high, so the grid
+   is 15 mV steps over 240 mV on either side.
+
+Lock time never inside 1 ps
+   In the first settling run at tt the phase error after lock moved 2.7 ps
+   peak to peak from one edge to the next (0.69 ps rms over the last 0.5 us),
+   which is the noise of the 50 ps time step and not of the loop. The error
+   entered the 1 ps band only 63 ns before the end of the run, and the bench
+   stopped. The error is now averaged over 16 reference cycles, which gives
+   1.33 us from the same record.
+
+Supply ripple held up by the bank's coupling to VB
+   At ss_cold 1 mV of VDD ripple gives -38.2 dBc at 1.13 MHz. The VB filter
+   sets the resistive path to 0.08 at 100 kHz, but the bank couples the tank
+   (at VDD) to VB through about 2 pF against the 5 pF filter capacitor, so
+   0.29 of the ripple reaches VB at every offset above 10 kHz. With -227
+   MHz/V from VB and 16 MHz/V from the core, the sum passes the loop near its
+   bandwidth almost unattenuated. By hand arithmetic a VB capacitor of about
+   10 pF would bring the divider near 0.17 and the sideband near -45 dBc.
+   That change belongs to pll_window and is not made yet.
+
+Window edges read at the untrimmed amplitude
+   The band choice reads the window at the amplitude of the middle code,
+   and the window's half-width scales with the amplitude. At ff_hot that
+   amplitude is high, the edges came out at 0.780 and 1.095 V, and the
+   oscillator gain at the upper edge was 109 MHz/V, which put the bandwidth
+   at 0.97 MHz. At ss_cold the amplitude is low and the edges came out only
+   45 mV from VCEN. The loop benches now read the window at the amplitude
+   target that the trim holds.
+
+Lock points placed from the middle code
+   The band choice gives the lock point at the middle code. At ff_hot the
+   trim (code 1) moved it 54 mV lower, outside the three tuning points at
+   40 mV spacing, and the loop bench stopped. The points now reach 80 mV on
+   either side.
+
+Loop bench past the 30-minute limit
+   With one worker on a loaded machine the loop bench at ff_hot was stopped
+   by the 30-minute limit during the third ten-cycle run, after the settling
+   run had finished (lock time 1.44 us from its record). At tt with two
+   workers it took about 26 minutes. The bench is allowed 45 minutes.
