@@ -618,7 +618,9 @@ Supply ripple held up by the bank's coupling to VB
    MHz/V from VB and 16 MHz/V from the core, the sum passes the loop near its
    bandwidth almost unattenuated. By hand arithmetic a VB capacitor of about
    10 pF would bring the divider near 0.17 and the sideband near -45 dBc.
-   That change belongs to pll_window and is not made yet.
+   The VB capacitor is now 15 pF (section 6), and supply_ripple read
+   -50.1 dBc at ss_cold (signoff sim of the model bench at commit 77dad92
+   with that pll_window).
 
 Window edges read at the untrimmed amplitude
    The band choice reads the window at the amplitude of the middle code,
@@ -640,3 +642,13 @@ Loop bench past the 30-minute limit
    by the 30-minute limit during the third ten-cycle run, after the settling
    run had finished (lock time 1.44 us from its record). At tt with two
    workers it took about 26 minutes. The bench is allowed 45 minutes.
+
+Bandwidth low at the upper window edge at ff_hot
+   With the window read at the trimmed amplitude, the oscillator gain at
+   ff_hot fell from 204 MHz/V at the lower edge to 151 MHz/V at the upper
+   one, and the bandwidth there was 1.29 MHz against 1.4 (signoff sim of the
+   model bench at commit f69d148). At ss_cold the same run of the loop gave
+   1.80 to 2.13 MHz over the window. The zero resistor went from 9 to 10
+   units (27 to 30 kohm), about 11 % more loop gain. Scaled by hand with R,
+   the two corners' figures come to 1.43 to 1.89 MHz and 2.0 to 2.36 MHz.
+   The sign-off run gives the measured figures (datasheet section 4).
