@@ -252,16 +252,3 @@ def time_constant(time, value, start, still=1e-6):
     if tau >= taus[-2]:
         raise TuningError(f"the node does not settle within {length * 1e9:.1f} ns")
     return float(tau)
-
-
-def settled_change(time, value, step_time, wait, measure):
-    """Mean of value over measure seconds starting wait after a step, less its mean before the step."""
-    time = _array(time, "time", least=4)
-    value = _array(value, "value", time.size)
-    if not wait >= 0 or not measure > 0:
-        raise TuningError("wait must be zero or more and the measuring window positive")
-    before = (time >= step_time - measure) & (time < step_time)
-    after = (time >= step_time + wait) & (time <= step_time + wait + measure)
-    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
-        raise TuningError("record does not cover the windows before and after the step")
-    return float(np.mean(value[after]) - np.mean(value[before]))

@@ -6,12 +6,13 @@ import json
 import os
 import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from model import measure, ngspice, tuning, window_bench
-from concurrent.futures import ThreadPoolExecutor
 
 ROOT        = Path(__file__).resolve().parents[1]
 LEVELS      = [ROOT / "spice" / "pll_vco.spice"]
@@ -20,6 +21,10 @@ F_TARGET    = 4.0e9
 CODES       = 32
 CENTRE_BAND = 16
 WORKERS     = int(os.environ.get("VCO_BENCH_WORKERS", "3"))
+
+# Every ngspice run of this bench takes a slot, so runs in the background and in the foreground
+# together never exceed WORKERS.
+SLOTS       = threading.BoundedSemaphore(WORKERS)
 
 # ============================================================================
 # Run timing (s) and stimulus
@@ -33,29 +38,33 @@ VCTRL_SETTLE   = 2.5e-9
 
 EDGE_STEPS     = 50
 TAIL_STEPS     = 200
+STEADY_STEPS   = 50
 TRIM_STEPS     = 40
 PROBE_STEPS    = 100
 CONTROL_MARGIN = 0.40
+
+COARSE_SETTLE  = 0.1e-6
+FINE_SETTLE    = 0.3e-6
+WINDOW_SPAN    = 0.20
 
 TRIM_STOP      = 32e-9
 TRIM_MEASURE   = 2.5e-9
 ACLK_AT        = 20e-9
 ACLK_HIGH      = 10e-9
 TAIL_SHARE     = 0.10
-PROBE_STEP_AT  = 12e-9
-PROBE_AFTER    = 24e-9
-PROBE_SKIP     = 0.3e-9
 SETTLE_TAUS    = 5
-STEADY_STOP    = 12.5e-9
+STEADY_STOP    = 24e-9
 STEADY_BIN     = 1e-9
+FREQUENCY_STILL = 2e-6
+NODE_STILL     = 1e-4
 
-# Nodes that move after a tail step, probed for their time constants
+# Nodes that can move after a tail step, recorded in the steady runs for their time constants
 PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "xdiv2.gp", "outbuf_bias": "xbuf.ap"}
 
 BIAS_OUTPUTS = ("cp", "vco", "div", "buf", "aux")
 
 # Rungs over the fastest band; a chain that divides at the top rung is printed as that lower bound
-DIVIDER_LADDER = (0.0, 0.10, 0.20, 0.30)
+DIVIDER_LADDER = (0.0, 0.10)
 
 
 class BenchError(RuntimeError):
@@ -177,8 +186,8 @@ def _table(folder, stop, probes=False, clock=False, comparators=False):
     return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(names)}}
 
 
-def _read(table, windows):
-    """Frequency, single-ended peak amplitude, mean VCTRL and mean tail current in each window."""
+def _read(table, windows, vdd=float("nan")):
+    """Frequency, half the swing of one side, mean VCTRL, mean tail current and peak above vdd in each window."""
     time, differential = table["time"], table["outp"] - table["outn"]
     results = []
     for start, stop in windows:
@@ -188,13 +197,23 @@ def _read(table, windows):
             raise BenchError(f"tank not oscillating between {start:.2e} and {stop:.2e} s")
         frequency = measure.frequency(time, differential, 0.0, start, stop)
         results.append((frequency, amplitude, float(table["vctrl"][inside].mean()),
-                        float(-table["ivdd"][inside].mean())))
+                        float(-table["ivdd"][inside].mean()), float(table["outp"][inside].max() - vdd)))
     return results
+
+
+def _spice(folder, text, wanted=()):
+    with SLOTS:
+        return ngspice.run(folder, text, wanted)
+
+
+def _spice_all(jobs):
+    with ThreadPoolExecutor(max_workers=max(1, min(WORKERS, len(jobs)))) as pool:
+        return list(pool.map(lambda job: _spice(*job), jobs))
 
 
 def _run(jobs):
     """Run (folder, text, stop, windows) jobs in parallel and read their windows."""
-    ngspice.run_all([(folder, text, ()) for folder, text, _, _ in jobs], workers=min(WORKERS, len(jobs)))
+    _spice_all([(folder, text) for folder, text, _, _ in jobs])
     return [_read(_table(folder, stop), windows) for folder, _, stop, windows in jobs]
 
 
@@ -222,50 +241,80 @@ def _steady_jobs(corner, folder, band, vctrl_values, trim, step_a, stop):
     jobs = []
     for index, vctrl in enumerate(vctrl_values):
         for name, offset in (("minus", -step_a), ("nominal", 0.0), ("plus", step_a)):
-            text = deck(corner, band, [(0.0, vctrl)], [(0.0, offset)], stop, TAIL_STEPS, trim)
+            text = deck(corner, band, [(0.0, vctrl)], [(0.0, offset)], stop, STEADY_STEPS, trim, probes=True)
             jobs.append((Path(folder) / f"point{index}_{name}", text, stop, [(stop - MEASURE, stop)]))
     return jobs
 
 
-def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
-    """Frequency (Hz) and tail (A) at -10 %, 0 and +10 % a point, measured five time constants after start.
+def _settling(time_constants, name, time, values):
+    try:
+        tau = tuning.time_constant(time, values, START, still=FREQUENCY_STILL if name == "frequency" else NODE_STILL)
+    except tuning.TuningError:
+        tau = float("inf")
+    time_constants[name] = max(time_constants.get(name, 0.0), tau)
 
-    The time constant is that of the frequency difference between the stepped and nominal runs, in
-    1 ns bins from START. When the record is too short for five of them, the runs are repeated longer.
-    Returns minus, nominal, plus, tails (points x 3), the time constant and the measuring start.
+
+def steady_settling(tables, points):
+    """Time constant (s) of every quantity that differs between a stepped run and its nominal run.
+
+    The frequency is compared in 1 ns bins and each probed node over whole periods, from START. A
+    quantity that does not settle within the record is given an infinite time constant.
+    """
+    time_constants = {}
+    for index in range(points):
+        minus, nominal, plus = tables[3 * index:3 * index + 3]
+        time = nominal["time"]
+        stop = time[-1]
+        bins = np.arange(START, stop - STEADY_BIN / 2, STEADY_BIN)
+        binned = [np.array([measure.frequency(table["time"], table["outp"] - table["outn"], 0.0, start,
+                                              start + STEADY_BIN) for start in bins])
+                  for table in (minus, nominal, plus)]
+        period = 1.0 / float(np.mean(binned[1][-2:]))
+        for stepped, frequency in ((minus, binned[0]), (plus, binned[2])):
+            _settling(time_constants, "frequency", bins + STEADY_BIN / 2, frequency / binned[1] - 1.0)
+            for name in PROBES:
+                centres, reference = cycle_means(time, nominal[name], period, START)
+                _, moved = cycle_means(stepped["time"], stepped[name], period, START)
+                count = min(reference.size, moved.size)
+                _settling(time_constants, name, centres[:count], moved[:count] - reference[:count])
+    return time_constants
+
+
+def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
+    """Frequency (Hz) and tail (A) at -10 %, 0 and +10 % a point, read five time constants after START.
+
+    Every run starts with its own tail, so the step is in place from the operating point and only the
+    build-up of the oscillation moves. The wait is five time constants of the slowest quantity that
+    differs between a stepped run and its nominal run. When the record is too short for that, the
+    runs are repeated longer. Returns minus, nominal, plus, tails (points x 3), the nominal run's peak
+    above VDD and half swing (points x 2), the time constants and the measuring start.
     """
     stop = STEADY_STOP
     for attempt in range(2):
         jobs = _steady_jobs(corner, Path(folder) / f"run{attempt}", band, vctrl_values, trim, step_a, stop)
-        ngspice.run_all([(run, text, ()) for run, text, _, _ in jobs], workers=min(WORKERS, len(jobs)))
-        tables = [_table(run, stop) for run, _, _, _ in jobs]
-        bins = np.arange(START, stop - STEADY_BIN / 2, STEADY_BIN)
-        taus = []
-        for index in range(len(vctrl_values)):
-            binned = [np.array([measure.frequency(table["time"], table["outp"] - table["outn"], 0.0, start,
-                                                  start + STEADY_BIN) for start in bins])
-                      for table in tables[3 * index:3 * index + 3]]
-            for stepped in (binned[0], binned[2]):
-                taus.append(tuning.time_constant(bins + STEADY_BIN / 2, stepped / binned[1] - 1.0, START, still=2e-6))
-        tau = max(taus)
-        start = START + SETTLE_TAUS * tau
+        _spice_all([(run, text) for run, text, _, _ in jobs])
+        tables = [_table(run, stop, probes=True) for run, _, _, _ in jobs]
+        time_constants = steady_settling(tables, len(vctrl_values))
+        slowest = max(time_constants.values())
+        start = START + SETTLE_TAUS * slowest
         if stop - MEASURE >= start:
             break
-        stop = start + MEASURE
+        stop = start + MEASURE if np.isfinite(slowest) else 2 * stop
     else:
-        raise BenchError(f"tail steps not settled: {SETTLE_TAUS} x {tau * 1e9:.2f} ns after {START * 1e9:.0f} ns")
-    rows = [_read(table, [(stop - MEASURE, stop)])[0] for table in tables]
+        raise BenchError(f"tail steps not settled: {SETTLE_TAUS} x {slowest * 1e9:.2f} ns after {START * 1e9:.0f} ns "
+                         f"in {stop * 1e9:.1f} ns")
+    rows = [_read(table, [(stop - MEASURE, stop)], corner.vdd)[0] for table in tables]
     minus, nominal, plus = (np.array([rows[3 * index + k][0] for index in range(len(vctrl_values))])
                             for k in range(3))
     tails = np.array([[rows[3 * index + k][3] for k in range(3)] for index in range(len(vctrl_values))])
-    amplitudes = np.array([rows[3 * index + 1][1] for index in range(len(vctrl_values))])
-    return minus, nominal, plus, tails, amplitudes, tau, stop - MEASURE
+    amplitudes = np.array([[rows[3 * index + 1][k] for k in (4, 1)] for index in range(len(vctrl_values))])
+    return minus, nominal, plus, tails, amplitudes, time_constants, stop - MEASURE
 
 
 def operating_point(corner, folder):
     """Bias currents (A), tail (A), VCEN and VB at the middle trim code, from one operating point."""
     wanted = tuple(f"ib_{name}" for name in BIAS_OUTPUTS) + ("tail", "vcen_op", "vb_op")
-    values = ngspice.run(Path(folder) / "op", deck(corner, CENTRE_BAND, [(0.0, 0.9)], [(0.0, 0.0)], 0, 1), wanted)
+    values = _spice(Path(folder) / "op", deck(corner, CENTRE_BAND, [(0.0, 0.9)], [(0.0, 0.0)], 0, 1), wanted)
     if not all(values[f"ib_{name}"] > 1e-6 for name in BIAS_OUTPUTS) or not values["tail"] > 1e-4:
         raise BenchError(f"bias currents out of range: {values}")
     return values
@@ -285,10 +334,10 @@ def read_trim(corner, folder, band, vctrl, code, temperature=None, clock=False):
     text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], stop, TRIM_STEPS, code, clock=clock,
                 temperature=temperature, aclk_at=ACLK_AT)
     run = Path(folder) / f"trial{code:02d}"
-    ngspice.run(run, text)
+    _spice(run, text)
     table = _table(run, stop, clock=clock, comparators=True)
-    frequency, amplitude, _, tail = _read(table, [(ACLK_AT - TRIM_MEASURE, ACLK_AT)])[0]
-    reading = {"amplitude_v": amplitude, "frequency_hz": frequency, "tail_a": tail,
+    frequency, swing, _, tail, peak = _read(table, [(ACLK_AT - TRIM_MEASURE, ACLK_AT)], corner.vdd)[0]
+    reading = {"amplitude_v": peak, "swing_v": swing, "frequency_hz": frequency, "tail_a": tail,
                **comparator_levels(table, ACLK_AT + ACLK_HIGH + 1e-9, corner.vdd)}
     if clock:
         reading["table"] = table
@@ -342,24 +391,30 @@ XWD3 wdiv wdiv vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XWD4 wbuf wbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"""
 
 
-def _window_run(corner, folder, levels, amplitude_v):
-    text, edges = window_bench.window_deck(corner, levels, amplitude_v, F_TARGET)
+def _window_run(corner, folder, levels, amplitude_v, settle=FINE_SETTLE):
+    text, edges = window_bench.window_deck(corner, levels, amplitude_v, F_TARGET, settle=settle)
     lines = text.splitlines()
     ideal = [index for index, line in enumerate(lines) if line.split()[:3] == ["IIB", "vdd", "ib"]]
     if len(ideal) != 1:
         raise BenchError("window deck has no single ideal IB source to replace with pll_bias")
     lines[ideal[0]] = WINDOW_BIAS
-    ngspice.run(folder, "\n".join(lines) + "\n", wanted=("window_done",))
+    _spice(folder, "\n".join(lines) + "\n", wanted=("window_done",))
     table = ngspice.read_table(Path(folder) / "window.txt", ("vctrl",) + window_bench.OUTPUTS + ("vb", "vcen"))
     vctrl, bits = window_bench._decide(table, edges, corner.vdd)
     settled = table["time"] >= edges[0]
     return vctrl, bits, float(np.mean(table["vb"][settled])), float(np.mean(table["vcen"][settled]))
 
 
-def _window(corner, folder, amplitude_v):
-    """Window thresholds of pll_window at the corner, fed by pll_bias, at a tank amplitude."""
+def _window(corner, folder, amplitude_v, centre=None):
+    """Window thresholds of pll_window at the corner, fed by pll_bias, at a tank amplitude.
+
+    With centre given, the coarse sweep covers only WINDOW_SPAN either side of it.
+    """
     folder = Path(folder) / "window"
-    vctrl, bits, vb, vcen = _window_run(corner, folder / "coarse", window_bench.coarse_levels(corner.vdd), amplitude_v)
+    coarse = window_bench.coarse_levels(corner.vdd)
+    if centre is not None:
+        coarse = coarse[np.abs(coarse - centre) <= WINDOW_SPAN + 1e-9]
+    vctrl, bits, vb, vcen = _window_run(corner, folder / "coarse", coarse, amplitude_v, COARSE_SETTLE)
     levels = window_bench.fine_levels(window_bench._flips(vctrl, bits), corner.vdd)
     if levels.size:
         fine_vctrl, fine_bits, _, _ = _window_run(corner, folder / "fine", levels, amplitude_v)
@@ -377,7 +432,7 @@ def _window(corner, folder, amplitude_v):
 
 
 # ============================================================================
-# Settling probe
+# Settling of the steady runs
 # ============================================================================
 
 def cycle_means(time, value, period, start):
@@ -390,26 +445,6 @@ def cycle_means(time, value, period, start):
     grid = np.linspace(start, edges[-1], 32 * count + 1)
     sampled = np.interp(grid, time, value).reshape(-1)[:-1].reshape(count, 32)
     return edges[:-1] + period / 2, sampled.mean(axis=1)
-
-
-def probe_settling(corner, folder, band, vctrl, code, step_a):
-    """Time constant (s) of every probed node and of the frequency after a +10 % tail step."""
-    stop = PROBE_STEP_AT + PROBE_AFTER
-    tail = [(0.0, 0.0), (PROBE_STEP_AT, 0.0), (PROBE_STEP_AT + 100e-12, step_a)]
-    run = Path(folder) / "probe"
-    ngspice.run(run, deck(corner, band, [(0.0, vctrl)], tail, stop, PROBE_STEPS, code, probes=True))
-    table = _table(run, stop, probes=True)
-    time = table["time"]
-    period = 1.0 / measure.frequency(time, table["outp"] - table["outn"], 0.0, PROBE_STEP_AT - 3e-9, PROBE_STEP_AT)
-    start = PROBE_STEP_AT + PROBE_SKIP
-    taus = {}
-    for name in PROBES:
-        centres, means = cycle_means(time, table[name], period, start)
-        try:
-            taus[name] = tuning.time_constant(centres, means, start, still=1e-4)
-        except tuning.TuningError:
-            taus[name] = float("inf")
-    return taus
 
 
 def tuning_curve(corner, folder, band, vctrl_values, steps_per_cycle=200):
@@ -520,19 +555,14 @@ def bench(corner, folder):
     figures.update(**{f"ib_{name}_ua": 1e6 * bias[f"ib_{name}"] for name in BIAS_OUTPUTS})
     figures.update(vcen_op_v=bias["vcen_op"])
 
-    # The window runs alone for minutes, so it takes one worker from the start, read at the target
-    # amplitude that the trim holds within its band.
-    global WORKERS
+    # window thresholds in the background, at the target amplitude that the trim holds
     background = ThreadPoolExecutor(max_workers=1)
-    pending_window = background.submit(_window, corner, folder, tuning.amplitude_target(corner.vdd))
-    WORKERS = max(1, WORKERS - 1)
+    pending_window = background.submit(_window, corner, folder, tuning.amplitude_target(corner.vdd),
+                                       bias["vcen_op"])
 
     # trim at the centre band with VCTRL preset to VCEN
     centre_code, centre_readings = search_trim(corner, folder / "trim_centre", CENTRE_BAND, bias["vcen_op"])
-    codes = sorted(centre_readings)
-    figures.update(trim_centre_code=centre_code,
-                   amp_per_unit_mv=1e3 * tuning.amplitude_per_unit(
-                       codes, [centre_readings[code]["amplitude_v"] for code in codes]))
+    figures.update(trim_centre_code=centre_code)
 
     # every band at both ends at the centre code, code 0 also at VDD, and the centre band's shape
     jobs = [_band_job(corner, folder / "bands", band,
@@ -580,32 +610,37 @@ def bench(corner, folder):
     lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, lock_guess)
     figures.update(lock_band=lock_band, trim_lock_code=lock_code)
 
+    # one LSB at the lock band, read beside the window and the steady runs
+    neighbour = lock_code + 1 if lock_code < CODES - 1 else lock_code - 1
+    if neighbour not in lock_readings:
+        lock_readings[neighbour] = background.submit(read_trim, corner, folder / "trim_lock", lock_band, lock_guess,
+                                                     neighbour)
+
     # window thresholds, read at the target amplitude
     window = pending_window.result()
-    background.shutdown()
-    WORKERS += 1
     vcen, edge_low, edge_high = window["vcen_v"], window["edge_low_v"], window["edge_high_v"]
     if not edge_low < vcen < edge_high:
         raise BenchError(f"window out of order: {edge_low:.3f}, {vcen:.3f}, {edge_high:.3f} V")
     figures.update(vb_v=window["vb_v"], vcen_v=vcen, edge_low_v=edge_low, edge_high_v=edge_high,
                    window_lo_v=edge_low, window_hi_v=edge_high, window_table_errors=window["table_errors"])
 
-    # time constants of the nodes that move after a tail step inside one run
-    step_a = TAIL_SHARE * bias["ib_vco"]
-    taus = probe_settling(corner, folder, lock_band, vcen, lock_code, step_a)
-    for name, tau in taus.items():
-        if np.isfinite(tau):
-            figures[f"tau_{name}_ns"] = 1e9 * tau
-        else:
-            print(f"# {name} does not settle within {PROBE_AFTER * 1e9:.0f} ns of a tail step", flush=True)
-    slowest = max(taus, key=taus.get)
-    print(f"# slowest node after a tail step in one run: {slowest}", flush=True)
-
     # AM-FM from steady runs at -10 %, 0 and +10 % of the tail, at the lock code
+    step_a = TAIL_SHARE * bias["ib_vco"]
     points = np.array([edge_low, vcen, edge_high])
-    minus, nominal, plus, tails, amplitudes, tau, start = steady_tail_steps(
+    minus, nominal, plus, tails, amplitudes, time_constants, start = steady_tail_steps(
         corner, folder / "amfm", lock_band, points, lock_code, step_a)
-    figures.update(tau_steady_ns=1e9 * tau, settle_wait_ns=1e9 * (start - START), measure_start_ns=1e9 * start)
+    for name, tau in time_constants.items():
+        figures[f"tau_{name}_ns"] = 1e9 * tau
+    print(f"# slowest after a tail step: {max(time_constants, key=time_constants.get)}", flush=True)
+    figures.update(steady_steps_per_cycle=STEADY_STEPS, trap_slow_pct=100 * (2 * np.pi / STEADY_STEPS) ** 2 / 12,
+                   settle_wait_ns=1e9 * (start - START), measure_start_ns=1e9 * start)
+
+    # amplitude per LSB at the lock band
+    if not isinstance(lock_readings[neighbour], dict):
+        lock_readings[neighbour] = lock_readings[neighbour].result()
+    background.shutdown()
+    unit = abs(lock_readings[neighbour]["amplitude_v"] - lock_readings[lock_code]["amplitude_v"])
+    figures.update(amp_per_unit_mv=1e3 * unit, amp_per_unit_pct=100.0 * unit / lock_readings[lock_code]["amplitude_v"])
     for name, curve in (("f_minus", minus), ("f_nominal", nominal), ("f_plus", plus)):
         print(f"# {name}_ghz at " + " ".join(f"{v:.3f}:{f / 1e9:.5f}" for v, f in zip(points, curve)))
     tail = float(tails[1, 1])
@@ -622,9 +657,11 @@ def bench(corner, folder):
     except tuning.TuningError:
         lock_vctrl = float("nan")
     inside = bool(np.isfinite(lock_vctrl))
-    amplitude = _at(points, amplitudes, lock_vctrl if inside else vcen)
+    amplitude = _at(points, amplitudes[:, 0], lock_vctrl if inside else vcen)
+    swing = _at(points, amplitudes[:, 1], lock_vctrl if inside else vcen)
     figures.update(amplitude_lock_v=amplitude, amplitude_v=amplitude,
-                   amplitude_error_pct=100.0 * (amplitude / target - 1.0), lock_in_window=float(inside))
+                   amplitude_error_pct=100.0 * (amplitude / target - 1.0), swing_lock_v=swing,
+                   swing_error_pct=100.0 * (swing / target - 1.0), lock_in_window=float(inside))
     if inside:
         figures["lock_vctrl_v"] = lock_vctrl
 

@@ -122,7 +122,7 @@ def fine_levels(points, vdd):
     return np.round(np.array(levels), 6)
 
 
-def window_deck(corner, levels, amplitude_v, frequency_hz, steps_per_cycle=STEPS_PER_CYCLE):
+def window_deck(corner, levels, amplitude_v, frequency_hz, steps_per_cycle=STEPS_PER_CYCLE, settle=SETTLE):
     """Deck holding each VCTRL level for one clock period, decided at the period's rising edge."""
     if not (0 < amplitude_v < 1 and 1e9 < frequency_hz < 1e10):
         raise ValueError(f"amplitude {amplitude_v} V or frequency {frequency_hz} Hz out of range")
@@ -130,7 +130,7 @@ def window_deck(corner, levels, amplitude_v, frequency_hz, steps_per_cycle=STEPS
     if levels.ndim != 1 or levels.size == 0:
         raise ValueError("no VCTRL levels")
     vdd = corner.vdd
-    first = CLOCK_DELAY + int(np.ceil(SETTLE / CLOCK_PERIOD)) * CLOCK_PERIOD
+    first = CLOCK_DELAY + int(np.ceil(settle / CLOCK_PERIOD)) * CLOCK_PERIOD
     edges = first + CLOCK_PERIOD * np.arange(levels.size)
     end = edges[-1] + CLOCK_PERIOD
 

@@ -124,20 +124,43 @@ def test_time_constant_of_a_garbled_record_raises(value):
         tuning.time_constant(TIME, value, 0.0)
 
 
+def steady_run(change, tau_frequency, node_move, tau_node, stop=40e-9, frequency=4e9):
+    """Records of one steady run whose frequency and gate node settle first-order from START."""
+    time = np.linspace(0, stop, int(stop * frequency * 100) + 1)
+    after = np.clip(time - vco_bench.START, 0, None)
+    rise = lambda tau: 1 - np.exp(-after / tau)
+    phase = 2 * np.pi * frequency * (time + change * (after - tau_frequency * rise(tau_frequency)))
+    table = {"time": time, "outp": 0.38 * np.sin(phase), "outn": -0.38 * np.sin(phase),
+             "vctrl": np.full(time.size, 0.9), "ivdd": np.full(time.size, -2e-3)}
+    for name in vco_bench.PROBES:
+        table[name] = np.full(time.size, 0.7)
+    table["gate"] = 0.7 + node_move * rise(tau_node) + 0.02 * np.sin(phase)
+    return table
+
+
 def test_slow_node_under_reads_a_step_that_the_settled_reading_gets_right():
-    tau, step_at, change = 3.5e-9, 10e-9, 4e-4
-    time = np.linspace(0, 60e-9, 6001)
-    response = np.where(time < step_at, 0.0, change * (1 - np.exp(-(time - step_at) / tau)))
-    quick = tuning.settled_change(time, response, step_at, 6e-9 - 2.5e-9, 2.5e-9)
-    assert quick < 0.85 * change
-    measured = tuning.time_constant(time, response, step_at)
-    settled = tuning.settled_change(time, response, step_at, 5 * measured, 2.5e-9)
-    assert settled == pytest.approx(change, rel=0.01)
+    change, tau = 5e-4, 3.5e-9
+    nominal = steady_run(0.0, tau, 0.0, tau)
+    minus, plus = (steady_run(sign * change, tau, sign * 3e-3, 1.5 * tau) for sign in (-1, 1))
+    time_constants = vco_bench.steady_settling([minus, nominal, plus], 1)
+    assert time_constants["frequency"] == pytest.approx(tau, rel=0.05)
+    assert time_constants["gate"] == pytest.approx(1.5 * tau, rel=0.05)
+    assert time_constants["mirror"] == 0.0
+
+    def reading(start):
+        window = [(start, start + vco_bench.MEASURE)]
+        return vco_bench._read(plus, window)[0][0] / vco_bench._read(nominal, window)[0][0] - 1
+
+    early = reading(6e-9)
+    settled = reading(vco_bench.START + vco_bench.SETTLE_TAUS * max(time_constants.values()))
+    assert early < 0.8 * change
+    assert settled == pytest.approx(change, rel=0.02)
 
 
-def test_settled_change_outside_the_record_raises():
-    with pytest.raises(tuning.TuningError):
-        tuning.settled_change(TIME, TIME, 39e-9, 5e-9, 2.5e-9)
+def test_a_step_that_never_settles_has_no_finite_time_constant():
+    nominal = steady_run(0.0, 1e-9, 0.0, 1e-9)
+    stepped = steady_run(5e-4, 200e-9, 0.0, 1e-9)
+    assert vco_bench.steady_settling([stepped, nominal, stepped], 1)["frequency"] == float("inf")
 
 
 def test_cycle_means_remove_the_carrier():
@@ -155,7 +178,7 @@ def test_cycle_means_remove_the_carrier():
 
 def test_window_deck_without_an_ideal_reference_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(vco_bench.window_bench, "window_deck",
-                        lambda corner, levels, amplitude, frequency: ("* window\nXDUT vdd vss pll_window\n.end\n",
+                        lambda corner, levels, amplitude, frequency, **options: ("* window\nXDUT vdd vss pll_window\n.end\n",
                                                                       np.array([1e-6])))
     with pytest.raises(vco_bench.BenchError):
         vco_bench._window_run(None, tmp_path, [0.8], 0.38)
