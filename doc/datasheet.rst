@@ -155,23 +155,31 @@ missed is on the pending list (section 9) with its reason.
 5. Oscillator
 =============
 
-The oscillator bench (``python3 -m model.vco_bench``) measures every band at
-both ends of the control range in one transient per band, at a fixed step
-of 100 a VCO cycle, with the real bias, window, dividers and output buffer
-on the tank. The band edges are reported at that step. Frequencies that a
-row compares at the 0.05 % level are taken at 200 steps a cycle, because
-trap integration at 50 steps runs a 4 GHz tank about 0.13 % slow.
+The oscillator bench (``python3 -m model.vco_bench``) runs the tank with the
+real bias, window, dividers and output buffer on it, and every current is
+taken from pll_bias at the corner. The tail is first trimmed as the logic
+trims it, by successive approximation from the MSB on AMP_HI and AMP_LO of
+the transistor pll_window, at band 16 with VCTRL at VCEN. Every band is then
+measured at both ends of the control range in one transient per band, at 50
+steps a VCO cycle, where trap integration runs a 4 GHz tank about 0.13 %
+slow. The lock band is the band whose 4.000 GHz point lies nearest VCEN, and
+the trim is searched again there. The amplitude is the peak of OUTP above
+VDD, which is what the window's detector sees.
 
-The AM-to-FM row is measured on the band that locks nearest the window
-centre. At each of seven control points around the window, one transient
-steps the tail reference by -10 % and +10 % between nominal segments, so
-the three tail currents share one time-step history. The loads' bias nodes
-pull the frequency by about 0.03 % over the first 15 ns, so each step is
-referred to the mean of the nominal segments around it. The crossing of the
-three tuning curves is where the +10 % and -10 % curves meet. The window
-thresholds are read from pll_window alone, driven at the measured tank
+The AM-to-FM row is measured at the lock band and code, at the lower window
+edge, at VCEN and at the upper edge. Each point has three steady runs with
+the tail reference at -10 %, 0 and +10 % of the tail from the operating
+point on, so that no step falls inside a run. A run is read five time
+constants after the oscillation has built up, taking the slowest difference
+between a stepped and the nominal run among the frequency, the varactor
+gates, VB, the tail mirror and the bias nodes of div2 and the output buffer.
+The runs are repeated longer when the record is too short for that. They use
+50 steps a cycle, because the frequency ratio that the row judges moved by
+under 0.0001 % against 200 steps at tt. The crossing of the three tuning
+curves is where the +10 % and -10 % curves meet. The window thresholds are
+read from pll_window alone, fed from pll_bias and driven at the target
 amplitude, and the divider range from div2 and div16 alone, driven at the
-same amplitude.
+lower of the amplitudes at lock and at the top of the bank.
 
 The plots of this datasheet are written by ``doc/plots/make_plots.py`` from
 the run folders of the CI run of commit 60bfa66. The tuning curves around

@@ -240,3 +240,42 @@ Band edges cost more than the budget
    shared machine, so the 32 band runs alone used the whole 300 CPU-seconds
    of the bench. Band edges are now taken at 50 steps a cycle, where trap
    reads the tank about 0.13 % slow, and the step is printed with them.
+
+Amplitude step read at the centre band
+   The search at the centre band can end at its first trial, and at tt it
+   did (code 16 inside the band). The slope over the trials then had one
+   code and the bench stopped. The step is now read at the lock band, where
+   it matters, from the lock code and its neighbour.
+
+Bench and comparators read different amplitudes
+   At tt, band 14, code 16, half the swing of OUTP was 0.4035 V (6.7 % over
+   the target) while AMP_HI stayed low. The tank is not symmetric about VDD.
+   It peaked 0.391 V above VDD and fell 0.416 V below it, and the detector
+   sees only the peak, which is 3.4 % over the target and inside the band.
+   The bench now takes the amplitude as the peak above VDD, the A of the
+   tank's VDD + A, and prints the half swing beside it (swing_lock_v).
+
+Window sweeps took a quarter of the bench
+   The coarse window run alone took 252 CPU-seconds at tt, most of it a
+   1 us settle and 51 levels of 2.5 s each. The coarse sweep now covers
+   0.2 V either side of VCEN from the operating point and settles 0.1 us,
+   which gave the same coarse flips at tt as 1 us. The fine sweep settles
+   0.3 us. A 0.15 us settle read the lower edge 2 mV (one fine step) above
+   the 1 us figure and the other two flips the same.
+
+Steady runs shorter than the slowest node
+   At tt, on the lower window edge, the frequency difference between a
+   stepped and a nominal run settled with 0.84 ns, but the differences of
+   div2's bias node (3.2 ns), the varactor gates (2.6 ns) and VB (2.5 ns)
+   settled more slowly. A 14 ns run was therefore too short for five time
+   constants of the slowest node. The wait now covers every recorded node
+   as well as the frequency, the first record is 24 ns, and the runs are
+   repeated longer when that is still too short.
+
+Steady runs at 200 steps a cycle
+   Nine steady runs of 24 ns at 200 steps a cycle would have cost about
+   570 CPU-seconds. At 50 steps a cycle the same point at tt gave -0.04463
+   and +0.02591 % for the two steps against -0.04461 and +0.02597 % at 200
+   steps, while the frequency itself read 0.114 % slow, as the band runs
+   do. The steady runs now use 50 steps, and the bench prints the trap
+   integration's estimate of the slowing (trap_slow_pct).

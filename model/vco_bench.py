@@ -53,10 +53,14 @@ ACLK_AT        = 20e-9
 ACLK_HIGH      = 10e-9
 TAIL_SHARE     = 0.10
 SETTLE_TAUS    = 5
-STEADY_STOP    = 24e-9
+STEADY_STOP    = 26e-9
 STEADY_BIN     = 1e-9
-FREQUENCY_STILL = 2e-6
 NODE_STILL     = 1e-4
+
+# The frequency difference between two runs keeps creeping by about 2e-5 over 40 ns, far slower
+# than any recorded node. A fitted move below 5e-5, a tenth of the AM-FM limit, is not waited for,
+# and the creep over each record is printed instead (freq_drift_pct).
+FREQUENCY_STILL = 5e-5
 
 # Nodes that can move after a tail step, recorded in the steady runs for their time constants
 PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "xdiv2.gp", "outbuf_bias": "xbuf.ap"}
@@ -258,9 +262,10 @@ def steady_settling(tables, points):
     """Time constant (s) of every quantity that differs between a stepped run and its nominal run.
 
     The frequency is compared in 1 ns bins and each probed node over whole periods, from START. A
-    quantity that does not settle within the record is given an infinite time constant.
+    quantity that does not settle within the record is given an infinite time constant. Also returns the
+    largest change of a frequency difference from its first three bins to its last three.
     """
-    time_constants = {}
+    time_constants, drift = {}, 0.0
     for index in range(points):
         minus, nominal, plus = tables[3 * index:3 * index + 3]
         time = nominal["time"]
@@ -271,13 +276,15 @@ def steady_settling(tables, points):
                   for table in (minus, nominal, plus)]
         period = 1.0 / float(np.mean(binned[1][-2:]))
         for stepped, frequency in ((minus, binned[0]), (plus, binned[2])):
-            _settling(time_constants, "frequency", bins + STEADY_BIN / 2, frequency / binned[1] - 1.0)
+            difference = frequency / binned[1] - 1.0
+            _settling(time_constants, "frequency", bins + STEADY_BIN / 2, difference)
+            drift = max(drift, abs(float(np.mean(difference[-3:]) - np.mean(difference[:3]))))
             for name in PROBES:
                 centres, reference = cycle_means(time, nominal[name], period, START)
                 _, moved = cycle_means(stepped["time"], stepped[name], period, START)
                 count = min(reference.size, moved.size)
                 _settling(time_constants, name, centres[:count], moved[:count] - reference[:count])
-    return time_constants
+    return time_constants, drift
 
 
 def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
@@ -294,7 +301,7 @@ def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
         jobs = _steady_jobs(corner, Path(folder) / f"run{attempt}", band, vctrl_values, trim, step_a, stop)
         _spice_all([(run, text) for run, text, _, _ in jobs])
         tables = [_table(run, stop, probes=True) for run, _, _, _ in jobs]
-        time_constants = steady_settling(tables, len(vctrl_values))
+        time_constants, drift = steady_settling(tables, len(vctrl_values))
         slowest = max(time_constants.values())
         start = START + SETTLE_TAUS * slowest
         if stop - MEASURE >= start:
@@ -308,7 +315,7 @@ def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
                             for k in range(3))
     tails = np.array([[rows[3 * index + k][3] for k in range(3)] for index in range(len(vctrl_values))])
     amplitudes = np.array([[rows[3 * index + 1][k] for k in (4, 1)] for index in range(len(vctrl_values))])
-    return minus, nominal, plus, tails, amplitudes, time_constants, stop - MEASURE
+    return minus, nominal, plus, tails, amplitudes, time_constants, drift, stop - MEASURE
 
 
 def operating_point(corner, folder):
@@ -627,13 +634,13 @@ def bench(corner, folder):
     # AM-FM from steady runs at -10 %, 0 and +10 % of the tail, at the lock code
     step_a = TAIL_SHARE * bias["ib_vco"]
     points = np.array([edge_low, vcen, edge_high])
-    minus, nominal, plus, tails, amplitudes, time_constants, start = steady_tail_steps(
+    minus, nominal, plus, tails, amplitudes, time_constants, drift, start = steady_tail_steps(
         corner, folder / "amfm", lock_band, points, lock_code, step_a)
     for name, tau in time_constants.items():
         figures[f"tau_{name}_ns"] = 1e9 * tau
     print(f"# slowest after a tail step: {max(time_constants, key=time_constants.get)}", flush=True)
     figures.update(steady_steps_per_cycle=STEADY_STEPS, trap_slow_pct=100 * (2 * np.pi / STEADY_STEPS) ** 2 / 12,
-                   settle_wait_ns=1e9 * (start - START), measure_start_ns=1e9 * start)
+                   settle_wait_ns=1e9 * (start - START), measure_start_ns=1e9 * start, freq_drift_pct=100 * drift)
 
     # amplitude per LSB at the lock band
     if not isinstance(lock_readings[neighbour], dict):

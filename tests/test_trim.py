@@ -142,10 +142,11 @@ def test_slow_node_under_reads_a_step_that_the_settled_reading_gets_right():
     change, tau = 5e-4, 3.5e-9
     nominal = steady_run(0.0, tau, 0.0, tau)
     minus, plus = (steady_run(sign * change, tau, sign * 3e-3, 1.5 * tau) for sign in (-1, 1))
-    time_constants = vco_bench.steady_settling([minus, nominal, plus], 1)
+    time_constants, drift = vco_bench.steady_settling([minus, nominal, plus], 1)
     assert time_constants["frequency"] == pytest.approx(tau, rel=0.05)
     assert time_constants["gate"] == pytest.approx(1.5 * tau, rel=0.05)
     assert time_constants["mirror"] == 0.0
+    assert 0.5 * change < drift < change
 
     def reading(start):
         window = [(start, start + vco_bench.MEASURE)]
@@ -160,7 +161,7 @@ def test_slow_node_under_reads_a_step_that_the_settled_reading_gets_right():
 def test_a_step_that_never_settles_has_no_finite_time_constant():
     nominal = steady_run(0.0, 1e-9, 0.0, 1e-9)
     stepped = steady_run(5e-4, 200e-9, 0.0, 1e-9)
-    assert vco_bench.steady_settling([stepped, nominal, stepped], 1)["frequency"] == float("inf")
+    assert vco_bench.steady_settling([stepped, nominal, stepped], 1)[0]["frequency"] == float("inf")
 
 
 def test_cycle_means_remove_the_carrier():
