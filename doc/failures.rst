@@ -279,3 +279,12 @@ Steady runs at 200 steps a cycle
    steps, while the frequency itself read 0.114 % slow, as the band runs
    do. The steady runs now use 50 steps, and the bench prints the trap
    integration's estimate of the slowing (trap_slow_pct).
+
+Frequency difference still creeping at the end of the record
+   At tt the 24 ns steady runs were repeated at 48 ns and then stopped,
+   because the frequency differences kept creeping by up to 0.003 % with a
+   fitted time constant of 87 ns, long after every recorded node had
+   settled (3.2 ns at most). Five such time constants do not fit in any
+   budget. A fitted move under 0.005 %, a tenth of the AM-to-FM limit, is
+   now not waited for, and the creep over each record is printed
+   (freq_drift_pct). The node behind it has not been found yet.
