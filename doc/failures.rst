@@ -288,3 +288,11 @@ Frequency difference still creeping at the end of the record
    budget. A fitted move under 0.005 %, a tenth of the AM-to-FM limit, is
    now not waited for, and the creep over each record is printed
    (freq_drift_pct). The node behind it has not been found yet.
+
+Other temperature ignored by the drift bench
+   The drift bench set the other end of the temperature range with an
+   .options temp line in the deck, but the corner's header holds a .temp
+   line, which wins. At ss the trim found at "-40 C" and the one held at
+   125 C gave the same 0.3685 V to the last digit. The deck now includes a
+   copy of the header with its .temp line replaced, and stops when the
+   header has no single .temp line.

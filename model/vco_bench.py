@@ -2,6 +2,7 @@
 # vco_bench.py    oscillator bench: trim, bands, AM-FM, window, divider
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import json
 import os
 import resource
@@ -126,7 +127,6 @@ let vcen_op = v(vcen)
 let vb_op = v(vb)
 print {names} tail vcen_op vb_op"""
     body = f"""
-{f".options temp={temperature}" if temperature is not None else ""}
 
 * supplies and held controls
 VDD    VDD    0       {vdd}
@@ -181,7 +181,27 @@ set wr_singlescale
 {analysis}
 .endc
 """
+    if temperature is not None:
+        corner = header_at(corner, temperature)
     return ngspice.deck(f"oscillator bench, band {band}, trim {trim}", corner, body, includes=LEVELS)
+
+
+def header_at(corner, temperature):
+    """The corner with its header copied beside the runs and its .temp line set to temperature.
+
+    The header's .temp line wins over an .options temp in the deck, so the line itself is replaced.
+    """
+    lines = Path(corner.header).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".temp"]]
+    if len(found) != 1:
+        raise BenchError(f"{corner.header}: no single .temp line to replace")
+    lines[found[0]] = f".temp {temperature:g}"
+    path = (Path(corner.folder) / f"header_{temperature:g}c.spice").resolve()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    scratch = path.with_suffix(f".{threading.get_ident()}")
+    scratch.write_text("\n".join(lines) + "\n")
+    os.replace(scratch, path)
+    return dataclasses.replace(corner, header=path)
 
 
 def _table(folder, stop, probes=False, clock=False, comparators=False):

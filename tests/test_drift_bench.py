@@ -2,10 +2,12 @@
 # test_drift_bench.py    band pick and output clock check of the drift bench
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import drift_bench
+from model import drift_bench, ngspice, vco_bench
 
 VDD = 1.71
 F = 4e9
@@ -63,3 +65,30 @@ def test_bad_clock_fails(clkp, clkn):
 def test_garbled_clock_record_raises(clkp, vdd):
     with pytest.raises(drift_bench.BenchError):
         drift_bench.clock_quality(TIME, clkp, square(TIME, 0.5, phase=0.5), vdd, F, 1e-9)
+
+
+# ============================================================================
+# Temperature of the other end
+# ============================================================================
+
+def header_corner(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    return ngspice.Corner(name="ss", process="ss", vdd=1.71, temp=125, res="high", cap="high", header=header,
+                          netlist=header, folder=tmp_path / "runs")
+
+
+def test_other_temperature_replaces_the_header_line(tmp_path):
+    corner = header_corner(tmp_path, "* ss\n.option seed=1\n.temp 125\n.param vdd=1.71\n")
+    text = vco_bench.deck(corner, 3, [(0.0, 0.9)], [(0.0, 0.0)], 1e-9, 40, temperature=-40.0)
+    header = Path(text.splitlines()[1].split()[1])
+    assert header != corner.header
+    assert ".temp -40" in header.read_text().splitlines()
+    assert ".temp 125" not in header.read_text()
+    assert "temp=" not in text
+
+
+@pytest.mark.parametrize("text", ["* ss\n.param vdd=1.71\n", "* ss\n.temp 125\n.temp 27\n"])
+def test_header_without_a_single_temperature_line_raises(tmp_path, text):
+    with pytest.raises(vco_bench.BenchError):
+        vco_bench.deck(header_corner(tmp_path, text), 3, [(0.0, 0.9)], [(0.0, 0.0)], 1e-9, 40, temperature=-40.0)
