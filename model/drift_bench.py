@@ -95,6 +95,7 @@ def bench(corner, folder):
     frozen = vco_bench.read_trim(corner, folder / "frozen", band, vcen, code, clock=True)
     high, low = vco_bench.comparator_flags(frozen, corner.vdd)
     figures.update(trim_code=code, other_amplitude_v=readings[code]["amplitude_v"],
+                   other_tail_ma=1e3 * readings[code]["tail_a"],
                    amplitude_v=frozen["amplitude_v"], tail_ma=1e3 * frozen["tail_a"],
                    amplitude_error_pct=100 * (frozen["amplitude_v"] / tuning.amplitude_target(corner.vdd) - 1),
                    amp_hi=float(high), amp_lo=float(low), flagged=float(high or low))
