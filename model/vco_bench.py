@@ -59,9 +59,8 @@ STEADY_STOP    = 26e-9
 STEADY_BIN     = 1e-9
 NODE_STILL     = 1e-4
 
-# The frequency difference between two runs keeps creeping by about 2e-5 over 40 ns, far slower
-# than any recorded node. A fitted move below 5e-5, a tenth of the AM-FM limit, is not waited for,
-# and the creep over each record is printed instead (freq_drift_pct).
+# The frequency difference between two runs keeps creeping by 2e-5 to 3e-5 over 48 ns at tt, far
+# slower than any recorded node, so it is printed (freq_drift_pct) rather than waited for.
 FREQUENCY_STILL = 5e-5
 
 # Nodes that can move after a tail step, recorded in the steady runs for their time constants
@@ -312,9 +311,10 @@ def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
     """Frequency (Hz) and tail (A) at -10 %, 0 and +10 % a point, read five time constants after START.
 
     Every run starts with its own tail, so the step is in place from the operating point and only the
-    build-up of the oscillation moves. The wait is five time constants of the slowest quantity that
-    differs between a stepped run and its nominal run. When the record is too short for that, the
-    runs are repeated longer. Returns minus, nominal, plus, tails (points x 3), the nominal run's peak
+    build-up of the oscillation moves. The wait is five time constants of the slowest recorded node
+    whose value differs between a stepped run and its nominal run. When the record is too short for
+    that, the runs are repeated longer. The frequency difference is fitted and printed but not waited
+    for, because it keeps creeping far beyond any record. Returns minus, nominal, plus, tails (points x 3), the nominal run's peak
     above VDD and half swing (points x 2), the time constants and the measuring start.
     """
     stop = STEADY_STOP
@@ -323,7 +323,9 @@ def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
         _spice_all([(run, text) for run, text, _, _ in jobs])
         tables = [_table(run, stop, probes=True) for run, _, _, _ in jobs]
         time_constants, drift = steady_settling(tables, len(vctrl_values))
-        slowest = max(time_constants.values())
+        print(f"# steady runs of {stop * 1e9:.1f} ns: " + ", ".join(f"{name} {tau * 1e9:.3g} ns" for name, tau in
+                                                                   time_constants.items()), flush=True)
+        slowest = max(tau for name, tau in time_constants.items() if name != "frequency")
         start = START + SETTLE_TAUS * slowest
         if stop - MEASURE >= start:
             break
@@ -658,8 +660,12 @@ def bench(corner, folder):
     minus, nominal, plus, tails, amplitudes, time_constants, drift, start = steady_tail_steps(
         corner, folder / "amfm", lock_band, points, lock_code, step_a)
     for name, tau in time_constants.items():
-        figures[f"tau_{name}_ns"] = 1e9 * tau
-    print(f"# slowest after a tail step: {max(time_constants, key=time_constants.get)}", flush=True)
+        if np.isfinite(tau):
+            figures[f"tau_{name}_ns"] = 1e9 * tau
+        else:
+            print(f"# {name} difference does not settle within the record", flush=True)
+    nodes = {name: tau for name, tau in time_constants.items() if name != "frequency"}
+    print(f"# slowest node after a tail step: {max(nodes, key=nodes.get)}", flush=True)
     figures.update(steady_steps_per_cycle=STEADY_STEPS, trap_slow_pct=100 * (2 * np.pi / STEADY_STEPS) ** 2 / 12,
                    settle_wait_ns=1e9 * (start - START), measure_start_ns=1e9 * start, freq_drift_pct=100 * drift)
 
