@@ -285,9 +285,13 @@ Frequency difference still creeping at the end of the record
    because the frequency differences kept creeping by up to 0.003 % with a
    fitted time constant of 87 ns, long after every recorded node had
    settled (3.2 ns at most). Five such time constants do not fit in any
-   budget. A fitted move under 0.005 %, a tenth of the AM-to-FM limit, is
-   now not waited for, and the creep over each record is printed
-   (freq_drift_pct). The node behind it has not been found yet.
+   budget. A fitted move under 0.005 % was then let pass, but at ss the
+   bench stopped again after runs of 26 and 52 ns with one difference
+   fitted at 16.3 ns, and its log did not say which. The frequency
+   difference is now fitted and printed (tau_frequency_ns, freq_drift_pct)
+   but not waited for, the wait covers the recorded nodes, and every
+   attempt prints its time constants. The node behind the creep has not
+   been found yet.
 
 Other temperature ignored by the drift bench
    The drift bench set the other end of the temperature range with an
