@@ -171,9 +171,11 @@ edge, at VCEN and at the upper edge. Each point has three steady runs with
 the tail reference at -10 %, 0 and +10 % of the tail from the operating
 point on, so that no step falls inside a run. A run is read five time
 constants after the oscillation has built up, taking the slowest difference
-between a stepped and the nominal run among the frequency, the varactor
-gates, VB, the tail mirror and the bias nodes of div2 and the output buffer.
-The runs are repeated longer when the record is too short for that. They use
+between a stepped and the nominal run among the varactor gates, VB, the tail
+mirror and the bias nodes of div2 and the output buffer. The runs are
+repeated longer when the record is too short for that. The frequency
+difference keeps creeping long after these nodes have settled, and the
+creep over the record is printed (freq_drift_pct). The runs use
 50 steps a cycle, because the frequency ratio that the row judges moved by
 under 0.0001 % against 200 steps at tt. The crossing of the three tuning
 curves is where the +10 % and -10 % curves meet. The window thresholds are
