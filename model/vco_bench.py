@@ -724,9 +724,15 @@ def bench(corner, folder):
                             "frequency_hz": nominal.tolist()})
     (Path(corner.folder) / "logic_tables.json").write_text(json.dumps(tables, indent=1))
 
-    # crossing last, so that a missing one leaves the other figures printed
-    cross = tuning.crossing(points, minus, nominal, plus, vcen)
-    figures.update(crossing_v=cross, crossing_offset_mv=1e3 * (cross - vcen))
+    # Curves that do not cross in the window are a finding, which the am_fm row judges, not a crash.
+    try:
+        cross = tuning.crossing(points, minus, nominal, plus, vcen)
+    except tuning.TuningError as error:
+        cross = float("nan")
+        print(f"# {error}", flush=True)
+    figures["crossing_found"] = float(np.isfinite(cross))
+    if np.isfinite(cross):
+        figures.update(crossing_v=cross, crossing_offset_mv=1e3 * (cross - vcen))
 
     # tuning points for the datasheet plots
     curves = dict(bottom_v=bottom_v, top_v=top_v, bottom_hz=bottom, top_hz=top, shape_band=CENTRE_BAND,
