@@ -300,3 +300,20 @@ Other temperature ignored by the drift bench
    125 C gave the same 0.3685 V to the last digit. The deck now includes a
    copy of the header with its .temp line replaced, and stops when the
    header has no single .temp line.
+
+Tuning curves apart across the whole window at ss_cold
+   At ss_cold, with the trim at lock band 4 and code 30 (amplitude 1.8 %
+   under the target), the -10 % curve lay below the nominal one and the
+   +10 % curve above it over the whole window (0.651 to 0.807 V). The step
+   moved the frequency by -0.076 %, -0.038 % and -0.012 % at the lower
+   edge, VCEN and the upper edge, so the null lies just above the upper
+   edge and am_fm reads 0.076 %. The bench also stopped on the missing
+   crossing, so none of its rows was judged. A missing crossing is now
+   printed (crossing_found = 0) and the rows are judged. The am_fm miss
+   itself is not mended.
+
+Centre trim at its end code at ss_cold
+   The unit was sized for the lock band. At ss_cold band 16 still reads
+   0.294 V at code 31, 18 % under the target, so the search at the centre
+   band ends at the end code. The search at the lock band (band 4) then
+   lands inside the band at code 30.
