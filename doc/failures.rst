@@ -317,3 +317,11 @@ Centre trim at its end code at ss_cold
    0.294 V at code 31, 18 % under the target, so the search at the centre
    band ends at the end code. The search at the lock band (band 4) then
    lands inside the band at code 30.
+
+Output clock lost with the hot trim held cold
+   With the trim found at 125 C (code 10, 0.370 V) held at ss_cold, the
+   tank fell to 0.221 V a side and the tail to 1.36 mA. AMP_LO was set,
+   but the present pll_outbuf swung CLKP over only 2 % of VDD, so there was
+   no output clock. The reverse case at ss (code 30 found at -40 C, held at
+   125 C) raised the tank to 0.565 V, set AMP_HI and kept the clock. The
+   miss stays until the buffer that clocks down to 0.2 V a side is in.
