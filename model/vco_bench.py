@@ -290,7 +290,7 @@ def steady_settling(tables, points):
         minus, nominal, plus = tables[3 * index:3 * index + 3]
         time = nominal["time"]
         stop = time[-1]
-        bins = np.arange(START, stop - STEADY_BIN / 2, STEADY_BIN)
+        bins = np.arange(START, stop - STEADY_BIN + 1e-12, STEADY_BIN)
         binned = [np.array([measure.frequency(table["time"], table["outp"] - table["outn"], 0.0, start,
                                               start + STEADY_BIN) for start in bins])
                   for table in (minus, nominal, plus)]
