@@ -325,3 +325,9 @@ Output clock lost with the hot trim held cold
    no output clock. The reverse case at ss (code 30 found at -40 C, held at
    125 C) raised the tank to 0.565 V, set AMP_HI and kept the clock. The
    miss stays until the buffer that clocks down to 0.2 V a side is in.
+
+Longer steady record cut into a short last bin
+   At ss, div2's bias node settled with 5.4 ns, so the steady runs were
+   repeated at 32.65 ns. The 1 ns frequency bins were laid out to half a
+   bin before the end, so the last bin held 0.65 ns and two crossings, and
+   the bench stopped. The bins now end inside the record.
