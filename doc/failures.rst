@@ -568,6 +568,97 @@ Band edges cost more than the budget
    of the bench. Band edges are now taken at 50 steps a cycle, where trap
    reads the tank about 0.13 % slow, and the step is printed with them.
 
+Amplitude step read at the centre band
+   The search at the centre band can end at its first trial, and at tt it
+   did (code 16 inside the band). The slope over the trials then had one
+   code and the bench stopped. The step is now read at the lock band, where
+   it matters, from the lock code and its neighbour.
+
+Bench and comparators read different amplitudes
+   At tt, band 14, code 16, half the swing of OUTP was 0.4035 V (6.7 % over
+   the target) while AMP_HI stayed low. The tank is not symmetric about VDD.
+   It peaked 0.391 V above VDD and fell 0.416 V below it, and the detector
+   sees only the peak, which is 3.4 % over the target and inside the band.
+   The bench now takes the amplitude as the peak above VDD, the A of the
+   tank's VDD + A, and prints the half swing beside it (swing_lock_v).
+
+Window sweeps took a quarter of the bench
+   The coarse window run alone took 252 CPU-seconds at tt, most of it a
+   1 us settle and 51 levels of 2.5 s each. The coarse sweep now covers
+   0.2 V either side of VCEN from the operating point and settles 0.1 us,
+   which gave the same coarse flips at tt as 1 us. The fine sweep settles
+   0.3 us. A 0.15 us settle read the lower edge 2 mV (one fine step) above
+   the 1 us figure and the other two flips the same.
+
+Steady runs shorter than the slowest node
+   At tt, on the lower window edge, the frequency difference between a
+   stepped and a nominal run settled with 0.84 ns, but the differences of
+   div2's bias node (3.2 ns), the varactor gates (2.6 ns) and VB (2.5 ns)
+   settled more slowly. A 14 ns run was therefore too short for five time
+   constants of the slowest node. The wait now covers every recorded node
+   as well as the frequency, the first record is 24 ns, and the runs are
+   repeated longer when that is still too short.
+
+Steady runs at 200 steps a cycle
+   Nine steady runs of 24 ns at 200 steps a cycle would have cost about
+   570 CPU-seconds. At 50 steps a cycle the same point at tt gave -0.04463
+   and +0.02591 % for the two steps against -0.04461 and +0.02597 % at 200
+   steps, while the frequency itself read 0.114 % slow, as the band runs
+   do. The steady runs now use 50 steps, and the bench prints the trap
+   integration's estimate of the slowing (trap_slow_pct).
+
+Frequency difference still creeping at the end of the record
+   At tt the 24 ns steady runs were repeated at 48 ns and then stopped,
+   because the frequency differences kept creeping by up to 0.003 % with a
+   fitted time constant of 87 ns, long after every recorded node had
+   settled (3.2 ns at most). Five such time constants do not fit in any
+   budget. A fitted move under 0.005 % was then let pass, but at ss the
+   bench stopped again after runs of 26 and 52 ns with one difference
+   fitted at 16.3 ns, and its log did not say which. The frequency
+   difference is now fitted and printed (tau_frequency_ns, freq_drift_pct)
+   but not waited for, the wait covers the recorded nodes, and every
+   attempt prints its time constants. The node behind the creep has not
+   been found yet.
+
+Other temperature ignored by the drift bench
+   The drift bench set the other end of the temperature range with an
+   .options temp line in the deck, but the corner's header holds a .temp
+   line, which wins. At ss the trim found at "-40 C" and the one held at
+   125 C gave the same 0.3685 V to the last digit. The deck now includes a
+   copy of the header with its .temp line replaced, and stops when the
+   header has no single .temp line.
+
+Tuning curves apart across the whole window at ss_cold
+   At ss_cold, with the trim at lock band 4 and code 30 (amplitude 1.8 %
+   under the target), the -10 % curve lay below the nominal one and the
+   +10 % curve above it over the whole window (0.651 to 0.807 V). The step
+   moved the frequency by -0.076 %, -0.038 % and -0.012 % at the lower
+   edge, VCEN and the upper edge, so the null lies just above the upper
+   edge and am_fm reads 0.076 %. The bench also stopped on the missing
+   crossing, so none of its rows was judged. A missing crossing is now
+   printed (crossing_found = 0) and the rows are judged. The am_fm miss
+   itself is not mended.
+
+Centre trim at its end code at ss_cold
+   The unit was sized for the lock band. At ss_cold band 16 still reads
+   0.294 V at code 31, 18 % under the target, so the search at the centre
+   band ends at the end code. The search at the lock band (band 4) then
+   lands inside the band at code 30.
+
+Output clock lost with the hot trim held cold
+   With the trim found at 125 C (code 10, 0.370 V) held at ss_cold, the
+   tank fell to 0.221 V a side and the tail to 1.36 mA. AMP_LO was set,
+   but the present pll_outbuf swung CLKP over only 2 % of VDD, so there was
+   no output clock. The reverse case at ss (code 30 found at -40 C, held at
+   125 C) raised the tank to 0.565 V, set AMP_HI and kept the clock. The
+   miss stays until the buffer that clocks down to 0.2 V a side is in.
+
+Longer steady record cut into a short last bin
+   At ss, div2's bias node settled with 5.4 ns, so the steady runs were
+   repeated at 32.65 ns. The 1 ns frequency bins were laid out to half a
+   bin before the end, so the last bin held 0.65 ns and two crossings, and
+   the bench stopped. The bins now end inside the record.
+
 11. Pump trim and loop re-centring
 ----------------------------------
 
