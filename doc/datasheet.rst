@@ -43,13 +43,18 @@ DC levels that the logic would hold.
 The sign-off corners are given below. The corner names are those of
 ``signoff/pll.limits.toml``.
 
-====== ======= ======== =========== ============================
-Corner Process Supply   Temperature res_high_po and MIM
-====== ======= ======== =========== ============================
-tt     tt      1.80 V   27 °C       typical
-ss     ss      1.71 V   125 °C      high
-ff     ff      1.89 V   -40 °C      low
-====== ======= ======== =========== ============================
+======= ======= ======== =========== ============================
+Corner  Process Supply   Temperature res_high_po and MIM
+======= ======= ======== =========== ============================
+tt      tt      1.80 V   27 °C       typical
+ss      ss      1.71 V   125 °C      high
+ff      ff      1.89 V   -40 °C      low
+ss_cold ss      1.71 V   -40 °C      high
+ff_hot  ff      1.71 V   125 °C      low
+======= ======= ======== =========== ============================
+
+The last two corners cross temperature against process. They hold the
+extremes of the untrimmed tank amplitude and of the divider's speed.
 
 The frequency plan and the loop values as built are listed below. The loop
 was set from the measured oscillator gain, not from the hand estimate of
@@ -68,7 +73,7 @@ Oscillator gain at VCEN         196 to 245 MHz/V             vco bench, CI run 6
 Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
 Control range                   0.40 V to VDD - 0.40 V       band edges taken here
 Charge pump                     24 + code units (T0 to T4)   same code as the tail trim
-Filter                          R 27 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
+Filter                          R 30 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
 Node capacitance on VCTRL       about 0.47 pF                counted in C2
 Window half-width               0.23 of the tank amplitude   about 85 mV at tt
 Window centre                   replica source + 3 taps      about 68 mV above the replica
@@ -96,12 +101,12 @@ pll_bias       beta multiplier with res_high_po and start-up            VDD VSS 
 pll_pfd        tri-state PFD of two dfrtp flip-flops, delayed reset     VDD VSS REF FB UP UPB DN DNB
 pll_cp         current-steering pump, replica follower, preset switch   VDD VSS UP UPB DN DNB IB T0..T4 PRESET VPRE VCTRL
 pll_lpf        R and C1 in series, C2 in parallel                       VCTRL VSS
-pll_vco_core   NMOS cross-coupled pair and NMOS tail mirror             OUTP OUTN IB VSS
+pll_vco_core   NMOS cross-coupled pair and trimmed NMOS tail mirror     OUTP OUTN IB T0..T4 VSS
 pll_vco_bank   5-bit MIM bank and MIM-coupled nfet_01v8 varactors       OUTP OUTN VCTRL VB B0 B1 B2 B3 B4 VDD VSS
 pll_div2       CML master-slave divide-by-2                             VDD VSS CKP CKN OUTP OUTN IB
 pll_div16      CML-to-CMOS converter and four TSPC stages               VDD VSS INP INN RSTB FB
 pll_outbuf     preamplifier and CMOS chains, true and complement        VDD VSS INP INN IB CLKP CLKN
-pll_window     VB, replica centre, amplitude edges, three comparators   VDD VSS OUTP OUTN VCTRL IB CLK VB VCEN VC_HI VC_MID VC_LO
+pll_window     VB, replica centre, window and amplitude comparators     VDD VSS EN OUTP OUTN VCTRL IB CLK ACLK VB VCEN VC_HI VC_MID VC_LO AMP_HI AMP_LO
 pll_duty_mon   RC averages of CLKP and CLKN, clocked comparator         VDD VSS CLKP CLKN CLK IB DUTY_HI
 ============== ======================================================== =====================================================
 
@@ -139,6 +144,27 @@ upper half of the window         0     1      0
 above the upper edge             1     1      0
 ================================ ===== ====== =====
 
+The amplitude comparators decide on the rising edge of ACLK, their own
+clock, against thresholds taken from a VDD ladder. The amplitude target is
+0.21 VDD a side. AMP_HI is set above about 1.035 times the target and AMP_LO
+below about 0.965 times it, as the truth table below gives. The window bench
+prints both thresholds at every corner (rows amp_band_high and
+amp_band_low).
+
+============================== ====== ======
+Tank amplitude a side          AMP_HI AMP_LO
+============================== ====== ======
+below the band                 0      1
+inside the band                0      0
+above the band                 1      0
+============================== ====== ======
+
+VB, the varactors' bias, is taken at 0.8 VDD from a 60 kohm divider and
+filtered by 2.23 Mohm and 15 pF, a pole near 4 kHz, so supply ripple inside
+the loop bandwidth does not reach the varactors. A one-shot from EN bypasses
+the resistor for about 1.6 us while the bias starts, so VB and VCEN are
+settled before the first band trial (rows vb_startup and vcen_startup).
+
 DUTY_HI is high when the average of CLKP exceeds that of CLKN, decided on
 the rising edge of the monitor's own clock.
 
@@ -148,7 +174,7 @@ the rising edge of the monitor's own clock.
 The results of the last whole sign-off run are given in the tables below,
 which ``doc/results.py`` writes from that run's folder. Every row is judged
 by ``signoff run signoff/pll.toml`` at each corner it names. A row marked
-missed is on the pending list (section 9) with its reason.
+missed is on the pending list (section 10) with its reason.
 
 .. include:: results.rst
 
@@ -317,7 +343,116 @@ shifts from tt to ss cancel, and couples the two chains' last stages twice
 as strongly as before. Section 4 gives the flip points over the mismatch
 samples at each corner.
 
-8. Simulation cost
+8. Control logic
+================
+
+pll_ctrl (``rtl/``, SystemVerilog) calibrates the band and the amplitude
+trim, releases the loop and watches lock. It runs from the logic clock clk,
+the 125 MHz reference divided by 2 (16 ns), and every wait is a count of clk
+cycles. The lock detector's counter runs on fb_clk in its own domain. Every
+comparator input passes a two-flop synchroniser. The window, amplitude and
+duty comparators get their own clocks (WCLK, ACLK, DCLK), which pulse only
+while a read is taken, so no comparator kicks VCTRL in lock. The ports are
+listed below.
+
+=============== ========= ===================================================
+Port            Direction Function
+=============== ========= ===================================================
+ref_clk         in        125 MHz reference
+fb_clk          in        divided VCO clock, 125 MHz in lock
+rst_n           in        asynchronous reset, active low
+vc_hi vc_mid    in        window comparators (truth table in section 3)
+vc_lo
+amp_hi amp_lo   in        amplitude comparators (truth table in section 3)
+duty_hi         in        duty monitor
+band[4:0]       out       bank code B4 to B0
+trim[4:0]       out       tail and pump trim code T4 to T0
+preset          out       ties VCTRL to VCEN and turns the pump off
+div_rst_n       out       divider reset, active low
+en_bias en_vco  out       bias and oscillator enables
+wclk aclk dclk  out       comparator clocks, pulsed for reads only
+reg_addr[2:0]   in        register address
+reg_wdata[7:0]  in        write data, taken at the clk edge that samples reg_we
+reg_we          in        write enable
+reg_rdata[7:0]  out       read data, registered, one clk edge after reg_addr
+=============== ========= ===================================================
+
+The registers are listed below. The register port is synchronous to clk.
+Sticky flags are cleared by writing 1, and an event in the same cycle wins
+over the clear.
+
+========= ==== ==============================================================
+Register  Addr Bits
+========= ==== ==============================================================
+CTRL      0    0 enable, 1 manual, 2 automatic recalibration, 3 restart
+                (write only, starts a calibration)
+BAND      1    4:0 band code in use; the written code applies in manual mode
+STATUS    2    0 locked, 1 loss of lock (sticky), 2 calibration done,
+                3 calibration failed, 4 last DUTY_HI, 5 last VC_HI,
+                6 last VC_LO
+COUNT_LO  3    7:0 of the last lock window's fb_clk count
+COUNT_HI  4    12:8 of the same count
+TRIM      5    4:0 trim code in use; the written code applies in manual mode
+TRIMSTAT  6    0 last AMP_HI, 1 last AMP_LO, 2 trim at an end code,
+                3 trim stepped in lock (sticky)
+========= ==== ==============================================================
+
+The calibration sequence is listed below with the number of times each step
+runs in the longest calibration, which takes 2450 clk cycles (39.2 us) from
+enable to calibration done. The cocotb cases at the five corner tables took
+35.8 to 39.2 us (``signoff sim signoff/pll.toml logic`` at commit 99ef865).
+
+============================================= ========== ======= ===========
+Step                                          clk cycles us      Worst count
+============================================= ========== ======= ===========
+Enable and bias start, VB precharged          126        2.02    1
+VCO start at band 16, VCTRL preset            63         1.01    1
+Trim read at band 16 (settle, read, decide)   27         0.43    5
+First band trial, no preset (loop, read)      257        4.11    1
+Band trial (preset 32, loop 250, read 7)      289        4.62    4
+Pair trial of the two bracketing codes        289        4.62    1
+Trim read at the chosen band                  27         0.43    5
+Final window check                            289        4.62    1
+============================================= ========== ======= ===========
+
+The trim search is a binary search over T4 to T0 on AMP_HI and AMP_LO, most
+significant bit first, at band 16 and again at the chosen band. The band
+search is a binary search over B4 to B0 on VC_MID, which reads whether the
+trial's lock point lies above or below VCEN. A pair trial follows, in which
+the code switches between the two codes that bracket VCEN every clk cycle.
+The loop settles at the mean of their lock points, so VC_MID then picks the
+code whose lock point is nearer VCEN. The chosen code is verified from the
+VC_HI and VC_LO reads of its own search trial, and falls back to the other
+code of the pair if it lies outside the window. A trial whose feedback count
+is under 375 of its 500 reference cycles is read as too fast, because a
+divider that drops pulses on a too-fast band would otherwise rail VCTRL and
+read as too slow. If no code lands in the window, calibration failed is set
+and the last code is held. A trim that ends at code 0 or 31 sets its own
+flag.
+
+After calibration the preset is released and the lock detector counts
+fb_clk over 4096 reference cycles in a Gray-coded counter of the fb_clk
+domain. A window is bad when the count is 2 or more away from 4096. Two good
+windows set locked, and a bad window while locked clears it and sets loss of
+lock, which starts a new calibration when automatic recalibration is on and
+manual mode is off. In lock, the amplitude comparators are read at the end
+of every lock window, and the trim moves one LSB toward the band when
+AMP_HI or AMP_LO is set (TRIMSTAT bit 3). Manual mode blocks the trim, the
+band search, the tracking and automatic recalibration, while lock and loss
+of lock are still reported.
+
+The logic is checked by three runs. ``make rtl`` synthesises pll_ctrl with
+Yosys (read_slang) and rejects warnings, latches, logic loops and undriven
+outputs, and ``make rtl-lint`` runs Verilator's lint. The Icarus reset test
+(``tb/reset``) checks that every output is known after reset (row
+logic_reset). The cocotb bench (``tb/cocotb``) closes the loop around the
+sampled model of the analog side in ``model/logic_model.py``, whose
+parameters per corner are the tables in ``tb/tables``, written by
+``make logic-tables`` from sign-off runs of the oscillator and model benches
+and naming them. Its cases are listed in ``tb/cocotb/test_pll_ctrl.py``, and
+every failing case counts in row logic_bench.
+
+9. Simulation cost
 ==================
 
 The CPU time of each command bench at each corner is given in section 4
@@ -333,8 +468,8 @@ limit of 10 minutes. A whole sign-off run of commit 2cd21eb pinned to two
 cores (``taskset -c 0,1 signoff run signoff/pll.toml``) took 34 min 47 s and
 ended in the same verdict with the same figures.
 
-9. Open items
-=============
+10. Open items
+==============
 
 The pending list ``signoff/pending`` holds every row that is not met and
 every part of the specification that is not built yet, each with its reason.

@@ -8,13 +8,13 @@ Design review
 1. Method
 ---------
 
-The plan was read against the specification by reviewers who had no part in
-it, each hunting one kind of failure (ordinary operation, limits and mode
-changes, budgets) and one reading the whole. Every finding below came with a
-failing case that was worked through by hand. A second reading of the plan
-added the cases W-1 to W-3, and B-1 was found in a block bench. The table gives each case, its severity, the fix
-taken into the plan, and the test or run that covers it today. Where nothing
-covers a case yet, the table says so and names the part that will carry it.
+The plan was read against the specification once for each kind of failure
+(ordinary operation, limits and mode changes, budgets) and once as a whole.
+Every finding below came with a failing case worked out in closed form. A
+second reading of the plan added the cases W-1 to W-3, and B-1 was found in
+a block bench. The table gives each case, its severity, the fix taken into
+the plan, and the test or run that covers it today. Where nothing covers a
+case yet, the table says so and names the part that will carry it.
 
 2. Findings
 -----------
@@ -67,15 +67,20 @@ The findings and their coverage are listed below.
      - high
      - Trials decide on VC_MID at the centre, VC_HI and VC_LO only verify;
        bandwidth and margin are judged at the worst point of the window.
-     - model bench judges the window edges. The logic and its cocotb cases
-       are not written yet (pending rows logic and logic_bench).
+     - model bench judges the window edges. cocotb case null_band_choice
+       (null on band 13 and at 13.4 pick 13); a pair trial after the search
+       picks the nearer of the two bracketing codes (Design Failures,
+       section 8).
    * - DR-5
      - A lock window counted bad only beyond two counts misses errors from
        500 to 732 ppm, so a loop 520 ppm off is reported locked.
      - high
      - A window is bad when the count is 2 or more from 4096.
-     - Not covered yet: the lock detector and its cocotb cases are pending
-       (rows logic and logic_bench).
+     - cocotb cases frequency_error_flagged (+-520, +-600 and +-700 ppm,
+       also in the short bench of row logic_lock_windows) and
+       locked_count_never_flagged (feedback edges 20 ps before, on and after
+       the clock edge, and a 4 ns reference phase jump); the fault
+       tests/faults/lock_window_two_counts.patch.
    * - DR-6
      - Trap integration at 50 steps a cycle runs the tank 0.13 % slow, so a
        preset VCTRL from another deck drifts several ps a cycle and swamps
@@ -127,15 +132,17 @@ The findings and their coverage are listed below.
      - medium
      - div2 and div16 must divide up to the VCO's highest frequency (row
        divider_range); the model's divider carries the measured limit.
-     - vco bench div_margin_pct at every corner. The cocotb case is pending
-       with the logic.
+     - vco bench div_margin_pct at every corner; cocotb case
+       divider_limit_first_trial. A trial whose feedback count is under 375
+       of 500 reference cycles reads as too fast.
    * - DR-11
      - With manual mode and automatic recalibration both set, loss of lock
        starts a search that overrides the written code or fails falsely.
      - medium
      - Manual mode blocks the search and the recalibration; lock and loss
        of lock are still reported.
-     - Not covered yet: pending with the logic (rows logic and logic_bench).
+     - cocotb case manual_band_off (bands +-1 and +-4 off with
+       recalibration on).
    * - W-1
      - VC_LO had no stated polarity. Read as a comparator output in the
        circuit and as a flag in the logic, a band at the centre is rejected
@@ -144,7 +151,9 @@ The findings and their coverage are listed below.
      - One truth table for VC_HI, VC_MID and VC_LO (datasheet section 3),
        used by the circuit and the logic alike.
      - vco bench prints window_table_errors from the transistor comparators
-       (own row window_truth_table). The logic's model is pending.
+       (own row window_truth_table); the logic's analog model uses the same
+       table, and the cocotb cases check every window read against the side
+       of its lock point.
    * - W-2
      - The drawn bank had no configuration of kind analog, so DRC, LVS and
        extraction would never be enforced and the coverage rows would pass on
@@ -161,8 +170,9 @@ The findings and their coverage are listed below.
      - The comparators hold their outputs and draw nothing while their
        clock is low; the logic gets a comparator clock that runs only for
        calibration reads, and the duty monitor has its own clock.
-     - The transistor loop runs with the window clock held low. The logic's
-       clock output is pending (row logic).
+     - The transistor loop runs with the window clock held low. pll_ctrl
+       pulses WCLK, ACLK and DCLK only for reads (cocotb case
+       quiet_clocks_in_lock).
    * - B-1
      - Found in the duty bench, not in the plan's review. The monitor
        compares the averages of CLKP and CLKN, so a duty error that both
@@ -174,3 +184,148 @@ The findings and their coverage are listed below.
        whose duty shifts from tt to ss cancel, and the last cross-coupling of
        the two chains is twice as strong.
      - duty bench at every corner with 16 mismatch samples (row duty_error).
+
+3. Review of the first loop
+---------------------------
+
+The first transistor loop, locked at tt, ss and ff with the crossings run
+outside CI, was read as a second review. FL marks a finding on the built
+design and AR one on the plan as changed after it. The table below gives each
+case with its fix as built and the test or run that covers it. The figures
+that cover each row are printed by the run named in datasheet section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL-1
+     - The model used the pump's large-signal current, while its gain near
+       lock is 16 to 19 % higher, because the PFD pulse grows faster than
+       the phase error within about 30 ps of lock. A 100 ps step never
+       enters that region.
+     - high
+     - Bandwidth, phase margin and the noise transfer take the pump's
+       small-signal gain, measured at the lock point, and the loop is
+       re-centred on it.
+     - model bench prints icp_small_ua beside the large-signal current, and
+       model_agreement is the worse of a 100 ps and a 20 ps paired step.
+   * - FL-2
+     - VB was 0.8 VDD from a divider with a 0.42 MHz pole, so supply ripple
+       pushed the VCO inside the loop bandwidth (about -32 dBc for 1 mV at
+       0.5 MHz by hand).
+     - high
+     - VB filter of 2.23 Mohm and 5 pF (about 10 kHz at tt), bypassed at
+       enable by a one-shot.
+     - Own row supply_ripple at every corner, from the pushing of the VB
+       path and of the core, each measured in one transient, and the loop's
+       error transfer.
+   * - FL-3
+     - The tank amplitude followed the bias current's res_high_po corner,
+       so am_fm missed at every corner crossing and the tuning curves did
+       not cross at three of them. The output buffer stopped at ss cold.
+     - high
+     - Amplitude trim of the tail, with the pump switched by the same code;
+       ss_cold and ff_hot are sign-off corners; the output buffer clocks
+       from 0.2 V a side.
+     - am_fm, amplitude_trim, duty_error and every binding row at five
+       corners; the passive crossings stay in ``make crossings``.
+   * - FL-4
+     - Benches pinned bias currents at tt: a fixed 10 uA tail step and
+       ideal reference currents in the window and divider benches.
+     - medium
+     - Every bench takes its currents from pll_bias at its corner, and the
+       tail step is +-10 % of the tail read there.
+     - Each bench prints the currents it ran at (ib_*_ua, tail_ma,
+       tail_step_pct); tests/test_trim.py checks the window deck's bias
+       replacement.
+   * - FL-5
+     - The start-up check could not fail, since a large kick rings a tank
+       with too little loop gain long enough to pass.
+     - medium
+     - Start from a 1 mV kick, growth to 80 % of the final amplitude, and
+       the small-signal margin printed.
+     - Not covered yet. The row startup_margin comes with the drawn bank,
+       because it is judged on the extracted tank (pending row
+       startup_margin).
+   * - FL-6
+     - The highest band at ss left only about 39 fF a side for the drawn
+       bank's wiring.
+     - medium
+     - The bank is re-centred on its extraction.
+     - Not covered yet (pending row bank_layout). The coverage rows are
+       judged on the schematic until the bank is drawn.
+   * - FL-7
+     - The settling run started 20 mV and 1 ns from lock, while after
+       calibration the preset leaves VCTRL at VCEN and the lock point can
+       sit at a window edge.
+     - medium
+     - Lock time is measured from VCEN with the lock point at the far
+       window edge, plus 1 ns of phase, to within 1 ps.
+     - Own row lock_time at every corner (loop bench).
+   * - FL-8
+     - The jitter estimate left out VB and VCTRL noise through the
+       varactors, the dividers and the PFD, and the pump's bias mirror
+       dominated it.
+     - medium
+     - Every source in the estimate, with the mirror filtered.
+     - Not covered yet (pending row noise_estimate_scope).
+   * - FL-9
+     - The schematics were written by a Python schematic writer, and the
+       command benches kept their decks as strings.
+     - low
+     - The .sch files are the sources and are edited directly. The decks
+       move to plain files under benches/ with the noise estimate.
+     - The schematic writer and its tests are removed, and CI netlists the
+       committed schematics. The deck move is pending (row plain_decks).
+   * - FL-10
+     - The oscillator bench read the frequency 6 ns after each tail step,
+       before the varactor gates' bias had settled, so am_fm read about a
+       quarter low at the lower window edge at tt.
+     - high
+     - Steady separate runs for the three tail currents, each read after
+       five time constants of its own settling, and the window keeps its
+       margin on that settled figure.
+     - am_fm at five corners from the settled runs;
+       tests/test_trim.py holds the slow first-order node that under-reads
+       a step read too early.
+   * - AR-1
+     - With the tail trimmed and the pump not, Icp followed the bias while
+       Kvco did not, and the bandwidth spread 2.5 times between ss_cold and
+       ff_hot against the 1.86 that the bandwidth row allows.
+     - high
+     - pll_cp's units are switched by the tail's trim code in the tail's
+       ratio, Icp = J (24 + code).
+     - bandwidth and phase_margin at five corners with Kvco at the trimmed
+       amplitude; the fault tests/faults/pump_trim_reversed.patch.
+   * - AR-2
+     - A coarse trim found on the centre band could not hold +-5 % at the
+       lock band, because the coil's Rp scales with frequency.
+     - high
+     - Five binary tail units of about 4 % of the amplitude each, searched
+       at the centre band and again at the lock band; the end codes set
+       their own flag.
+     - Own row amplitude_trim (vco bench, trim found on the transistor
+       comparators) and the cocotb cases of the trim at its end codes.
+   * - AR-3
+     - A 10 kHz VB pole has a 16 us time constant, so without a precharge
+       VCEN is wrong during the first band trials.
+     - high
+     - VB filter resistor bypassed by a one-shot from EN while the bias
+       starts.
+     - Own rows vb_startup and vcen_startup (transistor start-up run of
+       pll_window, benches/window_start.sp) and the cocotb cold-start case.
+   * - AR-4
+     - With the trim frozen, cooling from 125 to -40 C at ss lowers the
+       amplitude about 1.6 times, the output buffer stops and nothing
+       recalibrates.
+     - high
+     - AMP_HI and AMP_LO are read once a lock window and the trim steps one
+       LSB when the amplitude has left its band (TRIMSTAT); the output
+       buffer works down to 0.2 V a side.
+     - Own rows drift_flagged and drift_clock (drift bench at ss and
+       ss_cold) and the cocotb case of the amplitude drifting while locked.

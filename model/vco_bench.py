@@ -43,9 +43,10 @@ STEADY_STEPS   = 50
 TRIM_STEPS     = 40
 CONTROL_MARGIN = 0.40
 
-# The window bench settles 1 us before its first decision. At tt a 0.1 us settle gave the same
-# coarse flips and 0.15 us put the lower fine edge 2 mV high, so the fine sweep keeps 0.3 us.
-COARSE_SETTLE  = 0.1e-6
+# The window bench settles 1 us before its first decision. At tt 0.15 us put the lower fine edge
+# 2 mV high, and at ss a 0.1 us coarse settle left one decision off the truth table, so both
+# sweeps keep 0.3 us.
+COARSE_SETTLE  = 0.3e-6
 FINE_SETTLE    = 0.3e-6
 WINDOW_SPAN    = 0.20
 
