@@ -59,7 +59,7 @@ CROSSINGS := ss_cap_low ff_cap_high
 
 # One run at a time, since each bench starts its own ngspice processes. A
 # failed run or missed row is logged and the rest still run, then the target
-# fails. The whole target takes about half an hour.
+# fails.
 crossings: setup netlist
 	@mkdir -p build/crossings
 	@status=0; \
