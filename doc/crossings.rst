@@ -13,7 +13,16 @@ are run once, outside CI, by ``make crossings`` from the configuration
 and the locked limits unchanged. Every block is simulated from its schematic
 netlist.
 
-The four crossings are listed below.
+The record below was made before the amplitude trim, with four crossings.
+ss_cold and ff_hot have since become sign-off corners, and ``make crossings``
+now runs only the two passive crossings, ss_cap_low and ff_cap_high. The
+trimmed design has not been run at them yet, so the figures below describe
+the untrimmed design only. The duty bench alone was run at both passive
+crossings on the present output buffer, at nominal devices, and gave
+-0.28 % at ss_cap_low and -0.08 % at ff_cap_high (``signoff sim
+benches/crossings.toml duty`` at commit 1254f21).
+
+The four crossings of the record are listed below.
 
 =========== ======= ======= =========== ===================
 Corner      Process Supply  Temperature res_high_po and MIM

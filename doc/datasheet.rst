@@ -31,11 +31,18 @@ gate sits at the same bias VB as the bank's varactors, so the centre follows
 the null over process, supply and temperature. The edges are set at a fixed
 fraction of the tank amplitude by a small amplitude detector.
 
+The tail current and the pump current are trimmed together by a 5-bit code,
+so the tank amplitude is held at 0.21 VDD a side over process, supply and
+temperature and the loop gain follows the amplitude. The control logic
+pll_ctrl (section 8) trims the amplitude on two comparators of pll_window,
+chooses the band, releases the loop and watches lock, and it keeps the
+amplitude in its band while locked.
+
 Every figure in this datasheet names its source (schematic or model) and the
 run that made it. No block is drawn yet, so no figure comes from an
-extracted layout. The logic (sequencer, band search, lock detector and
-registers) is not built yet. Its outputs are held in the benches as the
-DC levels that the logic would hold.
+extracted layout. In the transistor benches the logic's outputs are held as
+the DC levels that the logic would hold, at the trim code and band that its
+searches find.
 
 2. Operating conditions and frequency plan
 ==========================================
@@ -67,12 +74,12 @@ Reference                       125 MHz                      square, 100 ps edge
 Division                        32 = 2 (CML) x 16 (TSPC)     fixed
 Output                          4.000 GHz                    CLKP and CLKN, 100 fF each
 Coil                            2 x 1.0 nH, 2.3 ohm each     25 fF at each end, Q about 11
-Tail current                    2.4 mA                       mirror of 24 from 100 uA
+Tail current                    68 uA x (24 + code)          0.68 IB a unit, code 0 to 31
 Tank amplitude                  0.37 to 0.39 V per side      vco bench, CI run 60bfa66
 Oscillator gain at VCEN         196 to 245 MHz/V             vco bench, CI run 60bfa66
 Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
 Control range                   0.40 V to VDD - 0.40 V       band edges taken here
-Charge pump                     24 + code units (T0 to T4)   same code as the tail trim
+Charge pump                     IB_CP / 14 x (24 + code)     same code as the tail trim
 Filter                          R 30 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
 Node capacitance on VCTRL       about 0.47 pF                counted in C2
 Window half-width               0.23 of the tank amplitude   about 85 mV at tt
@@ -118,7 +125,7 @@ of pll_window and pll_duty_mon, whose diodes are equal, so each takes half.
 Output  Current  Consumer
 ======= ======== ====================================
 IB_CP   20 uA    pll_cp (24 to 55 units)
-IB_VCO  100 uA   pll_vco_core (tail of 24)
+IB_VCO  100 uA   pll_vco_core (24 to 55 units)
 IB_DIV  50 uA    pll_div2
 IB_BUF  50 uA    pll_outbuf
 IB_AUX  20 uA    pll_window and pll_duty_mon, 10 uA each
@@ -220,9 +227,9 @@ below.
 
 The window is centred on the crossing by a tap three units up the replica
 varactor's resistor string, about 68 mV above the replica's own source. The
-crossing moves by about 50 mV over the corners (section 4), against which the
-window's half-width of 0.23 of the amplitude (about 85 to 90 mV) leaves the
-AM-to-FM row met at every corner. The edges track the amplitude within 3 %
+crossing moves over the corners (crossing_offset_mv in section 4), and the
+window's half-width is 0.23 of the amplitude. At ss_cold the crossing lies
+just above the upper edge, and the AM-to-FM row is missed there (section 10). The edges track the amplitude within 3 %
 over the corners, but their transistor mismatch is 5 to 7 % one sigma, which
 was measured in an 8-sample run at tt outside sign-off.
 
@@ -232,6 +239,23 @@ its bias, on the schematic. The 20 fF per side kept for the extraction of
 the drawn bank is included in the total.
 
 .. include:: tank_table.rst
+
+5.1 Amplitude trim
+------------------
+
+The tail of pll_vco_core is 24 fixed units and 31 binary units switched by
+T0 to T4, each 0.68 IB (68 uA at tt), so the tail is 68 uA x (24 + code).
+pll_cp switches its units by the same code in the same ratio, so Icp Kvco
+follows the coil's Rp and not the bias corner. The amplitude target is
+0.21 VDD a side, read as the peak of OUTP above VDD, which is what the
+window's detector sees. The trim is searched from the MSB on the transistor
+AMP_HI and AMP_LO, first at band 16 with VCTRL at VCEN and again at the lock
+band. Section 4 gives the codes, the amplitude at lock against the target
+(row amplitude_trim) and the amplitude step of one LSB at each corner. The
+drift bench holds the trim found at one end of the temperature range at the
+other, at ss and ss_cold, and checks that AMP_HI or AMP_LO flags the drift
+and that the output buffer still gives a full-swing clock (rows
+drift_flagged and drift_clock).
 
 6. Loop
 =======
@@ -330,18 +354,26 @@ paired step, which stays inside that region, checks it.
 ===============
 
 The duty bench (``benches/duty.sp``, with ``model/duty_post.py``) drives
-pll_outbuf from a tank-like source whose duty is swept out and back over
-500 ns each way, and reads the CLKP duty at the two moments when DUTY_HI
-flips. The mean of the two readings cancels the lag of the 20 ns averages.
-Sign-off runs it with 16 fixed-seed mismatch samples at each corner.
+pll_outbuf from a tank-like source at 0.2 V a side. The buffer's AC-coupled
+stages take out most of a duty error at its input, so the duty is swept
+after the buffer. Each output is sliced at VDD/2 moved by the sweep, in
+opposite senses for CLKP and CLKN, which keeps the buffer's own duty error in
+the slices. An 18 ns run first finds where the two slices have equal duty,
+and the sweep is centred there, because mismatch alone moves CLKP's duty up
+to 5 % from half at ss_cold. The sweep then runs out and back over 115 ns
+each way, and the CLKP duty is read at the two moments when DUTY_HI flips.
+The mean of the two readings cancels the lag of the monitor's averages. The
+monitor's clock runs at 500 MHz, which resolves the flip to under 0.2 % of
+duty. Sign-off runs the bench with 16 fixed-seed mismatch samples at each
+corner.
 
 The monitor compares the averages of CLKP and CLKN, so it flips where the
-two outputs' duties are equal. A duty error that both outputs share is
-therefore not seen by the monitor and lands directly in the figure. pll_outbuf therefore splits
-each output's pull-down between an lvt and a regular device, whose duty
-shifts from tt to ss cancel, and couples the two chains' last stages twice
-as strongly as before. Section 4 gives the flip points over the mismatch
-samples at each corner.
+two outputs' duties are equal, and a duty error that both outputs share lands
+directly in the figure. pll_outbuf holds the average of CLKP and CLKN at
+0.5 % of the supply under VDD/2 by a loop that integrates on 0.8 pF and
+drives 25 uA sources into both second stages, which keeps the shared duty
+within about 0.3 % over the five corners at nominal devices. Section 4 gives
+the flip points over the mismatch samples at each corner.
 
 8. Control logic
 ================
@@ -473,13 +505,15 @@ ended in the same verdict with the same figures.
 
 The pending list ``signoff/pending`` holds every row that is not met and
 every part of the specification that is not built yet, each with its reason.
-The main open parts are the logic (pll_ctrl with its cocotb bench and its
-flow), the drawn bank with its own analog configuration and the band edges
-re-measured on its extraction, and the four planted faults.
+The open parts are the logic's flow through the stock OpenROAD flow, the
+drawn bank with its own analog configuration and the band edges re-measured
+on its extraction, the start-up row that is judged on it, the layout fault
+and the second circuit fault, the complete noise estimate and the plain
+decks. The rows missed in the sign-off run of section 4 are listed there with
+their best figures and reasons, and so is the cost of the oscillator, model
+and loop benches, which is over the budget of this section.
 
-The block benches were also run once, outside CI, at the corner crossings
-(slow transistors cold, fast transistors hot at 1.71 V, and transistors
-against passives), as recorded in the document Corner Crossings. There the AM-to-FM row is missed at all four
-crossings, because the tank amplitude follows the bias current's resistor
-corner and the crossing of the tuning curves leaves the window, and the
-output buffer gives no clock at ss_cold. Both are on the pending list.
+The two passive crossings (ss transistors with passives low, ff transistors
+with passives high) are run outside CI by ``make crossings`` and recorded in
+the document Corner Crossings. That record predates the amplitude trim, and
+the crossings have not been run on the trimmed design.

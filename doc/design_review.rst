@@ -233,7 +233,9 @@ that cover each row are printed by the run named in datasheet section 4.
        ss_cold and ff_hot are sign-off corners; the output buffer clocks
        from 0.2 V a side.
      - am_fm, amplitude_trim, duty_error and every binding row at five
-       corners; the passive crossings stay in ``make crossings``.
+       corners; the passive crossings stay in ``make crossings``. am_fm is
+       missed at ss_cold, where the crossing lies just above the window's
+       upper edge (pending row am_fm).
    * - FL-4
      - Benches pinned bias currents at tt: a fixed 10 uA tail step and
        ideal reference currents in the window and divider benches.
@@ -241,8 +243,8 @@ that cover each row are printed by the run named in datasheet section 4.
      - Every bench takes its currents from pll_bias at its corner, and the
        tail step is +-10 % of the tail read there.
      - Each bench prints the currents it ran at (ib_*_ua, tail_ma,
-       tail_step_pct); tests/test_trim.py checks the window deck's bias
-       replacement.
+       tail_step_pct); tests/test_trim.py checks that a window deck with no
+       ideal reference to replace stops the bench.
    * - FL-5
      - The start-up check could not fail, since a large kick rings a tank
        with too little loop gain long enough to pass.
@@ -292,7 +294,9 @@ that cover each row are printed by the run named in datasheet section 4.
        margin on that settled figure.
      - am_fm at five corners from the settled runs;
        tests/test_trim.py holds the slow first-order node that under-reads
-       a step read too early.
+       a step read too early. The frequency difference still creeps after
+       every recorded node has settled, and the bench prints the creep
+       (pending row amfm_frequency_creep).
    * - AR-1
      - With the tail trimmed and the pump not, Icp followed the bias while
        Kvco did not, and the bandwidth spread 2.5 times between ss_cold and
@@ -310,7 +314,9 @@ that cover each row are printed by the run named in datasheet section 4.
        at the centre band and again at the lock band; the end codes set
        their own flag.
      - Own row amplitude_trim (vco bench, trim found on the transistor
-       comparators) and the cocotb cases of the trim at its end codes.
+       comparators) and the cocotb cases of the trim at its end codes. The
+       centre trim ends at its end codes at ss_cold and ff_hot (pending row
+       trim_centre_end_code).
    * - AR-3
      - A 10 kHz VB pole has a 16 us time constant, so without a precharge
        VCEN is wrong during the first band trials.

@@ -659,6 +659,23 @@ Longer steady record cut into a short last bin
    bin before the end, so the last bin held 0.65 ns and two crossings, and
    the bench stopped. The bins now end inside the record.
 
+Oscillator bench past the 30-minute limit at ss_cold
+   In the CI run of commit 7839495 every bench and corner ran at once, and
+   the oscillator bench at the other four corners took 1605 to 2068
+   CPU-seconds against about 930 to 1240 when run alone. At ss_cold the
+   steady tail-step runs were repeated longer, and signoff stopped the bench
+   at its default limit of 30 minutes, so no row of the bench was judged
+   there. The bench is now allowed 45 minutes, and its cost stays on the
+   pending list.
+
+Longer steady rerun one step short
+   When the first steady record was too short, the rerun was made exactly
+   long enough for the first record's slowest time constant. At ss_cold the
+   rerun read that node 0.04 ns slower (4.57 against 4.53 ns), its wait then
+   ended after the record's measuring window, and the bench stopped with
+   "tail steps not settled" (signoff sim at commit 7839495). The rerun now
+   waits a quarter longer than the first record asked for.
+
 11. Pump trim and loop re-centring
 ----------------------------------
 

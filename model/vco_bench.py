@@ -330,7 +330,9 @@ def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
         start = START + SETTLE_TAUS * slowest
         if stop - MEASURE >= start:
             break
-        stop = start + MEASURE if np.isfinite(slowest) else 2 * stop
+        # The longer rerun reads its own time constants, which can come out slightly slower, so it
+        # gets a quarter more wait than the first record asked for.
+        stop = START + 1.25 * SETTLE_TAUS * slowest + MEASURE if np.isfinite(slowest) else 2 * stop
     else:
         raise BenchError(f"tail steps not settled: {SETTLE_TAUS} x {slowest * 1e9:.2f} ns after {START * 1e9:.0f} ns "
                          f"in {stop * 1e9:.1f} ns")
