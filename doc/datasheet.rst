@@ -75,8 +75,8 @@ Division                        32 = 2 (CML) x 16 (TSPC)     fixed
 Output                          4.000 GHz                    CLKP and CLKN, 100 fF each
 Coil                            2 x 1.0 nH, 2.3 ohm each     25 fF at each end, Q about 11
 Tail current                    68 uA x (24 + code)          0.68 IB a unit, code 0 to 31
-Tank amplitude                  0.37 to 0.39 V per side      vco bench, CI run 60bfa66
-Oscillator gain at VCEN         196 to 245 MHz/V             vco bench, CI run 60bfa66
+Tank amplitude                  0.37 to 0.39 V per side      CI run 7839495, four corners
+Oscillator gain at VCEN         178 to 230 MHz/V             CI run 7839495, four corners
 Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
 Control range                   0.40 V to VDD - 0.40 V       band edges taken here
 Charge pump                     IB_CP / 14 x (24 + code)     same code as the tail trim
@@ -487,18 +487,31 @@ every failing case counts in row logic_bench.
 9. Simulation cost
 ==================
 
-The CPU time of each command bench at each corner is given in section 4
-(cpu_s): about 280 to 295 s for the oscillator bench, 185 to 195 s for the
-model bench and 285 to 300 s for the loop bench in the CI run of commit
-60bfa66. A duty run takes 31 to 35 CPU-seconds (``time signoff sim`` of one
-sample at tt and ss), and sign-off makes 48 of them. The whole CI run of that
-commit (build, sign-off and tests) took 8 min 52 s on 8 cores and 67 minutes
-of user CPU time, against the budget of 150 CPU-minutes. The longest
-single ngspice runs are the ten-cycle and settling runs of the loop bench,
-about 85 s each at ss in the loop bench's development runs, against the
-limit of 10 minutes. A whole sign-off run of commit 2cd21eb pinned to two
-cores (``taskset -c 0,1 signoff run signoff/pll.toml``) took 34 min 47 s and
-ended in the same verdict with the same figures.
+The CPU time of each command bench in the CI run of commit 7839495, in which
+signoff ran every bench and corner at once on the 8 cores of the slow kind
+of machine, is given below in CPU-seconds. A bench that signoff stopped at
+its 30-minute limit in that run printed no CPU time.
+
+====== ======= ======= ======= ======= ======
+Bench  tt      ss      ff      ss_cold ff_hot
+====== ======= ======= ======= ======= ======
+vco    1605    1996    2068    stopped 1885
+model  stopped stopped stopped 1640    1599
+loop   2015    2057    2167    2180    2235
+drift          203             181
+window 80      85      92      81      73
+logic  138
+====== ======= ======= ======= ======= ======
+
+Run alone with two or three ngspice processes, the benches cost less: the
+oscillator bench took 933 to 1243 CPU-seconds at tt, ss, ss_cold and ff_hot
+(``signoff sim`` at commits d12b101 to 952fd88), the model bench 1188 to
+1369 at ss_cold and ff_hot (commits 77524eb and f69d148), and one duty
+sample 27 to 33 CPU-seconds (``signoff sim`` of 16 samples at each corner,
+commit 1254f21). The whole CI run took 65.5 minutes (3929 s) against the
+aim of 60 minutes on this machine, and the oscillator, model and loop
+benches are each over their share of it, as the pending list records. The
+faults check took 26 s, because it reuses the clean run's figures.
 
 10. Open items
 ==============

@@ -676,6 +676,15 @@ Longer steady rerun one step short
    "tail steps not settled" (signoff sim at commit 7839495). The rerun now
    waits a quarter longer than the first record asked for.
 
+Output buffer probed at a node that never settles
+   The steady runs waited for the output buffer's bias, probed at the
+   input of its first AC-coupled inverter. In the output buffer that clocks
+   from 0.2 V a side that node sits on a self-bias far slower than any
+   record, and at ss_cold its difference between a stepped and the nominal
+   run never settled, so the bench stopped (signoff sim at commit 50a622a).
+   The buffer is now probed at its input pair's source, whose gate
+   capacitance is what loads the tank.
+
 11. Pump trim and loop re-centring
 ----------------------------------
 

@@ -65,7 +65,9 @@ NODE_STILL     = 1e-4
 FREQUENCY_STILL = 5e-5
 
 # Nodes that can move after a tail step, recorded in the steady runs for their time constants
-PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "xdiv2.gp", "outbuf_bias": "xbuf.ap"}
+# The output buffer is probed at its input pair's source, whose Cgs loads the tank. Its AC-coupled
+# inverter input (AP) sits on a self-bias far slower than any record and does not load the tank.
+PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "xdiv2.gp", "outbuf_bias": "xbuf.tail"}
 
 BIAS_OUTPUTS = ("cp", "vco", "div", "buf", "aux")
 
