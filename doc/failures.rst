@@ -273,6 +273,20 @@ Trim range short of the target at ss_cold in the provisional tables
    whose oscillator bench prints the amplitude per unit of the trimmed
    core, replaces these figures.
 
+Codes read as numbers from the sign-off tables
+   The table generator took the lock band and trim code from the command
+   logs as floating-point numbers, and cocotb refused 10.0 for the TRIM
+   register, so every manual-band case failed with the first tables written
+   from sign-off runs. The generator now checks that both are whole and
+   stores them as integers.
+
+Four bands off still locks with the measured tables
+   The manual-band case of DR-11 puts the band four codes off at ss and
+   expects loss of lock. With the band step and Kvco of the sign-off runs
+   the lock point four bands off lies inside the pump's range, so the loop
+   locks and the case fails at +4 and -4. It stays in as a listed miss until
+   the case is restated with an offset outside the range.
+
 8. Control logic
 ----------------
 

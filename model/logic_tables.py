@@ -46,6 +46,7 @@ PRINTED = {
     "c2_pf":           ("model", "c2_pf"),
     "icp_ua":          ("model", "icp_small_ua"),
 }
+CODES = ("lock_band", "trim_lock_code")
 TYPED = ("lock_band", "lock_vctrl_v", "vcen_v", "edge_low_v", "edge_high_v", "amplitude_v", "kvco_mhz_per_v",
          "step_mv", "f_max_ghz", "div_margin_pct", "r_kohm", "c1_pf", "c2_pf", "icp_ua")
 
@@ -141,6 +142,12 @@ def from_run(logs, corner, vdd):
         for name, entry in wanted.items():
             figures[entry] = found[name]
             sources[entry] = f"{bench}.{name} at {corner}"
+
+    # Codes are printed as numbers, and the logic takes them as integers.
+    for entry in CODES:
+        if figures[entry] != int(figures[entry]):
+            raise FigureError(f"{entry} at {corner} is {figures[entry]}, not a code")
+        figures[entry] = int(figures[entry])
     return figures, sources
 
 

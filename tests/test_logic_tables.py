@@ -145,10 +145,14 @@ def test_provisional_missing_and_garbled_fail():
         provisional({**TYPED, "kvco_mhz_per_v": "230.8"}, "tt", 1.8, 0.3684)
 
 
-def test_committed_tables_match_their_cases():
+def test_committed_tables_match_their_cases_or_name_their_runs():
     tables = logic_tables.tables_from_cases(logic_tables.ROOT / "tests" / "cases" / "logic_figures.toml")
     for corner, entry in tables.items():
         committed = json.loads((logic_tables.TABLES / f"{corner}.json").read_text())
-        assert committed == entry
-        assert committed["provisional"] is True
+        if committed["provisional"]:
+            assert committed == entry
+        else:
+            assert committed["run"]["commit"] and committed["run"]["logs"]["vco"] and committed["run"]["logs"]["model"]
+            assert set(committed["figures"]) == set(entry["figures"])
+            assert all(isinstance(committed["figures"][name], int) for name in logic_tables.CODES)
         assert all(math.isfinite(value) for value in committed["figures"].values())
