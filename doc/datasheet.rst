@@ -185,6 +185,31 @@ missed is on the pending list (section 10) with its reason.
 
 .. include:: results.rst
 
+In that run signoff stopped the model bench at tt, ss and ff and the
+oscillator bench at ss_cold at their 30-minute limit, so those rows were not
+judged there. The benches were then run alone at those corners with
+``signoff sim`` (model bench at commit 50a622a, oscillator bench at commit
+1db8453, after the two fixes of Design Failures, section 10), and gave the
+figures below. The oscillator bench at ss_cold met every row except am_fm.
+
+=================== ======= ======= ======= ==============
+Row                 tt      ss      ff      ss_cold
+=================== ======= ======= ======= ==============
+bandwidth (MHz)     1.758   1.569   1.700
+phase_margin (deg)  62.26   61.41   63.32
+jitter (ps rms)             0.741
+ref_spur (dBc)              -75.97
+vco_phase_noise     -115.5
+supply_ripple (dBc) -51.50  -45.02  -41.73
+band_low (GHz)                              3.435
+band_high (GHz)                             4.151
+band_overlap (%)                            408.1
+am_fm (%)                                   0.0753 (missed)
+window (steps)                              1.623
+divider_range (%)                           10
+amplitude_trim (%)                          -1.91
+=================== ======= ======= ======= ==============
+
 5. Oscillator
 =============
 

@@ -113,9 +113,11 @@ The findings and their coverage are listed below.
      - One transient per band, thresholds from pll_window alone, a
        phase-domain settling run, parallel processes in command benches, and
        a one-ramp duty bench.
-     - CPU time of each bench in the datasheet (section 8); the whole CI
-       run took 67 CPU-minutes on 8 cores, and a whole sign-off run pinned
-       to two cores took 34 min 47 s.
+     - CPU time of each bench in the datasheet (section 9). At five corners
+       the CI run of commit 7839495 took 65.5 minutes on the slow kind of
+       machine, over the aim of 60, and the oscillator, model and loop
+       benches are over budget (pending rows vco_bench_cost,
+       loop_bench_cost and ci_time).
    * - DR-9
      - Counting VCO edges between reference edges reads 31 or 33 for many
        alignments after a 100 ps step, although the loop works.
