@@ -287,6 +287,14 @@ Four bands off still locks with the measured tables
    locks and the case fails at +4 and -4. It stays in as a listed miss until
    the case is restated with an offset outside the range.
 
+Pair trials off their mean with the sign-off tables
+   The known-answer test of the pair trials holds each pair within 1.5 mV
+   of the mean of its two lock points. With the tables written from the
+   sign-off runs, pairs about 60 mV from VCEN settled up to 4 mV away at
+   tt, ss, ff and ss_cold (pytest at commit 97a8e7f). Those four cases are
+   listed as expected failures and on the pending list, and the cause is
+   not yet read.
+
 8. Control logic
 ----------------
 
@@ -698,6 +706,13 @@ Output buffer probed at a node that never settles
    run never settled, so the bench stopped (signoff sim at commit 50a622a).
    The buffer is now probed at its input pair's source, whose gate
    capacitance is what loads the tank.
+
+Window decision off the truth table at ss
+   The oscillator bench's coarse window sweep settled 0.1 us a level, and
+   at ss one decision disagreed with the VC_HI, VC_MID, VC_LO truth table
+   (vco bench at commit 95885fd). Both sweeps now settle 0.3 us, and the CI
+   run of commit 7839495 gave no wrong decision at tt, ss, ff and ff_hot,
+   nor the ss_cold run alone at commit 1db8453.
 
 11. Pump trim and loop re-centring
 ----------------------------------
