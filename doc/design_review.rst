@@ -143,8 +143,15 @@ The findings and their coverage are listed below.
      - medium
      - Manual mode blocks the search and the recalibration; lock and loss
        of lock are still reported.
-     - cocotb case manual_band_off (bands +-1 and +-4 off with
-       recalibration on).
+     - cocotb case manual_band_off, recalibration on, null on band 12 of
+       the ss table: bands +-1 off lock; bands +-8 off lie beyond the
+       pump's range and report loss of lock; in each the band stays as
+       written and calibration failed stays clear. The review's four bands
+       off cannot lock only with the plan's band step and Kvco: with the
+       measured ones the lock point four bands off lies inside the range
+       (-4) or within the lock detector's two counts beyond it (+4), so
+       the case there asserts lock where the model's lock point is inside
+       the range and leaves the lock state unasserted in that strip.
    * - W-1
      - VC_LO had no stated polarity. Read as a comparator output in the
        circuit and as a flag in the logic, a band at the centre is rejected

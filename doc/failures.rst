@@ -284,8 +284,14 @@ Four bands off still locks with the measured tables
    The manual-band case of DR-11 puts the band four codes off at ss and
    expects loss of lock. With the band step and Kvco of the sign-off runs
    the lock point four bands off lies inside the pump's range, so the loop
-   locks and the case fails at +4 and -4. It stays in as a listed miss until
-   the case is restated with an offset outside the range.
+   locks and the case failed at +4 and -4 (logic bench with the tables of
+   commit 97a8e7f). The case now takes its expectation from the model's
+   lock point: lock where it lies inside the pump's range, loss of lock
+   where the clamped VCTRL leaves the frequency two counts or more off,
+   and no lock assertion in the strip between (+4 at ss lies 4.4 mV beyond
+   the range, inside the detector's 10.4 mV). Bands +-8 off, beyond the
+   range at every table, carry the loss-of-lock check, and the null moved
+   to band 12 so that both lie inside the bank.
 
 Pair trials off their mean with the sign-off tables
    The known-answer test of the pair trials holds each pair within 1.5 mV

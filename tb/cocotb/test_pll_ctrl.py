@@ -9,7 +9,7 @@ from cocotb.triggers import Timer
 
 from harness import (AUTO_RECAL, BAND, COUNT_HI, COUNT_LO, CTRL, DONE, ENABLE, FAILED, LOCKED, LOSS, MANUAL,
                      RESTART, STATUS, TRIM, TRIMSTAT, WINDOW, Harness, corner, level, now)
-from model.logic_model import AMP_HIGH, AMP_LOW, AMP_TARGET, F_REF_HZ, N_DIVIDE
+from model.logic_model import AMP_HIGH, AMP_LOW, AMP_TARGET, F_REF_HZ, N_DIVIDE, RAIL_MARGIN
 
 CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 CAL_LIMIT = 40e-6
@@ -171,10 +171,14 @@ async def divider_limit_first_trial(dut):
 
 
 @cocotb.test(timeout_time=300, timeout_unit="us")
-@cocotb.parametrize(offset=[1, -1, 4, -4])
+@cocotb.parametrize(offset=[1, -1, 4, -4, 8, -8])
 async def manual_band_off(dut, offset):
-    # null on band 4 at ss, so four bands either way put the lock point outside the pump's range
-    table = at_null(corner("ss"), 4)
+    # Null on band 12 at ss. With the measured band step and Kvco, one band off leaves the lock point
+    # well inside the pump's range (0.4 V from each rail) and eight bands off far outside it. Four bands
+    # off lies near an end of the range, so the model's lock point decides what is expected there: lock
+    # inside the range, loss of lock where the clamped VCTRL leaves the frequency 2 counts in 4096 or
+    # more off, and neither asserted in the strip between, where the count sits on the detector's limit.
+    table = at_null(corner("ss"), 12)
     bench = Harness(dut, table)
     await bench.start()
     await bench.write(BAND, table.best_band())
@@ -182,13 +186,26 @@ async def manual_band_off(dut, offset):
     await bench.write(CTRL, ENABLE | MANUAL | AUTO_RECAL)
     assert await bench.wait_status(LOCKED, 4 * WINDOW) is not None, "manual band at the lock band did not lock"
     written = table.best_band() + offset
+    lock_v = table.lock_point(written)
+    outside = max(RAIL_MARGIN - lock_v, lock_v - (table.vdd_v - RAIL_MARGIN), 0.0)
+    tolerance = 2 / 4096 * N_DIVIDE * F_REF_HZ / (table.kvco_mhz_per_v * 1e6)
+    if abs(offset) == 1:
+        assert outside == 0, f"band {written}: lock point {lock_v:.3f} V outside the pump's range"
+    if abs(offset) == 8:
+        assert outside > tolerance, f"band {written}: lock point {lock_v:.3f} V not beyond the pump's range"
     await bench.write(BAND, written)
     seen, _ = await bench.watch_status(3 * WINDOW)
     band = await bench.read(BAND)
+    last = await bench.status()
     assert band == written and level(dut.band) == written, f"band {band}, written {written}"
     assert not seen & FAILED, "calibration failed set in manual mode"
-    if abs(offset) == 4:
-        assert seen & LOSS, "loss of lock not set four bands off"
+    if outside == 0:
+        assert last & LOCKED, f"lock not reported {offset} bands off, STATUS {last:#04x}"
+    elif outside > tolerance:
+        assert seen & LOSS and not last & LOCKED, f"loss of lock not reported {offset} bands off, STATUS {last:#04x}"
+    else:
+        cocotb.log.info(f"band {written}: lock point {1e3 * outside:.1f} mV beyond the range, inside the "
+                        f"detector's {1e3 * tolerance:.1f} mV; lock state not asserted")
 
 
 # ============================================================================
