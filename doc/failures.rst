@@ -298,8 +298,13 @@ Pair trials off their mean with the sign-off tables
    of the mean of its two lock points. With the tables written from the
    sign-off runs, pairs about 60 mV from VCEN settled up to 4 mV away at
    tt, ss, ff and ss_cold (pytest at commit 97a8e7f). Those four cases are
-   listed as expected failures and on the pending list, and the cause is
-   not yet read.
+   listed as expected failures. The cause was the known answer: the mean
+   of the two lock points leaves out the amplitude pull of the model's
+   tuning law, which differs between the bands. The point at which the two
+   bands' frequencies by that law average to 4 GHz lies up to 18 mV from
+   the mean (ss, bands 1 and 2), and the trials settled within 0.3 mV of
+   it at every corner. The test now takes that point as its known answer,
+   for single bands too, and holds 1.5 mV at all five corners.
 
 8. Control logic
 ----------------
@@ -666,6 +671,35 @@ Tuning curves apart across the whole window at ss_cold
    crossing, so none of its rows was judged. A missing crossing is now
    printed (crossing_found = 0) and the rows are judged. The am_fm miss
    itself is not mended.
+
+Crossing far above the window at the slow corners
+   At ss_cold the window is 0.651 to 0.807 V and am_fm reads 0.075 % at
+   its lower edge; the tail-step curves approach each other only near 0.85
+   to 0.9 V. In the CI run of commit 68a02e9 the curves crossed 17 mV
+   above VCEN at tt and 19 and 23 mV below it at ff and ff_hot; at ss and
+   ss_cold they did not cross inside the window, and their difference,
+   extrapolated, vanishes about 115 and 95 mV above VCEN. The crossing
+   follows temperature about as the replica does but moves against the
+   replica's threshold with the slow corners. With the curves
+   of the CI run of commit 68a02e9, one VCEN tap up would give about
+   0.064 % at ss_cold and 0.046 % at ff's upper edge, two taps 0.052 % and
+   0.053 %, so no common tap meets both. Steady tail-step runs of the
+   oscillator bench's deck at ss_cold, band 4, trim 30, made outside the
+   bench while looking for the cause (not committed), gave: bank switch
+   nodes of the off bits pulled to VDD instead of VSS, no change of the
+   curves; 10 uA more bias into div2, the output buffer or the window, no
+   change; tt transistors with the res and cap high, the crossing about
+   0.85 V; ss transistors with res and cap typical (trim 20, 0.40 V a
+   side), about 0.78 V; trim 24 and 18 (0.32 and 0.28 V a side), no
+   crossing, the +10 % curve 1.5 and 2.6 MHz above the -10 % one at the
+   top of the window; a 2 pF MIM on the tail node raised the amplitude by
+   a fifth at the same tail and, at the same amplitude, left the curves as
+   they were. The runs point to the pair's own AM-to-FM, which grows as
+   the amplitude falls and moves with the res and cap corner, and which
+   the varactor replica does not copy; the DR-7 deck with a fixed MIM in
+   place of the varactor, still to be written, would show it alone. The miss stays open; the fix is a
+   window centre whose process dependence follows the crossing, or a
+   higher amplitude target paid for by a tail capacitor.
 
 Centre trim at its end code at ss_cold
    The unit was sized for the lock band. At ss_cold band 16 still reads
