@@ -75,8 +75,8 @@ Division                        32 = 2 (CML) x 16 (TSPC)     fixed
 Output                          4.000 GHz                    CLKP and CLKN, 100 fF each
 Coil                            2 x 1.0 nH, 2.3 ohm each     25 fF at each end, Q about 11
 Tail current                    68 uA x (24 + code)          0.68 IB a unit, code 0 to 31
-Tank amplitude                  0.37 to 0.39 V per side      CI run 7839495, four corners
-Oscillator gain at VCEN         178 to 230 MHz/V             CI run 7839495, four corners
+Tank amplitude                  0.35 to 0.39 V per side      CI run 68a02e9, five corners
+Oscillator gain at VCEN         178 to 255 MHz/V             CI run 68a02e9, five corners
 Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
 Control range                   0.40 V to VDD - 0.40 V       band edges taken here
 Charge pump                     IB_CP / 14 x (24 + code)     same code as the tail trim
@@ -389,8 +389,9 @@ to 5 % from half at ss_cold. The sweep then runs out and back over 115 ns
 each way, and the CLKP duty is read at the two moments when DUTY_HI flips.
 The mean of the two readings cancels the lag of the monitor's averages. The
 monitor's clock runs at 500 MHz, which resolves the flip to under 0.2 % of
-duty. Sign-off runs the bench with 16 fixed-seed mismatch samples at each
-corner.
+duty. Sign-off runs the bench with 16 fixed-seed mismatch samples at tt,
+and the other four corners are run with the same samples by signoff sim
+(section 9).
 
 The monitor compares the averages of CLKP and CLKN, so it flips where the
 two outputs' duties are equal, and a duty error that both outputs share lands
@@ -512,31 +513,39 @@ every failing case counts in row logic_bench.
 9. Simulation cost
 ==================
 
-The CPU time of each command bench in the CI run of commit 7839495, in which
+The CPU time of each command bench in the CI run of commit 68a02e9, in which
 signoff ran every bench and corner at once on the 8 cores of the slow kind
-of machine, is given below in CPU-seconds. A bench that signoff stopped at
-its 30-minute limit in that run printed no CPU time.
+of machine, is given below in CPU-seconds. The whole run took 43.1 minutes
+(2587 s), against the aim of 60.
 
 ====== ======= ======= ======= ======= ======
 Bench  tt      ss      ff      ss_cold ff_hot
 ====== ======= ======= ======= ======= ======
-vco    1605    1996    2068    stopped 1885
-model  stopped stopped stopped 1640    1599
-loop   2015    2057    2167    2180    2235
-drift          203             181
-window 80      85      92      81      73
-logic  138
+vco    999     1235    1202    1298    1122
+model  929     1005    1056    1015    1040
+loop   1290    1316    1400    1402    1437
+drift          132             123
+window 53      49      55      53      53
+logic  100
 ====== ======= ======= ======= ======= ======
 
-Run alone with two or three ngspice processes, the benches cost less: the
-oscillator bench took 933 to 1243 CPU-seconds at tt, ss, ss_cold and ff_hot
-(``signoff sim`` at commits d12b101 to 952fd88), the model bench 1188 to
-1369 at ss_cold and ff_hot (commits 77524eb and f69d148), and one duty
-sample 27 to 33 CPU-seconds (``signoff sim`` of 16 samples at each corner,
-commit 1254f21). The whole CI run took 65.5 minutes (3929 s) against the
-aim of 60 minutes on this machine, and the oscillator, model and loop
-benches are each over their share of it, as the pending list records. The
-faults check took 26 s, because it reuses the clean run's figures.
+The earlier CI run of commit 7839495 on the same kind of machine took 65.5
+minutes (3929 s): there the oscillator bench took 1605 to 2068 CPU-seconds
+at four corners, the model bench 1599 to 1640 at two, and signoff stopped
+the oscillator bench at ss_cold and the model bench at tt, ss and ff at the
+30-minute limit of that time. The same benches cost 20 to 40 % less in the
+later run, so the machines of this kind differ by that much from run to
+run; the three command benches' sum of about 310 CPU-minutes leaves no
+margin for a machine a third slower, as the pending list records (ci_time).
+Run alone with two or three ngspice processes, the oscillator bench took
+933 to 1243 CPU-seconds at tt, ss, ss_cold and ff_hot (``signoff sim`` at
+commits d12b101 to 952fd88), and one duty sample 27 to 33 CPU-seconds. The
+faults check took 20 s, because it reuses the clean run's figures.
+
+The duty row is a mismatch row, which signoff runs with its 16 samples at
+the typical corner only. Its figures at the other four corners come from
+``signoff sim signoff/pll.toml duty --corner CORNER --samples 16`` at commit
+d0fdb8e, and the results table names them.
 
 10. Open items
 ==============

@@ -115,9 +115,10 @@ The findings and their coverage are listed below.
        a one-ramp duty bench.
      - CPU time of each bench in the datasheet (section 9). At five corners
        the CI run of commit 7839495 took 65.5 minutes on the slow kind of
-       machine, over the aim of 60, and the oscillator, model and loop
-       benches are over budget (pending rows vco_bench_cost,
-       loop_bench_cost and ci_time).
+       machine, over the aim of 60, and that of commit 68a02e9 43.1
+       minutes; the oscillator, model and loop benches still cost about 310
+       CPU-minutes together (pending rows vco_bench_cost, loop_bench_cost
+       and ci_time).
    * - DR-9
      - Counting VCO edges between reference edges reads 31 or 33 for many
        alignments after a 100 ps step, although the loop works.
