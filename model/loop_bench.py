@@ -692,9 +692,10 @@ def trim_code(corner, folder):
     """Trim code, lock band and centre code as the logic finds them.
 
     The search runs at the centre band with VCTRL at VCEN, the band is
-    chosen, and the search runs again at the lock band and its lock point.
-    The centre search and the band choice run side by side, one ngspice
-    run each, because the band choice does not read the trim.
+    chosen at the code it found, and the search runs again at the lock band
+    and its lock point. The band choice waits for the centre code, because
+    at ff_hot the middle code's amplitude moved the lock point of the chosen
+    band below the window once the code was trimmed.
     """
     from model import vco_bench
 
@@ -708,11 +709,11 @@ def trim_code(corner, folder):
     whole_range = vco_bench._window
     vco_bench._window = lambda corner, folder, amplitude_v: narrow_window(corner, folder, amplitude_v, vcen)
     try:
-        (centre_code, _), band = run_parallel([
-            (vco_bench.search_trim, (corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen)),
-            (vco_bench.choose_band, (corner, folder / "band", BAND_STEPS)),
-        ])
+        vco_bench.WORKERS = WORKERS
+        centre_code, _ = vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen)
+        band = vco_bench.choose_band(corner, folder / "band", BAND_STEPS, trim=centre_code)
     finally:
+        vco_bench.WORKERS = 1
         vco_bench._window = whole_range
     lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), band["vctrl_v"])
     return int(lock_code), band, int(centre_code)

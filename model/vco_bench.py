@@ -515,14 +515,14 @@ def _predict_band(vcen, shape_v, shape_f, bottom, top):
     return best
 
 
-def choose_band(corner, folder, steps_per_cycle=200):
-    """Band whose locked VCTRL at 4.000 GHz lies nearest VCEN, from a few runs."""
+def choose_band(corner, folder, steps_per_cycle=200, trim=ngspice.MID_TRIM):
+    """Band whose locked VCTRL at 4.000 GHz lies nearest VCEN, from a few runs at one trim code."""
     folder = Path(folder)
     middle = 0.5 * corner.vdd
     shape_v = np.linspace(CONTROL_MARGIN, corner.vdd - CONTROL_MARGIN, 5)
-    jobs = _point_jobs(corner, folder / "survey", CENTRE_BAND, shape_v, EDGE_STEPS)
+    jobs = _point_jobs(corner, folder / "survey", CENTRE_BAND, shape_v, EDGE_STEPS, trim=trim)
     jobs += [job for band in (CENTRE_BAND - 8, CENTRE_BAND + 8)
-             for job in _point_jobs(corner, folder / "survey", band, [middle], EDGE_STEPS)]
+             for job in _point_jobs(corner, folder / "survey", band, [middle], EDGE_STEPS, trim=trim)]
     results = _run(jobs)
     shape_f = np.array([row[0][0] for row in results[:5]])
     amplitude = float(np.interp(F_TARGET, shape_f, [row[0][1] for row in results[:5]]))
@@ -540,7 +540,7 @@ def choose_band(corner, folder, steps_per_cycle=200):
     candidates = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < CODES]
     around = np.array([vcen - 0.1, vcen, vcen + 0.1])
     jobs = [job for band in candidates for job in _point_jobs(corner, folder / "verify", band, around,
-                                                               steps_per_cycle)]
+                                                               steps_per_cycle, trim=trim)]
     results = _run(jobs)
     best = None
     for index, band in enumerate(candidates):

@@ -300,11 +300,19 @@ def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
 
     monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.81})
     monkeypatch.setattr(vco_bench, "search_trim", search)
-    monkeypatch.setattr(vco_bench, "choose_band", lambda corner, folder, steps: {"band": 9, "vctrl_v": 0.77})
+    chosen_at = []
+
+    def choose(corner, folder, steps, trim):
+        chosen_at.append(trim)
+        return {"band": 9, "vctrl_v": 0.77}
+
+    monkeypatch.setattr(vco_bench, "choose_band", choose)
     code, band, centre = loop_bench.trim_code(None, tmp_path)
     assert (code, band["band"], centre) == (23, 9, 21)
     assert searches[0] == (vco_bench.CENTRE_BAND, 0.81)
     assert searches[-1] == (9, 0.77)
+    # the band is chosen at the centre code, as the logic chooses it
+    assert chosen_at == [21]
 
 
 def test_pump_gain_scales_with_large_signal_current():
