@@ -83,7 +83,7 @@ Charge pump                     IB_CP / 14 x (24 + code)     same code as the ta
 Filter                          R 30 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
 Node capacitance on VCTRL       about 0.47 pF                counted in C2
 Window half-width               0.23 of the tank amplitude   about 85 mV at tt
-Window centre                   replica source + 3 taps      about 68 mV above the replica
+Window centre                   replica source + 3 taps      about 132 mV above the replica
 =============================== ============================ ==============================
 
 The architecture started from a 1.4 mA tail and 0.25 V per side. With the real
@@ -185,31 +185,6 @@ missed is on the pending list (section 10) with its reason.
 
 .. include:: results.rst
 
-In that run signoff stopped the model bench at tt, ss and ff and the
-oscillator bench at ss_cold at their 30-minute limit, so those rows were not
-judged there. The benches were then run alone at those corners with
-``signoff sim`` (model bench at commit 50a622a, oscillator bench at commit
-1db8453, after the two fixes of Design Failures, section 10), and gave the
-figures below. The oscillator bench at ss_cold met every row except am_fm.
-
-=================== ======= ======= ======= ==============
-Row                 tt      ss      ff      ss_cold
-=================== ======= ======= ======= ==============
-bandwidth (MHz)     1.758   1.569   1.700
-phase_margin (deg)  62.26   61.41   63.32
-jitter (ps rms)             0.741
-ref_spur (dBc)              -75.97
-vco_phase_noise     -115.5
-supply_ripple (dBc) -51.50  -45.02  -41.73
-band_low (GHz)                              3.435
-band_high (GHz)                             4.151
-band_overlap (%)                            408.1
-am_fm (%)                                   0.0753 (missed)
-window (steps)                              1.623
-divider_range (%)                           10
-amplitude_trim (%)                          -1.91
-=================== ======= ======= ======= ==============
-
 5. Oscillator
 =============
 
@@ -251,10 +226,12 @@ below.
 .. image:: plots/tuning_crossing.png
 
 The window is centred on the crossing by a tap three units up the replica
-varactor's resistor string, about 68 mV above the replica's own source. The
+varactor's resistor string, about 132 mV above the replica's own source at tt (the string runs from IB_AUX, so a tap is 44 mV at tt, 31 mV at ss_cold and 58 mV at ff_hot). The
 crossing moves over the corners (crossing_offset_mv in section 4), and the
 window's half-width is 0.23 of the amplitude. At ss_cold the crossing lies
-just above the upper edge, and the AM-to-FM row is missed there (section 10). The edges track the amplitude within 3 %
+about 95 mV above VCEN, beyond the upper edge, and the AM-to-FM row is
+missed there (section 10); Design Failures, section 12, records three
+attempts to meet it and why each missed. The edges track the amplitude within 3 %
 over the corners, but their transistor mismatch is 5 to 7 % one sigma, which
 was measured in an 8-sample run at tt outside sign-off.
 

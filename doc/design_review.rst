@@ -244,8 +244,10 @@ that cover each row are printed by the run named in datasheet section 4.
        from 0.2 V a side.
      - am_fm, amplitude_trim, duty_error and every binding row at five
        corners; the passive crossings stay in ``make crossings``. am_fm is
-       missed at ss_cold, where the crossing lies just above the window's
-       upper edge (pending row am_fm).
+       missed at ss_cold, where the crossing lies about 95 mV above VCEN;
+       three attempts to move the centre or the amplitude traded it against
+       the loop bandwidth or against am_fm at ff (Design Failures, section
+       12; pending row am_fm).
    * - FL-4
      - Benches pinned bias currents at tt: a fixed 10 uA tail step and
        ideal reference currents in the window and divider benches.

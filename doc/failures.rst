@@ -55,7 +55,8 @@ Window centred on the replica failed am_fm
    The crossing of the tuning curves lay 34 to 85 mV above the replica's
    VCEN and the edges sat at 0.38 of the amplitude (about 140 mV at 0.37 V),
    so am_fm read 0.061 % at tt and 0.058 % at ff at the lower edge. VCEN was
-   moved three tap steps (about 68 mV) up the replica's string and the edge
+   moved three tap steps (about 132 mV at tt; first noted as 68 mV, see
+   section 12) up the replica's string and the edge
    resistors cut from 5 to 3 units (0.23 of the amplitude), giving 0.036 %,
    0.027 % and 0.040 % at tt, ss and ff.
 
@@ -681,9 +682,10 @@ Crossing far above the window at the slow corners
    extrapolated, vanishes about 115 and 95 mV above VCEN. The crossing
    follows temperature about as the replica does but moves against the
    replica's threshold with the slow corners. With the curves
-   of the CI run of commit 68a02e9, one VCEN tap up would give about
-   0.064 % at ss_cold and 0.046 % at ff's upper edge, two taps 0.052 % and
-   0.053 %, so no common tap meets both. Steady tail-step runs of the
+   of the CI run of commit 68a02e9, a move of 23 mV (first taken for one
+   tap, which is 44 mV at tt; section 12) would give about 0.064 % at
+   ss_cold and 0.046 % at ff's upper edge, and 46 mV 0.052 % and 0.053 %,
+   by interpolation between the three tuning points. Steady tail-step runs of the
    oscillator bench's deck at ss_cold, band 4, trim 30, made outside the
    bench while looking for the cause (not committed), gave: bank switch
    nodes of the off bits pulled to VDD instead of VSS, no change of the
@@ -697,9 +699,9 @@ Crossing far above the window at the slow corners
    they were. The runs point to the pair's own AM-to-FM, which grows as
    the amplitude falls and moves with the res and cap corner, and which
    the varactor replica does not copy; the DR-7 deck with a fixed MIM in
-   place of the varactor, still to be written, would show it alone. The miss stays open; the fix is a
-   window centre whose process dependence follows the crossing, or a
-   higher amplitude target paid for by a tail capacitor.
+   place of the varactor, still to be written, would show it alone. Three
+   attempts to meet the row are recorded in section 12; the miss stays
+   open.
 
 Centre trim at its end code at ss_cold
    The unit was sized for the lock band. At ss_cold band 16 still reads
@@ -838,3 +840,70 @@ Bandwidth low at the upper window edge at ff_hot
    units (27 to 30 kohm), about 11 % more loop gain. Scaled by hand with R,
    the two corners' figures come to 1.43 to 1.89 MHz and 2.0 to 2.36 MHz.
    The sign-off run gives the measured figures (datasheet section 4).
+
+12. Window centre against the loop bandwidth
+--------------------------------------------
+
+The three attempts below were made to meet am_fm at ss_cold (0.0753 % at
+the lower window edge in the CI run of commit 68a02e9). Each was a change
+to a copy of commit 5de1727, run with ``signoff sim signoff/pll.toml BENCH
+--corner C`` and not committed; the run folders were kept outside the
+project.
+
+Tap step read as half its size
+   The comments of pll_window gave the mirrors' currents for a 10 uA input,
+   but the block runs from IB_AUX, 20 uA at tt. The tap string carries
+   40 uA, a tap is 44 mV at tt (31 mV at ss_cold, 58 mV at ff_hot, since
+   IB_AUX rises with temperature), and VCEN sits about 132 mV above the
+   replica's source, not 68 mV. The tap estimates of section 10 took a tap
+   as 23 mV, so their "one tap" and "two taps" are half and one real tap.
+   The comments now give the real currents.
+
+Attempt 1: centre two taps up, which lost the bandwidth
+   VCEN five taps above the replica (vco bench at five corners) met am_fm
+   at ss_cold (0.0464 %) and at ff (0.0402 %), but the window then spanned
+   0.99 band steps at ss, and at ff_hot VC_HI was never set up to 1.24 V:
+   with the upper edge at 1.12 V and VDD at 1.71 V, the 100 k preamp loads,
+   at 1.6 times the tt tail current, left the input pair in triode. With
+   43 k loads and the edge resistors at L 24 (0.24 of the amplitude), the
+   vco bench met every row at five corners: am_fm 0.0224, 0.0195, 0.0398,
+   0.0465 and 0.0205 % at tt, ss, ff, ss_cold and ff_hot, window 1.50,
+   1.04, 2.56, 1.51 and 1.45 steps. The model bench then read the loop
+   bandwidth at the upper edge at 1.22, 1.06 and 1.29 MHz at tt, ss and ff
+   (at least 1.4), where the varactor flattens and Kvco fell to 122, 103
+   and 144 MHz/V, while ss_cold gave 1.63 to 2.29 MHz. The bandwidth spread
+   over the corners and the window, 2.29 against 1.06 MHz, is 2.16 to 1,
+   wider than the 1.86 to 1 of the 1.4 to 2.6 MHz row, so no pump current
+   or zero resistor holds both ends. At ff_hot the model bench stopped,
+   because it chose the band at the middle trim code and the trimmed code
+   put 4.000 GHz below its tuning points; the loop benches now choose the
+   band at the centre code, as the logic does. The centre went back to
+   three taps.
+
+Attempt 2: a higher amplitude target
+   The amplitude target went from 0.21 to 0.24 VDD (AMP_LO and AMP_HI at
+   0.200 and 0.2125 VDD above a bias at 0.725 VDD), with a 2 pF MIM on the
+   tail node so that the trim still reaches it at ss_cold. The vco bench
+   gave am_fm 0.0727 % at ss_cold (0.409 V a side, trim 28, crossing 65 mV
+   above VCEN) and 0.0630 % at ff (0.439 V, trim 14, crossing 15 mV
+   above VCEN), both at the lower edge: the larger swing steepened the
+   frequency change for a tail step on both sides of the crossing, and the
+   window, which scales with the amplitude, widened with it.
+
+Attempt 3: centre one tap up
+   VCEN four taps above the replica, the largest common move that the
+   bandwidth could leave room for, gave am_fm 0.0610 % at ss_cold (vco
+   bench, lower edge 0.679 V) and a bandwidth of 1.32 MHz at the upper edge
+   at ss (model bench, Kvco 129 MHz/V there), so both rows missed.
+
+What the attempts show
+   The tail-step curves cross 17 mV above VCEN at tt, 19 and 23 mV below it
+   at ff and ff_hot, and 95 to 115 mV above it at ss and ss_cold, while the
+   loop bandwidth leaves no room to move the centre up at the corners that
+   do not need it. Only ss_cold needs the move. A common tap, a wider or
+   narrower window and a larger swing each trade am_fm at ss_cold against
+   the bandwidth or against am_fm at ff. What would meet both is a centre
+   offset that rises at the slow, cold corner and stays put at the others,
+   for example a tap string fed by a current that falls with temperature in
+   place of IB_AUX, which rises with it; that needs a new reference in
+   pll_bias and a new run of every bench at five corners, and is not built.
