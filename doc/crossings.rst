@@ -13,14 +13,77 @@ are run once, outside CI, by ``make crossings`` from the configuration
 and the locked limits unchanged. Every block is simulated from its schematic
 netlist.
 
-The record below was made before the amplitude trim, with four crossings.
-ss_cold and ff_hot have since become sign-off corners, and ``make crossings``
-now runs only the two passive crossings, ss_cap_low and ff_cap_high. The
-trimmed design has not been run at them yet, so the figures below describe
-the untrimmed design only. The duty bench alone was run at both passive
-crossings on the present output buffer, at nominal devices, and gave
--0.28 % at ss_cap_low and -0.08 % at ff_cap_high (``signoff sim
-benches/crossings.toml duty`` at commit 1254f21).
+``make crossings`` now runs only the two passive crossings, ss_cap_low and
+ff_cap_high, since ss_cold and ff_hot have become sign-off corners. The
+trimmed design was run at both with the benches and commands of that target
+(its parts side by side, one ``signoff sim benches/crossings.toml`` run per
+bench and corner) at commit eac4d7e; the rows and figures are in section 1.1.
+The older record of the untrimmed design at four crossings follows from
+section 1.2 on.
+
+1.1 The trimmed design at the passive crossings
+-----------------------------------------------
+
+================== ===== ======================= ============== ==============
+Row                Bench Limit                   ss_cap_low     ff_cap_high
+================== ===== ======================= ============== ==============
+band_low           vco   max 3.92 GHz            3.883 met      3.429 met
+band_high          vco   min 4.08 GHz            4.538 met      4.177 met
+band_overlap       vco   min 30 % of step        619.1 met      430.3 met
+am_fm              vco   max 0.05 %              0.0307 met     0.0522 missed
+window             vco   min 1.0 steps           1.858 met      2.067 met
+divider_range      vco   min 0 %                 10 met         10 met
+window_truth_table vco   max 0 decisions         0 met          0 met
+duty_error         duty  -1.5 to 1.5 % of period -0.279 met     -0.077 met
+bandwidth          model 1.4 to 2.6 MHz          1.394 missed   2.524 met
+phase_margin       model min 55 deg              61.37 met      61.56 met
+lock               loop  max 0 cycles            0 met          0 met
+lock_sign          loop  min 1                   1 met          1 met
+settle             loop  max 4 us                0.372 met      1.085 met
+model_agreement    loop  max 20 % of step        2.99 met       11.53 met
+================== ===== ======================= ============== ==============
+
+divider_range is printed as the lower bound of 10 % when div2 and div16
+still divide at the top rung of the divider bench's ladder. duty_error is
+for nominal devices. The figures below have no row at the crossings.
+
+============================== ===== ============ ============
+Figure                         Bench ss_cap_low   ff_cap_high
+============================== ===== ============ ============
+Tail bias IB_VCO (uA)          vco   170.5        63.5
+Lock band                      vco   28           5
+Trim code at the lock band     vco   0            31
+Amplitude at lock (V)          vco   0.369        0.354
+Amplitude against target (%)   vco   +2.9         -10.9
+VCEN (V)                       vco   0.886        0.885
+Window edges (V)               vco   0.807, 0.963 0.787, 0.983
+Crossing against VCEN (mV)     vco   +54.8        -0.5
+Kvco at VCEN (MHz/V)           vco   183          250
+Kvco at the upper edge (MHz/V) model 155          206
+Lock time (us)                 loop  2.72         2.95
+Jitter, estimate (ps rms)      model 0.54         0.63
+Supply ripple sideband (dBc)   model -60.0        -44.8
+PFD reset pulse (ps)           pump  345.5        180.4
+Pump current at code 16 (uA)   pump  94.3         36.0
+============================== ===== ============ ============
+
+Three figures miss. At ff_cap_high the res_high_po corner and the cold
+leave IB_VCO at 63.5 uA, the trim runs to its end code and the amplitude
+stays 10.9 % under the target; the tail-step curves then cross at VCEN, but
+the smaller swing steepens the frequency change for a tail step, and am_fm
+reads 0.052 % at both edges. At ss_cap_low the loop bandwidth at the upper
+window edge is 1.394 MHz, 0.4 % under its limit, where Kvco falls to
+155 MHz/V. The PFD reset pulse lies outside the 200 to 300 ps of the
+architecture at both crossings (345.5 and 180.4 ps), as it did before the
+trim. All three stay on the pending list.
+
+1.2 The untrimmed design at four crossings
+------------------------------------------
+
+The record below was made before the amplitude trim. The duty bench alone
+was also run at both passive crossings on the present output buffer at that
+time, at nominal devices, and gave -0.28 % at ss_cap_low and -0.08 % at
+ff_cap_high (``signoff sim benches/crossings.toml duty`` at commit 1254f21).
 
 The four crossings of the record are listed below.
 
@@ -33,8 +96,8 @@ ss_cap_low  ss      1.71 V  125 °C      low
 ff_cap_high ff      1.89 V  -40 °C      high
 =========== ======= ======= =========== ===================
 
-1.1 Results
------------
+1.3 Results of the untrimmed design
+-----------------------------------
 
 The locked rows and the project's window truth-table row are given below at
 each crossing, with the limit and whether the value meets it. The duty
@@ -61,7 +124,7 @@ model_agreement    loop  max 20 % of step        6.41 met         5.20 met      
 
 At ss_cold, ff_hot_low and ss_cap_low the oscillator bench prints every
 figure of its rows and then stops, because its three tuning curves do not
-cross (section 1.2). For that reason signoff records the oscillator rows at
+cross (section 1.4). For that reason signoff records the oscillator rows at
 those three corners as not measured, which fails them. The values given
 there are the ones printed before the bench stopped, held against the same
 limits.
@@ -92,8 +155,8 @@ VCO phase noise at 1 MHz (dBc/Hz)   model -112.7       -117.1       -117.8      
 Loop power (mW)                     loop  8.23         19.80        18.80        14.01
 =================================== ===== ============ ============ ============ ============
 
-1.2 Misses
-----------
+1.4 Misses of the untrimmed design
+----------------------------------
 
 am_fm is missed at every crossing. The calibration window, which pll_window
 centres on the replica varactor's null, no longer holds the crossing of the
@@ -115,13 +178,15 @@ The PFD reset pulse is 320 and 346 ps at the two slow crossings and 181 ps
 at ff_cap_high, outside the 200 to 300 ps of the block description. No row
 holds it, and the loop rows are met at all four crossings.
 
-1.3 Runs
+1.5 Runs
 --------
 
 Each figure comes from the command below, run from the project root by
 ``make crossings`` one run at a time. CORNER stands for each of the four
-crossings, and every log is written next to its run folder in
-``build/crossings/`` (``vco-ss_cold.log`` for example).
+crossings of the untrimmed record, or for ss_cap_low and ff_cap_high in
+that of the trimmed design, whose runs went side by side, the two
+oscillator runs first. Every log is written next to its run folder in
+``build/crossings/`` (``vco-ss_cap_low.log`` for example).
 
 ===== ===================================================================================================================
 Bench Command
@@ -140,18 +205,18 @@ pump bench is a command bench of the configuration that calls
 ``model.pump_bench`` and prints its figures. The window thresholds come from
 the oscillator bench, at the tank amplitude that it measures.
 
-1.4 Not run
+1.6 Not run
 -----------
 
 The following were not run at the crossings:
 
 - the duty monitor with mismatch, which the locked row draws with 16 samples
-  at tt, ss and ff, so duty_error is given for nominal devices only
+  at the sign-off corners, so duty_error is given for nominal devices only
 - the rows that the locked limits hold at one corner only (jitter and
   reference spur at ss, phase noise and power at tt), whose figures are
   printed above but not judged
 - the window bench of pll_window alone at a fixed amplitude
-- the logic and flow benches, which have no corners and are not written yet
+- the logic bench, which has no corners, and the flow, which is not written yet
 - any extracted layout, since no block is drawn yet
 
 The oscillator bench also gives no tuning-curve crossing and no tuning plot

@@ -539,5 +539,8 @@ and loop benches, which is over the budget of this section.
 
 The two passive crossings (ss transistors with passives low, ff transistors
 with passives high) are run outside CI by ``make crossings`` and recorded in
-the document Corner Crossings. That record predates the amplitude trim, and
-the crossings have not been run on the trimmed design.
+the document Corner Crossings, section 1.1, for the trimmed design at commit
+eac4d7e. Every row met there except am_fm at ff_cap_high (0.0522 %, the trim
+at its end code and the amplitude 10.9 % under the target) and the loop
+bandwidth at ss_cap_low (1.394 MHz at the upper window edge); the PFD reset
+pulse is 345.5 and 180.4 ps there, outside the architecture's 200 to 300 ps.
