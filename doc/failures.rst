@@ -907,3 +907,13 @@ What the attempts show
    for example a tap string fed by a current that falls with temperature in
    place of IB_AUX, which rises with it; that needs a new reference in
    pll_bias and a new run of every bench at five corners, and is not built.
+
+Lock time over 4 us once the band follows the centre code
+   With the loop benches choosing the band at the centre trim code, as the
+   logic does, the CI run of commit c24654e chose band 29 at ff (code 12 at
+   the centre band) where the middle code had given band 28, and lock_time
+   rose from 2.09 to 4.15 us; at ss_cold, on the same band 4, it rose from
+   3.70 to 4.26 us. The settling run itself (settle, 0.77 and 1.04 us) and
+   the paired steps stayed close to the model, and the static phase error
+   at the far edge at ff is 6.0 ps. The cause is not yet found, and the row
+   stands on the pending list with both figures.
