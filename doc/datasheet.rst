@@ -75,8 +75,8 @@ Division                        32 = 2 (CML) x 16 (TSPC)     fixed
 Output                          4.000 GHz                    CLKP and CLKN, 100 fF each
 Coil                            2 x 1.0 nH, 2.3 ohm each     25 fF at each end, Q about 11
 Tail current                    68 uA x (24 + code)          0.68 IB a unit, code 0 to 31
-Tank amplitude                  0.35 to 0.39 V per side      CI run 68a02e9, five corners
-Oscillator gain at VCEN         178 to 255 MHz/V             CI run 68a02e9, five corners
+Tank amplitude                  0.35 to 0.39 V per side      CI run b2d0f4f, five corners
+Oscillator gain at VCEN         178 to 255 MHz/V             CI run b2d0f4f, five corners
 Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
 Control range                   0.40 V to VDD - 0.40 V       band edges taken here
 Charge pump                     IB_CP / 14 x (24 + code)     same code as the tail trim
@@ -490,20 +490,23 @@ every failing case counts in row logic_bench.
 9. Simulation cost
 ==================
 
-The CPU time of each command bench in the CI run of commit 68a02e9, in which
+The CPU time of each command bench in the CI run of commit b2d0f4f, in which
 signoff ran every bench and corner at once on the 8 cores of the slow kind
-of machine, is given below in CPU-seconds. The whole run took 43.1 minutes
-(2587 s), against the aim of 60.
+of machine, is given below in CPU-seconds. The whole run took 52.0 minutes
+(3118 s), against the aim of 60, with four duty runs at the lowest priority
+beside it; the CI run of commit c24654e, with nothing beside it, took 47.5
+minutes (2852 s). From commit c24654e on, the loop benches run the centre
+trim search before the band choice instead of beside it.
 
 ====== ======= ======= ======= ======= ======
 Bench  tt      ss      ff      ss_cold ff_hot
 ====== ======= ======= ======= ======= ======
-vco    999     1235    1202    1298    1122
-model  929     1005    1056    1015    1040
-loop   1290    1316    1400    1402    1437
-drift          132             123
-window 53      49      55      53      53
-logic  100
+vco    1050    1386    1387    1526    1284
+model  1107    1168    1196    1224    1300
+loop   1581    1605    1690    1719    1722
+drift          158             140
+window 70      56      57      56      54
+logic  138
 ====== ======= ======= ======= ======= ======
 
 The earlier CI run of commit 7839495 on the same kind of machine took 65.5
@@ -512,8 +515,9 @@ at four corners, the model bench 1599 to 1640 at two, and signoff stopped
 the oscillator bench at ss_cold and the model bench at tt, ss and ff at the
 30-minute limit of that time. The same benches cost 20 to 40 % less in the
 later run, so the machines of this kind differ by that much from run to
-run; the three command benches' sum of about 310 CPU-minutes leaves no
-margin for a machine a third slower, as the pending list records (ci_time).
+run. In the CI run of commit b2d0f4f the three command benches' sum is
+about 350 CPU-minutes, which leaves little margin for a machine a quarter
+slower, as the pending list records (ci_time).
 Run alone with two or three ngspice processes, the oscillator bench took
 933 to 1243 CPU-seconds at tt, ss, ss_cold and ff_hot (``signoff sim`` at
 commits d12b101 to 952fd88), and one duty sample 27 to 33 CPU-seconds. The
@@ -522,7 +526,7 @@ faults check took 20 s, because it reuses the clean run's figures.
 The duty row is a mismatch row, which signoff runs with its 16 samples at
 the typical corner only. Its figures at the other four corners come from
 ``signoff sim signoff/pll.toml duty --corner CORNER --samples 16`` at commit
-d0fdb8e, and the results table names them.
+b2d0f4f, and the results table names them.
 
 10. Open items
 ==============
