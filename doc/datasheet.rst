@@ -83,7 +83,7 @@ Charge pump                     IB_CP / 14 x (24 + code)     same code as the ta
 Filter                          R 30 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
 Node capacitance on VCTRL       about 0.47 pF                counted in C2
 Window half-width               0.23 of the tank amplitude   about 85 mV at tt
-Window centre                   replica source + 3 taps      about 132 mV above the replica
+Window centre                   replica source + 3 taps      about 132 mV at tt (section 5)
 =============================== ============================ ==============================
 
 The architecture started from a 1.4 mA tail and 0.25 V per side. With the real
@@ -226,11 +226,16 @@ below.
 .. image:: plots/tuning_crossing.png
 
 The window is centred on the crossing by a tap three units up the replica
-varactor's resistor string, about 132 mV above the replica's own source at tt (the string runs from IB_AUX, so a tap is 44 mV at tt, 31 mV at ss_cold and 58 mV at ff_hot). The
+varactor's resistor string, about 132 mV above the replica's own source at
+tt. The string runs from IB_AUX, so a tap is about 44 mV at tt, 31 mV at
+ss_cold and 58 mV at ff_hot: half the VCEN moves that the oscillator bench
+read on the schematic when the tap went two steps up (Design Failures,
+section 12, attempt 1). The
 crossing moves over the corners (crossing_offset_mv in section 4), and the
 window's half-width is 0.23 of the amplitude. At ss_cold the crossing lies
-about 95 mV above VCEN, beyond the upper edge, and the AM-to-FM row is
-missed there (section 10); Design Failures, section 12, records three
+about 95 mV above VCEN, beyond the upper edge (the tail-step curves of the
+oscillator bench at ss_cold in the CI run of commit 68a02e9, schematic,
+extrapolated), and the AM-to-FM row is missed there (section 10); Design Failures, section 12, records three
 attempts to meet it and why each missed. The edges track the amplitude within 3 %
 over the corners, but their transistor mismatch is 5 to 7 % one sigma, which
 was measured in an 8-sample run at tt outside sign-off.

@@ -917,3 +917,22 @@ Lock time over 4 us once the band follows the centre code
    the paired steps stayed close to the model, and the static phase error
    at the far edge at ff is 6.0 ps. The cause is not yet found, and the row
    stands on the pending list with both figures.
+
+Duty runs at the lowest priority stopped at the 30-minute limit
+   The four duty runs at ss, ff, ss_cold and ff_hot were first started at
+   the lowest priority beside a CI run. The CI run's benches took every
+   core, the first sample of each corner had not finished after 30 minutes,
+   and signoff stopped it, so the row was not measured there. The runs were
+   repeated at normal priority once the CI run had ended, and all 16
+   samples of each corner finished.
+
+Steady rerun still short away from the lock band
+   Outside the oscillator bench, the steady tail-step runs at tt at band 4
+   (an exploration of the crossing against the band, not committed) read
+   div2's bias settling in 5.18 ns on the longer rerun, and the rerun's
+   quarter more wait again ended after its measuring window, so the runs
+   stopped with "tail steps not settled". A fixed 45 ns record went past
+   that and then found the output buffer's bias at 75.8 ns, and the
+   exploration was dropped. The bench at the lock band is not affected, but
+   the rerun rule can fall short again where the nodes settle more slowly.
+
