@@ -469,10 +469,10 @@ VDD     vdd    0  {vdd}
 {band_sources(vdd, band)}
 VTANK   vdd    tank  0
 VWCLK   wclk   0  0
-IAUX    vdd    ibaux 10u
+IWIN    vdd    ibwin 20u
 VCB     vcb    0  DC {vctrl_v:.6f} AC 1
 xbank   tank tank vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
-xwin    vdd 0 vdd tank tank vcb ibaux wclk 0 vb vcen hi mid lo amphi amplo  pll_window
+xwin    vdd 0 vdd tank tank vcb ibwin wclk 0 vb vcen hi mid lo amphi amplo  pll_window
 VUP     up     0  0
 VUPB    upb    0  {vdd}
 IICP    vdd    ibcp 20u
@@ -505,7 +505,7 @@ VREFS   refs   0  PULSE(0 {vdd} {first_edge - 50e-12:.4e} 100p 100p {PERIOD / 2 
 RREF    refs   ref  50
 CREF    ref    0  20f
 VPRE    vpre   0  {vcen_v:.6f}
-xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibaux       pll_bias
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux pll_bias
 xpfd    vdd 0 ref fb up upb dn dnb                 pll_pfd
 {ngspice.trim_sources(vdd, code)}
 xcp     vdd 0 up upb dn dnb ibcp t0 t1 t2 t3 t4 0 vpre vctrl  pll_cp
@@ -517,8 +517,8 @@ xphase  vctrl fb vdd 0 pll_phase_vco f_lock={F_OUT:.6e} v_lock={fit["v_lock"]:.6
 XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLAUX1  ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XLAUX2  ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLWIN   ibwin  ibwin  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLAUX   ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 .ic v(vctrl)={start_v:.6f} {lpf_ic} v(xphase.ph)={phase0:.6f}
 .control
@@ -633,13 +633,14 @@ VVB    VB     0       {pwl(vb_points)}
 VCT    VCS    0       {vctrl_v:.6f}
 RCT    VCS    VCTRL   500
 CCT    VCTRL  0       1p
-xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBAUX                    pll_bias
+xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBWIN IBAUX              pll_bias
 xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
-xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VBW VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
+xwin   VDD VSS EN OUTP OUTN VCTRL IBWIN CLK ACLK VBW VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
 xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
 XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XDAUX  IBAUX  IBAUX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 CFB    FB     0       5f
 CCKP   CLKP   0       100f
 CCKN   CLKN   0       100f
@@ -665,13 +666,14 @@ VEN     en     0  {vdd}
 VWCLK   wclk   0  0
 VACLK   aclk   0  0
 VCB     vcb    0  {vctrl_v:.6f}
-xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibaux  pll_bias
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux  pll_bias
 xbank   vdd vdd vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
-xwin    vdd 0 en vdd vdd vcb ibaux wclk aclk vb vcen hi mid lo amphi amplo  pll_window
+xwin    vdd 0 en vdd vdd vcb ibwin wclk aclk vb vcen hi mid lo amphi amplo  pll_window
 XLCP    ibcp   ibcp   0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLAUX   ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .control
 {CONTROL}
 op

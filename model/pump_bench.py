@@ -25,8 +25,8 @@ HEADROOM   = 0.40
 COLUMNS    = ["i_vctrl", "ref", "fb", "up", "dn", "upb"]
 
 # Consumer diodes on the other bias outputs, nfet W=2 L=1 per 10 uA
-LOADS = {"IBVCO": 10, "IBDIV": 5, "IBBUF": 5, "IBAUX": 2}
-BIAS_NAMES = ["ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_aux"]
+LOADS = {"IBVCO": 10, "IBDIV": 5, "IBBUF": 5, "IBWIN": 2, "IBAUX": 2}
+BIAS_NAMES = ["ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_win", "ib_aux"]
 
 
 class PumpError(RuntimeError):
@@ -125,7 +125,7 @@ def worst_mismatch_pct(i_up, i_dn):
 
 def bias_lines(vdd, code=ngspice.MID_TRIM):
     lines = [f"VDD VDD 0 {vdd}",
-             "XB VDD 0 VDD IBCP IBVCO IBDIV IBBUF IBAUX pll_bias",
+             "XB VDD 0 VDD IBCP IBVCO IBDIV IBBUF IBWIN IBAUX pll_bias",
              "VIB IBCP IBPUMP 0",
              ngspice.trim_sources(vdd, code)]
     for net, units in LOADS.items():

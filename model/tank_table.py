@@ -29,7 +29,7 @@ BANK_PORTS  = ["OUTP", "OUTN", "VCTRL", "VB", "B0", "B1", "B2", "B3", "B4", "VDD
 IB_CORE     = 100e-6
 IB_DIV      = 50e-6
 IB_BUF      = 50e-6
-IB_WINDOW   = 10e-6
+IB_WINDOW   = 20e-6
 
 
 class TankError(RuntimeError):

@@ -69,7 +69,7 @@ FREQUENCY_STILL = 5e-5
 # inverter input (AP) sits on a self-bias far slower than any record and does not load the tank.
 PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "xdiv2.gp", "outbuf_bias": "xbuf.tail"}
 
-BIAS_OUTPUTS = ("cp", "vco", "div", "buf", "aux")
+BIAS_OUTPUTS = ("cp", "vco", "div", "buf", "win", "aux")
 
 # Rungs over the fastest band; a chain that divides at the top rung is printed as that lower bound
 DIVIDER_LADDER = (0.0, 0.10)
@@ -152,22 +152,24 @@ CCT    VCTRL  0       1p
 ISTEP  0      IBVCO   {_pwl(tail_points)}
 
 * bias outputs through ammeters
-xbias  VDD VSS EN SCP SVCO SDIV SBUF SAUX                         pll_bias
+xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX                    pll_bias
 VSCP   SCP    IBCP    0
 VSVCO  SVCO   IBVCO   0
 VSDIV  SDIV   IBDIV   0
 VSBUF  SBUF   IBBUF   0
+VSWIN  SWIN   IBWIN   0
 VSAUX  SAUX   IBAUX   0
 
 * blocks
 xvco   VDDO VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
-xwin   VDD VSS EN OUTP OUTN VCTRL IBAUX CLK ACLK VB VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
+xwin   VDD VSS EN OUTP OUTN VCTRL IBWIN CLK ACLK VB VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
 xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
 
 * next stages
 XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XDAUX  IBAUX  IBAUX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 CFB    FB     0       5f
 CAHI   AMPHI  0       10f
 CALO   AMPLO  0       10f
@@ -419,11 +421,12 @@ def search_trim(corner, folder, band, vctrl, temperature=None):
 # Window thresholds, biased from pll_bias
 # ============================================================================
 
-WINDOW_BIAS = """XWBIAS vdd vss vdd wcp wvco wdiv wbuf ib pll_bias
+WINDOW_BIAS = """XWBIAS vdd vss vdd wcp wvco wdiv wbuf ib waux pll_bias
 XWD1 wcp wcp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XWD2 wvco wvco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 XWD3 wdiv wdiv vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XWD4 wbuf wbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"""
+XWD4 wbuf wbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XWD5 waux waux vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"""
 
 
 def _window_run(corner, folder, levels, amplitude_v, settle=FINE_SETTLE):

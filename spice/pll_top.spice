@@ -11,7 +11,7 @@
 * Blocks
 * ============================================================================
 
-xbias   VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_AUX                   pll_bias
+xbias   VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX            pll_bias
 xpfd    VDD VSS REF FB UP UPB DN DNB                                   pll_pfd
 xcp     VDD VSS UP UPB DN DNB IB_CP T0 T1 T2 T3 T4 PRESET VCEN VCTRL   pll_cp
 xlpf    VCTRL VSS                                                      pll_lpf
@@ -19,7 +19,7 @@ xvco    VDD VSS IB_VCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN pll_vco
 xdiv2   VDD VSS OUTP OUTN DIV2P DIV2N IB_DIV                           pll_div2
 xdiv16  VDD VSS DIV2P DIV2N DIV_RSTB FB                                pll_div16
 xbuf    VDD VSS OUTP OUTN IB_BUF CLKP CLKN                             pll_outbuf
-xwin    VDD VSS EN OUTP OUTN VCTRL IB_AUX WCLK ACLK VB VCEN VC_HI VC_MID VC_LO AMP_HI AMP_LO pll_window
+xwin    VDD VSS EN OUTP OUTN VCTRL IB_WIN WCLK ACLK VB VCEN VC_HI VC_MID VC_LO AMP_HI AMP_LO pll_window
 xduty   VDD VSS CLKP CLKN DCLK IB_AUX DUTY_HI                          pll_duty_mon
 
 * ============================================================================
@@ -39,6 +39,7 @@ CWIBCP   IB_CP    VSS   30f
 CWIBVCO  IB_VCO   VSS   22f
 CWIBDIV  IB_DIV   VSS   22f
 CWIBBUF  IB_BUF   VSS   30f
+CWIBWIN  IB_WIN   VSS   38f
 CWIBAUX  IB_AUX   VSS   38f
 
 * PFD to pump, 30 um

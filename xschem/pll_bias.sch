@@ -14,7 +14,8 @@ C {opin.sym} -400 -130 0 0 {name=p4 lab=IB_CP}
 C {opin.sym} -400 -90 0 0 {name=p5 lab=IB_VCO}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=IB_DIV}
 C {opin.sym} -400 -10 0 0 {name=p7 lab=IB_BUF}
-C {opin.sym} -400 30 0 0 {name=p8 lab=IB_AUX}
+C {opin.sym} -400 30 0 0 {name=p8 lab=IB_WIN}
+C {opin.sym} -400 70 0 0 {name=p9 lab=IB_AUX}
 T {Enable} -40 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MEN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l1 lab=ENB}
@@ -173,15 +174,27 @@ C {lab_pin.sym} 2780 2120 0 0 {name=l99 lab=VPC}
 C {lab_pin.sym} 2820 2090 0 1 {name=l100 lab=C_BUF}
 C {lab_pin.sym} 2820 2120 0 1 {name=l101 lab=VDD}
 T {cascode, out to VDD-0.4} 2840 2165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MO_AUX L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 1 {name=l102 lab=C_AUX}
-C {lab_pin.sym} -20 2400 0 0 {name=l103 lab=VP}
-C {lab_pin.sym} 20 2370 0 1 {name=l104 lab=VDD}
-C {lab_pin.sym} 20 2400 0 1 {name=l105 lab=VDD}
-T {2 x 10 uA} 40 2445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=MK_AUX L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2430 0 1 {name=l106 lab=IB_AUX}
-C {lab_pin.sym} 380 2400 0 0 {name=l107 lab=VPC}
-C {lab_pin.sym} 420 2370 0 1 {name=l108 lab=C_AUX}
-C {lab_pin.sym} 420 2400 0 1 {name=l109 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MO_WIN L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 1 {name=w102 lab=C_WIN}
+C {lab_pin.sym} -20 2400 0 0 {name=w103 lab=VP}
+C {lab_pin.sym} 20 2370 0 1 {name=w104 lab=VDD}
+C {lab_pin.sym} 20 2400 0 1 {name=w105 lab=VDD}
+T {2 x 10 uA, window alone} 40 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=MK_WIN L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2430 0 1 {name=w106 lab=IB_WIN}
+C {lab_pin.sym} 380 2400 0 0 {name=w107 lab=VPC}
+C {lab_pin.sym} 420 2370 0 1 {name=w108 lab=C_WIN}
+C {lab_pin.sym} 420 2400 0 1 {name=w109 lab=VDD}
 T {cascode, out to VDD-0.4} 440 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2680 0 0 {name=MO_AUX L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2710 0 1 {name=a102 lab=C_AUX}
+C {lab_pin.sym} -20 2680 0 0 {name=a103 lab=VP}
+C {lab_pin.sym} 20 2650 0 1 {name=a104 lab=VDD}
+C {lab_pin.sym} 20 2680 0 1 {name=a105 lab=VDD}
+T {10 uA, duty monitor alone} 40 2725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2680 0 0 {name=MK_AUX L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2710 0 1 {name=a106 lab=IB_AUX}
+C {lab_pin.sym} 380 2680 0 0 {name=a107 lab=VPC}
+C {lab_pin.sym} 420 2650 0 1 {name=a108 lab=C_AUX}
+C {lab_pin.sym} 420 2680 0 1 {name=a109 lab=VDD}
+T {cascode, out to VDD-0.4} 440 2725 0 0 0.2 0.2 {}

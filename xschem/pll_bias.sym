@@ -33,8 +33,11 @@ L 7 80 100 100 100 {}
 B 5 97.5 97.5 102.5 102.5 {name=IB_BUF dir=out}
 T {IB_BUF} 75 96 0 1 0.2 0.2 {}
 L 7 80 120 100 120 {}
-B 5 97.5 117.5 102.5 122.5 {name=IB_AUX dir=out}
-T {IB_AUX} 75 116 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=IB_WIN dir=out}
+T {IB_WIN} 75 116 0 1 0.2 0.2 {}
+L 7 80 140 100 140 {}
+B 5 97.5 137.5 102.5 142.5 {name=IB_AUX dir=out}
+T {IB_AUX} 75 136 0 1 0.2 0.2 {}
 T {@symname} -60 170 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}
 T {pll_bias.sym    beta-multiplier current reference} -60 210 0 0 0.1 0.1 {hide=instance}

@@ -167,4 +167,4 @@ C {lab_pin.sym} 20 2170 0 1 {name=l95 lab=IB}
 C {lab_pin.sym} -20 2200 0 0 {name=l96 lab=IB}
 C {lab_pin.sym} 20 2230 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 20 2200 0 1 {name=l98 lab=VSS}
-T {IB_AUX share, 10 uA, not mirrored} 40 2245 0 0 0.2 0.2 {}
+T {IB_AUX alone, 10 uA, not mirrored} 40 2245 0 0 0.2 0.2 {}
