@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from model import loopmodel, measure, ngspice, noise
+from model import loopmodel, measure, ngspice, noise, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "pll_top.spice"
@@ -48,7 +48,6 @@ SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
 LOCK_AVERAGE    = 16         # reference cycles
-BAND_STEPS      = 100        # steps a cycle of the band choice
 WINDOW_SPAN_V   = 0.24       # window levels around VCEN
 WINDOW_STEP_V   = 0.015
 TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
@@ -530,11 +529,11 @@ wrdata settle.txt v(ref) v(fb) v(vctrl)
     return ngspice.deck("settling run", corner, body, includes=[PHASE_VCO])
 
 
-def top_instance(vdd, band, ref_net, code=ngspice.MID_TRIM):
+def top_instance(vdd, band, ref_net, code=ngspice.MID_TRIM, preset=False):
     return f"""
 VDD     vdd    0  {vdd}
 VEN     en     0  {vdd}
-VPRESET preset 0  0
+VPRESET preset 0  {vdd if preset else 0}
 VRSTB   rstb   0  {vdd}
 VWCLK   wclk   0  0
 VACLK   aclk   0  0
@@ -693,44 +692,40 @@ wrdata vbnet.txt real(v(vb)) imag(v(vb))
 def trim_code(corner, folder):
     """Trim code, lock band and centre code as the logic finds them.
 
-    The search runs at the centre band with VCTRL at VCEN, the band is
-    chosen at the code it found, and the search runs again at the lock band
-    and its lock point. The band choice waits for the centre code, because
-    at ff_hot the middle code's amplitude moved the lock point of the chosen
+    The search runs at the centre band with VCTRL preset to VCEN and div16
+    in reset, the band is chosen at the code it found by the choice that the
+    oscillator bench makes too, and the search runs again at the lock band,
+    again at VCEN. The band choice waits for the centre code, because at
+    ff_hot the middle code's amplitude moved the lock point of the chosen
     band below the window once the code was trimmed.
     """
     from model import vco_bench
 
     folder = Path(folder)
     vco_bench.WORKERS = 1
-    vcen = vco_bench.operating_point(corner, folder)["vcen_op"]
-
-    # The oscillator bench reads the window over the whole control range and
-    # again finely, about 500 CPU-s. The band choice here reads it once on a
-    # grid around VCEN instead, which is all the lock point needs.
-    whole_range = vco_bench._window
-    vco_bench._window = lambda corner, folder, amplitude_v: narrow_window(corner, folder, amplitude_v, vcen)
+    vcen_op = vco_bench.operating_point(corner, folder)["vcen_op"]
     try:
         vco_bench.WORKERS = WORKERS
-        centre_code, _ = vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen)
-        band = vco_bench.choose_band(corner, folder / "band", BAND_STEPS, trim=centre_code)
+        centre_code, window = run_parallel([
+            (lambda: vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen_op)[0], ()),
+            (narrow_window, (corner, folder / "band", tuning.amplitude_target(corner.vdd), vcen_op)),
+        ])
+        vcen = window["vcen_v"]
+        guess = vco_bench.survey_band(corner, folder / "band", vcen, centre_code)
+        band = vco_bench.choose_band(corner, folder / "band", vcen, centre_code, guess)
+        lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), vcen)
     finally:
         vco_bench.WORKERS = 1
-        vco_bench._window = whole_range
-    lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), band["vctrl_v"])
+    band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=guess)
     return int(lock_code), band, int(centre_code)
 
 
 def narrow_window(corner, folder, amplitude_v, vcen_v):
-    """Window edges and VCEN of pll_window from one run on a grid around vcen_v.
+    """Window edges and VCEN of pll_window from one run on a grid around vcen_v,
+    at a tank amplitude (the target that the trim holds, as the oscillator
+    bench reads them)."""
+    from model import vco_bench, window_bench
 
-    The band choice passes the amplitude at the middle code, but the edges
-    scale with the amplitude, so they are read at the target that the trim
-    holds, as the oscillator bench reads them.
-    """
-    from model import tuning, vco_bench, window_bench
-
-    amplitude_v = tuning.amplitude_target(corner.vdd)
     levels = np.round(vcen_v + np.arange(-WINDOW_SPAN_V, WINDOW_SPAN_V + 1e-9, WINDOW_STEP_V), 6)
     vctrl, bits, vb, vcen = vco_bench._window_run(corner, Path(folder) / "window", levels, amplitude_v)
     edge_low, centre, edge_high = window_bench._flips(vctrl, bits)
@@ -792,7 +787,7 @@ def measure_blocks(corner, folder, mode):
     code = int(band["band"])
     edge = far_edge(band["vctrl_v"], band["edge_low_v"], band["edge_high_v"])
 
-    # The band choice runs at 100 steps a cycle, so the lock point and Kvco come from these points at 200.
+    # lock point and Kvco from their own points at 200 steps a cycle
     lock_points = [band["vctrl_v"] + offset for offset in LOCK_POINTS_V]
     if mode == "model":
         centres = [band["edge_low_v"], band["vcen_v"], band["edge_high_v"]]
@@ -1103,6 +1098,9 @@ def main(argv):
     # band choice and loop parameters
     band = blocks["band"]
     show("lock_band", blocks["code"])
+    show("band_guess", band["band_guess"])
+    show("band_steps_per_cycle", band["steps_per_cycle"])
+    show("far_edge_v", far_edge(band["vctrl_v"], band["edge_low_v"], band["edge_high_v"]))
     show("vctrl_lock_v", blocks["lock"]["v_lock"])
     show("vctrl_band_v", band["vctrl_v"])
     show("vcen_v", band["vcen_v"])

@@ -17,6 +17,7 @@ from model import measure, ngspice, tuning, window_bench
 
 ROOT        = Path(__file__).resolve().parents[1]
 LEVELS      = [ROOT / "spice" / "pll_vco.spice"]
+TOP_LEVEL   = ROOT / "spice" / "pll_top.spice"
 
 F_TARGET    = 4.0e9
 CODES       = 32
@@ -71,6 +72,14 @@ PROBES = {"gate": "xvco.xbank.gp", "mirror": "ibvco", "vb": "vb", "div2_bias": "
 
 BIAS_OUTPUTS = ("cp", "vco", "div", "buf", "win", "aux")
 
+# pll_top against this bench's own deck
+TOP_VOLTAGE_MV  = 2.0
+TOP_CURRENT_PCT = 2.0
+
+# band choice, candidates at VCEN and 0.1 V either side
+BAND_STEPS  = 200
+BAND_AROUND = (-0.1, 0.0, 0.1)
+
 # Rungs over the fastest band; a chain that divides at the top rung is printed as that lower bound
 DIVIDER_LADDER = (0.0, 0.10)
 
@@ -102,12 +111,13 @@ def _steps(levels, first, hold, settle, ramp=100e-12):
 
 
 def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ngspice.MID_TRIM, probes=False,
-         clock=False, temperature=None, aclk_at=None):
+         clock=False, temperature=None, aclk_at=None, divider_reset=False):
     """The VCO with its real loads: bias, window, dividers and output buffer.
 
     stop = 0 gives an operating point that prints the bias currents, the tail and VCEN. probes and
     clock add the probed nodes and CLKP, CLKN to the table. temperature overrides the corner's.
-    aclk_at gives one ACLK pulse at that time and adds AMP_HI and AMP_LO to the table.
+    aclk_at gives one ACLK pulse at that time and adds AMP_HI and AMP_LO to the table. divider_reset
+    holds div16 in reset, as the logic does during its trim searches.
     """
     vdd = corner.vdd
     bits = "\n".join(f"VB{bit:<3d} B{bit}     0       {vdd if band >> bit & 1 else 0.0}" for bit in range(5))
@@ -135,7 +145,7 @@ VDD    VDD    0       {vdd}
 VDDV   VDDO   0       {vdd}
 VSS    VSS    0       0
 VEN    EN     0       {vdd}
-VRSTB  RSTB   0       {vdd}
+VRSTB  RSTB   0       {0.0 if divider_reset else vdd}
 VCLK   CLK    0       0
 {f"VACLK  ACK    0       PULSE(0 {vdd} {aclk_at:.4e} 100p 100p {ACLK_HIGH - 100e-12:.4e} 1)" if aclk_at is not None
  else "VACLK  ACK    0       0"}
@@ -357,11 +367,46 @@ def operating_point(corner, folder):
     return values
 
 
+def top_operating_point(corner, folder, band=CENTRE_BAND, trim=ngspice.MID_TRIM):
+    """VB, VCEN and every bias output's current in pll_top, with VCTRL preset to VCEN.
+
+    The currents are those of pll_bias's output cascodes, read by device name, so a renamed
+    output fails the run rather than reading zero.
+    """
+    from model import loop_bench
+
+    lets = "\n".join(f"let top_ib_{name} = abs(@m.xtop.xbias.xmk_{name}.msky130_fd_pr__pfet_01v8[id])"
+                     for name in BIAS_OUTPUTS)
+    names = " ".join(f"top_ib_{name}" for name in BIAS_OUTPUTS)
+    body = loop_bench.top_instance(corner.vdd, band, "ref", trim, preset=True) + f"""
+VREF    ref    0  0
+.control
+set num_threads=1
+op
+{lets}
+let top_vcen = v(vcen)
+let top_vb = v(xtop.vb)
+print {names} top_vcen top_vb
+.endc
+"""
+    wanted = tuple(f"top_ib_{name}" for name in BIAS_OUTPUTS) + ("top_vcen", "top_vb")
+    return _spice(Path(folder) / "top_op", ngspice.deck("pll_top operating point", corner, body, [TOP_LEVEL]), wanted)
+
+
+def top_differences(own, top):
+    """Differences of pll_top from this bench's deck: VCEN and VB in mV, the worst bias current in %."""
+    currents = {name: 100.0 * abs(top[f"top_ib_{name}"] / own[f"ib_{name}"] - 1.0) for name in BIAS_OUTPUTS}
+    worst = max(currents, key=currents.get)
+    return {"top_vcen_diff_mv": 1e3 * abs(top["top_vcen"] - own["vcen_op"]),
+            "top_vb_diff_mv": 1e3 * abs(top["top_vb"] - own["vb_op"]),
+            "top_bias_diff_pct": currents[worst], "top_bias_worst": worst}
+
+
 # ============================================================================
 # Trim search
 # ============================================================================
 
-def read_trim(corner, folder, band, vctrl, code, temperature=None, clock=False):
+def read_trim(corner, folder, band, vctrl, code, temperature=None, clock=False, divider_reset=False):
     """Tank amplitude, frequency and the AMP_HI, AMP_LO decision after a trial code has settled, from one run.
 
     ACLK rises once the tank and the window's detector have settled, and the outputs are read after
@@ -369,7 +414,7 @@ def read_trim(corner, folder, band, vctrl, code, temperature=None, clock=False):
     """
     stop = TRIM_STOP
     text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], stop, TRIM_STEPS, code, clock=clock,
-                temperature=temperature, aclk_at=ACLK_AT)
+                temperature=temperature, aclk_at=ACLK_AT, divider_reset=divider_reset)
     run = Path(folder) / f"trial{code:02d}"
     _spice(run, text)
     table = _table(run, stop, clock=clock, comparators=True)
@@ -398,17 +443,21 @@ def comparator_flags(reading, vdd):
     return bool(reading["amp_hi"]), bool(reading["amp_lo"])
 
 
-def search_trim(corner, folder, band, vctrl, temperature=None):
-    """The logic's trim search at one band and control voltage; returns the code and every reading."""
+def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=True):
+    """The trim search at one band and control voltage; returns the code and every reading.
+
+    By default it runs as the logic runs it, with div16 in reset; vctrl is then VCEN, where the
+    logic presets VCTRL.
+    """
     readings = {}
 
     def trial(code):
-        readings[code] = read_trim(corner, folder, band, vctrl, code, temperature)
+        readings[code] = read_trim(corner, folder, band, vctrl, code, temperature, divider_reset=divider_reset)
         return comparator_flags(readings[code], corner.vdd)
 
     code, trials = tuning.trim_search(trial)
     if code not in readings:
-        readings[code] = read_trim(corner, folder, band, vctrl, code, temperature)
+        readings[code] = read_trim(corner, folder, band, vctrl, code, temperature, divider_reset=divider_reset)
     for trial_code, high, low in trials:
         amplitude = readings[trial_code]["amplitude_v"]
         direct = tuning.amplitude_flags(amplitude, corner.vdd)
@@ -518,8 +567,8 @@ def _predict_band(vcen, shape_v, shape_f, bottom, top):
     return best
 
 
-def choose_band(corner, folder, steps_per_cycle=200, trim=ngspice.MID_TRIM):
-    """Band whose locked VCTRL at 4.000 GHz lies nearest VCEN, from a few runs at one trim code."""
+def survey_band(corner, folder, vcen, trim):
+    """First guess of the lock band from the centre band's shape and two bands 8 codes off, at 50 steps a cycle."""
     folder = Path(folder)
     middle = 0.5 * corner.vdd
     shape_v = np.linspace(CONTROL_MARGIN, corner.vdd - CONTROL_MARGIN, 5)
@@ -528,39 +577,71 @@ def choose_band(corner, folder, steps_per_cycle=200, trim=ngspice.MID_TRIM):
              for job in _point_jobs(corner, folder / "survey", band, [middle], EDGE_STEPS, trim=trim)]
     results = _run(jobs)
     shape_f = np.array([row[0][0] for row in results[:5]])
-    amplitude = float(np.interp(F_TARGET, shape_f, [row[0][1] for row in results[:5]]))
-
-    window = _window(corner, folder, amplitude)
-    vcen = window["vcen_v"]
 
     # every code's curve as the centre band's, shifted in log frequency
     surveyed = [np.log(results[5][0][0]), np.log(np.interp(middle, shape_v, shape_f)), np.log(results[6][0][0])]
     fit = np.polyfit([CENTRE_BAND - 8, CENTRE_BAND, CENTRE_BAND + 8], surveyed, 2)
-    log_middle = np.polyval(fit, np.arange(CODES))
-    scale = np.exp(log_middle) / np.interp(middle, shape_v, shape_f)
+    scale = np.exp(np.polyval(fit, np.arange(CODES))) / np.interp(middle, shape_v, shape_f)
     guess, _ = _predict_band(vcen, shape_v, shape_f, shape_f[0] * scale, shape_f[-1] * scale)
+    return guess
 
-    candidates = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < CODES]
-    around = np.array([vcen - 0.1, vcen, vcen + 0.1])
-    jobs = [job for band in candidates for job in _point_jobs(corner, folder / "verify", band, around,
-                                                               steps_per_cycle, trim=trim)]
-    results = _run(jobs)
-    best = None
-    for index, band in enumerate(candidates):
-        rows = results[3 * index:3 * index + 3]
-        frequency = np.array([row[0][0] for row in rows])
-        try:
-            vlock = tuning.vctrl_at(around, frequency, F_TARGET)
-        except tuning.TuningError:
-            continue
-        if best is None or abs(vlock - vcen) < abs(best["vctrl_v"] - vcen):
-            best = {"band": band, "vctrl_v": vlock, "kvco_hz_per_v": tuning.slope(around, frequency, vlock),
-                    "amplitude_v": float(np.interp(vlock, around, [row[0][1] for row in rows]))}
-    if best is None:
-        raise BenchError(f"none of bands {candidates} reaches {F_TARGET / 1e9:.3f} GHz within 0.1 V of VCEN")
-    best.update(vcen_v=vcen, edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"])
-    return best
 
+def band_lock_point(corner, folder, band, vcen, trim):
+    """Lock point, Kvco and amplitude of one band from runs at VCEN and 0.1 V either side; the lock
+    point is None when 4.000 GHz lies outside them."""
+    around = vcen + np.array(BAND_AROUND)
+    rows = _run(_point_jobs(corner, Path(folder) / f"band{band:02d}", band, around, BAND_STEPS, trim=trim))
+    frequency = np.array([row[0][0] for row in rows])
+    entry = {"band": band, "vctrl_v": None, "points_v": around.tolist(), "frequency_hz": frequency.tolist()}
+    try:
+        vlock = tuning.vctrl_at(around, frequency, F_TARGET)
+    except tuning.TuningError:
+        return entry
+    entry.update(vctrl_v=vlock, kvco_hz_per_v=tuning.slope(around, frequency, vlock),
+                 amplitude_v=float(np.interp(vlock, around, [row[0][1] for row in rows])))
+    return entry
+
+
+def nearest_band(measured, vcen):
+    """The measured band whose lock point lies nearest VCEN, and whether a band beyond the
+    measured ones could lie nearer (the nearest is at an end of them)."""
+    found = {band: entry for band, entry in measured.items() if entry["vctrl_v"] is not None}
+    if not found:
+        return None, None
+    best = min(found, key=lambda band: (abs(found[band]["vctrl_v"] - vcen), band))
+    beyond = None
+    if best == min(measured) and best > 0:
+        beyond = best - 1
+    elif best == max(measured) and best < CODES - 1:
+        beyond = best + 1
+    return best, beyond
+
+
+def choose_band(corner, folder, vcen, trim, guess):
+    """Band whose locked VCTRL at 4.000 GHz lies nearest VCEN, at 200 steps a cycle.
+
+    The oscillator and loop benches both choose with this, so they judge one operating point. The
+    guess and its neighbours are measured, and one more band at a time while the nearest lies at an
+    end of those measured, so the choice does not depend on the guess.
+    """
+    measured = {}
+    pending = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < CODES]
+    while pending:
+        for band, entry in zip(pending, _map(lambda band: band_lock_point(corner, folder, band, vcen, trim), pending)):
+            measured[band] = entry
+        best, beyond = nearest_band(measured, vcen)
+        if best is None:
+            raise BenchError(f"none of bands {sorted(measured)} reaches {F_TARGET / 1e9:.3f} GHz within "
+                             f"0.1 V of VCEN")
+        pending = [beyond] if beyond is not None and beyond not in measured else []
+    chosen = dict(measured[best], vcen_v=vcen, steps_per_cycle=BAND_STEPS)
+    chosen["candidates"] = measured
+    return chosen
+
+
+def _map(function, items):
+    with ThreadPoolExecutor(max_workers=max(1, len(items))) as pool:
+        return list(pool.map(function, items))
 
 
 # ============================================================================
@@ -588,17 +669,23 @@ def bench(corner, folder):
     figures = Figures()
     bottom_v, top_v = CONTROL_MARGIN, corner.vdd - CONTROL_MARGIN
 
-    # bias currents at the corner
+    # bias currents at the corner, and pll_top's beside them
     bias = operating_point(corner, folder)
     figures.update(**{f"ib_{name}_ua": 1e6 * bias[f"ib_{name}"] for name in BIAS_OUTPUTS})
-    figures.update(vcen_op_v=bias["vcen_op"])
+    figures.update(vcen_op_v=bias["vcen_op"], vb_op_v=bias["vb_op"])
+    top_op = top_operating_point(corner, folder)
+    figures.update(**{f"top_ib_{name}_ua": 1e6 * top_op[f"top_ib_{name}"] for name in BIAS_OUTPUTS})
+    figures.update(top_vcen_v=top_op["top_vcen"], top_vb_v=top_op["top_vb"])
+    differences = top_differences(bias, top_op)
+    print(f"# bias output furthest from pll_top: {differences.pop('top_bias_worst')}", flush=True)
+    figures.update(**differences)
 
     # window thresholds in the background, at the target amplitude that the trim holds
-    background = ThreadPoolExecutor(max_workers=1)
+    background = ThreadPoolExecutor(max_workers=2)
     pending_window = background.submit(_window, corner, folder, tuning.amplitude_target(corner.vdd),
                                        bias["vcen_op"])
 
-    # trim at the centre band with VCTRL preset to VCEN
+    # trim at the centre band as the logic reads it: VCTRL preset to VCEN, div16 in reset
     centre_code, centre_readings = search_trim(corner, folder / "trim_centre", CENTRE_BAND, bias["vcen_op"])
     figures.update(trim_centre_code=centre_code)
 
@@ -618,42 +705,6 @@ def bench(corner, folder):
     figures.update(steps_per_cycle=EDGE_STEPS, f_low_ghz=coverage["f_low"] / 1e9, f_high_ghz=coverage["f_high"] / 1e9,
                    overlap_pct=coverage["overlap_pct"], f_max_ghz=f_max / 1e9)
 
-    # every band at VCEN, scaled from the centre band's shape
-    vcen_guess = bias["vcen_op"]
-    level = (np.interp(vcen_guess, shape_v, shape_f) - shape_f[0]) / (shape_f[-1] - shape_f[0])
-    at_vcen = bottom + level * (top - bottom)
-    figures.update(f_centre_ghz=np.interp(vcen_guess, shape_v, shape_f) / 1e9,
-                   band_step_pct=100.0 * float(np.mean(at_vcen[:-1] / at_vcen[1:] - 1.0)))
-
-    # lock band at the centre code, three candidates checked at VCEN
-    guess, _ = _predict_band(vcen_guess, shape_v, shape_f, bottom, top)
-    candidates = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < CODES]
-    around = np.array([vcen_guess - 0.1, vcen_guess, vcen_guess + 0.1])
-    candidate_rows = _run([job for band in candidates for job in _point_jobs(
-        corner, folder / "candidates", band, around, EDGE_STEPS, trim=centre_code)])
-    best = None
-    for index, band in enumerate(candidates):
-        frequency = np.array([row[0][0] for row in candidate_rows[3 * index:3 * index + 3]])
-        try:
-            vlock = tuning.vctrl_at(around, frequency, F_TARGET)
-        except tuning.TuningError:
-            continue
-        if best is None or abs(vlock - vcen_guess) < abs(best[1] - vcen_guess):
-            best = (band, vlock)
-    if best is None:
-        raise BenchError(f"none of bands {candidates} reaches {F_TARGET / 1e9:.3f} GHz within 0.1 V of VCEN")
-    lock_band, lock_guess = best
-
-    # trim again at the lock band, at its lock point
-    lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, lock_guess)
-    figures.update(lock_band=lock_band, trim_lock_code=lock_code)
-
-    # one LSB at the lock band, read beside the window and the steady runs
-    neighbour = lock_code + 1 if lock_code < CODES - 1 else lock_code - 1
-    if neighbour not in lock_readings:
-        lock_readings[neighbour] = background.submit(read_trim, corner, folder / "trim_lock", lock_band, lock_guess,
-                                                     neighbour)
-
     # window thresholds, read at the target amplitude
     window = pending_window.result()
     vcen, edge_low, edge_high = window["vcen_v"], window["edge_low_v"], window["edge_high_v"]
@@ -661,6 +712,33 @@ def bench(corner, folder):
         raise BenchError(f"window out of order: {edge_low:.3f}, {vcen:.3f}, {edge_high:.3f} V")
     figures.update(vb_v=window["vb_v"], vcen_v=vcen, edge_low_v=edge_low, edge_high_v=edge_high,
                    window_lo_v=edge_low, window_hi_v=edge_high, window_table_errors=window["table_errors"])
+
+    # every band at VCEN, scaled from the centre band's shape
+    level = (np.interp(vcen, shape_v, shape_f) - shape_f[0]) / (shape_f[-1] - shape_f[0])
+    at_vcen = bottom + level * (top - bottom)
+    figures.update(f_centre_ghz=np.interp(vcen, shape_v, shape_f) / 1e9,
+                   band_step_pct=100.0 * float(np.mean(at_vcen[:-1] / at_vcen[1:] - 1.0)))
+
+    # lock band at the centre code, by the choice that the loop benches share
+    from model import loop_bench
+    guess, _ = _predict_band(vcen, shape_v, shape_f, bottom, top)
+    choice = choose_band(corner, folder / "band", vcen, centre_code, guess)
+    lock_band = choice["band"]
+    figures.update(band_guess=guess, lock_band=lock_band, band_steps_per_cycle=BAND_STEPS,
+                   band_vctrl_v=choice["vctrl_v"],
+                   far_edge_v=loop_bench.far_edge(choice["vctrl_v"], edge_low, edge_high))
+
+    # trim again at the lock band as the logic reads it, and at the lock point with div16 running
+    pending_point = background.submit(search_trim, corner, folder / "trim_lock_point", lock_band, choice["vctrl_v"],
+                                      divider_reset=False)
+    lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, vcen)
+    figures.update(trim_lock_code=lock_code)
+
+    # one LSB beside it, for the amplitude per unit
+    neighbour = lock_code + 1 if lock_code < CODES - 1 else lock_code - 1
+    if neighbour not in lock_readings:
+        lock_readings[neighbour] = background.submit(read_trim, corner, folder / "trim_lock", lock_band, vcen,
+                                                     neighbour, divider_reset=True)
 
     # AM-FM from steady runs at -10 %, 0 and +10 % of the tail, at the lock code
     step_a = TAIL_SHARE * bias["ib_vco"]
@@ -677,12 +755,16 @@ def bench(corner, folder):
     figures.update(steady_steps_per_cycle=STEADY_STEPS, trap_slow_pct=100 * (2 * np.pi / STEADY_STEPS) ** 2 / 12,
                    settle_wait_ns=1e9 * (start - START), measure_start_ns=1e9 * start, freq_drift_pct=100 * drift)
 
-    # amplitude per LSB at the lock band
+    # amplitude per LSB at the lock band, and the trim read at the lock point
     if not isinstance(lock_readings[neighbour], dict):
         lock_readings[neighbour] = lock_readings[neighbour].result()
+    point_code, _ = pending_point.result()
     background.shutdown()
     unit = abs(lock_readings[neighbour]["amplitude_v"] - lock_readings[lock_code]["amplitude_v"])
     figures.update(amp_per_unit_mv=1e3 * unit, amp_per_unit_pct=100.0 * unit / lock_readings[lock_code]["amplitude_v"])
+    figures.update(amp_code_a=lock_code, amp_a_v=lock_readings[lock_code]["amplitude_v"], amp_code_b=neighbour,
+                   amp_b_v=lock_readings[neighbour]["amplitude_v"], trim_lock_point_code=point_code,
+                   trim_margin_low=lock_code, trim_margin_high=CODES - 1 - lock_code)
     for name, curve in (("f_minus", minus), ("f_nominal", nominal), ("f_plus", plus)):
         print(f"# {name}_ghz at " + " ".join(f"{v:.3f}:{f / 1e9:.5f}" for v, f in zip(points, curve)))
     tail = float(tails[1, 1])
@@ -725,9 +807,9 @@ def bench(corner, folder):
                                 "frequency_hz": [row[0] for row in bands[band]]})
     tables["bands"].append({"band": CENTRE_BAND, "trim": centre_code, "vctrl_v": shape_v.tolist(),
                             "frequency_hz": shape_f.tolist()})
-    for index, band in enumerate(candidates):
-        tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": around.tolist(),
-                                "frequency_hz": [row[0][0] for row in candidate_rows[3 * index:3 * index + 3]]})
+    for band, entry in sorted(choice["candidates"].items()):
+        tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": entry["points_v"],
+                                "frequency_hz": entry["frequency_hz"]})
     tables["bands"].append({"band": lock_band, "trim": lock_code, "vctrl_v": points.tolist(),
                             "frequency_hz": nominal.tolist()})
     (Path(corner.folder) / "logic_tables.json").write_text(json.dumps(tables, indent=1))

@@ -290,29 +290,36 @@ def test_wrap_keeps_every_word():
 # ============================================================================
 
 def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
     from model import vco_bench
 
     searches = []
 
-    def search(corner, folder, band, vctrl, temperature=None):
-        searches.append((band, vctrl))
+    def search(corner, folder, band, vctrl, temperature=None, divider_reset=True):
+        searches.append((band, vctrl, divider_reset))
         return (21 if band == vco_bench.CENTRE_BAND else 23), {}
 
     monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.81})
     monkeypatch.setattr(vco_bench, "search_trim", search)
+    monkeypatch.setattr(loop_bench, "narrow_window", lambda corner, folder, amplitude, vcen: {
+        "vcen_v": 0.83, "edge_low_v": 0.74, "edge_high_v": 0.92})
+    monkeypatch.setattr(vco_bench, "survey_band", lambda corner, folder, vcen, trim: 8)
     chosen_at = []
 
-    def choose(corner, folder, steps, trim):
-        chosen_at.append(trim)
+    def choose(corner, folder, vcen, trim, guess):
+        chosen_at.append((vcen, trim, guess))
         return {"band": 9, "vctrl_v": 0.77}
 
     monkeypatch.setattr(vco_bench, "choose_band", choose)
-    code, band, centre = loop_bench.trim_code(None, tmp_path)
+    code, band, centre = loop_bench.trim_code(SimpleNamespace(vdd=1.8), tmp_path)
     assert (code, band["band"], centre) == (23, 9, 21)
-    assert searches[0] == (vco_bench.CENTRE_BAND, 0.81)
-    assert searches[-1] == (9, 0.77)
-    # the band is chosen at the centre code, as the logic chooses it
-    assert chosen_at == [21]
+    assert (band["edge_low_v"], band["edge_high_v"], band["band_guess"]) == (0.74, 0.92, 8)
+    # the centre search at the operating point's VCEN, the lock-band search at the window's, both as the logic runs them
+    assert searches[0] == (vco_bench.CENTRE_BAND, 0.81, True)
+    assert searches[-1] == (9, 0.83, True)
+    # the band is chosen at the centre code and the window's VCEN, as the logic chooses it
+    assert chosen_at == [(0.83, 21, 8)]
 
 
 def test_pump_gain_scales_with_large_signal_current():
