@@ -48,8 +48,6 @@ SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
 LOCK_AVERAGE    = 16         # reference cycles
-WINDOW_SPAN_V   = 0.24       # window levels around VCEN
-WINDOW_STEP_V   = 0.015
 TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
@@ -695,7 +693,8 @@ def trim_code(corner, folder):
     The search runs at the centre band with VCTRL preset to VCEN and div16
     in reset, the band is chosen at the code it found by the choice that the
     oscillator bench makes too, and the search runs again at the lock band,
-    again at VCEN. The band choice waits for the centre code, because at
+    again at VCEN. The window comes from the oscillator bench's own two-pass
+    run, so both benches see one VCEN and one pair of edges. The band choice waits for the centre code, because at
     ff_hot the middle code's amplitude moved the lock point of the chosen
     band below the window once the code was trimmed.
     """
@@ -708,7 +707,7 @@ def trim_code(corner, folder):
         vco_bench.WORKERS = WORKERS
         centre_code, window = run_parallel([
             (lambda: vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen_op)[0], ()),
-            (narrow_window, (corner, folder / "band", tuning.amplitude_target(corner.vdd), vcen_op)),
+            (vco_bench._window, (corner, folder / "band", tuning.amplitude_target(corner.vdd), vcen_op)),
         ])
         vcen = window["vcen_v"]
         guess = vco_bench.survey_band(corner, folder / "band", vcen, centre_code)
@@ -718,23 +717,6 @@ def trim_code(corner, folder):
         vco_bench.WORKERS = 1
     band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=guess)
     return int(lock_code), band, int(centre_code)
-
-
-def narrow_window(corner, folder, amplitude_v, vcen_v):
-    """Window edges and VCEN of pll_window from one run on a grid around vcen_v,
-    at a tank amplitude (the target that the trim holds, as the oscillator
-    bench reads them)."""
-    from model import vco_bench, window_bench
-
-    levels = np.round(vcen_v + np.arange(-WINDOW_SPAN_V, WINDOW_SPAN_V + 1e-9, WINDOW_STEP_V), 6)
-    vctrl, bits, vb, vcen = vco_bench._window_run(corner, Path(folder) / "window", levels, amplitude_v)
-    edge_low, centre, edge_high = window_bench._flips(vctrl, bits)
-    result = dict(vb_v=vb, vcen_v=vcen, edge_low_v=edge_low, mid_v=centre, edge_high_v=edge_high)
-    if not all(np.isfinite(value) for value in result.values()):
-        raise BenchError(f"window edges not found within {WINDOW_SPAN_V * 1e3:.0f} mV of VCEN: {result}")
-    if not edge_low < vcen < edge_high:
-        raise BenchError(f"window out of order: {edge_low:.3f}, {vcen:.3f}, {edge_high:.3f} V")
-    return result
 
 
 def trimmed_curve(corner, folder, band, code, points):

@@ -302,7 +302,7 @@ def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
 
     monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.81})
     monkeypatch.setattr(vco_bench, "search_trim", search)
-    monkeypatch.setattr(loop_bench, "narrow_window", lambda corner, folder, amplitude, vcen: {
+    monkeypatch.setattr(vco_bench, "_window", lambda corner, folder, amplitude, centre: {
         "vcen_v": 0.83, "edge_low_v": 0.74, "edge_high_v": 0.92})
     monkeypatch.setattr(vco_bench, "survey_band", lambda corner, folder, vcen, trim: 8)
     chosen_at = []
