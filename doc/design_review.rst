@@ -347,3 +347,125 @@ that cover each row are printed by the run named in datasheet section 4.
        buffer works down to 0.2 V a side.
      - Own rows drift_flagged and drift_clock (drift bench at ss and
        ss_cold) and the cocotb case of the amplitude drifting while locked.
+
+4. Review of the self-calibrating loop
+--------------------------------------
+
+The self-calibrating loop (trim, logic, cocotb bench, five corners) was read
+as a third review, with short runs of the oscillator and loop benches and of
+an operating point of pll_top. RV marks a finding on the built design. The
+next stage of the plan, the measured null and loop-gain calibration, was
+read as well, and AR-5 to AR-9 are its findings, each of which changed the
+plan. The table gives each case, its fix and the run that covers it; the
+figures are those of the CI run named in datasheet section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - pll_top hung pll_window and pll_duty_mon on one bias output
+       (IB_AUX) with equal diodes, so the window got about 10 uA, while the
+       oscillator, loop, ripple and noise decks gave it the whole 20 uA. At
+       tt VCEN was 40 mV lower in the product than in the benches, and
+       am_fm read 0.0576 % there.
+     - high
+     - pll_bias has one output for each consumer: IB_WIN (20 uA) feeds
+       pll_window alone and IB_AUX (10 uA) the duty monitor alone. Every
+       deck loads each output as pll_top does. The window keeps the bias
+       at which its tap was chosen, so the product's VCEN is now the one
+       the benches measured (0.8786 V at tt).
+     - Own rows top_vcen_match, top_vb_match and top_bias_match: the
+       oscillator bench runs an operating point of pll_top at its corner
+       beside its own deck, at five corners.
+   * - RV-2
+     - The oscillator bench chose the band at the operating point's VCEN
+       at 50 steps a cycle and the loop benches at the window run's VCEN at
+       100, so at ff am_fm was judged on band 28 and lock_time on band 29.
+     - high
+     - One band choice (vco_bench.choose_band) serves both benches. It
+       measures the guess and its neighbours at VCEN and 0.1 V either side
+       at 200 steps a cycle, walks on while the nearest lock point is at an
+       end of the bands measured, and so does not depend on the guess. Both
+       benches take VCEN and the edges from the same two-pass window run.
+     - vco, model and loop benches print lock_band, band_vctrl_v or
+       vctrl_band_v and far_edge_v at five corners.
+   * - RV-3
+     - lock_time missed at ff and ss_cold only where the settling run's
+       50 ps maximum step let the phase error jump by 3 ps late in the run.
+     - medium
+     - The settling run's step is chosen by halving it until lock_time
+       and the static phase error move by under 0.2 us and 0.2 ps.
+     - Own row lock_time at five corners; the step study is in Design
+       Failures, section 13.
+   * - RV-4
+     - The logic's model used an amplitude law with no offset and fixed
+       AMP thresholds, so its trim search ended 3 to 4 codes from the
+       transistors', and its tables came from an old run.
+     - medium
+     - Amplitude law slope x (code + offset) fitted from two trim
+       readings at the lock band, thresholds from the window bench, tables
+       naming their run by commit and command.
+     - logic bench: the logic's trim within one code of the oscillator
+       bench's and its band equal to the table's, at five corners.
+   * - RV-5
+     - The benches read the lock-band trim at the lock point with the
+       divider running, while the logic reads it with VCTRL preset to VCEN
+       and the divider in reset.
+     - medium
+     - Every trim search of the benches runs as the logic's does.
+     - vco bench prints trim_lock_code (the logic's conditions) beside
+       trim_lock_point_code at five corners.
+   * - RV-6
+     - duty_error ran its 16 mismatch samples at tt alone.
+     - medium
+     - The locked row names its five corners; the duty deck was made
+       cheaper so that CI keeps its time.
+     - duty_error at five corners in CI.
+   * - AR-5
+     - A null search that sets D = 0 at the centre moves ss by two to three
+       taps, where ss meets am_fm at today's centre, and narrows the window
+       under one band step.
+     - high
+     - The centre moves only as far as the edges need, judged from D at
+       the taps that stand for the edges, and a window under 1.1 band steps
+       is flagged.
+     - Carried by the measured-null stage (oscillator bench printing CEN,
+       window_steps and both edge counts at ss and ss_cold); not built.
+   * - AR-6
+     - A pump scale set once from the slope, apart from the trim, loses
+       AR-1 when the in-lock tracking moves the tail over temperature.
+     - high
+     - T0 to T4 keep switching the pump in the tail's ratio and a separate
+       3-bit scale of the pump's reference takes out Kvco alone.
+     - Carried by the measured-null stage (drift bench printing the
+       bandwidth with the scale held, cocotb drift case); not built.
+   * - AR-7
+     - The slope needs taps on both sides of the centre, which do not exist
+       at an end code.
+     - medium
+     - Ten taps, of which the centre code chooses the inner eight.
+     - Carried by the measured-null stage (cocotb case with no crossing in
+       range); not built.
+   * - AR-8
+     - Every bench must reach the logic's centre, and steady runs in three
+       benches at five corners would cost about 127 CPU-minutes.
+     - high
+     - The oscillator bench derives the centre and pump scale from the
+       steady runs it makes anyway, and the loop script repeats the search
+       at 50 steps a cycle.
+     - Carried by the measured-null stage (bench CPU time in datasheet
+       section 9); not built.
+   * - AR-9
+     - A count of 65536 reference cycles makes the cocotb harness about 100
+       times slower.
+     - medium
+     - The count is a parameter; the cases run a short count with the
+       model scaled to it, and one case runs the full count.
+     - Carried by the measured-null stage (cocotb case at the full count
+       printing the calibration time); not built.

@@ -936,3 +936,70 @@ Steady rerun still short away from the lock band
    exploration was dropped. The bench at the lock band is not affected, but
    the rerun rule can fall short again where the nodes settle more slowly.
 
+
+13. Bias of the window, band choice and trim range
+--------------------------------------------------
+
+Window and duty monitor on one bias output
+   pll_top fed pll_window and pll_duty_mon from IB_AUX through equal W 2 /
+   L 1 diodes, so each got about 10 uA, while the oscillator, loop, ripple,
+   VB and noise decks gave the window the whole 20 uA. VCEN in the product
+   sat 40 mV under the benches' at tt. pll_bias now has one output for each
+   consumer: IB_WIN (20 uA, two units) for the window and IB_AUX (10 uA,
+   one unit) for the duty monitor. The window keeps the current at which
+   its tap and the attempts of section 12 were run, so those attempts stand
+   at the product's bias. The oscillator bench prints an operating point of
+   pll_top beside its own deck (0.0007 mV of VCEN and 0.017 % of current
+   apart at tt, ``signoff sim signoff/pll.toml vco --corner tt`` at commit
+   8ba9470).
+
+pll_top operating point stopped on a missing cell
+   The first operating point of pll_top from the oscillator bench stopped
+   with "unknown subckt pll_pfd", because signoff hands a command bench the
+   netlists of the cells listed for it and the bench listed only the
+   oscillator's loads. The bench now lists every block.
+
+Lock band one higher at 200 steps a cycle
+   With the band chosen at 200 steps a cycle and at the window's VCEN, tt
+   locks on band 15 (lock point 0.915 V, VCEN 0.879 V) where the choice at
+   50 steps had given band 14, and ff on band 29 in both the oscillator and
+   the loop benches, where the oscillator bench had chosen 28. Trap at 50
+   steps a cycle runs the tank about 0.13 % slow, which moves every lock
+   point by about 26 mV, enough to swap two bands whose lock points lie
+   about 38 mV either side of VCEN (``signoff sim`` of the vco and loop
+   benches at tt and of the vco bench at ff, commits 8ba9470 and 051191f).
+
+Headroom ruled out as the cause of the offset at ss
+   The tail-step curves cross about 97 mV above VCEN at ss_cold and
+   113 mV above it at ss (1.71 V), 5 mV below it at ss and 1.89 V, and
+   16 mV above it at tt. The oscillator bench's steady decks at those
+   points (commit 6c54ae3) were rerun with the tail node and the devices'
+   VDS and VDSAT saved. Neither the tail mirror nor the pair leaves
+   saturation anywhere in the cycle: the least mirror margin is 0.41 V (ss,
+   1.71 V), the least pair margin at the trough 0.06 V (ss, 1.89 V), and the
+   margins do not follow the offset (ss_cold and ss at 1.89 V have the same
+   mirror margin, 0.57 and 0.58 V, and offsets of +97 and -5 mV). Raising
+   only the oscillator's own supply to 1.89 V at ss_cold lifted the tail
+   node by 0.155 V but moved the crossing only from +96.5 to +89.3 mV and
+   am_fm from 0.0757 to 0.0718 %. At ss the crossing itself moves by 14 mV
+   from 1.71 to 1.89 V, while VCEN moves by 132 mV with VB, so the offset
+   follows the replica centre riding on VB, not the core. No circuit change
+   was made, and am_fm at ss_cold stays pending for the measured null.
+
+Trim range short for a coil of Q 9 to 13
+   The tail units needed at the lock band to reach 0.21 VDD were read at
+   five corners with the coil's series resistance scaled to Q 9, 11 and 13
+   (read_trim with div16 in reset, VCTRL at VCEN, commit 8ba9470, a
+   scratch copy of the oscillator level outside the project). They span
+   21.6 units (ff_hot, Q 13) to 66.5 units (ss_cold, Q 9), a ratio of 3.1,
+   against 24 to 55 today. At Q 11 the lock-band code already sits at 31.0
+   at ss_cold and 1.2 at ff_hot, and at ff_hot one unit is 4.3 to 5.1 % of
+   the amplitude. No five-bit scale meets both ends with a 4 % LSB, and a
+   six-bit one only with a unit of 0.76 to 0.78 of today's and no spare
+   code. Seven bits of half units over 12 fixed units place every corner
+   and Q at least 16 codes from each end with an LSB of at most 2.7 %
+   (five points simulated). The pump follows the tail, so the bandwidth
+   moves with Q as well (about 1.25 MHz at ff_hot with Q 13 and 2.8 MHz at
+   ss_cold with Q 9, scaled from the CI figures), which the pump scale of
+   the measured-null stage must take out. Not built; the row trim_range
+   stands on the pending list.

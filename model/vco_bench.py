@@ -466,6 +466,26 @@ def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=Tru
     return code, readings
 
 
+def track_trim(corner, folder, band, vctrl, code):
+    """The code that in-lock tracking settles on at a lock point, with div16 running.
+
+    From the logic's code, one LSB at a time toward the band while AMP_HI or AMP_LO is set, as the
+    logic steps the trim once a lock window. Stops at an end code or where it would step back.
+    """
+    visited = []
+    while True:
+        high, low = comparator_flags(read_trim(corner, folder, band, vctrl, code), corner.vdd)
+        visited.append(code)
+        if high and low:
+            raise BenchError(f"trim {code}: AMP_HI and AMP_LO both set")
+        if not high and not low:
+            return code, visited
+        step = -1 if high else 1
+        if not 0 <= code + step < CODES or code + step in visited:
+            return code, visited
+        code += step
+
+
 # ============================================================================
 # Window thresholds, biased from pll_bias
 # ============================================================================
@@ -586,56 +606,91 @@ def survey_band(corner, folder, vcen, trim):
     return guess
 
 
-def band_lock_point(corner, folder, band, vcen, trim):
-    """Lock point, Kvco and amplitude of one band from runs at VCEN and 0.1 V either side; the lock
-    point is None when 4.000 GHz lies outside them."""
-    around = vcen + np.array(BAND_AROUND)
-    rows = _run(_point_jobs(corner, Path(folder) / f"band{band:02d}", band, around, BAND_STEPS, trim=trim))
-    frequency = np.array([row[0][0] for row in rows])
-    entry = {"band": band, "vctrl_v": None, "points_v": around.tolist(), "frequency_hz": frequency.tolist()}
-    try:
-        vlock = tuning.vctrl_at(around, frequency, F_TARGET)
-    except tuning.TuningError:
-        return entry
-    entry.update(vctrl_v=vlock, kvco_hz_per_v=tuning.slope(around, frequency, vlock),
-                 amplitude_v=float(np.interp(vlock, around, [row[0][1] for row in rows])))
-    return entry
-
-
 def nearest_band(measured, vcen):
-    """The measured band whose lock point lies nearest VCEN, and whether a band beyond the
-    measured ones could lie nearer (the nearest is at an end of them)."""
-    found = {band: entry for band, entry in measured.items() if entry["vctrl_v"] is not None}
+    """The band whose lock point lies nearest VCEN, the lower code on a tie, and its distance (V);
+    bands whose lock point is None are passed over."""
+    found = {band: entry["vctrl_v"] for band, entry in measured.items() if entry["vctrl_v"] is not None}
     if not found:
         return None, None
-    best = min(found, key=lambda band: (abs(found[band]["vctrl_v"] - vcen), band))
-    beyond = None
-    if best == min(measured) and best > 0:
-        beyond = best - 1
-    elif best == max(measured) and best < CODES - 1:
-        beyond = best + 1
-    return best, beyond
+    best = min(found, key=lambda band: (abs(found[band] - vcen), band))
+    return best, abs(found[best] - vcen)
+
+
+def _band_rows(corner, folder, band, voltages, trim, rows):
+    """Frequency and half swing of one band at each control voltage, 200 steps a cycle; runs only
+    the voltages not yet in rows, which is keyed by (band, voltage) and filled in place."""
+    missing = [vctrl for vctrl in voltages if (band, vctrl) not in rows]
+    jobs = [job for vctrl in missing for job in _point_jobs(corner, Path(folder) / f"band{band:02d}_{vctrl:.4f}",
+                                                             band, [vctrl], BAND_STEPS, trim=trim)]
+    for vctrl, result in zip(missing, _run(jobs)):
+        rows[band, vctrl] = result[0][:2]
+    return np.array([rows[band, vctrl] for vctrl in voltages])
+
+
+def shifted_lock_point(points_v, frequency_hz, ratio, target=F_TARGET):
+    """VCTRL at which a curve scaled by ratio reaches target, from a parabola through the points.
+
+    A neighbouring band's curve is the measured one shifted in log frequency, which holds to well
+    under a millivolt of lock point over one bank step. The parabola extrapolates past the points.
+    Returns None where the scaled curve never reaches target.
+    """
+    points_v = np.asarray(points_v, dtype=float)
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if points_v.size != 3 or frequency_hz.size != 3 or not np.all(np.isfinite(frequency_hz)) or not ratio > 0:
+        raise BenchError("a lock point needs three finite points and a positive ratio")
+    a, b, c = np.polyfit(points_v, frequency_hz * ratio, 2)
+    roots = np.roots([a, b, c - target]) if abs(a) > 1e-12 * abs(b) else np.array([(target - c) / b])
+    roots = roots[np.abs(np.imag(roots)) < 1e-12].real
+    if roots.size == 0:
+        return None
+    return float(roots[np.argmin(np.abs(roots - points_v[1]))])
 
 
 def choose_band(corner, folder, vcen, trim, guess):
     """Band whose locked VCTRL at 4.000 GHz lies nearest VCEN, at 200 steps a cycle.
 
     The oscillator and loop benches both choose with this, so they judge one operating point. The
-    guess and its neighbours are measured, and one more band at a time while the nearest lies at an
-    end of those measured, so the choice does not depend on the guess.
+    candidate is measured at VCEN and 0.1 V either side and its neighbours at VCEN alone, their lock
+    points taken from the candidate's curve shifted in frequency. A neighbour that lies nearer
+    becomes the candidate, so the choice does not depend on the guess.
     """
-    measured = {}
-    pending = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < CODES]
-    while pending:
-        for band, entry in zip(pending, _map(lambda band: band_lock_point(corner, folder, band, vcen, trim), pending)):
-            measured[band] = entry
-        best, beyond = nearest_band(measured, vcen)
+    around = [round(vcen + offset, 6) for offset in BAND_AROUND]
+    rows, curves, centre = {}, {}, guess
+    for _ in range(CODES):
+        curves[centre] = _band_rows(corner, folder, centre, around, trim, rows)
+        beside = [band for band in (centre - 1, centre + 1) if 0 <= band < CODES]
+        _map(lambda band: _band_rows(corner, folder, band, [around[1]], trim, rows), beside)
+        locks = {band: shifted_lock_point(around, curves[centre][:, 0],
+                                          rows[band, around[1]][0] / curves[centre][1, 0])
+                 for band in [centre] + beside}
+        best, _ = nearest_band({band: {"vctrl_v": vlock} for band, vlock in locks.items()}, vcen)
         if best is None:
-            raise BenchError(f"none of bands {sorted(measured)} reaches {F_TARGET / 1e9:.3f} GHz within "
-                             f"0.1 V of VCEN")
-        pending = [beyond] if beyond is not None and beyond not in measured else []
-    chosen = dict(measured[best], vcen_v=vcen, steps_per_cycle=BAND_STEPS)
-    chosen["candidates"] = measured
+            raise BenchError(f"no band near {centre} reaches {F_TARGET / 1e9:.3f} GHz")
+        if best == centre:
+            break
+
+        # A band already measured whole is judged on its own curve, so the walk cannot turn back.
+        if best in curves:
+            own = {band: {"vctrl_v": shifted_lock_point(around, curves[band][:, 0], 1.0)} for band in (best, centre)}
+            previous, (centre, _) = centre, nearest_band(own, vcen)
+            if centre is None:
+                raise BenchError(f"neither band {best} nor {previous} reaches {F_TARGET / 1e9:.3f} GHz")
+            break
+        centre = best
+    else:
+        raise BenchError("band choice did not settle")
+    curve = curves[centre]
+    try:
+        vlock = tuning.vctrl_at(around, curve[:, 0], F_TARGET)
+    except tuning.TuningError as error:
+        raise BenchError(f"band {centre} does not reach {F_TARGET / 1e9:.3f} GHz within 0.1 V of VCEN: "
+                         f"{error}") from None
+    chosen = {"band": centre, "vctrl_v": vlock, "kvco_hz_per_v": tuning.slope(around, curve[:, 0], vlock),
+              "amplitude_v": float(np.interp(vlock, around, curve[:, 1])), "vcen_v": vcen,
+              "steps_per_cycle": BAND_STEPS, "neighbour_locks_v": {band: locks[band] for band in beside}}
+    chosen["candidates"] = {band: {"points_v": [v for v in around if (band, v) in rows],
+                                   "frequency_hz": [float(rows[band, v][0]) for v in around if (band, v) in rows]}
+                            for band in sorted({band for band, _ in rows})}
     return chosen
 
 
@@ -728,11 +783,11 @@ def bench(corner, folder):
                    band_vctrl_v=choice["vctrl_v"],
                    far_edge_v=loop_bench.far_edge(choice["vctrl_v"], edge_low, edge_high))
 
-    # trim again at the lock band as the logic reads it, and at the lock point with div16 running
-    pending_point = background.submit(search_trim, corner, folder / "trim_lock_point", lock_band, choice["vctrl_v"],
-                                      divider_reset=False)
+    # trim again at the lock band as the logic reads it, then tracked at the lock point with div16 running
     lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, vcen)
     figures.update(trim_lock_code=lock_code)
+    pending_point = background.submit(track_trim, corner, folder / "trim_lock_point", lock_band, choice["vctrl_v"],
+                                      lock_code)
 
     # one LSB beside it, for the amplitude per unit
     neighbour = lock_code + 1 if lock_code < CODES - 1 else lock_code - 1
@@ -758,7 +813,8 @@ def bench(corner, folder):
     # amplitude per LSB at the lock band, and the trim read at the lock point
     if not isinstance(lock_readings[neighbour], dict):
         lock_readings[neighbour] = lock_readings[neighbour].result()
-    point_code, _ = pending_point.result()
+    point_code, tracked = pending_point.result()
+    print("# trim tracked at the lock point through codes " + " ".join(str(code) for code in tracked), flush=True)
     background.shutdown()
     unit = abs(lock_readings[neighbour]["amplitude_v"] - lock_readings[lock_code]["amplitude_v"])
     figures.update(amp_per_unit_mv=1e3 * unit, amp_per_unit_pct=100.0 * unit / lock_readings[lock_code]["amplitude_v"])
@@ -808,8 +864,9 @@ def bench(corner, folder):
     tables["bands"].append({"band": CENTRE_BAND, "trim": centre_code, "vctrl_v": shape_v.tolist(),
                             "frequency_hz": shape_f.tolist()})
     for band, entry in sorted(choice["candidates"].items()):
-        tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": entry["points_v"],
-                                "frequency_hz": entry["frequency_hz"]})
+        if len(entry["points_v"]) == len(BAND_AROUND):
+            tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": entry["points_v"],
+                                    "frequency_hz": entry["frequency_hz"]})
     tables["bands"].append({"band": lock_band, "trim": lock_code, "vctrl_v": points.tolist(),
                             "frequency_hz": nominal.tolist()})
     (Path(corner.folder) / "logic_tables.json").write_text(json.dumps(tables, indent=1))

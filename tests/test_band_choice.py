@@ -19,54 +19,118 @@ def entry(band, vlock):
 def test_nearest_band_in_either_order(order):
     locks = {9: 0.95, 10: 0.87, 11: 0.79}
     measured = {band: entry(band, locks[band]) for band in order}
-    assert vco_bench.nearest_band(measured, 0.86) == (10, None)
+    best, distance = vco_bench.nearest_band(measured, 0.86)
+    assert best == 10 and distance == pytest.approx(0.01)
 
 
-def test_nearest_band_at_an_end_asks_for_the_next():
-    measured = {band: entry(band, vlock) for band, vlock in ((9, 0.99), (10, 0.93), (11, 0.88))}
-    assert vco_bench.nearest_band(measured, 0.83) == (11, 12)
-    assert vco_bench.nearest_band(measured, 1.02) == (9, 8)
-
-
-def test_nearest_band_stops_at_the_codes_ends():
-    measured = {band: entry(band, vlock) for band, vlock in ((29, 0.99), (30, 0.93), (31, 0.88))}
-    assert vco_bench.nearest_band(measured, 0.80) == (31, None)
+def test_nearest_band_tie_takes_the_lower_code():
+    measured = {band: entry(band, vlock) for band, vlock in ((11, 0.90), (10, 0.82))}
+    assert vco_bench.nearest_band(measured, 0.86)[0] == 10
 
 
 def test_bands_without_a_lock_point_are_passed_over():
     measured = {9: entry(9, None), 10: entry(10, 0.90), 11: entry(11, None)}
-    assert vco_bench.nearest_band(measured, 0.86) == (10, None)
+    assert vco_bench.nearest_band(measured, 0.86)[0] == 10
     assert vco_bench.nearest_band({9: entry(9, None)}, 0.86) == (None, None)
+
+
+# ============================================================================
+# Lock point of a shifted curve
+# ============================================================================
+
+POINTS = [0.78, 0.88, 0.98]
+
+
+def parabola(vctrl):
+    return 3.96e9 + 0.2e9 * (vctrl - 0.88) - 0.05e9 * (vctrl - 0.88) ** 2
+
+
+def test_shifted_lock_point_known_answer():
+    frequency = [parabola(v) for v in POINTS]
+    assert vco_bench.shifted_lock_point(POINTS, frequency, 1.0, 3.96e9) == pytest.approx(0.88, abs=1e-9)
+    # the same curve 0.5 % faster reaches 4.0 GHz lower down
+    vlock = vco_bench.shifted_lock_point(POINTS, frequency, 1.005, 4.0e9)
+    assert parabola(vlock) * 1.005 == pytest.approx(4.0e9, rel=1e-9)
+    assert vlock < vco_bench.shifted_lock_point(POINTS, frequency, 1.0, 4.0e9)
+
+
+def test_shifted_lock_point_out_of_reach_or_garbled():
+    flat_top = [4.0e9 - 1e9 * (v - 0.88) ** 2 - 1e8 for v in POINTS]
+    assert vco_bench.shifted_lock_point(POINTS, flat_top, 1.0, 4.0e9) is None
+    with pytest.raises(vco_bench.BenchError):
+        vco_bench.shifted_lock_point(POINTS[:2], [3.9e9, 4.1e9], 1.0)
+    with pytest.raises(vco_bench.BenchError):
+        vco_bench.shifted_lock_point(POINTS, [3.9e9, float("nan"), 4.1e9], 1.0)
+    with pytest.raises(vco_bench.BenchError):
+        vco_bench.shifted_lock_point(POINTS, [3.9e9, 4.0e9, 4.1e9], -1.0)
 
 
 # ============================================================================
 # Choice
 # ============================================================================
 
-def fake_bands(monkeypatch, locks, seen):
-    def lock_point(corner, folder, band, vcen, trim):
-        seen.append(band)
-        return entry(band, locks.get(band))
-    monkeypatch.setattr(vco_bench, "band_lock_point", lock_point)
+def fake_bank(monkeypatch, runs, ratio=0.995):
+    """Bands whose frequency falls by ratio a code, 4.0 GHz at 0.90 V on band 14, 200 MHz/V."""
+    def rows(corner, folder, band, voltages, trim, cache):
+        for vctrl in voltages:
+            if (band, vctrl) not in cache:
+                runs.append((band, vctrl))
+                cache[band, vctrl] = (4.0e9 * ratio ** (band - 14) * (1 + 0.05 * (vctrl - 0.90)), 0.38)
+        return vco_bench.np.array([cache[band, vctrl] for vctrl in voltages])
+    monkeypatch.setattr(vco_bench, "_band_rows", rows)
 
 
-@pytest.mark.parametrize("guess", [12, 14, 16])
+@pytest.mark.parametrize("guess", [11, 13, 14, 15, 17])
 def test_choice_does_not_depend_on_the_guess(monkeypatch, guess):
-    # lock points 76 mV apart, falling with the band code
-    locks = {band: 0.90 - 0.076 * (band - 14) for band in range(32)}
-    seen = []
-    fake_bands(monkeypatch, locks, seen)
+    runs = []
+    fake_bank(monkeypatch, runs)
     chosen = vco_bench.choose_band(None, "unused", 0.88, 16, guess)
+    # lock points 0.90 + 0.1 (band - 14) V; band 14 at 20 mV is nearest 0.88 V
     assert chosen["band"] == 14
-    assert chosen["vctrl_v"] == pytest.approx(0.90)
+    assert chosen["vctrl_v"] == pytest.approx(0.90, abs=1e-6)
     assert chosen["vcen_v"] == 0.88 and chosen["steps_per_cycle"] == vco_bench.BAND_STEPS
-    assert len(seen) == len(set(seen))
+    assert len(runs) == len(set(runs))
+
+
+def test_choice_right_first_time_costs_five_runs(monkeypatch):
+    runs = []
+    fake_bank(monkeypatch, runs)
+    vco_bench.choose_band(None, "unused", 0.88, 16, 14)
+    assert len(runs) == 5
 
 
 def test_choice_with_no_lock_point_raises(monkeypatch):
-    fake_bands(monkeypatch, {}, [])
+    def rows(corner, folder, band, voltages, trim, cache):
+        for vctrl in voltages:
+            cache[band, vctrl] = (3.0e9 + 1e6 * vctrl, 0.38)
+        return vco_bench.np.array([cache[band, vctrl] for vctrl in voltages])
+    monkeypatch.setattr(vco_bench, "_band_rows", rows)
     with pytest.raises(vco_bench.BenchError):
         vco_bench.choose_band(None, "unused", 0.88, 16, 14)
+
+
+# ============================================================================
+# In-lock tracking at the lock point
+# ============================================================================
+
+@pytest.mark.parametrize("start, expected, path", [(16, 16, [16]), (14, 17, [14, 15, 16, 17]), (20, 17, [20, 19, 18, 17])])
+def test_tracking_steps_toward_the_band(monkeypatch, start, expected, path):
+    # inside the band at 17 only; low below it, high above
+    def read(corner, folder, band, vctrl, code, *args, **kwargs):
+        return {"amp_hi": int(code > 17), "amp_lo": int(code < 17)}
+    monkeypatch.setattr(vco_bench, "read_trim", read)
+    if start == 16:
+        monkeypatch.setattr(vco_bench, "read_trim", lambda *args, **kwargs: {"amp_hi": 0, "amp_lo": 0})
+    corner = type("Corner", (), {"vdd": 1.8})()
+    assert vco_bench.track_trim(corner, "unused", 15, 0.9, start) == (expected, path)
+
+
+def test_tracking_stops_where_it_would_step_back(monkeypatch):
+    # a band narrower than one LSB: low at 16, high at 17
+    monkeypatch.setattr(vco_bench, "read_trim", lambda corner, folder, band, vctrl, code, *a, **k: {
+        "amp_hi": int(code >= 17), "amp_lo": int(code <= 16)})
+    corner = type("Corner", (), {"vdd": 1.8})()
+    assert vco_bench.track_trim(corner, "unused", 15, 0.9, 16) == (17, [16, 17])
 
 
 # ============================================================================
