@@ -388,10 +388,10 @@ figures are those of the CI run named in datasheet section 4.
        at 50 steps a cycle and the loop benches at the window run's VCEN at
        100, so at ff am_fm was judged on band 28 and lock_time on band 29.
      - high
-     - One band choice (vco_bench.choose_band) serves both benches. It
-       measures the guess and its neighbours at VCEN and 0.1 V either side
-       at 200 steps a cycle, walks on while the nearest lock point is at an
-       end of the bands measured, and so does not depend on the guess. Both
+     - One band choice (vco_bench.choose_band) serves both benches, at
+       200 steps a cycle. It measures a candidate at VCEN and 0.1 V either
+       side and its neighbours at VCEN, and moves to a neighbour whose lock
+       point lies nearer, so it does not depend on its first guess. Both
        benches take VCEN and the edges from the same two-pass window run.
      - vco, model and loop benches print lock_band, band_vctrl_v or
        vctrl_band_v and far_edge_v at five corners.
@@ -418,7 +418,9 @@ figures are those of the CI run named in datasheet section 4.
        divider running, while the logic reads it with VCTRL preset to VCEN
        and the divider in reset.
      - medium
-     - Every trim search of the benches runs as the logic's does.
+     - Every trim search of the benches runs as the logic's does. The
+       code at the lock point is read by in-lock tracking from the logic's
+       code, one LSB a read, with the divider running.
      - vco bench prints trim_lock_code (the logic's conditions) beside
        trim_lock_point_code at five corners.
    * - RV-6
