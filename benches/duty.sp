@@ -123,7 +123,13 @@ CSN  clkn 0 50f
 VCK  ck0 0 PULSE(0 {vdd} 5n 100p 100p 0.9n 2n)
 RCK  ck0 ck 50
 Xmon vdd 0 clkp clkn ck ib_aux duty_hi pll_duty_mon
-CDH  duty_hi 0 5f
+
+* wire loads of pll_top on the bias, clock and output nets, and a
+* synchroniser input on DUTY_HI
+CDH  duty_hi 0 24f
+CWCK ck      0 22f
+CWIB ib_aux  0 38f
+CWBF ib_buf  0 30f
 
 * DUTY_HI once the scan runs, for the breakpoint at the first flip
 Barm arm 0 V = v(run) * v(duty_hi)
