@@ -361,19 +361,23 @@ paired step, which stays inside that region, checks it.
 ===============
 
 The duty bench (``benches/duty.sp``, with ``model/duty_post.py``) drives
-pll_outbuf from a tank-like source at 0.2 V a side. The buffer's AC-coupled
-stages take out most of a duty error at its input, so the duty is swept
-after the buffer. Each output is sliced at VDD/2 moved by the sweep, in
-opposite senses for CLKP and CLKN, which keeps the buffer's own duty error in
-the slices. An 18 ns run first finds where the two slices have equal duty,
-and the sweep is centred there, because mismatch alone moves CLKP's duty up
-to 5 % from half at ss_cold. The sweep then runs out and back over 115 ns
-each way, and the CLKP duty is read at the two moments when DUTY_HI flips.
-The mean of the two readings cancels the lag of the monitor's averages. The
-monitor's clock runs at 500 MHz, which resolves the flip to under 0.2 % of
-duty. Sign-off runs the bench with 16 fixed-seed mismatch samples at tt,
-and the other four corners are run with the same samples by signoff sim
-(section 9).
+pll_outbuf from a tank-like source at 0.2 V a side, with the monitor loaded
+and biased as in pll_top. The buffer's AC-coupled stages take out most of a
+duty error at its input, so the duty is moved after the buffer. Each output
+is sliced at VDD/2 moved by a scan, in opposite senses for CLKP and CLKN,
+which keeps the buffer's own duty error in the slices. The slices hold the
+monitor's averages at their DC value until 29.5 ns, when the buffer's loop
+has settled, and the run then finds where the two slices have equal duty
+and centres the scan there, because mismatch alone moves CLKP's duty up to
+5 % from half at ss_cold. The scan rises at 0.05 % of duty a nanosecond
+until DUTY_HI flips, then falls until it flips back, and the run stops 2 ns
+later. The post script fits each average as an RC of its own clock to the
+probed averages (AVP, AVN) and reads the threshold between the last two
+decisions of each flip; the mean of the two flips removes the comparator's
+hysteresis and is resolved to 0.05 % of duty. The monitor's clock runs at
+500 MHz so that a decision falls every 2 ns. Sign-off runs the bench with
+16 fixed-seed mismatch samples at each of the five corners, about 9
+CPU-seconds a sample on the faster kind of machine.
 
 The monitor compares the averages of CLKP and CLKN, so it flips where the
 two outputs' duties are equal, and a duty error that both outputs share lands

@@ -1003,3 +1003,24 @@ Trim range short for a coil of Q 9 to 13
    ss_cold with Q 9, scaled from the CI figures), which the pump scale of
    the measured-null stage must take out. Not built; the row trim_range
    stands on the pending list.
+
+Duty bench too slow for five corners
+   The out-and-back sweep of 115 ns each way cost 35 to 40 CPU-s a sample
+   (``signoff sim signoff/pll.toml duty -j 2`` at tt and ss_cold, commit
+   6c54ae3), so 16 samples at five corners would not fit CI's time. A
+   coarser step moved error_pct by 0.02 to 0.06 %, and shorter ramps left
+   part of the averages' lag uncancelled, so neither was taken. The old
+   centring run also measured a buffer still ringing after start-up (its
+   shared duty settles in up to 44 ns at ss_cold for the samples with most
+   mismatch), and moving its 500 MHz clock by 0.5 ns moved one tt sample by
+   0.10 %. The bench now scans only until each flip, after the buffer has
+   settled, and reads the threshold from the averages fitted as RCs of
+   their clocks (rms misfit at most 0.15 mV in 80 runs, and a run fails
+   above 0.5 mV). A sample costs about 9 CPU-s. Against a slower reference
+   (the old method at a quarter of its rate, averaged over two clock
+   phases, 12 seeds) the new bench agrees within 0.052 % and the old one
+   was up to 0.173 % off. Two of 32 seeds moved by more than 0.1 % against
+   the old bench (tt seed 10 by +0.101 %, ss_cold seed 9 by +0.152 %), and
+   the reference sides with the new figure in both. The scan covers a
+   monitor offset from about -1.4 to +2.5 %; a sample beyond it gives no
+   figure and fails the row.
