@@ -376,8 +376,10 @@ probed averages (AVP, AVN) and reads the threshold between the last two
 decisions of each flip; the mean of the two flips removes the comparator's
 hysteresis and is resolved to 0.05 % of duty. The monitor's clock runs at
 500 MHz so that a decision falls every 2 ns. Sign-off runs the bench with
-16 fixed-seed mismatch samples at each of the five corners, about 9
-CPU-seconds a sample on the faster kind of machine.
+16 fixed-seed mismatch samples at each of the five corners. A sample took
+about 9 CPU-seconds at tt and ss_cold (``signoff sim signoff/pll.toml duty
+--corner tt,ss_cold -j 4`` at commit acfd137, without the 30 fF wire load on
+IB_BUF that was added after it).
 
 The monitor compares the averages of CLKP and CLKN, so it flips where the
 two outputs' duties are equal, and a duty error that both outputs share lands
