@@ -104,7 +104,7 @@ below. Currents flow into the named port.
 ============== ======================================================== =====================================================
 Cell           Function                                                 Ports
 ============== ======================================================== =====================================================
-pll_bias       beta multiplier with res_high_po and start-up            VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_AUX
+pll_bias       beta multiplier with res_high_po and start-up            VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX
 pll_pfd        tri-state PFD of two dfrtp flip-flops, delayed reset     VDD VSS REF FB UP UPB DN DNB
 pll_cp         current-steering pump, replica follower, preset switch   VDD VSS UP UPB DN DNB IB T0..T4 PRESET VPRE VCTRL
 pll_lpf        R and C1 in series, C2 in parallel                       VCTRL VSS
@@ -117,9 +117,10 @@ pll_window     VB, replica centre, window and amplitude comparators     VDD VSS 
 pll_duty_mon   RC averages of CLKP and CLKN, clocked comparator         VDD VSS CLKP CLKN CLK IB DUTY_HI
 ============== ======================================================== =====================================================
 
-The bias currents are listed below. Each consumer has a diode-connected
-nfet_01v8 at its IB port and mirrors from it. IB_AUX feeds the joined IB ports
-of pll_window and pll_duty_mon, whose diodes are equal, so each takes half.
+The bias outputs are listed below with their design currents. Each
+consumer has a diode-connected nfet_01v8 at its IB port and mirrors from it,
+and every output feeds exactly one block, so no two blocks share a diode.
+Section 4.1 gives each output's current at the five corners.
 
 ======= ======== ====================================
 Output  Current  Consumer
@@ -128,7 +129,8 @@ IB_CP   20 uA    pll_cp (24 to 55 units)
 IB_VCO  100 uA   pll_vco_core (24 to 55 units)
 IB_DIV  50 uA    pll_div2
 IB_BUF  50 uA    pll_outbuf
-IB_AUX  20 uA    pll_window and pll_duty_mon, 10 uA each
+IB_WIN  20 uA    pll_window
+IB_AUX  10 uA    pll_duty_mon
 ======= ======== ====================================
 
 A bank bit at VDD switches its capacitors into the tank, so code 0 is the
@@ -227,7 +229,7 @@ below.
 
 The window is centred on the crossing by a tap three units up the replica
 varactor's resistor string, about 132 mV above the replica's own source at
-tt. The string runs from IB_AUX, so a tap is about 44 mV at tt, 31 mV at
+tt. The string runs from IB_WIN, so a tap is about 44 mV at tt, 31 mV at
 ss_cold and 58 mV at ff_hot: half the VCEN moves that the oscillator bench
 read on the schematic when the tap went two steps up (Design Failures,
 section 12, attempt 1). The
