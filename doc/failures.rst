@@ -1024,3 +1024,43 @@ Duty bench too slow for five corners
    the reference sides with the new figure in both. The scan covers a
    monitor offset from about -1.4 to +2.5 %; a sample beyond it gives no
    figure and fails the row.
+
+Lock time set by the settling run's time step
+   The settling decks of the loop bench at the five corners (commit 6c54ae3,
+   before the shared band choice, so on that commit's bands) were rerun
+   with the maximum step halved from 50 ps. The table gives the lock time,
+   the static phase error over the last 0.5 us and the run's CPU time on
+   this machine.
+
+   ========  =======  ==========  ===========  ======
+   Corner    Step ps  Lock us     Static ps    CPU s
+   ========  =======  ==========  ===========  ======
+   tt        50       4.371       4.43         263
+   tt        12.5     1.433       4.78         652
+   tt        6.25     1.461       6.67         1189
+   tt        3.125    1.416       6.72         2180
+   ss        50       4.314       1.12         251
+   ss        12.5     2.436       2.56         647
+   ss        6.25     2.424       2.93         1162
+   ff        50       3.680       5.97         265
+   ff        3.125    1.667       4.98         2202
+   ss_cold   50       none        1.01         274
+   ss_cold   12.5     3.048       0.71         629
+   ss_cold   6.25     3.149       1.04         1170
+   ss_cold   3.125    3.150       0.85         1929
+   ff_hot    50       1.780       1.19         256
+   ff_hot    12.5     1.735       0.98         645
+   ff_hot    6.25     1.771       1.01         1217
+   ========  =======  ==========  ===========  ======
+
+   At 50 ps the lock time was set by late jumps of the phase error, and at
+   ss_cold the error never stayed within 1 ps. From 12.5 ps down the lock
+   time moves by at most 0.10 us, but the static phase error moves by up to
+   1.9 ps (tt) between 12.5 and 6.25 ps, and by at most 0.19 ps between
+   6.25 and 3.125 ps at the two corners run at both (tt, ss_cold). The
+   bench runs at 6.25 ps. The ff run at 6.25 ps and the ss and ff_hot runs
+   at 3.125 ps were not made, so the criterion of 0.2 us and 0.2 ps is
+   shown at tt and ss_cold only. At 6.25 ps the settling run costs about
+   1200 CPU-s a corner against 260 at 50 ps. The linear loop alone gives
+   3.1 us at ss_cold (the sampled model from the same start), so the
+   corner keeps about 20 % margin to the 4 us row.

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # loop_bench.py    loop model and closed-loop runs of the PLL
 # ----------------------------------------------------------------------------
+import dataclasses
+import json
 import os
 import resource
 import sys
@@ -43,11 +45,12 @@ WORKERS         = int(os.environ.get("LOOP_BENCH_WORKERS", "2"))   # ngspice run
 SETTLE_STOP_S   = 5e-6
 SETTLE_PHASE_S  = 1e-9       # FB starts late by this much, and VCTRL at VCEN
 SETTLE_TOL_S    = 80e-12
-SETTLE_STEP_S   = 50e-12
+SETTLE_STEP_S   = 6.25e-12   # halved from 50 ps until lock time and static phase held (Design Failures, section 13)
 SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
 LOCK_AVERAGE    = 16         # reference cycles
+SETTLE_SUMMARY  = "settle.json"
 TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
@@ -520,6 +523,8 @@ XLAUX   ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 
 .ic v(vctrl)={start_v:.6f} {lpf_ic} v(xphase.ph)={phase0:.6f}
 .control
 {CONTROL}
+* Every node of a run at a few ps a step takes several GB, so only the table's nodes are kept.
+save v(ref) v(fb) v(vctrl)
 tran {SETTLE_STEP_S / 2:.3e} {SETTLE_STOP_S:.3e} 0 {SETTLE_STEP_S:.3e}
 wrdata settle.txt v(ref) v(fb) v(vctrl)
 .endc
@@ -928,16 +933,12 @@ def settle(corner, folder, blocks):
     """Settling time and lock time of one run from VCEN, with the lock point
     at the far window edge and FB 1 ns late, each None with the reason when
     not found."""
+    folder = Path(folder)
     fit = dict(blocks["edge_fit"], lpf_nets=lpf_nets(corner))
     vcen = blocks["band"]["vcen_v"]
     c_vctrl = blocks["node"]["bank_f"] + blocks["node"]["wire_f"]
     ngspice.run(folder, settle_deck(corner, fit, vcen, vcen, c_vctrl, blocks["trim"]))
-    table = increasing(ngspice.read_table(Path(folder) / "settle.txt", ["ref", "fb", "vctrl"]))
-    ref = measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    fb = measure.crossings(table["time"], table["fb"], corner.vdd / 2, "rise")
-    record = measure.phase_record(ref, fb)
-    if abs(record[0] - SETTLE_PHASE_S) > 0.1e-9:
-        raise BenchError(f"settling run starts {record[0] * 1e9:.3f} ns from lock, not {SETTLE_PHASE_S * 1e9:.1f}")
+    ref, record = settle_record(folder, corner.vdd)
 
     result = {"static_s": float(np.mean(record[ref > SETTLE_STOP_S - STATIC_WINDOW_S])), "settle_s": None,
               "lock_s": None, "lock_distance_v": vcen - fit["v_lock"]}
@@ -951,9 +952,56 @@ def settle(corner, folder, blocks):
         result["lock_error"] = f"lock time: {error}"
 
     # the sampled model from the same start, for comparison
-    model = loopmodel.settle_model(parameters(blocks, fit["kvco"]), SETTLE_PHASE_S, vcen - fit["v_lock"], ref.size)
+    params = parameters(blocks, fit["kvco"])
+    model = loopmodel.settle_model(params, SETTLE_PHASE_S, result["lock_distance_v"], ref.size)
     result["model_s"] = measure.settle_time(ref, model, SETTLE_TOL_S, start=0.0)
+    write_settle_summary(folder / SETTLE_SUMMARY, corner.vdd, params, vcen, fit["v_lock"], result)
     return result
+
+
+def settle_record(folder, vdd):
+    """Reference edges and phase error (FB minus REF) of a settling run's table."""
+    table = increasing(ngspice.read_table(Path(folder) / "settle.txt", ["ref", "fb", "vctrl"]))
+    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
+    record = measure.phase_record(ref, fb)
+    if abs(record[0] - SETTLE_PHASE_S) > 0.1e-9:
+        raise BenchError(f"settling run starts {record[0] * 1e9:.3f} ns from lock, not {SETTLE_PHASE_S * 1e9:.1f}")
+    return ref, record
+
+
+def write_settle_summary(path, vdd, params, vcen_v, v_lock_v, result):
+    """Start, loop parameters and figures of a settling run, beside its table."""
+    summary = {"vdd_v": vdd, "step_s": SETTLE_STEP_S, "stop_s": SETTLE_STOP_S, "phase_s": SETTLE_PHASE_S,
+               "vcen_v": vcen_v, "v_lock_v": v_lock_v, "vctrl_error_v": vcen_v - v_lock_v,
+               "loop": dataclasses.asdict(params)}
+    summary.update({key: result.get(key) for key in ("static_s", "settle_s", "lock_s", "model_s")})
+    Path(path).write_text(json.dumps(summary, indent=1) + "\n")
+
+
+def read_settle_summary(path):
+    """The summary of write_settle_summary, with the loop as LoopParameters."""
+    try:
+        summary = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not isinstance(summary, dict):
+        raise BenchError(f"{path} holds no settling summary")
+    absent = [name for name in ("vdd_v", "phase_s", "vctrl_error_v", "loop") if name not in summary]
+    if absent:
+        raise BenchError(f"{path} gives no " + ", ".join(absent))
+    loop = summary["loop"]
+    names = [field.name for field in dataclasses.fields(loopmodel.LoopParameters)]
+    if not isinstance(loop, dict) or any(name not in loop for name in names):
+        raise BenchError(f"{path} gives no whole set of loop parameters")
+    for name in ("vdd_v", "phase_s", "vctrl_error_v"):
+        if not isinstance(summary[name], (int, float)) or not np.isfinite(summary[name]):
+            raise BenchError(f"{path}: {name} is not a number")
+    try:
+        summary["loop"] = loopmodel.LoopParameters(**loop)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    return summary
 
 
 def lock_time(ref_edges, record, tolerance=LOCK_TOL_S, window=STATIC_WINDOW_S):
@@ -1113,6 +1161,7 @@ def main(argv):
             label = "" if entry["step_s"] == STEP_S else f"{name} "
             for cycle, (measured, model) in enumerate(zip(entry["difference"], entry["model"])):
                 print(f"{label}cycle {cycle}: transistors {measured * 1e12:8.3f} ps, model {model * 1e12:8.3f} ps")
+        show("settle_step_ps", SETTLE_STEP_S * 1e12)
         show("static_phase_ps", settling["static_s"] * 1e12)
         show("settle_model_us", settling["model_s"] * 1e6)
         show("lock_distance_mv", settling["lock_distance_v"] * 1e3)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop_bench, measure
+from model import loop_bench, loopmodel, measure
 from model.loop_bench import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -386,6 +386,48 @@ def test_lock_time_fails_when_the_run_is_too_short():
         loop_bench.lock_time(edges[:3], record[:3])
     with pytest.raises(measure.MeasurementError):
         loop_bench.lock_time(edges, record[:-1])
+
+
+SUMMARY_LOOP = loopmodel.LoopParameters(icp_a=57e-6, r_ohm=33.3e3, c1_f=16.5e-12, c2_f=0.69e-12,
+                                        kvco_hz_per_v=257e6, n=32, f_ref_hz=125e6, delay_s=1.9e-9)
+
+
+def test_settle_summary_round_trip(tmp_path):
+    path = tmp_path / loop_bench.SETTLE_SUMMARY
+    result = {"static_s": 0.2 * PS, "settle_s": 1.0e-6, "lock_s": None, "model_s": 0.99e-6, "lock_error": "x"}
+    loop_bench.write_settle_summary(path, 1.71, SUMMARY_LOOP, 0.806, 0.723, result)
+    summary = loop_bench.read_settle_summary(path)
+    assert summary["loop"] == SUMMARY_LOOP
+    assert summary["vctrl_error_v"] == pytest.approx(0.083)
+    assert summary["phase_s"] == loop_bench.SETTLE_PHASE_S
+    assert summary["step_s"] == loop_bench.SETTLE_STEP_S
+    assert summary["lock_s"] is None and summary["settle_s"] == 1.0e-6
+    assert "lock_error" not in summary
+
+
+@pytest.mark.parametrize("text", ["", "[1, 2]", "{\"vdd_v\": 1.8}",
+                                  "{\"vdd_v\": 1.8, \"phase_s\": 1e-9, \"vctrl_error_v\": 0.08, \"loop\": {}}"])
+def test_settle_summary_garbled_fails(tmp_path, text):
+    path = tmp_path / loop_bench.SETTLE_SUMMARY
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        loop_bench.read_settle_summary(path)
+
+
+@pytest.mark.parametrize("good, bad, reason", [('"r_ohm": 33300.0', '"r_ohm": -33300.0', "r_ohm"),
+                                               ('"vdd_v": 1.8', '"vdd_v": NaN', "vdd_v")])
+def test_settle_summary_bad_value_fails(tmp_path, good, bad, reason):
+    path = tmp_path / loop_bench.SETTLE_SUMMARY
+    loop_bench.write_settle_summary(path, 1.8, SUMMARY_LOOP, 0.84, 0.75, {})
+    assert good in path.read_text()
+    path.write_text(path.read_text().replace(good, bad))
+    with pytest.raises(BenchError, match=reason):
+        loop_bench.read_settle_summary(path)
+
+
+def test_settle_summary_absent_fails(tmp_path):
+    with pytest.raises(BenchError):
+        loop_bench.read_settle_summary(tmp_path / "absent.json")
 
 
 @pytest.mark.parametrize("first, second", [(3.0, 12.0), (12.0, 3.0)])

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_plots.py    phase-noise plot from a noise record
+# test_plots.py    settling and phase-noise plots from run records
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import noise
+from model import loop_bench, loopmodel, measure, noise
 from model.loopmodel import LoopParameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +23,10 @@ PUMP_A2 = np.full(PUMP_HZ.size, 2e-24)
 VCO_DBC = -115.0
 CORNER_HZ = 200e3
 KELVIN = 300.15
+VDD = 1.8
+VCEN_V = 0.84
+V_LOCK_V = 0.75
+STATIC_S = 4.8e-12
 
 
 def model_folder(tmp_path, pump_a2=PUMP_A2, jitter_scale=1.0):
@@ -114,3 +118,90 @@ def test_pump_sweep_short_of_the_band_fails(tmp_path):
     noise.write_sources(record, VCO_DBC, CORNER_HZ, [1e5, 1e7], [1e-24, 1e-24], KELVIN)
     with pytest.raises(noise.NoiseError):
         make_plots.noise_spectra(folder)
+
+
+# ============================================================================
+# Settling run
+# ============================================================================
+
+def clock(edges, vdd=VDD, rise_s=100e-12):
+    """Corner points of a clock whose rising edges cross vdd / 2 at the given times."""
+    high = loop_bench.PERIOD / 2
+    times = np.ravel([[edge - rise_s / 2, edge + rise_s / 2, edge + high - rise_s / 2, edge + high + rise_s / 2]
+                      for edge in edges])
+    levels = np.tile([0.0, vdd, vdd, 0.0], len(edges))
+    return times, levels
+
+
+def loop_folder(tmp_path, phase_s=loop_bench.SETTLE_PHASE_S, printed_shift_us=0.0):
+    """A loop run folder with a printed figure list, a settling table and its summary."""
+    run = tmp_path / make_plots.SETTLE_RUN
+    run.mkdir(parents=True)
+    ref = 2e-9 + loop_bench.PERIOD * np.arange(round(loop_bench.SETTLE_STOP_S / loop_bench.PERIOD) - 1)
+    model = loopmodel.settle_model(LOOP, loop_bench.SETTLE_PHASE_S, VCEN_V - V_LOCK_V, ref.size)
+    fb = ref + model + STATIC_S - loop_bench.SETTLE_PHASE_S + phase_s
+    ref_points, fb_points = clock(ref), clock(fb)
+    grid = np.union1d(ref_points[0], fb_points[0])
+    columns = [grid, np.interp(grid, *ref_points), grid, np.interp(grid, *fb_points), grid, np.full(grid.size, 0.8)]
+    np.savetxt(run / "settle.txt", np.column_stack(columns))
+
+    lock_s = loop_bench.lock_time(ref, fb - ref)
+    result = {"static_s": STATIC_S, "settle_s": 1e-6, "lock_s": lock_s, "model_s": 1e-6}
+    loop_bench.write_settle_summary(run / loop_bench.SETTLE_SUMMARY, VDD, LOOP, VCEN_V, V_LOCK_V, result)
+    (tmp_path / "command.log").write_text(f"lock_time_us = {lock_s * 1e6 + printed_shift_us:.6f}\n")
+    return tmp_path, model
+
+
+def test_settling_model_starts_where_the_run_starts(tmp_path):
+    folder, model = loop_folder(tmp_path)
+    data = make_plots.settling_data(folder)
+    assert data["static"] == pytest.approx(STATIC_S, abs=0.01e-12)
+    assert np.max(np.abs(data["record"] - data["static"] - data["model"])) < 0.01e-12
+    assert data["model"] == pytest.approx(model, abs=1e-16)
+
+    # the run starts above its lock point, so the phase error swings below zero first
+    assert data["summary"]["vctrl_error_v"] == pytest.approx(VCEN_V - V_LOCK_V)
+    assert np.min(data["model"]) < -0.1e-9
+    assert np.abs(data["mean"][-1]) < loop_bench.LOCK_TOL_S
+
+
+def test_settling_plot_is_written(tmp_path):
+    (tmp_path / "run").mkdir()
+    folder, _ = loop_folder(tmp_path / "run")
+    make_plots.plot_settling(folder, tmp_path / "settling.png")
+    size = (tmp_path / "settling.png").stat().st_size
+    assert 0 < size < make_plots.MOST_BYTES
+
+
+@pytest.mark.parametrize("shift_us", [-0.01, 0.01])
+def test_settling_lock_time_unlike_the_printed_one_fails(tmp_path, shift_us):
+    folder, _ = loop_folder(tmp_path, printed_shift_us=shift_us)
+    with pytest.raises(make_plots.PlotError, match="lock time"):
+        make_plots.settling_data(folder)
+
+
+def test_settling_run_from_another_start_fails(tmp_path):
+    folder, _ = loop_folder(tmp_path, phase_s=0.5e-9)
+    with pytest.raises(loop_bench.BenchError, match="from lock"):
+        make_plots.settling_data(folder)
+
+
+@pytest.mark.parametrize("damage", ["absent", "garbled", "no loop"])
+def test_settling_summary_damaged_fails(tmp_path, damage):
+    folder, _ = loop_folder(tmp_path)
+    summary = folder / make_plots.SETTLE_RUN / loop_bench.SETTLE_SUMMARY
+    if damage == "absent":
+        summary.unlink()
+    elif damage == "garbled":
+        summary.write_text(summary.read_text()[:40])
+    else:
+        summary.write_text(summary.read_text().replace('"loop"', '"filter"'))
+    with pytest.raises(loop_bench.BenchError):
+        make_plots.settling_data(folder)
+
+
+def test_settling_table_absent_fails(tmp_path):
+    folder, _ = loop_folder(tmp_path)
+    (folder / make_plots.SETTLE_RUN / "settle.txt").unlink()
+    with pytest.raises(OSError):
+        make_plots.settling_data(folder)

@@ -34,6 +34,7 @@ from model import loop_bench, loopmodel, measure, ngspice, noise  # noqa: E402
 
 CORNER       = "tt"
 NOISE_RECORD = "loop_bench_model/noise/" + noise.SOURCES_FILE
+SETTLE_RUN   = "loop_bench_loop/settle"
 SIZE_IN      = (6, 4)
 DPI          = 80
 MOST_BYTES   = 100_000
@@ -85,13 +86,6 @@ def loop_parameters(values, folder):
     return loopmodel.LoopParameters(icp_a=icp * 1e-6, r_ohm=r * 1e3, c1_f=c1 * 1e-12, c2_f=c2 * 1e-12,
                                     kvco_hz_per_v=kvco * 1e6, n=loop_bench.RATIO, f_ref_hz=loop_bench.F_REF,
                                     delay_s=delay * 1e-9)
-
-
-def header_value(folder, pattern, name):
-    match = re.search(pattern, (Path(folder) / "header.spice").read_text(), re.MULTILINE)
-    if not match:
-        raise PlotError(f"{folder}/header.spice gives no {name}")
-    return float(match.group(1))
 
 
 def save(figure, path):
@@ -178,26 +172,46 @@ def plot_crossing(data, path):
 # Loop runs
 # ============================================================================
 
-def plot_settling(folder, path):
-    values = figures(folder)
-    params = loop_parameters(values, folder)
-    vdd = header_value(folder, r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", "vdd")
-    table = loop_bench.increasing(ngspice.read_table(Path(folder) / "loop_bench_loop" / "settle" / "settle.txt",
-                                                     ["ref", "fb", "vctrl"]))
-    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
-    fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
-    record = measure.phase_record(ref, fb)
-    model = loopmodel.settle_model(params, loop_bench.SETTLE_PHASE_S, loop_bench.SETTLE_VCTRL_V, ref.size)
-    settle_us, = need(values, ["settle_us"], folder)
+def settling_data(folder):
+    """Phase error of the loop bench's settling run, the sampled model from
+    the same start, and the run's summary, checked against the printed lock time."""
+    run = Path(folder) / SETTLE_RUN
+    summary = loop_bench.read_settle_summary(run / loop_bench.SETTLE_SUMMARY)
+    ref, record = loop_bench.settle_record(run, summary["vdd_v"])
+    model = loopmodel.settle_model(summary["loop"], summary["phase_s"], summary["vctrl_error_v"], ref.size)
 
-    shown = ref < max(4 * settle_us * 1e-6, 0.4e-6)
-    figure, axes = plt.subplots(figsize=SIZE_IN)
-    axes.plot(ref[shown] * 1e6, record[shown] * 1e12, ".-", ms=3, lw=0.8, label="transistor PFD and pump")
-    axes.plot(ref[shown] * 1e6, model[shown] * 1e12, "--", lw=1.0, label="sampled model")
-    for level in (-loop_bench.SETTLE_TOL_S, loop_bench.SETTLE_TOL_S):
-        axes.axhline(level * 1e12, color="0.5", ls=":", lw=0.8)
-    axes.axvline(settle_us, color="r", lw=0.8, label=f"settled, {settle_us:.3f} us")
-    finish(figure, axes, path, "Time (us)", "FB minus REF (ps)", f"Settling run at {CORNER}, 1 ns and 20 mV from lock")
+    lock_us, = need(figures(folder), ["lock_time_us"], folder)
+    found_us = loop_bench.lock_time(ref, record) * 1e6
+    if abs(found_us - lock_us) > 1e-3:
+        raise PlotError(f"{run}/settle.txt gives a lock time of {found_us:.4f} us, the loop bench printed "
+                        f"{lock_us:.4f} us")
+    static = float(np.mean(record[ref > ref[-1] - loop_bench.STATIC_WINDOW_S]))
+    mean = np.convolve(record - static, np.ones(loop_bench.LOCK_AVERAGE) / loop_bench.LOCK_AVERAGE, mode="valid")
+    return {"ref": ref, "record": record, "model": model, "static": static, "lock_us": lock_us,
+            "mean_ref": ref[loop_bench.LOCK_AVERAGE - 1:], "mean": mean, "summary": summary}
+
+
+def plot_settling(folder, path):
+    data = settling_data(folder)
+    ref_us = data["ref"] * 1e6
+    distance_mv = data["summary"]["vctrl_error_v"] * 1e3
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE_IN, sharex=True)
+    upper.plot(ref_us, data["record"] * 1e12, ".-", ms=2, lw=0.6, label="transistor PFD and pump")
+    upper.plot(ref_us, (data["model"] + data["static"]) * 1e12, "--", lw=1.0,
+               label="sampled model, plus the static error")
+    upper.set_ylabel("FB minus REF (ps)")
+    upper.set_title(f"Settling run at {CORNER}, {data['summary']['phase_s'] * 1e9:.0f} ns and "
+                    f"{distance_mv:+.0f} mV from lock", fontsize=9)
+    upper.legend(fontsize=7)
+    upper.grid(alpha=0.3)
+
+    tolerance_ps = loop_bench.LOCK_TOL_S * 1e12
+    lower.plot(data["mean_ref"] * 1e6, data["mean"] * 1e12, lw=0.8,
+               label=f"{loop_bench.LOCK_AVERAGE}-cycle mean less the static error")
+    lower.axhspan(-tolerance_ps, tolerance_ps, color="0.9")
+    lower.axvline(data["lock_us"], color="r", lw=0.8, label=f"locked, {data['lock_us']:.3f} us")
+    lower.set_ylim(-8 * tolerance_ps, 8 * tolerance_ps)
+    finish(figure, lower, path, "Time (us)", "Mean error (ps)", "")
 
 
 def plot_step(folder, path):
@@ -267,7 +281,8 @@ def main(argv):
     out = Path(arguments.out)
 
     vco = run_folder(arguments.signoff, "vco", ["tuning.json"])
-    loop = run_folder(arguments.signoff, "loop", ["header.spice", "loop_bench_loop/settle/settle.txt"])
+    loop = run_folder(arguments.signoff, "loop",
+                      [f"{SETTLE_RUN}/settle.txt", f"{SETTLE_RUN}/{loop_bench.SETTLE_SUMMARY}"])
     model = run_folder(arguments.signoff, "model", [NOISE_RECORD])
 
     tuning = read_tuning(vco)
