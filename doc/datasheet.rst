@@ -192,14 +192,28 @@ missed is on the pending list (section 10) with its reason.
 
 The oscillator bench (``python3 -m model.vco_bench``) runs the tank with the
 real bias, window, dividers and output buffer on it, and every current is
-taken from pll_bias at the corner. The tail is first trimmed as the logic
-trims it, by successive approximation from the MSB on AMP_HI and AMP_LO of
-the transistor pll_window, at band 16 with VCTRL at VCEN. Every band is then
-measured at both ends of the control range in one transient per band, at 50
-steps a VCO cycle, where trap integration runs a 4 GHz tank about 0.13 %
-slow. The lock band is the band whose 4.000 GHz point lies nearest VCEN, and
-the trim is searched again there. The amplitude is the peak of OUTP above
-VDD, which is what the window's detector sees.
+taken from pll_bias at the corner. An operating point of pll_top at the same
+corner is run beside the bench's own deck, and the differences of VCEN, VB
+and every bias output's current are own rows (top_vcen_match, top_vb_match,
+top_bias_match), so the bench is known to bias each block as the product
+does. The tail is first trimmed as the logic trims it, by successive
+approximation from the MSB on AMP_HI and AMP_LO of the transistor
+pll_window, at band 16 with VCTRL at VCEN and div16 in reset. Every band is
+then measured at both ends of the control range in one transient per band,
+at 50 steps a VCO cycle, where trap integration runs a 4 GHz tank about
+0.13 % slow.
+
+The lock band is chosen by the function that the loop benches use too, at
+200 steps a cycle, where trap's error is about 0.008 %, and at the VCEN of
+the window run. A candidate band is measured at VCEN and 0.1 V either side
+and its two neighbours at VCEN alone, and a neighbour whose lock point, read
+from the candidate's curve shifted in frequency, lies nearer VCEN becomes
+the candidate. The trim is then searched again at the lock band, with VCTRL
+at VCEN and div16 in reset as the logic searches it (trim_lock_code). The
+code that in-lock tracking reaches at the lock point with the divider
+running is printed beside it (trim_lock_point_code), as are the code's
+margins to each end. The amplitude is the peak of OUTP above VDD, which is
+what the window's detector sees.
 
 The AM-to-FM row is measured at the lock band and code, at the lower window
 edge, at VCEN and at the upper edge. Each point has three steady runs with
@@ -266,14 +280,39 @@ other, at ss and ss_cold, and checks that AMP_HI or AMP_LO flags the drift
 and that the output buffer still gives a full-swing clock (rows
 drift_flagged and drift_clock).
 
+The trim covers a coil of Q 11 only. The tail units needed at the lock band
+for a coil whose Q lies from 9 to 13 are listed below, from read_trim with
+div16 in reset and the coil's series resistance scaled (commit 8ba9470, a
+scratch copy of the oscillator level). The range of today's trim is 24 to
+55 units, so a coil of Q 9 at ss_cold and of Q 13 at ff_hot fall outside
+it, and at ff_hot one unit exceeds 4 % of the amplitude.
+
+========  ======  ======  ======  ==================
+Corner    Q 9     Q 11    Q 13    Unit at Q 11, %
+========  ======  ======  ======  ==================
+tt        47.5    39.1    33.4    2.72
+ss        41.0    33.2    28.0    3.30
+ff        50.3    41.5    35.6    2.45
+ss_cold   66.5    55.0    46.8    1.95
+ff_hot    30.8    25.2    21.6    4.27
+========  ======  ======  ======  ==================
+
+A scale of seven bits of half units over 12 fixed units covers every entry
+with at least 16 codes to each end and an LSB of at most 2.7 %, and it is
+the planned change (Design Failures, section 13).
+
 6. Loop
 =======
 
 The loop bench (``python3 -m model.loop_bench loop``) first measures what the
 loop needs at the corner: the trim code and lock band as the logic finds
-them (trim search at band 16 and VCEN, band choice, trim search at the lock
-band), the tuning curve at that code, the pump currents, the filter values by a small AC run of pll_lpf, the capacitance on
-VCTRL and the divider's latency. It then makes two kinds of run.
+them (trim search at band 16 and VCEN, the oscillator bench's window run and
+band choice, trim search at the lock band, both searches with div16 in
+reset), the tuning curve at that code, the pump currents, the filter values
+by a small AC run of pll_lpf, the capacitance on VCTRL and the divider's
+latency. It prints the lock band and the far window edge that it used,
+which are those of the oscillator bench at the same corner. It then makes
+two kinds of run.
 
 The settling run keeps the bias, PFD, pump and filter as transistors and
 replaces the VCO and dividers by a phase-domain model fitted to the
@@ -284,6 +323,10 @@ settle_us is the time after which the phase error stays within 80 ps to the
 end. lock_time_us is the time after which the mean of the phase error over
 16 reference cycles stays within 1 ps of its final value. The mean is needed
 because each edge of this run carries about 0.7 ps rms of time-step noise.
+The run's maximum step is 6.25 ps. At 50 ps the phase error jumped by
+several picoseconds late in the run, and halving the step until the lock
+time and the static phase error held gave 6.25 ps (Design Failures,
+section 13).
 
 The ten-cycle runs are all transistors (``spice/pll_top.spice`` with the
 lock band's code as DC levels and the window and duty clocks held low). A
