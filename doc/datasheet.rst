@@ -187,6 +187,27 @@ missed is on the pending list (section 10) with its reason.
 
 .. include:: results.rst
 
+4.1 Bias currents
+-----------------
+
+The currents of the bias outputs at the five corners, in uA, are listed
+below, as the oscillator bench read them through ammeters in its own deck
+(CI run of commit 76f34b3). They follow the res_high_po corner and the
+temperature, and the trim takes that spread out of the tank amplitude.
+The same outputs in an operating point of pll_top differ by at most
+0.059 % of current, 0.0163 mV of VCEN and 0 mV of VB at any corner.
+
+======= ======== ======== ======== ======== ========
+Output  tt       ss       ff       ss_cold  ff_hot  
+======= ======== ======== ======== ======== ========
+IB_CP   19.90    20.84    20.14    12.90    32.08   
+IB_VCO  99.50    104.19   100.68   64.49    160.40  
+IB_DIV  49.75    52.10    50.35    32.25    80.22   
+IB_BUF  49.75    52.10    50.35    32.25    80.22   
+IB_WIN  19.90    20.84    20.14    12.90    32.08   
+IB_AUX  9.95     10.42    10.07    6.45     16.05   
+======= ======== ======== ======== ======== ========
+
 5. Oscillator
 =============
 

@@ -966,8 +966,9 @@ Lock band one higher at 200 steps a cycle
    the loop benches, where the oscillator bench had chosen 28. Trap at 50
    steps a cycle runs the tank about 0.13 % slow, which moves every lock
    point by about 26 mV, enough to swap two bands whose lock points lie
-   about 38 mV either side of VCEN (``signoff sim`` of the vco and loop
-   benches at tt and of the vco bench at ff, commits 8ba9470 and 051191f).
+   about 38 mV either side of VCEN. In the CI run of commit 76f34b3 the
+   oscillator, model and loop benches chose one band at each corner: 15, 3,
+   29, 4 and 28 at tt, ss, ff, ss_cold and ff_hot.
 
 Headroom ruled out as the cause of the offset at ss
    The tail-step curves cross about 97 mV above VCEN at ss_cold and
