@@ -254,7 +254,9 @@ amplitude, and the divider range from div2 and div16 alone, driven at the
 lower of the amplitudes at lock and at the top of the bank.
 
 The plots of this datasheet are written by ``doc/plots/make_plots.py`` from
-the run folders of the CI run of commit 60bfa66. The tuning curves around
+the run folders of the CI run of commit 76f34b3, except the phase-noise plot,
+which is still that of the CI run of commit 60bfa66 (pending row
+plots_generator). The tuning curves around
 the lock band at tt and the frequency change for a tail step are shown
 below.
 
@@ -567,43 +569,32 @@ every failing case counts in row logic_bench.
 9. Simulation cost
 ==================
 
-The CPU time of each command bench in the CI run of commit b2d0f4f, in which
-signoff ran every bench and corner at once on the 8 cores of the slow kind
-of machine, is given below in CPU-seconds. The whole run took 52.0 minutes
-(3118 s), against the aim of 60, with four duty runs at the lowest priority
-beside it; the CI run of commit c24654e, with nothing beside it, took 47.5
-minutes (2852 s). From commit c24654e on, the loop benches run the centre
-trim search before the band choice instead of beside it.
+The CPU time of each command bench in the CI run of commit 76f34b3, in which
+signoff ran every bench and corner at once on the 8 cores of this machine,
+is given below in CPU-seconds. The whole CI run took 72.2 minutes, 4295 s
+of them in the spec checks of ``signoff run``, against the aim of 60
+(pending row ci_time). The
+loop bench's settling run at its 6.25 ps step is the longest single run
+(about 1200 CPU-seconds, 17 to 23 minutes of wall time beside the other
+benches), and the five of them set the end of the run.
 
-====== ======= ======= ======= ======= ======
-Bench  tt      ss      ff      ss_cold ff_hot
-====== ======= ======= ======= ======= ======
-vco    1050    1386    1387    1526    1284
-model  1107    1168    1196    1224    1300
-loop   1581    1605    1690    1719    1722
-drift          158             140
-window 70      56      57      56      54
-logic  138
-====== ======= ======= ======= ======= ======
+============== ======= ======= ======= ======= =======
+Bench          tt      ss      ff      ss_cold ff_hot 
+============== ======= ======= ======= ======= =======
+vco            1599    1860    1957    1993    1810   
+model          1655    1642    1824    1515    1543   
+loop           2623    2642    2700    2614    2663   
+drift                  143             131            
+window         56      55      59      58      56     
+logic          113                                    
+logic_windows  22                                     
+============== ======= ======= ======= ======= =======
 
-The earlier CI run of commit 7839495 on the same kind of machine took 65.5
-minutes (3929 s): there the oscillator bench took 1605 to 2068 CPU-seconds
-at four corners, the model bench 1599 to 1640 at two, and signoff stopped
-the oscillator bench at ss_cold and the model bench at tt, ss and ff at the
-30-minute limit of that time. The same benches cost 20 to 40 % less in the
-later run, so the machines of this kind differ by that much from run to
-run. In the CI run of commit b2d0f4f the three command benches' sum is
-about 350 CPU-minutes, which leaves little margin for a machine a quarter
-slower, as the pending list records (ci_time).
-Run alone with two or three ngspice processes, the oscillator bench took
-933 to 1243 CPU-seconds at tt, ss, ss_cold and ff_hot (``signoff sim`` at
-commits d12b101 to 952fd88), and one duty sample 27 to 33 CPU-seconds. The
-faults check took 20 s, because it reuses the clean run's figures.
-
-The duty row is a mismatch row, which signoff runs with its 16 samples at
-the typical corner only. Its figures at the other four corners come from
-``signoff sim signoff/pll.toml duty --corner CORNER --samples 16`` at commit
-b2d0f4f, and the results table names them.
+The same benches cost less when run alone: the oscillator bench took 1039
+CPU-seconds at tt with three ngspice processes (``signoff sim`` at commit
+e15dc3c) against 1599 in the CI run. The duty row runs its 16 mismatch
+samples at each of the five corners, about 9 CPU-seconds a sample run
+alone (section 7).
 
 10. Open items
 ==============
@@ -614,7 +605,9 @@ The open parts are the logic's flow through the stock OpenROAD flow, the
 drawn bank with its own analog configuration and the band edges re-measured
 on its extraction, the start-up row that is judged on it, the layout fault
 and the second circuit fault, the complete noise estimate and the plain
-decks. The rows missed in the sign-off run of section 4 are listed there with
+decks. The trim range for a coil of Q 9 to 13 (section 5.1) and the logic's
+model with the fitted amplitude law and measured thresholds are open as
+well. The rows missed in the sign-off run of section 4 are listed there with
 their best figures and reasons, and so is the cost of the oscillator, model
 and loop benches, which is over the budget of this section.
 
