@@ -123,22 +123,23 @@ reset-test: $(RTL) tb/reset/pll_ctrl_reset_tb.sv
 
 .PHONY: logic logic-tables
 
-CASES ?= tests/cases/logic_figures.toml
+RUN_COMMAND ?= signoff run signoff/pll.toml
+RUN_COMMIT  ?= $(shell git rev-parse --short HEAD)
 
 # The cocotb bench of pll_ctrl against the analog model, one simulator.
 logic: setup
 	$(PYTHON) tb/cocotb/run.py
 
-# Tables of the model from sign-off runs, or provisional ones from the typed
-# figures of the untrimmed loop. RUN takes a whole run's folder or several
-# signoff sim folders of one bench and corner each, or a folder above them
-# (make logic-tables RUN="build/tables/vco-tt build/tables/model-tt ...").
+# Tables of the model from the vco, model and window benches of a sign-off
+# run, named by RUN_COMMAND and RUN_COMMIT (the run's, not the checkout's if they
+# differ). RUN takes a whole run's folder, signoff sim folders, or a folder
+# above them; signoff sim folders need their own RUN_COMMAND
+# (make logic-tables RUN=build/signoff/pll RUN_COMMIT=abc1234).
 logic-tables:
-ifdef RUN
-	$(PYTHON) -m model.logic_tables $(RUN)
-else
-	$(PYTHON) -m model.logic_tables --provisional $(CASES)
+ifndef RUN
+	$(error give RUN, the sign-off run's folder)
 endif
+	$(PYTHON) -m model.logic_tables $(RUN) --command "$(RUN_COMMAND)" --commit $(RUN_COMMIT)
 
 clean:
 	rm -rf build

@@ -192,7 +192,7 @@ missed is on the pending list (section 10) with its reason.
 
 The currents of the bias outputs at the five corners, in uA, are listed
 below, as the oscillator bench read them through ammeters in its own deck
-(CI run of commit 76f34b3). They follow the res_high_po corner and the
+(CI runs of commits 76f34b3, 3f39100 and 19a1173, which read the same). They follow the res_high_po corner and the
 temperature, and the trim takes that spread out of the tank amplitude.
 The same outputs in an operating point of pll_top differ by at most
 0.059 % of current, 0.0163 mV of VCEN and 0 mV of VB at any corner.
@@ -254,9 +254,7 @@ amplitude, and the divider range from div2 and div16 alone, driven at the
 lower of the amplitudes at lock and at the top of the bank.
 
 The plots of this datasheet are written by ``doc/plots/make_plots.py`` from
-the run folders of the CI run of commit 76f34b3, except the phase-noise plot,
-which is still that of the CI run of commit 60bfa66 (pending row
-plots_generator). The tuning curves around
+the run folders of the CI run of commit 19a1173. The tuning curves around
 the lock band at tt and the frequency change for a tail step are shown
 below.
 
@@ -321,8 +319,31 @@ ff_hot    30.8    25.2    21.6    4.27
 ========  ======  ======  ======  ==================
 
 A scale of seven bits of half units over 12 fixed units covers every entry
-with at least 16 codes to each end and an LSB of at most 2.7 %, and it is
-the planned change (Design Failures, section 13).
+with at least 16 codes to each end. It was built with the pump in ratio and
+the logic over seven bits, and the lock-band search with the coil's
+resistance scaled landed at code 104 for Q 9 at ss_cold and 16 for Q 13 at
+ff_hot (scratch copy of the oscillator bench at commit c8e662f, schematic).
+The two builds moved am_fm at the corners that meet it today, to 0.0725 %
+at tt for commit c8e662f and 0.0482 % for commit f6bd4d8 (oscillator bench,
+``signoff sim`` at tt, schematic), because the finer trim lands the swing elsewhere in the
+amplitude band and the switches add drain capacitance on TAIL, so the trim
+stays at five bits until the window is centred on the measured null (Design
+Failures, section 13).
+
+A range on the oscillator's bias current instead of more trim bits leaves
+TAIL as it is. With the IB_VCO output of pll_bias scaled by 1.4 and the coil
+at Q 9, the ss_cold lock band trimmed to code 24 (7 codes to the top end),
+0.25 % under the target amplitude, with an LSB of 2.24 % of the amplitude;
+scaled by 0.8 with the coil at Q 13, the ff_hot lock band trimmed to code 4
+(4 codes to the bottom end), 4.26 % over the target, with an LSB of 3.81 %.
+am_fm read 0.0713 % and 0.0219 % there (oscillator bench, ``signoff sim``
+at one corner on scratch copies of commit dd77ca1 outside the project, the
+output pair's multiplier changed in the netlist). The centre trim at band
+16 still ended at code 31 and 0 there, as it does at Q 11. Every other
+entry of the table lies inside 24 to 55 units at a scale of 1, so three
+scales (0.8, 1 and 1.4) cover the table. The range switches, the
+logic's range step and the pump's share of the range are not built, so the
+trim range stays open (Design Failures, section 13).
 
 6. Loop
 =======
@@ -346,10 +367,10 @@ settle_us is the time after which the phase error stays within 80 ps to the
 end. lock_time_us is the time after which the mean of the phase error over
 16 reference cycles stays within 1 ps of its final value. The mean is needed
 because each edge of this run carries about 0.7 ps rms of time-step noise.
-The run's maximum step is 6.25 ps. At 50 ps the phase error jumped by
-several picoseconds late in the run, and halving the step until the lock
-time and the static phase error held gave 6.25 ps (Design Failures,
-section 13).
+The run holds ngspice's truncation-error factor trtol at 1 with a largest
+step of 25 ps. At the default trtol of 7 and a 50 ps step the phase error
+jumped by several picoseconds late in the run, and the 6.25 ps step that
+cured it cost about 1200 CPU-seconds a corner (Design Failures, section 13).
 
 The ten-cycle runs are all transistors (``spice/pll_top.spice`` with the
 lock band's code as DC levels and the window and duty clocks held low). A
@@ -562,39 +583,53 @@ outputs, and ``make rtl-lint`` runs Verilator's lint. The Icarus reset test
 logic_reset). The cocotb bench (``tb/cocotb``) closes the loop around the
 sampled model of the analog side in ``model/logic_model.py``, whose
 parameters per corner are the tables in ``tb/tables``, written by
-``make logic-tables`` from sign-off runs of the oscillator and model benches
-and naming them. Its cases are listed in ``tb/cocotb/test_pll_ctrl.py``, and
+``make logic-tables`` from a sign-off run's oscillator, window and model
+benches and naming the run by its command and commit. The model's tank
+amplitude is slope x (code + offset), fitted at each corner from two trim
+readings at the lock band. Its AMP thresholds are the window bench's, moved
+where the oscillator deck's comparator reads disagree (by at most 1.5 % of
+the target). Each band's frequency at VCEN comes from the oscillator bench's
+band table, scaled to the band choice's 200-step reading of the lock band,
+and the model runs the band search as pll_band_search does. The cases at the
+five corners check that the logic's band is the table's lock band and that
+its trim lies within one code of the oscillator bench's. With the tables of
+the CI run of commit 76f34b3 both equal the benches' at all five corners
+(``signoff sim signoff/pll.toml logic`` at commit 3d8958f, model).
+Its cases are listed in ``tb/cocotb/test_pll_ctrl.py``, and
 every failing case counts in row logic_bench.
 
 9. Simulation cost
 ==================
 
-The CPU time of each command bench in the CI run of commit 76f34b3, in which
-signoff ran every bench and corner at once on the 8 cores of this machine,
-is given below in CPU-seconds. The whole CI run took 72.2 minutes, 4295 s
-of them in the spec checks of ``signoff run``, against the aim of 60
-(pending row ci_time). The
-loop bench's settling run at its 6.25 ps step is the longest single run
-(about 1200 CPU-seconds, 17 to 23 minutes of wall time beside the other
-benches), and the five of them set the end of the run.
+The CPU time of each command bench in the CI run of commit 19a1173, in which
+signoff ran the benches and corners eight at a time on the 8 cores of this
+machine, is given below in CPU-seconds. Every ngspice run of a command bench
+holds one of eight core tokens, so the benches together never run more decks
+than cores (Design Failures, section 13). The whole CI run took 35.8
+minutes, 2120 s of them in the spec checks of ``signoff run``, against 56.0
+minutes and 3323 s in the CI run of commit 3f39100, whose loop bench ran its
+settling run at a 6.25 ps step and its ten-cycle runs one at a time. signoff
+started the oscillator and model benches first and the loop benches 14 to 16
+minutes in, and the last loop benches (ss_cold, ff_hot) ended 35.4 minutes in.
 
 ============== ======= ======= ======= ======= =======
-Bench          tt      ss      ff      ss_cold ff_hot 
+Bench          tt      ss      ff      ss_cold ff_hot
 ============== ======= ======= ======= ======= =======
-vco            1599    1860    1957    1993    1810   
-model          1655    1642    1824    1515    1543   
-loop           2623    2642    2700    2614    2663   
-drift                  143             131            
-window         56      55      59      58      56     
-logic          113                                    
-logic_windows  22                                     
+vco            755     899     905     945     842
+model          807     820     906     873     867
+loop           1292    1299    1379    1341    1382
+drift                  96              95
+window         41      34      35      34      30
+logic          75
+logic_windows  15
 ============== ======= ======= ======= ======= =======
 
-The same benches cost less when run alone: the oscillator bench took 1039
-CPU-seconds at tt with three ngspice processes (``signoff sim`` at commit
-e15dc3c) against 1599 in the CI run. The duty row runs its 16 mismatch
-samples at each of the five corners, about 9 CPU-seconds a sample run
-alone (section 7).
+The ngspice runs of that CI run took 261 CPU-minutes in all, against the
+architecture's budget of about 150 for the whole sign-off (pending row
+loop_bench_cost). The longest single run is the loop bench's settling run,
+308 to 338 CPU-seconds a corner, under the architecture's 10 minutes. The
+duty row runs its 16 mismatch samples at each of the five corners, about 9
+CPU-seconds a sample run alone (section 7).
 
 10. Open items
 ==============
@@ -604,12 +639,11 @@ every part of the specification that is not built yet, each with its reason.
 The open parts are the logic's flow through the stock OpenROAD flow, the
 drawn bank with its own analog configuration and the band edges re-measured
 on its extraction, the start-up row that is judged on it, the layout fault
-and the second circuit fault, the complete noise estimate and the plain
-decks. The trim range for a coil of Q 9 to 13 (section 5.1) and the logic's
-model with the fitted amplitude law and measured thresholds are open as
+and the second circuit fault, the complete noise estimate, the plain
+decks and the measured null with its loop-gain calibration. The trim range for a coil of Q 9 to 13 (section 5.1) is open as
 well. The rows missed in the sign-off run of section 4 are listed there with
 their best figures and reasons, and so is the cost of the oscillator, model
-and loop benches, which is over the budget of this section.
+and loop benches, which is over the architecture's CPU budget (section 9).
 
 The two passive crossings (ss transistors with passives low, ff transistors
 with passives high) are run outside CI by ``make crossings`` and recorded in

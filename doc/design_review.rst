@@ -116,9 +116,14 @@ The findings and their coverage are listed below.
      - CPU time of each bench in the datasheet (section 9). At five corners
        the CI run of commit 7839495 took 65.5 minutes on the slow kind of
        machine, over the aim of 60, and that of commit 68a02e9 43.1
-       minutes; the oscillator, model and loop benches still cost about 310
-       CPU-minutes together (pending rows vco_bench_cost, loop_bench_cost
-       and ci_time).
+       minutes. With every ngspice run holding one of eight core tokens the
+       CI run of commit 3f39100 took 56.0 minutes on this machine, and the
+       oscillator, model and loop benches cost about 385 CPU-minutes
+       together. With the settling run at trtol 1 and a 25 ps step, the
+       ten-cycle runs at once and KLU, the CI run of commit 19a1173 took
+       35.8 minutes and its ngspice runs 261 CPU-minutes, still over the
+       budget of about 150 (pending rows vco_bench_cost and
+       loop_bench_cost).
    * - DR-9
      - Counting VCO edges between reference edges reads 31 or 33 for many
        alignments after a 100 ps step, although the loop works.
@@ -399,20 +404,27 @@ figures are those of the CI run named in datasheet section 4.
      - lock_time missed at ff and ss_cold only where the settling run's
        50 ps maximum step let the phase error jump by 3 ps late in the run.
      - medium
-     - The settling run's step is chosen by halving it until lock_time
-       and the static phase error move by under 0.2 us and 0.2 ps.
-     - Own row lock_time at five corners; the step study is in Design
-       Failures, section 13.
+     - The settling run holds trtol at 1 with a 25 ps largest step; from
+       50 to 25 ps lock_time and the static phase error moved by at most
+       0.07 us and 0.15 ps at ss_cold and ff, and from 25 to 12.5 ps at
+       ss_cold by 0.12 us and 0.22 ps.
+     - Own row lock_time at five corners, 1.557 to 2.594 us in the CI run
+       of commit 19a1173; the step study is in Design Failures, section
+       13, and was run at ss_cold and ff only.
    * - RV-4
      - The logic's model used an amplitude law with no offset and fixed
        AMP thresholds, so its trim search ended 3 to 4 codes from the
        transistors', and its tables came from an old run.
      - medium
      - Amplitude law slope x (code + offset) fitted from two trim
-       readings at the lock band, thresholds from the window bench, tables
-       naming their run by commit and command.
-     - logic bench: the logic's trim within one code of the oscillator
-       bench's and its band equal to the table's, at five corners.
+       readings at the lock band, thresholds from the window bench moved
+       where the oscillator deck's comparator reads disagree, band
+       frequencies at VCEN from the oscillator bench's band table scaled to
+       the band choice's 200-step reading, the band search ported from
+       pll_band_search, tables naming their run by commit and command.
+     - logic bench on tables from the CI run of commit 76f34b3: band and
+       trim equal to the benches' at all five corners (15, 3, 29, 4, 28 and
+       16, 10, 16, 30, 2), 36 cases and no failure.
    * - RV-5
      - The benches read the lock-band trim at the lock point with the
        divider running, while the logic reads it with VCTRL preset to VCEN

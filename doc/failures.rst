@@ -1065,3 +1065,177 @@ Lock time set by the settling run's time step
    1200 CPU-s a corner against 260 at 50 ps. The linear loop alone gives
    3.1 us at ss_cold (the sampled model from the same start), so the
    corner keeps about 20 % margin to the 4 us row.
+
+Phase-noise plot off the printed jitter
+   The plot generator rebuilt the loop from the model bench's printout with
+   the large-signal pump current (icp_ua), while the bench's estimate uses
+   the small-signal gain at the lock point (icp_small_ua). At tt in the CI
+   run of commit 76f34b3 the sources then integrated to 0.6117 ps against
+   the 0.5606 ps printed, and the generator stopped, as its 1 % check asks.
+   It now reads icp_small_ua and gives 0.5606 ps from the same record. Its
+   test prints the large-signal current 9 % high, so reading the wrong one
+   fails.
+
+Benches slowed by more decks than cores
+   signoff starts a command bench on each of the 8 cores, and the
+   oscillator, model and loop benches start two or three ngspice runs each.
+   In the CI run of commit 76f34b3 the oscillator bench took 1599 CPU-s at
+   tt against 1039 alone (``signoff sim`` at commit e15dc3c). One band deck
+   of that run (vco bench, tt, band 0) took 11.3 CPU-s alone, 11.8 CPU-s
+   each with 8 copies at once (12.1 s of wall time) and 16.0 CPU-s each
+   with 16 copies, which took 33 s against about 24 s for two rounds of 8
+   (twice the round that was run). Every
+   run of the command benches now holds one of as many core tokens as the
+   machine has cores (lock files in the run's spec folder), so the benches
+   of one sign-off run never run more decks than cores. Listing the loop
+   benches first in the configuration did not make them start first:
+   signoff still started the oscillator and model benches at once and the
+   loop benches about 19 minutes later, as they freed their cores. The CI
+   run of commit 3f39100, with the same circuits and benches as that of
+   76f34b3, took 56.0 minutes against 72.2 (3323 s of spec checks against
+   4295), and the oscillator, model and loop benches 23178 CPU-s against
+   30640.
+
+Seven-bit trim moved am_fm
+   The trim of 24 + code half units (code 0 to 127, pump in ratio, logic
+   over seven bits) was built on side branches and run on the oscillator
+   bench, one ``signoff sim signoff/pll.toml vco`` run a corner. With half
+   units throughout (commit c8e662f, tail devices of W 3.4 with the diode
+   doubled, 254 um of switches on TAIL) am_fm read 0.0725 % at tt, 0.0523 %
+   at ss, 0.0499 % at ff and 0.0346 % at ff_hot, and the ss_cold run
+   stopped because its tail steps never settled. With 12 fixed units,
+   whole units for T1 to T6 and a half-width unit for T0 (127 um of
+   switches on TAIL, the schematic of commit f6bd4d8) am_fm read 0.0482,
+   0.0439, 0.0437 and 0.0784 % at tt, ss, ff and ss_cold, the ss band moved
+   from 3 to 4, and the tt amplitude landed 4.29 % over its target, near
+   the 5 % row. ff_hot was not run. At tt the amplitude landed 0.6 % under
+   the target in the first build and 4.3 % over it in the second, and the
+   five-bit trim lands it 2.9 % over. Scratch tail-step runs at tt, band
+   15 (commit c8e662f, a copy of the bench outside the project) separated
+   the two causes. The five-bit core read 0.0436 % at 0.387 V and 0.0548 %
+   at 0.346 V, so a smaller swing raises am_fm. The first seven-bit core
+   read 0.0688 % at 0.386 V, so at equal swing the switches' drain width on
+   TAIL raises it too, and with switches of W 1 a half unit it read
+   0.0533 % at 0.390 V. The trim stays at five bits and the row trim_range
+   stays open until the measured null re-centres the window on the trimmed
+   oscillator. The ss_cold stop came from the steady runs' settling rule,
+   which read the output buffer's bias difference (an 18.7 mV step with
+   about 0.4 mV of wander) as never settling.
+
+Logic model one band below the benches
+   Tables written from the CI run of commit 76f34b3 put the model's band
+   one below the benches' lock band at all five corners. The model took
+   each band's frequency from f_centre_ghz and a uniform band_step_pct. The
+   first is read at 50 steps a cycle and scaled to every band by the centre
+   band's shape, which left it 0.12 to 0.23 % slow, about half a band step.
+   The second is a mean, 0.08 % of frequency below the local step at ss, so
+   even corrected it chose band 4 there. The model now takes each band's
+   frequency at VCEN from the oscillator bench's band table, scaled to the
+   band choice's 200-step reading of the lock band, and chooses with a port
+   of pll_band_search. Its trim search also ended two codes off at ff,
+   because the oscillator deck's comparators sit up to about 1 % of the
+   target from the window bench's thresholds, so a threshold is moved to
+   just beyond any oscillator-deck read that disagrees, by at most 1.5 %.
+   With tables from the same run the model's band and trim equal the
+   benches' at all five corners (``signoff sim signoff/pll.toml logic``,
+   36 cases, no failure).
+
+Loop bench past its time-out
+   In the CI run of commit 709b01c the loop bench at ff had not ended after
+   its 45 minutes, so lock_sign, settle, model_agreement and lock_time gave
+   no figure at ff and the run failed after 4080 s. Its settling run at a
+   6.25 ps step costs about 1200 CPU-s on this machine, machines of the
+   same kind differ by up to four times in a whole sign-off, and it ran
+   beside the three ten-cycle runs, which took one worker between them. The largest step went back up
+   with ngspice's truncation-error factor trtol held at 1 instead of the
+   default 7, which had let the step grow over the PFD's pulses. The table
+   gives the settling run alone (``signoff sim signoff/pll.toml loop``, one
+   corner, on the working tree of commit 709b01c with the step and trtol
+   changed in the deck; the ff row at 6.25 ps is the CI run of commit
+   3f39100 at the default trtol).
+
+   ========  =======  ======  ==========  ===========  ======
+   Corner    Step ps  trtol   Lock us     Static ps    CPU s
+   ========  =======  ======  ==========  ===========  ======
+   ss_cold   50       1       2.672       8.778        439
+   ss_cold   25       1       2.599       8.738        511
+   ss_cold   12.5     1       2.474       8.960        718
+   ff        50       1       1.715       4.997        705
+   ff        25       1       1.684       4.854        944
+   ff        25       1       1.720       4.906        286
+   ff        6.25     7       1.62        5.453
+   ========  =======  ======  ==========  ===========  ======
+
+   The two ff runs at 25 ps differ in the lock band's trim and in the run
+   beside them: the second is the bench with every change below, alone on
+   the machine, and the first ran beside other studies (its CPU time is
+   inflated by that). From 50 to 25 ps the lock time moved by at most
+   0.07 us and the static phase error by at most 0.15 ps; from 25 to
+   12.5 ps at ss_cold by 0.12 us and 0.22 ps, just over the 0.2 ps of the
+   earlier criterion. The bench runs at 25 ps, one halving inside the
+   study. tt, ss and ff_hot were not run at trtol 1. The static phase
+   error at ss_cold reads 8.7 ps at trtol 1 against about 1 ps at the
+   default trtol of the table above on an older commit; the lock band,
+   trim and pump of that commit differ, and the two settings were not run
+   on one commit at ss_cold.
+
+   Three more cuts went in. The three ten-cycle runs now run at once beside
+   the settling run, the oscillator bench's trim and window runs inside the
+   loop bench run at that bench's own three slots throughout (before, the
+   loop bench set its pools to two inside the trim and one after), and
+   every deck without a noise
+   analysis runs under ngspice's KLU solver: a band deck at ss_cold took
+   19.4 CPU-s against 22.6 and read tank waveforms equal to 1e-8, and an
+   AC filter deck gave the same figures (ngspice 45 stops a noise analysis
+   under KLU with "Noise simulation is not (yet) supported", so those decks
+   keep the default solver). The loop bench at ff then took 578 s of wall
+   time and 1163 CPU-s (``signoff sim signoff/pll.toml loop --corner ff``
+   on the working tree of commit 709b01c), against 2362 CPU-s in the CI run
+   of commit 3f39100; its settling run took 286 CPU-s. A ten-cycle run at
+   50 steps a VCO cycle instead of 100 was tried at ss_cold and moved the
+   step20 correction from 11.12 to 12.48 ps (12 %), so it stays at 100.
+
+   In the CI run of commit 19a1173 the loop benches took 1292 to 1382
+   CPU-s a corner and 857 to 1202 s of wall time, against 45 minutes
+   allowed, and the whole run took 35.8 minutes against 56.0 for commit
+   3f39100. Its lock times read 2.484, 2.412, 1.720, 2.594 and 1.557 us at
+   tt, ss, ff, ss_cold and ff_hot and its static phase errors 1.29, 2.21,
+   4.91, 8.70 and 2.26 ps. Against the CI run of commit 3f39100, whose
+   oscillator decks ran without KLU, am_fm moved from 0.04369 to 0.04385 %
+   at tt and from 0.04228 to 0.04249 % at ff, stayed at 0.03813 % at ss,
+   0.07566 % at ss_cold and 0.02081 % at ff_hot, and the bands and trim
+   codes stayed the same at all five corners.
+
+   Commit 19a1173 set the oscillator bench's worker count to four from the
+   loop bench, but that bench's slot semaphore is made at import with
+   three, so its runs stayed at three at once; the setting, and the loop
+   bench's own worker count that only fed it, were taken out with no
+   change in the runs at once.
+
+Trim range by a range on IB_VCO
+   A third attempt at the trim range for a coil of Q 9 to 13 leaves the
+   core and its five-bit trim as they are and scales the oscillator's bias
+   current instead, so that no switch is added on TAIL and a coil of Q 11
+   keeps today's figures at a scale of 1. Two scratch copies of commit
+   dd77ca1 outside the project had the coil's series resistance scaled and
+   the multiplier of the IB_VCO output pair of pll_bias changed from 10 in
+   the netlist, and each ran the oscillator bench at one corner
+   (``signoff sim signoff/pll.toml vco``).
+
+   ========  =====  =====  ==========  ========  ========  =======  =======
+   Corner    Q      Scale  Lock code   Margins   Ampl. %   LSB %    am_fm %
+   ========  =====  =====  ==========  ========  ========  =======  =======
+   ss_cold   9      1.4    24          24 / 7    -0.25     2.24     0.0713
+   ff_hot    13     0.8    4           4 / 27    +4.26     3.81     0.0219
+   ========  =====  =====  ==========  ========  ========  =======  =======
+
+   Margins are the codes to the bottom and top ends. Both lock bands trim
+   inside the amplitude row with an LSB under 4 % of the amplitude, and
+   am_fm keeps its state at both corners (met at ff_hot, missed at ss_cold
+   as at Q 11, where the window's offset from the null sets it). The centre trim at band 16 still ends at code 31 (ss_cold) and
+   0 (ff_hot). The other entries of the trim-range table lie inside 24 to
+   55 units at a scale of 1, so three scales cover the table. Not built:
+   the range switches on the IB_VCO output in the schematic, the logic's
+   step to the next scale when the search ends at an end code, the pump's
+   share of the scale so that the bandwidth stays put, and the model's and
+   benches' range. The row trim_range stays on the pending list.

@@ -62,14 +62,17 @@ def unknown_outputs(text):
 # Runs
 # ============================================================================
 
-def run_cocotb(folder, patterns=()):
+def run_cocotb(folder, patterns=(), tables=None):
     out = folder / "cocotb"
     command = [sys.executable, str(ROOT / "tb" / "cocotb" / "run.py"), "--out", str(out)]
     command += [word for pattern in patterns for word in ("--case", pattern)]
+    command += ["--tables", str(Path(tables).resolve())] if tables else []
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "cocotb.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"cocotb bench exited with {result.returncode}, see {folder / 'cocotb.log'}")
+        last = (result.stderr.strip().splitlines() or [""])[-1]
+        raise BenchError(f"cocotb bench exited with {result.returncode}" + f" ({last})" * bool(last)
+                         + f", see {folder / 'cocotb.log'}")
     return cocotb_failures(out / "results.xml", patterns)
 
 
@@ -87,13 +90,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="cocotb bench and reset test of pll_ctrl")
     parser.add_argument("--case", action="append", default=[],
                         help="run only the cases that this pattern finds, and no reset test")
+    parser.add_argument("--tables", help="the corner tables of the analog model, if not tb/tables")
     args = parser.parse_args(argv)
 
     started = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        failed, cases = run_cocotb(folder, args.case)
+        failed, cases = run_cocotb(folder, args.case, args.tables)
         unknown = None if args.case else run_reset_test(folder)
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)

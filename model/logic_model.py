@@ -7,23 +7,58 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from model import loopmodel
+from model import loopmodel, tuning
 
 N_DIVIDE     = 32
 F_REF_HZ     = 125e6
+BANDS        = 32
+CENTRE_BAND  = 16
 MID_TRIM     = 16
-FIXED_UNITS  = 24
+TRIM_BITS    = 5
+FIXED_UNITS  = 24       # the pump's fixed units; the pump follows the tail's ratio
 AMP_TARGET   = 0.21     # of VDD, single-ended peak
-AMP_HIGH     = 1.035    # of the target
-AMP_LOW      = 0.965
 VB_TAU_S     = 16e-6    # 10 kHz pole of the VB filter
 PRECHARGE_S  = 1e-6
 AM_FM_PCT    = 0.03     # residual pull at a window edge for a 10 % amplitude change
 RAIL_MARGIN  = 0.40     # pump compliance from each rail, V
+BAND_CODES   = ("lock_band",)
+TRIM_CODES   = ("trim_lock_code", "amp_code_a", "amp_code_b")
+CODES        = BAND_CODES + TRIM_CODES
 
 
 class TableError(ValueError):
     pass
+
+
+def amplitude_law(code_a, amp_a_v, code_b, amp_b_v):
+    """(slope in V a code, offset in codes) of amplitude = slope (code + offset)
+    through two trim readings on one band.
+
+    The tail's fixed units, less what the core needs before it swings, make the
+    offset; with them the amplitude is positive at every code, so the slope and
+    the offset must both be positive. Swapped readings give a falling slope."""
+    for name, value in (("code_a", code_a), ("amp_a_v", amp_a_v), ("code_b", code_b), ("amp_b_v", amp_b_v)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"amplitude law: {name} is not a finite number ({value!r})")
+    if code_a == code_b:
+        raise TableError(f"amplitude law: both readings at code {code_a}, so no slope")
+    if amp_a_v <= 0 or amp_b_v <= 0:
+        raise TableError(f"amplitude law: amplitudes {amp_a_v} and {amp_b_v} V must be positive")
+    slope = (amp_b_v - amp_a_v) / (code_b - code_a)
+    if slope <= 0:
+        raise TableError(f"amplitude law: {amp_a_v} V at code {code_a} and {amp_b_v} V at code {code_b} fall "
+                         "with the code (readings swapped or a sign lost)")
+    offset = amp_a_v / slope - code_a
+    if offset <= 0:
+        raise TableError(f"amplitude law: offset {offset:.3g} codes leaves no amplitude at code 0 "
+                         f"({amp_a_v} V at code {code_a}, {amp_b_v} V at code {code_b})")
+    return slope, offset
+
+
+def trim_search(flags):
+    """Code that the logic's trim search (pll_trim_search, as tuning.trim_search
+    runs it for the oscillator bench) reaches; flags(code) gives (amp_hi, amp_lo)."""
+    return tuning.trim_search(lambda code: tuple(bool(flag) for flag in flags(code)), TRIM_BITS)[0]
 
 
 @dataclass(frozen=True)
@@ -34,12 +69,17 @@ class Corner:
     window_lo_v:     float
     window_hi_v:     float
     kvco_mhz_per_v:  float
-    band_step_pct:   float
-    f_centre_ghz:    float
+    band_table_ghz:  tuple
+    lock_band_ghz:   float
     lock_band:       int
-    amp_per_unit_mv: float
     div_max_ghz:     float
     trim_lock_code:  int
+    amp_code_a:      int
+    amp_a_v:         float
+    amp_code_b:      int
+    amp_b_v:         float
+    amp_hi_pct:      float
+    amp_lo_pct:      float
     r_kohm:          float
     c1_pf:           float
     c2_pf:           float
@@ -47,18 +87,44 @@ class Corner:
 
     def __post_init__(self):
         for item in fields(self)[1:]:
+            if item.name == "band_table_ghz":
+                continue
             value = getattr(self, item.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise TableError(f"{self.name}: {item.name} is not a finite number ({value!r})")
+        table = self.band_table_ghz
+        if not isinstance(table, (list, tuple)) or len(table) != BANDS:
+            raise TableError(f"{self.name}: band_table_ghz does not hold {BANDS} frequencies")
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+               or value <= 0 for value in table):
+            raise TableError(f"{self.name}: band_table_ghz holds a frequency that is not a positive number")
+        if any(faster <= slower for faster, slower in zip(table, table[1:])):
+            raise TableError(f"{self.name}: band_table_ghz does not fall from code 0 to code {BANDS - 1}")
+        object.__setattr__(self, "band_table_ghz", tuple(float(value) for value in table))
         if not self.window_lo_v < self.vcen_v < self.window_hi_v:
             raise TableError(f"{self.name}: window edges do not straddle VCEN")
-        for name in ("lock_band", "trim_lock_code"):
-            if getattr(self, name) != int(getattr(self, name)) or not 0 <= getattr(self, name) <= 31:
-                raise TableError(f"{self.name}: {name} is not a code from 0 to 31")
-        for name in ("vdd_v", "kvco_mhz_per_v", "band_step_pct", "f_centre_ghz", "amp_per_unit_mv",
-                      "div_max_ghz", "r_kohm", "c1_pf", "c2_pf", "icp_ua"):
+        for name, last in [(name, BANDS - 1) for name in BAND_CODES] + [(name, 2 ** TRIM_BITS - 1)
+                                                                       for name in TRIM_CODES]:
+            if getattr(self, name) != int(getattr(self, name)) or not 0 <= getattr(self, name) <= last:
+                raise TableError(f"{self.name}: {name} is not a code from 0 to {last}")
+        for name in ("vdd_v", "kvco_mhz_per_v", "lock_band_ghz", "div_max_ghz", "r_kohm", "c1_pf", "c2_pf",
+                     "icp_ua"):
             if getattr(self, name) <= 0:
                 raise TableError(f"{self.name}: {name} must be positive")
+
+        # The window bench prints each threshold over the target, less 100 %.
+        if not self.amp_lo_pct < 0 < self.amp_hi_pct:
+            raise TableError(f"{self.name}: amplitude thresholds {self.amp_lo_pct:+g} % and {self.amp_hi_pct:+g} % "
+                             "do not straddle the target")
+        try:
+            self.amp_law
+        except TableError as error:
+            raise TableError(f"{self.name}: {error}") from None
+
+    @property
+    def amp_law(self):
+        """(slope, V a code, and offset, codes) of the amplitude at the lock band."""
+        return amplitude_law(self.amp_code_a, self.amp_a_v, self.amp_code_b, self.amp_b_v)
 
     def loop(self, trim=None):
         """Loop values of loopmodel at a trim code; the pump follows the tail's ratio."""
@@ -69,30 +135,112 @@ class Corner:
                                         n=N_DIVIDE, f_ref_hz=F_REF_HZ)
 
     def band_frequency(self, band):
-        """VCO frequency at VCEN on a band, Hz."""
-        return self.f_centre_ghz * 1e9 * (1 + self.band_step_pct / 100) ** (MID_TRIM - band)
+        """VCO frequency at VCEN on a band, Hz: the band table at 50 steps a
+        cycle, scaled to the band choice's 200-step reading of the lock band.
+
+        Both the trapezoidal rule at 50 steps and the centre band's shape
+        applied to every band put the table 0.12 to 0.23 % slow, about half
+        a band step. The bands' ratios hold to 0.001 % of a step."""
+        return self.band_table_ghz[band] * 1e9 * self.lock_band_ghz / self.band_table_ghz[self.lock_band]
 
     def lock_point(self, band, f_ref_hz=F_REF_HZ):
         """VCTRL at which a band gives N f_ref, ignoring the amplitude pull."""
         return self.vcen_v + (N_DIVIDE * f_ref_hz - self.band_frequency(band)) / (self.kvco_mhz_per_v * 1e6)
 
     def amplitude(self, band, trim):
-        """Tank amplitude per side, V; the coil's Rp grows with f squared."""
-        ratio = self.band_frequency(band) / self.band_frequency(MID_TRIM)
-        return self.amp_per_unit_mv * 1e-3 * (FIXED_UNITS + trim) * ratio ** 2
+        """Tank amplitude per side, V: slope (code + offset) as fitted at the lock
+        band, moved to another band with the coil's Rp, which grows with f squared."""
+        slope, offset = self.amp_law
+        ratio = self.band_frequency(band) / self.band_frequency(self.lock_band)
+        return slope * (trim + offset) * ratio ** 2
+
+    def amplitude_flags(self, amplitude):
+        """(amp_hi, amp_lo) of comparators at the window bench's thresholds."""
+        target = AMP_TARGET * self.vdd_v
+        return (int(amplitude > (1 + self.amp_hi_pct / 100) * target),
+                int(amplitude < (1 + self.amp_lo_pct / 100) * target))
+
+    def in_amplitude_band(self, amplitude):
+        return not any(self.amplitude_flags(amplitude))
+
+    def trim_search(self, band):
+        """Trim code that the logic's search reaches on a band in this model."""
+        return trim_search(lambda code: self.amplitude_flags(self.amplitude(band, code)))
 
     def best_band(self, f_ref_hz=F_REF_HZ):
         """Band whose lock point lies nearest VCEN."""
-        return min(range(32), key=lambda band: abs(self.lock_point(band, f_ref_hz) - self.vcen_v))
+        return min(range(BANDS), key=lambda band: abs(self.lock_point(band, f_ref_hz) - self.vcen_v))
+
+    def band_trial(self, bands, f_ref_hz=F_REF_HZ):
+        """(vc_hi, vc_mid, vc_lo) at the end of a trial that runs bands in
+        turn: VCTRL settles at the mean of their lock points, held inside the
+        pump's range. A band too fast for the divider reads as too fast, as
+        pll_ctrl reads a short feedback count."""
+        if any(self.band_frequency(band) > self.div_max_ghz * 1e9 for band in bands):
+            return 0, 0, 1
+        vctrl = sum(self.lock_point(band, f_ref_hz) for band in bands) / len(bands)
+        vctrl = min(max(vctrl, RAIL_MARGIN), self.vdd_v - RAIL_MARGIN)
+        return int(vctrl > self.window_hi_v), int(vctrl > self.vcen_v), int(vctrl < self.window_lo_v)
+
+    def band_search(self, f_ref_hz=F_REF_HZ):
+        """(band, failed) that pll_band_search reaches on this model: a binary
+        search on vc_mid, MSB first, then a trial of the faster band found
+        and the one after it, and the window check of its choice."""
+        code, mask = CENTRE_BAND, CENTRE_BAND
+        kept, rejected = None, None
+        while True:
+            high, middle, low = self.band_trial([code], f_ref_hz)
+            if middle:
+                rejected = (code, high, low)
+                fast = kept or (0, 0, 0)
+            else:
+                kept = (code, high, low)
+                fast = kept
+            if mask > 1:
+                mask >>= 1
+                code = (kept[0] if kept else 0) | mask
+                continue
+            if fast[0] == BANDS - 1:
+                return fast[0], bool(fast[1] or fast[2])
+            break
+
+        faster = fast if kept else None
+        slower = rejected if rejected and rejected[0] == fast[0] + 1 else None
+        _, middle, _ = self.band_trial([fast[0], fast[0] + 1], f_ref_hz)
+        near, far = (faster, slower) if middle else (slower, faster)
+        near_code = fast[0] if middle else fast[0] + 1
+        far_code = fast[0] + 1 if middle else fast[0]
+        if near is None or not (near[1] or near[2]):
+            choice = near_code
+        elif far is not None and not (far[1] or far[2]):
+            choice = far_code
+        else:
+            return near_code, True
+        high, _, low = self.band_trial([choice], f_ref_hz)
+        return choice, bool(high or low)
+
+
+FIGURES = tuple(item.name for item in fields(Corner)[1:])
 
 
 def load_table(path):
-    """Corner from one table file written by model/logic_tables.py."""
+    """Corner from one table file written by model/logic_tables.py. Every figure
+    is required: a table without one fails, and none takes a default."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
         figures = data["figures"]
-        return Corner(name=data["corner"], **{item.name: figures[item.name] for item in fields(Corner)[1:]})
+        missing = [name for name in FIGURES if name not in figures]
+        if missing:
+            raise TableError(f"no {', '.join(missing)} (a table from before they were printed, so generate it "
+                             "again with make logic-tables)")
+        unknown = sorted(set(figures) - set(FIGURES))
+        if unknown:
+            raise TableError(f"unknown figures {', '.join(unknown)}")
+        values = {name: figures[name] for name in FIGURES}
+        if isinstance(values["band_table_ghz"], list):
+            values["band_table_ghz"] = tuple(values["band_table_ghz"])
+        return Corner(name=data["corner"], **values)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TableError(f"{path}: {error}") from None
 
@@ -124,7 +272,7 @@ class AnalogModel:
         self.ref_period, self.ref_origin, self.ref_index = 1 / F_REF_HZ, 0.0, 2
         self.forced = None
 
-        self.band, self.trim = MID_TRIM, MID_TRIM
+        self.band, self.trim = CENTRE_BAND, MID_TRIM
         self._tuning_key = None
         self.preset, self.div_run, self.en_bias, self.en_vco = True, False, False, False
         self._set_loop()
@@ -232,9 +380,7 @@ class AnalogModel:
         """(amp_hi, amp_lo) at a rising edge of the amplitude clock."""
         if not self.en_bias:
             return 0, 0
-        target = AMP_TARGET * self.corner.vdd_v
-        amplitude = self.amplitude()
-        return int(amplitude > AMP_HIGH * target), int(amplitude < AMP_LOW * target)
+        return self.corner.amplitude_flags(self.amplitude())
 
     def read_duty(self):
         return int(self.duty_high)

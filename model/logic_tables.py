@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
 # logic_tables.py    analog figures per corner for the logic's bench
 # ----------------------------------------------------------------------------
-"""Writes tb/tables/CORNER.json from the command logs of sign-off runs, or
-from the typed figures of the untrimmed loop, which gives provisional tables.
-A folder may be a whole run, a signoff sim run of one bench and corner, or a
-folder holding several of them.
+"""Writes tb/tables/CORNER.json from the command logs of a sign-off run: the
+oscillator bench (vco), the model bench (model) and the window bench (window)
+at each corner, and the band table that the oscillator bench leaves beside
+its log. A folder may be a whole run, a signoff sim run, or a folder
+holding several of them. Each table names its run by the command that made it
+and the commit it ran at, and its figures by bench and corner; it holds no
+folder of the machine that ran it.
 
-    python3 -m model.logic_tables FOLDER [FOLDER ...] [--commit HASH]
-    python3 -m model.logic_tables --provisional tests/cases/logic_figures.toml
+    python3 -m model.logic_tables FOLDER [FOLDER ...] --command "signoff run signoff/pll.toml" [--commit HASH]
 """
 
 import argparse
@@ -20,35 +22,57 @@ import sys
 import tomllib
 from pathlib import Path
 
-from model.logic_model import AMP_TARGET, FIXED_UNITS, MID_TRIM, N_DIVIDE, F_REF_HZ, Corner, TableError
+import numpy as np
+
+from model.logic_model import AMP_TARGET, BANDS, CENTRE_BAND, CODES, FIGURES, Corner, TableError
 
 ROOT      = Path(__file__).resolve().parents[1]
 TABLES    = ROOT / "tb" / "tables"
 LIMITS    = ROOT / "signoff" / "pll.limits.toml"
 CORNERS   = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+BENCHES   = ("vco", "model", "window")
 GENERATOR = "model/logic_tables.py"
 LINE      = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S.*?)\s*$")
+TRIAL     = re.compile(r"^# trim band\s+(\d+) code\s+(\d+): (\S+) V, AMP_HI (\S+) AMP_LO ([^\s,]+)")
 
-# table entry: (bench, printed name)
+# A threshold moved by a comparator read of the oscillator bench is placed
+# this far beyond the read amplitude, % of the target.
+READ_MARGIN_PCT = 0.05
+
+# Largest move of a threshold by the reads, % of the target; a read further off
+# than this is not a shift of the detector in the deck but a disagreement.
+READ_MOVE_PCT = 1.5
+
+# table entry: (bench, printed name). The trim readings and codes are taken
+# under the logic's conditions (VCTRL preset to VCEN, divider in reset).
 PRINTED = {
-    "vcen_v":          ("vco",   "vcen_v"),
-    "window_lo_v":     ("vco",   "window_lo_v"),
-    "window_hi_v":     ("vco",   "window_hi_v"),
-    "kvco_mhz_per_v":  ("vco",   "kvco_mhz_per_v"),
-    "band_step_pct":   ("vco",   "band_step_pct"),
-    "f_centre_ghz":    ("vco",   "f_centre_ghz"),
-    "lock_band":       ("vco",   "lock_band"),
-    "amp_per_unit_mv": ("vco",   "amp_per_unit_mv"),
-    "div_max_ghz":     ("vco",   "div_max_ghz"),
-    "trim_lock_code":  ("vco",   "trim_lock_code"),
-    "r_kohm":          ("model", "r_kohm"),
-    "c1_pf":           ("model", "c1_pf"),
-    "c2_pf":           ("model", "c2_pf"),
-    "icp_ua":          ("model", "icp_small_ua"),
+    "vcen_v":          ("vco",    "vcen_v"),
+    "window_lo_v":     ("vco",    "window_lo_v"),
+    "window_hi_v":     ("vco",    "window_hi_v"),
+    "kvco_mhz_per_v":  ("vco",    "kvco_mhz_per_v"),
+    "lock_band":       ("vco",    "lock_band"),
+    "div_max_ghz":     ("vco",    "div_max_ghz"),
+    "trim_lock_code":  ("vco",    "trim_lock_code"),
+    "amp_code_a":      ("vco",    "amp_code_a"),
+    "amp_a_v":         ("vco",    "amp_a_v"),
+    "amp_code_b":      ("vco",    "amp_code_b"),
+    "amp_b_v":         ("vco",    "amp_b_v"),
+    "amp_hi_pct":      ("window", "amp_hi_pct"),
+    "amp_lo_pct":      ("window", "amp_lo_pct"),
+    "r_kohm":          ("model",  "r_kohm"),
+    "c1_pf":           ("model",  "c1_pf"),
+    "c2_pf":           ("model",  "c2_pf"),
+    "icp_ua":          ("model",  "icp_small_ua"),
 }
-CODES = ("lock_band", "trim_lock_code")
-TYPED = ("lock_band", "lock_vctrl_v", "vcen_v", "edge_low_v", "edge_high_v", "amplitude_v", "kvco_mhz_per_v",
-         "step_mv", "f_max_ghz", "div_margin_pct", "r_kohm", "c1_pf", "c2_pf", "icp_ua")
+# The band frequencies come from the oscillator bench's own table file beside
+# its log: every band's two ends at 50 steps a cycle, and the band choice's
+# candidates at 200 steps.
+BAND_FILE    = "logic_tables.json"
+BAND_FIGURES = ("band_table_ghz", "lock_band_ghz")
+assert set(PRINTED) | set(BAND_FIGURES) | {"vdd_v"} == set(FIGURES), "every figure of the table has its source"
+
+# The commands that make a run, and whether they leave a report.json
+COMMANDS = {("signoff", "run"): True, ("signoff", "sim"): False}
 
 
 class FigureError(RuntimeError):
@@ -88,6 +112,119 @@ def printed(path, wanted):
     return found
 
 
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def band_figures(path, printed_figures):
+    """(band_table_ghz, lock_band_ghz) from the oscillator bench's table file.
+
+    band_table_ghz is every band at VCEN as the bench scales it from the
+    centre band's shape at 50 steps a cycle. lock_band_ghz is the lock band
+    at VCEN as the band choice measured it at 200 steps, on the candidate's
+    own three points at VCEN and 0.1 V either side."""
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    try:
+        data = json.loads(path.read_text())
+        vcen, lock_band, centre_code = data["vcen_v"], data["lock_band"], data["trim_centre_code"]
+        entries = data["bands"]
+        if not all(_number(value) for value in (vcen, lock_band, centre_code)) or not isinstance(entries, list):
+            raise TypeError("vcen_v, lock_band or trim_centre_code is not a number")
+        for name in ("vcen_v", "lock_band"):
+            if abs(data[name] - printed_figures[name]) > 1e-6:
+                raise ValueError(f"{name} {data[name]} against {printed_figures[name]} in the log, "
+                                 "so not the same run")
+        curves = []
+        for entry in entries:
+            points, frequencies = entry["vctrl_v"], entry["frequency_hz"]
+            if (len(points) != len(frequencies) or len(points) < 2
+                    or not all(_number(value) for value in [entry["band"], entry["trim"], *points, *frequencies])):
+                raise ValueError(f"band entry {entry.get('band')!r} is garbled")
+            curves.append((int(entry["band"]), entry["trim"], points, frequencies))
+    except (ValueError, KeyError, TypeError) as error:
+        raise FigureError(f"{path}: {error}") from None
+
+    # every band's ends, then the centre band's shape
+    ends = curves[:BANDS]
+    if [band for band, *_ in ends] != list(range(BANDS)) or any(points[:2] != ends[0][2][:2]
+                                                                 for _, _, points, _ in ends):
+        raise FigureError(f"{path}: the first {BANDS} entries are not every band at both ends")
+    shapes = [curve for curve in curves[BANDS:] if curve[0] == CENTRE_BAND and len(curve[2]) == 5]
+    if not shapes:
+        raise FigureError(f"{path}: no shape of the centre band")
+    _, _, shape_v, shape_f = shapes[0]
+    level = (float(np.interp(vcen, shape_v, shape_f)) - shape_f[0]) / (shape_f[-1] - shape_f[0])
+    table = [(bottom + level * (top - bottom)) / 1e9 for _, _, _, (bottom, top, *_) in ends]
+
+    # The band choice's candidates run at the centre code on VCEN and 0.1 V
+    # either side, where the lock-point run sits on the window edges.
+    chosen = [frequencies[1] / 1e9 for band, trim, points, frequencies in curves[BANDS:]
+              if band == lock_band and trim == centre_code and len(points) == 3
+              and all(abs(point - (vcen + offset)) < 1e-5 for point, offset in zip(points, (-0.1, 0.0, 0.1)))]
+    if not chosen:
+        raise FigureError(f"{path}: no band choice run of the lock band {lock_band}")
+
+    # The two must agree to well under a band step, or they are not one run's.
+    if not 0.99 < chosen[-1] / table[lock_band] < 1.01:
+        raise FigureError(f"{path}: band {lock_band} at {chosen[-1]:g} GHz in the band choice against "
+                          f"{table[lock_band]:g} GHz in the band table")
+    return table, chosen[-1]
+
+
+def comparator_reads(path):
+    """(band, code, amplitude in V, amp_hi, amp_lo) of every trim trial that the
+    oscillator bench prints, as pll_window's comparators decided them in its deck."""
+    reads = []
+    for number, text in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = TRIAL.match(text)
+        if not match:
+            continue
+        band, code, amplitude, high, low = match.groups()
+        try:
+            amplitude = float(amplitude)
+        except ValueError:
+            amplitude = float("nan")
+        if not math.isfinite(amplitude) or amplitude <= 0 or high not in "01" or low not in "01" or high == low == "1":
+            raise FigureError(f"{path}:{number}: garbled trim trial ({text.strip()!r})")
+        reads.append((int(band), int(code), amplitude, int(high), int(low)))
+    return reads
+
+
+def in_situ_thresholds(reads, target, high_pct, low_pct):
+    """AMP thresholds, % over the target, that agree with every comparator read.
+
+    The window bench's thresholds are kept where the reads agree with them. A
+    read that disagrees moves its threshold to READ_MARGIN_PCT beyond the read
+    amplitude. Returns (high_pct, low_pct, reads that moved one)."""
+    if not low_pct < 0 < high_pct:
+        raise TableError(f"amplitude thresholds {low_pct:+g} % and {high_pct:+g} % do not straddle the target")
+    high, low, moved = high_pct, low_pct, []
+    for band, code, amplitude, amp_hi, amp_lo in reads:
+        level = 100.0 * (amplitude / target - 1.0)
+        if amp_hi and level <= high:
+            high = level - READ_MARGIN_PCT
+        elif amp_lo and level >= low:
+            low = level + READ_MARGIN_PCT
+        elif not (amp_hi or amp_lo) and level >= high:
+            high = level + READ_MARGIN_PCT
+        elif not (amp_hi or amp_lo) and level <= low:
+            low = level - READ_MARGIN_PCT
+        else:
+            continue
+        moved.append((band, code))
+    if max(abs(high - high_pct), abs(low - low_pct)) > READ_MOVE_PCT:
+        raise FigureError(f"comparator reads move the thresholds {low_pct:+.2f} / {high_pct:+.2f} % to "
+                          f"{low:+.2f} / {high:+.2f} %, more than {READ_MOVE_PCT} % of the target")
+    for band, code, amplitude, amp_hi, amp_lo in reads:
+        level = 100.0 * (amplitude / target - 1.0)
+        if (level > high, level < low) != (bool(amp_hi), bool(amp_lo)):
+            raise FigureError(f"comparator reads disagree with each other: band {band} code {code} at "
+                              f"{level:+.2f} % reads AMP_HI {amp_hi} AMP_LO {amp_lo} against thresholds "
+                              f"{low:+.2f} / {high:+.2f} %")
+    return high, low, moved
+
+
 def runs_in(folder):
     """Sign-off run folders at or under folder, whole runs and signoff sim runs
     alike. A run's own fault runs inside it are not searched."""
@@ -105,34 +242,30 @@ def runs_in(folder):
     return runs
 
 
-def command_logs(folders):
-    """Command log of each bench and corner that the tables need, from one or more folders."""
+def command_logs(runs):
+    """Command log of each bench and corner that the tables need, from the runs found."""
     logs = {}
-    for folder in folders:
-        runs = runs_in(folder)
-        if not runs:
-            raise FigureError(f"{folder}: no sign-off run in it")
-        for run in runs:
-            for bench in ("vco", "model"):
-                for corner in CORNERS:
-                    path = run / "spec" / bench / corner / "command.log"
-                    if not path.is_file():
-                        continue
-                    if logs.get((bench, corner), path) != path:
-                        raise FigureError(f"{bench} at {corner} is in two runs ({logs[bench, corner]} and {path}), "
-                                          "so give the folders of one")
-                    logs[bench, corner] = path
-    missing = [f"{bench} at {corner}" for corner in CORNERS for bench in ("vco", "model")
-               if (bench, corner) not in logs]
+    for run in runs:
+        for bench in BENCHES:
+            for corner in CORNERS:
+                path = run / "spec" / bench / corner / "command.log"
+                if not path.is_file():
+                    continue
+                if logs.get((bench, corner), path) != path:
+                    raise FigureError(f"{bench} at {corner} is in two runs ({logs[bench, corner]} and {path}), "
+                                      "so give the folders of one")
+                logs[bench, corner] = path
+    missing = [f"{bench} at {corner}" for corner in CORNERS for bench in BENCHES if (bench, corner) not in logs]
     if missing:
-        raise FigureError(f"{' '.join(str(folder) for folder in folders)}: no run of {', '.join(missing)}")
+        raise FigureError(f"{' '.join(str(run) for run in runs)}: no run of {', '.join(missing)}")
     return logs
 
 
 def from_run(logs, corner, vdd):
-    """Table entries of one corner from the command logs of its benches."""
+    """Table entries of one corner from the command logs of its benches, each
+    named by bench and corner."""
     figures, sources = {"vdd_v": vdd}, {"vdd_v": "locked limits, corner supply"}
-    for bench in ("vco", "model"):
+    for bench in BENCHES:
         path = logs[bench, corner]
         wanted = {printed_name: entry for entry, (owner, printed_name) in PRINTED.items() if owner == bench}
         found = printed(path, wanted)
@@ -148,101 +281,39 @@ def from_run(logs, corner, vdd):
         if figures[entry] != int(figures[entry]):
             raise FigureError(f"{entry} at {corner} is {figures[entry]}, not a code")
         figures[entry] = int(figures[entry])
-    return figures, sources
 
+    # The window bench drives the detector from an ideal source. In the
+    # oscillator bench's deck its thresholds sit up to 0.7 % of the target
+    # off those, which moved the model's trim search by two codes at ff, so
+    # the comparator reads of the deck take precedence.
+    reads = comparator_reads(logs["vco", corner])
+    if not reads:
+        raise FigureError(f"{logs['vco', corner]}: no trim trials")
+    high, low, moved = in_situ_thresholds(reads, AMP_TARGET * vdd, figures["amp_hi_pct"], figures["amp_lo_pct"])
+    for entry, value in (("amp_hi_pct", high), ("amp_lo_pct", low)):
+        if value != figures[entry]:
+            where = ", ".join(f"band {band} code {code}" for band, code in moved)
+            sources[entry] += f", moved from {figures[entry]:+.3f} % by the vco bench's comparator reads ({where})"
+            figures[entry] = round(value, 4)
 
-# ============================================================================
-# Provisional figures of the untrimmed loop
-# ============================================================================
-
-def trim_search(corner, band):
-    """Trim code that the successive approximation reaches on a band."""
-    target = AMP_TARGET * corner.vdd_v
-    code = 0
-    for bit in range(4, -1, -1):
-        trial = code | 1 << bit
-        amplitude = corner.amplitude(band, trial)
-        if 0.965 * target <= amplitude <= 1.035 * target:
-            return trial
-        if amplitude < 1.035 * target:
-            code = trial
-    return code
-
-
-def provisional(typed, corner, vdd, tt_amplitude):
-    """Table entries from the figures of the untrimmed loop, with the law that maps each."""
-    missing = [name for name in TYPED if name not in typed]
-    if missing:
-        raise FigureError(f"{corner}: no {', '.join(missing)}")
-    for name in TYPED:
-        value = typed[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise FigureError(f"{corner}: {name} is not a number ({value!r})")
-    where = typed.get("source", "typed figures")
-    borrowed = typed.get("borrowed")
-
-    step = typed["step_mv"] * 1e-3 * typed["kvco_mhz_per_v"] * 1e6 / (N_DIVIDE * F_REF_HZ)
-    f_lock_band = N_DIVIDE * F_REF_HZ - typed["kvco_mhz_per_v"] * 1e6 * (typed["lock_vctrl_v"] - typed["vcen_v"])
-    f_centre = f_lock_band / (1 + step) ** (MID_TRIM - typed["lock_band"])
-    ratio = (f_lock_band / f_centre) ** 2
-    unit_mv = AMP_TARGET * 1.80 * 1e3 / (FIXED_UNITS + MID_TRIM) * typed["amplitude_v"] / tt_amplitude / ratio
-
-    figures = {
-        "vdd_v":           vdd,
-        "vcen_v":          typed["vcen_v"],
-        "window_lo_v":     typed["edge_low_v"],
-        "window_hi_v":     typed["edge_high_v"],
-        "kvco_mhz_per_v":  typed["kvco_mhz_per_v"],
-        "band_step_pct":   round(100 * step, 5),
-        "f_centre_ghz":    round(f_centre / 1e9, 6),
-        "lock_band":       int(typed["lock_band"]),
-        "amp_per_unit_mv": round(unit_mv, 4),
-        "div_max_ghz":     round(typed["f_max_ghz"] * (1 + typed["div_margin_pct"] / 100), 4),
-        "trim_lock_code":  MID_TRIM,
-        "r_kohm":          typed["r_kohm"],
-        "c1_pf":           typed["c1_pf"],
-        "c2_pf":           typed["c2_pf"],
-        "icp_ua":          typed["icp_ua"],
-    }
-    loop = f"{where}" if not borrowed else f"{borrowed} in the datasheet section 4, none printed at {corner}"
-    sources = {
-        "vdd_v":           "locked limits, corner supply",
-        "vcen_v":          f"vcen_v, {where}",
-        "window_lo_v":     f"edge_low_v, {where}",
-        "window_hi_v":     f"edge_high_v, {where}",
-        "kvco_mhz_per_v":  f"kvco_mhz_per_v, {where}",
-        "band_step_pct":   f"step_mv times kvco_mhz_per_v over 4 GHz, {where}",
-        "f_centre_ghz":    f"lock band's frequency at VCEN (4 GHz less Kvco times lock VCTRL less VCEN), "
-                           f"moved to band 16 by the band step, {where}",
-        "lock_band":       f"lock_band, {where}",
-        "amp_per_unit_mv": "untrimmed amplitude scaled so that code 16 gives the target at tt, other corners "
-                           f"in the ratio of their untrimmed amplitude to tt's, referred to band 16, {where}",
-        "div_max_ghz":     f"f_max_ghz times (1 + div_margin_pct / 100), {where}",
-        "trim_lock_code":  "middle code, since the untrimmed loop had no trim",
-        "r_kohm":          f"r_kohm, {loop}",
-        "c1_pf":           f"c1_pf, {loop}",
-        "c2_pf":           f"c2_pf, {loop}",
-        "icp_ua":          f"large-signal pump current taken at the middle code, {where}",
-    }
-    model = Corner(name=corner, **figures)
-    code = trim_search(model, model.best_band())
-    figures["trim_lock_code"] = code
-    figures["icp_ua"] = round(typed["icp_ua"] * (FIXED_UNITS + code) / (FIXED_UNITS + MID_TRIM), 3)
-    sources["trim_lock_code"] = "trim search of the model at the band nearest VCEN, on the provisional amplitude law"
-    sources["icp_ua"] += ", moved to trim_lock_code in the tail's ratio"
-    return figures, sources
+    # band frequencies from the oscillator bench's table file
+    table, chosen = band_figures(logs["vco", corner].parent / BAND_FILE, figures)
+    figures.update(band_table_ghz=table, lock_band_ghz=chosen)
+    sources.update(band_table_ghz=f"vco band table at {corner}, every band at VCEN at 50 steps a cycle",
+                   lock_band_ghz=f"vco band choice at {corner}, band {figures['lock_band']} at VCEN "
+                                 "at 200 steps a cycle")
+    return {name: figures[name] for name in FIGURES}, {name: sources[name] for name in FIGURES}
 
 
 # ============================================================================
 # Tables
 # ============================================================================
 
-def table(corner, figures, sources, run, provisional_table):
+def table(corner, figures, sources, run):
     Corner(name=corner, **figures)
     return {
         "corner":       corner,
         "generated_by": GENERATOR,
-        "provisional":  provisional_table,
         "run":          run,
         "figures":      figures,
         "sources":      sources,
@@ -258,41 +329,43 @@ def commit_of_project():
     return result.stdout.strip()
 
 
-def tables_from_run(folders, commit=None):
+def checked_command(command, runs):
+    """The command that made the runs, as one line; signoff run leaves a
+    report.json beside spec/ and signoff sim does not."""
+    words = str(command or "").split()
+    if tuple(words[:2]) not in COMMANDS or len(words) < 3:
+        raise FigureError(f"command {command!r} is not a signoff run or signoff sim with its configuration")
+    whole = COMMANDS[tuple(words[:2])]
+    wrong = [run for run in runs if (run / "report.json").is_file() != whole]
+    if wrong:
+        raise FigureError(f"{wrong[0]}: {'no report.json, so not' if whole else 'a report.json, so'} "
+                          f"a signoff run, against the command {command!r}")
+    return " ".join(words)
+
+
+def tables_from_run(folders, command, commit=None):
+    """Tables of the five corners from run folders, naming the run by command and commit."""
     folders = [Path(folders)] if isinstance(folders, (str, Path)) else [Path(folder) for folder in folders]
+    if not folders:
+        raise FigureError("no run folder")
+    runs = []
+    for folder in folders:
+        found = runs_in(folder)
+        if not found:
+            raise FigureError(f"{folder}: no sign-off run in it")
+        runs += [run for run in found if run not in runs]
+    logs = command_logs(runs)
+    used = sorted({logs[key].parents[3] for key in logs})
+    command = checked_command(command, used)
+    commit = commit or commit_of_project()
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise FigureError(f"commit {commit!r} is not a hash")
     vdd = supplies()
-    logs = command_logs(folders)
-    tables = {}
-    for corner in CORNERS:
-        stamps = [logs[bench, corner].parents[2] / "values.csv" for bench in ("vco", "model")]
-        date = max(datetime.datetime.fromtimestamp(stamp.stat().st_mtime, datetime.timezone.utc).date()
-                   for stamp in stamps)
-        about = {"folder": " ".join(str(folder) for folder in folders), "commit": commit or commit_of_project(),
-                 "date": date.isoformat(), "logs": {bench: str(logs[bench, corner]) for bench in ("vco", "model")}}
-        tables[corner] = table(corner, *from_run(logs, corner, vdd[corner]), about, False)
-    return tables
-
-
-def tables_from_cases(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            typed = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FigureError(f"{path}: {error}") from None
-    missing = [corner for corner in CORNERS if corner not in typed]
-    if missing:
-        raise FigureError(f"{path}: no corner {', '.join(missing)}")
-    if not isinstance(typed["tt"].get("amplitude_v"), (int, float)):
-        raise FigureError(f"{path}: tt has no amplitude_v")
-    vdd = supplies()
-    tables = {}
-    for corner in CORNERS:
-        figures, sources = provisional(typed[corner], corner, vdd[corner], typed["tt"]["amplitude_v"])
-        about = {"folder": None, "commit": typed[corner].get("commit"), "date": None,
-                 "figures": f"typed into {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}"}
-        tables[corner] = table(corner, figures, sources, about, True)
-    return tables
+    stamps = [run / "spec" / "values.csv" for run in used]
+    date = max(datetime.datetime.fromtimestamp(stamp.stat().st_mtime, datetime.timezone.utc).date()
+               for stamp in stamps)
+    about = {"command": command, "commit": commit, "date": date.isoformat()}
+    return {corner: table(corner, *from_run(logs, corner, vdd[corner]), dict(about)) for corner in CORNERS}
 
 
 def write(tables, folder=TABLES):
@@ -302,25 +375,37 @@ def write(tables, folder=TABLES):
         (folder / f"{corner}.json").write_text(json.dumps(entry, indent=2) + "\n")
 
 
+def summary(corner, entry):
+    """One line of the amplitude law and the codes that a table gives."""
+    figures = entry["figures"]
+    model = Corner(name=corner, **figures)
+    slope, offset = model.amp_law
+    found = model.trim_search(model.lock_band)
+    band, _ = model.band_search()
+    return (f"{corner:8s} lock band {model.lock_band:2d} (model {band:2d})  "
+            f"trim {model.trim_lock_code:2d} (model {found:2d})  "
+            f"amplitude {1e3 * slope:.3f} mV x (code + {offset:.2f})  "
+            f"AMP {model.amp_lo_pct:+.2f} / {model.amp_hi_pct:+.2f} %")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tables of the logic's bench")
-    parser.add_argument("run", nargs="*", help="sign-off run folders (their --out), or folders that hold them")
+    parser.add_argument("run", nargs="+", help="sign-off run folders (their --out), or folders that hold them")
+    parser.add_argument("--command", required=True,
+                        help="the command that made the run, e.g. 'signoff run signoff/pll.toml'")
     parser.add_argument("--commit", help="commit of the run, if not the project's HEAD")
-    parser.add_argument("--provisional", metavar="CASES", help="typed figures of the untrimmed loop")
     parser.add_argument("--out", default=str(TABLES))
     args = parser.parse_args(argv)
-    if bool(args.run) == (args.provisional is not None):
-        parser.error("give a run folder or --provisional CASES")
     try:
-        tables = tables_from_run(args.run, args.commit) if args.run else tables_from_cases(args.provisional)
+        tables = tables_from_run(args.run, args.command, args.commit)
+        lines = [summary(corner, entry) for corner, entry in tables.items()]
         write(tables, args.out)
     except (FigureError, TableError) as error:
         print(f"logic tables: {error}", file=sys.stderr)
         return 1
-    for corner, entry in tables.items():
-        figures = entry["figures"]
-        print(f"{corner:8s} lock band {figures['lock_band']:2.0f}  trim {figures['trim_lock_code']:2.0f}  "
-              f"f_centre {figures['f_centre_ghz']:.4f} GHz")
+    run = next(iter(tables.values()))["run"]
+    print(f"tables of {run['command']} at commit {run['commit']} ({run['date']})")
+    print("\n".join(lines))
     return 0
 
 

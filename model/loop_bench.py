@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import json
-import os
 import resource
 import sys
 import time
@@ -38,14 +37,14 @@ LEAD_S          = 1.0e-9     # first reference edge of the ten-cycle run
 # half the steps that a frequency comparison needs.
 STEPS_PER_CYCLE = 100        # fixed step of the ten-cycle run, per VCO cycle
 WARMUP_S        = (19e-9, 30e-9)   # saved part of the warm-up run
-WORKERS         = int(os.environ.get("LOOP_BENCH_WORKERS", "2"))   # ngspice runs at once
 
 # The PFD's static phase error moves with the FB edge rate (23 ps against 37 ps
 # at tt for 100 and 50 ps edges), so FB gets the same 100 ps edge as REF.
 SETTLE_STOP_S   = 5e-6
 SETTLE_PHASE_S  = 1e-9       # FB starts late by this much, and VCTRL at VCEN
 SETTLE_TOL_S    = 80e-12
-SETTLE_STEP_S   = 6.25e-12   # halved from 50 ps until lock time and static phase held (Design Failures, section 13)
+SETTLE_STEP_S   = 25e-12     # largest step at trtol 1, one halving inside the study (Design Failures, section 13)
+SETTLE_TRTOL    = 1          # ngspice's default 7 let the step grow over the PFD's pulses
 SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
@@ -525,6 +524,7 @@ XLAUX   ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 
 {CONTROL}
 * Every node of a run at a few ps a step takes several GB, so only the table's nodes are kept.
 save v(ref) v(fb) v(vctrl)
+option trtol={SETTLE_TRTOL}
 tran {SETTLE_STEP_S / 2:.3e} {SETTLE_STOP_S:.3e} 0 {SETTLE_STEP_S:.3e}
 wrdata settle.txt v(ref) v(fb) v(vctrl)
 .endc
@@ -706,20 +706,15 @@ def trim_code(corner, folder):
     from model import vco_bench
 
     folder = Path(folder)
-    vco_bench.WORKERS = 1
     vcen_op = vco_bench.operating_point(corner, folder)["vcen_op"]
-    try:
-        vco_bench.WORKERS = WORKERS
-        centre_code, window = run_parallel([
-            (lambda: vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen_op)[0], ()),
-            (vco_bench._window, (corner, folder / "band", tuning.amplitude_target(corner.vdd), vcen_op)),
-        ])
-        vcen = window["vcen_v"]
-        guess = vco_bench.survey_band(corner, folder / "band", vcen, centre_code)
-        band = vco_bench.choose_band(corner, folder / "band", vcen, centre_code, guess)
-        lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), vcen)
-    finally:
-        vco_bench.WORKERS = 1
+    centre_code, window = run_parallel([
+        (lambda: vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen_op)[0], ()),
+        (vco_bench._window, (corner, folder / "band", tuning.amplitude_target(corner.vdd), vcen_op)),
+    ])
+    vcen = window["vcen_v"]
+    guess = vco_bench.survey_band(corner, folder / "band", vcen, centre_code)
+    band = vco_bench.choose_band(corner, folder / "band", vcen, centre_code, guess)
+    lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), vcen)
     band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=guess)
     return int(lock_code), band, int(centre_code)
 
@@ -735,8 +730,12 @@ def trimmed_curve(corner, folder, band, code, points):
 
 
 def run_parallel(calls):
-    """Run (function, arguments) pairs at once; each may start its own ngspice runs."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    """Run (function, arguments) pairs at once; each may start its own ngspice runs.
+
+    Every call gets its own thread: each ngspice run holds a core token in a
+    sign-off run, so the tokens, not this pool, bound the runs at once.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in calls]
         return [future.result() for future in futures]
 
@@ -1053,8 +1052,8 @@ def tenref(corner, folder, blocks):
         edges = step_edges(LEAD_S, TEN_CYCLES, step)
         jobs.append((folder / name, tenref_deck(corner, blocks["code"], ic_line, alters, edges, stop,
                                                 blocks["trim"]), ()))
-    # the settling run takes the other worker
-    ngspice.run_all(jobs, workers=max(1, WORKERS - 1))
+    # all three at once, beside the settling run
+    ngspice.run_all(jobs)
 
     records = {}
     for name, step in runs.items():

@@ -2,9 +2,12 @@
 # ngspice.py    runs ngspice decks for the command benches
 # ----------------------------------------------------------------------------
 
+import fcntl
 import os
 import re
 import subprocess
+import time
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -60,12 +63,71 @@ def corner():
                   folder=Path(env["SIGNOFF_DIR"]), seed=env.get("SIGNOFF_SEED", ""))
 
 
+# KLU solves the same matrices as the default solver 10 to 15 % faster (a band
+# run read the same frequency to eight digits); ngspice 45 refuses a noise
+# analysis under it, so a deck with one keeps the default (Design Failures, section 13).
+NOISE_ANALYSIS = re.compile(r"(?im)^\s*\.?noise\s")
+
+
 def deck(title, corner, body, includes=()):
     """A whole deck: title, the corner's models and cells, the project's levels, then the body."""
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
+    if not NOISE_ANALYSIS.search(body):
+        lines.append(".option klu")
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
+
+# ============================================================================
+# Cores
+# ============================================================================
+
+SLOT_WAIT_S = 0.2
+
+
+def slot_folder(folder):
+    """Folder of the core tokens shared by every bench of the sign-off run that holds folder.
+
+    signoff starts a command bench on every core and each bench starts two or three ngspice runs,
+    and at twice as many runs as cores every run took 40 % more CPU time. Each run therefore
+    holds one of os.cpu_count() tokens, so the runs of all benches together never exceed the
+    cores. Outside a sign-off run (no spec folder above) there are no tokens.
+    """
+    for parent in Path(folder).resolve().parents:
+        if parent.name == "spec":
+            return parent / "cores"
+    return None
+
+
+@contextmanager
+def core(folder, count=None):
+    """Hold one core token for the length of a run; waits while every token is held."""
+    tokens = slot_folder(folder)
+    if tokens is None:
+        yield
+        return
+    count = count or os.cpu_count() or 1
+    tokens.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(tokens / f"core{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_WAIT_S)
+
+
+# ============================================================================
+# Runs
+# ============================================================================
 
 def run(folder, text, wanted=()):
     """Run one deck in its own folder with one thread; return the figures it printed as name = value."""
@@ -73,13 +135,17 @@ def run(folder, text, wanted=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
+    with core(folder), open(folder / "deck.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    # each run's own CPU time, so that a bench's cost can be read run by run
+    (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+    log = (folder / "deck.log").read_text(errors="replace")
     bad = [line for line in log.splitlines() if FAILURES.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{folder}: ngspice exit {done.returncode}: " + "; ".join(bad[:5]))
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{folder}: ngspice exit {process.returncode}: " + "; ".join(bad[:5]))
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)

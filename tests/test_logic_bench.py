@@ -2,10 +2,12 @@
 # test_logic_bench.py    result parsing of the logic bench
 # ----------------------------------------------------------------------------
 
+import json
 from pathlib import Path
 
 import pytest
 
+from model import logic_bench, logic_tables
 from model.logic_bench import BenchError, cocotb_failures, unknown_outputs
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic_results"
@@ -48,3 +50,28 @@ def test_unknown_outputs(text, count):
 def test_unknown_outputs_unparsed_fails(text):
     with pytest.raises(BenchError):
         unknown_outputs(text)
+
+
+# ============================================================================
+# Tables that lack a figure stop the bench before the simulator starts
+# ============================================================================
+
+def scratch_tables(folder):
+    """Tables of the fake sign-off run in tests/cases/logic_run, in folder."""
+    run = Path(__file__).resolve().parent / "cases" / "logic_run"
+    logic_tables.write(logic_tables.tables_from_run(run, "signoff run signoff/pll.toml", "abc1234"), folder)
+    return folder
+
+
+@pytest.mark.parametrize("name", ["amp_hi_pct", "amp_code_b", "trim_lock_code"])
+def test_table_without_a_figure_stops_the_bench(tmp_path, monkeypatch, capsys, name):
+    tables = scratch_tables(tmp_path / "tables")
+    path = tables / "ss_cold.json"
+    entry = json.loads(path.read_text())
+    del entry["figures"][name]
+    path.write_text(json.dumps(entry))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    assert logic_bench.main(["--tables", str(tables)]) == 1
+    error = capsys.readouterr().err
+    assert "exited with 2" in error and "ss_cold.json" in error and name in error
+    assert not (tmp_path / "bench" / "cocotb" / "results.xml").exists()

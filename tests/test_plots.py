@@ -35,7 +35,8 @@ def model_folder(tmp_path, pump_a2=PUMP_A2, jitter_scale=1.0):
     record.parent.mkdir(parents=True)
     noise.write_sources(record, VCO_DBC, CORNER_HZ, PUMP_HZ, pump_a2, KELVIN)
     jitter = noise.jitter_parts(LOOP, VCO_DBC, CORNER_HZ, PUMP_HZ, pump_a2, KELVIN)["total"]
-    lines = [f"icp_ua = {LOOP.icp_a * 1e6:.6g}", f"r_kohm = {LOOP.r_ohm / 1e3:.6g}",
+    # The large-signal current is printed 9 % high, as at tt, so a plot that reads it misses the jitter.
+    lines = [f"icp_ua = {LOOP.icp_a * 1.09e6:.6g}", f"icp_small_ua = {LOOP.icp_a * 1e6:.6g}", f"r_kohm = {LOOP.r_ohm / 1e3:.6g}",
              f"c1_pf = {LOOP.c1_f * 1e12:.6g}", f"c2_pf = {LOOP.c2_f * 1e12:.6g}",
              f"kvco_lock_mhz_per_v = {LOOP.kvco_hz_per_v / 1e6:.6g}", f"loop_delay_ns = {LOOP.delay_s * 1e9:.6g}",
              f"jitter_ps = {jitter * jitter_scale * 1e12:.6g}"]

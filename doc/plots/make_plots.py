@@ -81,7 +81,7 @@ def need(values, names, folder):
 
 
 def loop_parameters(values, folder):
-    icp, r, c1, c2, kvco, delay = need(values, ["icp_ua", "r_kohm", "c1_pf", "c2_pf", "kvco_lock_mhz_per_v",
+    icp, r, c1, c2, kvco, delay = need(values, ["icp_small_ua", "r_kohm", "c1_pf", "c2_pf", "kvco_lock_mhz_per_v",
                                                 "loop_delay_ns"], folder)
     return loopmodel.LoopParameters(icp_a=icp * 1e-6, r_ohm=r * 1e3, c1_f=c1 * 1e-12, c2_f=c2 * 1e-12,
                                     kvco_hz_per_v=kvco * 1e6, n=loop_bench.RATIO, f_ref_hz=loop_bench.F_REF,

@@ -2,6 +2,7 @@
 # harness.py    pll_ctrl closed around the analog model
 # ----------------------------------------------------------------------------
 
+import os
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,7 +12,8 @@ from cocotb.utils import get_sim_time
 
 from model.logic_model import AnalogModel, load_table
 
-TABLES = Path(__file__).resolve().parents[1] / "tables"
+# tb/tables, or the folder that run.py --tables names (scratch tables)
+TABLES = Path(os.environ.get("LOGIC_TABLES") or Path(__file__).resolve().parents[1] / "tables")
 PERIOD = 8e-9
 WINDOW = 4096 * PERIOD
 

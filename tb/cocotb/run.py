@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # run.py    builds pll_ctrl in Icarus and runs the cocotb cases
 # ----------------------------------------------------------------------------
-"""python3 tb/cocotb/run.py [--out FOLDER] [--case NAME ...]"""
+"""python3 tb/cocotb/run.py [--out FOLDER] [--case NAME ...] [--tables FOLDER]"""
 
 import argparse
 import os
@@ -13,6 +13,8 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[2]
 BENCH   = Path(__file__).resolve().parent
+TABLES  = ROOT / "tb" / "tables"
+CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 SOURCES = ["pll_sync.sv", "pll_lock_detect.sv", "pll_band_search.sv", "pll_trim_search.sv", "pll_regs.sv",
            "pll_sequencer.sv", "pll_ctrl.sv"]
 
@@ -36,7 +38,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="cocotb bench of pll_ctrl")
     parser.add_argument("--out", default=str(ROOT / "build" / "logic"))
     parser.add_argument("--case", action="append", help="run only the cases that this pattern finds")
+    parser.add_argument("--tables", default=str(TABLES), help="the five corner tables (default tb/tables)")
     args = parser.parse_args(argv)
+
+    # The runner hands its own sys.path to the simulator as PYTHONPATH.
+    sys.path[:0] = [str(ROOT), str(BENCH)]
+
+    # Every case reads the tables, so one that lacks a figure stops the bench here.
+    from model.logic_model import TableError, load_table
+    tables = Path(args.tables).resolve()
+    try:
+        for name in CORNERS:
+            load_table(tables / f"{name}.json")
+    except TableError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 2
 
     from cocotb_tools.runner import get_runner
 
@@ -51,11 +67,9 @@ def main(argv=None):
     if path.exists():
         path.unlink()
 
-    # The runner hands its own sys.path to the simulator as PYTHONPATH.
-    sys.path[:0] = [str(ROOT), str(BENCH)]
     runner.test(test_module="test_pll_ctrl", hdl_toplevel="pll_ctrl", build_dir=out / "sim_build",
                 test_dir=out, results_xml=str(path), log_file=out / "sim.log", seed=1,
-                test_filter="|".join(args.case) if args.case else None)
+                extra_env={"LOGIC_TABLES": str(tables)}, test_filter="|".join(args.case) if args.case else None)
 
     try:
         cases = results(path)

@@ -9,7 +9,7 @@ from cocotb.triggers import Timer
 
 from harness import (AUTO_RECAL, BAND, COUNT_HI, COUNT_LO, CTRL, DONE, ENABLE, FAILED, LOCKED, LOSS, MANUAL,
                      RESTART, STATUS, TRIM, TRIMSTAT, WINDOW, Harness, corner, level, now)
-from model.logic_model import AMP_HIGH, AMP_LOW, AMP_TARGET, F_REF_HZ, N_DIVIDE, RAIL_MARGIN
+from model.logic_model import F_REF_HZ, N_DIVIDE, RAIL_MARGIN
 
 CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 CAL_LIMIT = 40e-6
@@ -17,8 +17,15 @@ CAL_LIMIT = 40e-6
 
 def at_null(table, band):
     """Table whose band (a fraction allowed) gives 4 GHz at VCEN."""
-    step = 1 + table.band_step_pct / 100
-    return replace(table, f_centre_ghz=N_DIVIDE * F_REF_HZ / 1e9 / step ** (16 - band))
+    low = min(int(band), 30)
+    share = band - low
+    frequency = table.band_frequency(low) ** (1 - share) * table.band_frequency(low + 1) ** share
+    return replace(table, lock_band_ghz=table.lock_band_ghz * N_DIVIDE * F_REF_HZ / frequency)
+
+
+def searched(table):
+    """Band that the logic's search reaches on the table."""
+    return table.band_search()[0]
 
 
 async def wait_us(value):
@@ -26,8 +33,8 @@ async def wait_us(value):
 
 
 def amplitude_in_band(model):
-    target = AMP_TARGET * model.corner.vdd_v
-    return AMP_LOW * target <= model.amplitude() <= AMP_HIGH * target
+    """Amplitude inside the window bench's thresholds of the corner."""
+    return model.corner.in_amplitude_band(model.amplitude())
 
 
 async def locked_bench(dut, table_name="tt", control=ENABLE):
@@ -46,6 +53,9 @@ async def locked_bench(dut, table_name="tt", control=ENABLE):
 @cocotb.test(timeout_time=400, timeout_unit="us")
 @cocotb.parametrize(name=CORNERS)
 async def calibration_and_lock(dut, name):
+    # Besides the logic's own checks, the logic on the model must end where the
+    # transistors do: the oscillator bench's lock band, and its trim code
+    # (trim_lock_code, found under the logic's conditions) within one code.
     table = corner(name)
     bench = Harness(dut, table)
     await bench.start()
@@ -53,11 +63,16 @@ async def calibration_and_lock(dut, name):
     assert took is not None, "calibration neither done nor failed in 60 us"
     status = await bench.status()
     band = await bench.read(BAND)
+    found_trim = await bench.read(TRIM)
     locked = await bench.wait_status(LOCKED, 3 * WINDOW)
     trim = await bench.read(TRIM)
     margin = min(abs(offset) for _, _, offset in bench.decisions)
-    dut._log.info("%s: band %d, trim %d, calibration %.1f us, STATUS %#04x, %d window reads, smallest lock point "
-                  "offset %.1f mV", name, band, trim, took * 1e6, status, len(bench.decisions), margin * 1e3)
+    amp_slope, amp_offset = table.amp_law
+    dut._log.info("%s: band %d (vco bench %d), trim %d at calibration (vco bench %d), %d in lock, calibration "
+                  "%.1f us, STATUS %#04x, %d window reads, smallest lock point offset %.1f mV, amplitude "
+                  "%.3f mV x (code + %.2f), AMP %+.2f / %+.2f %%", name, band, table.lock_band, found_trim,
+                  table.trim_lock_code, trim, took * 1e6, status, len(bench.decisions), margin * 1e3, amp_slope * 1e3,
+                  amp_offset, table.amp_lo_pct, table.amp_hi_pct)
 
     # every check is made, so that one failure does not hide another
     problems = []
@@ -65,15 +80,20 @@ async def calibration_and_lock(dut, name):
         problems.append(f"STATUS {status:#04x} after calibration")
     if took >= CAL_LIMIT:
         problems.append(f"calibration took {took * 1e6:.1f} us")
-    if band != table.best_band():
-        problems.append(f"band {band} (lock point {table.lock_point(band):.3f} V), nearest VCEN "
-                        f"({table.vcen_v:.3f} V) is {table.best_band()} ({table.lock_point(table.best_band()):.3f} V)")
+    if band != searched(table):
+        problems.append(f"band {band} (lock point {table.lock_point(band):.3f} V), the model's search on the "
+                        f"table ends at {searched(table)} ({table.lock_point(searched(table)):.3f} V)")
     if locked is None:
         problems.append("not locked within three lock windows")
     for bands, middle, offset in bench.wrong_decisions():
         problems.append(f"vc_mid {middle} on bands {bands} with the lock point {offset * 1e3:+.1f} mV from VCEN")
     if not amplitude_in_band(bench.model):
         problems.append(f"trim {trim} leaves the amplitude at {bench.model.amplitude():.3f} V, out of its band")
+    if band != table.lock_band:
+        problems.append(f"band {band}, the oscillator bench's lock band is {table.lock_band}")
+    if abs(found_trim - table.trim_lock_code) > 1:
+        problems.append(f"trim {found_trim} at calibration, the oscillator bench's search found "
+                        f"{table.trim_lock_code} (more than one code apart)")
     assert not problems, "; ".join(problems)
 
 
@@ -119,7 +139,7 @@ async def manual_forced(dut, ppm, offset_s):
     table = corner("tt")
     bench = Harness(dut, table)
     await bench.start()
-    await bench.write(BAND, table.best_band())
+    await bench.write(BAND, searched(table))
     bench.model.force_feedback(ppm, offset_s)
     await bench.write(CTRL, ENABLE | MANUAL)
     return bench
@@ -166,8 +186,8 @@ async def divider_limit_first_trial(dut):
     status = await bench.status()
     band = await bench.read(BAND)
     assert took is not None, "calibration neither done nor failed"
-    assert status & DONE and not status & FAILED and band == table.best_band(), \
-        f"band {band} (good band {table.best_band()}), STATUS {status:#04x}"
+    assert status & DONE and not status & FAILED and band == searched(table), \
+        f"band {band} (good band {searched(table)}), STATUS {status:#04x}"
 
 
 @cocotb.test(timeout_time=300, timeout_unit="us")
@@ -181,11 +201,11 @@ async def manual_band_off(dut, offset):
     table = at_null(corner("ss"), 12)
     bench = Harness(dut, table)
     await bench.start()
-    await bench.write(BAND, table.best_band())
+    await bench.write(BAND, searched(table))
     await bench.write(TRIM, table.trim_lock_code)
     await bench.write(CTRL, ENABLE | MANUAL | AUTO_RECAL)
     assert await bench.wait_status(LOCKED, 4 * WINDOW) is not None, "manual band at the lock band did not lock"
-    written = table.best_band() + offset
+    written = searched(table) + offset
     lock_v = table.lock_point(written)
     outside = max(RAIL_MARGIN - lock_v, lock_v - (table.vdd_v - RAIL_MARGIN), 0.0)
     tolerance = 2 / 4096 * N_DIVIDE * F_REF_HZ / (table.kvco_mhz_per_v * 1e6)
@@ -226,7 +246,7 @@ async def cold_start(dut, precharge):
                   precharge, vcen, table.vcen_v, status, band)
     if precharge:
         assert abs(vcen - table.vcen_v) < 2e-3, f"VCEN {vcen:.3f} V at the first read"
-        assert took is not None and status & DONE and band == table.best_band()
+        assert took is not None and status & DONE and band == searched(table)
     else:
         # Without the precharge only the hazard is checked: the first read sees a low VCEN.
         assert table.vcen_v - vcen > 0.05, f"VCEN {vcen:.3f} V at the first read without the precharge"
@@ -241,12 +261,14 @@ async def loss_and_recovery(dut):
     bench = await locked_bench(dut, control=ENABLE | AUTO_RECAL)
     table = bench.model.corner
     # six bands of drift put the lock point below the pump's range
-    moved = replace(table, f_centre_ghz=table.f_centre_ghz * (1 + table.band_step_pct / 100) ** 6)
+    start = searched(table)
+    moved = replace(table, lock_band_ghz=table.lock_band_ghz * table.band_frequency(start - 6)
+                    / table.band_frequency(start))
     bench.model.corner = moved
     assert await bench.wait_status(LOSS, 3 * WINDOW) is not None, "loss of lock not set"
     assert await bench.wait_status(LOCKED, 5 * WINDOW) is not None, "not locked again"
     band = await bench.read(BAND)
-    assert band == moved.best_band(), f"band {band} after recovery, nearest VCEN is {moved.best_band()}"
+    assert band == searched(moved), f"band {band} after recovery, the model's search ends at {searched(moved)}"
     await bench.write(STATUS, LOSS)
     assert not await bench.status() & LOSS, "loss of lock not cleared by writing 1"
 
@@ -265,7 +287,7 @@ async def reset_in_search(dut, stage):
     assert found == expected, f"after reset {found}"
     took = await bench.calibrate()
     assert took is not None and await bench.status() & DONE, "calibration after reset not done"
-    assert await bench.read(BAND) == table.best_band()
+    assert await bench.read(BAND) == searched(table)
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
