@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS   := $(basename $(notdir $(wildcard xschem/pll_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all setup netlist loop test signoff crossings clean
+.PHONY: all setup netlist loop test signoff crossings trim_study clean
 
 all: netlist
 
@@ -60,6 +60,12 @@ CROSSINGS := ss_cap_low ff_cap_high
 # One run at a time, since each bench starts its own ngspice processes. A
 # failed run or missed row is logged and the rest still run, then the target
 # fails.
+# The lock band's trim for a coil of Q 9, 11 and 13 at the five corners, with
+# the range of pll_bias; outside CI, recorded in the datasheet (about 110 CPU-minutes).
+trim_study: setup netlist
+	signoff sim benches/trim_study.toml trim -j 5 --out build/trim_study > build/trim_study.log 2>&1; \
+	status=$$?; tail -n 3 build/trim_study.log; exit $$status
+
 crossings: setup netlist
 	@mkdir -p build/crossings
 	@status=0; \

@@ -24,7 +24,7 @@ VDD   vdd   0   {vdd}
 VBUF  vbuf  0   {vdd}
 VEN   en    0   {vdd}
 VDCK  dclk  0   0
-Xbias vdd 0 en ib_cp ib_vco ib_div ib_buf ib_win ib_aux pll_bias
+Xbias vdd 0 en ib_cp ib_vco ib_div ib_buf ib_win ib_aux 0 0 pll_bias
 
 * other bias outputs into their consumers' diodes
 Xcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 L=1 W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145

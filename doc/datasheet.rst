@@ -104,7 +104,7 @@ below. Currents flow into the named port.
 ============== ======================================================== =====================================================
 Cell           Function                                                 Ports
 ============== ======================================================== =====================================================
-pll_bias       beta multiplier with res_high_po and start-up            VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX
+pll_bias       beta multiplier with res_high_po and start-up            VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX RLO RHI
 pll_pfd        tri-state PFD of two dfrtp flip-flops, delayed reset     VDD VSS REF FB UP UPB DN DNB
 pll_cp         current-steering pump, replica follower, preset switch   VDD VSS UP UPB DN DNB IB T0..T4 PRESET VPRE VCTRL
 pll_lpf        R and C1 in series, C2 in parallel                       VCTRL VSS
@@ -125,8 +125,8 @@ Section 4.1 gives each output's current at the five corners.
 ======= ======== ====================================
 Output  Current  Consumer
 ======= ======== ====================================
-IB_CP   20 uA    pll_cp (24 to 55 units)
-IB_VCO  100 uA   pll_vco_core (24 to 55 units)
+IB_CP   20 uA    pll_cp (24 to 55 units), ranged with IB_VCO
+IB_VCO  100 uA   pll_vco_core (24 to 55 units), 0.5 with RLO, 1.5 with RHI
 IB_DIV  50 uA    pll_div2
 IB_BUF  50 uA    pll_outbuf
 IB_WIN  20 uA    pll_window
@@ -502,6 +502,7 @@ amp_hi amp_lo   in        amplitude comparators (truth table in section 3)
 duty_hi         in        duty monitor
 band[4:0]       out       bank code B4 to B0
 trim[4:0]       out       tail and pump trim code T4 to T0
+rng_lo rng_hi   out       range of IB_VCO and IB_CP in pll_bias (RLO, RHI)
 preset          out       ties VCTRL to VCEN and turns the pump off
 div_rst_n       out       divider reset, active low
 en_bias en_vco  out       bias and oscillator enables
@@ -527,15 +528,21 @@ STATUS    2    0 locked, 1 loss of lock (sticky), 2 calibration done,
                 6 last VC_LO
 COUNT_LO  3    7:0 of the last lock window's fb_clk count
 COUNT_HI  4    12:8 of the same count
-TRIM      5    4:0 trim code in use; the written code applies in manual mode
-TRIMSTAT  6    0 last AMP_HI, 1 last AMP_LO, 2 trim at an end code,
-                3 trim stepped in lock (sticky)
+TRIM      5    4:0 trim code in use, 5 RLO, 6 RHI; the written bits
+                apply in manual mode
+TRIMSTAT  6    0 last AMP_HI, 1 last AMP_LO, 2 the last trim search or
+                in-lock step ended at an end code, 3 trim stepped in lock
+                (sticky)
 ========= ==== ==============================================================
 
 The calibration sequence is listed below with the number of times each step
-runs in the longest calibration, which takes 2450 clk cycles (39.2 us) from
-enable to calibration done. The cocotb cases at the five corner tables took
-35.8 to 39.2 us (``signoff sim signoff/pll.toml logic`` at commit 99ef865).
+runs in the longest calibration. Without a range step it takes 2450 clk
+cycles (39.2 us) from enable to calibration done, and one range step adds five trim reads (135
+cycles, 2.2 us). The cocotb cases at the five corner tables took 35.8 to
+39.2 us (``signoff sim signoff/pll.toml logic`` at commit 99ef865), and
+the cases of a coil of Q 9 at ss_cold and Q 13 at ff_hot, which step the
+range, 40.9 and 39.6 us (``python3 tb/cocotb/run.py --case
+trim_range_for_coil``, on the tables of section 8).
 
 ============================================= ========== ======= ===========
 Step                                          clk cycles us      Worst count
@@ -546,7 +553,7 @@ Trim read at band 16 (settle, read, decide)   27         0.43    5
 First band trial, no preset (loop, read)      257        4.11    1
 Band trial (preset 32, loop 250, read 7)      289        4.62    4
 Pair trial of the two bracketing codes        289        4.62    1
-Trim read at the chosen band                  27         0.43    5
+Trim read at the chosen band                  27         0.43    10
 Final window check                            289        4.62    1
 ============================================= ========== ======= ===========
 
@@ -562,8 +569,12 @@ code of the pair if it lies outside the window. A trial whose feedback count
 is under 375 of its 500 reference cycles is read as too fast, because a
 divider that drops pulses on a too-fast band would otherwise rail VCTRL and
 read as too slow. If no code lands in the window, calibration failed is set
-and the last code is held. A trim that ends at code 0 or 31 sets its own
-flag.
+and the last code is held. The search at band 16 starts every calibration
+at the middle range. When the search at the chosen band ends at code 31
+with AMP_LO still set, or at code 0 after code 1 read AMP_HI, it sets RHI or
+RLO and searches again from code 16, once, so a weak or strong coil still
+trims inside the band (section 5.1). A search that ends at code 0 or 31
+sets TRIMSTAT bit 2, and the range is never changed in lock.
 
 After calibration the preset is released and the lock detector counts
 fb_clk over 4096 reference cycles in a Gray-coded counter of the fb_clk

@@ -483,3 +483,98 @@ figures are those of the CI run named in datasheet section 4.
        model scaled to it, and one case runs the full count.
      - Carried by the measured-null stage (cocotb case at the full count
        printing the calibration time); not built.
+
+5. Review of the trim range
+---------------------------
+
+The range of IB_VCO and IB_CP in pll_bias and its steps in pll_trim_search
+were read as a fourth review, by a reader with no part in the design, who
+was given the specification, architecture sections 3 and 4 and a
+description of the change with the figures then measured. The review worked
+its cases in closed form and ran nothing. TR marks its findings. The table
+gives each case, the fix or the reason for none, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - TR-1
+     - With the range fixed in lock, a coil of Q 9 calibrated at ss
+       (41 units) and cooled to ss_cold (66.5 units) stops at code 31 of
+       the middle range with the amplitude 17 % low, and lock holds, so no
+       recalibration starts.
+     - high
+     - In lock, tracking at an end code with a flag set steps the range
+       and moves the code to the same tail within one unit (31 to 1.5 x
+       13, 1.5 x 0 to 12, 0 to 0.5 x 24, 0.5 x 31 to 4).
+     - cocotb case range_step_in_lock (ss_cold falling, ff_hot rising
+       2 % a lock window, lock held); tuning.track_step in the oscillator
+       bench's tracked trim. The step's frequency kick on transistors is
+       not measured (pending row range_step_transient).
+   * - TR-2
+     - The range steps only at an end code out of band, so at ff_hot one
+       LSB stays 4.1 % of the amplitude at Q 11, and a coil of about Q 12
+       there trims in band at code 0 of the middle range with about
+       4.2 %.
+     - medium
+     - None built. Stepping down at codes 0 to 3 would move the ff_hot
+       operating point at Q 11, which every row is judged at.
+     - Oscillator bench amp_per_unit_pct at five corners; pending row
+       trim_lsb_ff_hot.
+   * - TR-3
+     - With the pump in the tail's ratio, Icp follows 1/Q across coils
+       (13/9 = 1.44 from Q 13 to Q 9), and with the resistor spread that
+       exceeds the 2.6 / 1.4 of the bandwidth row; at ss a coil of Q 9
+       gives about 2.96 MHz.
+     - medium
+     - The KP scale of the measured-null stage calibrates Icp Kvco; not
+       built.
+     - Pending row measured_null.
+   * - TR-4
+     - The KP product of architecture section 4.1, (24 + T) S, leaves out
+       the range, so at 1.5 the loop gain is 1.5 times its target.
+     - medium
+     - KP is to use r (24 + T) with the range's factor r; not built.
+     - Pending row measured_null.
+   * - TR-5
+     - The band is chosen at the centre band's code, which is not ranged,
+       so for a coil of Q 9 at ss_cold the amplitude there is 17 % or more
+       under its target when the band is chosen.
+     - low
+     - None built. The logic verifies the window after the lock-band
+       search. The study chose band 3 for a coil of Q 9 at ss_cold and did
+       not run that check. Ranging the centre search would move the
+       operating point of ss_cold and ff_hot at Q 11.
+     - make trim_study (datasheet section 5.1); pending row
+       trim_centre_end_code.
+   * - TR-6
+     - The evidence used ranges of 1.4 and 0.8 on transistors, not the
+       built 1.5 and 0.5, and the logic's model landed two to three codes
+       from the closed-form figures.
+     - low
+     - The study runs the built schematic at Q 9, 11 and 13 at five
+       corners.
+     - make trim_study (datasheet section 5.1); cocotb case
+       trim_range_for_coil.
+   * - TR-7
+     - TRIMSTAT bit 2 could stay set from the first pass of a ranged
+       search.
+     - low
+     - The bit is cleared at the start of each search and is set only
+       where the last pass ends at an end code. Bits 0 and 1 give the last
+       reading, so an end code inside the band can be told from one
+       outside it.
+     - cocotb cases trim_end_codes and trim_range_for_coil.
+
+The review found no fault in the ratios of the two outputs, the coverage of
+the Q 9 to 13 table by the three spans, the termination of the ranged
+search, the pfet headroom (every unit carries 10 uA in every range) or the
+manual mode. It asked for the core's mirror diode at 1.5 times its current
+to be checked at 1.71 V. The study's ss_cold run at Q 9 trimmed inside the
+amplitude band at that range, and the diode's saturation itself was not
+read.

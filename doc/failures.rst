@@ -940,6 +940,11 @@ Steady rerun still short away from the lock band
 13. Bias of the window, band choice and trim range
 --------------------------------------------------
 
+Commits 3f39100, 709b01c, 19a1173, dd77ca1, c8e662f and f6bd4d8 named in
+this section are not in this history. The seven-bit trims of c8e662f and
+f6bd4d8 were side branches, and the work of the other four is in commit
+d0dc541. Their figures are those that their runs printed.
+
 Window and duty monitor on one bias output
    pll_top fed pll_window and pll_duty_mon from IB_AUX through equal W 2 /
    L 1 diodes, so each got about 10 uA, while the oscillator, loop, ripple,
@@ -1239,3 +1244,19 @@ Trim range by a range on IB_VCO
    step to the next scale when the search ends at an end code, the pump's
    share of the scale so that the bandwidth stays put, and the model's and
    benches' range. The row trim_range stays on the pending list.
+
+Range units narrower than the reference's
+   The first build of the range scaled IB_VCO by 0.8 and 1.4 in units of
+   two of its ten 10 uA output pairs, and IB_CP in units of W 3.2 um beside
+   a fixed part of W 6.4 um, so that both outputs followed one range. IB_CP
+   read 21.08 uA against 19.90 uA at tt at the middle range (oscillator
+   bench's operating point, working tree before this fix), 5.9 % high,
+   because the narrow pfets of L 1 um give more current per width than the
+   W 8 um diode that they mirror. Every unit is now the W 8 um, L 1 um pair
+   of the other outputs: IB_VCO is five fixed units and two switched halves
+   of five, IB_CP one fixed unit and two switched units, so the range is
+   0.5, 1.0 or 1.5. At the middle range IB_CP reads 19.90 uA and IB_VCO
+   99.50 uA at tt, as before the range, and the three spans of 12 to 27.5,
+   24 to 55 and 36 to 82.5 units cover the 21.6 to 66.5 units that a coil
+   of Q 9 to 13 needs.
+

@@ -16,6 +16,9 @@ CENTRE_BAND  = 16
 MID_TRIM     = 16
 TRIM_BITS    = 5
 FIXED_UNITS  = 24       # the pump's fixed units; the pump follows the tail's ratio
+# pll_bias's range of IB_VCO and IB_CP by (rng_lo, rng_hi): half fixed, a half on
+# unless RLO and a half on with RHI (both set, only by a manual write, gives 1.0)
+RANGE_SCALES = {(0, 0): 1.0, (1, 0): 0.5, (0, 1): 1.5, (1, 1): 1.0}
 AMP_TARGET   = 0.21     # of VDD, single-ended peak
 VB_TAU_S     = 16e-6    # 10 kHz pole of the VB filter
 PRECHARGE_S  = 1e-6
@@ -126,10 +129,10 @@ class Corner:
         """(slope, V a code, and offset, codes) of the amplitude at the lock band."""
         return amplitude_law(self.amp_code_a, self.amp_a_v, self.amp_code_b, self.amp_b_v)
 
-    def loop(self, trim=None):
-        """Loop values of loopmodel at a trim code; the pump follows the tail's ratio."""
+    def loop(self, trim=None, scale=1.0):
+        """Loop values of loopmodel at a trim code and range; the pump follows the tail's ratio."""
         code = self.trim_lock_code if trim is None else trim
-        icp = self.icp_ua * 1e-6 * (FIXED_UNITS + code) / (FIXED_UNITS + self.trim_lock_code)
+        icp = self.icp_ua * 1e-6 * scale * (FIXED_UNITS + code) / (FIXED_UNITS + self.trim_lock_code)
         return loopmodel.LoopParameters(icp_a=icp, r_ohm=self.r_kohm * 1e3, c1_f=self.c1_pf * 1e-12,
                                         c2_f=self.c2_pf * 1e-12, kvco_hz_per_v=self.kvco_mhz_per_v * 1e6,
                                         n=N_DIVIDE, f_ref_hz=F_REF_HZ)
@@ -147,12 +150,13 @@ class Corner:
         """VCTRL at which a band gives N f_ref, ignoring the amplitude pull."""
         return self.vcen_v + (N_DIVIDE * f_ref_hz - self.band_frequency(band)) / (self.kvco_mhz_per_v * 1e6)
 
-    def amplitude(self, band, trim):
+    def amplitude(self, band, trim, scale=1.0):
         """Tank amplitude per side, V: slope (code + offset) as fitted at the lock
-        band, moved to another band with the coil's Rp, which grows with f squared."""
+        band, moved to another band with the coil's Rp, which grows with f squared,
+        and times the range of the tail's reference (the tail limits the swing)."""
         slope, offset = self.amp_law
         ratio = self.band_frequency(band) / self.band_frequency(self.lock_band)
-        return slope * (trim + offset) * ratio ** 2
+        return scale * slope * (trim + offset) * ratio ** 2
 
     def amplitude_flags(self, amplitude):
         """(amp_hi, amp_lo) of comparators at the window bench's thresholds."""
@@ -272,7 +276,7 @@ class AnalogModel:
         self.ref_period, self.ref_origin, self.ref_index = 1 / F_REF_HZ, 0.0, 2
         self.forced = None
 
-        self.band, self.trim = CENTRE_BAND, MID_TRIM
+        self.band, self.trim, self.range_scale = CENTRE_BAND, MID_TRIM, 1.0
         self._tuning_key = None
         self.preset, self.div_run, self.en_bias, self.en_vco = True, False, False, False
         self._set_loop()
@@ -281,7 +285,8 @@ class AnalogModel:
     # Controls from the logic
     # ------------------------------------------------------------------------
 
-    def set_controls(self, band=None, trim=None, preset=None, div_run=None, en_bias=None, en_vco=None):
+    def set_controls(self, band=None, trim=None, preset=None, div_run=None, en_bias=None, en_vco=None,
+                     trim_range=None):
         if en_bias is not None and bool(en_bias) != self.en_bias:
             self._settle_vb(self.time)
             self.en_bias = bool(en_bias)
@@ -290,6 +295,9 @@ class AnalogModel:
             self.band = int(band)
         if trim is not None and int(trim) != self.trim:
             self.trim = int(trim)
+            self._set_loop()
+        if trim_range is not None and RANGE_SCALES[tuple(trim_range)] != self.range_scale:
+            self.range_scale = RANGE_SCALES[tuple(trim_range)]
             self._set_loop()
         if preset is not None:
             self.preset = bool(preset)
@@ -300,7 +308,7 @@ class AnalogModel:
             self.en_vco = bool(en_vco)
 
     def _set_loop(self):
-        loop = self.corner.loop(self.trim)
+        loop = self.corner.loop(self.trim, self.range_scale)
         self.icp, self.r, self.c1, self.c2 = loop.icp_a, loop.r_ohm, loop.c1_f, loop.c2_f
         self.c_total = self.c1 + self.c2
         self.tau_series = self.r * self.c1 * self.c2 / self.c_total
@@ -374,7 +382,7 @@ class AnalogModel:
     def amplitude(self):
         if not self.en_vco:
             return 0.0
-        return self.corner.amplitude(self.band, self.trim) * self.amp_scale
+        return self.corner.amplitude(self.band, self.trim, self.range_scale) * self.amp_scale
 
     def read_amplitude(self):
         """(amp_hi, amp_lo) at a rising edge of the amplitude clock."""
@@ -432,7 +440,7 @@ class AnalogModel:
         replica at VB, so the null is taken at the present VCEN. A fixed table
         VCEN put the lock point off the window centre by VB's slow tail, which
         is still 0.15 mV about 25 us after enable."""
-        key = (self.corner, self.band, self.trim, self.amp_scale, self.en_vco)
+        key = (self.corner, self.band, self.trim, self.range_scale, self.amp_scale, self.en_vco)
         if key != self._tuning_key:
             corner = self.corner
             target = AMP_TARGET * corner.vdd_v

@@ -504,7 +504,7 @@ VREFS   refs   0  PULSE(0 {vdd} {first_edge - 50e-12:.4e} 100p 100p {PERIOD / 2 
 RREF    refs   ref  50
 CREF    ref    0  20f
 VPRE    vpre   0  {vcen_v:.6f}
-xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux pll_bias
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux rlo rhi pll_bias
 xpfd    vdd 0 ref fb up upb dn dnb                 pll_pfd
 {ngspice.trim_sources(vdd, code)}
 xcp     vdd 0 up upb dn dnb ibcp t0 t1 t2 t3 t4 0 vpre vctrl  pll_cp
@@ -543,7 +543,7 @@ VACLK   aclk   0  0
 VDCLK   dclk   0  0
 {band_sources(vdd, band)}
 {ngspice.trim_sources(vdd, code)}
-xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 wclk aclk dclk clkp clkn fb vctrl vcen
+xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 rlo rhi wclk aclk dclk clkp clkn fb vctrl vcen
 + vc_hi vc_mid vc_lo duty_hi amp_hi amp_lo pll_top
 CLOADP  clkp   0  100f
 CLOADN  clkn   0  100f
@@ -635,7 +635,7 @@ VVB    VB     0       {pwl(vb_points)}
 VCT    VCS    0       {vctrl_v:.6f}
 RCT    VCS    VCTRL   500
 CCT    VCTRL  0       1p
-xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBWIN IBAUX              pll_bias
+xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBWIN IBAUX RLO RHI      pll_bias
 xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
 xwin   VDD VSS EN OUTP OUTN VCTRL IBWIN CLK ACLK VBW VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
@@ -668,7 +668,7 @@ VEN     en     0  {vdd}
 VWCLK   wclk   0  0
 VACLK   aclk   0  0
 VCB     vcb    0  {vctrl_v:.6f}
-xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux  pll_bias
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux 0 0  pll_bias
 xbank   vdd vdd vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
 xwin    vdd 0 en vdd vdd vcb ibwin wclk aclk vb vcen hi mid lo amphi amplo  pll_window
 XLCP    ibcp   ibcp   0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -714,7 +714,7 @@ def trim_code(corner, folder):
     vcen = window["vcen_v"]
     guess = vco_bench.survey_band(corner, folder / "band", vcen, centre_code)
     band = vco_bench.choose_band(corner, folder / "band", vcen, centre_code, guess)
-    lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), vcen)
+    lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), vcen, ranged=True)
     band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=guess)
     return int(lock_code), band, int(centre_code)
 
@@ -1136,7 +1136,8 @@ def main(argv):
     show("edge_low_v", band["edge_low_v"])
     show("edge_high_v", band["edge_high_v"])
     show("kvco_lock_mhz_per_v", blocks["lock"]["kvco"] / 1e6)
-    show("trim_code", blocks["trim"])
+    show("trim_code", ngspice.trim_code(blocks["trim"]))
+    show("trim_range", ngspice.trim_range(blocks["trim"]))
     show("trim_centre_code", blocks["centre_trim"])
     show("icp_ua", blocks["icp_a"] * 1e6)
     show("icp_small_ua", blocks["icp_small_a"] * 1e6)

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import time
 from contextlib import contextmanager
@@ -26,9 +28,28 @@ class SimulationError(RuntimeError):
     pass
 
 
+RANGE_LO = 0x20   # bit 5 of the TRIM register: RLO, half of IB_VCO and IB_CP
+RANGE_HI = 0x40   # bit 6: RHI, 1.5 of them
+
+
 def trim_sources(vdd, code=MID_TRIM):
-    """Held trim bits T0 to T4, as the logic holds them."""
-    return "\n".join(f"VT{bit} T{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in range(5))
+    """Held trim bits T0 to T4 and the range bits RLO and RHI, as the logic holds them.
+
+    code is the TRIM register's word: the five trim bits, then RLO and RHI.
+    """
+    lines = [f"VT{bit} T{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in range(5)]
+    lines += [f"VRLO RLO 0 {vdd if code & RANGE_LO else 0.0}", f"VRHI RHI 0 {vdd if code & RANGE_HI else 0.0}"]
+    return "\n".join(lines)
+
+
+def trim_code(word):
+    """The five trim bits of a TRIM word."""
+    return int(word) & 0x1F
+
+
+def trim_range(word):
+    """-1, 0 or +1: the range of a TRIM word (0.5, 1.0 or 1.5 of the tail and pump references)."""
+    return 1 if int(word) & RANGE_HI else -1 if int(word) & RANGE_LO else 0
 
 
 @dataclass
@@ -129,23 +150,110 @@ def core(folder, count=None):
 # Runs
 # ============================================================================
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+INCLUDE = re.compile(r"(?i)^\s*\.include\s+(\S+)\s*$")
+_digests = {}
+
+
+def _file_digest(path):
+    """Digest of a file's lines other than comments (the cells' title names its bench)."""
+    path = Path(path).resolve()
+    stat = path.stat()
+    stamp = (str(path), stat.st_mtime_ns, stat.st_size)
+    if stamp not in _digests:
+        lines = [line for line in path.read_text(errors="replace").splitlines() if not line.startswith("*")]
+        _digests[stamp] = hashlib.sha256("\n".join(lines).encode()).hexdigest()
+    return _digests[stamp]
+
+
+def deck_key(folder, text):
+    """What a run depends on: the deck with each included file replaced by its content's digest.
+
+    The deck's own files are written by ngspice in its folder under relative names, so two
+    benches' copies of one deck differ only in the paths of the header and the cells.
+    """
+    digest = hashlib.sha256(SPICEINIT.encode())
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            path = Path(match.group(1))
+            digest.update(_file_digest(path if path.is_absolute() else Path(folder) / path).encode())
+        else:
+            digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def share_folder(folder):
+    """Store of the runs already made in this sign-off run, beside the core tokens."""
+    tokens = slot_folder(folder)
+    return None if tokens is None else tokens.parent / "shared_runs"
+
+
+@contextmanager
+def shared(folder, text):
+    """Within one sign-off run, simulate each deck once.
+
+    The oscillator, model and loop benches at one corner run the same window, band and trim
+    decks (one band choice, for one operating point); the first bench to reach a deck runs it
+    and keeps its output files, and any later one waits for it, holding no core token, and
+    copies them into its own folder. Yields True where the output was copied (the copy's
+    cpu_s.txt reads 0 and shared_from.txt names the run), False where this call must run it.
+    """
+    store = share_folder(folder)
+    if store is None:
+        yield False
+        return
+    store.mkdir(parents=True, exist_ok=True)
+    key = deck_key(folder, text)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            kept = store / key
+            if (kept / "done").is_file():
+                for path in kept.iterdir():
+                    if path.is_file() and path.name not in ("done", "cpu_s.txt"):
+                        shutil.copyfile(path, folder / path.name)
+                (folder / "cpu_s.txt").write_text("0.00\n")
+                (folder / "shared_from.txt").write_text((kept / "done").read_text())
+                yield True
+                return
+            yield False
+            # reached only when the run succeeded: keep its files for the next bench
+            scratch = store / f"{key}.partial"
+            shutil.rmtree(scratch, ignore_errors=True)
+            scratch.mkdir()
+            for path in folder.iterdir():
+                if path.is_file() and path.name not in ("deck.sp", "cpu_s.txt", "shared_from.txt"):
+                    shutil.copyfile(path, scratch / path.name)
+            (scratch / "done").write_text(f"{folder.resolve()}\n")
+            os.replace(scratch, kept)
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def _simulate(folder):
+    with core(folder), open(folder / "deck.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        returncode = os.waitstatus_to_exitcode(status)
+    # each run's own CPU time, so that a bench's cost can be read run by run
+    (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+    log = (folder / "deck.log").read_text(errors="replace")
+    bad = [line for line in log.splitlines() if FAILURES.search(line)]
+    if returncode != 0 or bad:
+        raise SimulationError(f"{folder}: ngspice exit {returncode}: " + "; ".join(bad[:5]))
+    return log
+
+
 def run(folder, text, wanted=()):
     """Run one deck in its own folder with one thread; return the figures it printed as name = value."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    with core(folder), open(folder / "deck.log", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    # each run's own CPU time, so that a bench's cost can be read run by run
-    (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
-    log = (folder / "deck.log").read_text(errors="replace")
-    bad = [line for line in log.splitlines() if FAILURES.search(line)]
-    if process.returncode != 0 or bad:
-        raise SimulationError(f"{folder}: ngspice exit {process.returncode}: " + "; ".join(bad[:5]))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    with shared(folder, text) as copied:
+        log = (folder / "deck.log").read_text(errors="replace") if copied else _simulate(folder)
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)

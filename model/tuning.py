@@ -210,6 +210,50 @@ def trim_search(read, bits=TRIM_BITS):
     return code, trials
 
 
+RANGE_LO, RANGE_HI = 0x20, 0x40   # range bits of the TRIM word (pll_trim_search)
+
+
+def ranged_trim_search(read, bits=TRIM_BITS):
+    """The lock band's search as pll_trim_search makes it: trim_search over the code, and where it
+    ends at an end code with the amplitude still outside its band (the last trial low at the top
+    code, or high at code 1), once more at the range toward the amplitude.
+
+    read(word) applies a TRIM word (code, RLO in bit 5, RHI in bit 6). Returns the word and every
+    trial as (word, amp_hi, amp_lo).
+    """
+    top = (1 << bits) - 1
+    code, trials = trim_search(read, bits)
+    last, high, low = trials[-1]
+    if code == top and last == top and low and not high:
+        code, more = trim_search(lambda trial: read(RANGE_HI | trial), bits)
+        return RANGE_HI | code, trials + [(RANGE_HI | word, hi, lo) for word, hi, lo in more]
+    if code == 0 and last == 1 and high:
+        code, more = trim_search(lambda trial: read(RANGE_LO | trial), bits)
+        return RANGE_LO | code, trials + [(RANGE_LO | word, hi, lo) for word, hi, lo in more]
+    return code, trials
+
+
+# In lock the range steps where the code is at an end, to the code of the same tail within one unit
+RANGE_REMAP = {(0, 31, "low"): RANGE_HI | 13, (RANGE_LO, 31, "low"): 4,
+               (RANGE_HI, 0, "high"): 12, (0, 0, "high"): RANGE_LO | 24}
+
+
+def track_step(word, high, low, bits=TRIM_BITS):
+    """The TRIM word after one in-lock read, as pll_trim_search tracks: one LSB toward the band, or at
+    an end code a range step with the code remapped; None where the word stays (in band, or at the
+    end of the last range)."""
+    top, code, scale = (1 << bits) - 1, word & ((1 << bits) - 1), word & (RANGE_LO | RANGE_HI)
+    if high and code > 0:
+        return word - 1
+    if low and not high and code < top:
+        return word + 1
+    if low and not high:
+        return RANGE_REMAP.get((scale, code, "low"))
+    if high:
+        return RANGE_REMAP.get((scale, code, "high"))
+    return None
+
+
 def amplitude_per_unit(codes, amplitudes, fixed=TRIM_FIXED):
     """Slope of amplitude over tail units (fixed part plus code), from two or more distinct trials."""
     codes = _array(codes, "codes", least=2)

@@ -17,6 +17,10 @@ from model import measure, ngspice, tuning, window_bench
 
 ROOT        = Path(__file__).resolve().parents[1]
 LEVELS      = [ROOT / "spice" / "pll_vco.spice"]
+COIL        = ROOT / "spice" / "pll_coil.spice"
+# PLL_COIL_Q gives the trim study another coil: each half's loss scaled by
+# 11/Q from the model's, which is about Q 11. Sign-off never sets it.
+COIL_Q_ENV  = "PLL_COIL_Q"
 TOP_LEVEL   = ROOT / "spice" / "pll_top.spice"
 
 F_TARGET    = 4.0e9
@@ -162,7 +166,7 @@ CCT    VCTRL  0       1p
 ISTEP  0      IBVCO   {_pwl(tail_points)}
 
 * bias outputs through ammeters
-xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX                    pll_bias
+xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX RLO RHI            pll_bias
 VSCP   SCP    IBCP    0
 VSVCO  SVCO   IBVCO   0
 VSDIV  SDIV   IBDIV   0
@@ -197,7 +201,20 @@ set wr_singlescale
 """
     if temperature is not None:
         corner = header_at(corner, temperature)
-    return ngspice.deck(f"oscillator bench, band {band}, trim {trim}", corner, body, includes=LEVELS)
+    return ngspice.deck(f"oscillator bench, band {band}, trim {trim}", corner, coil_line() + body, includes=LEVELS)
+
+
+def coil_line():
+    """The .param line of another coil's loss where PLL_COIL_Q asks for one; it follows the
+    coil's own line, and the last definition is the one ngspice keeps."""
+    q = os.environ.get(COIL_Q_ENV)
+    if not q:
+        return ""
+    found = [line.split("=")[1] for line in COIL.read_text().splitlines() if line.startswith(".param coil_rs")]
+    if len(found) != 1:
+        raise BenchError(f"{COIL}: no single .param coil_rs line")
+    return f"\n* coil of Q {float(q):g}: each half's loss 11/Q of the model's\n" \
+           f".param coil_rs = {float(found[0]) * 11 / float(q):.5f}\n"
 
 
 def header_at(corner, temperature):
@@ -375,8 +392,11 @@ def top_operating_point(corner, folder, band=CENTRE_BAND, trim=ngspice.MID_TRIM)
     """
     from model import loop_bench
 
-    lets = "\n".join(f"let top_ib_{name} = abs(@m.xtop.xbias.xmk_{name}.msky130_fd_pr__pfet_01v8[id])"
-                     for name in BIAS_OUTPUTS)
+    # IB_CP and IB_VCO come out of a fixed cascode and two range cascodes (L, H), the others out of one
+    def cascodes(name):
+        parts = [name] + ([f"{name}l", f"{name}h"] if name in ("cp", "vco") else [])
+        return " + ".join(f"abs(@m.xtop.xbias.xmk_{part}.msky130_fd_pr__pfet_01v8[id])" for part in parts)
+    lets = "\n".join(f"let top_ib_{name} = {cascodes(name)}" for name in BIAS_OUTPUTS)
     names = " ".join(f"top_ib_{name}" for name in BIAS_OUTPUTS)
     body = loop_bench.top_instance(corner.vdd, band, "ref", trim, preset=True) + f"""
 VREF    ref    0  0
@@ -443,11 +463,12 @@ def comparator_flags(reading, vdd):
     return bool(reading["amp_hi"]), bool(reading["amp_lo"])
 
 
-def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=True):
-    """The trim search at one band and control voltage; returns the code and every reading.
+def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=True, ranged=False):
+    """The trim search at one band and control voltage; returns the TRIM word and every reading.
 
     By default it runs as the logic runs it, with div16 in reset; vctrl is then VCEN, where the
-    logic presets VCTRL.
+    logic presets VCTRL. The lock band's search is ranged: it steps the range of pll_bias where
+    the code ends at an end code with the amplitude outside its band, as pll_trim_search does.
     """
     readings = {}
 
@@ -455,7 +476,7 @@ def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=Tru
         readings[code] = read_trim(corner, folder, band, vctrl, code, temperature, divider_reset=divider_reset)
         return comparator_flags(readings[code], corner.vdd)
 
-    code, trials = tuning.trim_search(trial)
+    code, trials = (tuning.ranged_trim_search if ranged else tuning.trim_search)(trial)
     if code not in readings:
         readings[code] = read_trim(corner, folder, band, vctrl, code, temperature, divider_reset=divider_reset)
     for trial_code, high, low in trials:
@@ -467,10 +488,11 @@ def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=Tru
 
 
 def track_trim(corner, folder, band, vctrl, code):
-    """The code that in-lock tracking settles on at a lock point, with div16 running.
+    """The TRIM word that in-lock tracking settles on at a lock point, with div16 running.
 
-    From the logic's code, one LSB at a time toward the band while AMP_HI or AMP_LO is set, as the
-    logic steps the trim once a lock window. Stops at an end code or where it would step back.
+    From the logic's word, one LSB at a time toward the band while AMP_HI or AMP_LO is set, as the
+    logic steps the trim once a lock window, with its range step at an end code. Stops at the end of
+    the last range or where it would step back.
     """
     visited = []
     while True:
@@ -478,19 +500,17 @@ def track_trim(corner, folder, band, vctrl, code):
         visited.append(code)
         if high and low:
             raise BenchError(f"trim {code}: AMP_HI and AMP_LO both set")
-        if not high and not low:
+        following = tuning.track_step(code, high, low)
+        if following is None or following in visited:
             return code, visited
-        step = -1 if high else 1
-        if not 0 <= code + step < CODES or code + step in visited:
-            return code, visited
-        code += step
+        code = following
 
 
 # ============================================================================
 # Window thresholds, biased from pll_bias
 # ============================================================================
 
-WINDOW_BIAS = """XWBIAS vdd vss vdd wcp wvco wdiv wbuf ib waux pll_bias
+WINDOW_BIAS = """XWBIAS vdd vss vdd wcp wvco wdiv wbuf ib waux 0 0 pll_bias
 XWD1 wcp wcp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XWD2 wvco wvco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 XWD3 wdiv wdiv vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -784,13 +804,13 @@ def bench(corner, folder):
                    far_edge_v=loop_bench.far_edge(choice["vctrl_v"], edge_low, edge_high))
 
     # trim again at the lock band as the logic reads it, then tracked at the lock point with div16 running
-    lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, vcen)
-    figures.update(trim_lock_code=lock_code)
+    lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, vcen, ranged=True)
+    figures.update(trim_lock_code=ngspice.trim_code(lock_code), trim_range=ngspice.trim_range(lock_code))
     pending_point = background.submit(track_trim, corner, folder / "trim_lock_point", lock_band, choice["vctrl_v"],
                                       lock_code)
 
     # one LSB beside it, for the amplitude per unit
-    neighbour = lock_code + 1 if lock_code < CODES - 1 else lock_code - 1
+    neighbour = lock_code + 1 if ngspice.trim_code(lock_code) < CODES - 1 else lock_code - 1
     if neighbour not in lock_readings:
         lock_readings[neighbour] = background.submit(read_trim, corner, folder / "trim_lock", lock_band, vcen,
                                                      neighbour, divider_reset=True)
@@ -818,9 +838,10 @@ def bench(corner, folder):
     background.shutdown()
     unit = abs(lock_readings[neighbour]["amplitude_v"] - lock_readings[lock_code]["amplitude_v"])
     figures.update(amp_per_unit_mv=1e3 * unit, amp_per_unit_pct=100.0 * unit / lock_readings[lock_code]["amplitude_v"])
-    figures.update(amp_code_a=lock_code, amp_a_v=lock_readings[lock_code]["amplitude_v"], amp_code_b=neighbour,
-                   amp_b_v=lock_readings[neighbour]["amplitude_v"], trim_lock_point_code=point_code,
-                   trim_margin_low=lock_code, trim_margin_high=CODES - 1 - lock_code)
+    figures.update(amp_code_a=ngspice.trim_code(lock_code), amp_a_v=lock_readings[lock_code]["amplitude_v"],
+                   amp_code_b=ngspice.trim_code(neighbour), amp_b_v=lock_readings[neighbour]["amplitude_v"],
+                   trim_lock_point_code=ngspice.trim_code(point_code), trim_lock_point_range=ngspice.trim_range(point_code),
+                   trim_margin_low=ngspice.trim_code(lock_code), trim_margin_high=CODES - 1 - ngspice.trim_code(lock_code))
     for name, curve in (("f_minus", minus), ("f_nominal", nominal), ("f_plus", plus)):
         print(f"# {name}_ghz at " + " ".join(f"{v:.3f}:{f / 1e9:.5f}" for v, f in zip(points, curve)))
     tail = float(tails[1, 1])
@@ -855,7 +876,8 @@ def bench(corner, folder):
 
     # tables for the logic's model of the analog side
     tables = {"corner": corner.name, "target_hz": F_TARGET, "trim_centre_code": centre_code,
-              "trim_lock_code": lock_code, "lock_band": lock_band, "vcen_v": vcen, "window_lo_v": edge_low,
+              "trim_lock_code": ngspice.trim_code(lock_code), "trim_lock_range": ngspice.trim_range(lock_code),
+              "lock_band": lock_band, "vcen_v": vcen, "window_lo_v": edge_low,
               "window_hi_v": edge_high, "bands": []}
     for band in range(CODES):
         levels = [bottom_v, top_v, corner.vdd] if band == 0 else [bottom_v, top_v]
@@ -867,7 +889,7 @@ def bench(corner, folder):
         if len(entry["points_v"]) == len(BAND_AROUND):
             tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": entry["points_v"],
                                     "frequency_hz": entry["frequency_hz"]})
-    tables["bands"].append({"band": lock_band, "trim": lock_code, "vctrl_v": points.tolist(),
+    tables["bands"].append({"band": lock_band, "trim": ngspice.trim_code(lock_code), "vctrl_v": points.tolist(),
                             "frequency_hz": nominal.tolist()})
     (Path(corner.folder) / "logic_tables.json").write_text(json.dumps(tables, indent=1))
 

@@ -16,6 +16,8 @@ module pll_ctrl (
 
     output logic [4:0] band,
     output logic [4:0] trim,
+    output logic       rng_lo,
+    output logic       rng_hi,
     output logic       preset,
     output logic       div_rst_n,
     output logic       en_bias,
@@ -98,9 +100,12 @@ module pll_ctrl (
     logic        restart_write;
     logic        restart;
     logic [4:0]  manual_band;
-    logic [4:0]  manual_trim;
+    logic [6:0]  manual_trim;
     logic        band_start;
     logic        trim_start;
+    logic        trim_ranging;
+    logic        range_lo;
+    logic        range_hi;
     logic        band_valid;
     logic        trim_valid;
     logic        track_valid;
@@ -151,6 +156,7 @@ module pll_ctrl (
         .window_end      (window_end),
         .band_start      (band_start),
         .trim_start      (trim_start),
+        .trim_ranging    (trim_ranging),
         .band_valid      (band_valid),
         .trim_valid      (trim_valid),
         .track_valid     (track_valid),
@@ -188,12 +194,15 @@ module pll_ctrl (
         .clk          (clk),
         .rst_n        (clk_rst_n),
         .start        (trim_start),
+        .ranging      (trim_ranging),
         .clear_end    (band_start),
         .search_valid (trim_valid),
         .track_valid  (track_valid),
         .amp_hi       (amp_hi_sync),
         .amp_lo       (amp_lo_sync),
         .code         (trim_code),
+        .range_lo     (range_lo),
+        .range_hi     (range_hi),
         .busy         (trim_busy),
         .at_end       (trim_at_end),
         .stepped      (trim_stepped)
@@ -228,7 +237,7 @@ module pll_ctrl (
         .manual_band     (manual_band),
         .manual_trim     (manual_trim),
         .band            (band),
-        .trim            (trim),
+        .trim            ({rng_hi, rng_lo, trim}),
         .locked          (locked),
         .loss            (loss),
         .cal_done        (cal_done),
@@ -252,11 +261,14 @@ module pll_ctrl (
 
     always_ff @(posedge clk or negedge clk_rst_n) begin
         if (!clk_rst_n) begin
-            band <= 5'd16;
-            trim <= 5'd16;
+            band   <= 5'd16;
+            trim   <= 5'd16;
+            rng_lo <= 1'b0;
+            rng_hi <= 1'b0;
         end else begin
             band <= manual ? manual_band : band_code;
-            trim <= manual ? manual_trim : trim_code;
+            // the range bits of the TRIM register (6:5) act in manual mode as the code does
+            {rng_hi, rng_lo, trim} <= manual ? manual_trim : {range_hi, range_lo, trim_code};
         end
     end
 

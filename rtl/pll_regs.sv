@@ -17,10 +17,10 @@ module pll_regs (
     output logic        auto_recal,
     output logic        restart,
     output logic [4:0]  manual_band,
-    output logic [4:0]  manual_trim,
+    output logic [6:0]  manual_trim,
 
     input  logic [4:0]  band,
-    input  logic [4:0]  trim,
+    input  logic [6:0]  trim,
     input  logic        locked,
     input  logic        loss,
     input  logic        cal_done,
@@ -70,7 +70,7 @@ module pll_regs (
             auto_recal  <= 1'b0;
             restart     <= 1'b0;
             manual_band <= 5'd16;
-            manual_trim <= 5'd16;
+            manual_trim <= 7'd16;
         end else begin
             restart <= 1'b0;
             if (reg_we) begin
@@ -82,7 +82,7 @@ module pll_regs (
                         restart    <= reg_wdata[3];
                     end
                     BAND:    manual_band <= reg_wdata[4:0];
-                    TRIM:    manual_trim <= reg_wdata[4:0];
+                    TRIM:    manual_trim <= reg_wdata[6:0];
                     default: ;
                 endcase
             end
@@ -147,7 +147,7 @@ module pll_regs (
                                         cal_failed, cal_done, loss_sticky, locked};
                 COUNT_LO: reg_rdata <= count[7:0];
                 COUNT_HI: reg_rdata <= {3'd0, count[12:8]};
-                TRIM:     reg_rdata <= {3'd0, trim};
+                TRIM:     reg_rdata <= {1'b0, trim};
                 TRIMSTAT: reg_rdata <= {4'd0, stepped_sticky, trim_at_end, last_amp_lo, last_amp_hi};
                 default:  reg_rdata <= '0;
             endcase

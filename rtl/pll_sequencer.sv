@@ -34,6 +34,7 @@ module pll_sequencer #(
 
     output logic band_start,
     output logic trim_start,
+    output logic trim_ranging,
     output logic band_valid,
     output logic trim_valid,
     output logic track_valid,
@@ -245,6 +246,7 @@ module pll_sequencer #(
     assign begin_calibration = state_next == VCO && (state != VCO || restart);
     assign band_start        = begin_calibration;
     assign trim_start        = begin_calibration || (state == NEXT && stage == BAND_SEARCH && stage_next == LOCK_TRIM);
+    assign trim_ranging      = !begin_calibration;
 
     // ========================================================================
     // Analog controls and calibration status

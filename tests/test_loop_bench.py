@@ -296,8 +296,8 @@ def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
 
     searches = []
 
-    def search(corner, folder, band, vctrl, temperature=None, divider_reset=True):
-        searches.append((band, vctrl, divider_reset))
+    def search(corner, folder, band, vctrl, temperature=None, divider_reset=True, ranged=False):
+        searches.append((band, vctrl, divider_reset, ranged))
         return (21 if band == vco_bench.CENTRE_BAND else 23), {}
 
     monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.81})
@@ -316,8 +316,8 @@ def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
     assert (code, band["band"], centre) == (23, 9, 21)
     assert (band["edge_low_v"], band["edge_high_v"], band["band_guess"]) == (0.74, 0.92, 8)
     # the centre search at the operating point's VCEN, the lock-band search at the window's, both as the logic runs them
-    assert searches[0] == (vco_bench.CENTRE_BAND, 0.81, True)
-    assert searches[-1] == (9, 0.83, True)
+    assert searches[0] == (vco_bench.CENTRE_BAND, 0.81, True, False)
+    assert searches[-1] == (9, 0.83, True, True)   # the lock band's search is ranged
     # the band is chosen at the centre code and the window's VCEN, as the logic chooses it
     assert chosen_at == [(0.83, 21, 8)]
 

@@ -159,3 +159,63 @@ def test_window_width_in_bank_steps():
 def test_bad_window_or_step_raises(edges, step):
     with pytest.raises(tuning.TuningError):
         tuning.window_steps(VCTRL, LINE, *edges, step)
+
+
+# ----------------------------------------------------------------------------
+# The lock band's ranged search, as pll_trim_search makes it
+# ----------------------------------------------------------------------------
+
+def amplitude_reader(per_unit, low=0.95, high=1.05):
+    """Flags of an amplitude per_unit * range * (24 + code), against a band of low to high."""
+    scales = {0: 1.0, tuning.RANGE_LO: 0.5, tuning.RANGE_HI: 1.5}
+
+    def read(word):
+        amplitude = per_unit * scales[word & 0x60] * (24 + (word & 0x1F))
+        return bool(amplitude > high), bool(amplitude < low)
+    return read
+
+
+def test_ranged_search_keeps_the_middle_range_inside():
+    word, trials = tuning.ranged_trim_search(amplitude_reader(1 / 40))
+    assert word == 16 and len(trials) == 1
+
+
+def test_ranged_search_steps_up_for_a_weak_coil():
+    # 66 units needed: past the 55 of the middle range, 44 of the high one
+    word, trials = tuning.ranged_trim_search(amplitude_reader(1 / 66))
+    assert word & 0x60 == tuning.RANGE_HI and 17 <= word & 0x1F <= 23
+    assert trials[4][0] == 31 and trials[5][0] == tuning.RANGE_HI | 16
+
+
+def test_ranged_search_steps_down_for_a_strong_coil():
+    # 21.6 units: under the 24 of the middle range, 43 of the low one
+    word, _ = tuning.ranged_trim_search(amplitude_reader(1 / 21.6))
+    assert word & 0x60 == tuning.RANGE_LO and 16 <= word & 0x1F <= 22
+
+
+def test_ranged_search_ends_at_an_end_code_out_of_every_range():
+    word, trials = tuning.ranged_trim_search(amplitude_reader(1 / 200))
+    assert word == tuning.RANGE_HI | 31 and len(trials) == 10
+    word, _ = tuning.ranged_trim_search(amplitude_reader(1 / 5))
+    assert word == tuning.RANGE_LO | 0
+
+
+def test_tracking_steps_one_lsb_then_the_range():
+    assert tuning.track_step(30, False, True) == 31
+    assert tuning.track_step(31, False, True) == tuning.RANGE_HI | 13
+    assert tuning.track_step(tuning.RANGE_HI | 31, False, True) is None
+    assert tuning.track_step(tuning.RANGE_HI | 0, True, False) == 12
+    assert tuning.track_step(0, True, False) == tuning.RANGE_LO | 24
+    assert tuning.track_step(tuning.RANGE_LO | 0, True, False) is None
+    assert tuning.track_step(tuning.RANGE_LO | 31, False, True) == 4
+    assert tuning.track_step(12, False, False) is None
+
+
+@pytest.mark.parametrize("word", [31, tuning.RANGE_HI | 0, 0, tuning.RANGE_LO | 31])
+def test_range_remap_keeps_the_tail_within_one_unit(word):
+    scales = {0: 1.0, tuning.RANGE_LO: 0.5, tuning.RANGE_HI: 1.5}
+    high = (word & 0x1F) == 0
+    following = tuning.track_step(word, high, not high)
+    before = scales[word & 0x60] * (24 + (word & 0x1F))
+    after = scales[following & 0x60] * (24 + (following & 0x1F))
+    assert abs(after - before) <= 1.0

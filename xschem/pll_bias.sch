@@ -16,6 +16,8 @@ C {opin.sym} -400 -50 0 0 {name=p6 lab=IB_DIV}
 C {opin.sym} -400 -10 0 0 {name=p7 lab=IB_BUF}
 C {opin.sym} -400 30 0 0 {name=p8 lab=IB_WIN}
 C {opin.sym} -400 70 0 0 {name=p9 lab=IB_AUX}
+C {ipin.sym} -400 110 0 0 {name=p10 lab=RLO}
+C {ipin.sym} -400 150 0 0 {name=p11 lab=RHI}
 T {Enable} -40 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MEN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l1 lab=ENB}
@@ -126,25 +128,25 @@ C {lab_pin.sym} 420 1610 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 420 1640 0 1 {name=l69 lab=VDD}
 T {1/8 unit, 0.23 V across outputs} 440 1685 0 0 0.2 0.2 {}
 T {Outputs} -40 2000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2120 0 0 {name=MO_CP L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2120 0 0 {name=MO_CP L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2150 0 1 {name=l70 lab=C_CP}
 C {lab_pin.sym} -20 2120 0 0 {name=l71 lab=VP}
 C {lab_pin.sym} 20 2090 0 1 {name=l72 lab=VDD}
 C {lab_pin.sym} 20 2120 0 1 {name=l73 lab=VDD}
-T {2 x 10 uA} 40 2165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2120 0 0 {name=MK_CP L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 uA, fixed half; range units below} 40 2165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2120 0 0 {name=MK_CP L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2150 0 1 {name=l74 lab=IB_CP}
 C {lab_pin.sym} 380 2120 0 0 {name=l75 lab=VPC}
 C {lab_pin.sym} 420 2090 0 1 {name=l76 lab=C_CP}
 C {lab_pin.sym} 420 2120 0 1 {name=l77 lab=VDD}
 T {cascode, out to VDD-0.4} 440 2165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2120 0 0 {name=MO_VCO L=1 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2120 0 0 {name=MO_VCO L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2150 0 1 {name=l78 lab=C_VCO}
 C {lab_pin.sym} 780 2120 0 0 {name=l79 lab=VP}
 C {lab_pin.sym} 820 2090 0 1 {name=l80 lab=VDD}
 C {lab_pin.sym} 820 2120 0 1 {name=l81 lab=VDD}
-T {10 x 10 uA} 840 2165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2120 0 0 {name=MK_VCO L=1 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {5 x 10 uA, fixed half; range units below} 840 2165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2120 0 0 {name=MK_VCO L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2150 0 1 {name=l82 lab=IB_VCO}
 C {lab_pin.sym} 1180 2120 0 0 {name=l83 lab=VPC}
 C {lab_pin.sym} 1220 2090 0 1 {name=l84 lab=C_VCO}
@@ -198,3 +200,113 @@ C {lab_pin.sym} 380 2680 0 0 {name=a107 lab=VPC}
 C {lab_pin.sym} 420 2650 0 1 {name=a108 lab=C_AUX}
 C {lab_pin.sym} 420 2680 0 1 {name=a109 lab=VDD}
 T {cascode, out to VDD-0.4} 440 2725 0 0 0.2 0.2 {}
+T {Range of the tail and pump references: 0.5, 1.0 or 1.5, for a coil of Q 9 to 13; W=8 units as the outputs above} -40 2840 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2960 0 0 {name=MO_VCOL L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2990 0 1 {name=r1 lab=C_VCOL}
+C {lab_pin.sym} 780 2960 0 0 {name=r2 lab=VP}
+C {lab_pin.sym} 820 2930 0 1 {name=r3 lab=VDD}
+C {lab_pin.sym} 820 2960 0 1 {name=r4 lab=VDD}
+T {5 x 10 uA, half of IB_VCO, on unless RLO} 840 3005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2960 0 0 {name=MK_VCOL L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2990 0 1 {name=r5 lab=IB_VCO}
+C {lab_pin.sym} 1180 2960 0 0 {name=r6 lab=GL}
+C {lab_pin.sym} 1220 2930 0 1 {name=r7 lab=C_VCOL}
+C {lab_pin.sym} 1220 2960 0 1 {name=r8 lab=VDD}
+T {cascode, gate GL} 1240 3005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2960 0 0 {name=MO_VCOH L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2990 0 1 {name=r9 lab=C_VCOH}
+C {lab_pin.sym} 1580 2960 0 0 {name=r10 lab=VP}
+C {lab_pin.sym} 1620 2930 0 1 {name=r11 lab=VDD}
+C {lab_pin.sym} 1620 2960 0 1 {name=r12 lab=VDD}
+T {5 x 10 uA, half of IB_VCO, on if RHI} 1640 3005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2960 0 0 {name=MK_VCOH L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 2990 0 1 {name=r13 lab=IB_VCO}
+C {lab_pin.sym} 1980 2960 0 0 {name=r14 lab=GH}
+C {lab_pin.sym} 2020 2930 0 1 {name=r15 lab=C_VCOH}
+C {lab_pin.sym} 2020 2960 0 1 {name=r16 lab=VDD}
+T {cascode, gate GH} 2040 3005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3240 0 0 {name=MO_CPL L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 1 {name=r17 lab=C_CPL}
+C {lab_pin.sym} -20 3240 0 0 {name=r18 lab=VP}
+C {lab_pin.sym} 20 3210 0 1 {name=r19 lab=VDD}
+C {lab_pin.sym} 20 3240 0 1 {name=r20 lab=VDD}
+T {10 uA, half of IB_CP, on unless RLO} 40 3285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3240 0 0 {name=MK_CPL L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3270 0 1 {name=r21 lab=IB_CP}
+C {lab_pin.sym} 380 3240 0 0 {name=r22 lab=GL}
+C {lab_pin.sym} 420 3210 0 1 {name=r23 lab=C_CPL}
+C {lab_pin.sym} 420 3240 0 1 {name=r24 lab=VDD}
+T {cascode, gate GL} 440 3285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3240 0 0 {name=MO_CPH L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3270 0 1 {name=r25 lab=C_CPH}
+C {lab_pin.sym} 780 3240 0 0 {name=r26 lab=VP}
+C {lab_pin.sym} 820 3210 0 1 {name=r27 lab=VDD}
+C {lab_pin.sym} 820 3240 0 1 {name=r28 lab=VDD}
+T {10 uA, half of IB_CP, on if RHI} 840 3285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3240 0 0 {name=MK_CPH L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3270 0 1 {name=r29 lab=IB_CP}
+C {lab_pin.sym} 1180 3240 0 0 {name=r30 lab=GH}
+C {lab_pin.sym} 1220 3210 0 1 {name=r31 lab=C_CPH}
+C {lab_pin.sym} 1220 3240 0 1 {name=r32 lab=VDD}
+T {cascode, gate GH} 1240 3285 0 0 0.2 0.2 {}
+T {Range switches: each cascode gate passed VPC or pulled to VDD, static in lock} -40 3400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3520 0 0 {name=MRI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3550 0 1 {name=r33 lab=RLOB}
+C {lab_pin.sym} -20 3520 0 0 {name=r34 lab=RLO}
+C {lab_pin.sym} 20 3490 0 1 {name=r35 lab=VDD}
+C {lab_pin.sym} 20 3520 0 1 {name=r36 lab=VDD}
+T {RLO inverter} 40 3565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3520 0 0 {name=MRI2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3490 0 1 {name=r37 lab=RLOB}
+C {lab_pin.sym} 380 3520 0 0 {name=r38 lab=RLO}
+C {lab_pin.sym} 420 3550 0 1 {name=r39 lab=VSS}
+C {lab_pin.sym} 420 3520 0 1 {name=r40 lab=VSS}
+T {RLO inverter} 440 3565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3520 0 0 {name=MRI3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3550 0 1 {name=r41 lab=RHIB}
+C {lab_pin.sym} 780 3520 0 0 {name=r42 lab=RHI}
+C {lab_pin.sym} 820 3490 0 1 {name=r43 lab=VDD}
+C {lab_pin.sym} 820 3520 0 1 {name=r44 lab=VDD}
+T {RHI inverter} 840 3565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3520 0 0 {name=MRI4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3490 0 1 {name=r45 lab=RHIB}
+C {lab_pin.sym} 1180 3520 0 0 {name=r46 lab=RHI}
+C {lab_pin.sym} 1220 3550 0 1 {name=r47 lab=VSS}
+C {lab_pin.sym} 1220 3520 0 1 {name=r48 lab=VSS}
+T {RHI inverter} 1240 3565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3520 0 0 {name=MGL1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3490 0 1 {name=r49 lab=GL}
+C {lab_pin.sym} 1580 3520 0 0 {name=r50 lab=RLOB}
+C {lab_pin.sym} 1620 3550 0 1 {name=r51 lab=VPC}
+C {lab_pin.sym} 1620 3520 0 1 {name=r52 lab=VSS}
+T {pass VPC unless RLO} 1640 3565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3520 0 0 {name=MGL2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3550 0 1 {name=r53 lab=GL}
+C {lab_pin.sym} 1980 3520 0 0 {name=r54 lab=RLO}
+C {lab_pin.sym} 2020 3490 0 1 {name=r55 lab=VPC}
+C {lab_pin.sym} 2020 3520 0 1 {name=r56 lab=VDD}
+T {pass VPC unless RLO} 2040 3565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 3520 0 0 {name=MGL3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 3550 0 1 {name=r57 lab=GL}
+C {lab_pin.sym} 2380 3520 0 0 {name=r58 lab=RLOB}
+C {lab_pin.sym} 2420 3490 0 1 {name=r59 lab=VDD}
+C {lab_pin.sym} 2420 3520 0 1 {name=r60 lab=VDD}
+T {RLO: cascodes off} 2440 3565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3800 0 0 {name=MGH1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 1 {name=r61 lab=GH}
+C {lab_pin.sym} -20 3800 0 0 {name=r62 lab=RHI}
+C {lab_pin.sym} 20 3830 0 1 {name=r63 lab=VPC}
+C {lab_pin.sym} 20 3800 0 1 {name=r64 lab=VSS}
+T {pass VPC if RHI} 40 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3800 0 0 {name=MGH2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3830 0 1 {name=r65 lab=GH}
+C {lab_pin.sym} 380 3800 0 0 {name=r66 lab=RHIB}
+C {lab_pin.sym} 420 3770 0 1 {name=r67 lab=VPC}
+C {lab_pin.sym} 420 3800 0 1 {name=r68 lab=VDD}
+T {pass VPC if RHI} 440 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3800 0 0 {name=MGH3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3830 0 1 {name=r69 lab=GH}
+C {lab_pin.sym} 780 3800 0 0 {name=r70 lab=RHI}
+C {lab_pin.sym} 820 3770 0 1 {name=r71 lab=VDD}
+C {lab_pin.sym} 820 3800 0 1 {name=r72 lab=VDD}
+T {no RHI: cascodes off} 840 3845 0 0 0.2 0.2 {}

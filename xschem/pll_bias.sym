@@ -38,6 +38,12 @@ T {IB_WIN} 75 116 0 1 0.2 0.2 {}
 L 7 80 140 100 140 {}
 B 5 97.5 137.5 102.5 142.5 {name=IB_AUX dir=out}
 T {IB_AUX} 75 136 0 1 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=RLO dir=in}
+T {RLO} -75 16 0 0 0.2 0.2 {}
+L 7 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=RHI dir=in}
+T {RHI} -75 36 0 0 0.2 0.2 {}
 T {@symname} -60 170 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}
 T {pll_bias.sym    beta-multiplier current reference} -60 210 0 0 0.1 0.1 {hide=instance}

@@ -19,8 +19,9 @@ WINDOW = 4096 * PERIOD
 
 CTRL, BAND, STATUS, COUNT_LO, COUNT_HI, TRIM, TRIMSTAT = range(7)
 ENABLE, MANUAL, AUTO_RECAL, RESTART = 1, 2, 4, 8
+RANGE_LO, RANGE_HI = 0x20, 0x40   # TRIM bits 5 and 6: rng_lo and rng_hi
 LOCKED, LOSS, DONE, FAILED = 1, 2, 4, 8
-CONTROLS = ("band", "trim", "preset", "div_rst_n", "en_bias", "en_vco")
+CONTROLS = ("band", "trim", "rng_lo", "rng_hi", "preset", "div_rst_n", "en_bias", "en_vco")
 
 
 def corner(name, **changes):
@@ -101,7 +102,8 @@ class Harness:
                 self.unknown.add(name)
         band, trim, preset = level(dut.band, 16), level(dut.trim, 16), level(dut.preset, 1)
         self.model.set_controls(band=band, trim=trim, preset=preset, div_run=level(dut.div_rst_n),
-                                en_bias=level(dut.en_bias), en_vco=level(dut.en_vco))
+                                en_bias=level(dut.en_bias), en_vco=level(dut.en_vco),
+                                trim_range=(level(dut.rng_lo), level(dut.rng_hi)))
         if not self.trim_codes or self.trim_codes[-1][1] != trim:
             self.trim_codes.append((self.time(), trim))
         if not preset:

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from harness import (AUTO_RECAL, BAND, COUNT_HI, COUNT_LO, CTRL, DONE, ENABLE, FAILED, LOCKED, LOSS, MANUAL,
-                     RESTART, STATUS, TRIM, TRIMSTAT, WINDOW, Harness, corner, level, now)
+                     RANGE_HI, RANGE_LO, RESTART, STATUS, TRIM, TRIMSTAT, WINDOW, Harness, corner, level, now)
 from model.logic_model import F_REF_HZ, N_DIVIDE, RAIL_MARGIN
 
 CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
@@ -291,7 +291,7 @@ async def reset_in_search(dut, stage):
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
-@cocotb.parametrize(scale=[0.5, 2.0])
+@cocotb.parametrize(scale=[0.2, 5.0])
 async def trim_end_codes(dut, scale):
     bench = Harness(dut, corner("tt"))
     bench.model.amp_scale = scale
@@ -299,8 +299,62 @@ async def trim_end_codes(dut, scale):
     assert await bench.calibrate() is not None, "calibration neither done nor failed"
     trim = await bench.read(TRIM)
     flags = await bench.read(TRIMSTAT)
-    assert trim == (31 if scale < 1 else 0), f"trim {trim} with the amplitude scaled by {scale}"
+    # the lock-band search steps the range once toward the amplitude, then ends at the end code
+    expected = (RANGE_HI | 31) if scale < 1 else (RANGE_LO | 0)
+    assert trim == expected, f"TRIM {trim:#04x} with the amplitude scaled by {scale}, expected {expected:#04x}"
     assert flags & 4, f"TRIMSTAT {flags:#04x} at an end code"
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.parametrize(case=[("ss_cold", 9 / 11), ("ff_hot", 13 / 11)])
+async def trim_range_for_coil(dut, case):
+    # A coil of Q 9 at ss_cold and of Q 13 at ff_hot (the amplitude scales with
+    # the coil's Rp): the lock-band search ends at an end code of the middle
+    # range, steps the range and ends inside the band with codes to spare.
+    name, scale = case
+    bench = Harness(dut, corner(name))
+    bench.model.amp_scale = scale
+    await bench.start()
+    took = await bench.calibrate()
+    assert took is not None, "calibration neither done nor failed"
+    assert await bench.status() & DONE, f"calibration not done at {name} with the amplitude scaled by {scale:.3f}"
+    trim = await bench.read(TRIM)
+    flags = await bench.read(TRIMSTAT)
+    code, ranged = trim & 31, trim & (RANGE_LO | RANGE_HI)
+    assert ranged == (RANGE_HI if scale < 1 else RANGE_LO), f"TRIM {trim:#04x} at {name}, scale {scale:.3f}"
+    assert 0 < code < 31 and not flags & 4, f"TRIM {trim:#04x}, TRIMSTAT {flags:#04x} at {name}"
+    assert amplitude_in_band(bench.model), f"amplitude out of its band at {name}, TRIM {trim:#04x}"
+    assert (level(dut.rng_lo), level(dut.rng_hi)) == ((0, 1) if scale < 1 else (1, 0))
+    dut._log.info("%s, amplitude x %.3f: range %s, code %d (%d and %d to the ends), calibration %.1f us", name,
+                  scale, "1.5" if scale < 1 else "0.5", code, code, 31 - code, took * 1e6)
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+@cocotb.parametrize(case=[("ss_cold", -1), ("ff_hot", 1)])
+async def range_step_in_lock(dut, case):
+    # A drift that runs the tracking past an end code: at ss_cold (lock code
+    # 30) the amplitude falls 2 % a lock window, at ff_hot (code 2) it rises.
+    # The range steps in lock with the code moved to the same tail, and the
+    # tracking goes on from there without losing lock.
+    name, sign = case
+    bench = await locked_bench(dut, name)
+    start_trim = await bench.read(TRIM)
+    codes = [start_trim]
+    for window in range(6):
+        bench.model.amp_scale = 1 + sign * 0.02 * (window + 1)
+        seen, held = await bench.watch_status(WINDOW, step_s=2e-6)
+        assert held & LOCKED and not seen & LOSS, f"lock lost in drift window {window} at {name}, TRIM {codes}"
+        codes.append(await bench.read(TRIM))
+    # one window more at the last amplitude, for the tracking to catch up
+    seen, held = await bench.watch_status(2 * WINDOW, step_s=2e-6)
+    assert held & LOCKED and not seen & LOSS, f"lock lost after the drift at {name}"
+    codes.append(await bench.read(TRIM))
+    ranged = [trim for trim in codes if trim & (RANGE_LO | RANGE_HI)]
+    assert ranged, f"no range step at {name}: TRIM {[hex(trim) for trim in codes]}"
+    assert ranged[0] & (RANGE_HI if sign < 0 else RANGE_LO), f"range stepped the wrong way: {ranged[0]:#04x}"
+    assert amplitude_in_band(bench.model) and not await bench.read(TRIMSTAT) & 4, \
+        f"amplitude out of its band at {name}, TRIM {[hex(trim) for trim in codes]}"
+    dut._log.info("%s: TRIM %s over the drift", name, " ".join(f"{trim:#04x}" for trim in codes))
 
 
 @cocotb.test(timeout_time=600, timeout_unit="us")
@@ -363,12 +417,13 @@ async def registers(dut):
 
     # manual codes
     await bench.write(BAND, 0xE0 | 21)
-    await bench.write(TRIM, 0xE0 | 9)
+    await bench.write(TRIM, 0x80 | RANGE_HI | 9)
     await bench.write(CTRL, ENABLE | MANUAL)
     assert await bench.read(CTRL) == ENABLE | MANUAL
     await bench.cycles(4)
-    assert await bench.read(BAND) == 21 and await bench.read(TRIM) == 9
+    assert await bench.read(BAND) == 21 and await bench.read(TRIM) == RANGE_HI | 9
     assert level(dut.band) == 21 and level(dut.trim) == 9
+    assert level(dut.rng_hi) == 1 and level(dut.rng_lo) == 0
 
     # read-only registers
     for address in (COUNT_LO, COUNT_HI, 7):

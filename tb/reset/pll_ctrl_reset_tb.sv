@@ -23,6 +23,8 @@ module pll_ctrl_reset_tb;
 
     logic [4:0] band;
     logic [4:0] trim;
+    logic       rng_lo;
+    logic       rng_hi;
     logic       preset;
     logic       div_rst_n;
     logic       en_bias;
@@ -47,15 +49,16 @@ module pll_ctrl_reset_tb;
     // Output check
     // ========================================================================
 
-    localparam int OUTPUTS = 10;
+    localparam int OUTPUTS = 12;
 
     logic [OUTPUTS-1:0] unknown;
-    string              names [OUTPUTS] = '{"band", "trim", "preset", "div_rst_n", "en_bias",
-                                            "en_vco", "wclk", "aclk", "dclk", "reg_rdata"};
+    string              names [OUTPUTS] = '{"band", "trim", "rng_lo", "rng_hi", "preset", "div_rst_n",
+                                            "en_bias", "en_vco", "wclk", "aclk", "dclk", "reg_rdata"};
 
     task automatic check(input string when);
         logic [OUTPUTS-1:0] now;
-        now = {$isunknown(band), $isunknown(trim), $isunknown(preset), $isunknown(div_rst_n),
+        now = {$isunknown(band), $isunknown(trim), $isunknown(rng_lo), $isunknown(rng_hi),
+               $isunknown(preset), $isunknown(div_rst_n),
                $isunknown(en_bias), $isunknown(en_vco), $isunknown(wclk), $isunknown(aclk),
                $isunknown(dclk), $isunknown(reg_rdata)};
         for (int i = 0; i < OUTPUTS; i++)
