@@ -301,12 +301,11 @@ other, at ss and ss_cold, and checks that AMP_HI or AMP_LO flags the drift
 and that the output buffer still gives a full-swing clock (rows
 drift_flagged and drift_clock).
 
-The trim covers a coil of Q 11 only. The tail units needed at the lock band
-for a coil whose Q lies from 9 to 13 are listed below, from read_trim with
-div16 in reset and the coil's series resistance scaled (commit 8ba9470, a
-scratch copy of the oscillator level). The range of today's trim is 24 to
-55 units, so a coil of Q 9 at ss_cold and of Q 13 at ff_hot fall outside
-it, and at ff_hot one unit exceeds 4 % of the amplitude.
+The five bits alone cover a coil of Q 11. The tail units needed at the
+lock band for a coil whose Q lies from 9 to 13 are listed below, from
+read_trim with div16 in reset and the coil's series resistance scaled
+(commit 8ba9470, a scratch copy of the oscillator level). A coil of Q 9 at
+ss_cold and of Q 13 at ff_hot fall outside the 24 to 55 units of the code.
 
 ========  ======  ======  ======  ==================
 Corner    Q 9     Q 11    Q 13    Unit at Q 11, %
@@ -318,32 +317,54 @@ ss_cold   66.5    55.0    46.8    1.95
 ff_hot    30.8    25.2    21.6    4.27
 ========  ======  ======  ======  ==================
 
-A scale of seven bits of half units over 12 fixed units covers every entry
-with at least 16 codes to each end. It was built with the pump in ratio and
-the logic over seven bits, and the lock-band search with the coil's
-resistance scaled landed at code 104 for Q 9 at ss_cold and 16 for Q 13 at
-ff_hot (scratch copy of the oscillator bench at commit c8e662f, schematic).
-The two builds moved am_fm at the corners that meet it today, to 0.0725 %
-at tt for commit c8e662f and 0.0482 % for commit f6bd4d8 (oscillator bench,
-``signoff sim`` at tt, schematic), because the finer trim lands the swing elsewhere in the
-amplitude band and the switches add drain capacitance on TAIL, so the trim
-stays at five bits until the window is centred on the measured null (Design
-Failures, section 13).
+pll_bias therefore scales IB_VCO and IB_CP together by a range. Half of
+each output is fixed, one half is on unless RLO is set and one half is on
+when RHI is set, so the range is 0.5, 1.0 or 1.5, and its three spans of 12
+to 27.5, 24 to 55 and 36 to 82.5 units overlap. Every unit is the W 8 um,
+L 1 um output pair of the other outputs, and each switched half keeps its
+mirror and cascode on and is steered to its output by a pfet or to VSS by an
+nfet, so VPC and the mirrors never switch. A half steered to VSS draws its
+current from the supply (60 uA at the middle range, 0.11 mW at tt). The
+pump's reference follows the same range, so Icp stays in the tail's
+ratio. The trim search at the lock
+band steps the range once when it ends at code 31 with AMP_LO still set or
+at code 0 after code 1 read AMP_HI, and searches again (section 8). In lock,
+tracking at an end code steps the range and moves the code to the same
+tail within one unit. At Q 11 no corner steps, so every figure of section 4
+is at the middle range.
 
-A range on the oscillator's bias current instead of more trim bits leaves
-TAIL as it is. With the IB_VCO output of pll_bias scaled by 1.4 and the coil
-at Q 9, the ss_cold lock band trimmed to code 24 (7 codes to the top end),
-0.25 % under the target amplitude, with an LSB of 2.24 % of the amplitude;
-scaled by 0.8 with the coil at Q 13, the ff_hot lock band trimmed to code 4
-(4 codes to the bottom end), 4.26 % over the target, with an LSB of 3.81 %.
-am_fm read 0.0713 % and 0.0219 % there (oscillator bench, ``signoff sim``
-at one corner on scratch copies of commit dd77ca1 outside the project, the
-output pair's multiplier changed in the netlist). The centre trim at band
-16 still ended at code 31 and 0 there, as it does at Q 11. Every other
-entry of the table lies inside 24 to 55 units at a scale of 1, so three
-scales (0.8, 1 and 1.4) cover the table. The range switches, the
-logic's range step and the pump's share of the range are not built, so the
-trim range stays open (Design Failures, section 13).
+The lock band's trim for a coil of Q 9, 11 and 13 at the five corners is
+listed below (``make trim_study`` at commit f2a2cae, schematic). Each coil
+runs the oscillator bench's steps in order with the coil's loss scaled by
+11/Q, the amplitude is read at the found code with VCTRL at VCEN and div16
+in reset, and the LSB is the step to the next code. Every case trims inside
+its band with at least 6 codes to each end, except the middle-range codes of
+Q 11 at ss_cold and ff_hot, which keep 1 and 2.
+
+========  ====  =====  ====  ====  =========  ============  =====
+Corner    Q     Range  Band  Code  Margins    Amplitude %   LSB %
+========  ====  =====  ====  ====  =========  ============  =====
+tt        9     1.0    14    24    24 / 7     +2.30         2.25
+tt        11    1.0    15    16    16 / 15    +2.41         2.66
+tt        13    1.0    15    10    10 / 21    +1.85         3.08
+ss        9     1.0    3     18    18 / 13    +2.66         2.64
+ss        11    1.0    3     10    10 / 21    +2.51         3.19
+ss        13    1.0    4     6     6 / 25     +4.69         3.55
+ff        9     1.0    28    24    24 / 7     -4.03         2.15
+ff        11    1.0    29    16    16 / 15    -3.77         2.55
+ff        13    1.0    29    12    12 / 19    +1.19         2.64
+ss_cold   9     1.5    3     20    20 / 11    -1.10         2.45
+ss_cold   11    1.0    4     30    30 / 1     -2.03         1.99
+ss_cold   13    1.0    4     24    24 / 7     +2.74         2.20
+ff_hot    9     1.0    27    6     6 / 25     -1.37         3.48
+ff_hot    11    1.0    28    2     2 / 29     +3.44         4.10
+ff_hot    13    0.5    29    20    20 / 11    +3.58         2.49
+========  ====  =====  ====  ====  =========  ============  =====
+
+The LSB stays under 4 % of the amplitude except at ff_hot with Q 11, where
+it is 4.10 %, because the range steps only at an end code outside the band.
+Two seven-bit trims on TAIL itself were tried before the range and moved
+am_fm at the corners that meet it (Design Failures, section 13).
 
 6. Loop
 =======
@@ -651,8 +672,10 @@ The open parts are the logic's flow through the stock OpenROAD flow, the
 drawn bank with its own analog configuration and the band edges re-measured
 on its extraction, the start-up row that is judged on it, the layout fault
 and the second circuit fault, the complete noise estimate, the plain
-decks and the measured null with its loop-gain calibration. The trim range for a coil of Q 9 to 13 (section 5.1) is open as
-well. The rows missed in the sign-off run of section 4 are listed there with
+decks and the measured null with its loop-gain calibration. The design
+review of the trim range (Design Review, section 5) left its LSB at ff_hot,
+the unranged centre search and the transient of a range step in lock open.
+The rows missed in the sign-off run of section 4 are listed there with
 their best figures and reasons, and so is the cost of the oscillator, model
 and loop benches, which is over the architecture's CPU budget (section 9).
 

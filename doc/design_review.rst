@@ -514,8 +514,10 @@ gives each case, the fix or the reason for none, and the run that covers it.
        13, 1.5 x 0 to 12, 0 to 0.5 x 24, 0.5 x 31 to 4).
      - cocotb case range_step_in_lock (ss_cold falling, ff_hot rising
        2 % a lock window, lock held); tuning.track_step in the oscillator
-       bench's tracked trim. The step's frequency kick on transistors is
-       not measured (pending row range_step_transient).
+       bench's tracked trim; the step on transistors with VCTRL held moved
+       the phase by 3.7 ps at ss_cold and 2.9 ps at ff_hot (make
+       trim_study, datasheet section 5.1). The closed loop through a range
+       step is not run on transistors.
    * - TR-2
      - The range steps only at an end code out of band, so at ff_hot one
        LSB stays 4.1 % of the amplitude at Q 11, and a coil of about Q 12

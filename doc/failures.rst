@@ -1260,3 +1260,23 @@ Range units narrower than the reference's
    24 to 55 and 36 to 82.5 units cover the 21.6 to 66.5 units that a coil
    of Q 9 to 13 needs.
 
+Range step in lock through the cascode bias
+   The first switched halves were turned on and off at their cascode gates,
+   which a transmission gate tied to VPC or a pfet pulled to VDD. Switching
+   the trim of the Q 11 lock band from code 31 of the middle range to code
+   13 of the high one with VCTRL held, as the tracking in lock does, tied
+   the high half's gates, at VDD, to VPC. The charge lifted VPC, which its
+   1/8-unit diode restores slowly, so every cascode of pll_bias went off,
+   the tail fell from 2.19 to 0.58 mA and the amplitude to 0.075 V at
+   ss_cold, and 40 ns later the tail was still at 1.9 mA (``TRIM_STUDY_PART=
+   step signoff sim benches/trim_study.toml trim`` at ss_cold, working tree
+   of commit f2a2cae). Output pairs steered by nfets lost the current
+   instead, because the core's mirror diode sits near 1 V at ss_cold and
+   an nfet with its gate at 1.71 V barely conducted, so the tail at code 31
+   read 1.27 mA. Each half now keeps its mirror and cascode on and is
+   steered by a pfet to its output or by an nfet to VSS. The same step then
+   dips the tail to 1.50 mA for about 2 ns and moves the phase by 3.7 ps at
+   ss_cold, and 2.9 ps for code 0 to code 24 of the low range at ff_hot,
+   with the tail back at 2.19 and 2.53 mA before the step (same command on
+   the steered schematic).
+

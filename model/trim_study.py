@@ -9,6 +9,11 @@ one code beside the lock code for the amplitude per LSB. The coil's loss is set
 by PLL_COIL_Q (vco_bench.coil_line). Prints, for each Q, the range (-1, 0, +1
 for 0.5, 1.0, 1.5 of the tail and pump references), the code, its margin to each
 end, the amplitude against its target and one LSB in % of the amplitude.
+
+At ss_cold and ff_hot it then switches the trim of the Q 11 lock band from
+the end code of the middle range to the code that the range step in lock
+moves to, and prints the excess phase of the step (TRIM_STUDY_PART=step
+runs this part alone).
 """
 
 import os
@@ -16,9 +21,20 @@ import resource
 import sys
 from pathlib import Path
 
-from model import ngspice, tuning, vco_bench
+import numpy as np
+
+from model import measure, ngspice, tuning, vco_bench
 
 COILS = (9, 11, 13)
+
+# The range step in lock at the Q 11 lock band: from the end code of the
+# middle range to the remapped code, with VCTRL held at VCEN
+STEP_AT_S   = 20e-9
+STEP_STOP_S = 60e-9
+STEP_STEPS  = 50
+SETTLED_S   = 25e-9     # after the step, where the final frequency is fitted
+# lock band at Q 11 and the TRIM words before and after each step (tuning.RANGE_REMAP)
+STEP_WORDS  = {"ss_cold": (4, [(31, 0x40 | 13)]), "ff_hot": (28, [(0, 0x20 | 24)])}
 
 
 def one_coil(corner, folder, q):
@@ -43,13 +59,57 @@ def one_coil(corner, folder, q):
             "lsb_pct": 100.0 * unit / amplitude}
 
 
+def switched_trim(text, vdd, before, after, at_s, edge_s=100e-12):
+    """The deck with its held trim and range sources switched from one TRIM word to another at at_s."""
+    held = ngspice.trim_sources(vdd, before).splitlines()
+    final = ngspice.trim_sources(vdd, after).splitlines()
+    for old, new in zip(held, final):
+        name, node, ground, start = old.split()
+        end = new.split()[3]
+        if old not in text:
+            raise vco_bench.BenchError(f"deck holds no line {old!r}")
+        pwl = f"PWL(0 {start} {at_s:.4e} {start} {at_s + edge_s:.4e} {end})"
+        text = text.replace(old, f"{name} {node} {ground} {pwl}")
+    return text
+
+
+def range_step(corner, folder, band, vcen, before, after):
+    """Excess phase of a range step in lock, s: the edges after the step against the edges before,
+    each fitted to a line, at the step. A whole step in frequency is what the loop corrects anyway."""
+    text = vco_bench.deck(corner, band, [(0.0, vcen)], [(0.0, 0.0)], STEP_STOP_S, STEP_STEPS, before)
+    text = switched_trim(text, corner.vdd, before, after, STEP_AT_S)
+    run = Path(folder) / f"step_{before:02x}_{after:02x}"
+    vco_bench._spice(run, text)
+    table = vco_bench._table(run, STEP_STOP_S)
+    edges = measure.crossings(table["time"], table["outp"] - table["outn"], 0.0, "rise")
+    index = np.arange(edges.size)
+    early = (edges > vco_bench.START) & (edges < STEP_AT_S - 1e-9)
+    late = edges > STEP_AT_S + SETTLED_S
+    if early.sum() < 20 or late.sum() < 20:
+        raise vco_bench.BenchError(f"{run}: too few edges around the step")
+    slope_early, offset_early = np.polyfit(index[early], edges[early], 1)
+    slope_late, offset_late = np.polyfit(index[late], edges[late], 1)
+    at = np.searchsorted(edges, STEP_AT_S)
+    kick = (offset_late + slope_late * at) - (offset_early + slope_early * at)
+    return {"kick_ps": 1e12 * kick, "frequency_step_pct": 100.0 * (slope_early / slope_late - 1.0)}
+
+
 def main():
     corner = ngspice.corner()
     try:
-        for q in COILS:
-            figures = one_coil(corner, Path(corner.folder) / f"q{q}", q)
-            for name, value in figures.items():
-                print(f"q{q}_{name} = {value:.6g}", flush=True)
+        if os.environ.get("TRIM_STUDY_PART") != "step":
+            for q in COILS:
+                figures = one_coil(corner, Path(corner.folder) / f"q{q}", q)
+                for name, value in figures.items():
+                    print(f"q{q}_{name} = {value:.6g}", flush=True)
+        os.environ.pop(vco_bench.COIL_Q_ENV, None)
+        if corner.name in STEP_WORDS:
+            band, words = STEP_WORDS[corner.name]
+            vcen = vco_bench.operating_point(corner, Path(corner.folder) / "step")["vcen_op"]
+            for before, after in words:
+                figures = range_step(corner, Path(corner.folder) / "step", band, vcen, before, after)
+                for name, value in figures.items():
+                    print(f"step_{before:02x}_{after:02x}_{name} = {value:.6g}", flush=True)
     finally:
         os.environ.pop(vco_bench.COIL_Q_ENV, None)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -392,10 +392,12 @@ def top_operating_point(corner, folder, band=CENTRE_BAND, trim=ngspice.MID_TRIM)
     """
     from model import loop_bench
 
-    # IB_CP and IB_VCO come out of a fixed cascode and two range cascodes (L, H), the others out of one
+    # IB_CP and IB_VCO come out of a fixed cascode and the output switches of two range halves (L, H)
     def cascodes(name):
-        parts = [name] + ([f"{name}l", f"{name}h"] if name in ("cp", "vco") else [])
-        return " + ".join(f"abs(@m.xtop.xbias.xmk_{part}.msky130_fd_pr__pfet_01v8[id])" for part in parts)
+        terms = [f"abs(@m.xtop.xbias.xmk_{name}.msky130_fd_pr__pfet_01v8[id])"]
+        if name in ("cp", "vco"):
+            terms += [f"abs(@m.xtop.xbias.xms{name[0]}{half}1.msky130_fd_pr__pfet_01v8[id])" for half in "lh"]
+        return " + ".join(terms)
     lets = "\n".join(f"let top_ib_{name} = {cascodes(name)}" for name in BIAS_OUTPUTS)
     names = " ".join(f"top_ib_{name}" for name in BIAS_OUTPUTS)
     body = loop_bench.top_instance(corner.vdd, band, "ref", trim, preset=True) + f"""

@@ -208,11 +208,11 @@ C {lab_pin.sym} 820 2930 0 1 {name=r3 lab=VDD}
 C {lab_pin.sym} 820 2960 0 1 {name=r4 lab=VDD}
 T {5 x 10 uA, half of IB_VCO, on unless RLO} 840 3005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2960 0 0 {name=MK_VCOL L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2990 0 1 {name=r5 lab=IB_VCO}
-C {lab_pin.sym} 1180 2960 0 0 {name=r6 lab=GL}
+C {lab_pin.sym} 1220 2990 0 1 {name=r5 lab=D_VCOL}
+C {lab_pin.sym} 1180 2960 0 0 {name=r6 lab=VPC}
 C {lab_pin.sym} 1220 2930 0 1 {name=r7 lab=C_VCOL}
 C {lab_pin.sym} 1220 2960 0 1 {name=r8 lab=VDD}
-T {cascode, gate GL} 1240 3005 0 0 0.2 0.2 {}
+T {cascode, always on} 1240 3005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2960 0 0 {name=MO_VCOH L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2990 0 1 {name=r9 lab=C_VCOH}
 C {lab_pin.sym} 1580 2960 0 0 {name=r10 lab=VP}
@@ -220,11 +220,11 @@ C {lab_pin.sym} 1620 2930 0 1 {name=r11 lab=VDD}
 C {lab_pin.sym} 1620 2960 0 1 {name=r12 lab=VDD}
 T {5 x 10 uA, half of IB_VCO, on if RHI} 1640 3005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 2960 0 0 {name=MK_VCOH L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2990 0 1 {name=r13 lab=IB_VCO}
-C {lab_pin.sym} 1980 2960 0 0 {name=r14 lab=GH}
+C {lab_pin.sym} 2020 2990 0 1 {name=r13 lab=D_VCOH}
+C {lab_pin.sym} 1980 2960 0 0 {name=r14 lab=VPC}
 C {lab_pin.sym} 2020 2930 0 1 {name=r15 lab=C_VCOH}
 C {lab_pin.sym} 2020 2960 0 1 {name=r16 lab=VDD}
-T {cascode, gate GH} 2040 3005 0 0 0.2 0.2 {}
+T {cascode, always on} 2040 3005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3240 0 0 {name=MO_CPL L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3270 0 1 {name=r17 lab=C_CPL}
 C {lab_pin.sym} -20 3240 0 0 {name=r18 lab=VP}
@@ -232,11 +232,11 @@ C {lab_pin.sym} 20 3210 0 1 {name=r19 lab=VDD}
 C {lab_pin.sym} 20 3240 0 1 {name=r20 lab=VDD}
 T {10 uA, half of IB_CP, on unless RLO} 40 3285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 3240 0 0 {name=MK_CPL L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3270 0 1 {name=r21 lab=IB_CP}
-C {lab_pin.sym} 380 3240 0 0 {name=r22 lab=GL}
+C {lab_pin.sym} 420 3270 0 1 {name=r21 lab=D_CPL}
+C {lab_pin.sym} 380 3240 0 0 {name=r22 lab=VPC}
 C {lab_pin.sym} 420 3210 0 1 {name=r23 lab=C_CPL}
 C {lab_pin.sym} 420 3240 0 1 {name=r24 lab=VDD}
-T {cascode, gate GL} 440 3285 0 0 0.2 0.2 {}
+T {cascode, always on} 440 3285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 3240 0 0 {name=MO_CPH L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 3270 0 1 {name=r25 lab=C_CPH}
 C {lab_pin.sym} 780 3240 0 0 {name=r26 lab=VP}
@@ -244,12 +244,12 @@ C {lab_pin.sym} 820 3210 0 1 {name=r27 lab=VDD}
 C {lab_pin.sym} 820 3240 0 1 {name=r28 lab=VDD}
 T {10 uA, half of IB_CP, on if RHI} 840 3285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 3240 0 0 {name=MK_CPH L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 3270 0 1 {name=r29 lab=IB_CP}
-C {lab_pin.sym} 1180 3240 0 0 {name=r30 lab=GH}
+C {lab_pin.sym} 1220 3270 0 1 {name=r29 lab=D_CPH}
+C {lab_pin.sym} 1180 3240 0 0 {name=r30 lab=VPC}
 C {lab_pin.sym} 1220 3210 0 1 {name=r31 lab=C_CPH}
 C {lab_pin.sym} 1220 3240 0 1 {name=r32 lab=VDD}
-T {cascode, gate GH} 1240 3285 0 0 0.2 0.2 {}
-T {Range switches: each cascode gate passed VPC or pulled to VDD, static in lock} -40 3400 0 0 0.4 0.4 {}
+T {cascode, always on} 1240 3285 0 0 0.2 0.2 {}
+T {Range switches steer each half to its output or to VSS, so VPC and the mirrors never switch} -40 3400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3520 0 0 {name=MRI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3550 0 1 {name=r33 lab=RLOB}
 C {lab_pin.sym} -20 3520 0 0 {name=r34 lab=RLO}
@@ -274,39 +274,51 @@ C {lab_pin.sym} 1180 3520 0 0 {name=r46 lab=RHI}
 C {lab_pin.sym} 1220 3550 0 1 {name=r47 lab=VSS}
 C {lab_pin.sym} 1220 3520 0 1 {name=r48 lab=VSS}
 T {RHI inverter} 1240 3565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3520 0 0 {name=MGL1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 3490 0 1 {name=r49 lab=GL}
-C {lab_pin.sym} 1580 3520 0 0 {name=r50 lab=RLOB}
-C {lab_pin.sym} 1620 3550 0 1 {name=r51 lab=VPC}
-C {lab_pin.sym} 1620 3520 0 1 {name=r52 lab=VSS}
-T {pass VPC unless RLO} 1640 3565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3520 0 0 {name=MGL2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3550 0 1 {name=r53 lab=GL}
-C {lab_pin.sym} 1980 3520 0 0 {name=r54 lab=RLO}
-C {lab_pin.sym} 2020 3490 0 1 {name=r55 lab=VPC}
-C {lab_pin.sym} 2020 3520 0 1 {name=r56 lab=VDD}
-T {pass VPC unless RLO} 2040 3565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 3520 0 0 {name=MGL3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 3550 0 1 {name=r57 lab=GL}
-C {lab_pin.sym} 2380 3520 0 0 {name=r58 lab=RLOB}
-C {lab_pin.sym} 2420 3490 0 1 {name=r59 lab=VDD}
-C {lab_pin.sym} 2420 3520 0 1 {name=r60 lab=VDD}
-T {RLO: cascodes off} 2440 3565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3800 0 0 {name=MGH1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3770 0 1 {name=r61 lab=GH}
-C {lab_pin.sym} -20 3800 0 0 {name=r62 lab=RHI}
-C {lab_pin.sym} 20 3830 0 1 {name=r63 lab=VPC}
-C {lab_pin.sym} 20 3800 0 1 {name=r64 lab=VSS}
-T {pass VPC if RHI} 40 3845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3800 0 0 {name=MGH2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3830 0 1 {name=r65 lab=GH}
-C {lab_pin.sym} 380 3800 0 0 {name=r66 lab=RHIB}
-C {lab_pin.sym} 420 3770 0 1 {name=r67 lab=VPC}
-C {lab_pin.sym} 420 3800 0 1 {name=r68 lab=VDD}
-T {pass VPC if RHI} 440 3845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 3800 0 0 {name=MGH3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3830 0 1 {name=r69 lab=GH}
-C {lab_pin.sym} 780 3800 0 0 {name=r70 lab=RHI}
-C {lab_pin.sym} 820 3770 0 1 {name=r71 lab=VDD}
-C {lab_pin.sym} 820 3800 0 1 {name=r72 lab=VDD}
-T {no RHI: cascodes off} 840 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MSVL1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3830 0 1 {name=r201 lab=IB_VCO}
+C {lab_pin.sym} -20 3800 0 0 {name=r202 lab=RLO}
+C {lab_pin.sym} 20 3770 0 1 {name=r203 lab=D_VCOL}
+C {lab_pin.sym} 20 3800 0 1 {name=r204 lab=VDD}
+T {pfet to IB_VCO unless RLO, the diode sits near 1 V} 40 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3800 0 0 {name=MSVL2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3770 0 1 {name=r205 lab=VSS}
+C {lab_pin.sym} 380 3800 0 0 {name=r206 lab=RLO}
+C {lab_pin.sym} 420 3830 0 1 {name=r207 lab=D_VCOL}
+C {lab_pin.sym} 420 3800 0 1 {name=r208 lab=VSS}
+T {to VSS with RLO} 440 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3800 0 0 {name=MSVH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3830 0 1 {name=r209 lab=IB_VCO}
+C {lab_pin.sym} 780 3800 0 0 {name=r210 lab=RHIB}
+C {lab_pin.sym} 820 3770 0 1 {name=r211 lab=D_VCOH}
+C {lab_pin.sym} 820 3800 0 1 {name=r212 lab=VDD}
+T {pfet to IB_VCO with RHI} 840 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3800 0 0 {name=MSVH2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3770 0 1 {name=r213 lab=VSS}
+C {lab_pin.sym} 1180 3800 0 0 {name=r214 lab=RHIB}
+C {lab_pin.sym} 1220 3830 0 1 {name=r215 lab=D_VCOH}
+C {lab_pin.sym} 1220 3800 0 1 {name=r216 lab=VSS}
+T {to VSS unless RHI} 1240 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3800 0 0 {name=MSCL1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3830 0 1 {name=r217 lab=IB_CP}
+C {lab_pin.sym} 1580 3800 0 0 {name=r218 lab=RLO}
+C {lab_pin.sym} 1620 3770 0 1 {name=r219 lab=D_CPL}
+C {lab_pin.sym} 1620 3800 0 1 {name=r220 lab=VDD}
+T {pfet to IB_CP unless RLO} 1640 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3800 0 0 {name=MSCL2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3770 0 1 {name=r221 lab=VSS}
+C {lab_pin.sym} 1980 3800 0 0 {name=r222 lab=RLO}
+C {lab_pin.sym} 2020 3830 0 1 {name=r223 lab=D_CPL}
+C {lab_pin.sym} 2020 3800 0 1 {name=r224 lab=VSS}
+T {to VSS with RLO} 2040 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 3800 0 0 {name=MSCH1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 3830 0 1 {name=r225 lab=IB_CP}
+C {lab_pin.sym} 2380 3800 0 0 {name=r226 lab=RHIB}
+C {lab_pin.sym} 2420 3770 0 1 {name=r227 lab=D_CPH}
+C {lab_pin.sym} 2420 3800 0 1 {name=r228 lab=VDD}
+T {pfet to IB_CP with RHI} 2440 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 3800 0 0 {name=MSCH2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 3770 0 1 {name=r229 lab=VSS}
+C {lab_pin.sym} 2780 3800 0 0 {name=r230 lab=RHIB}
+C {lab_pin.sym} 2820 3830 0 1 {name=r231 lab=D_CPH}
+C {lab_pin.sym} 2820 3800 0 1 {name=r232 lab=VSS}
+T {to VSS unless RHI} 2840 3845 0 0 0.2 0.2 {}

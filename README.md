@@ -17,11 +17,12 @@ REF 125 MHz --+--> PFD --UP/DN--> CP --VCTRL--+--> VCO core + bank/varactor --+-
               |     +-- DIV16 (TSPC) <------------------------------------|-----+                             |
               |                                                           v                                   v
               +---------------> LOGIC (62.5 MHz): sequencer, band search, lock detect, registers <-----------+
-                                => BAND[4:0], PRESET, DIV_RSTB, EN          BIAS feeds every analog block
+                                => BAND[4:0], TRIM[4:0], RLO/RHI, PRESET, DIV_RSTB, EN   BIAS feeds every analog block
 ```
 
 The control logic pll_ctrl (`rtl/`, SystemVerilog) trims the tail and pump,
-searches the band, releases the loop and watches lock. It is checked by a
+with a range of their bias currents for a coil of Q 9 to 13, searches the
+band, releases the loop and watches lock. It is checked by a
 cocotb bench that closes the loop around a sampled model of the analog side,
 whose parameters per corner come from the sign-off run's oscillator, window
 and model benches. The transistor benches hold the logic's outputs as the DC levels
