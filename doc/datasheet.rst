@@ -192,16 +192,17 @@ missed is on the pending list (section 10) with its reason.
 
 The currents of the bias outputs at the five corners, in uA, are listed
 below, as the oscillator bench read them through ammeters in its own deck
-(CI runs of commits 76f34b3, 3f39100 and 19a1173, which read the same). They follow the res_high_po corner and the
-temperature, and the trim takes that spread out of the tank amplitude.
-The same outputs in an operating point of pll_top differ by at most
-0.059 % of current, 0.0163 mV of VCEN and 0 mV of VB at any corner.
+(CI run of commit 3a40f4b, at the middle range). They follow the
+res_high_po corner and the temperature, and the trim takes that spread out
+of the tank amplitude. The same outputs in an operating point of pll_top
+differ by at most 0.058 % of current, 0.0141 mV of VCEN and 0 mV of VB at
+any corner.
 
 ======= ======== ======== ======== ======== ========
 Output  tt       ss       ff       ss_cold  ff_hot  
 ======= ======== ======== ======== ======== ========
-IB_CP   19.90    20.84    20.14    12.90    32.08   
-IB_VCO  99.50    104.19   100.68   64.49    160.40  
+IB_CP   19.90    20.84    20.13    12.90    32.08   
+IB_VCO  99.48    104.16   100.66   64.47    160.25  
 IB_DIV  49.75    52.10    50.35    32.25    80.22   
 IB_BUF  49.75    52.10    50.35    32.25    80.22   
 IB_WIN  19.90    20.84    20.14    12.90    32.08   
@@ -254,7 +255,7 @@ amplitude, and the divider range from div2 and div16 alone, driven at the
 lower of the amplitudes at lock and at the top of the bank.
 
 The plots of this datasheet are written by ``doc/plots/make_plots.py`` from
-the run folders of the CI run of commit 19a1173. The tuning curves around
+the run folders of the CI run of commit 3a40f4b. The tuning curves around
 the lock band at tt and the frequency change for a tail step are shown
 below.
 
@@ -633,35 +634,40 @@ every failing case counts in row logic_bench.
 9. Simulation cost
 ==================
 
-The CPU time of each command bench in the CI run of commit 19a1173, in which
+The CPU time of each command bench in the CI run of commit 3a40f4b, in which
 signoff ran the benches and corners eight at a time on the 8 cores of this
 machine, is given below in CPU-seconds. Every ngspice run of a command bench
 holds one of eight core tokens, so the benches together never run more decks
-than cores (Design Failures, section 13). The whole CI run took 35.8
-minutes, 2120 s of them in the spec checks of ``signoff run``, against 56.0
-minutes and 3323 s in the CI run of commit 3f39100, whose loop bench ran its
-settling run at a 6.25 ps step and its ten-cycle runs one at a time. signoff
-started the oscillator and model benches first and the loop benches 14 to 16
-minutes in, and the last loop benches (ss_cold, ff_hot) ended 35.4 minutes in.
+than cores. Within one sign-off run each deck is simulated once: the first
+bench to reach it runs it and any other copies its output files, holding no
+token while it waits, so a bench's figure counts only the decks it ran
+itself. The oscillator, model and loop benches of one corner share the
+window run, the band choice and the trim searches, and the oscillator and
+model columns differ between corners by which bench reached them first
+(271 runs were copied). The whole CI run took 35.4 minutes, 2083 s of them
+in the spec checks of ``signoff run``. The oscillator benches ended 12 to 16
+minutes in, the model benches 16 to 30 and the loop benches 24 to 35, with
+each model bench taking 13 to 21 minutes and each loop bench 10 to 15.
 
 ============== ======= ======= ======= ======= =======
 Bench          tt      ss      ff      ss_cold ff_hot
 ============== ======= ======= ======= ======= =======
-vco            755     899     905     945     842
-model          807     820     906     873     867
-loop           1292    1299    1379    1341    1382
-drift                  96              95
-window         41      34      35      34      30
-logic          75
-logic_windows  15
+vco            500     697     598     1184    1064
+model          1014    991     1128    528     553
+loop           1062    1048    1093    1156    1078
+drift                  115             106
+window         49      45      49      48      47
+logic          123
+logic_windows  22
 ============== ======= ======= ======= ======= =======
 
-The ngspice runs of that CI run took 261 CPU-minutes in all, against the
-architecture's budget of about 150 for the whole sign-off (pending row
-loop_bench_cost). The longest single run is the loop bench's settling run,
-308 to 338 CPU-seconds a corner, under the architecture's 10 minutes. The
-duty row runs its 16 mismatch samples at each of the five corners, about 9
-CPU-seconds a sample run alone (section 7).
+The ngspice runs of that CI run took 235 CPU-minutes in all, against 261 in
+the CI run of commit 19a1173 before runs were shared and the architecture's
+budget of about 150 for the whole sign-off (pending row loop_bench_cost).
+The longest single run is the loop bench's settling run, 484 CPU-seconds at
+ss_cold, under the architecture's 10 minutes. The duty row runs its 16
+mismatch samples at each of the five corners, about 9 CPU-seconds a sample
+run alone (section 7).
 
 10. Open items
 ==============

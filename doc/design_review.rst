@@ -121,9 +121,11 @@ The findings and their coverage are listed below.
        oscillator, model and loop benches cost about 385 CPU-minutes
        together. With the settling run at trtol 1 and a 25 ps step, the
        ten-cycle runs at once and KLU, the CI run of commit 19a1173 took
-       35.8 minutes and its ngspice runs 261 CPU-minutes, still over the
-       budget of about 150 (pending rows vco_bench_cost and
-       loop_bench_cost).
+       35.8 minutes and its ngspice runs 261 CPU-minutes. With each deck
+       simulated once in a sign-off run and copied to every bench that
+       runs it, the CI run of commit 3a40f4b took 35.4 minutes and its
+       ngspice runs 235 CPU-minutes, still over the budget of about 150
+       (pending rows vco_bench_cost and loop_bench_cost).
    * - DR-9
      - Counting VCO edges between reference edges reads 31 or 33 for many
        alignments after a 100 ps step, although the loop works.
@@ -408,8 +410,8 @@ figures are those of the CI run named in datasheet section 4.
        50 to 25 ps lock_time and the static phase error moved by at most
        0.07 us and 0.15 ps at ss_cold and ff, and from 25 to 12.5 ps at
        ss_cold by 0.12 us and 0.22 ps.
-     - Own row lock_time at five corners, 1.557 to 2.594 us in the CI run
-       of commit 19a1173; the step study is in Design Failures, section
+     - Own row lock_time at five corners, 1.556 to 2.601 us in the CI run
+       of commit 3a40f4b; the step study is in Design Failures, section
        13, and was run at ss_cold and ff only.
    * - RV-4
      - The logic's model used an amplitude law with no offset and fixed
