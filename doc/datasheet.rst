@@ -335,7 +335,7 @@ tail within one unit. At Q 11 no corner steps, so every figure of section 4
 is at the middle range.
 
 The lock band's trim for a coil of Q 9, 11 and 13 at the five corners is
-listed below (``make trim_study`` at commit f2a2cae, schematic). Each coil
+listed below (``make trim_study`` at commit 3a40f4b, schematic). Each coil
 runs the oscillator bench's steps in order with the coil's loss scaled by
 11/Q, the amplitude is read at the found code with VCTRL at VCEN and div16
 in reset, and the LSB is the step to the next code. Every case trims inside
@@ -345,22 +345,29 @@ Q 11 at ss_cold and ff_hot, which keep 1 and 2.
 ========  ====  =====  ====  ====  =========  ============  =====
 Corner    Q     Range  Band  Code  Margins    Amplitude %   LSB %
 ========  ====  =====  ====  ====  =========  ============  =====
-tt        9     1.0    14    24    24 / 7     +2.30         2.25
-tt        11    1.0    15    16    16 / 15    +2.41         2.66
-tt        13    1.0    15    10    10 / 21    +1.85         3.08
-ss        9     1.0    3     18    18 / 13    +2.66         2.64
-ss        11    1.0    3     10    10 / 21    +2.51         3.19
-ss        13    1.0    4     6     6 / 25     +4.69         3.55
-ff        9     1.0    28    24    24 / 7     -4.03         2.15
-ff        11    1.0    29    16    16 / 15    -3.77         2.55
-ff        13    1.0    29    12    12 / 19    +1.19         2.64
-ss_cold   9     1.5    3     20    20 / 11    -1.10         2.45
-ss_cold   11    1.0    4     30    30 / 1     -2.03         1.99
-ss_cold   13    1.0    4     24    24 / 7     +2.74         2.20
-ff_hot    9     1.0    27    6     6 / 25     -1.37         3.48
-ff_hot    11    1.0    28    2     2 / 29     +3.44         4.10
-ff_hot    13    0.5    29    20    20 / 11    +3.58         2.49
+tt        9     1.0    14    24    24 / 7     +2.29         2.25
+tt        11    1.0    15    16    16 / 15    +2.40         2.66
+tt        13    1.0    15    10    10 / 21    +1.84         3.08
+ss        9     1.0    3     18    18 / 13    +2.63         2.63
+ss        11    1.0    3     10    10 / 21    +2.48         3.20
+ss        13    1.0    4     6     6 / 25     +4.67         3.55
+ff        9     1.0    28    24    24 / 7     -4.04         2.15
+ff        11    1.0    29    16    16 / 15    -3.78         2.56
+ff        13    1.0    29    12    12 / 19    +1.19         2.80
+ss_cold   9     1.5    3     20    20 / 11    -1.15         2.44
+ss_cold   11    1.0    4     30    30 / 1     -2.08         1.99
+ss_cold   13    1.0    4     24    24 / 7     +2.69         2.20
+ff_hot    9     1.0    27    6     6 / 25     -1.40         3.59
+ff_hot    11    1.0    28    2     2 / 29     +3.42         4.10
+ff_hot    13    0.5    29    20    20 / 11    +3.64         2.49
 ========  ====  =====  ====  ====  =========  ============  =====
+
+The same study switches the trim of the Q 11 lock band as the tracking in
+lock does at an end code, with VCTRL held at VCEN. From code 31 of the
+middle range to code 13 of the high one at ss_cold the tail dips for about
+2 ns and the phase moves by 3.7 ps, and from code 0 to code 24 of the low
+range at ff_hot by 2.9 ps, against the 20 and 100 ps steps that the loop
+corrects in its ten-cycle runs.
 
 The LSB stays under 4 % of the amplitude except at ff_hot with Q 11, where
 it is 4.10 %, because the range steps only at an end code outside the band.
@@ -561,10 +568,9 @@ The calibration sequence is listed below with the number of times each step
 runs in the longest calibration. Without a range step it takes 2450 clk
 cycles (39.2 us) from enable to calibration done, and one range step adds five trim reads (135
 cycles, 2.2 us). The cocotb cases at the five corner tables took 35.8 to
-39.2 us (``signoff sim signoff/pll.toml logic`` at commit 99ef865), and
-the cases of a coil of Q 9 at ss_cold and Q 13 at ff_hot, which step the
-range, 40.9 and 39.6 us (``python3 tb/cocotb/run.py --case
-trim_range_for_coil``, on the tables of section 8).
+38.8 us, and the cases of a coil of Q 9 at ss_cold and Q 13 at ff_hot,
+which step the range, 40.9 and 39.6 us (``signoff sim signoff/pll.toml
+logic`` at commit ead510c).
 
 ============================================= ========== ======= ===========
 Step                                          clk cycles us      Worst count
@@ -626,8 +632,9 @@ band table, scaled to the band choice's 200-step reading of the lock band,
 and the model runs the band search as pll_band_search does. The cases at the
 five corners check that the logic's band is the table's lock band and that
 its trim lies within one code of the oscillator bench's. With the tables of
-the CI run of commit 76f34b3 both equal the benches' at all five corners
-(``signoff sim signoff/pll.toml logic`` at commit 3d8958f, model).
+the CI run of commit 3a40f4b both equal the benches' at all five corners
+(``signoff sim signoff/pll.toml logic logic_windows`` at commit ead510c,
+model).
 Its cases are listed in ``tb/cocotb/test_pll_ctrl.py``, and
 every failing case counts in row logic_bench.
 

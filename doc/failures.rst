@@ -1277,6 +1277,6 @@ Range step in lock through the cascode bias
    steered by a pfet to its output or by an nfet to VSS. The same step then
    dips the tail to 1.50 mA for about 2 ns and moves the phase by 3.7 ps at
    ss_cold, and 2.9 ps for code 0 to code 24 of the low range at ff_hot,
-   with the tail back at 2.19 and 2.53 mA before the step (same command on
-   the steered schematic).
+   with the tail at 2.19 and 2.53 mA before the step (``make trim_study``
+   at commit 3a40f4b).
 
