@@ -113,9 +113,12 @@ Two commands do all the set-up on a fresh machine (Python packages from
 | `make rtl` | synthesis of pll_ctrl with Yosys, with its checks |
 | `make test` | the measurement, model and netlist tests (pytest) |
 
-`make signoff` runs the whole sign-off, as CI does in `.ci/run`, and
+`make signoff` runs the whole sign-off, as CI does in `.ci/run`,
 `make crossings` runs the block benches once at the corner crossings, outside
-CI (`benches/crossings.toml`, results in `doc/crossings.rst`). The
+CI (`benches/crossings.toml`, results in `doc/crossings.rst`), and
+`make trim_study` finds the lock band's trim for a coil of Q 9, 11 and 13 at
+the five corners, outside CI (`benches/trim_study.toml`, results in the
+datasheet, section 5.1). The
 schematics in `xschem/` are the sources, and `make netlist` turns them into
 SPICE with xschem.
 
