@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.tuning import RANGE_HI, RANGE_LO
+
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURES = re.compile(r"(?i)(^error|\berror:|measure.*failed|failed!|timestep too small|singular matrix|no such vector|"
                       r"could not find a valid modelname|unknown subckt|doAnalyses: )")
@@ -28,10 +30,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-RANGE_LO = 0x20   # bit 5 of the TRIM register: RLO, half of IB_VCO and IB_CP
-RANGE_HI = 0x40   # bit 6: RHI, 1.5 of them
-
-
 def trim_sources(vdd, code=MID_TRIM):
     """Held trim bits T0 to T4 and the range bits RLO and RHI, as the logic holds them.
 
@@ -40,16 +38,6 @@ def trim_sources(vdd, code=MID_TRIM):
     lines = [f"VT{bit} T{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in range(5)]
     lines += [f"VRLO RLO 0 {vdd if code & RANGE_LO else 0.0}", f"VRHI RHI 0 {vdd if code & RANGE_HI else 0.0}"]
     return "\n".join(lines)
-
-
-def trim_code(word):
-    """The five trim bits of a TRIM word."""
-    return int(word) & 0x1F
-
-
-def trim_range(word):
-    """-1, 0 or +1: the range of a TRIM word (0.5, 1.0 or 1.5 of the tail and pump references)."""
-    return 1 if int(word) & RANGE_HI else -1 if int(word) & RANGE_LO else 0
 
 
 @dataclass

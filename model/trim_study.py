@@ -3,17 +3,16 @@
 # ----------------------------------------------------------------------------
 """The lock band's trim as the logic finds it, for a coil of Q 9, 11 and 13.
 
-Each coil runs the oscillator bench's own steps in order: operating point,
-centre-band search, window, band choice and the ranged lock-band search, then
-one code beside the lock code for the amplitude per LSB. The coil's loss is set
+Each coil runs the benches' own trim steps (loop_bench.trim_code: operating
+point, centre-band search beside the window run, band choice and the ranged
+lock-band search), then one code beside the lock code for the amplitude per LSB. The coil's loss is set
 by PLL_COIL_Q (vco_bench.coil_line). Prints, for each Q, the range (-1, 0, +1
 for 0.5, 1.0, 1.5 of the tail and pump references), the code, its margin to each
 end, the amplitude against its target and one LSB in % of the amplitude.
 
 At ss_cold and ff_hot it then switches the trim of the Q 11 lock band from
 the end code of the middle range to the code that the range step in lock
-moves to, and prints the excess phase of the step (TRIM_STUDY_PART=step
-runs this part alone).
+moves to, and prints the excess phase of the step.
 """
 
 import os
@@ -33,30 +32,25 @@ STEP_AT_S   = 20e-9
 STEP_STOP_S = 60e-9
 STEP_STEPS  = 50
 SETTLED_S   = 25e-9     # after the step, where the final frequency is fitted
-# lock band at Q 11 and the TRIM words before and after each step (tuning.RANGE_REMAP)
-STEP_WORDS  = {"ss_cold": (4, [(31, 0x40 | 13)]), "ff_hot": (28, [(0, 0x20 | 24)])}
+# the end code of the middle range that tracking leaves by a range step, and its flags (amp_hi, amp_lo)
+STEP_FROM   = {"ss_cold": (31, (False, True)), "ff_hot": (0, (True, False))}
 
 
 def one_coil(corner, folder, q):
+    """The lock-band trim that loop_bench.trim_code finds with a coil of Q q, and its LSB."""
+    from model import loop_bench
+
     os.environ[vco_bench.COIL_Q_ENV] = str(q)
-    vcen_op = vco_bench.operating_point(corner, folder)["vcen_op"]
-    centre_code, _ = vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen_op)
-    window = vco_bench._window(corner, folder / "band", tuning.amplitude_target(corner.vdd), vcen_op)
-    vcen = window["vcen_v"]
-    guess = vco_bench.survey_band(corner, folder / "band", vcen, centre_code)
-    band = int(vco_bench.choose_band(corner, folder / "band", vcen, centre_code, guess)["band"])
-    word, readings = vco_bench.search_trim(corner, folder / "trim_lock", band, vcen, ranged=True)
-    code = ngspice.trim_code(word)
+    word, band, centre_code = loop_bench.trim_code(corner, folder)
+    code, lock_band = tuning.trim_code(word), int(band["band"])
     neighbour = word + 1 if code < vco_bench.CODES - 1 else word - 1
-    if neighbour not in readings:
-        readings[neighbour] = vco_bench.read_trim(corner, folder / "trim_lock", band, vcen, neighbour,
-                                                  divider_reset=True)
-    amplitude = readings[word]["amplitude_v"]
-    unit = abs(readings[neighbour]["amplitude_v"] - amplitude)
-    return {"lock_band": band, "centre_code": centre_code, "range": ngspice.trim_range(word), "code": code,
+    # the lock word's reading is the search's own run, copied from the sign-off run's store
+    amplitude, beside = (vco_bench.read_trim(corner, folder / "trim_lock", lock_band, band["vcen_v"], trial,
+                                             divider_reset=True)["amplitude_v"] for trial in (word, neighbour))
+    return {"lock_band": lock_band, "centre_code": centre_code, "range": tuning.trim_range(word), "code": code,
             "margin_low": code, "margin_high": vco_bench.CODES - 1 - code,
             "amplitude_error_pct": 100.0 * (amplitude / tuning.amplitude_target(corner.vdd) - 1.0),
-            "lsb_pct": 100.0 * unit / amplitude}
+            "lsb_pct": 100.0 * abs(beside - amplitude) / amplitude}
 
 
 def switched_trim(text, vdd, before, after, at_s, edge_s=100e-12):
@@ -97,19 +91,19 @@ def range_step(corner, folder, band, vcen, before, after):
 def main():
     corner = ngspice.corner()
     try:
-        if os.environ.get("TRIM_STUDY_PART") != "step":
-            for q in COILS:
-                figures = one_coil(corner, Path(corner.folder) / f"q{q}", q)
-                for name, value in figures.items():
-                    print(f"q{q}_{name} = {value:.6g}", flush=True)
+        found = {}
+        for q in COILS:
+            found[q] = one_coil(corner, Path(corner.folder) / f"q{q}", q)
+            for name, value in found[q].items():
+                print(f"q{q}_{name} = {value:.6g}", flush=True)
         os.environ.pop(vco_bench.COIL_Q_ENV, None)
-        if corner.name in STEP_WORDS:
-            band, words = STEP_WORDS[corner.name]
+        if corner.name in STEP_FROM:
+            before, flags = STEP_FROM[corner.name]
+            after = tuning.track_step(before, *flags)
             vcen = vco_bench.operating_point(corner, Path(corner.folder) / "step")["vcen_op"]
-            for before, after in words:
-                figures = range_step(corner, Path(corner.folder) / "step", band, vcen, before, after)
-                for name, value in figures.items():
-                    print(f"step_{before:02x}_{after:02x}_{name} = {value:.6g}", flush=True)
+            figures = range_step(corner, Path(corner.folder) / "step", found[11]["lock_band"], vcen, before, after)
+            for name, value in figures.items():
+                print(f"step_{before:02x}_{after:02x}_{name} = {value:.6g}", flush=True)
     finally:
         os.environ.pop(vco_bench.COIL_Q_ENV, None)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

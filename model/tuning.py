@@ -210,7 +210,18 @@ def trim_search(read, bits=TRIM_BITS):
     return code, trials
 
 
-RANGE_LO, RANGE_HI = 0x20, 0x40   # range bits of the TRIM word (pll_trim_search)
+# TRIM word: trim code in bits 4:0, RLO (half of IB_VCO and IB_CP) in bit 5, RHI (1.5 of them) in bit 6
+RANGE_LO, RANGE_HI = 0x20, 0x40
+
+
+def trim_code(word):
+    """The five trim bits of a TRIM word."""
+    return int(word) & 0x1F
+
+
+def trim_range(word):
+    """-1, 0 or +1: the range of a TRIM word (0.5, 1.0 or 1.5 of the tail and pump references)."""
+    return 1 if int(word) & RANGE_HI else -1 if int(word) & RANGE_LO else 0
 
 
 def ranged_trim_search(read, bits=TRIM_BITS):

@@ -807,12 +807,12 @@ def bench(corner, folder):
 
     # trim again at the lock band as the logic reads it, then tracked at the lock point with div16 running
     lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, vcen, ranged=True)
-    figures.update(trim_lock_code=ngspice.trim_code(lock_code), trim_range=ngspice.trim_range(lock_code))
+    figures.update(trim_lock_code=tuning.trim_code(lock_code), trim_range=tuning.trim_range(lock_code))
     pending_point = background.submit(track_trim, corner, folder / "trim_lock_point", lock_band, choice["vctrl_v"],
                                       lock_code)
 
     # one LSB beside it, for the amplitude per unit
-    neighbour = lock_code + 1 if ngspice.trim_code(lock_code) < CODES - 1 else lock_code - 1
+    neighbour = lock_code + 1 if tuning.trim_code(lock_code) < CODES - 1 else lock_code - 1
     if neighbour not in lock_readings:
         lock_readings[neighbour] = background.submit(read_trim, corner, folder / "trim_lock", lock_band, vcen,
                                                      neighbour, divider_reset=True)
@@ -840,10 +840,10 @@ def bench(corner, folder):
     background.shutdown()
     unit = abs(lock_readings[neighbour]["amplitude_v"] - lock_readings[lock_code]["amplitude_v"])
     figures.update(amp_per_unit_mv=1e3 * unit, amp_per_unit_pct=100.0 * unit / lock_readings[lock_code]["amplitude_v"])
-    figures.update(amp_code_a=ngspice.trim_code(lock_code), amp_a_v=lock_readings[lock_code]["amplitude_v"],
-                   amp_code_b=ngspice.trim_code(neighbour), amp_b_v=lock_readings[neighbour]["amplitude_v"],
-                   trim_lock_point_code=ngspice.trim_code(point_code), trim_lock_point_range=ngspice.trim_range(point_code),
-                   trim_margin_low=ngspice.trim_code(lock_code), trim_margin_high=CODES - 1 - ngspice.trim_code(lock_code))
+    figures.update(amp_code_a=tuning.trim_code(lock_code), amp_a_v=lock_readings[lock_code]["amplitude_v"],
+                   amp_code_b=tuning.trim_code(neighbour), amp_b_v=lock_readings[neighbour]["amplitude_v"],
+                   trim_lock_point_code=tuning.trim_code(point_code), trim_lock_point_range=tuning.trim_range(point_code),
+                   trim_margin_low=tuning.trim_code(lock_code), trim_margin_high=CODES - 1 - tuning.trim_code(lock_code))
     for name, curve in (("f_minus", minus), ("f_nominal", nominal), ("f_plus", plus)):
         print(f"# {name}_ghz at " + " ".join(f"{v:.3f}:{f / 1e9:.5f}" for v, f in zip(points, curve)))
     tail = float(tails[1, 1])
@@ -878,7 +878,7 @@ def bench(corner, folder):
 
     # tables for the logic's model of the analog side
     tables = {"corner": corner.name, "target_hz": F_TARGET, "trim_centre_code": centre_code,
-              "trim_lock_code": ngspice.trim_code(lock_code), "trim_lock_range": ngspice.trim_range(lock_code),
+              "trim_lock_code": tuning.trim_code(lock_code), "trim_lock_range": tuning.trim_range(lock_code),
               "lock_band": lock_band, "vcen_v": vcen, "window_lo_v": edge_low,
               "window_hi_v": edge_high, "bands": []}
     for band in range(CODES):
@@ -891,7 +891,7 @@ def bench(corner, folder):
         if len(entry["points_v"]) == len(BAND_AROUND):
             tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": entry["points_v"],
                                     "frequency_hz": entry["frequency_hz"]})
-    tables["bands"].append({"band": lock_band, "trim": ngspice.trim_code(lock_code), "vctrl_v": points.tolist(),
+    tables["bands"].append({"band": lock_band, "trim": tuning.trim_code(lock_code), "vctrl_v": points.tolist(),
                             "frequency_hz": nominal.tolist()})
     (Path(corner.folder) / "logic_tables.json").write_text(json.dumps(tables, indent=1))
 

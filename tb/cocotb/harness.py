@@ -11,6 +11,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.logic_model import AnalogModel, load_table
+from model.tuning import RANGE_HI, RANGE_LO   # TRIM bits 5 and 6: rng_lo and rng_hi
 
 # tb/tables, or the folder that run.py --tables names (scratch tables)
 TABLES = Path(os.environ.get("LOGIC_TABLES") or Path(__file__).resolve().parents[1] / "tables")
@@ -19,7 +20,6 @@ WINDOW = 4096 * PERIOD
 
 CTRL, BAND, STATUS, COUNT_LO, COUNT_HI, TRIM, TRIMSTAT = range(7)
 ENABLE, MANUAL, AUTO_RECAL, RESTART = 1, 2, 4, 8
-RANGE_LO, RANGE_HI = 0x20, 0x40   # TRIM bits 5 and 6: rng_lo and rng_hi
 LOCKED, LOSS, DONE, FAILED = 1, 2, 4, 8
 CONTROLS = ("band", "trim", "rng_lo", "rng_hi", "preset", "div_rst_n", "en_bias", "en_vco")
 
