@@ -39,16 +39,35 @@ build/%.spice: xschem/%.sch xschem/%.sym
 .NOTPARALLEL: netlist
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+.PHONY: layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic runs in build/gds, so its files stay out of the tree. It exits 0
+# when the script fails, so the GDS is removed first and checked after.
+layout: build/gds/pll_vco_bank.gds
+
+build/gds/pll_vco_bank.gds: layout/pll_vco_bank.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	    < /dev/null > pll_vco_bank.magic.log 2>&1
+	@test -s $@ || { cat build/gds/pll_vco_bank.magic.log; exit 1; }
+
+# ============================================================================
 # Main job, tests and sign-off
 # ============================================================================
 
-loop: setup netlist
+loop: setup netlist layout
 	signoff sim signoff/pll.toml loop --corner tt
 
 test: setup netlist
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout
 	signoff run signoff/pll.toml
 
 # ============================================================================

@@ -95,8 +95,9 @@ varactor could cancel and the curves did not cross, so the tail was raised to
 ===================
 
 Each leaf block is one xschem schematic in ``xschem/``, netlisted to SPICE
-with xschem. The
-level ``pll_vco`` (core, bank, coil and wire loads) and the top level
+with xschem. pll_vco_bank is also drawn (section 5.2), and the benches
+simulate its extraction. The
+level ``pll_vco`` (core, bank, coil and tank straps) and the top level
 ``pll_top`` (every block with estimated wire loads on the nets between them)
 are hand-written SPICE in ``spice/``. The blocks and their ports are listed
 below. Currents flow into the named port.
@@ -373,6 +374,79 @@ The LSB stays under 4 % of the amplitude except at ff_hot with Q 11, where
 it is 4.10 %, because the range steps only at an end code outside the band.
 Two seven-bit trims on TAIL itself were tried before the range and moved
 am_fm at the corners that meet it (Design Failures, section 13).
+
+5.2 Drawn bank
+--------------
+
+pll_vco_bank is the first block drawn. ``layout/pll_vco_bank.tcl`` places
+the kit's own devices with Magic and wires them by coordinates, and
+``make layout`` writes the GDS. The 64 unit MIMs (3.25 um square, 31 bank
+units and one fixed unit a side) sit in an 8 by 8 array whose columns
+alternate P N N P P N N P, so both sides share the array's centroid. Bits 4
+and 3 fill two row pairs placed symmetrically about the centre, bit 2 one
+row and bits 1 and 0 with the fixed units the fifth row. The top plates rise
+to one metal4 strap a column and join the OUTP bus on one edge and the OUTN
+bus on the other. The bottom plates drop to metal2 lines under their rows,
+which end on their switch's drain and source stripes, and the fixed and
+coupling MIMs, varactors and bias resistors mirror about the array's centre
+line.
+
+.. image:: plots/pll_vco_bank_layout.png
+   :width: 60 %
+
+The drawn block is signed off alone by ``signoff run signoff/vco_bank.toml``
+(kind analog). Its figures are listed below; each was printed by that run on
+the working tree of this change, before the CI run.
+
+================================== ===========================
+Figure                             Value
+================================== ===========================
+Size                               83.65 x 93.65 um (7834 um2)
+DRC, KLayout deck and Magic        no violation
+LVS against the schematic          35 devices and 11 ports match
+Wiring on OUTP and OUTN            149.3 and 149.0 fF
+Wiring from OUTP to VSS            45.3 fF
+Mean step at tt, ss, ff            15.47, 18.68, 12.59 fF
+Step error at tt, ss, ff (<= 0.5)  0.085, 0.100, 0.105 LSB
+================================== ===========================
+
+The step is read by ``benches/bank_step.sp``, which drives OUTP and OUTN in
+antiphase at 4 GHz and 0.21 VDD a side and takes each code's capacitance
+from the quadrature current at the fundamental. The extraction lowers every
+bit's step by 16 to 21 % against the schematic, because the bottom plates,
+their lines and the switch nodes' wiring add to each bit's off capacitance.
+The unit MIM was enlarged from 2.92 to 3.25 um and the fixed MIM reduced
+from 22.4 to 19.35 um so that the coverage rows keep the schematic's margin
+on the extraction (Design Failures, section 14). The oscillator, model and
+loop benches simulate this extraction; the wire estimate of pll_vco keeps
+only 6 fF a side for the tank straps from the core and the coil to the
+bank's ports.
+
+COVERAGE_TABLE
+
+5.3 Start-up
+------------
+
+The oscillator bench reads the small-signal start-up margin at both ends of
+every band at the centre trim code. One deck steps the bits and VCTRL, reads
+the pair's gm at each operating point and sweeps the differential admittance
+from 2.8 to 5.6 GHz. The margin is gm/2 over the loss, which is the real part
+of the admittance where its imaginary part crosses zero plus gm/2. The
+margin is least at band 31 and the low end of the control range, where the
+coil's parallel loss is highest. The bench also starts the tank from a 1 mV
+kick (12 uA for 80 ps) at both ends of bands 0 and 31 and of the band of
+least margin, and finds the time at which the envelope first reaches 80 %
+of its final value. The other band ends are judged by their margin alone,
+since a margin above 1 is growth.
+
+STARTUP_TABLE
+
+The row startup_margin asks for 2 and is open. The coil takes 60 to 73 % of
+the loss, so only a wider pair raises the margin at the same tail current,
+and a wider pair moves the AM-to-FM crossing away from the replica's
+centre. At W 75 um the margin at ss read 2.08 but am_fm rose from 0.038 to
+0.082 % (Design Failures, section 14), so the pair stays at W 30 um until
+the window's centre follows the measured crossing.
 
 6. Loop
 =======

@@ -270,16 +270,25 @@ that cover each row are printed by the run named in datasheet section 4.
      - medium
      - Start from a 1 mV kick, growth to 80 % of the final amplitude, and
        the small-signal margin printed.
-     - Not covered yet. The row startup_margin comes with the drawn bank,
-       because it is judged on the extracted tank (pending row
-       startup_margin).
+     - Own rows startup_margin (at least 2, at both ends of every band at
+       the centre trim code, on the extracted bank) and startup_growth
+       (runs from a 1 mV kick at both ends of bands 0 and 31 and of the
+       band of least margin that do not reach 80 % in 25 ns, none allowed),
+       oscillator bench. startup_margin is open: it reads 1.66 at tt and
+       1.41 at ss on the schematic, and widening the pair enough moved
+       am_fm at ss from 0.038 to 0.082 % (Design Failures, section 14).
    * - FL-6
      - The highest band at ss left only about 39 fF a side for the drawn
        bank's wiring.
      - medium
      - The bank is re-centred on its extraction.
-     - Not covered yet (pending row bank_layout). The coverage rows are
-       judged on the schematic until the bank is drawn.
+     - pll_vco_bank is drawn (layout/pll_vco_bank.tcl) and signed off
+       alone by signoff/vco_bank.toml. The oscillator bench judges
+       band_low, band_high and band_overlap on its extraction at five
+       corners. The extraction added 149 fF of wiring a side and lowered
+       the step by 16 to 21 %, so the unit MIM grew from 2.92 to 3.25 um
+       and the fixed MIM fell from 22.4 to 19.35 um (datasheet, section
+       5.2).
    * - FL-7
      - The settling run started 20 mV and 1 ns from lock, while after
        calibration the preset leaves VCTRL at VCEN and the lock point can

@@ -1280,3 +1280,84 @@ Range step in lock through the cascode bias
    with the tail at 2.19 and 2.53 mA before the step (``make trim_study``
    at commit 3a40f4b).
 
+14. Drawn bank and start-up
+---------------------------
+
+Bank steps bent by the hold resistors
+   The 50 kohm hold resistors of the switch nodes were res_high_po of
+   W 0.35, L 55 um, whose capacitance is the same on every bit. It adds a
+   larger share to the small bits' off state, so the bank's steps rose with
+   the bit: bit 4 weighed 17.4 units of bit 0 and the step error was
+   0.38 LSB at tt on the schematic (AC point of the bank deck, working
+   tree). The resistors are now res_xhigh_po of L 8.8 um (65 kohm), with a
+   seventh of the area, and the schematic's step error is 0.05 LSB or less
+   at tt, ss and ff (bank bench, working tree).
+
+Bank capacitance read at Vds = 0
+   The bank deck first read each code from one small-signal AC point.
+   There every switch sits with its source and drain at the same 0 V, where
+   the transistor model swaps source and drain on the sign of a difference
+   of about 1e-24 V. A bit whose switch landed on the other side read 5 %
+   more off capacitance a unit, so bit 3 weighed 8.52 units of bit 0 at ss
+   and the step error read 0.42 LSB, and 7, 8 and 9 switch units gave 8.35,
+   8.52 and 8.31 (working tree). The deck now drives the two sides in
+   antiphase at 4 GHz and 0.21 VDD a side, as the locked tank does, and
+   takes the capacitance from the fundamental's quadrature current; the
+   schematic then reads 0.026 to 0.047 LSB at the three corners.
+
+Fixed wiring on the small bits
+   In the first drawing every bit's lines ran to a metal3 track in a
+   channel and a strap to its switch. That wiring is about the same for
+   every bit, so the small bits carried far more of it a unit and the step
+   error read 1.13 LSB at tt and 1.30 at ss on the extraction (the bank
+   deck's AC point of the time, working tree). The lines of
+   bits 0 to 2 now end on their switch's drain and source stripes, only
+   bits 3 and 4 keep tracks, and the lines of bits 2 to 4 are drawn wide
+   and close so that every bit carries about the same wiring a unit.
+
+Old layout kept after a failed script
+   A Tcl error in the layout script stopped Magic before it wrote the GDS,
+   and Magic still exited 0, so the previous GDS was checked in its place.
+   The layout target now deletes the GDS before Magic runs and fails when
+   no new one is written.
+
+Bank step smaller on the drawn bank
+   On the extraction the bottom plates, their lines and the switch nodes'
+   wiring raised each bit's off capacitance, so the step fell by 16 to 21 %
+   (11.84 fF against 14.53 fF at tt, 9.51 against 12.05 at ff), and OUTP
+   gained 152 fF of wiring a side, 56 fF of it to VSS. Re-centring the
+   fixed MIM alone could not keep both the highest band at ss and the
+   lowest at ff inside the specification's coverage, because the span had
+   lost more than the 59 fF that the schematic left between them. The unit
+   MIM is now 3.25 um square (23.1 fF against 18.9 fF), which brings the
+   extracted step to 15.47 fF at tt, 18.68 at ss and 12.59 at ff, and the
+   fixed MIM is 19.35 um square, so that the extracted bank at code 0 at ss
+   and at code 31 at ff each keep about 60 fF of capacitance a side from
+   the coverage limits (bank bench against the schematic of commit
+   8e2f4b8, working tree).
+
+Trim read before the detector settled
+   The oscillator bench read AMP_HI and AMP_LO 20 ns after the tank
+   started, while the amplitude detector's hold settles with about 10 ns.
+   On the extracted bank at ss the lock trim landed on a code whose
+   amplitude was 5.9 % over the target with AMP_HI still low, and the row
+   amplitude_trim read 5.66 %. The same run read AMP_HI high at 100 and at
+   300 ns (working tree). The logic reads after 0.32 us, and the bench now
+   reads at 50 ns, where the detector is within 0.3 mV of its final level.
+
+Start-up margin under 2 at the low bands
+   The small-signal margin of the pair over the loss is least at band 31,
+   at the low end of the control range, where the coil's parallel loss is
+   largest because it falls with the square of the frequency. At the centre
+   trim code it read 1.41 at ss, 1.48 at ff_hot, 1.55 at ss_cold, 1.66 at
+   tt and 2.00 at ff (oscillator bench's start-up deck, schematic, working
+   tree), and at the lock band with the lock trim 1.53 at ff_hot. The coil
+   takes 60 to 73 % of the loss, so only the pair's gm at the same current
+   can raise the margin. Widening the pair from W 30 um to 45, 60, 72 and
+   90 um raised the margin at ss to 1.74, 1.96, 1.99 and 2.22. At W 75 um
+   (fixed MIM lowered by the added 108 fF) the oscillator bench at ss read
+   a margin of 2.08 but am_fm 0.082 % against 0.038 % at W 30, with the
+   tail-step curves no longer crossing inside the window, and at W 90 um
+   the steady tail-step runs did not settle within 84 ns. The pair's own
+   AM-to-FM grows with its width, so the pair stays at W 30 um until the
+   window's centre follows the measured crossing; the row is open.

@@ -55,9 +55,12 @@ COARSE_SETTLE  = 0.3e-6
 FINE_SETTLE    = 0.3e-6
 WINDOW_SPAN    = 0.20
 
-TRIM_STOP      = 32e-9
+# The amplitude detector's hold settles with about 10 ns after the tank starts; at 20 ns it still
+# read 12 mV low at ss and let AMP_HI pass a tank 5.9 % over the target. The logic reads after
+# 0.32 us, and by 50 ns the detector is within 0.3 mV of its final level.
+TRIM_STOP      = 62e-9
 TRIM_MEASURE   = 2.5e-9
-ACLK_AT        = 20e-9
+ACLK_AT        = 50e-9
 ACLK_HIGH      = 10e-9
 TAIL_SHARE     = 0.10
 SETTLE_TAUS    = 5
@@ -83,6 +86,16 @@ TOP_CURRENT_PCT = 2.0
 # band choice, candidates at VCEN and 0.1 V either side
 BAND_STEPS  = 200
 BAND_AROUND = (-0.1, 0.0, 0.1)
+
+# start-up from a 1 mV kick (1 fC), and the small-signal margin of the pair over the loss
+KICK_A           = 2e-3
+STARTUP_KICK_A   = 12e-6
+STARTUP_STOP     = 25e-9
+STARTUP_KICK_END = 100e-12
+STARTUP_FINAL    = 3e-9
+STARTUP_GROWN    = 0.80
+STARTUP_SWEEP    = (2.8e9, 5.6e9, 57)
+PAIR_DEVICE      = "m.xvco.xcore.xm1.msky130_fd_pr__nfet_01v8"
 
 # Rungs over the fastest band; a chain that divides at the top rung is printed as that lower bound
 DIVIDER_LADDER = (0.0, 0.10)
@@ -115,17 +128,21 @@ def _steps(levels, first, hold, settle, ramp=100e-12):
 
 
 def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ngspice.MID_TRIM, probes=False,
-         clock=False, temperature=None, aclk_at=None, divider_reset=False):
+         clock=False, temperature=None, aclk_at=None, divider_reset=False, kick_a=KICK_A, analysis=None):
     """The VCO with its real loads: bias, window, dividers and output buffer.
 
     stop = 0 gives an operating point that prints the bias currents, the tail and VCEN. probes and
     clock add the probed nodes and CLKP, CLKN to the table. temperature overrides the corner's.
     aclk_at gives one ACLK pulse at that time and adds AMP_HI and AMP_LO to the table. divider_reset
-    holds div16 in reset, as the logic does during its trim searches.
+    holds div16 in reset, as the logic does during its trim searches. kick_a is the start-up pulse's
+    current for 80 ps, and analysis replaces the transient or operating point with control lines of
+    the caller's, with the kick's AC drive of 1 A into OUTP.
     """
     vdd = corner.vdd
     bits = "\n".join(f"VB{bit:<3d} B{bit}     0       {vdd if band >> bit & 1 else 0.0}" for bit in range(5))
-    if stop:
+    if analysis is not None:
+        pass
+    elif stop:
         step = 1.0 / (F_TARGET * steps_per_cycle)
         nodes = " ".join(f"v({node})" for node in PROBES.values()) if probes else ""
         nodes += " v(CLKP) v(CLKN)" if clock else ""
@@ -191,7 +208,7 @@ CCKP   CLKP   0       100f
 CCKN   CLKN   0       100f
 
 * start-up kick
-IKICK  OUTN   OUTP    PULSE(0 2m 0 20p 20p 60p 1)
+IKICK  OUTN   OUTP    DC 0 AC {1 if analysis is not None else 0} PULSE(0 {kick_a:.4g} 0 20p 20p 60p 1)
 
 .control
 set num_threads=1
@@ -520,6 +537,68 @@ XWD4 wbuf wbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XWD5 waux waux vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"""
 
 
+def startup_margins(corner, folder, trim, ends_v, bands=range(CODES)):
+    """Small-signal start-up margin at each end of every band: the pair's negative conductance gm/2
+    over the loss of the tank with its loads, both seen across OUTP and OUTN.
+
+    One deck steps the bits and VCTRL. At each operating point the pair's gm is read, and an AC sweep
+    of the differential admittance gives its real part where its imaginary part crosses zero upward;
+    the loss is that real part plus gm/2. Returns {(band, end): margin} and the resonances (Hz).
+    """
+    folder = Path(folder)
+    lines = []
+    for band in bands:
+        lines += [f"alter VB{bit} dc = {corner.vdd if band >> bit & 1 else 0.0}" for bit in range(5)]
+        for end, vctrl in enumerate(ends_v):
+            name = f"b{band:02d}_e{end}"
+            lines += [f"alter VCT dc = {vctrl:.4f}", "op",
+                      f"let gm_{name} = @{PAIR_DEVICE}[gm]", f"print gm_{name}",
+                      "ac lin {2} {0:.4e} {1:.4e}".format(*STARTUP_SWEEP),
+                      "let ydiff = 1 / (v(outp) - v(outn))", "let yreal = real(ydiff)", "let yimag = imag(ydiff)",
+                      f"wrdata ac_{name}.txt yreal yimag", "destroy all"]
+    text = deck(corner, 0, [(0.0, ends_v[0])], [(0.0, 0.0)], 0, EDGE_STEPS, trim, analysis="\n".join(lines))
+    values = _spice(folder, text, [f"gm_b{band:02d}_e{end}" for band in bands for end in range(len(ends_v))])
+    margins, resonances = {}, {}
+    for band in bands:
+        for end in range(len(ends_v)):
+            name = f"b{band:02d}_e{end}"
+            data = np.loadtxt(folder / f"ac_{name}.txt", ndmin=2)
+            if data.shape != (STARTUP_SWEEP[2], 3):
+                raise BenchError(f"{folder}/ac_{name}.txt: {data.shape} values")
+            frequency, real, imaginary = data[:, 0], data[:, 1], data[:, 2]
+            upward = np.nonzero((imaginary[:-1] < 0) & (imaginary[1:] >= 0))[0]
+            if upward.size == 0:
+                raise BenchError(f"band {band} end {end}: no resonance within the sweep")
+            index = upward[0]
+            share = -imaginary[index] / (imaginary[index + 1] - imaginary[index])
+            resonance = frequency[index] + share * (frequency[index + 1] - frequency[index])
+            conductance = real[index] + share * (real[index + 1] - real[index])
+            half_gm = 0.5 * values[f"gm_{name}"]
+            loss = conductance + half_gm
+            if not loss > 0:
+                raise BenchError(f"band {band} end {end}: tank loss {loss:.3e} S is not positive")
+            margins[band, end], resonances[band, end] = half_gm / loss, resonance
+    return margins, resonances
+
+
+def startup_growth(corner, folder, band, vctrl, trim):
+    """Kick of 1 mV a side at t = 0: the envelope's first reading, its final value and the time at
+    which it first reaches STARTUP_GROWN of that (None where it never does)."""
+    text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], STARTUP_STOP, EDGE_STEPS, trim,
+                kick_a=STARTUP_KICK_A)
+    _spice(folder, text)
+    table = _table(folder, STARTUP_STOP)
+    time, half = table["time"], 0.5 * (table["outp"] - table["outn"])
+    period = 1.0 / F_TARGET
+    edges = np.arange(0.0, time[-1] - period, period)
+    envelope = np.array([np.abs(half[(time >= start) & (time < start + 2 * period)]).max() for start in edges])
+    final = float(envelope[edges >= STARTUP_STOP - STARTUP_FINAL].mean())
+    grown = np.nonzero(envelope >= STARTUP_GROWN * final)[0]
+    first = (time > STARTUP_KICK_END) & (time < STARTUP_KICK_END + period)
+    return {"kick_v": float(np.abs(half[first]).max()), "final_v": final,
+            "time_s": float(edges[grown[0]] + 2 * period) if grown.size else None}
+
+
 def _window_run(corner, folder, levels, amplitude_v, settle=FINE_SETTLE):
     text, edges = window_bench.window_deck(corner, levels, amplitude_v, F_TARGET, settle=settle)
     lines = text.splitlines()
@@ -782,6 +861,9 @@ def bench(corner, folder):
     figures.update(steps_per_cycle=EDGE_STEPS, f_low_ghz=coverage["f_low"] / 1e9, f_high_ghz=coverage["f_high"] / 1e9,
                    overlap_pct=coverage["overlap_pct"], f_max_ghz=f_max / 1e9)
 
+    # start-up margin at both ends of every band, and growth from a 1 mV kick at the end bands
+    pending_margins = background.submit(startup_margins, corner, folder / "startup", centre_code, [bottom_v, top_v])
+
     # window thresholds, read at the target amplitude
     window = pending_window.result()
     vcen, edge_low, edge_high = window["vcen_v"], window["edge_low_v"], window["edge_high_v"]
@@ -867,6 +949,27 @@ def bench(corner, folder):
                    swing_error_pct=100.0 * (swing / target - 1.0), lock_in_window=float(inside))
     if inside:
         figures["lock_vctrl_v"] = lock_vctrl
+
+    # start-up, small signal at every band end and from a 1 mV kick where the margin is least
+    margins, resonances = pending_margins.result()
+    least = min(margins, key=margins.get)
+    starts = sorted({(band, end) for band in (0, CODES - 1, least[0]) for end in range(2)})
+    grown = _map(lambda point: startup_growth(corner, folder / "startup" / f"kick_b{point[0]:02d}_e{point[1]}",
+                                              point[0], (bottom_v, top_v)[point[1]], centre_code), starts)
+    lock_margins, _ = startup_margins(corner, folder / "startup_lock", lock_code, [edge_low, edge_high], [lock_band])
+    for (band, end), reading in zip(starts, grown):
+        time = "never" if reading["time_s"] is None else f"{1e9 * reading['time_s']:.2f} ns"
+        print(f"# start-up band {band} end {end}: margin {margins[band, end]:.3f}, kick {1e3 * reading['kick_v']:.2f} mV, "
+              f"final {reading['final_v']:.3f} V, 80 % at {time}", flush=True)
+    times = [reading["time_s"] for reading in grown if reading["time_s"] is not None]
+    figures.update(startup_margin=margins[least], startup_margin_band=least[0], startup_margin_end=least[1],
+                   startup_margin_ghz=resonances[least] / 1e9,
+                   startup_margin_max=max(margins.values()), startup_margin_lock=min(lock_margins.values()),
+                   startup_runs=len(grown),
+                   startup_misses=len(grown) - len(times),
+                   startup_kick_mv=1e3 * max(reading["kick_v"] for reading in grown))
+    if times:
+        figures["startup_time_ns"] = 1e9 * max(times)
 
     # divider range from pll_bias at the lower of the lock and top-speed amplitudes
     from model import divider_bench

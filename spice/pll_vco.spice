@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* pll_vco.spice    VCO level: core, bank, coil and wire loads
+* pll_vco.spice    VCO level: core, bank, coil and tank straps
 * ----------------------------------------------------------------------------
 
 .include pll_coil.spice
@@ -9,9 +9,8 @@ xcore  OUTP OUTN IB T0 T1 T2 T3 T4 VSS                   pll_vco_core
 xbank  OUTP OUTN VCTRL VB B0 B1 B2 B3 B4 VDD VSS        pll_vco_bank
 xcoil  OUTP OUTN VDD VSS                                 pll_coil
 
-* wire estimates
-CWOP   OUTP   VSS   12f
-CWON   OUTN   VSS   12f
-CWVC   VCTRL  VSS   5f
-CWVB   VB     VSS   3f
+* tank straps from the core and the coil to the bank's ports; the bank's
+* own wiring comes with its extraction
+CWOP   OUTP   VSS   6f
+CWON   OUTN   VSS   6f
 .ends pll_vco
