@@ -82,11 +82,11 @@ CROSSINGS := ss_cap_low ff_cap_high
 # The lock band's trim for a coil of Q 9, 11 and 13 at the five corners, with
 # the range of pll_bias, and the range step in lock at ss_cold and ff_hot;
 # outside CI, recorded in the datasheet (about 110 CPU-minutes).
-trim_study: setup netlist
+trim_study: setup netlist layout
 	signoff sim benches/trim_study.toml trim -j 5 --out build/trim_study > build/trim_study.log 2>&1; \
 	status=$$?; tail -n 3 build/trim_study.log; exit $$status
 
-crossings: setup netlist
+crossings: setup netlist layout
 	@mkdir -p build/crossings
 	@status=0; \
 	for corner in $(CROSSINGS); do \

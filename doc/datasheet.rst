@@ -422,7 +422,39 @@ loop benches simulate this extraction; the wire estimate of pll_vco keeps
 only 6 fF a side for the tank straps from the core and the coil to the
 bank's ports.
 
-COVERAGE_TABLE
+The bank's capacitance a side at codes 0 and 31, with VCTRL at 0.85 V and
+VB at 0.84 V, is listed below on the schematic and on the extraction of the
+drawn bank (``signoff sim signoff/vco_bank.toml bank``, with and without
+``--schematic``, working tree of this change). The extraction adds about
+225 fF a side at code 0 and 129 fF at code 31.
+
+======== =========== =========== =========== =========== ======== ========
+Corner   Code 0 sch. Code 0 ext. Code 31 sch Code 31 ext LSB sch. LSB ext.
+======== =========== =========== =========== =========== ======== ========
+tt       974.8 fF    1200.7 fF   1551.0 fF   1680.2 fF   18.59 fF 15.47 fF
+ss       1096.3 fF   1325.4 fF   1775.6 fF   1904.4 fF   21.91 fF 18.68 fF
+ff       862.4 fF    1083.5 fF   1344.7 fF   1473.8 fF   15.56 fF 12.59 fF
+======== =========== =========== =========== =========== ======== ========
+
+The coverage rows are listed below before the bank was drawn (schematic of
+the earlier bank, unit 2.92 um and fixed MIM 22.4 um, CI run of commit
+8e2f4b8) and on the extraction of the drawn bank (CI run of commit
+0e371ec). The highest band at ss now clears 4.08 GHz by 2.3 % and the
+lowest band at ff stays under 3.92 GHz by 1.8 %, against 0.9 and 1.0 %
+before.
+
+======== ========================= ========================= =========================
+Corner   band_low (GHz, <= 3.92)   band_high (GHz, >= 4.08)  band_overlap (%, >= 30)
+======== ========================= ========================= =========================
+tt       3.646 / 3.627             4.358 / 4.384             520.0 / 476.0
+ss       3.430 / 3.419             4.116 / 4.172             390.1 / 346.2
+ff       3.881 / 3.851             4.613 / 4.600             664.4 / 612.0
+ss_cold  3.435 / 3.424             4.151 / 4.205             408.2 / 365.7
+ff_hot   3.869 / 3.839             4.559 / 4.553             593.2 / 548.6
+======== ========================= ========================= =========================
+
+Each cell gives the schematic figure before the slash and the extracted one
+after it.
 
 5.3 Start-up
 ------------
@@ -439,7 +471,21 @@ least margin, and finds the time at which the envelope first reaches 80 %
 of its final value. The other band ends are judged by their margin alone,
 since a margin above 1 is growth.
 
-STARTUP_TABLE
+The start-up figures on the extracted bank are listed below (oscillator
+bench, CI run of commit 0e371ec). The least margin is at band 31 and the
+low end of the control range at every corner, and the lock band's margin is
+read over the window at the lock trim. The time is the longest of the four
+kicked runs at the ends of bands 0 and 31. Every kicked run grew.
+
+======== =========== ========== ============== ============ ==========
+Corner   Centre code Least      At 31, GHz     Lock band    80 % at
+======== =========== ========== ============== ============ ==========
+tt       16          1.61       3.605          1.89         7.0 ns
+ss       20          1.34       3.412          1.74         12.3 ns
+ff       14          1.98       3.818          2.08         4.5 ns
+ss_cold  31          1.51       3.406          1.98         8.5 ns
+ff_hot   0           1.41       3.829          1.51         9.3 ns
+======== =========== ========== ============== ============ ==========
 
 The row startup_margin asks for 2 and is open. The coil takes 60 to 73 % of
 the loss, so only a wider pair raises the margin at the same tail current,
@@ -756,10 +802,10 @@ run alone (section 7).
 The pending list ``signoff/pending`` holds every row that is not met and
 every part of the specification that is not built yet, each with its reason.
 The open parts are the logic's flow through the stock OpenROAD flow, the
-drawn bank with its own analog configuration and the band edges re-measured
-on its extraction, the start-up row that is judged on it, the layout fault
-and the second circuit fault, the complete noise estimate, the plain
-decks and the measured null with its loop-gain calibration. The design
+complete noise estimate, the plain decks, the measured null with its
+loop-gain calibration, and the growth from a 1 mV kick at every band end
+(the bench runs it at the end bands and the band of least margin). The
+start-up margin misses 2 at the low bands (section 5.3). The design
 review of the trim range (Design Review, section 5) left its LSB at ff_hot,
 the unranged centre search and the transient of a range step in lock open.
 The rows missed in the sign-off run of section 4 are listed there with

@@ -178,8 +178,11 @@ The findings and their coverage are listed below.
      - high
      - The bank gets its own analog configuration with its layout fault, and
        the vco bench takes its extracted netlist.
-     - Not built yet (pending row bank_layout); the coverage rows stay on
-       the schematic until then.
+     - signoff/vco_bank.toml (kind analog) runs DRC, LVS, extraction and
+       the row bank_step on the drawn bank, and its fault
+       tests/faults/bank_bit1_units_swapped.patch (two places of the middle
+       row's unit map swapped) fails its LVS. signoff/pll.toml gives
+       pll_vco_bank its layout, so every bench simulates the extraction.
    * - W-3
      - The window comparators' clock had no source, and a free-running clock
        kicks VCTRL through 0.6 pF of C2 enough to make a -42 dBc spur.
@@ -274,9 +277,11 @@ that cover each row are printed by the run named in datasheet section 4.
        the centre trim code, on the extracted bank) and startup_growth
        (runs from a 1 mV kick at both ends of bands 0 and 31 and of the
        band of least margin that do not reach 80 % in 25 ns, none allowed),
-       oscillator bench. startup_margin is open: it reads 1.66 at tt and
-       1.41 at ss on the schematic, and widening the pair enough moved
-       am_fm at ss from 0.038 to 0.082 % (Design Failures, section 14).
+       oscillator bench. startup_margin is open: it reads 1.34 to 1.98 over
+       the five corners on the extracted bank (CI run of commit 0e371ec),
+       and widening the pair enough moved am_fm at ss from 0.038 to 0.082 %
+       (Design Failures, section 14). Every kicked run grew to 80 % within
+       12.3 ns.
    * - FL-6
      - The highest band at ss left only about 39 fF a side for the drawn
        bank's wiring.

@@ -27,7 +27,7 @@ END     = "<!-- end of results -->"
 # loop figures whose runs mix transistors with a fitted model
 SOURCES = {
     "loop.settle_us":       "schematic pump side, fitted VCO and dividers",
-    "loop.step_error_pct":  "schematic against model",
+    "loop.step_error_pct":  "transistors (extracted pll_vco_bank) against model",
 }
 
 
@@ -38,6 +38,30 @@ class ResultsError(RuntimeError):
 # ============================================================================
 # Reading the run
 # ============================================================================
+
+def drawn_cells():
+    """{bench: drawn cells it simulates}, for the cells that pll.toml gives a layout."""
+    with (ROOT / "signoff/pll.toml").open("rb") as handle:
+        config = tomllib.load(handle)
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    found = {}
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        found[bench["name"]] = sorted(drawn & set(cells))
+    return found
+
+
+def source_name(figure, netlists, drawn):
+    """The row's source: the run's netlist kind, with the drawn cells that its bench simulates
+    extracted, which signoff's table lists as schematic while any cell is not drawn."""
+    cells = drawn.get(figure.split(".")[0], [])
+    if not cells:
+        return ", ".join(sorted(netlists))
+    extracted = ", ".join(cells)
+    return ", ".join(sorted(f"extracted {extracted}, schematic others" if kind == "schematic" else kind
+                            for kind in netlists))
+
 
 def rows():
     """Every [[spec]] row of the locked limits and of pll.toml, in order."""
@@ -117,6 +141,7 @@ def unjudged(run, row, corner):
 def row_table(run, extra=()):
     table = values(run)
     others = [values(other) for other, _ in extra]
+    drawn = drawn_cells()
     lines = []
     for row in rows():
         corners = row.get("corners", list(CORNERS))
@@ -140,7 +165,7 @@ def row_table(run, extra=()):
                 cells.append(unjudged(run, row, corner))
         netlists = {entry[1] for (name, _), entry in table.items() if name == row["name"]}
         source = SOURCES.get(row["figure"]) or ("model" if row["figure"].startswith("model.")
-                                                else ", ".join(sorted(netlists))
+                                                else source_name(row["figure"], netlists, drawn)
                                                 or ("schematic, as printed" if any("(printed)" in text for text in cells)
                                                     else "none"))
         lines.append([row["name"] + (" (stretch)" if row.get("stretch") else ""), limit(row),

@@ -98,8 +98,9 @@ def spice_number(text):
         raise BenchError(f"not a SPICE number: {text!r}") from None
 
 
-def wire_capacitance(text, net, ground="VSS"):
-    """Sum of the plain capacitors from net to ground in a SPICE text."""
+def wire_capacitance(text, net, ground="VSS", required=True):
+    """Sum of the plain capacitors from net to ground in a SPICE text; none is an error where
+    required."""
     total = 0.0
     for line in text.splitlines():
         fields = line.split()
@@ -108,7 +109,7 @@ def wire_capacitance(text, net, ground="VSS"):
         nodes = {fields[1].upper(), fields[2].upper()}
         if nodes == {net.upper(), ground.upper()}:
             total += spice_number(fields[3])
-    if total <= 0:
+    if total <= 0 and required:
         raise BenchError(f"no capacitor from {net} to {ground}")
     return total
 
@@ -757,7 +758,10 @@ def measure_node(corner, folder, band, vctrl_v, vcen_v, code):
     bank, pump = float(np.median(table["bank"])), float(np.median(table["pump"]))
     if not (0 < bank < 2e-12 and 0 < pump < 1e-12):
         raise BenchError(f"VCTRL node capacitance out of range: bank and window {bank:.3g} F, pump {pump:.3g} F")
-    wires = wire_capacitance(TOP.read_text(), "VCTRL") + wire_capacitance(VCO_LEVEL.read_text(), "VCTRL")
+    # VCTRL's wiring inside the drawn bank comes with its extraction, which the node deck simulates,
+    # so pll_vco may hold no estimate of its own.
+    wires = wire_capacitance(TOP.read_text(), "VCTRL") + wire_capacitance(VCO_LEVEL.read_text(), "VCTRL",
+                                                                          required=False)
     return {"bank_f": bank, "pump_f": pump, "wire_f": wires}
 
 

@@ -94,6 +94,7 @@ STARTUP_STOP     = 25e-9
 STARTUP_KICK_END = 100e-12
 STARTUP_FINAL    = 3e-9
 STARTUP_GROWN    = 0.80
+STARTUP_GAIN     = 10
 STARTUP_SWEEP    = (2.8e9, 5.6e9, 57)
 PAIR_DEVICE      = "m.xvco.xcore.xm1.msky130_fd_pr__nfet_01v8"
 
@@ -565,19 +566,11 @@ def startup_margins(corner, folder, trim, ends_v, bands=range(CODES)):
             data = np.loadtxt(folder / f"ac_{name}.txt", ndmin=2)
             if data.shape != (STARTUP_SWEEP[2], 3):
                 raise BenchError(f"{folder}/ac_{name}.txt: {data.shape} values")
-            frequency, real, imaginary = data[:, 0], data[:, 1], data[:, 2]
-            upward = np.nonzero((imaginary[:-1] < 0) & (imaginary[1:] >= 0))[0]
-            if upward.size == 0:
-                raise BenchError(f"band {band} end {end}: no resonance within the sweep")
-            index = upward[0]
-            share = -imaginary[index] / (imaginary[index + 1] - imaginary[index])
-            resonance = frequency[index] + share * (frequency[index + 1] - frequency[index])
-            conductance = real[index] + share * (real[index + 1] - real[index])
-            half_gm = 0.5 * values[f"gm_{name}"]
-            loss = conductance + half_gm
-            if not loss > 0:
-                raise BenchError(f"band {band} end {end}: tank loss {loss:.3e} S is not positive")
-            margins[band, end], resonances[band, end] = half_gm / loss, resonance
+            try:
+                margin, resonance = resonance_margin(data[:, 0], data[:, 1], data[:, 2], values[f"gm_{name}"])
+            except measure.MeasurementError as error:
+                raise BenchError(f"band {band} end {end}: {error}") from None
+            margins[band, end], resonances[band, end] = margin, resonance
     return margins, resonances
 
 
@@ -588,15 +581,38 @@ def startup_growth(corner, folder, band, vctrl, trim):
                 kick_a=STARTUP_KICK_A)
     _spice(folder, text)
     table = _table(folder, STARTUP_STOP)
-    time, half = table["time"], 0.5 * (table["outp"] - table["outn"])
-    period = 1.0 / F_TARGET
+    return envelope_growth(table["time"], 0.5 * (table["outp"] - table["outn"]), 1.0 / F_TARGET)
+
+
+def resonance_margin(frequency, real, imaginary, gm):
+    """Start-up margin and resonance (Hz) from a sweep of the differential admittance: gm/2 over the
+    loss, which is the real part where the imaginary part first crosses zero upward, plus gm/2."""
+    upward = np.nonzero((imaginary[:-1] < 0) & (imaginary[1:] >= 0))[0]
+    if upward.size == 0:
+        raise measure.MeasurementError("no resonance within the sweep")
+    index = upward[0]
+    share = -imaginary[index] / (imaginary[index + 1] - imaginary[index])
+    resonance = frequency[index] + share * (frequency[index + 1] - frequency[index])
+    loss = real[index] + share * (real[index + 1] - real[index]) + 0.5 * gm
+    if not loss > 0:
+        raise measure.MeasurementError(f"tank loss {loss:.3e} S is not positive")
+    return 0.5 * gm / loss, float(resonance)
+
+
+def envelope_growth(time, half, period):
+    """First reading after the kick, final envelope over the last STARTUP_FINAL, and the time at which
+    the envelope (peak over two periods) first reaches STARTUP_GROWN of it. The time is None where the
+    envelope never does, or where it ends under STARTUP_GAIN times the kick, since a ringing that dies
+    away reaches its own small final level at once."""
     edges = np.arange(0.0, time[-1] - period, period)
     envelope = np.array([np.abs(half[(time >= start) & (time < start + 2 * period)]).max() for start in edges])
-    final = float(envelope[edges >= STARTUP_STOP - STARTUP_FINAL].mean())
+    final = float(envelope[edges >= time[-1] - STARTUP_FINAL].mean())
     grown = np.nonzero(envelope >= STARTUP_GROWN * final)[0]
     first = (time > STARTUP_KICK_END) & (time < STARTUP_KICK_END + period)
-    return {"kick_v": float(np.abs(half[first]).max()), "final_v": final,
-            "time_s": float(edges[grown[0]] + 2 * period) if grown.size else None}
+    kick = float(np.abs(half[first]).max())
+    if final < STARTUP_GAIN * kick:
+        grown = grown[:0]
+    return {"kick_v": kick, "final_v": final, "time_s": float(edges[grown[0]] + 2 * period) if grown.size else None}
 
 
 def _window_run(corner, folder, levels, amplitude_v, settle=FINE_SETTLE):

@@ -46,6 +46,13 @@ RW1   VCTRL  VSS   1k
     assert loop_bench.wire_capacitance(text, "VB") == pytest.approx(15 * FF)
 
 
+def test_wire_capacitance_may_be_absent_where_not_required():
+    text = "CW1 OUTP VSS 6f\n"
+    assert loop_bench.wire_capacitance(text, "VCTRL", required=False) == 0
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.wire_capacitance(text, "VCTRL")
+
+
 def test_wire_capacitance_of_the_top_level():
     assert loop_bench.wire_capacitance(loop_bench.TOP.read_text(), "VCTRL") > 5 * FF
 
