@@ -276,7 +276,7 @@ that cover each row are printed by the run named in datasheet section 4.
      - Own rows startup_margin (at least 2, at both ends of every band at
        the centre trim code, on the extracted bank) and startup_growth
        (runs from a 1 mV kick at both ends of bands 0 and 31 and of the
-       band of least margin that do not reach 80 % in 25 ns, none allowed),
+       band of least margin that do not reach 80 % in 20 ns, none allowed),
        oscillator bench. startup_margin is open: it reads 1.34 to 1.98 over
        the five corners on the extracted bank (CI run of commit 0e371ec),
        and widening the pair enough moved am_fm at ss from 0.038 to 0.082 %

@@ -90,12 +90,12 @@ BAND_AROUND = (-0.1, 0.0, 0.1)
 # start-up from a 1 mV kick (1 fC), and the small-signal margin of the pair over the loss
 KICK_A           = 2e-3
 STARTUP_KICK_A   = 12e-6
-STARTUP_STOP     = 25e-9
+STARTUP_STOP     = 20e-9
 STARTUP_KICK_END = 100e-12
 STARTUP_FINAL    = 3e-9
 STARTUP_GROWN    = 0.80
 STARTUP_GAIN     = 10
-STARTUP_SWEEP    = (2.8e9, 5.6e9, 57)
+STARTUP_SWEEP    = (2.8e9, 5.6e9, 29)
 PAIR_DEVICE      = "m.xvco.xcore.xm1.msky130_fd_pr__nfet_01v8"
 
 # Rungs over the fastest band; a chain that divides at the top rung is printed as that lower bound
