@@ -296,7 +296,10 @@ follows the coil's Rp and not the bias corner. The amplitude target is
 0.21 VDD a side, read as the peak of OUTP above VDD, which is what the
 window's detector sees. The trim is searched from the MSB on the transistor
 AMP_HI and AMP_LO, first at band 16 with VCTRL at VCEN and again at the lock
-band. Section 4 gives the codes, the amplitude at lock against the target
+band. Each trial is read 50 ns after the tank starts, when the detector's
+hold is within 0.3 mV of its final level (the logic waits 0.32 us), since a
+read at 20 ns let AMP_HI pass a tank 5.9 % over the target at ss on the
+extraction (Design Failures, section 14). Section 4 gives the codes, the amplitude at lock against the target
 (row amplitude_trim) and the amplitude step of one LSB at each corner. The
 drift bench holds the trim found at one end of the temperature range at the
 other, at ss and ss_cold, and checks that AMP_HI or AMP_LO flags the drift
@@ -788,7 +791,19 @@ logic          123
 logic_windows  22
 ============== ======= ======= ======= ======= =======
 
-The ngspice runs of that CI run took 235 CPU-minutes in all, against 261 in
+With the drawn bank the benches cost more. In the CI run of commit baa1e82
+the oscillator bench took 1543, 1921, 2475 and 2663 CPU-seconds at tt, ss,
+ff and ff_hot and the model bench 1858, 2092 and 1245 at tt, ss and ff_hot,
+and the loop bench 2094 at tt. Each run that holds the oscillator costs
+about 37 % more on the extraction (a trim trial at tt, 27.6 against 20.2
+CPU-seconds), because the extracted bank holds 75 transistors and 68 MIMs
+where the schematic holds seven multiplied transistors and 22 MIMs, and the
+trim reads now wait 50 ns for the amplitude detector (section 5.1). The
+oscillator bench at ss_cold reached its limit of 45 minutes there, 2600
+CPU-seconds in, while waiting for cores, and the run was stopped; the
+benches are now allowed 90 minutes (pending row loop_bench_cost).
+
+The ngspice runs of the CI run of commit 3a40f4b took 235 CPU-minutes in all, against 261 in
 the CI run of commit 19a1173 before runs were shared and the architecture's
 budget of about 150 for the whole sign-off (pending row loop_bench_cost).
 The longest single run is the loop bench's settling run, 484 CPU-seconds at
