@@ -413,6 +413,11 @@ Mean step at tt, ss, ff            15.47, 18.68, 12.59 fF
 Step error at tt, ss, ff (<= 0.5)  0.085, 0.100, 0.105 LSB
 ================================== ===========================
 
+About 46 fF of each side's wiring is the coupling MIM's top-plate metal over
+its own bottom plate, which Magic extracts as wiring although the kit's MIM
+model may already hold part of it in its perimeter term. It is simulated as
+extracted, so the coverage errs on the low side.
+
 The step is read by ``benches/bank_step.sp``, which drives OUTP and OUTN in
 antiphase at 4 GHz and 0.21 VDD a side and takes each code's capacitance
 from the quadrature current at the fundamental. The extraction lowers every
