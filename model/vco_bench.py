@@ -141,9 +141,7 @@ def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ng
     """
     vdd = corner.vdd
     bits = "\n".join(f"VB{bit:<3d} B{bit}     0       {vdd if band >> bit & 1 else 0.0}" for bit in range(5))
-    if analysis is not None:
-        pass
-    elif stop:
+    if analysis is None and stop:
         step = 1.0 / (F_TARGET * steps_per_cycle)
         nodes = " ".join(f"v({node})" for node in PROBES.values()) if probes else ""
         nodes += " v(CLKP) v(CLKN)" if clock else ""
@@ -151,7 +149,7 @@ def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ng
         analysis = f"""option method=trap
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata tank.txt v(OUTP) v(OUTN) v(VCTRL) i(VDDV) {nodes}"""
-    else:
+    elif analysis is None:
         names = " ".join(f"ib_{name}" for name in BIAS_OUTPUTS)
         lets = "\n".join(f"let ib_{name} = i(vs{name})" for name in BIAS_OUTPUTS)
         analysis = f"""op
