@@ -1315,6 +1315,16 @@ Fixed wiring on the small bits
    bits 3 and 4 keep tracks, and the lines of bits 2 to 4 are drawn wide
    and close so that every bit carries about the same wiring a unit.
 
+Rule violations in the first drawing
+   The first build of the script failed Magic's rules at a gate connector
+   0.125 um from a via pad (metal1), gate vias without metal2 around them,
+   metal3 tracks too narrow for via2, a notch in a 3 um metal4 bus that the
+   large-metal rule flags, and switches more than 15 um from a tap. The
+   connector moved out, the vias got 0.4 um pads, the tracks and the buses
+   (3.5 um) widened and a tap column was added beside the switches. Two
+   hold resistors placed at the unit's via position instead of its line
+   shorted B0 and B1 in LVS and were moved.
+
 Old layout kept after a failed script
    A Tcl error in the layout script stopped Magic before it wrote the GDS,
    and Magic still exited 0, so the previous GDS was checked in its place.
@@ -1361,3 +1371,18 @@ Start-up margin under 2 at the low bands
    the steady tail-step runs did not settle within 84 ns. The pair's own
    AM-to-FM grows with its width, so the pair stays at W 30 um until the
    window's centre follows the measured crossing; the row is open.
+
+Loop bench stopped by the VCTRL wire estimate
+   The loop bench adds the plain capacitors on VCTRL of pll_top and pll_vco
+   to the node capacitance that it simulates, and stopped when pll_vco lost
+   its VCTRL estimate to the drawn bank (CI run of commit 0e371ec, model
+   and loop benches at every corner). The bank's VCTRL wiring is in its
+   extraction, which the node deck simulates, so pll_vco may now hold none.
+
+Oscillator bench past its time limit
+   With the extraction in every run, the oscillator bench at ss_cold spent
+   about 2600 CPU-s and reached its 45-minute limit waiting for cores (CI
+   run of commit baa1e82), so the run could not pass. The oscillator, model
+   and loop benches are allowed 90 minutes, and in the CI run of commit
+   e8b167d the whole run took about 69 minutes. Making the benches cheaper
+   is still open (pending row loop_bench_cost).
