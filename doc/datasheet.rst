@@ -398,8 +398,10 @@ line.
    :width: 60 %
 
 The drawn block is signed off alone by ``signoff run signoff/vco_bank.toml``
-(kind analog). Its figures are listed below; each was printed by that run on
-the working tree of this change, before the CI run.
+(kind analog). Its figures are listed below, on the extracted bank. Each
+was printed by that command (its bank bench at tt, ss and ff, and its DRC,
+LVS and extraction) on the working tree of commit 0e371ec; the CI run of
+commit e8b167d passed the same checks, SIGNOFF PASS.
 
 ================================== ===========================
 Figure                             Value
