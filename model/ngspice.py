@@ -3,10 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import time
 from contextlib import contextmanager
@@ -88,6 +86,51 @@ def deck(title, corner, body, includes=()):
 
 
 # ============================================================================
+# Plain decks
+# ============================================================================
+
+BENCHES    = Path(__file__).resolve().parents[1] / "benches"
+KIT_LINE   = re.compile(r"(?i)^\s*\.lib\s+\S+\s+\S+\s*$")
+CELL_LINE  = re.compile(r"(?i)^\s*\.include\s+\.\./build/pll_\w+\.spice\s*$")
+LOCAL_LINE = re.compile(r"(?i)^(\s*\.include\s+)(\.\./\S+)\s*$")
+PARAM_LINE = re.compile(r"(?i)^\s*\.param\s+([a-z_][a-z0-9_]*)\s*=")
+
+
+def plain_deck(name, corner, parameters=None):
+    """A deck of benches/ at the corner: the kit's .lib line becomes the corner's header, the
+    first ../build cell line its netlist (the others go), other ../ includes are made absolute,
+    and each named parameter's own .param line is set. A parameter without exactly one line of
+    its own raises, so a renamed parameter cannot be left at its default."""
+    path = BENCHES / name
+    lines, kit, cells = path.read_text().splitlines(), 0, 0
+    values = {key.lower(): value for key, value in (parameters or {}).items()}
+    found = {key: 0 for key in values}
+    for index, line in enumerate(lines):
+        param = PARAM_LINE.match(line)
+        if KIT_LINE.match(line):
+            lines[index], kit = f".include {corner.header}", kit + 1
+        elif CELL_LINE.match(line):
+            lines[index], cells = (f".include {corner.netlist}" if not cells else "*"), cells + 1
+        elif LOCAL_LINE.match(line):
+            head, relative = LOCAL_LINE.match(line).groups()
+            lines[index] = head + str((BENCHES / relative).resolve())
+        elif param and param.group(1).lower() in values:
+            key = param.group(1).lower()
+            lines[index] = f".param {key} = {values[key]:.9g}" if isinstance(values[key], float) else \
+                f".param {key} = {values[key]}"
+            found[key] += 1
+    if kit != 1 or cells < 1:
+        raise SimulationError(f"{path}: {kit} kit lines and {cells} cell lines, expected one and one or more")
+    wrong = [key for key, count in found.items() if count != 1]
+    if wrong:
+        raise SimulationError(f"{path}: no single .param line for " + ", ".join(wrong))
+    text = "\n".join(lines) + "\n"
+    if not NOISE_ANALYSIS.search(text):
+        text = text.replace("\n", "\n.option klu\n", 1)
+    return text
+
+
+# ============================================================================
 # Cores
 # ============================================================================
 
@@ -139,84 +182,6 @@ def core(folder, count=None):
 # ============================================================================
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-INCLUDE = re.compile(r"(?i)^\s*\.include\s+(\S+)\s*$")
-_digests = {}
-
-
-def _file_digest(path):
-    """Digest of a file's lines other than comments (the cells' title names its bench)."""
-    path = Path(path).resolve()
-    stat = path.stat()
-    stamp = (str(path), stat.st_mtime_ns, stat.st_size)
-    if stamp not in _digests:
-        lines = [line for line in path.read_text(errors="replace").splitlines() if not line.startswith("*")]
-        _digests[stamp] = hashlib.sha256("\n".join(lines).encode()).hexdigest()
-    return _digests[stamp]
-
-
-def deck_key(folder, text):
-    """What a run depends on: the deck with each included file replaced by its content's digest.
-
-    The deck's own files are written by ngspice in its folder under relative names, so two
-    benches' copies of one deck differ only in the paths of the header and the cells.
-    """
-    digest = hashlib.sha256(SPICEINIT.encode())
-    for line in text.splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            path = Path(match.group(1))
-            digest.update(_file_digest(path if path.is_absolute() else Path(folder) / path).encode())
-        else:
-            digest.update(line.encode() + b"\n")
-    return digest.hexdigest()
-
-
-def share_folder(folder):
-    """Store of the runs already made in this sign-off run, beside the core tokens."""
-    tokens = slot_folder(folder)
-    return None if tokens is None else tokens.parent / "shared_runs"
-
-
-@contextmanager
-def shared(folder, text):
-    """Within one sign-off run, simulate each deck once.
-
-    The oscillator, model and loop benches at one corner run the same window, band and trim
-    decks (one band choice, for one operating point); the first bench to reach a deck runs it
-    and keeps its output files, and any later one waits for it, holding no core token, and
-    copies them into its own folder. Yields True where the output was copied (the copy's
-    cpu_s.txt reads 0 and shared_from.txt names the run), False where this call must run it.
-    """
-    store = share_folder(folder)
-    if store is None:
-        yield False
-        return
-    store.mkdir(parents=True, exist_ok=True)
-    key = deck_key(folder, text)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            kept = store / key
-            if (kept / "done").is_file():
-                for path in kept.iterdir():
-                    if path.is_file() and path.name not in ("done", "cpu_s.txt"):
-                        shutil.copyfile(path, folder / path.name)
-                (folder / "cpu_s.txt").write_text("0.00\n")
-                (folder / "shared_from.txt").write_text((kept / "done").read_text())
-                yield True
-                return
-            yield False
-            # reached only when the run succeeded: keep its files for the next bench
-            scratch = store / f"{key}.partial"
-            shutil.rmtree(scratch, ignore_errors=True)
-            scratch.mkdir()
-            for path in folder.iterdir():
-                if path.is_file() and path.name not in ("deck.sp", "cpu_s.txt", "shared_from.txt"):
-                    shutil.copyfile(path, scratch / path.name)
-            (scratch / "done").write_text(f"{folder.resolve()}\n")
-            os.replace(scratch, kept)
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
 
 
 def _simulate(folder):
@@ -240,8 +205,7 @@ def run(folder, text, wanted=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    with shared(folder, text) as copied:
-        log = (folder / "deck.log").read_text(errors="replace") if copied else _simulate(folder)
+    log = _simulate(folder)
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)
