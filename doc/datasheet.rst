@@ -771,52 +771,47 @@ every failing case counts in row logic_bench.
 9. Simulation cost
 ==================
 
-The CPU time of each command bench in the CI run of commit 3a40f4b, in which
-signoff ran the benches and corners eight at a time on the 8 cores of this
-machine, is given below in CPU-seconds. Every ngspice run of a command bench
-holds one of eight core tokens, so the benches together never run more decks
-than cores. Within one sign-off run each deck is simulated once: the first
-bench to reach it runs it and any other copies its output files, holding no
-token while it waits, so a bench's figure counts only the decks it ran
-itself. The oscillator, model and loop benches of one corner share the
-window run, the band choice and the trim searches, and the oscillator and
-model columns differ between corners by which bench reached them first
-(271 runs were copied). The whole CI run took 35.4 minutes, 2083 s of them
-in the spec checks of ``signoff run``. The oscillator benches ended 12 to 16
-minutes in, the model benches 16 to 30 and the loop benches 24 to 35, with
-each model bench taking 13 to 21 minutes and each loop bench 10 to 15.
+Every bench simulates each deck that it reads, and no run is copied from
+one bench to another. The window run, the band choice and the trim searches
+are therefore simulated once by the oscillator bench and once each by the
+model and loop benches, which need them for their own operating point. Every
+ngspice run holds one of eight core tokens, so the benches of a sign-off run
+together never run more decks than cores, and each run writes its own CPU
+time beside its deck.
 
-============== ======= ======= ======= ======= =======
-Bench          tt      ss      ff      ss_cold ff_hot
-============== ======= ======= ======= ======= =======
-vco            500     697     598     1184    1064
-model          1014    991     1128    528     553
-loop           1062    1048    1093    1156    1078
-drift                  115             106
-window         49      45      49      48      47
-logic          123
-logic_windows  22
-============== ======= ======= ======= ======= =======
+The CPU time of each run kind of the oscillator and loop benches, each run
+alone at tt by ``signoff sim signoff/pll.toml vco --corner tt`` and ``loop
+--corner tt`` at commit 86df54d, each bench in a run of its own so that no run was copied (extracted bank), is given
+below in CPU-seconds. At tt every trim search ended after its first trial,
+so the other corners, whose searches take four to ten trials, cost more.
 
-With the drawn bank the benches cost more. In the CI run of commit baa1e82
-the oscillator bench took 1543, 1921, 2475 and 2663 CPU-seconds at tt, ss,
-ff and ff_hot and the model bench 1858, 2092 and 1245 at tt, ss and ff_hot,
-and the loop bench 2094 at tt. Each run that holds the oscillator costs
-about 37 % more on the extraction (a trim trial at tt, 27.6 against 20.2
-CPU-seconds), because the extracted bank holds 75 transistors and 68 MIMs
-where the schematic holds seven multiplied transistors and 22 MIMs, and the
-trim reads now wait 50 ns for the amplitude detector (section 5.1). The
-oscillator bench at ss_cold reached its limit of 45 minutes there, 2600
-CPU-seconds in, while waiting for cores, and the run was stopped; the
-benches are now allowed 90 minutes (pending row loop_bench_cost).
+=================================== ========= ==========
+Run kind                            vco       loop
+=================================== ========= ==========
+Window thresholds, two passes       263       259
+Trim trials, 57 to 75 each          281       129
+Band survey, 7 runs at 50 steps               64
+Band choice, 5 runs at 200 steps    153       161
+32 band runs and 5 shape points     550
+Steady tail steps, 9 runs           339
+Start-up margins and kicks          214
+Divider climb                       42        11
+Tuning points, 6 at 200 steps                 211
+Pump bench, 9 runs                            115
+Settling run, 5 us                            502
+Warm-up and three ten-cycle runs              852
+Operating points, filter, node      5         4
+Whole bench                         1848      2309
+=================================== ========= ==========
 
-The ngspice runs of the CI run of commit 3a40f4b took 235 CPU-minutes in all, against 261 in
-the CI run of commit 19a1173 before runs were shared and the architecture's
-budget of about 150 for the whole sign-off (pending row loop_bench_cost).
-The longest single run is the loop bench's settling run, 484 CPU-seconds at
-ss_cold, under the architecture's 10 minutes. The duty row runs its 16
-mismatch samples at each of the five corners, about 9 CPU-seconds a sample
-run alone (section 7).
+The deck benches at tt (duty with its 16 samples, window, window_start,
+pump_trim and outbuf) took 262 CPU-seconds together in one ``signoff sim``
+run at commit 71edef5, whose decks are those of commit 86df54d. With the model bench near 1500 to 2000
+CPU-seconds a corner, the whole sign-off needs about 500 CPU-minutes of
+ngspice, five times the budget of 100 on this machine (pending rows
+loop_bench_cost and vco_bench_cost). The largest single runs are the
+ten-cycle transistor runs (229 to 275 CPU-seconds each at tt) and the
+settling run (502), both under the architecture's 10 minutes.
 
 10. Open items
 ==============
@@ -833,6 +828,16 @@ the unranged centre search and the transient of a range step in lock open.
 The rows missed in the sign-off run of section 4 are listed there with
 their best figures and reasons, and so is the cost of the oscillator, model
 and loop benches, which is over the architecture's CPU budget (section 9).
+
+The review of the drawn bank and of the sign-off's cost (Design Review,
+section 6) left BR-2 to BR-8 open: the cost itself, the VCO enable, the tail
+step at the lock word, the calibrated range, the bank lines' resistance, the
+balance of the bank's sides and a circuit fault judged by a row of the
+model. The cocotb cases at 122.5 and 127.5 MHz on each corner's tables, which
+stand for the calibrated range, fail at ff and ff_hot at 122.5 MHz on the
+tables of the schematic bank (``python3 tb/cocotb/run.py --case
+calibrated_range_ends`` at the commit that adds the cases, 48 of the bench's 50 cases passing), because there band 31's lock
+point lies below the window's lower edge.
 
 The two passive crossings (ss transistors with passives low, ff transistors
 with passives high) are run outside CI by ``make crossings`` and recorded in

@@ -596,3 +596,79 @@ manual mode. It asked for the core's mirror diode at 1.5 times its current
 to be checked at 1.71 V. The study's ss_cold run at Q 9 trimmed inside the
 amplitude band at that range, and the diode's saturation itself was not
 read.
+
+6. Review of the drawn bank and of the sign-off's cost
+------------------------------------------------------
+
+The drawn bank, its own sign-off, the extraction in the loop and the cost of
+the sign-off were read as a fifth review, with the CI run of commit 86df54d
+and a count of the CPU time of its ngspice runs by kind. BR marks a finding
+on the built design. Only BR-1 is mended so far; the others stand open in
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - The oscillator, model and loop benches copied 271 runs from one
+       another within a sign-off run, so one wrong run passed into three
+       benches, a bench run alone did other work than in the sign-off, and
+       the CPU table understated every bench.
+     - high
+     - Mended. The store of runs is removed from model/ngspice.py with its
+       tests, and every bench simulates each deck that it reads.
+     - Datasheet section 9, CPU-s of the oscillator and loop benches at tt
+       each bench run alone at commit 86df54d, no run copied.
+   * - BR-2
+     - Without copies the sign-off needs about 500 CPU-minutes of ngspice
+       against 100 on this machine, so CI cannot pass on a machine of two
+       cores.
+     - high
+     - Open. Each quantity is to be read by its cheapest sufficient run
+       (trim from the amplitude law, band table from the bank's
+       capacitance, window from its settled edge nodes, a settling run no
+       longer than its rows need).
+     - Pending rows loop_bench_cost and vco_bench_cost.
+   * - BR-3
+     - en_vco drives nothing on transistors, so the tank starts with the
+       bias.
+     - medium
+     - Open.
+     - Pending row review_br3_br8.
+   * - BR-4
+     - The tail step is 10 % of IB_VCO at the middle range, about 6.7 % of
+       the tail at range 1.5.
+     - medium
+     - Open.
+     - Pending row tail_step_lock_word.
+   * - BR-5
+     - The calibrated range (band 31 at the window's lower edge to band 0 at
+       its upper edge) is judged by no row.
+     - medium
+     - Partly. The cocotb cases calibrated_range_ends at 122.5 and
+       127.5 MHz run on each corner's tables, and fail at ff and ff_hot on
+       the schematic bank's tables. The rows cal_low and cal_high are not
+       built.
+     - Pending rows pll:spec:logic_bench and cal_range.
+   * - BR-6
+     - The extraction holds no line resistance.
+     - medium
+     - Open.
+     - Pending row review_br3_br8.
+   * - BR-7
+     - The switch nodes load the P side more than the N side, and no row
+       reads the difference.
+     - low
+     - Open.
+     - Pending row review_br3_br8.
+   * - BR-8
+     - No circuit fault is judged by a row of the model.
+     - medium
+     - Open.
+     - Pending row review_br3_br8.

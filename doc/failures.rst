@@ -1386,3 +1386,46 @@ Oscillator bench past its time limit
    and loop benches are allowed 90 minutes, and in the CI run of commit
    e8b167d the whole run took about 69 minutes. Making the benches cheaper
    is still open (pending row loop_bench_cost).
+
+15. Cost of the sign-off
+------------------------
+
+Runs copied between benches
+   Within one sign-off run the oscillator, model and loop benches copied
+   the window, band choice and trim runs from whichever bench had run them
+   first, so a wrong run reached three benches and a bench run alone did
+   other work. The store was removed, and every bench now simulates each
+   deck that it reads, at the cost stated in datasheet section 9.
+
+Lock time read early from a short settling run
+   The static phase error keeps drifting after lock (at tt from 6.3 ps at
+   2 us to 5.9 ps at 3 us), so a settling run whose final window ends
+   before about 3 us reads a wrong final value and a short lock time
+   (1.24 us at a 2 us stop against 1.38 us at 5 us, tt). A shorter run must
+   take its stop from the sampled model's lock time with a margin, and
+   fail where the lock reaches into the final window.
+
+Trim trial cost set by the detector
+   A trim trial waits 50 ns because the amplitude detector's hold node
+   climbs about 200 mV from its level without signal, while the tank
+   itself is within 0.1 % of its amplitude by 6 ns (tt, band 16, code 16).
+   Neither 20 steps a cycle (64.6 against 57.7 CPU-s) nor a preset of the
+   hold node by .ic (the node sagged 14 mV as the tank started) shortened
+   it, and every ACLK edge kicks the hold node by 15 to 20 mV, so a second
+   code in the same run needs about 30 ns more. The cut must come from
+   fewer confirmation runs, with the amplitude read from short steady runs.
+
+Coarser steps for the Kvco points and the ripple step
+   Kvco points at 100 steps a cycle started at 3 ns moved the upper edge's
+   Kvco by 0.8 % and the lock point by 13 mV (tt), because the frequency
+   had not settled and the two runs of a pair settle differently. The
+   ripple step at 50 steps a cycle read the core's pushing as 10.07
+   against 8.65 MHz/V and moved the sideband by 1.1 dB. Both stay at 200
+   steps a cycle.
+
+Fewer steps for the tail-step runs
+   The steady tail-step run at the lower window edge at tt read -0.04635 %
+   at 50 steps a cycle, -0.04687 % at 40 and -0.04721 % at 32, which is too
+   large a move for a row judged at 0.05 %, and 32 steps cost no less than
+   50 because the solver took more iterations a point. The runs stay at 50
+   steps a cycle.

@@ -115,6 +115,23 @@ async def no_band_in_window(dut, f_ref_mhz):
     assert not seen & LOCKED, f"locked set at {f_ref_mhz} MHz"
 
 
+@cocotb.test(timeout_time=300, timeout_unit="us")
+@cocotb.parametrize(name=CORNERS, f_ref_mhz=[122.5, 127.5])
+async def calibrated_range_ends(dut, name, f_ref_mhz):
+    # 3.92 and 4.08 GHz, the ends of the specification's range, on each corner's tables
+    bench = Harness(dut, corner(name))
+    bench.model.set_reference(f_ref_mhz * 1e6)
+    await bench.start()
+    took = await bench.calibrate()
+    assert took is not None, "calibration neither done nor failed in 60 us"
+    status = await bench.status()
+    band = await bench.read(BAND)
+    dut._log.info("%s at %.1f MHz: band %d, STATUS %#04x, calibration %.1f us", name, f_ref_mhz, band, status,
+                  took * 1e6)
+    assert status & DONE and not status & FAILED, f"STATUS {status:#04x} after calibration, band {band}"
+    assert await bench.wait_status(LOCKED, 3 * WINDOW) is not None, "not locked within three lock windows"
+
+
 # ============================================================================
 # DR-4: decisions on the window centre
 # ============================================================================
