@@ -44,7 +44,7 @@ def one_coil(corner, folder, q):
     word, band, centre_code = loop_bench.trim_code(corner, folder)
     code, lock_band = tuning.trim_code(word), int(band["band"])
     neighbour = word + 1 if code < vco_bench.CODES - 1 else word - 1
-    # the lock word's reading is the search's own run, copied from the sign-off run's store
+    # trim_code returns no readings, so the lock word's reading runs again beside its neighbour
     amplitude, beside = (vco_bench.read_trim(corner, folder / "trim_lock", lock_band, band["vcen_v"], trial,
                                              divider_reset=True)["amplitude_v"] for trial in (word, neighbour))
     return {"lock_band": lock_band, "centre_code": centre_code, "range": tuning.trim_range(word), "code": code,
