@@ -86,6 +86,51 @@ def deck(title, corner, body, includes=()):
 
 
 # ============================================================================
+# Plain decks
+# ============================================================================
+
+BENCHES    = Path(__file__).resolve().parents[1] / "benches"
+KIT_LINE   = re.compile(r"(?i)^\s*\.lib\s+\S+\s+\S+\s*$")
+CELL_LINE  = re.compile(r"(?i)^\s*\.include\s+\.\./build/pll_\w+\.spice\s*$")
+LOCAL_LINE = re.compile(r"(?i)^(\s*\.include\s+)(\.\./\S+)\s*$")
+PARAM_LINE = re.compile(r"(?i)^\s*\.param\s+([a-z_][a-z0-9_]*)\s*=")
+
+
+def plain_deck(name, corner, parameters=None):
+    """A deck of benches/ at the corner: the kit's .lib line becomes the corner's header, the
+    first ../build cell line its netlist (the others go), other ../ includes are made absolute,
+    and each named parameter's own .param line is set. A parameter without exactly one line of
+    its own raises, so a renamed parameter cannot be left at its default."""
+    path = BENCHES / name
+    lines, kit, cells = path.read_text().splitlines(), 0, 0
+    values = {key.lower(): value for key, value in (parameters or {}).items()}
+    found = {key: 0 for key in values}
+    for index, line in enumerate(lines):
+        param = PARAM_LINE.match(line)
+        if KIT_LINE.match(line):
+            lines[index], kit = f".include {corner.header}", kit + 1
+        elif CELL_LINE.match(line):
+            lines[index], cells = (f".include {corner.netlist}" if not cells else "*"), cells + 1
+        elif LOCAL_LINE.match(line):
+            head, relative = LOCAL_LINE.match(line).groups()
+            lines[index] = head + str((BENCHES / relative).resolve())
+        elif param and param.group(1).lower() in values:
+            key = param.group(1).lower()
+            lines[index] = f".param {key} = {values[key]:.9g}" if isinstance(values[key], float) else \
+                f".param {key} = {values[key]}"
+            found[key] += 1
+    if kit != 1 or cells < 1:
+        raise SimulationError(f"{path}: {kit} kit lines and {cells} cell lines, expected one and one or more")
+    wrong = [key for key, count in found.items() if count != 1]
+    if wrong:
+        raise SimulationError(f"{path}: no single .param line for " + ", ".join(wrong))
+    text = "\n".join(lines) + "\n"
+    if not NOISE_ANALYSIS.search(text):
+        text = text.replace("\n", "\n.option klu\n", 1)
+    return text
+
+
+# ============================================================================
 # Cores
 # ============================================================================
 
