@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS   := $(basename $(notdir $(wildcard xschem/pll_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all setup netlist loop test signoff crossings trim_study clean
+.PHONY: all setup netlist loop test signoff crossings trim_study bench_check clean
 
 all: netlist
 
@@ -85,6 +85,14 @@ CROSSINGS := ss_cap_low ff_cap_high
 trim_study: setup netlist layout
 	signoff sim benches/trim_study.toml trim -j 5 --out build/trim_study > build/trim_study.log 2>&1; \
 	status=$$?; tail -n 3 build/trim_study.log; exit $$status
+
+# Every cheaper measurement of the vco, model and loop benches against the
+# full run it replaces, at the five corners; outside CI, recorded in the
+# datasheet.
+bench_check: setup netlist layout
+	signoff sim benches/bench_check.toml check -j 5 --out build/bench_check > build/bench_check.log 2>&1; \
+	status=$$?; grep -h "DIFFERS\|misses" build/bench_check/spec/check/*/command.log; tail -n 3 build/bench_check.log; \
+	exit $$status
 
 crossings: setup netlist layout
 	@mkdir -p build/crossings

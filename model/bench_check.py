@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# bench_check.py    derived bench figures against their full runs
+# ----------------------------------------------------------------------------
+"""Each cheaper measurement of the sign-off benches beside the full run it
+replaces, at one corner (make bench_check). Prints one line a quantity and
+writes check.json; exits 1 when a quantity differs by more than its tolerance."""
+
+import json
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import ngspice
+
+# (part, module, function), each function(corner, folder) returning rows of
+# quantity, derived, full, unit and tolerance
+PARTS = (
+    ("window",  "model.vco_bench",  "check_window"),
+    ("trim",    "model.vco_bench",  "check_trim"),
+    ("bands",   "model.vco_bench",  "check_bands"),
+    ("vcorest", "model.vco_bench",  "check_vcorest"),
+    ("loop",    "model.loop_bench", "check_loop"),
+    ("model",   "model.loop_bench", "check_model"),
+)
+
+KEYS = ("quantity", "derived", "full", "unit", "tolerance")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def compare(part, rows):
+    """Rows with their difference and verdict; a row that cannot be judged raises."""
+    judged = []
+    if not rows:
+        raise CheckError(f"{part}: no rows")
+    for row in rows:
+        absent = [key for key in KEYS if key not in row]
+        if absent:
+            raise CheckError(f"{part}: row without " + ", ".join(absent))
+        derived, full, tolerance = (float(row[key]) for key in ("derived", "full", "tolerance"))
+        if not (np.isfinite(derived) and np.isfinite(full) and np.isfinite(tolerance) and tolerance >= 0):
+            raise CheckError(f"{part} {row['quantity']}: derived {derived}, full {full}, tolerance {tolerance}")
+        difference = derived - full
+        judged.append({**row, "part": part, "derived": derived, "full": full, "tolerance": tolerance,
+                       "difference": difference, "agrees": bool(abs(difference) <= tolerance + 1e-12)})
+    return judged
+
+
+def function(module_name, name):
+    module = __import__(module_name, fromlist=[name])
+    found = getattr(module, name, None)
+    if not callable(found):
+        raise CheckError(f"{module_name} has no {name}")
+    return found
+
+
+def main():
+    from model.loop_bench import run_parallel
+
+    corner = ngspice.corner()
+    folder = Path(corner.folder) / "bench_check"
+    calls = [(function(module, name), (corner, folder / part)) for part, module, name in PARTS]
+    results = run_parallel(calls)
+    rows = [row for (part, _, _), result in zip(PARTS, results) for row in compare(part, result)]
+
+    for row in rows:
+        verdict = "agrees" if row["agrees"] else "DIFFERS"
+        print(f"# {row['part']:8s} {row['quantity']:28s} derived {row['derived']:.6g} full {row['full']:.6g} "
+              f"{row['unit']}, difference {row['difference']:+.3g} within {row['tolerance']:.3g}: {verdict}")
+    misses = [row for row in rows if not row["agrees"]]
+    (Path(corner.folder) / "check.json").write_text(json.dumps({"corner": corner.name, "rows": rows}, indent=1))
+    print(f"quantities = {len(rows)}")
+    print(f"misses = {len(misses)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"bench check failed: {error}", file=sys.stderr)
+        sys.exit(1)
