@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -55,7 +56,7 @@ def bank_capacitance(corner, folder, swing_v, vb_v, vctrl_v, frequency_hz):
                                                          "freq": float(frequency_hz), "vctrl": float(vctrl_v),
                                                          "vb": float(vb_v)})
     ngspice.run(folder, text)
-    return read_codes((folder / "deck.log").read_text(errors="replace"))
+    return read_codes((Path(folder) / "deck.log").read_text(errors="replace"))
 
 
 # ============================================================================

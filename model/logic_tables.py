@@ -121,8 +121,7 @@ def band_figures(path, printed_figures):
 
     band_table_ghz is every band at VCEN as the bench scales it from the
     centre band's shape at 50 steps a cycle. lock_band_ghz is the lock band
-    at VCEN as the band choice measured it at 200 steps, on the candidate's
-    own three points at VCEN and 0.1 V either side."""
+    at VCEN as the band choice ran it at 200 steps."""
     if not path.is_file():
         raise FigureError(f"{path}: no such file")
     try:
@@ -157,11 +156,15 @@ def band_figures(path, printed_figures):
     level = (float(np.interp(vcen, shape_v, shape_f)) - shape_f[0]) / (shape_f[-1] - shape_f[0])
     table = [(bottom + level * (top - bottom)) / 1e9 for _, _, _, (bottom, top, *_) in ends]
 
-    # The band choice's candidates run at the centre code on VCEN and 0.1 V
-    # either side, where the lock-point run sits on the window edges.
-    chosen = [frequencies[1] / 1e9 for band, trim, points, frequencies in curves[BANDS:]
-              if band == lock_band and trim == centre_code and len(points) == 3
-              and all(abs(point - (vcen + offset)) < 1e-5 for point, offset in zip(points, (-0.1, 0.0, 0.1)))]
+    # The band choice runs its bands at the centre code on VCEN alone (the
+    # present choice at VCEN and 0.1 V either side), where the lock-point run
+    # sits on the window edges.
+    around = [[0.0], [-0.1, 0.0, 0.1]]
+    chosen = [frequencies[len(points) // 2] / 1e9 for band, trim, points, frequencies in curves[BANDS:]
+              if band == lock_band and trim == centre_code
+              and any(len(points) == len(offsets) and all(abs(point - (vcen + offset)) < 1e-5
+                                                          for point, offset in zip(points, offsets))
+                      for offsets in around)]
     if not chosen:
         raise FigureError(f"{path}: no band choice run of the lock band {lock_band}")
 

@@ -697,8 +697,8 @@ def trim_code(corner, folder):
     """Trim code, lock band and centre code as the logic finds them.
 
     The search runs at the centre band with VCTRL preset to VCEN and div16
-    in reset, the band is chosen at the code it found by the choice that the
-    oscillator bench makes too, and the search runs again at the lock band,
+    in reset, the band is chosen at the code it found from the band table by
+    the choice that the oscillator bench makes too, and the search runs again at the lock band,
     again at VCEN. The window comes from the oscillator bench's own two-pass
     run, so both benches see one VCEN and one pair of edges. The band choice waits for the centre code, because at
     ff_hot the middle code's amplitude moved the lock point of the chosen
@@ -707,16 +707,17 @@ def trim_code(corner, folder):
     from model import vco_bench
 
     folder = Path(folder)
-    vcen_op = vco_bench.operating_point(corner, folder)["vcen_op"]
+    bias = vco_bench.operating_point(corner, folder)
+    vcen_op = bias["vcen_op"]
     centre_code, window = run_parallel([
         (lambda: vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen_op)[0], ()),
         (vco_bench._window, (corner, folder / "band", tuning.amplitude_target(corner.vdd), vcen_op)),
     ])
     vcen = window["vcen_v"]
-    guess = vco_bench.survey_band(corner, folder / "band", vcen, centre_code)
-    band = vco_bench.choose_band(corner, folder / "band", vcen, centre_code, guess)
+    table = vco_bench.band_table(corner, folder / "band" / "table", centre_code, bias["vb_op"])
+    band = vco_bench.choose_band(corner, folder / "band", vcen, centre_code, table)
     lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), vcen, ranged=True)
-    band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=guess)
+    band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=band["predicted_band"])
     return int(lock_code), band, int(centre_code)
 
 

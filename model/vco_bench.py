@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, ngspice, tuning, window_bench
+from model import bank_table, measure, ngspice, tuning, window_bench
 
 ROOT        = Path(__file__).resolve().parents[1]
 LEVELS      = [ROOT / "spice" / "pll_vco.spice"]
@@ -86,6 +86,17 @@ TOP_CURRENT_PCT = 2.0
 # band choice, candidates at VCEN and 0.1 V either side
 BAND_STEPS  = 200
 BAND_AROUND = (-0.1, 0.0, 0.1)
+
+# A band whose predicted lock point lies within TIE_V of the chosen one's distance from VCEN is
+# run too, because the table's 0.02 % is about 4 mV of lock point.
+TIE_V       = 0.010
+
+# calibrated range: band 31 at the window's lower edge, band 0 at its upper edge
+CAL_LOW_HZ  = 3.92e9
+CAL_HIGH_HZ = 4.08e9
+
+# derived band table against the 32 band runs, in % of the frequency
+CHECK_PCT   = 0.02
 
 # start-up from a 1 mV kick (1 fC), and the small-signal margin of the pair over the loss
 KICK_A           = 2e-3
@@ -761,7 +772,7 @@ def shifted_lock_point(points_v, frequency_hz, ratio, target=F_TARGET):
     return float(roots[np.argmin(np.abs(roots - points_v[1]))])
 
 
-def choose_band(corner, folder, vcen, trim, guess):
+def choose_band_full(corner, folder, vcen, trim, guess):
     """Band whose locked VCTRL at 4.000 GHz lies nearest VCEN, at 200 steps a cycle.
 
     The oscillator and loop benches both choose with this, so they judge one operating point. The
@@ -807,6 +818,240 @@ def choose_band(corner, folder, vcen, trim, guess):
                                    "frequency_hz": [float(rows[band, v][0]) for v in around if (band, v) in rows]}
                             for band in sorted({band for band, _ in rows})}
     return chosen
+
+
+# ============================================================================
+# Band table
+# ============================================================================
+
+def control_ends(corner):
+    return CONTROL_MARGIN, corner.vdd - CONTROL_MARGIN
+
+
+def _shape_jobs(corner, folder, trim):
+    bottom_v, top_v = control_ends(corner)
+    return _point_jobs(corner, Path(folder) / "shape", CENTRE_BAND, np.linspace(bottom_v, top_v, 5), EDGE_STEPS,
+                       trim=trim)
+
+
+def _assemble(bands, shape, corner, trim, rows):
+    bottom_v, top_v = control_ends(corner)
+    return {"bottom_v": bottom_v, "top_v": top_v, "trim": trim, "steps_per_cycle": EDGE_STEPS,
+            "bottom_hz": np.asarray(bands[0], dtype=float), "top_hz": np.asarray(bands[1], dtype=float),
+            "f_max_hz": float(rows[0][2][0]), "amplitude_max_v": float(rows[0][2][1]),
+            "shape_v": np.linspace(bottom_v, top_v, 5), "shape_hz": np.array([row[0][0] for row in shape]),
+            "shape_amplitude_v": np.array([row[0][1] for row in shape])}
+
+
+def band_table_full(corner, folder, trim):
+    """Every band at both ends of the control range, one run a band at 50 steps a cycle (code 0 also
+    at VDD), and the centre band's shape."""
+    folder = Path(folder)
+    bottom_v, top_v = control_ends(corner)
+    jobs = [_band_job(corner, folder / "bands", band, [bottom_v, top_v, corner.vdd] if band == 0 else [bottom_v, top_v],
+                      trim) for band in range(CODES)]
+    results = _run(jobs + _shape_jobs(corner, folder, trim))
+    bands, shape = results[:CODES], results[CODES:]
+    ends = [[band[end][0] for band in bands] for end in range(2)]
+    return _assemble(ends, shape, corner, trim, {0: bands[0]})
+
+
+def band_table(corner, folder, trim, vb_v):
+    """Every band at both ends of the control range from the bank's capacitance at every code.
+
+    Bands 0 and 31 run at both ends (code 0 also at VDD), at 50 steps a cycle like the full table,
+    and fix the coil and the tank's fixed capacitance at each end. The bank deck drives the bank at
+    the mean swing of the two end bands there. The centre band's shape runs beside them.
+    """
+    folder = Path(folder)
+    bottom_v, top_v = control_ends(corner)
+    jobs = [_band_job(corner, folder / "bands", 0, [bottom_v, top_v, corner.vdd], trim),
+            _band_job(corner, folder / "bands", CODES - 1, [bottom_v, top_v], trim)]
+    results = _run(jobs + _shape_jobs(corner, folder, trim))
+    fast, slow, shape = results[0], results[1], results[2:]
+
+    # bank capacitance at each end
+    def capacitance(end):
+        swing = 0.5 * (fast[end][1] + slow[end][1])
+        with SLOTS:
+            return bank_table.bank_capacitance(corner, folder / f"bank_e{end}", swing, vb_v, (bottom_v, top_v)[end],
+                                               F_TARGET)
+    step_s = 1.0 / (F_TARGET * EDGE_STEPS)
+    ends = [bank_table.derived_ends(values, fast[end][0], slow[end][0], step_s)[0]
+            for end, values in enumerate(_map(capacitance, [0, 1]))]
+    table = _assemble(ends, shape, corner, trim, {0: fast})
+
+    # band 16 from the fit against its own shape runs
+    for end, index in ((0, 0), (1, -1)):
+        moved = 100.0 * (ends[end][CENTRE_BAND] / table["shape_hz"][index] - 1.0)
+        print(f"# band {CENTRE_BAND} end {end}: table against its shape run {moved:+.4f} %", flush=True)
+    return table
+
+
+def table_entries(table):
+    """The band table as the logic's table file holds it: every band at both ends, then the shape."""
+    entries = []
+    for band in range(CODES):
+        levels = [table["bottom_v"], table["top_v"]]
+        frequencies = [float(table["bottom_hz"][band]), float(table["top_hz"][band])]
+        if band == 0:
+            levels, frequencies = levels + [table["top_v"] + CONTROL_MARGIN], frequencies + [table["f_max_hz"]]
+        entries.append({"band": band, "trim": table["trim"], "vctrl_v": levels, "frequency_hz": frequencies})
+    entries.append({"band": CENTRE_BAND, "trim": table["trim"], "vctrl_v": table["shape_v"].tolist(),
+                    "frequency_hz": table["shape_hz"].tolist()})
+    return entries
+
+
+def band_curve(table, band, vctrl):
+    """A band's frequency on the centre band's shape, scaled to the band's two ends."""
+    shape = table["shape_hz"]
+    level = (np.interp(vctrl, table["shape_v"], shape) - shape[0]) / (shape[-1] - shape[0])
+    return table["bottom_hz"][band] + level * (table["top_hz"][band] - table["bottom_hz"][band])
+
+
+def curve_lock_point(table, band, ratio=1.0, target=F_TARGET):
+    """VCTRL at which a band's table curve, scaled by ratio, reaches target; None outside the range."""
+    grid = np.linspace(table["bottom_v"], table["top_v"], 401)
+    curve = ratio * band_curve(table, band, grid)
+    if np.any(np.diff(curve) <= 0) or not curve[0] <= target <= curve[-1]:
+        return None
+    return float(np.interp(target, curve, grid))
+
+
+def band_step_pct(table, vcen):
+    """Mean step between adjacent bands at VCEN, in % of the slower band."""
+    at_vcen = np.array([band_curve(table, band, vcen) for band in range(CODES)])
+    return 100.0 * float(np.mean(at_vcen[:-1] / at_vcen[1:] - 1.0))
+
+
+# ============================================================================
+# Band choice
+# ============================================================================
+
+def vcen_rows(corner, folder, bands, vcen, trim):
+    """Frequency and half swing of each band at VCEN, one run a band at 200 steps a cycle."""
+    jobs = [job for band in bands
+            for job in _point_jobs(corner, Path(folder) / f"band{band:02d}", band, [vcen], BAND_STEPS, trim=trim)]
+    return {band: result[0][:2] for band, result in zip(bands, _run(jobs))}
+
+
+def choose_band(corner, folder, vcen, trim, table):
+    """Band whose locked VCTRL at 4.000 GHz lies nearest VCEN, from the band table, confirmed at VCEN
+    at 200 steps a cycle.
+
+    Each band's lock point is taken on its table curve. A band run at VCEN scales its own curve to
+    that run, and a band not run takes the scale of the nearest band that was. The nearest band is
+    run, and so is the next nearest where the two lie within TIE_V of each other, so the choice
+    rests on runs of its own wherever the table alone could tip it. The oscillator and loop benches
+    both choose with this, so they judge one operating point.
+    """
+    folder = Path(folder)
+    rows = {}
+
+    def locks():
+        found = {}
+        for band in range(CODES):
+            if rows:
+                source = band if band in rows else min(rows, key=lambda measured: (abs(measured - band), measured))
+                ratio = rows[source][0] / band_curve(table, source, vcen)
+            else:
+                ratio = 1.0
+            found[band] = curve_lock_point(table, band, ratio)
+        return found
+
+    predicted, _ = nearest_band({band: {"vctrl_v": vlock} for band, vlock in locks().items()}, vcen)
+    if predicted is None:
+        raise BenchError(f"no band of the table reaches {F_TARGET / 1e9:.3f} GHz")
+    for _ in range(CODES):
+        found = locks()
+        ranked = sorted((abs(vlock - vcen), band) for band, vlock in found.items() if vlock is not None)
+        if not ranked:
+            raise BenchError(f"no band reaches {F_TARGET / 1e9:.3f} GHz")
+        wanted = [band for distance, band in ranked[:2] if band not in rows and distance - ranked[0][0] <= TIE_V]
+        if not wanted:
+            break
+        rows.update(vcen_rows(corner, folder, wanted, vcen, trim))
+    else:
+        raise BenchError("band choice did not settle")
+    band, vlock = ranked[0][1], found[ranked[0][1]]
+    if band not in rows:
+        raise BenchError(f"band {band} chosen without a run of its own")
+    ratio = rows[band][0] / band_curve(table, band, vcen)
+    shape = table["shape_amplitude_v"]
+    amplitude = rows[band][1] * np.interp(vlock, table["shape_v"], shape) / np.interp(vcen, table["shape_v"], shape)
+    return {"band": band, "vctrl_v": vlock, "vcen_v": vcen, "steps_per_cycle": BAND_STEPS,
+            "kvco_hz_per_v": float(ratio * tuning.slope(table["shape_v"], band_curve(table, band, table["shape_v"]),
+                                                        vlock)),
+            "amplitude_v": float(amplitude), "predicted_band": predicted, "runs": len(rows),
+            "neighbour_locks_v": {other: found[other] for other in (band - 1, band + 1) if 0 <= other < CODES},
+            "candidates": {other: {"points_v": [vcen], "frequency_hz": [float(rows[other][0])]}
+                           for other in sorted(rows)}}
+
+
+# ============================================================================
+# Calibrated range
+# ============================================================================
+
+def calibrated_range(corner, folder, trim, edge_low, edge_high, table):
+    """Band 31 at the window's lower edge and band 0 at its upper edge at 200 steps a cycle, and the
+    margin of each to its limit in band steps at that edge."""
+    folder = Path(folder)
+    jobs = _point_jobs(corner, folder, CODES - 1, [edge_low], BAND_STEPS, trim=trim)
+    jobs += _point_jobs(corner, folder, 0, [edge_high], BAND_STEPS, trim=trim)
+    (low,), (high,) = _run(jobs)
+    step_low = band_curve(table, CODES - 2, edge_low) - band_curve(table, CODES - 1, edge_low)
+    step_high = band_curve(table, 0, edge_high) - band_curve(table, 1, edge_high)
+    return {"cal_low_ghz": low[0] / 1e9, "cal_high_ghz": high[0] / 1e9,
+            "cal_low_margin_steps": (CAL_LOW_HZ - low[0]) / step_low,
+            "cal_high_margin_steps": (high[0] - CAL_HIGH_HZ) / step_high}
+
+
+# ============================================================================
+# Derived against full
+# ============================================================================
+
+def _coverage(table, vcen):
+    coverage = tuning.band_edges(table["bottom_hz"], table["top_hz"])
+    return {"f_low": coverage["f_low"], "f_high": coverage["f_high"], "overlap": coverage["overlap_pct"],
+            "step": band_step_pct(table, vcen)}
+
+
+def check_bands(corner, folder):
+    """The derived band table and band choice against the 32 band runs and the present choice."""
+    folder = Path(folder)
+    bias = operating_point(corner, folder)
+    centre_code, _ = search_trim(corner, folder / "trim_centre", CENTRE_BAND, bias["vcen_op"])
+    window = _window(corner, folder, tuning.amplitude_target(corner.vdd), bias["vcen_op"])
+    vcen = window["vcen_v"]
+    full = band_table_full(corner, folder / "full", centre_code)
+    derived = band_table(corner, folder / "derived", centre_code, bias["vb_op"])
+    guess, _ = _predict_band(vcen, full["shape_v"], full["shape_hz"], full["bottom_hz"], full["top_hz"])
+    present = choose_band_full(corner, folder / "choice_full", vcen, centre_code, guess)
+    chosen = choose_band(corner, folder / "choice", vcen, centre_code, derived)
+
+    ends = np.concatenate((derived["bottom_hz"] / full["bottom_hz"], derived["top_hz"] / full["top_hz"]))
+    ours, theirs = _coverage(derived, vcen), _coverage(full, vcen)
+
+    # Two band edges each CHECK_PCT off move the overlap by this share of the mean step.
+    step_hz = float(np.mean(np.diff(-full["bottom_hz"]) + np.diff(-full["top_hz"]))) / 2
+    overlap_tolerance = 100.0 * 2 * CHECK_PCT / 100 * F_TARGET / step_hz
+    rows = [{"quantity": "f_low_ghz", "derived": ours["f_low"] / 1e9, "full": theirs["f_low"] / 1e9,
+             "unit": "GHz", "tolerance": CHECK_PCT / 100 * theirs["f_low"] / 1e9},
+            {"quantity": "f_high_ghz", "derived": ours["f_high"] / 1e9, "full": theirs["f_high"] / 1e9,
+             "unit": "GHz", "tolerance": CHECK_PCT / 100 * theirs["f_high"] / 1e9},
+            {"quantity": "overlap_pct", "derived": ours["overlap"], "full": theirs["overlap"],
+             "unit": "% of step", "tolerance": overlap_tolerance},
+            {"quantity": "band_edge_worst_pct", "derived": 100.0 * float(np.max(np.abs(ends - 1.0))), "full": 0.0,
+             "unit": "%", "tolerance": CHECK_PCT},
+            {"quantity": "band_step_pct", "derived": ours["step"], "full": theirs["step"],
+             "unit": "%", "tolerance": 2 * CHECK_PCT / (CODES - 1)},
+            {"quantity": "lock_band_step_pct", "derived": 100 * tuning.step_fraction(derived["bottom_hz"],
+                                                                                     derived["top_hz"], present["band"]),
+             "full": 100 * tuning.step_fraction(full["bottom_hz"], full["top_hz"], present["band"]),
+             "unit": "%", "tolerance": 2 * CHECK_PCT},
+            {"quantity": "lock_band", "derived": chosen["band"], "full": present["band"], "unit": "code",
+             "tolerance": 0}]
+    return rows
 
 
 def _map(function, items):
@@ -859,19 +1104,12 @@ def bench(corner, folder):
     centre_code, centre_readings = search_trim(corner, folder / "trim_centre", CENTRE_BAND, bias["vcen_op"])
     figures.update(trim_centre_code=centre_code)
 
-    # every band at both ends at the centre code, code 0 also at VDD, and the centre band's shape
-    jobs = [_band_job(corner, folder / "bands", band,
-                      [bottom_v, top_v, corner.vdd] if band == 0 else [bottom_v, top_v], centre_code)
-            for band in range(CODES)]
-    shape_v = np.linspace(bottom_v, top_v, 5)
-    jobs += _point_jobs(corner, folder / "shape", CENTRE_BAND, shape_v, EDGE_STEPS, trim=centre_code)
-    results = _run(jobs)
-    bands, shape = results[:CODES], results[CODES:]
-    bottom = np.array([band[0][0] for band in bands])
-    top = np.array([band[1][0] for band in bands])
+    # every band at both ends at the centre code from the bank deck and the end bands, and the shape
+    table = band_table(corner, folder / "bands", centre_code, bias["vb_op"])
+    bottom, top = table["bottom_hz"], table["top_hz"]
+    shape_v, shape_f = table["shape_v"], table["shape_hz"]
     coverage = tuning.band_edges(bottom, top)
-    f_max, amplitude_max = bands[0][2][0], bands[0][2][1]
-    shape_f = np.array([row[0][0] for row in shape])
+    f_max, amplitude_max = table["f_max_hz"], table["amplitude_max_v"]
     figures.update(steps_per_cycle=EDGE_STEPS, f_low_ghz=coverage["f_low"] / 1e9, f_high_ghz=coverage["f_high"] / 1e9,
                    overlap_pct=coverage["overlap_pct"], f_max_ghz=f_max / 1e9)
 
@@ -886,20 +1124,20 @@ def bench(corner, folder):
     figures.update(vb_v=window["vb_v"], vcen_v=vcen, edge_low_v=edge_low, edge_high_v=edge_high,
                    window_lo_v=edge_low, window_hi_v=edge_high, window_table_errors=window["table_errors"])
 
-    # every band at VCEN, scaled from the centre band's shape
-    level = (np.interp(vcen, shape_v, shape_f) - shape_f[0]) / (shape_f[-1] - shape_f[0])
-    at_vcen = bottom + level * (top - bottom)
-    figures.update(f_centre_ghz=np.interp(vcen, shape_v, shape_f) / 1e9,
-                   band_step_pct=100.0 * float(np.mean(at_vcen[:-1] / at_vcen[1:] - 1.0)))
+    # calibrated range and every band at VCEN
+    pending_range = background.submit(calibrated_range, corner, folder / "cal_range", centre_code, edge_low, edge_high,
+                                      table)
+    figures.update(f_centre_ghz=np.interp(vcen, shape_v, shape_f) / 1e9, band_step_pct=band_step_pct(table, vcen))
 
     # lock band at the centre code, by the choice that the loop benches share
     from model import loop_bench
-    guess, _ = _predict_band(vcen, shape_v, shape_f, bottom, top)
-    choice = choose_band(corner, folder / "band", vcen, centre_code, guess)
+    choice = choose_band(corner, folder / "band", vcen, centre_code, table)
     lock_band = choice["band"]
-    figures.update(band_guess=guess, lock_band=lock_band, band_steps_per_cycle=BAND_STEPS,
-                   band_vctrl_v=choice["vctrl_v"],
+    figures.update(band_guess=choice["predicted_band"], lock_band=lock_band, band_steps_per_cycle=BAND_STEPS,
+                   band_runs=choice["runs"], band_vctrl_v=choice["vctrl_v"],
                    far_edge_v=loop_bench.far_edge(choice["vctrl_v"], edge_low, edge_high))
+    cal_range = pending_range.result()
+    figures.update(cal_steps_per_cycle=BAND_STEPS, **cal_range)
 
     # trim again at the lock band as the logic reads it, then tracked at the lock point with div16 running
     lock_code, lock_readings = search_trim(corner, folder / "trim_lock", lock_band, vcen, ranged=True)
@@ -998,16 +1236,10 @@ def bench(corner, folder):
               "trim_lock_code": tuning.trim_code(lock_code), "trim_lock_range": tuning.trim_range(lock_code),
               "lock_band": lock_band, "vcen_v": vcen, "window_lo_v": edge_low,
               "window_hi_v": edge_high, "bands": []}
-    for band in range(CODES):
-        levels = [bottom_v, top_v, corner.vdd] if band == 0 else [bottom_v, top_v]
-        tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": levels,
-                                "frequency_hz": [row[0] for row in bands[band]]})
-    tables["bands"].append({"band": CENTRE_BAND, "trim": centre_code, "vctrl_v": shape_v.tolist(),
-                            "frequency_hz": shape_f.tolist()})
+    tables["bands"] += table_entries(table)
     for band, entry in sorted(choice["candidates"].items()):
-        if len(entry["points_v"]) == len(BAND_AROUND):
-            tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": entry["points_v"],
-                                    "frequency_hz": entry["frequency_hz"]})
+        tables["bands"].append({"band": band, "trim": centre_code, "vctrl_v": entry["points_v"],
+                                "frequency_hz": entry["frequency_hz"]})
     tables["bands"].append({"band": lock_band, "trim": tuning.trim_code(lock_code), "vctrl_v": points.tolist(),
                             "frequency_hz": nominal.tolist()})
     (Path(corner.folder) / "logic_tables.json").write_text(json.dumps(tables, indent=1))

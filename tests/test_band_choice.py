@@ -84,7 +84,7 @@ def fake_bank(monkeypatch, runs, ratio=0.995):
 def test_choice_does_not_depend_on_the_guess(monkeypatch, guess):
     runs = []
     fake_bank(monkeypatch, runs)
-    chosen = vco_bench.choose_band(None, "unused", 0.88, 16, guess)
+    chosen = vco_bench.choose_band_full(None, "unused", 0.88, 16, guess)
     # lock points 0.90 + 0.1 (band - 14) V; band 14 at 20 mV is nearest 0.88 V
     assert chosen["band"] == 14
     assert chosen["vctrl_v"] == pytest.approx(0.90, abs=1e-6)
@@ -95,7 +95,7 @@ def test_choice_does_not_depend_on_the_guess(monkeypatch, guess):
 def test_choice_right_first_time_costs_five_runs(monkeypatch):
     runs = []
     fake_bank(monkeypatch, runs)
-    vco_bench.choose_band(None, "unused", 0.88, 16, 14)
+    vco_bench.choose_band_full(None, "unused", 0.88, 16, 14)
     assert len(runs) == 5
 
 
@@ -106,7 +106,7 @@ def test_choice_with_no_lock_point_raises(monkeypatch):
         return vco_bench.np.array([cache[band, vctrl] for vctrl in voltages])
     monkeypatch.setattr(vco_bench, "_band_rows", rows)
     with pytest.raises(vco_bench.BenchError):
-        vco_bench.choose_band(None, "unused", 0.88, 16, 14)
+        vco_bench.choose_band_full(None, "unused", 0.88, 16, 14)
 
 
 # ============================================================================
@@ -183,3 +183,68 @@ def test_divider_reset_holds_rstb(tmp_path, reset, level):
     text = vco_bench.deck(corner, 16, [(0.0, 0.9)], [(0.0, 0.0)], 10e-9, 40, divider_reset=reset)
     rstb = [line.split() for line in text.splitlines() if line.startswith("VRSTB")]
     assert rstb == [["VRSTB", "RSTB", "0", level]]
+
+
+# ============================================================================
+# Choice from the band table
+# ============================================================================
+
+def fake_table(ratio=0.995, top=4.05e9):
+    """Bands falling by ratio a code, each rising linearly by 6 % over the control range."""
+    bottom = vco_bench.np.array([top / 1.06 * ratio ** (band - 14) for band in range(vco_bench.CODES)])
+    shape_v = vco_bench.np.linspace(0.4, 1.4, 5)
+    return {"bottom_v": 0.4, "top_v": 1.4, "trim": 16, "bottom_hz": bottom, "top_hz": 1.06 * bottom,
+            "shape_v": shape_v, "shape_hz": 3.9e9 * (1 + 0.06 * (shape_v - 0.4)),
+            "shape_amplitude_v": vco_bench.np.full(5, 0.38)}
+
+
+def fake_runs(monkeypatch, runs, table, scale=1.0):
+    def rows(corner, folder, bands, vcen, trim):
+        runs.extend(bands)
+        return {band: (scale * vco_bench.band_curve(table, band, vcen), 0.38) for band in bands}
+    monkeypatch.setattr(vco_bench, "vcen_rows", rows)
+
+
+def test_table_curve_lock_point_known_answer():
+    table = fake_table()
+    vlock = vco_bench.curve_lock_point(table, 14)
+    assert vco_bench.band_curve(table, 14, vlock) == pytest.approx(4.0e9, rel=1e-9)
+    assert vco_bench.curve_lock_point(table, 14, ratio=2.0) is None
+
+
+def test_table_choice_confirmed_by_one_run(monkeypatch):
+    runs, table = [], fake_table()
+    fake_runs(monkeypatch, runs, table)
+    vcen = vco_bench.curve_lock_point(table, 14) + 0.005
+    chosen = vco_bench.choose_band(None, "unused", vcen, 16, table)
+    assert chosen["band"] == 14 and runs == [14]
+    assert chosen["vctrl_v"] == pytest.approx(vcen - 0.005, abs=1e-6)
+    assert chosen["candidates"][14]["points_v"] == [vcen]
+    assert chosen["kvco_hz_per_v"] == pytest.approx(0.06 * table["bottom_hz"][14], rel=1e-6)
+
+
+def test_table_choice_runs_both_bands_near_a_tie(monkeypatch):
+    table = fake_table()
+    locks = {band: vco_bench.curve_lock_point(table, band) for band in (13, 14)}
+    middle = 0.5 * (locks[13] + locks[14]) + 0.002
+    runs = []
+    fake_runs(monkeypatch, runs, table)
+    chosen = vco_bench.choose_band(None, "unused", middle, 16, table)
+    assert sorted(runs) == [13, 14] and chosen["runs"] == 2
+
+
+def test_table_choice_follows_its_run_when_the_table_is_off(monkeypatch):
+    # every band 0.6 % faster than the table: the lock points move about one band down in VCTRL
+    table, runs = fake_table(), []
+    fake_runs(monkeypatch, runs, table, scale=1.006)
+    chosen = vco_bench.choose_band(None, "unused", 0.88, 16, table)
+    shifted = {band: vco_bench.curve_lock_point(table, band, 1.006) for band in range(vco_bench.CODES)}
+    best = min((band for band in shifted if shifted[band] is not None), key=lambda band: abs(shifted[band] - 0.88))
+    assert chosen["band"] == best and best in runs
+
+
+def test_table_choice_with_no_band_in_reach_raises(monkeypatch):
+    table = fake_table(top=3.0e9)
+    fake_runs(monkeypatch, [], table)
+    with pytest.raises(vco_bench.BenchError):
+        vco_bench.choose_band(None, "unused", 0.88, 16, table)

@@ -307,16 +307,17 @@ def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
         searches.append((band, vctrl, divider_reset, ranged))
         return (21 if band == vco_bench.CENTRE_BAND else 23), {}
 
-    monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.81})
+    monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.81, "vb_op": 1.44})
     monkeypatch.setattr(vco_bench, "search_trim", search)
     monkeypatch.setattr(vco_bench, "_window", lambda corner, folder, amplitude, centre: {
         "vcen_v": 0.83, "edge_low_v": 0.74, "edge_high_v": 0.92})
-    monkeypatch.setattr(vco_bench, "survey_band", lambda corner, folder, vcen, trim: 8)
+    tables = []
+    monkeypatch.setattr(vco_bench, "band_table", lambda corner, folder, trim, vb: tables.append((trim, vb)) or "table")
     chosen_at = []
 
-    def choose(corner, folder, vcen, trim, guess):
-        chosen_at.append((vcen, trim, guess))
-        return {"band": 9, "vctrl_v": 0.77}
+    def choose(corner, folder, vcen, trim, table):
+        chosen_at.append((vcen, trim, table))
+        return {"band": 9, "vctrl_v": 0.77, "predicted_band": 8}
 
     monkeypatch.setattr(vco_bench, "choose_band", choose)
     code, band, centre = loop_bench.trim_code(SimpleNamespace(vdd=1.8), tmp_path)
@@ -326,7 +327,7 @@ def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
     assert searches[0] == (vco_bench.CENTRE_BAND, 0.81, True, False)
     assert searches[-1] == (9, 0.83, True, True)   # the lock band's search is ranged
     # the band is chosen at the centre code and the window's VCEN, as the logic chooses it
-    assert chosen_at == [(0.83, 21, 8)]
+    assert tables == [(21, 1.44)] and chosen_at == [(0.83, 21, "table")]
 
 
 def test_pump_gain_scales_with_large_signal_current():
