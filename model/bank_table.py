@@ -50,11 +50,15 @@ def read_codes(log_text):
     return values
 
 
-def bank_capacitance(corner, folder, swing_v, vb_v, vctrl_v, frequency_hz):
-    """Capacitance per side of every code, the bank driven as the tank drives it at the corner."""
-    text = ngspice.plain_deck("bank_codes.sp", corner, {"vdd": float(corner.vdd), "swing": float(swing_v),
-                                                         "freq": float(frequency_hz), "vctrl": float(vctrl_v),
-                                                         "vb": float(vb_v)})
+def bank_capacitance(corner, folder, vb_v, vctrl_v, fastest, slowest, **length):
+    """Capacitance per side of every code, the bank driven as the tank drives it at the corner.
+
+    fastest and slowest are the (frequency, swing) of code 0 and of the last code at vctrl_v; the
+    deck takes every other code's between them."""
+    text = ngspice.plain_deck("bank_codes.sp", corner, {"vdd": float(corner.vdd), "vctrl": float(vctrl_v),
+                                                         "vb": float(vb_v), "freq": float(fastest[0]),
+                                                         "swing": float(fastest[1]), "freqlast": float(slowest[0]),
+                                                         "swinglast": float(slowest[1]), **length})
     ngspice.run(folder, text)
     return read_codes((Path(folder) / "deck.log").read_text(errors="replace"))
 

@@ -860,8 +860,9 @@ def band_table(corner, folder, trim, vb_v):
     """Every band at both ends of the control range from the bank's capacitance at every code.
 
     Bands 0 and 31 run at both ends (code 0 also at VDD), at 50 steps a cycle like the full table,
-    and fix the coil and the tank's fixed capacitance at each end. The bank deck drives the bank at
-    the mean swing of the two end bands there. The centre band's shape runs beside them.
+    and fix the coil and the tank's fixed capacitance at each end. The bank deck drives every code
+    between the frequencies and swings of the two end bands there. The centre band's shape runs
+    beside them.
     """
     folder = Path(folder)
     bottom_v, top_v = control_ends(corner)
@@ -872,10 +873,9 @@ def band_table(corner, folder, trim, vb_v):
 
     # bank capacitance at each end
     def capacitance(end):
-        swing = 0.5 * (fast[end][1] + slow[end][1])
         with SLOTS:
-            return bank_table.bank_capacitance(corner, folder / f"bank_e{end}", swing, vb_v, (bottom_v, top_v)[end],
-                                               F_TARGET)
+            return bank_table.bank_capacitance(corner, folder / f"bank_e{end}", vb_v, (bottom_v, top_v)[end],
+                                               fast[end][:2], slow[end][:2])
     step_s = 1.0 / (F_TARGET * EDGE_STEPS)
     ends = [bank_table.derived_ends(values, fast[end][0], slow[end][0], step_s)[0]
             for end, values in enumerate(_map(capacitance, [0, 1]))]
@@ -1020,11 +1020,15 @@ def check_bands(corner, folder):
     """The derived band table and band choice against the 32 band runs and the present choice."""
     folder = Path(folder)
     bias = operating_point(corner, folder)
-    centre_code, _ = search_trim(corner, folder / "trim_centre", CENTRE_BAND, bias["vcen_op"])
-    window = _window(corner, folder, tuning.amplitude_target(corner.vdd), bias["vcen_op"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trim = pool.submit(search_trim, corner, folder / "trim_centre", CENTRE_BAND, bias["vcen_op"])
+        window = _window(corner, folder, tuning.amplitude_target(corner.vdd), bias["vcen_op"])
+        centre_code = trim.result()[0]
     vcen = window["vcen_v"]
-    full = band_table_full(corner, folder / "full", centre_code)
-    derived = band_table(corner, folder / "derived", centre_code, bias["vb_op"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pending = pool.submit(band_table, corner, folder / "derived", centre_code, bias["vb_op"])
+        full = band_table_full(corner, folder / "full", centre_code)
+        derived = pending.result()
     guess, _ = _predict_band(vcen, full["shape_v"], full["shape_hz"], full["bottom_hz"], full["top_hz"])
     present = choose_band_full(corner, folder / "choice_full", vcen, centre_code, guess)
     chosen = choose_band(corner, folder / "choice", vcen, centre_code, derived)
