@@ -68,6 +68,14 @@ STEADY_STOP    = 26e-9
 STEADY_BIN     = 1e-9
 NODE_STILL     = 1e-4
 
+# The steady runs end at STEADY_SHORT and are read in their last two MEASURE windows. Over 26 ns
+# records at tt the frequency differences of consecutive windows moved by up to 12 ppm (the
+# dividers' beat), so a difference that moves by more than STEADY_STILL is not settled.
+STEADY_SHORT           = 11e-9
+STEADY_STILL           = 1.5e-5
+STEADY_AMPLITUDE_STILL = 1e-3
+TANK_DECK              = "vco_tank.sp"
+
 # The frequency difference between two runs keeps creeping by 2e-5 to 3e-5 over 48 ns at tt, far
 # slower than any recorded node, so it is printed (freq_drift_pct) rather than waited for.
 FREQUENCY_STILL = 5e-5
@@ -96,6 +104,10 @@ STARTUP_FINAL    = 3e-9
 STARTUP_GROWN    = 0.80
 STARTUP_GAIN     = 10
 STARTUP_SWEEP    = (2.8e9, 5.6e9, 29)
+# The kicked runs end at STARTUP_SHORT once grown and flat: the envelope's last STARTUP_FINAL
+# within STARTUP_FLAT of the one before. A run that is not is run again to STARTUP_STOP.
+STARTUP_SHORT    = 13e-9
+STARTUP_FLAT     = 0.02
 PAIR_DEVICE      = "m.xvco.xcore.xm1.msky130_fd_pr__nfet_01v8"
 
 # Rungs over the fastest band; a chain that divides at the top rung is printed as that lower bound
@@ -233,6 +245,23 @@ def coil_line():
            f".param coil_rs = {float(found[0]) * 11 / float(q):.5f}\n"
 
 
+def coil_loss():
+    """Each coil half's loss (ohm): the model's, or 11/Q of it where PLL_COIL_Q asks for another coil."""
+    found = [line.split("=")[1] for line in COIL.read_text().splitlines() if line.startswith(".param coil_rs")]
+    if len(found) != 1:
+        raise BenchError(f"{COIL}: no single .param coil_rs line")
+    q = os.environ.get(COIL_Q_ENV)
+    return float(found[0]) * (11 / float(q) if q else 1.0)
+
+
+def tank_deck(corner, band, vctrl, trim, step_a, stop, steps_per_cycle=STEADY_STEPS, kick_a=KICK_A):
+    """benches/vco_tank.sp at the corner: tail step in place from the operating point, kick at t = 0."""
+    parameters = {"vdd": float(corner.vdd), "band": int(band), "trim": int(trim), "vctrl": float(vctrl),
+                  "istep": float(step_a), "kick": float(kick_a), "tstep": 1.0 / (F_TARGET * steps_per_cycle),
+                  "tstop": float(stop), "coil_rs": coil_loss()}
+    return ngspice.plain_deck(TANK_DECK, corner, parameters)
+
+
 def header_at(corner, temperature):
     """The corner with its header copied beside the runs and its .temp line set to temperature.
 
@@ -355,7 +384,7 @@ def steady_settling(tables, points):
     return time_constants, drift
 
 
-def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
+def steady_tail_steps_full(corner, folder, band, vctrl_values, trim, step_a):
     """Frequency (Hz) and tail (A) at -10 %, 0 and +10 % a point, read five time constants after START.
 
     Every run starts with its own tail, so the step is in place from the operating point and only the
@@ -389,6 +418,61 @@ def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
     tails = np.array([[rows[3 * index + k][3] for k in range(3)] for index in range(len(vctrl_values))])
     amplitudes = np.array([[rows[3 * index + 1][k] for k in (4, 1)] for index in range(len(vctrl_values))])
     return minus, nominal, plus, tails, amplitudes, time_constants, drift, stop - MEASURE
+
+
+def steady_tail_steps(corner, folder, band, vctrl_values, trim, step_a):
+    """Frequency (Hz) and tail (A) at -10 %, 0 and +10 % a point from benches/vco_tank.sp, read in
+    the last MEASURE of a STEADY_SHORT record.
+
+    Every run starts from the operating point at its own tail. A reading is settled when every
+    frequency difference from the nominal run moves by at most STEADY_STILL, and the nominal
+    amplitude and tail by at most STEADY_AMPLITUDE_STILL, from the window before. Runs that are not
+    settled are repeated to STEADY_STOP, and raise when they are still not. Returns minus, nominal,
+    plus, tails (points x 3), the nominal run's peak above VDD and half swing (points x 2), the
+    largest changes between the two windows and the measuring start.
+    """
+    for attempt, stop in enumerate((STEADY_SHORT, STEADY_STOP)):
+        windows = [(stop - 2 * MEASURE, stop - MEASURE), (stop - MEASURE, stop)]
+        runs = [(Path(folder) / f"run{attempt}" / f"point{index}_{name}", tank_deck(corner, band, vctrl, trim, offset, stop))
+                for index, vctrl in enumerate(vctrl_values)
+                for name, offset in (("minus", -step_a), ("nominal", 0.0), ("plus", step_a))]
+        _spice_all(runs)
+        rows = [_read(_table(run, stop), windows, corner.vdd) for run, _ in runs]
+        changes = steady_changes(rows, len(vctrl_values))
+        print(f"# steady runs of {stop * 1e9:.1f} ns: frequency difference moved {1e6 * changes['frequency']:.1f} ppm, "
+              f"amplitude {100 * changes['amplitude']:.3f} %, tail {100 * changes['tail']:.3f} %", flush=True)
+        if changes["frequency"] <= STEADY_STILL and max(changes["amplitude"], changes["tail"]) <= STEADY_AMPLITUDE_STILL:
+            break
+    else:
+        raise BenchError(f"tail steps not settled in {stop * 1e9:.1f} ns: {changes}")
+    last = [[row[1] for row in rows[3 * index:3 * index + 3]] for index in range(len(vctrl_values))]
+    minus, nominal, plus = (np.array([point[k][0] for point in last]) for k in range(3))
+    tails = np.array([[point[k][3] for k in range(3)] for point in last])
+    amplitudes = np.array([[point[1][k] for k in (4, 1)] for point in last])
+    return minus, nominal, plus, tails, amplitudes, changes, stop - MEASURE
+
+
+def steady_changes(rows, points):
+    """Largest change from the first window to the second: of a frequency difference from the nominal
+    run (fraction), and of the nominal run's peak above VDD and tail (fractions)."""
+    changes = {"frequency": 0.0, "amplitude": 0.0, "tail": 0.0}
+    for index in range(points):
+        minus, nominal, plus = rows[3 * index:3 * index + 3]
+        for stepped in (minus, plus):
+            moved = stepped[1][0] / nominal[1][0] - stepped[0][0] / nominal[0][0]
+            changes["frequency"] = max(changes["frequency"], abs(moved))
+        changes["amplitude"] = max(changes["amplitude"], abs(nominal[1][4] / nominal[0][4] - 1.0))
+        changes["tail"] = max(changes["tail"], abs(nominal[1][3] / nominal[0][3] - 1.0))
+    return changes
+
+
+def lock_tail(corner, folder, band, word, vctrl):
+    """IB_VCO (A) at the lock band and TRIM word, range bits included, from one operating point."""
+    values = _spice(Path(folder) / "lock_op", deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], 0, 1, word),
+                    ("ib_vco", "tail"))
+    if not values["ib_vco"] > 1e-6 or not values["tail"] > 1e-4:
+        raise BenchError(f"lock word {word:#04x}: bias currents out of range: {values}")
+    return values["ib_vco"]
 
 
 def operating_point(corner, folder):
@@ -536,13 +620,19 @@ XWD4 wbuf wbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XWD5 waux waux vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0"""
 
 
-def startup_margins(corner, folder, trim, ends_v, bands=range(CODES)):
+def startup_margins_full(corner, folder, trim, ends_v, bands=range(CODES)):
+    """startup_margins with an operating point of its own ahead of every sweep."""
+    return startup_margins(corner, folder, trim, ends_v, bands, own_op=True)
+
+
+def startup_margins(corner, folder, trim, ends_v, bands=range(CODES), own_op=False):
     """Small-signal start-up margin at each end of every band: the pair's negative conductance gm/2
     over the loss of the tank with its loads, both seen across OUTP and OUTN.
 
-    One deck steps the bits and VCTRL. At each operating point the pair's gm is read, and an AC sweep
-    of the differential admittance gives its real part where its imaginary part crosses zero upward;
-    the loss is that real part plus gm/2. Returns {(band, end): margin} and the resonances (Hz).
+    One deck steps the bits and VCTRL. An AC sweep of the differential admittance gives its real part
+    where its imaginary part crosses zero upward, and the loss is that real part plus gm/2. The pair's
+    gm is read at the sweep's own operating point, or at an operating point ahead of it with own_op.
+    Returns {(band, end): margin} and the resonances (Hz).
     """
     folder = Path(folder)
     lines = []
@@ -550,11 +640,11 @@ def startup_margins(corner, folder, trim, ends_v, bands=range(CODES)):
         lines += [f"alter VB{bit} dc = {corner.vdd if band >> bit & 1 else 0.0}" for bit in range(5)]
         for end, vctrl in enumerate(ends_v):
             name = f"b{band:02d}_e{end}"
-            lines += [f"alter VCT dc = {vctrl:.4f}", "op",
-                      f"let gm_{name} = @{PAIR_DEVICE}[gm]", f"print gm_{name}",
-                      "ac lin {2} {0:.4e} {1:.4e}".format(*STARTUP_SWEEP),
-                      "let ydiff = 1 / (v(outp) - v(outn))", "let yreal = real(ydiff)", "let yimag = imag(ydiff)",
-                      f"wrdata ac_{name}.txt yreal yimag", "destroy all"]
+            gm = [f"let gm_{name} = @{PAIR_DEVICE}[gm]", f"print gm_{name}"]
+            sweep = ["ac lin {2} {0:.4e} {1:.4e}".format(*STARTUP_SWEEP)]
+            lines += [f"alter VCT dc = {vctrl:.4f}"] + (["op"] + gm + sweep if own_op else sweep + gm) + [
+                "let ydiff = 1 / (v(outp) - v(outn))", "let yreal = real(ydiff)", "let yimag = imag(ydiff)",
+                f"wrdata ac_{name}.txt yreal yimag", "destroy all"]
     text = deck(corner, 0, [(0.0, ends_v[0])], [(0.0, 0.0)], 0, EDGE_STEPS, trim, analysis="\n".join(lines))
     values = _spice(folder, text, [f"gm_b{band:02d}_e{end}" for band in bands for end in range(len(ends_v))])
     margins, resonances = {}, {}
@@ -572,7 +662,7 @@ def startup_margins(corner, folder, trim, ends_v, bands=range(CODES)):
     return margins, resonances
 
 
-def startup_growth(corner, folder, band, vctrl, trim):
+def startup_growth_full(corner, folder, band, vctrl, trim):
     """Kick of 1 mV a side at t = 0: the envelope's first reading, its final value and the time at
     which it first reaches STARTUP_GROWN of that (None where it never does)."""
     text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], STARTUP_STOP, EDGE_STEPS, trim,
@@ -580,6 +670,21 @@ def startup_growth(corner, folder, band, vctrl, trim):
     _spice(folder, text)
     table = _table(folder, STARTUP_STOP)
     return envelope_growth(table["time"], 0.5 * (table["outp"] - table["outn"]), 1.0 / F_TARGET)
+
+
+def startup_growth(corner, folder, band, vctrl, trim):
+    """startup_growth_full's reading from a STARTUP_SHORT run of benches/vco_tank.sp, where the run
+    has grown to STARTUP_GROWN of its final envelope and that envelope is flat: its last
+    STARTUP_FINAL within STARTUP_FLAT of the one before. A run that is not grown and flat by then is
+    run to STARTUP_STOP, which decides."""
+    _spice(folder, tank_deck(corner, band, vctrl, trim, 0.0, STARTUP_SHORT, EDGE_STEPS, STARTUP_KICK_A))
+    table = _table(folder, STARTUP_SHORT)
+    reading = envelope_growth(table["time"], 0.5 * (table["outp"] - table["outn"]), 1.0 / F_TARGET)
+    if reading["time_s"] is not None and abs(reading["flat"]) <= STARTUP_FLAT:
+        return reading
+    print(f"# start-up band {band}: not grown and flat in {STARTUP_SHORT * 1e9:.0f} ns (envelope moved "
+          f"{100 * reading['flat']:.1f} %), run to {STARTUP_STOP * 1e9:.0f} ns", flush=True)
+    return startup_growth_full(corner, Path(folder) / "full", band, vctrl, trim)
 
 
 def resonance_margin(frequency, real, imaginary, gm):
@@ -601,16 +706,19 @@ def envelope_growth(time, half, period):
     """First reading after the kick, final envelope over the last STARTUP_FINAL, and the time at which
     the envelope (peak over two periods) first reaches STARTUP_GROWN of it. The time is None where the
     envelope never does, or where it ends under STARTUP_GAIN times the kick, since a ringing that dies
-    away reaches its own small final level at once."""
+    away reaches its own small final level at once. flat is the final envelope's change from the
+    STARTUP_FINAL before it, as a fraction."""
     edges = np.arange(0.0, time[-1] - period, period)
     envelope = np.array([np.abs(half[(time >= start) & (time < start + 2 * period)]).max() for start in edges])
     final = float(envelope[edges >= time[-1] - STARTUP_FINAL].mean())
+    before = envelope[(edges >= time[-1] - 2 * STARTUP_FINAL) & (edges < time[-1] - STARTUP_FINAL)]
     grown = np.nonzero(envelope >= STARTUP_GROWN * final)[0]
     first = (time > STARTUP_KICK_END) & (time < STARTUP_KICK_END + period)
     kick = float(np.abs(half[first]).max())
     if final < STARTUP_GAIN * kick:
         grown = grown[:0]
-    return {"kick_v": kick, "final_v": final, "time_s": float(edges[grown[0]] + 2 * period) if grown.size else None}
+    return {"kick_v": kick, "final_v": final, "time_s": float(edges[grown[0]] + 2 * period) if grown.size else None,
+            "flat": final / float(before.mean()) - 1.0 if before.size else float("inf")}
 
 
 def _window_run(corner, folder, levels, amplitude_v, settle=FINE_SETTLE):
@@ -913,20 +1021,14 @@ def bench(corner, folder):
         lock_readings[neighbour] = background.submit(read_trim, corner, folder / "trim_lock", lock_band, vcen,
                                                      neighbour, divider_reset=True)
 
-    # AM-FM from steady runs at -10 %, 0 and +10 % of the tail, at the lock code
-    step_a = TAIL_SHARE * bias["ib_vco"]
+    # AM-FM from steady runs at -10 %, 0 and +10 % of the tail, at the lock word and its own IB_VCO
+    step_a = TAIL_SHARE * lock_tail(corner, folder / "amfm", lock_band, lock_code, vcen)
     points = np.array([edge_low, vcen, edge_high])
-    minus, nominal, plus, tails, amplitudes, time_constants, drift, start = steady_tail_steps(
+    minus, nominal, plus, tails, amplitudes, changes, start = steady_tail_steps(
         corner, folder / "amfm", lock_band, points, lock_code, step_a)
-    for name, tau in time_constants.items():
-        if np.isfinite(tau):
-            figures[f"tau_{name}_ns"] = 1e9 * tau
-        else:
-            print(f"# {name} difference does not settle within the record", flush=True)
-    nodes = {name: tau for name, tau in time_constants.items() if name != "frequency"}
-    print(f"# slowest node after a tail step: {max(nodes, key=nodes.get)}", flush=True)
     figures.update(steady_steps_per_cycle=STEADY_STEPS, trap_slow_pct=100 * (2 * np.pi / STEADY_STEPS) ** 2 / 12,
-                   settle_wait_ns=1e9 * (start - START), measure_start_ns=1e9 * start, freq_drift_pct=100 * drift)
+                   measure_start_ns=1e9 * start, freq_drift_pct=100 * changes["frequency"],
+                   steady_amplitude_change_pct=100 * changes["amplitude"])
 
     # amplitude per LSB at the lock band, and the trim read at the lock point
     if not isinstance(lock_readings[neighbour], dict):
@@ -1030,6 +1132,89 @@ def bench(corner, folder):
     (Path(corner.folder) / "tuning.json").write_text(json.dumps({name: np.asarray(value).tolist()
                                                                   for name, value in curves.items()}, indent=1))
     return figures
+
+
+# ============================================================================
+# Derived runs against the full ones
+# ============================================================================
+
+# Agreement that each row needs of a derived figure (units as the rows print them)
+TOLERANCES = {"am_fm_pct": 0.003, "window_steps": 0.01, "amplitude_error_pct": 0.1, "crossing_offset_mv": 5.0,
+              "tail_step_pct": 0.1, "startup_margin": 0.002, "startup_time_ns": 0.5, "startup_misses": 0}
+
+
+def lock_inputs(corner, folder):
+    """Lock band, TRIM word, centre code, VCEN and window edges as the benches find them, and one
+    bank step (Hz) at VCEN beside the lock band from the band choice's candidates."""
+    from model import loop_bench
+
+    word, band, centre_code = loop_bench.trim_code(corner, folder)
+    lock_band, vcen = int(band["band"]), band["vcen_v"]
+    candidates = band["candidates"]
+    at_vcen = {key: float(np.interp(vcen, entry["points_v"], entry["frequency_hz"]))
+               for key, entry in candidates.items() if len(entry["points_v"]) >= 2}
+    beside = [key for key in at_vcen if abs(key - lock_band) == 1]
+    if lock_band not in at_vcen or not beside:
+        raise BenchError(f"band choice gave no neighbour of band {lock_band} at VCEN")
+    step_hz = max(abs(at_vcen[key] - at_vcen[lock_band]) for key in beside)
+    return {"band": lock_band, "word": int(word), "centre_code": int(centre_code), "vcen_v": vcen,
+            "edge_low_v": band["edge_low_v"], "edge_high_v": band["edge_high_v"], "step_hz": step_hz}
+
+
+def tail_step_figures(corner, lock, runs):
+    """am_fm_pct, window_steps, amplitude_error_pct, crossing_offset_mv and tail_step_pct of one set
+    of tail-step runs, as the bench reads them."""
+    minus, nominal, plus, tails, amplitudes = runs[:5]
+    edge_low, vcen, edge_high = lock["edge_low_v"], lock["vcen_v"], lock["edge_high_v"]
+    points = np.array([edge_low, vcen, edge_high])
+    lock_vctrl = tuning.vctrl_at(points, nominal, F_TARGET)
+    amplitude = _at(points, amplitudes[:, 0], lock_vctrl)
+    return {"am_fm_pct": tuning.am_fm_pct(points, nominal, minus, plus, edge_low, edge_high),
+            "window_steps": tuning.window_steps(points, nominal, edge_low, edge_high, lock["step_hz"]),
+            "amplitude_error_pct": 100.0 * (amplitude / tuning.amplitude_target(corner.vdd) - 1.0),
+            "crossing_offset_mv": 1e3 * (tuning.crossing(points, minus, nominal, plus, vcen) - vcen),
+            "tail_step_pct": 100.0 * float(np.mean((tails[:, 2] - tails[:, 0]) / (2 * tails[:, 1])))}
+
+
+def check_vcorest(corner, folder, lock=None):
+    """Derived tail-step and start-up figures against the full runs they replace, at the lock point
+    that lock_inputs finds (or lock, a dict of its keys). Returns rows of quantity, derived, full,
+    unit and tolerance."""
+    folder = Path(folder)
+    lock = lock or lock_inputs(corner, folder / "lock")
+    step_a = TAIL_SHARE * lock_tail(corner, folder, lock["band"], lock["word"], lock["vcen_v"])
+    points = np.array([lock["edge_low_v"], lock["vcen_v"], lock["edge_high_v"]])
+    ends = (CONTROL_MARGIN, corner.vdd - CONTROL_MARGIN)
+    kicks = [(band, end) for band in (0, CODES - 1) for end in range(2)]
+    pool = ThreadPoolExecutor(max_workers=4)
+    full_steps = pool.submit(steady_tail_steps_full, corner, folder / "amfm_full", lock["band"], points, lock["word"],
+                             step_a)
+    full_margins = pool.submit(startup_margins_full, corner, folder / "startup_full", lock["centre_code"], ends)
+    margins = pool.submit(startup_margins, corner, folder / "startup", lock["centre_code"], ends)
+    derived_steps = steady_tail_steps(corner, folder / "amfm", lock["band"], points, lock["word"], step_a)
+    grown = {}
+    for name, function in (("derived", startup_growth), ("full", startup_growth_full)):
+        grown[name] = _map(lambda point: function(corner, folder / f"kick_{name}_b{point[0]:02d}_e{point[1]}",
+                                                  point[0], ends[point[1]], lock["centre_code"]), kicks)
+    derived, full = (tail_step_figures(corner, lock, runs) for runs in (derived_steps, full_steps.result()))
+    units = {"am_fm_pct": "%", "window_steps": "steps", "amplitude_error_pct": "%", "crossing_offset_mv": "mV",
+             "tail_step_pct": "%"}
+    rows = [{"quantity": name, "derived": derived[name], "full": full[name], "unit": unit,
+             "tolerance": TOLERANCES[name]} for name, unit in units.items()]
+    least = {name: min(found[0].values()) for name, found in (("derived", margins.result()),
+                                                             ("full", full_margins.result()))}
+    rows.append({"quantity": "startup_margin", "derived": least["derived"], "full": least["full"], "unit": "",
+                 "tolerance": TOLERANCES["startup_margin"]})
+    for index, (band, end) in enumerate(kicks):
+        times = [grown[name][index]["time_s"] for name in ("derived", "full")]
+        rows.append({"quantity": f"startup_time_ns_b{band:02d}_e{end}",
+                     "derived": float("nan") if times[0] is None else 1e9 * times[0],
+                     "full": float("nan") if times[1] is None else 1e9 * times[1], "unit": "ns",
+                     "tolerance": TOLERANCES["startup_time_ns"]})
+    rows.append({"quantity": "startup_misses", "unit": "runs", "tolerance": TOLERANCES["startup_misses"],
+                 **{name: sum(reading["time_s"] is None for reading in grown[name]) for name in ("derived", "full")}})
+    pool.shutdown()
+    return rows
 
 
 def main():
