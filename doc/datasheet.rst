@@ -238,16 +238,18 @@ running is printed beside it (trim_lock_point_code), as are the code's
 margins to each end. The amplitude is the peak of OUTP above VDD, which is
 what the window's detector sees.
 
-The AM-to-FM row is measured at the lock band and code, at the lower window
-edge, at VCEN and at the upper edge. Each point has three steady runs with
-the tail reference at -10 %, 0 and +10 % of the tail from the operating
-point on, so that no step falls inside a run. A run is read five time
-constants after the oscillation has built up, taking the slowest difference
-between a stepped and the nominal run among the varactor gates, VB, the tail
-mirror and the bias nodes of div2 and the output buffer. The runs are
-repeated longer when the record is too short for that. The frequency
-difference keeps creeping long after these nodes have settled, and the
-creep over the record is printed (freq_drift_pct). The runs use
+The AM-to-FM row is measured at the lock band and word, at the lower window
+edge, at VCEN and at the upper edge. The tail step is 10 % of IB_VCO read by
+one operating point at the lock band and word, range bits included, and the
+row tail_step judges the step that the tail current takes. Each point has
+three steady runs of benches/vco_tank.sp with the tail reference at -10 %,
+0 and +10 % from the operating point on, so that no step falls inside a run.
+The runs end at 11 ns and are read in their last 2.5 ns. A reading counts as
+settled when every frequency difference from the nominal run moves by at
+most 15 ppm, and the nominal run's peak and tail by at most 0.1 %, against
+the 2.5 ns before. Otherwise the runs are repeated to 26 ns, and the bench
+fails when they are still not settled. The largest move of a frequency
+difference is printed (freq_drift_pct). The runs use
 50 steps a cycle, because the frequency ratio that the row judges moved by
 under 0.0001 % against 200 steps at tt. The crossing of the three tuning
 curves is where the +10 % and -10 % curves meet. The window thresholds are
@@ -478,8 +480,12 @@ margin is least at band 31 and the low end of the control range, where the
 coil's parallel loss is highest. The bench also starts the tank from a 1 mV
 kick (12 uA for 80 ps) at both ends of bands 0 and 31 and of the band of
 least margin, and finds the time at which the envelope first reaches 80 %
-of its final value. The other band ends are judged by their margin alone,
-since a margin above 1 is growth.
+of its final value. A kicked run ends at 13 ns when it has grown and its
+envelope over the last 3 ns is within 2 % of the 3 ns before. A run that is
+not grown and flat by then is run again to 20 ns, which decides the row. The
+gm of the margin deck is read at the AC sweep's own operating point. The
+other band ends are judged by their margin alone, since a margin above 1 is
+growth.
 
 The start-up figures on the extracted bank are listed below (oscillator
 bench, CI run of commit 0e371ec). The least margin is at band 31 and the

@@ -8,7 +8,9 @@ point, centre-band search beside the window run, band choice and the ranged
 lock-band search), then one code beside the lock code for the amplitude per LSB. The coil's loss is set
 by PLL_COIL_Q (vco_bench.coil_line). Prints, for each Q, the range (-1, 0, +1
 for 0.5, 1.0, 1.5 of the tail and pump references), the code, its margin to each
-end, the amplitude against its target and one LSB in % of the amplitude.
+end, the amplitude against its target and one LSB in % of the amplitude. At Q 9
+and 13, where the range can step, it also prints am_fm and the tail step of the
+bench's tail-step runs at the lock word.
 
 At ss_cold and ff_hot it then switches the trim of the Q 11 lock band from
 the end code of the middle range to the code that the range step in lock
@@ -25,6 +27,7 @@ import numpy as np
 from model import measure, ngspice, tuning, vco_bench
 
 COILS = (9, 11, 13)
+AMFM_COILS = (9, 13)
 
 # The range step in lock at the Q 11 lock band: from the end code of the
 # middle range to the remapped code, with VCTRL held at VCEN
@@ -47,10 +50,24 @@ def one_coil(corner, folder, q):
     # trim_code returns no readings, so the lock word's reading runs again beside its neighbour
     amplitude, beside = (vco_bench.read_trim(corner, folder / "trim_lock", lock_band, band["vcen_v"], trial,
                                              divider_reset=True)["amplitude_v"] for trial in (word, neighbour))
-    return {"lock_band": lock_band, "centre_code": centre_code, "range": tuning.trim_range(word), "code": code,
-            "margin_low": code, "margin_high": vco_bench.CODES - 1 - code,
-            "amplitude_error_pct": 100.0 * (amplitude / tuning.amplitude_target(corner.vdd) - 1.0),
-            "lsb_pct": 100.0 * abs(beside - amplitude) / amplitude}
+    found = {"lock_band": lock_band, "centre_code": centre_code, "range": tuning.trim_range(word), "code": code,
+             "margin_low": code, "margin_high": vco_bench.CODES - 1 - code,
+             "amplitude_error_pct": 100.0 * (amplitude / tuning.amplitude_target(corner.vdd) - 1.0),
+             "lsb_pct": 100.0 * abs(beside - amplitude) / amplitude}
+    if q in AMFM_COILS:
+        found.update(am_fm(corner, folder, lock_band, word, band))
+    return found
+
+
+def am_fm(corner, folder, lock_band, word, band):
+    """am_fm_pct and tail_step_pct at the lock word, from the bench's own tail-step runs."""
+    edges = (band["edge_low_v"], band["edge_high_v"])
+    points = np.array([edges[0], band["vcen_v"], edges[1]])
+    step_a = vco_bench.TAIL_SHARE * vco_bench.lock_tail(corner, folder / "amfm", lock_band, word, band["vcen_v"])
+    minus, nominal, plus, tails = vco_bench.steady_tail_steps(corner, folder / "amfm", lock_band, points, word,
+                                                              step_a)[:4]
+    return {"am_fm_pct": tuning.am_fm_pct(points, nominal, minus, plus, *edges),
+            "tail_step_pct": 100.0 * float(np.mean((tails[:, 2] - tails[:, 0]) / (2 * tails[:, 1])))}
 
 
 def switched_trim(text, vdd, before, after, at_s, edge_s=100e-12):

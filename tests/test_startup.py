@@ -60,3 +60,25 @@ def test_growth_time_of_a_logistic_envelope():
 def test_ringing_that_dies_never_grows():
     time, half = envelope_run(lambda time: 1e-3 * np.exp(-time / 5e-9))
     assert vco_bench.envelope_growth(time, half, 0.25e-9)["time_s"] is None
+
+
+def test_flat_envelope_reads_flat():
+    final, kick, rate = 0.38, 1e-3, 1e9
+    time, half = envelope_run(lambda time: final / (1 + (final / kick - 1) * np.exp(-rate * time)))
+    assert abs(vco_bench.envelope_growth(time, half, 0.25e-9)["flat"]) < 0.005
+
+
+def test_growing_envelope_is_not_flat():
+    time, half = envelope_run(lambda time: 1e-3 * np.exp(time / 4e-9))
+    assert vco_bench.envelope_growth(time, half, 0.25e-9)["flat"] > vco_bench.STARTUP_FLAT
+
+
+def test_kicked_run_not_flat_runs_to_full_length(monkeypatch, tmp_path):
+    time = np.arange(0.0, vco_bench.STARTUP_SHORT, 5e-12)
+    half = 1e-3 * np.exp(time / 2e-9) * np.sin(2 * np.pi * 4e9 * time)
+    monkeypatch.setattr(vco_bench, "tank_deck", lambda *arguments: "")
+    monkeypatch.setattr(vco_bench, "_spice", lambda *arguments: {})
+    monkeypatch.setattr(vco_bench, "_table", lambda folder, stop: {"time": time, "outp": half, "outn": -half})
+    monkeypatch.setattr(vco_bench, "startup_growth_full", lambda corner, folder, *rest: {"full": str(folder)})
+    reading = vco_bench.startup_growth(None, tmp_path, 31, 0.4, 16)
+    assert reading == {"full": str(tmp_path / "full")}

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import tuning, vco_bench
+from model import ngspice, tuning, vco_bench
 
 VDD = 1.8
 TARGET = 0.21 * VDD
@@ -206,3 +206,43 @@ def test_comparator_levels_read_after_the_clock(high, low, expected):
 def test_comparator_levels_undecided_or_outside_the_record_raise(read_at):
     with pytest.raises(vco_bench.BenchError):
         vco_bench.comparator_levels(comparator_table(VDD, 0.0), read_at, VDD)
+
+
+# ============================================================================
+# Tail-step runs of benches/vco_tank.sp
+# ============================================================================
+
+def test_tank_deck_holds_the_lock_word_and_the_coil(monkeypatch, tmp_path):
+    monkeypatch.setenv(vco_bench.COIL_Q_ENV, "9")
+    corner = ngspice.Corner("ss_cold", "ss", 1.71, -40, "high", "high", tmp_path / "header.spice",
+                            tmp_path / "cells.spice", tmp_path)
+    lines = vco_bench.tank_deck(corner, 14, 0.9, 0x40 | 13, -1e-5, 11e-9).splitlines()
+    assert ".param trim = 77" in lines and ".param band = 14" in lines and ".param istep = -1e-05" in lines
+    coil = [line for line in lines if line.startswith(".param coil_rs")]
+    assert coil == [f".param coil_rs = {2.3 * 11 / 9:.9g}"]
+
+
+def steady_rows(moved_ppm, amplitude_moved=0.0):
+    """Readings of three runs (minus, nominal, plus) in two windows: frequency, swing, vctrl, tail, peak."""
+    def run(offset, drift):
+        return [(4e9 * (1 + offset), 0.39, 0.9, 2.5e-3, 0.38),
+                (4e9 * (1 + offset + drift), 0.39, 0.9, 2.5e-3, 0.38 * (1 + amplitude_moved))]
+    return [run(-3e-4, -1e-6 * moved_ppm), run(0.0, 0.0), run(2e-4, 0.0)]
+
+
+def test_steady_changes_read_the_largest_move():
+    changes = vco_bench.steady_changes(steady_rows(20, 2e-3), 1)
+    assert changes["frequency"] == pytest.approx(20e-6, rel=1e-3)
+    assert changes["amplitude"] == pytest.approx(2e-3)
+    assert changes["tail"] == 0.0
+
+
+def test_tail_steps_not_settled_raise(monkeypatch, tmp_path):
+    rows = iter(steady_rows(40) * 6)
+    monkeypatch.setattr(vco_bench, "tank_deck", lambda *arguments: "")
+    monkeypatch.setattr(vco_bench, "_spice_all", lambda jobs: None)
+    monkeypatch.setattr(vco_bench, "_table", lambda folder, stop: None)
+    monkeypatch.setattr(vco_bench, "_read", lambda table, windows, vdd=None: next(rows))
+    corner = ngspice.Corner("tt", "tt", 1.8, 27, "typ", "typ", tmp_path / "h", tmp_path / "c", tmp_path)
+    with pytest.raises(vco_bench.BenchError, match="not settled"):
+        vco_bench.steady_tail_steps(corner, tmp_path, 14, [0.8, 0.9, 1.0], 16, 1e-5)
