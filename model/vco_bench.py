@@ -1163,16 +1163,23 @@ def lock_inputs(corner, folder):
 
 def tail_step_figures(corner, lock, runs):
     """am_fm_pct, window_steps, amplitude_error_pct, crossing_offset_mv and tail_step_pct of one set
-    of tail-step runs, as the bench reads them."""
+    of tail-step runs, as the bench reads them; the crossing is NaN where the curves do not cross."""
     minus, nominal, plus, tails, amplitudes = runs[:5]
     edge_low, vcen, edge_high = lock["edge_low_v"], lock["vcen_v"], lock["edge_high_v"]
     points = np.array([edge_low, vcen, edge_high])
-    lock_vctrl = tuning.vctrl_at(points, nominal, F_TARGET)
+    try:
+        lock_vctrl = tuning.vctrl_at(points, nominal, F_TARGET)
+    except tuning.TuningError:
+        lock_vctrl = vcen
+    try:
+        crossing = 1e3 * (tuning.crossing(points, minus, nominal, plus, vcen) - vcen)
+    except tuning.TuningError:
+        crossing = float("nan")
     amplitude = _at(points, amplitudes[:, 0], lock_vctrl)
     return {"am_fm_pct": tuning.am_fm_pct(points, nominal, minus, plus, edge_low, edge_high),
             "window_steps": tuning.window_steps(points, nominal, edge_low, edge_high, lock["step_hz"]),
             "amplitude_error_pct": 100.0 * (amplitude / tuning.amplitude_target(corner.vdd) - 1.0),
-            "crossing_offset_mv": 1e3 * (tuning.crossing(points, minus, nominal, plus, vcen) - vcen),
+            "crossing_offset_mv": crossing,
             "tail_step_pct": 100.0 * float(np.mean((tails[:, 2] - tails[:, 0]) / (2 * tails[:, 1])))}
 
 
@@ -1199,8 +1206,13 @@ def check_vcorest(corner, folder, lock=None):
     derived, full = (tail_step_figures(corner, lock, runs) for runs in (derived_steps, full_steps.result()))
     units = {"am_fm_pct": "%", "window_steps": "steps", "amplitude_error_pct": "%", "crossing_offset_mv": "mV",
              "tail_step_pct": "%"}
+    # Curves that cross in neither record are an agreement, judged as the crossing's presence.
+    if not np.isfinite(derived["crossing_offset_mv"]) and not np.isfinite(full["crossing_offset_mv"]):
+        units.pop("crossing_offset_mv")
+        units["crossing_found"] = ""
+        derived["crossing_found"] = full["crossing_found"] = 0.0
     rows = [{"quantity": name, "derived": derived[name], "full": full[name], "unit": unit,
-             "tolerance": TOLERANCES[name]} for name, unit in units.items()]
+             "tolerance": TOLERANCES.get(name, 0.0)} for name, unit in units.items()]
     least = {name: min(found[0].values()) for name, found in (("derived", margins.result()),
                                                              ("full", full_margins.result()))}
     rows.append({"quantity": "startup_margin", "derived": least["derived"], "full": least["full"], "unit": "",
