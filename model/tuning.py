@@ -307,3 +307,77 @@ def time_constant(time, value, start, still=1e-6):
     if tau >= taus[-2]:
         raise TuningError(f"the node does not settle within {length * 1e9:.1f} ns")
     return float(tau)
+
+
+# ============================================================================
+# Trim derived from the amplitude law
+# ============================================================================
+
+RANGE_SCALE = {RANGE_LO: 0.5, 0: 1.0, RANGE_HI: 1.5}
+
+# Codes whose predicted amplitude lies within this share of the target from an ideal threshold are
+# decided by a real trial. The window bench's thresholds sit up to 0.6 % of the target off the ideal
+# 3.5 %, and the detector reads the tank's own waveform rather than a sine.
+TRIM_GUARD = 0.012
+
+
+def tail_units(word, fixed=TRIM_FIXED):
+    """Tail current of a TRIM word in units of the code's LSB at the middle range."""
+    return RANGE_SCALE[int(word) & (RANGE_LO | RANGE_HI)] * (fixed + trim_code(word))
+
+
+def amplitude_law(words, amplitudes):
+    """Amplitude as a straight line in tail units, from two readings at different words."""
+    units = _array([tail_units(word) for word in words], "words", least=2)
+    amplitudes = _array(amplitudes, "amplitudes", units.size)
+    if np.unique(units).size < 2:
+        raise TuningError("need two different tail currents for the amplitude law")
+    if np.any(amplitudes <= 0):
+        raise TuningError("amplitudes must be positive")
+    slope, offset = np.polyfit(units, amplitudes, 1)
+    if not slope > 0:
+        raise TuningError(f"amplitude does not rise with the tail ({slope:.3g} V a unit)")
+    return lambda word: float(offset + slope * tail_units(word))
+
+
+def predicted_flags(amplitude, vdd, guard=TRIM_GUARD):
+    """AMP_HI and AMP_LO for ideal thresholds, and whether the amplitude clears both by the guard."""
+    high, low = amplitude_flags(amplitude, vdd)
+    target = amplitude_target(vdd)
+    clear = min(abs(amplitude - BAND_HIGH * target), abs(amplitude - BAND_LOW * target)) > guard * target
+    return high, low, clear
+
+
+def derived_search(predict, real, vdd, ranged=False, guard=TRIM_GUARD):
+    """The word that the logic's search ends on, from the amplitude law with real trials where needed.
+
+    predict(word) gives the law's amplitude and real(word) a trial's flags under the logic's
+    conditions. A trial is real where the law's amplitude lies inside the guard of a threshold. The
+    final word and its neighbour are then read for real; a disagreement with the law repeats the
+    whole search on real trials. Returns the word, the trials and the words read for real.
+    """
+    known = {}
+
+    def measured(word):
+        if word not in known:
+            known[word] = tuple(bool(flag) for flag in real(word))
+        return known[word]
+
+    def trial(word):
+        high, low, clear = predicted_flags(predict(word), vdd, guard)
+        return (high, low) if clear else measured(word)
+
+    search = ranged_trim_search if ranged else trim_search
+    word, trials = search(trial)
+    neighbour = word + 1 if trim_code(word) < (1 << TRIM_BITS) - 1 else word - 1
+    agrees = True
+    for checked in (word, neighbour):
+        high, low, clear = predicted_flags(predict(checked), vdd, guard)
+        if clear or checked in known:
+            expected = (high, low) if clear else known[checked]
+            agrees &= measured(checked) == expected
+        else:
+            measured(checked)
+    if not agrees:
+        word, trials = search(measured)
+    return word, trials, sorted(known)
