@@ -265,6 +265,24 @@ def track_step(word, high, low, bits=TRIM_BITS):
     return None
 
 
+def track_path(read, word):
+    """The word that in-lock tracking settles on from word, and the words it visits.
+
+    read(word) gives (amp_hi, amp_lo). The word steps as track_step says and stops where it would
+    stay or step back to a word already visited.
+    """
+    visited = []
+    while True:
+        high, low = read(word)
+        visited.append(word)
+        if high and low:
+            raise TuningError(f"trim {word}: AMP_HI and AMP_LO both set")
+        following = track_step(word, high, low)
+        if following is None or following in visited:
+            return word, visited
+        word = following
+
+
 def amplitude_per_unit(codes, amplitudes, fixed=TRIM_FIXED):
     """Slope of amplitude over tail units (fixed part plus code), from two or more distinct trials."""
     codes = _array(codes, "codes", least=2)
@@ -348,13 +366,20 @@ def predicted_flags(amplitude, vdd, guard=TRIM_GUARD):
     return high, low, clear
 
 
-def derived_search(predict, real, vdd, ranged=False, guard=TRIM_GUARD):
+def neighbour_word(word):
+    """The word one LSB above, or below at the top code."""
+    return word + 1 if trim_code(word) < (1 << TRIM_BITS) - 1 else word - 1
+
+
+def derived_search(predict, real, vdd, ranged=False, guard=TRIM_GUARD, prefetch=None):
     """The word that the logic's search ends on, from the amplitude law with real trials where needed.
 
     predict(word) gives the law's amplitude and real(word) a trial's flags under the logic's
     conditions. A trial is real where the law's amplitude lies inside the guard of a threshold. The
     final word and its neighbour are then read for real; a disagreement with the law repeats the
-    whole search on real trials. Returns the word, the trials and the words read for real.
+    whole search on real trials. prefetch(words), where given, is called with the words of that
+    confirmation not yet read, so they can be run together. Returns the word, the trials and the
+    words read for real.
     """
     known = {}
 
@@ -369,7 +394,9 @@ def derived_search(predict, real, vdd, ranged=False, guard=TRIM_GUARD):
 
     search = ranged_trim_search if ranged else trim_search
     word, trials = search(trial)
-    neighbour = word + 1 if trim_code(word) < (1 << TRIM_BITS) - 1 else word - 1
+    neighbour = neighbour_word(word)
+    if prefetch is not None:
+        prefetch([checked for checked in (word, neighbour) if checked not in known])
     agrees = True
     for checked in (word, neighbour):
         high, low, clear = predicted_flags(predict(checked), vdd, guard)

@@ -63,6 +63,14 @@ TRIM_MEASURE   = 2.5e-9
 ACLK_AT        = 50e-9
 ACLK_HIGH      = 10e-9
 TAIL_SHARE     = 0.10
+
+# Short amplitude runs of the trim law. The tank is within 0.1 % of its final amplitude 6 ns after
+# the kick, so they stop at 8.5 ns and read over the same 2.5 ns as a trial.
+AMPLITUDE_DECK = "trim_amplitude.sp"
+AMPLITUDE_STOP = 8.5e-9
+LAW_WORDS      = (12, 20)
+LAW_REACH      = 2
+TRACK_SPAN     = 4
 SETTLE_TAUS    = 5
 STEADY_STOP    = 26e-9
 STEADY_BIN     = 1e-9
@@ -481,8 +489,17 @@ def comparator_flags(reading, vdd):
     return bool(reading["amp_hi"]), bool(reading["amp_lo"])
 
 
-def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=True, ranged=False):
-    """The trim search at one band and control voltage; returns the TRIM word and every reading.
+def _print_trials(band, trials, readings, vdd):
+    for word, high, low in trials:
+        amplitude = readings[word]["amplitude_v"]
+        direct = tuning.amplitude_flags(amplitude, vdd)
+        print(f"# trim band {band} code {word:2d}: {amplitude:.4f} V, AMP_HI {int(high)} AMP_LO {int(low)}, "
+              f"ideal thresholds {int(direct[0])} {int(direct[1])}", flush=True)
+
+
+def search_trim_full(corner, folder, band, vctrl, temperature=None, divider_reset=True, ranged=False):
+    """The trim search at one band and control voltage with a real trial at every step; returns the
+    TRIM word and every reading.
 
     By default it runs as the logic runs it, with div16 in reset; vctrl is then VCEN, where the
     logic presets VCTRL. The lock band's search is ranged: it steps the range of pll_bias where
@@ -497,16 +514,99 @@ def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=Tru
     code, trials = (tuning.ranged_trim_search if ranged else tuning.trim_search)(trial)
     if code not in readings:
         readings[code] = read_trim(corner, folder, band, vctrl, code, temperature, divider_reset=divider_reset)
-    for trial_code, high, low in trials:
-        amplitude = readings[trial_code]["amplitude_v"]
-        direct = tuning.amplitude_flags(amplitude, corner.vdd)
-        print(f"# trim band {band} code {trial_code:2d}: {amplitude:.4f} V, AMP_HI {int(high)} AMP_LO {int(low)}, "
-              f"ideal thresholds {int(direct[0])} {int(direct[1])}", flush=True)
+    _print_trials(band, trials, readings, corner.vdd)
     return code, readings
 
 
-def track_trim(corner, folder, band, vctrl, code):
-    """The TRIM word that in-lock tracking settles on at a lock point, with div16 running.
+def read_amplitude(corner, folder, band, vctrl, word, temperature=None, divider_reset=True):
+    """Tank amplitude (OUTP peak above VDD) and half swing at a TRIM word from the short steady run."""
+    if temperature is not None:
+        corner = header_at(corner, temperature)
+    parameters = {"vdd": corner.vdd, "band": band, "word": word, "vctrl": float(vctrl), "reset": int(divider_reset),
+                  "kick": KICK_A, "stop": AMPLITUDE_STOP, "measure": TRIM_MEASURE,
+                  "step": 1.0 / (F_TARGET * TRIM_STEPS)}
+    text = ngspice.plain_deck(AMPLITUDE_DECK, corner, parameters)
+    coil = coil_line()
+    if coil:
+        text = text.replace("\n.control", coil + ".control", 1)
+    values = _spice(Path(folder) / f"amplitude{word:03d}", text, ("amplitude_v", "swing_v"))
+    if not values["swing_v"] > 0.02:
+        raise BenchError(f"word {word}: tank not oscillating in the amplitude run ({values['swing_v']:.4f} V)")
+    return values
+
+
+def _law(corner, folder, band, vctrl, first, temperature, divider_reset, extra=None):
+    """The amplitude law at a band from short runs at the LAW_WORDS, or from the two nearest a word
+    given by extra, which is read too where it lies outside their span."""
+    amplitudes = dict(first)
+    missing = [word for word in LAW_WORDS if word not in amplitudes]
+    found = _map(lambda word: read_amplitude(corner, folder, band, vctrl, word, temperature, divider_reset),
+                 missing) if missing else []
+    amplitudes.update({word: values["amplitude_v"] for word, values in zip(missing, found)})
+    if extra is not None and extra not in amplitudes:
+        units = [tuning.tail_units(word) for word in amplitudes]
+        if not min(units) - LAW_REACH <= tuning.tail_units(extra) <= max(units) + LAW_REACH:
+            amplitudes[extra] = read_amplitude(corner, folder, band, vctrl, extra, temperature,
+                                               divider_reset)["amplitude_v"]
+    target = tuning.tail_units(extra if extra is not None else LAW_WORDS[0])
+    nearest = sorted(amplitudes, key=lambda word: abs(tuning.tail_units(word) - target))[:2]
+    return tuning.amplitude_law(nearest, [amplitudes[word] for word in nearest]), amplitudes
+
+
+def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=True, ranged=False):
+    """The trim search at one band and control voltage, with the word predicted from the amplitude
+    law; returns the TRIM word and a reading for every trial.
+
+    The law comes from short amplitude runs. Trials whose predicted amplitude lies within the guard
+    of a threshold, the final word and its neighbour are run as read_trim runs, under the logic's
+    conditions as in search_trim_full; any disagreement with the law falls back to that search on
+    real trials. Readings of predicted trials hold the law's amplitude and flags and predicted = True.
+    """
+    folder = Path(folder)
+    search = tuning.ranged_trim_search if ranged else tuning.trim_search
+    law, amplitudes = _law(corner, folder, band, vctrl, {}, temperature, divider_reset)
+    guess, _ = search(lambda word: tuning.amplitude_flags(law(word), corner.vdd))
+    law, amplitudes = _law(corner, folder, band, vctrl, amplitudes, temperature, divider_reset, guess)
+
+    readings, searched, confirming = {}, [], []
+
+    def read(word):
+        if word not in readings:
+            readings[word] = read_trim(corner, folder, band, vctrl, word, temperature, divider_reset=divider_reset)
+        return readings[word]
+
+    def prefetch(words):
+        searched.extend(sorted(readings))
+        confirming.extend(words)
+        _map(read, words)
+
+    word, trials, simulated = tuning.derived_search(law, lambda word: comparator_flags(read(word), corner.vdd),
+                                                    corner.vdd, ranged, prefetch=prefetch)
+    for trial_word, high, low in trials:
+        if trial_word not in readings:
+            readings[trial_word] = {"amplitude_v": law(trial_word), "amp_hi": int(high), "amp_lo": int(low),
+                                    "predicted": True}
+    if word not in readings or readings[word].get("predicted"):
+        raise BenchError(f"band {band}: word {word} was not read for real")
+    real_trials = [trial for trial in trials if trial[0] in searched]
+    confirmed = [word for word in simulated if word not in searched]
+    _print_trials(band, real_trials + [(checked,) + comparator_flags(readings[checked], corner.vdd)
+                                       for checked in confirmed], readings, corner.vdd)
+    fallback = any(checked not in searched and checked not in confirming for checked in simulated)
+    predicted = [] if fallback else [trial[0] for trial in trials if trial[0] not in searched]
+    if fallback:
+        print(f"# trim band {band}: a confirmation disagreed with the law, so every trial was simulated", flush=True)
+    print(f"# trim band {band}: law from short runs at words " +
+          " ".join(f"{word}:{value:.4f}" for word, value in sorted(amplitudes.items())) +
+          "; trials predicted " + (" ".join(map(str, predicted)) or "none") +
+          ", simulated " + (" ".join(map(str, searched)) or "none") +
+          "; confirmed " + " ".join(map(str, confirmed)) + f"; word {word}", flush=True)
+    return word, readings
+
+
+def track_trim_full(corner, folder, band, vctrl, code):
+    """The TRIM word that in-lock tracking settles on at a lock point, with div16 running, from a
+    real read at every step.
 
     From the logic's word, one LSB at a time toward the band while AMP_HI or AMP_LO is set, as the
     logic steps the trim once a lock window, with its range step at an end code. Stops at the end of
@@ -522,6 +622,73 @@ def track_trim(corner, folder, band, vctrl, code):
         if following is None or following in visited:
             return code, visited
         code = following
+
+
+def track_trim(corner, folder, band, vctrl, code):
+    """In-lock tracking as track_trim_full, with the steps between the first word and the last two
+    predicted from the amplitude law at the lock point.
+
+    The first word is read for real. Where it is outside the band, the law comes from that reading
+    and a short amplitude run up to TRACK_SPAN steps toward the band; words inside the guard of a
+    threshold and the last two words visited are read for real. A disagreement repeats the tracking
+    on real reads.
+    """
+    readings = {}
+
+    def read(word):
+        if word not in readings:
+            readings[word] = read_trim(corner, folder, band, vctrl, word)
+        return comparator_flags(readings[word], corner.vdd)
+
+    high, low = read(code)
+    if high and low:
+        raise BenchError(f"trim {code}: AMP_HI and AMP_LO both set")
+    if not high and not low:
+        return code, [code]
+
+    # law from the first word and a short run toward the band
+    other = code
+    for _ in range(TRACK_SPAN):
+        following = tuning.track_step(other, high, low)
+        if following is None:
+            break
+        other = following
+    if other == code:
+        return code, [code]
+    short = read_amplitude(corner, folder, band, vctrl, other, divider_reset=False)["amplitude_v"]
+    law = tuning.amplitude_law([code, other], [readings[code]["amplitude_v"], short])
+
+    def trial(word):
+        high, low, clear = tuning.predicted_flags(law(word), corner.vdd)
+        return read(word) if word in readings or not clear else (high, low)
+
+    end, visited = tuning.track_path(trial, code)
+    last = visited[-2:]
+    expected = {word: trial(word) for word in last}
+    _map(read, [word for word in last if word not in readings])
+    if any(read(word) != expected[word] for word in last):
+        end, visited = tuning.track_path(read, code)
+    print(f"# trim tracked at band {band}: law from words {code}:{readings[code]['amplitude_v']:.4f} "
+          f"{other}:{short:.4f}; simulated words " + " ".join(str(word) for word in sorted(readings)), flush=True)
+    return end, visited
+
+
+CHECK_BAND = 24
+
+
+def check_trim(corner, folder):
+    """The derived trim search against the full one, at the centre band and ranged at CHECK_BAND,
+    both at VCEN of the operating point with div16 in reset."""
+    folder = Path(folder)
+    vcen = operating_point(corner, folder)["vcen_op"]
+    rows = []
+    for band, ranged in ((CENTRE_BAND, False), (CHECK_BAND, True)):
+        name = f"band{band:02d}" + ("_ranged" if ranged else "")
+        derived, _ = search_trim(corner, folder / name / "derived", band, vcen, ranged=ranged)
+        full, _ = search_trim_full(corner, folder / name / "full", band, vcen, ranged=ranged)
+        rows.append({"quantity": f"trim_word_{name}", "derived": derived, "full": full, "unit": "word",
+                     "tolerance": 0})
+    return rows
 
 
 # ============================================================================

@@ -122,7 +122,7 @@ def test_tracking_steps_toward_the_band(monkeypatch, start, expected, path):
     if start == 16:
         monkeypatch.setattr(vco_bench, "read_trim", lambda *args, **kwargs: {"amp_hi": 0, "amp_lo": 0})
     corner = type("Corner", (), {"vdd": 1.8})()
-    assert vco_bench.track_trim(corner, "unused", 15, 0.9, start) == (expected, path)
+    assert vco_bench.track_trim_full(corner, "unused", 15, 0.9, start) == (expected, path)
 
 
 def test_tracking_stops_where_it_would_step_back(monkeypatch):
@@ -130,7 +130,7 @@ def test_tracking_stops_where_it_would_step_back(monkeypatch):
     monkeypatch.setattr(vco_bench, "read_trim", lambda corner, folder, band, vctrl, code, *a, **k: {
         "amp_hi": int(code >= 17), "amp_lo": int(code <= 16)})
     corner = type("Corner", (), {"vdd": 1.8})()
-    assert vco_bench.track_trim(corner, "unused", 15, 0.9, 16) == (17, [16, 17])
+    assert vco_bench.track_trim_full(corner, "unused", 15, 0.9, 16) == (17, [16, 17])
 
 
 # ============================================================================

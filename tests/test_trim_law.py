@@ -66,3 +66,83 @@ def test_guard_marks_near_threshold_amplitudes():
     assert tuning.predicted_flags(1.04 * target, VDD)[2] is False
     assert tuning.predicted_flags(1.06 * target, VDD) == (True, False, True)
     assert tuning.predicted_flags(0.93 * target, VDD) == (False, True, True)
+
+
+# ============================================================================
+# Benches' searches on a tank linear in tail units
+# ============================================================================
+
+def bench_tank(monkeypatch, law, log):
+    from model import vco_bench
+
+    def read_trim(corner, folder, band, vctrl, word, *args, **kwargs):
+        log.append(word)
+        amplitude = law(word)
+        high, low = tuning.amplitude_flags(amplitude, VDD)
+        return {"amplitude_v": amplitude, "amp_hi": int(high), "amp_lo": int(low), "tail_a": 1e-3}
+
+    monkeypatch.setattr(vco_bench, "read_trim", read_trim)
+    monkeypatch.setattr(vco_bench, "read_amplitude", lambda corner, folder, band, vctrl, word, *args, **kwargs:
+                        {"amplitude_v": law(word), "swing_v": law(word)})
+    return vco_bench, type("Corner", (), {"vdd": VDD})()
+
+
+@pytest.mark.parametrize("millivolts, offset, ranged", [(9.5, 0.0, False), (7.0, 0.0, False), (12.0, -0.05, False),
+                                                        (5.5, 0.0, True), (30.0, 0.0, True), (9.875, -0.025, True)])
+def test_bench_search_matches_the_full_search(monkeypatch, capsys, millivolts, offset, ranged):
+    log = []
+    vco_bench, corner = bench_tank(monkeypatch, tank(millivolts, offset), log)
+    full, _ = vco_bench.search_trim_full(corner, "unused", 16, 0.9, ranged=ranged)
+    full_trials = len(log)
+    log.clear()
+    derived, readings = vco_bench.search_trim(corner, "unused", 16, 0.9, ranged=ranged)
+    assert derived == full
+    assert not readings[derived].get("predicted") and not readings[tuning.neighbour_word(derived)].get("predicted")
+    assert len(log) <= max(full_trials, 4)
+    printed = capsys.readouterr().out
+    assert f"word {derived}" in printed
+    assert all(f"code {word:2d}:" in printed for word in log)
+
+
+def test_bench_search_reads_the_trials_inside_the_guard(monkeypatch):
+    # 10 mV a unit puts word 13 at 0.370 V, 0.3 % of the target over the low threshold
+    log = []
+    vco_bench, corner = bench_tank(monkeypatch, tank(10.0, -0.0), log)
+    full, _ = vco_bench.search_trim_full(corner, "unused", 16, 0.9)
+    log.clear()
+    derived, readings = vco_bench.search_trim(corner, "unused", 16, 0.9)
+    assert derived == full
+    assert all(not reading.get("predicted") for word, reading in readings.items() if word in log)
+
+
+@pytest.mark.parametrize("start, millivolts", [(16, 9.5), (10, 9.5), (26, 9.5), (31, 7.0)])
+def test_derived_tracking_matches_the_full_tracking(monkeypatch, start, millivolts):
+    log = []
+    vco_bench, corner = bench_tank(monkeypatch, tank(millivolts), log)
+    full = vco_bench.track_trim_full(corner, "unused", 16, 0.9, start)
+    real = len(log)
+    log.clear()
+    assert vco_bench.track_trim(corner, "unused", 16, 0.9, start) == full
+    assert len(log) <= real
+
+
+def test_amplitude_run_sets_the_plain_deck(monkeypatch, tmp_path):
+    from model import ngspice, vco_bench
+    runs = []
+
+    def spice(folder, text, wanted=()):
+        runs.append((folder, text))
+        return {"amplitude_v": 0.38, "swing_v": 0.39}
+
+    monkeypatch.setattr(vco_bench, "_spice", spice)
+    corner = ngspice.Corner("tt", "tt", 1.8, 27, "typ", "typ", tmp_path / "header.spice", tmp_path / "cells.spice",
+                            tmp_path)
+    values = vco_bench.read_amplitude(corner, tmp_path, 21, 0.8786, tuning.RANGE_HI | 5, divider_reset=False)
+    assert values["amplitude_v"] == 0.38
+    folder, text = runs[0]
+    assert folder.name == f"amplitude{tuning.RANGE_HI | 5:03d}"
+    lines = text.splitlines()
+    for line in (".param band = 21", f".param word = {tuning.RANGE_HI | 5}", ".param vctrl = 0.8786",
+                 ".param reset = 0", f".include {corner.header}", f".include {corner.netlist}"):
+        assert line in lines
+    assert "VACLK  ACK    0       0" in lines
