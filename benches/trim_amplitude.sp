@@ -29,7 +29,7 @@
 .param vctrl   = 0.88
 .param reset   = 1
 .param kick    = 2m
-.param stop    = 10n
+.param stop    = 8.5n
 .param measure = 2.5n
 .param step    = 6.25p
 

@@ -63,6 +63,10 @@ TRIM_MEASURE   = 2.5e-9
 ACLK_AT        = 50e-9
 ACLK_HIGH      = 10e-9
 TAIL_SHARE     = 0.10
+SETTLE_TAUS    = 5
+STEADY_STOP    = 26e-9
+STEADY_BIN     = 1e-9
+NODE_STILL     = 1e-4
 
 # Short amplitude runs of the trim law. The tank is within 0.1 % of its final amplitude 6 ns after
 # the kick, so they stop at 8.5 ns and read over the same 2.5 ns as a trial.
@@ -71,10 +75,6 @@ AMPLITUDE_STOP = 8.5e-9
 LAW_WORDS      = (12, 20)
 LAW_REACH      = 2
 TRACK_SPAN     = 4
-SETTLE_TAUS    = 5
-STEADY_STOP    = 26e-9
-STEADY_BIN     = 1e-9
-NODE_STILL     = 1e-4
 
 # The frequency difference between two runs keeps creeping by 2e-5 to 3e-5 over 48 ns at tt, far
 # slower than any recorded node, so it is printed (freq_drift_pct) rather than waited for.
