@@ -255,6 +255,19 @@ read from pll_window alone, fed from pll_bias and driven at the target
 amplitude, and the divider range from div2 and div16 alone, driven at the
 lower of the amplitudes at lock and at the top of the bank.
 
+The window is read in three runs. The detector nodes DETX, DX and DY settle
+within 100 ns of the tank's start, and a run of 96 ns (384 cycles) gives
+them at the tank's starting phase. The operating point with these nodes
+held gives EH, EL, VCEN and VB, because EH and EL settle with about 72 ns
+and would need far longer in a transient. A last run starts from that point
+and holds 22 levels of VCTRL for one clock period each: six levels 2 mV
+apart about each predicted flip and four coarse levels below, between and
+above the thresholds. The flips and the truth table are taken from
+pll_window's own decisions in that run. A flip outside the six levels of
+its prediction repeats the read with a coarse sweep over 0.2 V either side
+of VCEN and a fine sweep about each coarse flip, each settling 0.3 us from
+the tank's start.
+
 The plots of this datasheet are written by ``doc/plots/make_plots.py`` from
 the run folders of the CI run of commit 3a40f4b. The tuning curves around
 the lock band at tt and the frequency change for a tail step are shown

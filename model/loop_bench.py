@@ -699,8 +699,8 @@ def trim_code(corner, folder):
     The search runs at the centre band with VCTRL preset to VCEN and div16
     in reset, the band is chosen at the code it found by the choice that the
     oscillator bench makes too, and the search runs again at the lock band,
-    again at VCEN. The window comes from the oscillator bench's own two-pass
-    run, so both benches see one VCEN and one pair of edges. The band choice waits for the centre code, because at
+    again at VCEN. The window comes from the oscillator bench's own window
+    read, so both benches see one VCEN and one pair of edges. The band choice waits for the centre code, because at
     ff_hot the middle code's amplitude moved the lock point of the chosen
     band below the window once the code was trimmed.
     """

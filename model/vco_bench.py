@@ -55,6 +55,15 @@ COARSE_SETTLE  = 0.3e-6
 FINE_SETTLE    = 0.3e-6
 WINDOW_SPAN    = 0.20
 
+# The detector nodes settle within 100 ns of the tank's start, and EH and EL (about 72 ns) start
+# settled from the operating point with the detector held. READ_SPAN is the fine levels' reach
+# about each prediction in half fine steps, so a flip within 4 mV of it is resolved.
+WINDOW_DETECTOR = "window_detector.sp"
+WINDOW_READ     = "window_read.sp"
+DETECTOR_CYCLES = 384
+READ_LEVELS     = 22
+READ_SPAN       = 5
+
 # The amplitude detector's hold settles with about 10 ns after the tank starts; at 20 ns it still
 # read 12 mV low at ss and let AMP_HI pass a tank 5.9 % over the target. The logic reads after
 # 0.32 us, and by 50 ns the detector is within 0.3 mV of its final level.
@@ -630,6 +639,56 @@ def _window_run(corner, folder, levels, amplitude_v, settle=FINE_SETTLE):
 def _window(corner, folder, amplitude_v, centre=None):
     """Window thresholds of pll_window at the corner, fed by pll_bias, at a tank amplitude.
 
+    One run settles the detector, an operating point with the detector held predicts EH, EL and
+    VCEN, and one run from that point takes the comparators' decisions about each prediction.
+    Where a flip falls outside the fine levels about its prediction, the thresholds come from
+    _window_full, whose coarse sweep covers only WINDOW_SPAN either side of centre when given.
+    """
+    folder = Path(folder) / "window"
+    common = {"vdd": corner.vdd, "amplitude": amplitude_v, "frequency": F_TARGET,
+              "steps": window_bench.STEPS_PER_CYCLE}
+
+    # detector settled from the tank's start
+    detector = _spice(folder / "detector", ngspice.plain_deck(WINDOW_DETECTOR, corner, {
+        **common, "cycles": DETECTOR_CYCLES}), wanted=("detx", "dx", "dy"))
+    held = {name: detector[name] for name in ("detx", "dx", "dy")}
+
+    # thresholds predicted at the held operating point
+    start = _spice(folder / "point", ngspice.plain_deck(WINDOW_READ, corner, {**common, **held, "stop": "1n"}),
+                   wanted=("eh_start", "el_start", "vcen_start", "vb_start"))
+    step = window_bench.FINE_STEP_V
+    regions = {name: (np.floor(start[f"{key}_start"] / step) + 0.5) * step
+               for name, key in (("low", "el"), ("centre", "vcen"), ("high", "eh"))}
+
+    # decisions about each prediction
+    edges = window_bench.CLOCK_DELAY + window_bench.CLOCK_PERIOD * np.arange(READ_LEVELS)
+    stop = edges[-1] + window_bench.CLOCK_PERIOD
+    text = ngspice.plain_deck(WINDOW_READ, corner, {
+        **common, **held, **{name: round(value, 6) for name, value in regions.items()}, "half": step / 2,
+        "period": window_bench.CLOCK_PERIOD, "delay": window_bench.CLOCK_DELAY, "stop": stop})
+    _spice(folder / "read", text, wanted=("window_done",))
+    table = ngspice.read_table(folder / "read" / "window.txt", ("vctrl",) + window_bench.OUTPUTS + ("vb", "vcen"))
+    vctrl, bits = window_bench._decide(table, edges, corner.vdd)
+    flips = window_bench._flips(vctrl, bits)
+
+    # a flip off its fine levels falls back to the two sweeps
+    span = READ_SPAN * step / 2
+    outside = [name for name, flip in zip(regions, flips) if not abs(flip - regions[name]) < span]
+    if outside:
+        print(f"# window: {', '.join(outside)} flip off its prediction, thresholds from both sweeps", flush=True)
+        return _window_full(corner, folder.parent, amplitude_v, centre)
+
+    edge_low, middle, edge_high = flips
+    errors = window_bench.table_errors(vctrl, bits["vc_hi"], bits["vc_mid"], bits["vc_lo"], edge_low, middle,
+                                       edge_high, tolerance=step / 2)
+    return dict(vb_v=start["vb_start"], vcen_v=start["vcen_start"], edge_low_v=edge_low, mid_v=middle,
+                edge_high_v=edge_high, table_errors=errors)
+
+
+def _window_full(corner, folder, amplitude_v, centre=None):
+    """Window thresholds from a coarse sweep over the control range and a fine one about each flip,
+    each run settling from the tank's start.
+
     With centre given, the coarse sweep covers only WINDOW_SPAN either side of it.
     """
     folder = Path(folder) / "window"
@@ -651,6 +710,21 @@ def _window(corner, folder, amplitude_v, centre=None):
         if not np.isfinite(value):
             raise BenchError(f"window thresholds gave no {name}")
     return result
+
+
+def check_window(corner, folder):
+    """The window read against both sweeps at the oscillator bench's amplitude and centre."""
+    folder = Path(folder)
+    amplitude = tuning.amplitude_target(corner.vdd)
+    centre = operating_point(corner, folder / "full")["vcen_op"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pending = pool.submit(_window_full, corner, folder / "full", amplitude, centre)
+        derived = _window(corner, folder / "derived", amplitude, centre)
+        full = pending.result()
+    tolerances = {"vb_v": 1e-3, "vcen_v": 1e-3, "edge_low_v": window_bench.FINE_STEP_V,
+                  "mid_v": window_bench.FINE_STEP_V, "edge_high_v": window_bench.FINE_STEP_V}
+    return [{"quantity": name, "derived": derived[name], "full": full[name], "unit": "V", "tolerance": tolerance}
+            for name, tolerance in tolerances.items()]
 
 
 # ============================================================================
