@@ -5,11 +5,13 @@
 * The run starts from the operating point with the detector nodes held at
 * the values that window_detector.sp gives at the same tank phase, so EH and
 * EL start settled. VCTRL steps at each falling CLK edge and the comparators
-* decide at the next rising edge. Six fine levels lie about each predicted
-* flip (low, centre and high, each midway between two fine levels), entered
-* from below, with a coarse level below, between and above the three.
-* The start values of EH, EL, VCEN and VB are printed as eh_start, el_start,
-* vcen_start and vb_start.
+* decide at the next rising edge. Six levels 2 mV apart rise through one
+* predicted flip (region, midway between two of them), then two coarse
+* levels follow. A VCTRL step couples through the comparator's input pair
+* into EH and EL, which hold the kick for about 72 ns, so the coarse levels
+* come last and the run starts at the first fine level. The start values of
+* EH, EL, VCEN and VB are printed as eh_start, el_start, vcen_start and
+* vb_start.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/pll_bias.spice
@@ -22,18 +24,15 @@
 .param detx      = 1.2516
 .param dx        = 0.6936
 .param dy        = 0.6530
-.param low       = 0.789
-.param centre    = 0.879
-.param high      = 0.965
+.param region    = 0.789
 .param half      = 0.001
-.param gap       = 0.04
+.param coarse1   = 0.834
+.param coarse2   = 0.749
 .param period    = 16n
 .param delay     = 2n
 .param ramp      = 0.2n
-.param stop      = 354n
+.param stop      = 130n
 
-.param below = {low - gap}
-.param above = {high + gap}
 .func change(k) = {delay + (k - 0.5) * period}
 
 * ============================================================================
@@ -67,49 +66,21 @@ RCK  ck   clk 50
 * ============================================================================
 
 VRP  ramp 0 PWL(
-+ 0                    {below}
-+ {change(1)}          {below}
-+ {change(1) + ramp}   {low - 5 * half}
-+ {change(2)}          {low - 5 * half}
-+ {change(2) + ramp}   {low - 3 * half}
-+ {change(3)}          {low - 3 * half}
-+ {change(3) + ramp}   {low - half}
-+ {change(4)}          {low - half}
-+ {change(4) + ramp}   {low + half}
-+ {change(5)}          {low + half}
-+ {change(5) + ramp}   {low + 3 * half}
-+ {change(6)}          {low + 3 * half}
-+ {change(6) + ramp}   {low + 5 * half}
-+ {change(7)}          {low + 5 * half}
-+ {change(7) + ramp}   {(low + centre) / 2}
-+ {change(8)}          {(low + centre) / 2}
-+ {change(8) + ramp}   {centre - 5 * half}
-+ {change(9)}          {centre - 5 * half}
-+ {change(9) + ramp}   {centre - 3 * half}
-+ {change(10)}         {centre - 3 * half}
-+ {change(10) + ramp}  {centre - half}
-+ {change(11)}         {centre - half}
-+ {change(11) + ramp}  {centre + half}
-+ {change(12)}         {centre + half}
-+ {change(12) + ramp}  {centre + 3 * half}
-+ {change(13)}         {centre + 3 * half}
-+ {change(13) + ramp}  {centre + 5 * half}
-+ {change(14)}         {centre + 5 * half}
-+ {change(14) + ramp}  {(centre + high) / 2}
-+ {change(15)}         {(centre + high) / 2}
-+ {change(15) + ramp}  {high - 5 * half}
-+ {change(16)}         {high - 5 * half}
-+ {change(16) + ramp}  {high - 3 * half}
-+ {change(17)}         {high - 3 * half}
-+ {change(17) + ramp}  {high - half}
-+ {change(18)}         {high - half}
-+ {change(18) + ramp}  {high + half}
-+ {change(19)}         {high + half}
-+ {change(19) + ramp}  {high + 3 * half}
-+ {change(20)}         {high + 3 * half}
-+ {change(20) + ramp}  {high + 5 * half}
-+ {change(21)}         {high + 5 * half}
-+ {change(21) + ramp}  {above}
++ 0                   {region - 5 * half}
++ {change(1)}         {region - 5 * half}
++ {change(1) + ramp}  {region - 3 * half}
++ {change(2)}         {region - 3 * half}
++ {change(2) + ramp}  {region - half}
++ {change(3)}         {region - half}
++ {change(3) + ramp}  {region + half}
++ {change(4)}         {region + half}
++ {change(4) + ramp}  {region + 3 * half}
++ {change(5)}         {region + 3 * half}
++ {change(5) + ramp}  {region + 5 * half}
++ {change(6)}         {region + 5 * half}
++ {change(6) + ramp}  {coarse1}
++ {change(7)}         {coarse1}
++ {change(7) + ramp}  {coarse2}
 + )
 RCT  ramp  vctrl 1k
 CCT  vctrl 0     0.6p

@@ -255,18 +255,25 @@ read from pll_window alone, fed from pll_bias and driven at the target
 amplitude, and the divider range from div2 and div16 alone, driven at the
 lower of the amplitudes at lock and at the top of the bank.
 
-The window is read in three runs. The detector nodes DETX, DX and DY settle
-within 100 ns of the tank's start, and a run of 96 ns (384 cycles) gives
-them at the tank's starting phase. The operating point with these nodes
-held gives EH, EL, VCEN and VB, because EH and EL settle with about 72 ns
-and would need far longer in a transient. A last run starts from that point
-and holds 22 levels of VCTRL for one clock period each: six levels 2 mV
-apart about each predicted flip and four coarse levels below, between and
-above the thresholds. The flips and the truth table are taken from
-pll_window's own decisions in that run. A flip outside the six levels of
-its prediction repeats the read with a coarse sweep over 0.2 V either side
-of VCEN and a fine sweep about each coarse flip, each settling 0.3 us from
-the tank's start.
+The window is read from a settled detector. The detector nodes DETX, DX
+and DY settle within 100 ns of the tank's start, and a run of 96 ns (384
+cycles) gives them at the tank's starting phase. The operating point with
+these nodes held gives EH, EL, VCEN and VB, because EH and EL settle with
+about 72 ns and would need far longer in a transient. Each threshold is then
+read in a run of its own from that point, with six levels of VCTRL 2 mV
+apart rising through the predicted flip and one or two coarse levels after
+them, each level held for one clock period. The predicted flip is placed
+2 mV above the node that the comparator compares with, because every flip
+read at tt, ss_cold and ff_hot lay 0.4 to 4 mV above it. The flips and the
+truth table are taken from pll_window's own decisions in the three runs.
+
+A step of VCTRL couples through the comparator's input pair into EH and EL,
+whose kick decays with their own 72 ns. At ff_hot a step of 40 mV one level
+before the upper edge's fine levels moved that flip up by one fine step,
+so every read starts at its first fine level, and its coarse levels come
+after the fine ones. A flip outside the six levels of its prediction repeats
+the read with a coarse sweep over 0.2 V either side of VCEN and a fine sweep
+about each coarse flip, each settling 0.3 us from the tank's start.
 
 The plots of this datasheet are written by ``doc/plots/make_plots.py`` from
 the run folders of the CI run of commit 3a40f4b. The tuning curves around

@@ -56,13 +56,15 @@ FINE_SETTLE    = 0.3e-6
 WINDOW_SPAN    = 0.20
 
 # The detector nodes settle within 100 ns of the tank's start, and EH and EL (about 72 ns) start
-# settled from the operating point with the detector held. READ_SPAN is the fine levels' reach
-# about each prediction in half fine steps, so a flip within 4 mV of it is resolved.
-WINDOW_DETECTOR = "window_detector.sp"
-WINDOW_READ     = "window_read.sp"
-DETECTOR_CYCLES = 384
-READ_LEVELS     = 22
-READ_SPAN       = 5
+# settled from the operating point with the detector held. Each read holds READ_FINE levels a fine
+# step apart about its predicted flip, placed COMPARATOR_LEAD_V above the node the comparator
+# compares with, because every flip read at tt, ss_cold and ff_hot lay 0.4 to 4 mV above it.
+WINDOW_DETECTOR   = "window_detector.sp"
+WINDOW_READ       = "window_read.sp"
+DETECTOR_CYCLES   = 384
+READ_FINE         = 6
+READ_GAP_V        = 0.04
+COMPARATOR_LEAD_V = 0.002
 
 # The amplitude detector's hold settles with about 10 ns after the tank starts; at 20 ns it still
 # read 12 mV low at ss and let AMP_HI pass a tank 5.9 % over the target. The logic reads after
@@ -640,9 +642,10 @@ def _window(corner, folder, amplitude_v, centre=None):
     """Window thresholds of pll_window at the corner, fed by pll_bias, at a tank amplitude.
 
     One run settles the detector, an operating point with the detector held predicts EH, EL and
-    VCEN, and one run from that point takes the comparators' decisions about each prediction.
-    Where a flip falls outside the fine levels about its prediction, the thresholds come from
-    _window_full, whose coarse sweep covers only WINDOW_SPAN either side of centre when given.
+    VCEN, and one run for each threshold, from that point, takes the comparators' decisions about
+    its prediction. Where a flip falls outside the fine levels about its prediction, the
+    thresholds come from _window_full, whose coarse sweep covers only WINDOW_SPAN either side of
+    centre when given.
     """
     folder = Path(folder) / "window"
     common = {"vdd": corner.vdd, "amplitude": amplitude_v, "frequency": F_TARGET,
@@ -651,29 +654,44 @@ def _window(corner, folder, amplitude_v, centre=None):
     # detector settled from the tank's start
     detector = _spice(folder / "detector", ngspice.plain_deck(WINDOW_DETECTOR, corner, {
         **common, "cycles": DETECTOR_CYCLES}), wanted=("detx", "dx", "dy"))
-    held = {name: detector[name] for name in ("detx", "dx", "dy")}
+    held = {**common, **{name: detector[name] for name in ("detx", "dx", "dy")}}
 
     # thresholds predicted at the held operating point
-    start = _spice(folder / "point", ngspice.plain_deck(WINDOW_READ, corner, {**common, **held, "stop": "1n"}),
+    start = _spice(folder / "point", ngspice.plain_deck(WINDOW_READ, corner, {**held, "stop": "1n"}),
                    wanted=("eh_start", "el_start", "vcen_start", "vb_start"))
     step = window_bench.FINE_STEP_V
-    regions = {name: (np.floor(start[f"{key}_start"] / step) + 0.5) * step
-               for name, key in (("low", "el"), ("centre", "vcen"), ("high", "eh"))}
+    low, middle, high = (round((np.floor((start[f"{key}_start"] + COMPARATOR_LEAD_V) / step) + 0.5) * step, 6)
+                         for key in ("el", "vcen", "eh"))
 
-    # decisions about each prediction
-    edges = window_bench.CLOCK_DELAY + window_bench.CLOCK_PERIOD * np.arange(READ_LEVELS)
-    stop = edges[-1] + window_bench.CLOCK_PERIOD
-    text = ngspice.plain_deck(WINDOW_READ, corner, {
-        **common, **held, **{name: round(value, 6) for name, value in regions.items()}, "half": step / 2,
-        "period": window_bench.CLOCK_PERIOD, "delay": window_bench.CLOCK_DELAY, "stop": stop})
-    _spice(folder / "read", text, wanted=("window_done",))
-    table = ngspice.read_table(folder / "read" / "window.txt", ("vctrl",) + window_bench.OUTPUTS + ("vb", "vcen"))
-    vctrl, bits = window_bench._decide(table, edges, corner.vdd)
+    # one read a threshold, its coarse levels last
+    reads = (("low", low, (low + middle) / 2, low - READ_GAP_V),
+             ("centre", middle, (middle + high) / 2, None),
+             ("high", high, high + READ_GAP_V, None))
+    jobs, records = [], []
+    for name, region, first, second in reads:
+        count = READ_FINE + (1 if second is None else 2)
+        edges = window_bench.CLOCK_DELAY + window_bench.CLOCK_PERIOD * np.arange(count)
+        text = ngspice.plain_deck(WINDOW_READ, corner, {
+            **held, "region": region, "half": step / 2, "coarse1": round(first, 6),
+            "coarse2": round(first if second is None else second, 6), "period": window_bench.CLOCK_PERIOD,
+            "delay": window_bench.CLOCK_DELAY, "stop": edges[-1] + window_bench.READ_DELAY + 1e-9})
+        jobs.append((folder / name, text, ("window_done",)))
+        records.append((folder / name / "window.txt", edges))
+    _spice_all(jobs)
+    vctrl, bits = [], {name: [] for name in window_bench.OUTPUTS}
+    for path, edges in records:
+        table = ngspice.read_table(path, ("vctrl",) + window_bench.OUTPUTS + ("vb", "vcen"))
+        levels, decisions = window_bench._decide(table, edges, corner.vdd)
+        vctrl.append(levels)
+        for name in window_bench.OUTPUTS:
+            bits[name].append(decisions[name])
+    vctrl = np.concatenate(vctrl)
+    bits = {name: np.concatenate(values) for name, values in bits.items()}
     flips = window_bench._flips(vctrl, bits)
 
     # a flip off its fine levels falls back to the two sweeps
-    span = READ_SPAN * step / 2
-    outside = [name for name, flip in zip(regions, flips) if not abs(flip - regions[name]) < span]
+    span = READ_FINE * step / 2
+    outside = [name for (name, region, _, _), flip in zip(reads, flips) if not abs(flip - region) < span]
     if outside:
         print(f"# window: {', '.join(outside)} flip off its prediction, thresholds from both sweeps", flush=True)
         return _window_full(corner, folder.parent, amplitude_v, centre)

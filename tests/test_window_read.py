@@ -24,17 +24,19 @@ def corner(tmp_path):
                           tmp_path)
 
 
-def read_levels(low, centre, high, gap=0.04):
-    """VCTRL levels of window_read.sp in order."""
-    levels = []
-    for region, before in ((low, low - gap), (centre, (low + centre) / 2), (high, (centre + high) / 2)):
-        levels += [before] + [region + k * STEP / 2 for k in (-5, -3, -1, 1, 3, 5)]
-    return np.array(levels + [high + gap])
+def read_levels(text):
+    """VCTRL levels of one window_read.sp run, from the parameters the bench set."""
+    values = {name: float(re.search(rf"(?m)^\.param {name} = (\S+)$", text).group(1))
+              for name in ("region", "half", "coarse1", "coarse2", "stop")}
+    levels = [values["region"] + k * values["half"] for k in (-5, -3, -1, 1, 3, 5)]
+    levels += [values["coarse1"], values["coarse2"]]
+    count = int(np.floor((values["stop"] - DELAY - window_bench.READ_DELAY) / PERIOD)) + 1
+    return np.array(levels[:count])
 
 
 def write_record(folder, levels, flips):
     """window.txt of a read whose comparators flip at flips (low, centre, high)."""
-    time = np.arange(0.0, DELAY + PERIOD * (levels.size + 1), 0.5e-9)
+    time = np.arange(0.0, DELAY + PERIOD * levels.size, 0.5e-9)
     applied = np.clip(np.floor((time - DELAY + PERIOD / 2) / PERIOD).astype(int), 0, levels.size - 1)
     decided = np.clip(np.floor((time - DELAY - 1e-9) / PERIOD).astype(int), 0, levels.size - 1)
     low, centre, high = flips
@@ -45,7 +47,7 @@ def write_record(folder, levels, flips):
     np.savetxt(folder / "window.txt", np.column_stack([part for column in columns for part in (time, column)]))
 
 
-def fake_runs(monkeypatch, flips, decks):
+def fake_runs(monkeypatch, flips, decks, record=None):
     def spice(folder, text, wanted=()):
         folder = Path(folder)
         decks[folder.name] = text
@@ -53,9 +55,7 @@ def fake_runs(monkeypatch, flips, decks):
             return dict(HELD)
         if folder.name == "point":
             return dict(START)
-        values = {name: float(re.search(rf"(?m)^\.param {name} = (\S+)$", text).group(1))
-                  for name in ("low", "centre", "high")}
-        write_record(folder, read_levels(values["low"], values["centre"], values["high"]), flips)
+        (record or write_record)(folder, read_levels(text), flips)
         return {"window_done": 1.0}
     monkeypatch.setattr(vco_bench, "_spice", spice)
 
@@ -67,19 +67,17 @@ def fake_runs(monkeypatch, flips, decks):
 def test_decks_take_every_parameter_the_bench_sets(corner):
     common = {"vdd": 1.71, "amplitude": 0.36, "frequency": 4e9, "steps": 25}
     detector = ngspice.plain_deck(vco_bench.WINDOW_DETECTOR, corner, {**common, "cycles": 384})
-    read = ngspice.plain_deck(vco_bench.WINDOW_READ, corner, {**common, **HELD, "low": 0.789, "centre": 0.879,
-                                                              "high": 0.965, "half": 0.001, "period": 16e-9,
-                                                              "delay": 2e-9, "stop": 354e-9})
+    read = ngspice.plain_deck(vco_bench.WINDOW_READ, corner, {**common, **HELD, "region": 0.789, "half": 0.001,
+                                                              "coarse1": 0.834, "coarse2": 0.749, "period": 16e-9,
+                                                              "delay": 2e-9, "stop": 127e-9})
     assert ".param cycles = 384" in detector and ".param vdd = 1.71" in read
     assert ".ic v(xdut.detx)={detx} v(xdut.dx)={dx} v(xdut.dy)={dy}" in read
 
 
-def test_read_deck_holds_as_many_levels_as_the_bench_decides():
+def test_read_deck_holds_the_fine_levels_and_two_coarse_ones():
     text = (ngspice.BENCHES / vco_bench.WINDOW_READ).read_text()
     changes = sorted({int(number) for number in re.findall(r"\{change\((\d+)\) \+ ramp\}", text)})
-    assert changes == list(range(1, vco_bench.READ_LEVELS))
-    stop = float(re.search(r"(?m)^\.param stop\s+=\s+(\d+)n$", text).group(1)) * 1e-9
-    assert stop == pytest.approx(DELAY + PERIOD * vco_bench.READ_LEVELS)
+    assert changes == list(range(1, vco_bench.READ_FINE + 2))
 
 
 # ============================================================================
@@ -88,20 +86,21 @@ def test_read_deck_holds_as_many_levels_as_the_bench_decides():
 
 def test_flips_about_their_predictions_give_the_thresholds(monkeypatch, corner, tmp_path):
     decks = {}
-    fake_runs(monkeypatch, (0.789, 0.879, 0.965), decks)
+    fake_runs(monkeypatch, (0.791, 0.881, 0.965), decks)
     monkeypatch.setattr(vco_bench, "_window_full", lambda *arguments: pytest.fail("fell back"))
     result = vco_bench._window(corner, tmp_path, 0.378, 0.88)
-    assert result["edge_low_v"] == pytest.approx(0.789, abs=1e-6)
-    assert result["mid_v"] == pytest.approx(0.879, abs=1e-6)
+    assert result["edge_low_v"] == pytest.approx(0.791, abs=1e-6)
+    assert result["mid_v"] == pytest.approx(0.881, abs=1e-6)
     assert result["edge_high_v"] == pytest.approx(0.965, abs=1e-6)
     assert (result["vb_v"], result["vcen_v"], result["table_errors"]) == (1.44, 0.8785, 0)
-    # the read starts from the detector's held nodes, its regions midway between fine levels
-    assert ".param detx = 1.2516" in decks["read"] and ".param low = 0.789" in decks["read"]
-    assert ".param high = 0.963" in decks["read"] and ".param stop = 1n" in decks["point"]
+    # each read starts from the detector's held nodes, its region midway between fine levels
+    # and COMPARATOR_LEAD_V above the prediction
+    assert ".param detx = 1.2516" in decks["low"] and ".param region = 0.791" in decks["low"]
+    assert ".param region = 0.965" in decks["high"] and ".param stop = 1n" in decks["point"]
 
 
 def test_a_flip_off_its_prediction_falls_back_to_both_sweeps(monkeypatch, corner, tmp_path):
-    fake_runs(monkeypatch, (0.789, 0.879, 0.975), {})
+    fake_runs(monkeypatch, (0.791, 0.881, 0.975), {})
     calls = []
     monkeypatch.setattr(vco_bench, "_window_full", lambda corner, folder, amplitude, centre:
                         calls.append((folder, amplitude, centre)) or {"edge_high_v": 0.975})
@@ -110,17 +109,15 @@ def test_a_flip_off_its_prediction_falls_back_to_both_sweeps(monkeypatch, corner
 
 
 def test_a_wrong_decision_is_counted(monkeypatch, corner, tmp_path):
-    fake_runs(monkeypatch, (0.789, 0.879, 0.965), {})
-    original = write_record
-
     def one_wrong(folder, levels, flips):
-        original(folder, levels, flips)
-        data = np.loadtxt(folder / "window.txt")
-        edge = DELAY + PERIOD * (levels.size - 1) + window_bench.READ_DELAY
-        data[np.abs(data[:, 0] - edge) < 2e-9, 3] = 0.0   # VC_HI low at the top coarse level
-        np.savetxt(folder / "window.txt", data)
+        write_record(folder, levels, flips)
+        if folder.name == "high":
+            data = np.loadtxt(folder / "window.txt")
+            edge = DELAY + PERIOD * (levels.size - 1) + window_bench.READ_DELAY
+            data[np.abs(data[:, 0] - edge) < 2e-9, 3] = 0.0   # VC_HI low at the top coarse level
+            np.savetxt(folder / "window.txt", data)
 
-    monkeypatch.setitem(globals(), "write_record", one_wrong)
+    fake_runs(monkeypatch, (0.791, 0.881, 0.965), {}, one_wrong)
     assert vco_bench._window(corner, tmp_path, 0.378, 0.88)["table_errors"] == 1
 
 
