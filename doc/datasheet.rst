@@ -264,7 +264,7 @@ read in a run of its own from that point, with six levels of VCTRL 2 mV
 apart rising through the predicted flip and one or two coarse levels after
 them, each level held for one clock period. The predicted flip is placed
 2 mV above the node that the comparator compares with, because every flip
-read at tt, ss_cold and ff_hot lay 0.4 to 4 mV above it. The flips and the
+read at tt, ss_cold and ff_hot lay 0.3 to 4.1 mV above it. The flips and the
 truth table are taken from pll_window's own decisions in the three runs.
 
 A step of VCTRL couples through the comparator's input pair into EH and EL,
@@ -274,6 +274,26 @@ so every read starts at its first fine level, and its coarse levels come
 after the fine ones. A flip outside the six levels of its prediction repeats
 the read with a coarse sweep over 0.2 V either side of VCEN and a fine sweep
 about each coarse flip, each settling 0.3 us from the tank's start.
+
+The two reads were compared by ``vco_bench.check_window`` at three corners,
+with a tolerance of one fine step (2 mV) on the flips and 1 mV on VB and
+VCEN. The table below gives both reads in volts.
+
+========= ============ ======== ======== ======== ======== ========
+Corner    Read         VB       VCEN     EL flip  Mid flip EH flip
+========= ============ ======== ======== ======== ======== ========
+tt        held         1.44000  0.87854  0.78900  0.87900  0.96499
+tt        two sweeps   1.44000  0.87875  0.78899  0.87900  0.96497
+ss_cold   held         1.36800  0.72702  0.64900  0.72900  0.80500
+ss_cold   two sweeps   1.36800  0.72717  0.65100  0.72900  0.80700
+ff_hot    held         1.36827  0.92240  0.84100  0.92300  1.00100
+ff_hot    two sweeps   1.36827  0.92263  0.84100  0.92299  1.00099
+========= ============ ======== ======== ======== ======== ========
+
+At ss_cold both edges of the two sweeps lie one fine step higher. Their
+fine sweep decides about the lower edge 0.43 to 0.45 us after the tank's
+start, and about the upper edge after VCTRL steps of tens of millivolts,
+while the held read starts every threshold from the settled point.
 
 The plots of this datasheet are written by ``doc/plots/make_plots.py`` from
 the run folders of the CI run of commit 3a40f4b. The tuning curves around

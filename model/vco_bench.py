@@ -58,7 +58,7 @@ WINDOW_SPAN    = 0.20
 # The detector nodes settle within 100 ns of the tank's start, and EH and EL (about 72 ns) start
 # settled from the operating point with the detector held. Each read holds READ_FINE levels a fine
 # step apart about its predicted flip, placed COMPARATOR_LEAD_V above the node the comparator
-# compares with, because every flip read at tt, ss_cold and ff_hot lay 0.4 to 4 mV above it.
+# compares with, because every flip read at tt, ss_cold and ff_hot lay 0.3 to 4.1 mV above it.
 WINDOW_DETECTOR   = "window_detector.sp"
 WINDOW_READ       = "window_read.sp"
 DETECTOR_CYCLES   = 384
