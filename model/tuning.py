@@ -376,10 +376,9 @@ def derived_search(predict, real, vdd, ranged=False, guard=TRIM_GUARD, prefetch=
 
     predict(word) gives the law's amplitude and real(word) a trial's flags under the logic's
     conditions. A trial is real where the law's amplitude lies inside the guard of a threshold. The
-    final word and its neighbour are then read for real; a disagreement with the law repeats the
-    whole search on real trials. prefetch(words), where given, is called with the words of that
-    confirmation not yet read, so they can be run together. Returns the word, the trials and the
-    words read for real.
+    final word is then read for real; a disagreement with the law repeats the whole search on real
+    trials. prefetch(words), where given, is called with the confirmation's word when it was not
+    read yet. Returns the word, the trials and the words read for real.
     """
     known = {}
 
@@ -394,11 +393,10 @@ def derived_search(predict, real, vdd, ranged=False, guard=TRIM_GUARD, prefetch=
 
     search = ranged_trim_search if ranged else trim_search
     word, trials = search(trial)
-    neighbour = neighbour_word(word)
     if prefetch is not None:
-        prefetch([checked for checked in (word, neighbour) if checked not in known])
+        prefetch([word] if word not in known else [])
     agrees = True
-    for checked in (word, neighbour):
+    for checked in (word,):
         high, low, clear = predicted_flags(predict(checked), vdd, guard)
         if clear or checked in known:
             expected = (high, low) if clear else known[checked]

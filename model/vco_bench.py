@@ -664,7 +664,7 @@ def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=Tru
     law; returns the TRIM word and a reading for every trial.
 
     The law comes from short amplitude runs. Trials whose predicted amplitude lies within the guard
-    of a threshold, the final word and its neighbour are run as read_trim runs, under the logic's
+    of a threshold and the final word are run as read_trim runs, under the logic's
     conditions as in search_trim_full; any disagreement with the law falls back to that search on
     real trials. Readings of predicted trials hold the law's amplitude and flags and predicted = True.
     """
@@ -1516,11 +1516,10 @@ def bench(corner, folder):
     pending_point = background.submit(track_trim, corner, folder / "trim_lock_point", lock_band, choice["vctrl_v"],
                                       lock_code)
 
-    # one LSB beside it, for the amplitude per unit
+    # amplitude per unit from short runs at the lock word and one LSB beside it
     neighbour = lock_code + 1 if tuning.trim_code(lock_code) < CODES - 1 else lock_code - 1
-    if neighbour not in lock_readings:
-        lock_readings[neighbour] = background.submit(read_trim, corner, folder / "trim_lock", lock_band, vcen,
-                                                     neighbour, divider_reset=True)
+    pending_unit = background.submit(_map, lambda word: read_amplitude(corner, folder / "trim_unit", lock_band, vcen,
+                                                                       word), [lock_code, neighbour])
 
     # AM-FM from steady runs at -10 %, 0 and +10 % of the tail, at the lock word and its own IB_VCO
     step_a = TAIL_SHARE * lock_tail(corner, folder / "amfm", lock_band, lock_code, vcen)
@@ -1532,15 +1531,14 @@ def bench(corner, folder):
                    steady_amplitude_change_pct=100 * changes["amplitude"])
 
     # amplitude per LSB at the lock band, and the trim read at the lock point
-    if not isinstance(lock_readings[neighbour], dict):
-        lock_readings[neighbour] = lock_readings[neighbour].result()
+    unit_readings = dict(zip((lock_code, neighbour), pending_unit.result()))
     point_code, tracked = pending_point.result()
     print("# trim tracked at the lock point through codes " + " ".join(str(code) for code in tracked), flush=True)
     background.shutdown()
-    unit = abs(lock_readings[neighbour]["amplitude_v"] - lock_readings[lock_code]["amplitude_v"])
-    figures.update(amp_per_unit_mv=1e3 * unit, amp_per_unit_pct=100.0 * unit / lock_readings[lock_code]["amplitude_v"])
-    figures.update(amp_code_a=tuning.trim_code(lock_code), amp_a_v=lock_readings[lock_code]["amplitude_v"],
-                   amp_code_b=tuning.trim_code(neighbour), amp_b_v=lock_readings[neighbour]["amplitude_v"],
+    unit = abs(unit_readings[neighbour]["amplitude_v"] - unit_readings[lock_code]["amplitude_v"])
+    figures.update(amp_per_unit_mv=1e3 * unit, amp_per_unit_pct=100.0 * unit / unit_readings[lock_code]["amplitude_v"])
+    figures.update(amp_code_a=tuning.trim_code(lock_code), amp_a_v=unit_readings[lock_code]["amplitude_v"],
+                   amp_code_b=tuning.trim_code(neighbour), amp_b_v=unit_readings[neighbour]["amplitude_v"],
                    trim_lock_point_code=tuning.trim_code(point_code), trim_lock_point_range=tuning.trim_range(point_code),
                    trim_margin_low=tuning.trim_code(lock_code), trim_margin_high=CODES - 1 - tuning.trim_code(lock_code))
     for name, curve in (("f_minus", minus), ("f_nominal", nominal), ("f_plus", plus)):

@@ -97,7 +97,7 @@ def test_bench_search_matches_the_full_search(monkeypatch, capsys, millivolts, o
     log.clear()
     derived, readings = vco_bench.search_trim(corner, "unused", 16, 0.9, ranged=ranged)
     assert derived == full
-    assert not readings[derived].get("predicted") and not readings[tuning.neighbour_word(derived)].get("predicted")
+    assert not readings[derived].get("predicted")
     assert len(log) <= max(full_trials, 4)
     printed = capsys.readouterr().out
     assert f"word {derived}" in printed
