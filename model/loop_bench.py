@@ -71,6 +71,20 @@ RIPPLE_SETTLE_S = 14e-9
 RIPPLE_HOLD_S   = 2e-9
 RIPPLE_STEPS    = 200        # steps a VCO cycle
 
+# Runs of the model bench's own measurements. PRESENT_RUNS keeps the settings
+# that check_model compares against.
+@dataclasses.dataclass(frozen=True)
+class ModelRuns:
+    tuning_steps: int        # steps a VCO cycle of the Kvco points
+    pump_warm_up: int        # reference cycles before the pump bench's window
+    pump_cycles: int         # reference cycles in the window
+    isf_steps: int           # steps a VCO cycle of the charge kicks
+    ripple_steps: int        # steps a VCO cycle of the supply steps
+
+
+PRESENT_RUNS = ModelRuns(tuning_steps=200, pump_warm_up=2, pump_cycles=3, isf_steps=200, ripple_steps=200)
+MODEL_RUNS   = ModelRuns(tuning_steps=100, pump_warm_up=1, pump_cycles=1, isf_steps=100, ripple_steps=50)
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -614,14 +628,14 @@ def ripple_segments(vdd, vb_v):
     return vdd_points, vb_points, windows, time
 
 
-def ripple_deck(corner, band, vctrl_v, vb_v, code=ngspice.MID_TRIM):
+def ripple_deck(corner, band, vctrl_v, vb_v, code=ngspice.MID_TRIM, steps=RIPPLE_STEPS):
     """VCO, window and bias as transistors with their loads, VB held by a
     source, VDD and then VB stepped inside one transient."""
     from model import vco_bench
 
     vdd = corner.vdd
     vdd_points, vb_points, windows, stop = ripple_segments(vdd, vb_v)
-    step = 1.0 / (F_OUT * RIPPLE_STEPS)
+    step = 1.0 / (F_OUT * steps)
     pwl = lambda points: "PWL(" + " ".join(f"{when:.6e} {value:.6g}" for when, value in points) + ")"
     body = f"""
 VDD    VDD    0       {pwl(vdd_points)}
@@ -720,12 +734,12 @@ def trim_code(corner, folder):
     return int(lock_code), band, int(centre_code)
 
 
-def trimmed_curve(corner, folder, band, code, points):
+def trimmed_curve(corner, folder, band, code, points, steps=TUNING_STEPS):
     """Frequency at each control voltage at the trim code, one run a point."""
     from model import vco_bench
 
     jobs = [job for index, vctrl in enumerate(points)
-            for job in vco_bench._point_jobs(corner, Path(folder) / f"point{index}", band, [vctrl], TUNING_STEPS,
+            for job in vco_bench._point_jobs(corner, Path(folder) / f"point{index}", band, [vctrl], steps,
                                              trim=code)]
     return np.array([row[0][0] for row in vco_bench._run(jobs)])
 
@@ -765,12 +779,16 @@ def measure_node(corner, folder, band, vctrl_v, vcen_v, code):
     return {"bank_f": bank, "pump_f": pump, "wire_f": wires}
 
 
-def measure_blocks(corner, folder, mode):
-    """Everything the loop needs at this corner, from the block benches."""
+def measure_blocks(corner, folder, mode, runs=None, trimmed=None):
+    """Everything the loop needs at this corner, from the block benches.
+
+    runs sets the model bench's own runs (MODEL_RUNS unless given), and trimmed
+    the result of trim_code where the caller already has it."""
     from model import divider_bench, pump_bench, vco_bench
 
     folder = Path(folder)
-    trim, band, centre_trim = trim_code(corner, folder / "trim")
+    runs = runs or MODEL_RUNS
+    trim, band, centre_trim = trimmed or trim_code(corner, folder / "trim")
     for key in ("band", "vctrl_v", "kvco_hz_per_v", "vcen_v", "edge_low_v", "edge_high_v", "amplitude_v"):
         if key not in band or not np.isfinite(band[key]):
             raise BenchError(f"choose_band gave no {key}")
@@ -786,8 +804,10 @@ def measure_blocks(corner, folder, mode):
         points = lock_points + [edge]
 
     curve, pump, filter_values, node, divider_delay = run_parallel([
-        (trimmed_curve, (corner, folder / "tuning", code, trim, points)),
-        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 1, mode == "model")),
+        (trimmed_curve, (corner, folder / "tuning", code, trim, points,
+                         runs.tuning_steps if mode == "model" else TUNING_STEPS)),
+        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 1, mode == "model",
+                           *((runs.pump_warm_up, runs.pump_cycles) if mode == "model" else ()))),
         (measure_filter, (corner, folder / "filter", band["vctrl_v"])),
         (measure_node, (corner, folder / "node", code, band["vctrl_v"], band["vcen_v"], trim)),
         (divider_bench.latency_s, (corner, folder / "divider", F_OUT, band["amplitude_v"])),
@@ -825,7 +845,7 @@ def measure_blocks(corner, folder, mode):
     }
 
 
-def pushing(corner, folder, band, vctrl_v, trim):
+def pushing(corner, folder, band, vctrl_v, trim, steps=RIPPLE_STEPS):
     """Frequency response of the supply pushing at the ripple offsets: the
     core's own pushing (VB held) plus the VB pushing through the VB network."""
     folder = Path(folder)
@@ -837,7 +857,7 @@ def pushing(corner, folder, band, vctrl_v, trim):
     table = ngspice.read_table(folder / "vbnet" / "vbnet.txt", ["real", "imag"])
     transfer = np.interp(offsets, table["time"], table["real"]) + 1j * np.interp(offsets, table["time"], table["imag"])
 
-    text, windows, stop = ripple_deck(corner, band, vctrl_v, vb_v, trim)
+    text, windows, stop = ripple_deck(corner, band, vctrl_v, vb_v, trim, steps)
     ngspice.run(folder / "steps", text)
     data = measure.read_columns(folder / "steps" / "ripple.txt", 3, 100, stop, BenchError)
     differential = data[:, 1] - data[:, 2]
@@ -890,7 +910,8 @@ def parameters(blocks, kvco_hz_per_v, vctrl_v=None):
 # noise runs for the phase-noise plot. The spur comes from the net charge
 # per cycle of the PFD-and-pump bench.
 
-def model_figures(corner, blocks, folder):
+def model_figures(corner, blocks, folder, runs=None):
+    runs = runs or MODEL_RUNS
     figures = {"icp_large_ua": blocks["icp_a"] * 1e6, "icp_small_ua": blocks["icp_small_a"] * 1e6,
                "pump_lock_lead_ps": blocks["pump"]["lock_lead_s"] * 1e12}
     results = []
@@ -914,8 +935,9 @@ def model_figures(corner, blocks, folder):
     noise.WORKERS = 1
     estimate, push = run_parallel([
         (noise.estimate, (corner, folder / "noise", blocks["code"], blocks["lock"]["v_lock"],
-                          blocks["pump"]["reset_s"], params, blocks["trim"])),
-        (pushing, (corner, folder / "ripple", blocks["code"], blocks["lock"]["v_lock"], blocks["trim"])),
+                          blocks["pump"]["reset_s"], params, blocks["trim"], runs.isf_steps)),
+        (pushing, (corner, folder / "ripple", blocks["code"], blocks["lock"]["v_lock"], blocks["trim"],
+                   runs.ripple_steps)),
     ])
     figures.update(estimate)
 
@@ -925,6 +947,47 @@ def model_figures(corner, blocks, folder):
     figures["ref_spur_dbc"] = loopmodel.ref_spur_dbc(params, charge_per_cycle_c=charge)
 
     figures.update(ripple_figures(params, push))
+    return figures
+
+
+# ============================================================================
+# Present runs against the model bench's runs
+# ============================================================================
+
+CHECK_FIGURES = ("kvco_low_mhz_per_v", "kvco_centre_mhz_per_v", "kvco_high_mhz_per_v", "bandwidth_low_mhz",
+                 "bandwidth_centre_mhz", "bandwidth_high_mhz", "bandwidth_mhz", "phase_margin_deg", "jitter_ps",
+                 "ref_spur_dbc", "supply_ripple_dbc", "vco_pn_1mhz_dbc")
+
+
+def run_cpu_s(folder):
+    """CPU time of every ngspice run below folder, from their cpu_s.txt."""
+    files = sorted(Path(folder).rglob("cpu_s.txt"))
+    if not files:
+        raise BenchError(f"no ngspice run below {folder}")
+    total = 0.0
+    for path in files:
+        try:
+            total += float(path.read_text().strip())
+        except ValueError:
+            raise BenchError(f"{path} holds no CPU time") from None
+    return total
+
+
+def check_model(corner, folder):
+    """The model bench's figures from PRESENT_RUNS and from MODEL_RUNS at one
+    trim code, band and window, printed with their differences."""
+    folder = Path(folder)
+    trimmed = trim_code(corner, folder / "trim")
+    figures = {}
+    for name, runs in (("present", PRESENT_RUNS), ("model", MODEL_RUNS)):
+        blocks = measure_blocks(corner, folder / name, "model", runs, trimmed)
+        figures[name] = model_figures(corner, blocks, folder / name, runs)
+        figures[name]["cpu_s"] = run_cpu_s(folder / name)
+    for key in CHECK_FIGURES + ("cpu_s",):
+        present, model = figures["present"][key], figures["model"][key]
+        show(f"{key}_present", present)
+        show(f"{key}_model", model)
+        show(f"{key}_difference", model - present)
     return figures
 
 
@@ -1119,12 +1182,15 @@ def show(name, value):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop"):
-        print("usage: python3 -m model.loop_bench model|loop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("model", "loop", "check"):
+        print("usage: python3 -m model.loop_bench model|loop|check", file=sys.stderr)
         return 2
     mode = argv[1]
     started = time.time()
     corner = ngspice.corner()
+    if mode == "check":
+        check_model(corner, Path(corner.folder) / "loop_bench_check")
+        return 0
     folder = Path(corner.folder) / f"loop_bench_{mode}"
     blocks = measure_blocks(corner, folder, mode)
 

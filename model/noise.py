@@ -438,9 +438,9 @@ def kick_source(plan):
     return _pwl(points)
 
 
-def isf_deck(corner, band, vctrl_v, plan, stop_s, code=ngspice.MID_TRIM):
+def isf_deck(corner, band, vctrl_v, plan, stop_s, code=ngspice.MID_TRIM, steps=ISF_STEPS):
     """The oscillator bench's deck with a floating kick source from OUTN into OUTP."""
-    text = vco_bench.deck(corner, band, [(0.0, vctrl_v)], [(0.0, 0.0)], stop_s, ISF_STEPS, code)
+    text = vco_bench.deck(corner, band, [(0.0, vctrl_v)], [(0.0, 0.0)], stop_s, steps, code)
     if text.count("\n.control") != 1:
         raise NoiseError("oscillator deck has no single .control block")
     source = f"\n* charge kicks\nIQKICK OUTN OUTP {kick_source(plan)}\n"
@@ -539,12 +539,12 @@ def read_tank(folder, stop_s):
     return table["time"][keep], table["outp"][keep], table["outn"][keep]
 
 
-def isf_run(corner, folder, band, vctrl_v, code=ngspice.MID_TRIM):
+def isf_run(corner, folder, band, vctrl_v, code=ngspice.MID_TRIM, steps=ISF_STEPS):
     """Impulse sensitivity of the tank from one transient of charge kicks."""
     folder = Path(folder)
     plan = kick_plan(ISF_WARMUP_S)
     stop = plan[-1][0] + (KICK_SPACING + 1) * PERIOD_OUT
-    ngspice.run(folder, isf_deck(corner, band, vctrl_v, plan, stop, code))
+    ngspice.run(folder, isf_deck(corner, band, vctrl_v, plan, stop, code, steps))
     time, outp, outn = read_tank(folder, stop)
     differential = outp - outn
     rising = measure.crossings(time, differential, 0.0, "rise")
@@ -619,7 +619,7 @@ def pump_spectrum(folder):
     return table["frequency"], table["total"], np.minimum(flicker, table["total"])
 
 
-def estimate(corner, folder, band, vctrl_v, reset_s, params, code=ngspice.MID_TRIM):
+def estimate(corner, folder, band, vctrl_v, reset_s, params, code=ngspice.MID_TRIM, isf_steps=ISF_STEPS):
     """Noise figures of the locked loop: VCO phase noise from the ISF and
     .noise, pump noise from .noise, and the jitter of each source."""
     folder = Path(folder)
@@ -627,7 +627,7 @@ def estimate(corner, folder, band, vctrl_v, reset_s, params, code=ngspice.MID_TR
         raise NoiseError(f"reset pulse {reset_s:.3g} s outside one reference period")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        isf_job = pool.submit(isf_run, corner, folder / "isf", band, vctrl_v, code)
+        isf_job = pool.submit(isf_run, corner, folder / "isf", band, vctrl_v, code, isf_steps)
         pump_job = pool.submit(ngspice.run, folder / "pump", pump_noise_deck(corner, vctrl_v, code))
         isf = isf_job.result()
         pump_job.result()

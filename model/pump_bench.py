@@ -134,7 +134,11 @@ def bias_lines(vdd, code=ngspice.MID_TRIM):
     return lines
 
 
-def transient_deck(corner, vctrl, lead, code=ngspice.MID_TRIM):
+def stop_time(warm_up=WARM_UP, cycles=CYCLES):
+    return FIRST_EDGE + OFFSET + (warm_up + cycles) * PERIOD
+
+
+def transient_deck(corner, vctrl, lead, code=ngspice.MID_TRIM, stop=STOP):
     """REF and FB through 50 ohm; lead is the time by which REF leads FB (negative when FB leads)."""
     vdd = corner.vdd
     ref_delay = FIRST_EDGE + max(-lead, 0.0)
@@ -152,7 +156,7 @@ def transient_deck(corner, vctrl, lead, code=ngspice.MID_TRIM):
         f"VCTRL VCTRL 0 {vctrl}",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}",
+        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
         "wrdata pump.txt i(VCTRL) v(REF) v(FB) v(UP) v(DN) v(UPB)",
         ".endc",
     ]
@@ -185,26 +189,31 @@ def static_deck(corner, vctrl_values, code=ngspice.MID_TRIM):
 # Bench
 # ============================================================================
 
-def _window_charge(table, vdd):
+def _window_charge(table, vdd, warm_up=WARM_UP, cycles=CYCLES):
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
-    if ref.size < WARM_UP + 1:
-        raise PumpError(f"{ref.size} reference edges, expected at least {WARM_UP + 1}")
-    start = ref[WARM_UP] - QUIET
-    return charge(table["time"], table["i_vctrl"], start, start + CYCLES * PERIOD) / CYCLES, start
+    if ref.size < warm_up + 1:
+        raise PumpError(f"{ref.size} reference edges, expected at least {warm_up + 1}")
+    start = ref[warm_up] - QUIET
+    return charge(table["time"], table["i_vctrl"], start, start + cycles * PERIOD) / cycles, start
 
 
-def _edges_in(edges, start):
-    chosen = edges[(edges >= start) & (edges < start + CYCLES * PERIOD)]
-    if chosen.size != CYCLES:
-        raise PumpError(f"{chosen.size} edges in the window, expected {CYCLES}")
+def _edges_in(edges, start, cycles=CYCLES):
+    chosen = edges[(edges >= start) & (edges < start + cycles * PERIOD)]
+    if chosen.size != cycles:
+        raise PumpError(f"{chosen.size} edges in the window, expected {cycles}")
     return chosen
 
 
-def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2, sweep=True):
+def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2, sweep=True, warm_up=WARM_UP,
+         cycles=CYCLES):
     """Pump currents at three control voltages (or at the middle one alone
     without sweep), PFD reset and delay, leakage, charge per cycle, and the
-    small-signal gain at vctrl_lock and the trim code."""
+    small-signal gain at vctrl_lock and the trim code, each charge averaged
+    over cycles reference cycles after warm_up."""
+    if warm_up < 1 or cycles < 1:
+        raise PumpError(f"need a warm-up cycle and a window cycle, got {warm_up} and {cycles}")
     vdd = corner.vdd
+    stop = stop_time(warm_up, cycles)
     vctrl_values = [VCTRL_LOW, VCTRL_MID, round(vdd - HEADROOM, 3)] if sweep else [VCTRL_MID]
     if not VCTRL_LOW <= vctrl_lock <= vdd - HEADROOM:
         raise PumpError(f"lock point {vctrl_lock:.3f} V outside the pump's range")
@@ -213,10 +222,10 @@ def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2,
         for name, lead in (("lock", 0.0), ("up", OFFSET), ("dn", -OFFSET)):
             keys.append((vctrl, name))
             jobs.append((folder / f"pump_{name}_{vctrl:.2f}".replace(".", "p"),
-                         transient_deck(corner, vctrl, lead, code), ()))
+                         transient_deck(corner, vctrl, lead, code, stop), ()))
     for index, lead in enumerate(NEAR_LEADS):
         keys.append(("near", index))
-        jobs.append((folder / f"pump_near{index}", transient_deck(corner, vctrl_lock, lead, code), ()))
+        jobs.append((folder / f"pump_near{index}", transient_deck(corner, vctrl_lock, lead, code, stop), ()))
     static_folder = folder / "pump_static"
     jobs.append((static_folder, static_deck(corner, vctrl_values, code),
                  [f"leak_{index}" for index in range(len(vctrl_values))] + BIAS_NAMES + ["idd"]))
@@ -224,22 +233,22 @@ def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2,
     static = results[-1]
 
     tables = {key: ngspice.read_table(job[0] / "pump.txt", COLUMNS) for key, job in zip(keys, jobs)}
-    charges = {key: _window_charge(table, vdd)[0] for key, table in tables.items()}
+    charges = {key: _window_charge(table, vdd, warm_up, cycles)[0] for key, table in tables.items()}
     i_up = [pulse_current(charges[(v, "up")], charges[(v, "lock")], OFFSET) for v in vctrl_values]
     i_dn = [-pulse_current(charges[(v, "dn")], charges[(v, "lock")], OFFSET) for v in vctrl_values]
     lock_lead, i_small = small_signal_gain(NEAR_LEADS, [charges[("near", index)] for index in range(len(NEAR_LEADS))])
 
     lock = tables[(VCTRL_MID, "lock")]
-    _, start = _window_charge(lock, vdd)
+    _, start = _window_charge(lock, vdd, warm_up, cycles)
     drives = (vdd - lock["upb"], lock["dn"])
-    widths = [pulse_widths(lock["time"], drive, vdd / 2, start, start + CYCLES * PERIOD) for drive in drives]
-    if any(width.size != CYCLES for width in widths):
-        raise PumpError(f"reset pulses in the window: {[width.size for width in widths]}, expected {CYCLES} each")
+    widths = [pulse_widths(lock["time"], drive, vdd / 2, start, start + cycles * PERIOD) for drive in drives]
+    if any(width.size != cycles for width in widths):
+        raise PumpError(f"reset pulses in the window: {[width.size for width in widths]}, expected {cycles} each")
 
     leading = tables[(VCTRL_MID, "up")]
-    _, start = _window_charge(leading, vdd)
-    ref = _edges_in(measure.crossings(leading["time"], leading["ref"], vdd / 2, "rise"), start)
-    switch_on = _edges_in(measure.crossings(leading["time"], leading["upb"], vdd / 2, "fall"), start)
+    _, start = _window_charge(leading, vdd, warm_up, cycles)
+    ref = _edges_in(measure.crossings(leading["time"], leading["ref"], vdd / 2, "rise"), start, cycles)
+    switch_on = _edges_in(measure.crossings(leading["time"], leading["upb"], vdd / 2, "fall"), start, cycles)
     delay = switch_on - ref
     if np.any(delay <= 0) or np.any(delay > OFFSET):
         raise PumpError(f"UPB does not follow REF: delays {delay}")

@@ -518,3 +518,28 @@ def test_ripple_segments_are_evenly_spaced():
         [1.8, 1.8 + loop_bench.RIPPLE_VDD_STEP, 1.8 + loop_bench.RIPPLE_VDD_STEP, 1.8])
     assert [level(vb_points, when) for when in middle] == pytest.approx(
         [1.44, 1.44, 1.44 + loop_bench.RIPPLE_VB_STEP, 1.44])
+
+
+# ============================================================================
+# Model bench runs
+# ============================================================================
+
+def test_run_cpu_s_sums_every_run(tmp_path):
+    for name, value in (("a", "12.5"), ("b/c", "30.25")):
+        (tmp_path / name).mkdir(parents=True)
+        (tmp_path / name / "cpu_s.txt").write_text(value + "\n")
+    assert loop_bench.run_cpu_s(tmp_path) == pytest.approx(42.75)
+
+
+def test_run_cpu_s_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.run_cpu_s(tmp_path)
+    (tmp_path / "cpu_s.txt").write_text("n/a\n")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.run_cpu_s(tmp_path)
+
+
+def test_present_runs_keep_the_former_settings():
+    runs = loop_bench.PRESENT_RUNS
+    assert (runs.tuning_steps, runs.pump_warm_up, runs.pump_cycles, runs.isf_steps, runs.ripple_steps) == \
+        (loop_bench.TUNING_STEPS, 2, 3, 200, loop_bench.RIPPLE_STEPS)

@@ -228,3 +228,15 @@ def test_small_signal_gain_in_either_order():
 def test_small_signal_gain_rejects_bad_records(leads, charges):
     with pytest.raises(PumpError):
         pump_bench.small_signal_gain(leads, charges)
+
+
+def test_stop_time_follows_the_cycles():
+    assert pump_bench.stop_time() == pytest.approx(pump_bench.STOP)
+    assert pump_bench.stop_time(1, 1) == pytest.approx(pump_bench.STOP - 3 * pump_bench.PERIOD)
+
+
+def test_pump_refuses_an_empty_window():
+    with pytest.raises(PumpError):
+        pump_bench.pump(None, None, warm_up=0)
+    with pytest.raises(PumpError):
+        pump_bench.pump(None, None, cycles=0)
