@@ -83,7 +83,7 @@ class ModelRuns:
 
 
 PRESENT_RUNS = ModelRuns(tuning_steps=200, pump_warm_up=2, pump_cycles=3, isf_steps=200, ripple_steps=200)
-MODEL_RUNS   = ModelRuns(tuning_steps=100, pump_warm_up=1, pump_cycles=1, isf_steps=100, ripple_steps=50)
+MODEL_RUNS   = ModelRuns(tuning_steps=200, pump_warm_up=1, pump_cycles=1, isf_steps=100, ripple_steps=200)
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
