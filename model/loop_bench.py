@@ -71,19 +71,31 @@ RIPPLE_SETTLE_S = 14e-9
 RIPPLE_HOLD_S   = 2e-9
 RIPPLE_STEPS    = 200        # steps a VCO cycle
 
+# The model bench reads the pushing from one run at each level instead, each
+# from its own operating point. Their frequency differences stay within
+# 0.2 MHz/V from 2 ns to 14 ns at tt while the frequency itself still creeps,
+# so a window from 3 to 5 ns gives them.
+RIPPLE_LEVEL_DECK     = "ripple_level.sp"
+RIPPLE_LEVEL_WINDOW_S = (3e-9, 5e-9)
+
 # Runs of the model bench's own measurements. PRESENT_RUNS keeps the settings
 # that check_model compares against.
 @dataclasses.dataclass(frozen=True)
 class ModelRuns:
     tuning_steps: int        # steps a VCO cycle of the Kvco points
+    tuning_window: tuple     # measuring window of each point (s)
+    tuning_corrected: bool   # trap's frequency error taken out of each point
     pump_warm_up: int        # reference cycles before the pump bench's window
     pump_cycles: int         # reference cycles in the window
     isf_steps: int           # steps a VCO cycle of the charge kicks
-    ripple_steps: int        # steps a VCO cycle of the supply steps
+    ripple_steps: int        # steps a VCO cycle of the supply runs
+    ripple_levels: bool      # one run a level, not one run of steps
 
 
-PRESENT_RUNS = ModelRuns(tuning_steps=200, pump_warm_up=2, pump_cycles=3, isf_steps=200, ripple_steps=200)
-MODEL_RUNS   = ModelRuns(tuning_steps=200, pump_warm_up=1, pump_cycles=1, isf_steps=100, ripple_steps=200)
+PRESENT_RUNS = ModelRuns(tuning_steps=200, tuning_window=(6e-9, 8.5e-9), tuning_corrected=False, pump_warm_up=2, pump_cycles=3, isf_steps=200, ripple_steps=200,
+                         ripple_levels=False)
+MODEL_RUNS   = ModelRuns(tuning_steps=100, tuning_window=(5.5e-9, 7.5e-9), tuning_corrected=True, pump_warm_up=1, pump_cycles=1, isf_steps=100, ripple_steps=200,
+                         ripple_levels=True)
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -744,6 +756,31 @@ def trimmed_curve(corner, folder, band, code, points, steps=TUNING_STEPS):
     return np.array([row[0][0] for row in vco_bench._run(jobs)])
 
 
+def trap_corrected(frequency_hz, steps, f_nominal=F_OUT):
+    """Tank frequency with trap's error at a fixed step of 1 / (steps f_nominal) taken out.
+
+    Trap rotates a lossless LC by 2 arctan(omega h / 2) a step, so the tank runs
+    slow by about (omega h)^2 / 12."""
+    step = 1.0 / (f_nominal * steps)
+    phase = np.pi * np.asarray(frequency_hz, dtype=float) * step
+    if np.any(phase <= 0) or np.any(phase >= np.pi / 4):
+        raise BenchError("frequency outside the range the trap correction holds for")
+    return np.tan(phase) / (np.pi * step)
+
+
+def tuning_runs(corner, folder, band, code, points, runs):
+    """Frequency at each control voltage at the trim code, one run a point,
+    read in the window of runs and corrected for trap where runs asks."""
+    from model import vco_bench
+
+    start, stop = runs.tuning_window
+    jobs = [(Path(folder) / f"point{index}",
+             vco_bench.deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], stop, runs.tuning_steps, code), stop,
+             [(start, stop)]) for index, vctrl in enumerate(points)]
+    frequency = np.array([row[0][0] for row in vco_bench._run(jobs)])
+    return trap_corrected(frequency, runs.tuning_steps) if runs.tuning_corrected else frequency
+
+
 def run_parallel(calls):
     """Run (function, arguments) pairs at once; each may start its own ngspice runs.
 
@@ -795,7 +832,7 @@ def measure_blocks(corner, folder, mode, runs=None, trimmed=None):
     code = int(band["band"])
     edge = far_edge(band["vctrl_v"], band["edge_low_v"], band["edge_high_v"])
 
-    # lock point and Kvco from their own points at 200 steps a cycle
+    # lock point and Kvco from their own points
     lock_points = [band["vctrl_v"] + offset for offset in LOCK_POINTS_V]
     if mode == "model":
         centres = [band["edge_low_v"], band["vcen_v"], band["edge_high_v"]]
@@ -803,9 +840,10 @@ def measure_blocks(corner, folder, mode, runs=None, trimmed=None):
     else:
         points = lock_points + [edge]
 
+    tuning = (tuning_runs, (corner, folder / "tuning", code, trim, points, runs)) if mode == "model" else \
+        (trimmed_curve, (corner, folder / "tuning", code, trim, points, TUNING_STEPS))
     curve, pump, filter_values, node, divider_delay = run_parallel([
-        (trimmed_curve, (corner, folder / "tuning", code, trim, points,
-                         runs.tuning_steps if mode == "model" else TUNING_STEPS)),
+        tuning,
         (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 1, mode == "model",
                            *((runs.pump_warm_up, runs.pump_cycles) if mode == "model" else ()))),
         (measure_filter, (corner, folder / "filter", band["vctrl_v"])),
@@ -845,28 +883,67 @@ def measure_blocks(corner, folder, mode, runs=None, trimmed=None):
     }
 
 
-def pushing(corner, folder, band, vctrl_v, trim, steps=RIPPLE_STEPS):
-    """Frequency response of the supply pushing at the ripple offsets: the
-    core's own pushing (VB held) plus the VB pushing through the VB network."""
+def vb_network(corner, folder, band, vctrl_v, offsets):
+    """VB's operating point and its transfer from VDD at the offsets."""
     folder = Path(folder)
-    offsets = np.geomspace(*RIPPLE_BAND_HZ, 60)
-    values = ngspice.run(folder / "vbnet", vb_network_deck(corner, band, vctrl_v, offsets), ["vbdc"])
+    values = ngspice.run(folder, vb_network_deck(corner, band, vctrl_v, offsets), ["vbdc"])
     vb_v = values["vbdc"]
     if not 0.3 * corner.vdd < vb_v < corner.vdd:
         raise BenchError(f"VB {vb_v:.3f} V outside its range")
-    table = ngspice.read_table(folder / "vbnet" / "vbnet.txt", ["real", "imag"])
+    table = ngspice.read_table(folder / "vbnet.txt", ["real", "imag"])
     transfer = np.interp(offsets, table["time"], table["real"]) + 1j * np.interp(offsets, table["time"], table["imag"])
+    return vb_v, transfer
 
+
+def supply_steps(corner, folder, band, vctrl_v, vb_v, trim, steps=RIPPLE_STEPS):
+    """Frequency changes (Hz) from the VDD step and from the VB step, inside one transient."""
     text, windows, stop = ripple_deck(corner, band, vctrl_v, vb_v, trim, steps)
-    ngspice.run(folder / "steps", text)
-    data = measure.read_columns(folder / "steps" / "ripple.txt", 3, 100, stop, BenchError)
+    ngspice.run(folder, text)
+    data = measure.read_columns(Path(folder) / "ripple.txt", 3, 100, stop, BenchError)
     differential = data[:, 1] - data[:, 2]
     frequencies = [measure.frequency(data[:, 0], differential, 0.0, start, end) for start, end in windows]
-    core_step, vb_step = drift_free_steps(frequencies)
+    return drift_free_steps(frequencies)
+
+
+def supply_levels(corner, folder, band, vctrl_v, vb_v, trim, steps=RIPPLE_STEPS, window=RIPPLE_LEVEL_WINDOW_S):
+    """Frequency changes (Hz) from the VDD step and from the VB step, one run a level."""
+    folder = Path(folder)
+    levels = {"nominal": (corner.vdd, vb_v), "vdd": (corner.vdd + RIPPLE_VDD_STEP, vb_v),
+              "vdd_vb": (corner.vdd + RIPPLE_VDD_STEP, vb_v + RIPPLE_VB_STEP)}
+    jobs = []
+    for name, (supply, bias) in levels.items():
+        values = {"vdd": corner.vdd, "supply": supply, "vb": bias, "vctrl": vctrl_v, "band": int(band),
+                  "trim": int(trim), "steps": int(steps), "tstop": window[1]}
+        jobs.append((folder / name, ngspice.plain_deck(RIPPLE_LEVEL_DECK, corner, values), ()))
+    ngspice.run_all(jobs, workers=2)
+
+    frequencies = {}
+    for name in levels:
+        data = measure.read_columns(folder / name / "ripple.txt", 3, 100, window[1], BenchError)
+        frequencies[name] = measure.frequency(data[:, 0], data[:, 1] - data[:, 2], 0.0, *window)
+    return frequencies["vdd"] - frequencies["nominal"], frequencies["vdd_vb"] - frequencies["vdd"]
+
+
+def pushing(corner, folder, band, vctrl_v, trim, steps=RIPPLE_STEPS, levels=True):
+    """Frequency response of the supply pushing at the ripple offsets: the
+    core's own pushing (VB held) plus the VB pushing through the VB network.
+    levels reads the two steps from one run a level, otherwise from one
+    transient that steps VDD and VB (pushing_full)."""
+    folder = Path(folder)
+    offsets = np.geomspace(*RIPPLE_BAND_HZ, 60)
+    vb_v, transfer = vb_network(corner, folder / "vbnet", band, vctrl_v, offsets)
+    if levels:
+        core_step, vb_step = supply_levels(corner, folder / "levels", band, vctrl_v, vb_v, trim, steps)
+    else:
+        core_step, vb_step = supply_steps(corner, folder / "steps", band, vctrl_v, vb_v, trim, steps)
     core = core_step / RIPPLE_VDD_STEP
     varactor = vb_step / RIPPLE_VB_STEP
     return {"offsets_hz": offsets, "pushing_hz_per_v": core + varactor * transfer, "core_hz_per_v": core,
             "vb_hz_per_v": varactor, "vb_transfer": transfer, "vb_v": vb_v}
+
+
+def pushing_full(corner, folder, band, vctrl_v, trim, steps=RIPPLE_STEPS):
+    return pushing(corner, folder, band, vctrl_v, trim, steps, levels=False)
 
 
 def ripple_figures(params, push):
@@ -937,7 +1014,7 @@ def model_figures(corner, blocks, folder, runs=None):
         (noise.estimate, (corner, folder / "noise", blocks["code"], blocks["lock"]["v_lock"],
                           blocks["pump"]["reset_s"], params, blocks["trim"], runs.isf_steps)),
         (pushing, (corner, folder / "ripple", blocks["code"], blocks["lock"]["v_lock"], blocks["trim"],
-                   runs.ripple_steps)),
+                   runs.ripple_steps, runs.ripple_levels)),
     ])
     figures.update(estimate)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop_bench, loopmodel, measure
+from model import loop_bench, loopmodel, measure, ngspice
 from model.loop_bench import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -543,3 +543,66 @@ def test_present_runs_keep_the_former_settings():
     runs = loop_bench.PRESENT_RUNS
     assert (runs.tuning_steps, runs.pump_warm_up, runs.pump_cycles, runs.isf_steps, runs.ripple_steps) == \
         (loop_bench.TUNING_STEPS, 2, 3, 200, loop_bench.RIPPLE_STEPS)
+    assert runs.tuning_window == (6e-9, 8.5e-9) and not runs.tuning_corrected and not runs.ripple_levels
+
+
+def test_trap_correction_undoes_trap_rotation():
+    steps, true_hz = 100, 4.0e9
+    step = 1 / (loop_bench.F_OUT * steps)
+    simulated = 2 * np.arctan(np.pi * true_hz * step) / (2 * np.pi * step)
+    assert simulated / true_hz - 1 == pytest.approx(-(2 * np.pi / steps) ** 2 / 12, rel=0.01)
+    assert loop_bench.trap_corrected(simulated, steps) == pytest.approx(true_hz, rel=1e-12)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.trap_corrected(-1.0, steps)
+
+
+def test_tuning_runs_read_their_window(monkeypatch, tmp_path):
+    from model import vco_bench
+
+    seen = []
+
+    def run(jobs):
+        seen.extend(jobs)
+        return [[(4.0e9 + 1e8 * index, 0.4, 0.9, 1e-3, 0.1)] for index, _ in enumerate(jobs)]
+    monkeypatch.setattr(vco_bench, "_run", run)
+    corner = ngspice.Corner("tt", "tt", 1.8, 27, "typ", "typ", tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    monkeypatch.setattr(vco_bench, "deck", lambda corner, band, vctrl, tail, stop, steps, code: f"{stop} {steps}")
+    runs = loop_bench.MODEL_RUNS
+    frequency = loop_bench.tuning_runs(corner, tmp_path, 14, 16, [0.8, 0.9], runs)
+    assert [job[3] for job in seen] == [[runs.tuning_window]] * 2
+    assert seen[0][1] == f"{runs.tuning_window[1]} {runs.tuning_steps}"
+    assert frequency == pytest.approx(loop_bench.trap_corrected([4.0e9, 4.1e9], runs.tuning_steps))
+
+
+def test_supply_levels_set_each_level(monkeypatch, tmp_path):
+    corner = ngspice.Corner("tt", "tt", 1.8, 27, "typ", "typ", tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    decks = {}
+
+    def plain(name, corner, values):
+        assert name == loop_bench.RIPPLE_LEVEL_DECK
+        return values
+
+    def run_all(jobs, workers=None):
+        assert workers == 2
+        start, stop = loop_bench.RIPPLE_LEVEL_WINDOW_S
+        for folder, values, _ in jobs:
+            decks[folder.name] = values
+            frequency = 4e9 + 10e6 * (values["supply"] - 1.8) - 200e6 * (values["vb"] - 1.44)
+            time = np.linspace(0, stop, 20001)
+            folder.mkdir(parents=True)
+            wave = np.sin(2 * np.pi * frequency * time)
+            np.savetxt(folder / "ripple.txt", np.column_stack([time, wave, -wave]))
+    monkeypatch.setattr(ngspice, "plain_deck", plain)
+    monkeypatch.setattr(ngspice, "run_all", run_all)
+    core, vb = loop_bench.supply_levels(corner, tmp_path, 14, 0.85, 1.44, 16)
+    assert core == pytest.approx(10e6 * loop_bench.RIPPLE_VDD_STEP, rel=1e-3)
+    assert vb == pytest.approx(-200e6 * loop_bench.RIPPLE_VB_STEP, rel=1e-3)
+    assert decks["nominal"]["supply"] == 1.8 and decks["vdd_vb"]["vb"] == pytest.approx(1.45)
+    assert all(values["tstop"] == loop_bench.RIPPLE_LEVEL_WINDOW_S[1] for values in decks.values())
+
+
+def test_ripple_level_deck_takes_the_parameters(tmp_path):
+    corner = ngspice.Corner("tt", "tt", 1.8, 27, "typ", "typ", tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    text = ngspice.plain_deck(loop_bench.RIPPLE_LEVEL_DECK, corner, {
+        "vdd": 1.71, "supply": 1.74, "vb": 1.4, "vctrl": 0.85, "band": 3, "trim": 10, "steps": 200, "tstop": 5e-9})
+    assert ".param supply = 1.74" in text and ".param band = 3" in text and ".param tstop = 5e-09" in text
