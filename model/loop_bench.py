@@ -1031,9 +1031,22 @@ def model_figures(corner, blocks, folder, runs=None):
 # Present runs against the model bench's runs
 # ============================================================================
 
-CHECK_FIGURES = ("kvco_low_mhz_per_v", "kvco_centre_mhz_per_v", "kvco_high_mhz_per_v", "bandwidth_low_mhz",
-                 "bandwidth_centre_mhz", "bandwidth_high_mhz", "bandwidth_mhz", "phase_margin_deg", "jitter_ps",
-                 "ref_spur_dbc", "supply_ripple_dbc", "vco_pn_1mhz_dbc")
+# Each figure with its unit and the agreement its row needs. A Kvco's and a
+# pump current's tolerance is a share of the full value.
+CHECK_FIGURES = (
+    ("bandwidth_mhz",          "MHz",    0.02),
+    ("phase_margin_deg",       "deg",    0.5),
+    ("jitter_ps",              "ps",     0.02),
+    ("ref_spur_dbc",           "dBc",    0.5),
+    ("supply_ripple_dbc",      "dBc",    0.3),
+    ("vco_pn_1mhz_dbc",        "dBc/Hz", 0.5),
+    ("kvco_low_mhz_per_v",     "MHz/V",  0.005),
+    ("kvco_centre_mhz_per_v",  "MHz/V",  0.005),
+    ("kvco_high_mhz_per_v",    "MHz/V",  0.005),
+    ("icp_large_ua",           "uA",     0.01),
+    ("icp_small_ua",           "uA",     0.01),
+)
+SHARE_UNITS = ("MHz/V", "uA")
 
 
 def run_cpu_s(folder):
@@ -1051,21 +1064,23 @@ def run_cpu_s(folder):
 
 
 def check_model(corner, folder):
-    """The model bench's figures from PRESENT_RUNS and from MODEL_RUNS at one
-    trim code, band and window, printed with their differences."""
+    """The model bench's figures from MODEL_RUNS (derived) against PRESENT_RUNS
+    (full) at one trim code, band and window, one row a figure."""
     folder = Path(folder)
     trimmed = trim_code(corner, folder / "trim")
     figures = {}
-    for name, runs in (("present", PRESENT_RUNS), ("model", MODEL_RUNS)):
+    for name, runs in (("full", PRESENT_RUNS), ("derived", MODEL_RUNS)):
         blocks = measure_blocks(corner, folder / name, "model", runs, trimmed)
         figures[name] = model_figures(corner, blocks, folder / name, runs)
         figures[name]["cpu_s"] = run_cpu_s(folder / name)
-    for key in CHECK_FIGURES + ("cpu_s",):
-        present, model = figures["present"][key], figures["model"][key]
-        show(f"{key}_present", present)
-        show(f"{key}_model", model)
-        show(f"{key}_difference", model - present)
-    return figures
+    rows = []
+    for quantity, unit, tolerance in CHECK_FIGURES + (("cpu_s", "s", float("inf")),):
+        full = float(figures["full"][quantity])
+        if unit in SHARE_UNITS:
+            tolerance = tolerance * abs(full)
+        rows.append({"quantity": quantity, "derived": float(figures["derived"][quantity]), "full": full,
+                     "unit": unit, "tolerance": tolerance})
+    return rows
 
 
 # ============================================================================
@@ -1266,7 +1281,14 @@ def main(argv):
     started = time.time()
     corner = ngspice.corner()
     if mode == "check":
-        check_model(corner, Path(corner.folder) / "loop_bench_check")
+        rows = check_model(corner, Path(corner.folder) / "loop_bench_check")
+        for row in rows:
+            print(f"{row['quantity']:24s} derived {row['derived']:12.6g} full {row['full']:12.6g} {row['unit']:7s} "
+                  f"tolerance {row['tolerance']:.3g}")
+        outside = [row["quantity"] for row in rows if not abs(row["derived"] - row["full"]) <= row["tolerance"]]
+        if outside:
+            print("outside tolerance: " + ", ".join(outside), file=sys.stderr)
+            return 1
         return 0
     folder = Path(corner.folder) / f"loop_bench_{mode}"
     blocks = measure_blocks(corner, folder, mode)

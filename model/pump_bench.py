@@ -2,6 +2,8 @@
 # pump_bench.py    PFD and charge-pump currents, reset and charge
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 
 from model import measure, ngspice
@@ -15,8 +17,12 @@ OFFSET     = 2 * NS
 NEAR_LEADS = (-30 * PS, -15 * PS, 0.0, 15 * PS, 30 * PS)
 NEAR_SPAN  = 20 * PS
 QUIET      = 3 * NS
-WARM_UP    = 2
-CYCLES     = 3
+# One warm-up cycle and one window cycle give the currents, reset and charge
+# of two and three (the full window) to within 1 % at tt, ss and ff_hot.
+WARM_UP    = 1
+CYCLES     = 1
+FULL_WARM_UP = 2
+FULL_CYCLES  = 3
 STOP       = FIRST_EDGE + OFFSET + (WARM_UP + CYCLES) * PERIOD
 STEP       = 5 * PS
 VCTRL_LOW  = 0.40
@@ -273,3 +279,42 @@ def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2,
         "bias_a": {name[3:]: static[name] for name in BIAS_NAMES},
         "idd_static_a": static["idd"],
     }
+
+
+# ============================================================================
+# Window against the full window
+# ============================================================================
+
+CHECK_FIGURES = (
+    ("icp_a",              "uA", 1e6,  0.01),
+    ("icp_small_a",        "uA", 1e6,  0.01),
+    ("reset_s",            "ps", 1e12, 2.0),
+    ("pfd_delay_s",        "ps", 1e12, 2.0),
+    ("charge_per_cycle_c", "fC", 1e15, 0.02),
+)
+
+
+def pump_full(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2, sweep=True):
+    return pump(corner, folder, vctrl_lock, code, workers, sweep, FULL_WARM_UP, FULL_CYCLES)
+
+
+def check_pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM):
+    """The pump bench at its window (derived) against the full window, one row a
+    figure; the currents' tolerance is 1 % of the full value."""
+    folder = Path(folder)
+    full = pump_full(corner, folder / "full", vctrl_lock, code)
+    derived = pump(corner, folder / "derived", vctrl_lock, code)
+    rows = []
+    for key, unit, scale, tolerance in CHECK_FIGURES:
+        value = scale * full[key]
+        if unit == "uA":
+            tolerance *= abs(value)
+        rows.append({"quantity": key, "derived": scale * derived[key], "full": value, "unit": unit,
+                     "tolerance": tolerance})
+    for index, vctrl in enumerate(full["vctrl_v"]):
+        for key in ("i_up_a", "i_dn_a"):
+            value = 1e6 * full[key][index]
+            rows.append({"quantity": f"{key}_{vctrl:.2f}v", "derived": 1e6 * derived[key][index], "full": value,
+                         "unit": "uA", "tolerance": 0.01 * abs(value)})
+    return rows
+

@@ -232,7 +232,7 @@ def test_small_signal_gain_rejects_bad_records(leads, charges):
 
 def test_stop_time_follows_the_cycles():
     assert pump_bench.stop_time() == pytest.approx(pump_bench.STOP)
-    assert pump_bench.stop_time(1, 1) == pytest.approx(pump_bench.STOP - 3 * pump_bench.PERIOD)
+    assert pump_bench.stop_time(2, 3) == pytest.approx(pump_bench.STOP + 3 * pump_bench.PERIOD)
 
 
 def test_pump_refuses_an_empty_window():
