@@ -72,14 +72,16 @@ RIPPLE_HOLD_S   = 2e-9
 RIPPLE_STEPS    = 200        # steps a VCO cycle
 
 # The model bench reads the pushing from one run at each level instead, each
-# from its own operating point. Their frequency differences stay within
-# 0.2 MHz/V from 2 ns to 14 ns at tt while the frequency itself still creeps,
-# so a window from 3 to 5 ns gives them.
+# from its own operating point. At tt their differences from 3 ns to 14 ns
+# stayed within 0.2 MHz/V (VDD) and 1.1 MHz/V (VB) while the frequency itself
+# still crept by 0.1 MHz a ns, so a window from 3 to 5 ns gives them.
 RIPPLE_LEVEL_DECK     = "ripple_level.sp"
 RIPPLE_LEVEL_WINDOW_S = (3e-9, 5e-9)
 
 # Runs of the model bench's own measurements. PRESENT_RUNS keeps the settings
-# that check_model compares against.
+# that check_model compares against. At 100 steps a cycle with trap's error
+# taken out, points read from 5.5 to 7.5 ns gave Kvco within 0.12 % and the
+# lock point within 0.5 mV of the 200-step points at tt.
 @dataclasses.dataclass(frozen=True)
 class ModelRuns:
     tuning_steps: int        # steps a VCO cycle of the Kvco points
@@ -92,10 +94,10 @@ class ModelRuns:
     ripple_levels: bool      # one run a level, not one run of steps
 
 
-PRESENT_RUNS = ModelRuns(tuning_steps=200, tuning_window=(6e-9, 8.5e-9), tuning_corrected=False, pump_warm_up=2, pump_cycles=3, isf_steps=200, ripple_steps=200,
-                         ripple_levels=False)
-MODEL_RUNS   = ModelRuns(tuning_steps=100, tuning_window=(5.5e-9, 7.5e-9), tuning_corrected=True, pump_warm_up=1, pump_cycles=1, isf_steps=100, ripple_steps=200,
-                         ripple_levels=True)
+PRESENT_RUNS = ModelRuns(tuning_steps=200, tuning_window=(6e-9, 8.5e-9), tuning_corrected=False,
+                         pump_warm_up=2, pump_cycles=3, isf_steps=200, ripple_steps=200, ripple_levels=False)
+MODEL_RUNS   = ModelRuns(tuning_steps=100, tuning_window=(5.5e-9, 7.5e-9), tuning_corrected=True,
+                         pump_warm_up=1, pump_cycles=1, isf_steps=100, ripple_steps=200, ripple_levels=True)
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 

@@ -17,8 +17,8 @@ OFFSET     = 2 * NS
 NEAR_LEADS = (-30 * PS, -15 * PS, 0.0, 15 * PS, 30 * PS)
 NEAR_SPAN  = 20 * PS
 QUIET      = 3 * NS
-# One warm-up cycle and one window cycle give the currents, reset and charge
-# of two and three (the full window) to within 1 % at tt, ss and ff_hot.
+# One warm-up cycle and one window cycle gave the currents of two and three
+# (the full window) within 0.3 %, and reset, delay and charge within 0.1 %, at ss.
 WARM_UP    = 1
 CYCLES     = 1
 FULL_WARM_UP = 2
