@@ -71,6 +71,34 @@ RIPPLE_SETTLE_S = 14e-9
 RIPPLE_HOLD_S   = 2e-9
 RIPPLE_STEPS    = 200        # steps a VCO cycle
 
+# The model bench reads the pushing from one run at each level instead, each
+# from its own operating point. At tt their differences from 3 ns to 14 ns
+# stayed within 0.2 MHz/V (VDD) and 1.1 MHz/V (VB) while the frequency itself
+# still crept by 0.1 MHz a ns, so a window from 3 to 5 ns gives them.
+RIPPLE_LEVEL_DECK     = "ripple_level.sp"
+RIPPLE_LEVEL_WINDOW_S = (3e-9, 5e-9)
+
+# Runs of the model bench's own measurements. PRESENT_RUNS keeps the settings
+# that check_model compares against. At 100 steps a cycle with trap's error
+# taken out, points read from 5.5 to 7.5 ns gave Kvco within 0.12 % and the
+# lock point within 0.5 mV of the 200-step points at tt.
+@dataclasses.dataclass(frozen=True)
+class ModelRuns:
+    tuning_steps: int        # steps a VCO cycle of the Kvco points
+    tuning_window: tuple     # measuring window of each point (s)
+    tuning_corrected: bool   # trap's frequency error taken out of each point
+    pump_warm_up: int        # reference cycles before the pump bench's window
+    pump_cycles: int         # reference cycles in the window
+    isf_steps: int           # steps a VCO cycle of the charge kicks
+    ripple_steps: int        # steps a VCO cycle of the supply runs
+    ripple_levels: bool      # one run a level, not one run of steps
+
+
+PRESENT_RUNS = ModelRuns(tuning_steps=200, tuning_window=(6e-9, 8.5e-9), tuning_corrected=False,
+                         pump_warm_up=2, pump_cycles=3, isf_steps=200, ripple_steps=200, ripple_levels=False)
+MODEL_RUNS   = ModelRuns(tuning_steps=100, tuning_window=(5.5e-9, 7.5e-9), tuning_corrected=True,
+                         pump_warm_up=1, pump_cycles=1, isf_steps=100, ripple_steps=200, ripple_levels=True)
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -614,14 +642,14 @@ def ripple_segments(vdd, vb_v):
     return vdd_points, vb_points, windows, time
 
 
-def ripple_deck(corner, band, vctrl_v, vb_v, code=ngspice.MID_TRIM):
+def ripple_deck(corner, band, vctrl_v, vb_v, code=ngspice.MID_TRIM, steps=RIPPLE_STEPS):
     """VCO, window and bias as transistors with their loads, VB held by a
     source, VDD and then VB stepped inside one transient."""
     from model import vco_bench
 
     vdd = corner.vdd
     vdd_points, vb_points, windows, stop = ripple_segments(vdd, vb_v)
-    step = 1.0 / (F_OUT * RIPPLE_STEPS)
+    step = 1.0 / (F_OUT * steps)
     pwl = lambda points: "PWL(" + " ".join(f"{when:.6e} {value:.6g}" for when, value in points) + ")"
     body = f"""
 VDD    VDD    0       {pwl(vdd_points)}
@@ -721,14 +749,39 @@ def trim_code(corner, folder):
     return int(lock_code), band, int(centre_code)
 
 
-def trimmed_curve(corner, folder, band, code, points):
+def trimmed_curve(corner, folder, band, code, points, steps=TUNING_STEPS):
     """Frequency at each control voltage at the trim code, one run a point."""
     from model import vco_bench
 
     jobs = [job for index, vctrl in enumerate(points)
-            for job in vco_bench._point_jobs(corner, Path(folder) / f"point{index}", band, [vctrl], TUNING_STEPS,
+            for job in vco_bench._point_jobs(corner, Path(folder) / f"point{index}", band, [vctrl], steps,
                                              trim=code)]
     return np.array([row[0][0] for row in vco_bench._run(jobs)])
+
+
+def trap_corrected(frequency_hz, steps, f_nominal=F_OUT):
+    """Tank frequency with trap's error at a fixed step of 1 / (steps f_nominal) taken out.
+
+    Trap rotates a lossless LC by 2 arctan(omega h / 2) a step, so the tank runs
+    slow by about (omega h)^2 / 12."""
+    step = 1.0 / (f_nominal * steps)
+    phase = np.pi * np.asarray(frequency_hz, dtype=float) * step
+    if np.any(phase <= 0) or np.any(phase >= np.pi / 4):
+        raise BenchError("frequency outside the range the trap correction holds for")
+    return np.tan(phase) / (np.pi * step)
+
+
+def tuning_runs(corner, folder, band, code, points, runs):
+    """Frequency at each control voltage at the trim code, one run a point,
+    read in the window of runs and corrected for trap where runs asks."""
+    from model import vco_bench
+
+    start, stop = runs.tuning_window
+    jobs = [(Path(folder) / f"point{index}",
+             vco_bench.deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], stop, runs.tuning_steps, code), stop,
+             [(start, stop)]) for index, vctrl in enumerate(points)]
+    frequency = np.array([row[0][0] for row in vco_bench._run(jobs)])
+    return trap_corrected(frequency, runs.tuning_steps) if runs.tuning_corrected else frequency
 
 
 def run_parallel(calls):
@@ -766,19 +819,23 @@ def measure_node(corner, folder, band, vctrl_v, vcen_v, code):
     return {"bank_f": bank, "pump_f": pump, "wire_f": wires}
 
 
-def measure_blocks(corner, folder, mode):
-    """Everything the loop needs at this corner, from the block benches."""
+def measure_blocks(corner, folder, mode, runs=None, trimmed=None):
+    """Everything the loop needs at this corner, from the block benches.
+
+    runs sets the model bench's own runs (MODEL_RUNS unless given), and trimmed
+    the result of trim_code where the caller already has it."""
     from model import divider_bench, pump_bench, vco_bench
 
     folder = Path(folder)
-    trim, band, centre_trim = trim_code(corner, folder / "trim")
+    runs = runs or MODEL_RUNS
+    trim, band, centre_trim = trimmed or trim_code(corner, folder / "trim")
     for key in ("band", "vctrl_v", "kvco_hz_per_v", "vcen_v", "edge_low_v", "edge_high_v", "amplitude_v"):
         if key not in band or not np.isfinite(band[key]):
             raise BenchError(f"choose_band gave no {key}")
     code = int(band["band"])
     edge = far_edge(band["vctrl_v"], band["edge_low_v"], band["edge_high_v"])
 
-    # lock point and Kvco from their own points at 200 steps a cycle
+    # lock point and Kvco from their own points
     lock_points = [band["vctrl_v"] + offset for offset in LOCK_POINTS_V]
     if mode == "model":
         centres = [band["edge_low_v"], band["vcen_v"], band["edge_high_v"]]
@@ -786,9 +843,12 @@ def measure_blocks(corner, folder, mode):
     else:
         points = lock_points + [edge]
 
+    tuning = (tuning_runs, (corner, folder / "tuning", code, trim, points, runs)) if mode == "model" else \
+        (trimmed_curve, (corner, folder / "tuning", code, trim, points, TUNING_STEPS))
     curve, pump, filter_values, node, divider_delay = run_parallel([
-        (trimmed_curve, (corner, folder / "tuning", code, trim, points)),
-        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 1, mode == "model")),
+        tuning,
+        (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 1, mode == "model",
+                           *((runs.pump_warm_up, runs.pump_cycles) if mode == "model" else ()))),
         (measure_filter, (corner, folder / "filter", band["vctrl_v"])),
         (measure_node, (corner, folder / "node", code, band["vctrl_v"], band["vcen_v"], trim)),
         (divider_bench.latency_s, (corner, folder / "divider", F_OUT, band["amplitude_v"])),
@@ -826,28 +886,67 @@ def measure_blocks(corner, folder, mode):
     }
 
 
-def pushing(corner, folder, band, vctrl_v, trim):
-    """Frequency response of the supply pushing at the ripple offsets: the
-    core's own pushing (VB held) plus the VB pushing through the VB network."""
+def vb_network(corner, folder, band, vctrl_v, offsets):
+    """VB's operating point and its transfer from VDD at the offsets."""
     folder = Path(folder)
-    offsets = np.geomspace(*RIPPLE_BAND_HZ, 60)
-    values = ngspice.run(folder / "vbnet", vb_network_deck(corner, band, vctrl_v, offsets), ["vbdc"])
+    values = ngspice.run(folder, vb_network_deck(corner, band, vctrl_v, offsets), ["vbdc"])
     vb_v = values["vbdc"]
     if not 0.3 * corner.vdd < vb_v < corner.vdd:
         raise BenchError(f"VB {vb_v:.3f} V outside its range")
-    table = ngspice.read_table(folder / "vbnet" / "vbnet.txt", ["real", "imag"])
+    table = ngspice.read_table(folder / "vbnet.txt", ["real", "imag"])
     transfer = np.interp(offsets, table["time"], table["real"]) + 1j * np.interp(offsets, table["time"], table["imag"])
+    return vb_v, transfer
 
-    text, windows, stop = ripple_deck(corner, band, vctrl_v, vb_v, trim)
-    ngspice.run(folder / "steps", text)
-    data = measure.read_columns(folder / "steps" / "ripple.txt", 3, 100, stop, BenchError)
+
+def supply_steps(corner, folder, band, vctrl_v, vb_v, trim, steps=RIPPLE_STEPS):
+    """Frequency changes (Hz) from the VDD step and from the VB step, inside one transient."""
+    text, windows, stop = ripple_deck(corner, band, vctrl_v, vb_v, trim, steps)
+    ngspice.run(folder, text)
+    data = measure.read_columns(Path(folder) / "ripple.txt", 3, 100, stop, BenchError)
     differential = data[:, 1] - data[:, 2]
     frequencies = [measure.frequency(data[:, 0], differential, 0.0, start, end) for start, end in windows]
-    core_step, vb_step = drift_free_steps(frequencies)
+    return drift_free_steps(frequencies)
+
+
+def supply_levels(corner, folder, band, vctrl_v, vb_v, trim, steps=RIPPLE_STEPS, window=RIPPLE_LEVEL_WINDOW_S):
+    """Frequency changes (Hz) from the VDD step and from the VB step, one run a level."""
+    folder = Path(folder)
+    levels = {"nominal": (corner.vdd, vb_v), "vdd": (corner.vdd + RIPPLE_VDD_STEP, vb_v),
+              "vdd_vb": (corner.vdd + RIPPLE_VDD_STEP, vb_v + RIPPLE_VB_STEP)}
+    jobs = []
+    for name, (supply, bias) in levels.items():
+        values = {"vdd": corner.vdd, "supply": supply, "vb": bias, "vctrl": vctrl_v, "band": int(band),
+                  "trim": int(trim), "steps": int(steps), "tstop": window[1]}
+        jobs.append((folder / name, ngspice.plain_deck(RIPPLE_LEVEL_DECK, corner, values), ()))
+    ngspice.run_all(jobs, workers=2)
+
+    frequencies = {}
+    for name in levels:
+        data = measure.read_columns(folder / name / "ripple.txt", 3, 100, window[1], BenchError)
+        frequencies[name] = measure.frequency(data[:, 0], data[:, 1] - data[:, 2], 0.0, *window)
+    return frequencies["vdd"] - frequencies["nominal"], frequencies["vdd_vb"] - frequencies["vdd"]
+
+
+def pushing(corner, folder, band, vctrl_v, trim, steps=RIPPLE_STEPS, levels=True):
+    """Frequency response of the supply pushing at the ripple offsets: the
+    core's own pushing (VB held) plus the VB pushing through the VB network.
+    levels reads the two steps from one run a level, otherwise from one
+    transient that steps VDD and VB (pushing_full)."""
+    folder = Path(folder)
+    offsets = np.geomspace(*RIPPLE_BAND_HZ, 60)
+    vb_v, transfer = vb_network(corner, folder / "vbnet", band, vctrl_v, offsets)
+    if levels:
+        core_step, vb_step = supply_levels(corner, folder / "levels", band, vctrl_v, vb_v, trim, steps)
+    else:
+        core_step, vb_step = supply_steps(corner, folder / "steps", band, vctrl_v, vb_v, trim, steps)
     core = core_step / RIPPLE_VDD_STEP
     varactor = vb_step / RIPPLE_VB_STEP
     return {"offsets_hz": offsets, "pushing_hz_per_v": core + varactor * transfer, "core_hz_per_v": core,
             "vb_hz_per_v": varactor, "vb_transfer": transfer, "vb_v": vb_v}
+
+
+def pushing_full(corner, folder, band, vctrl_v, trim, steps=RIPPLE_STEPS):
+    return pushing(corner, folder, band, vctrl_v, trim, steps, levels=False)
 
 
 def ripple_figures(params, push):
@@ -891,7 +990,8 @@ def parameters(blocks, kvco_hz_per_v, vctrl_v=None):
 # noise runs for the phase-noise plot. The spur comes from the net charge
 # per cycle of the PFD-and-pump bench.
 
-def model_figures(corner, blocks, folder):
+def model_figures(corner, blocks, folder, runs=None):
+    runs = runs or MODEL_RUNS
     figures = {"icp_large_ua": blocks["icp_a"] * 1e6, "icp_small_ua": blocks["icp_small_a"] * 1e6,
                "pump_lock_lead_ps": blocks["pump"]["lock_lead_s"] * 1e12}
     results = []
@@ -915,8 +1015,9 @@ def model_figures(corner, blocks, folder):
     noise.WORKERS = 1
     estimate, push = run_parallel([
         (noise.estimate, (corner, folder / "noise", blocks["code"], blocks["lock"]["v_lock"],
-                          blocks["pump"]["reset_s"], params, blocks["trim"])),
-        (pushing, (corner, folder / "ripple", blocks["code"], blocks["lock"]["v_lock"], blocks["trim"])),
+                          blocks["pump"]["reset_s"], params, blocks["trim"], runs.isf_steps)),
+        (pushing, (corner, folder / "ripple", blocks["code"], blocks["lock"]["v_lock"], blocks["trim"],
+                   runs.ripple_steps, runs.ripple_levels)),
     ])
     figures.update(estimate)
 
@@ -927,6 +1028,62 @@ def model_figures(corner, blocks, folder):
 
     figures.update(ripple_figures(params, push))
     return figures
+
+
+# ============================================================================
+# Present runs against the model bench's runs
+# ============================================================================
+
+# Each figure with its unit and the agreement its row needs. A Kvco's and a
+# pump current's tolerance is a share of the full value.
+CHECK_FIGURES = (
+    ("bandwidth_mhz",          "MHz",    0.02),
+    ("phase_margin_deg",       "deg",    0.5),
+    ("jitter_ps",              "ps",     0.02),
+    ("ref_spur_dbc",           "dBc",    0.5),
+    ("supply_ripple_dbc",      "dBc",    0.3),
+    ("vco_pn_1mhz_dbc",        "dBc/Hz", 0.5),
+    ("kvco_low_mhz_per_v",     "MHz/V",  0.005),
+    ("kvco_centre_mhz_per_v",  "MHz/V",  0.005),
+    ("kvco_high_mhz_per_v",    "MHz/V",  0.005),
+    ("icp_large_ua",           "uA",     0.01),
+    ("icp_small_ua",           "uA",     0.01),
+)
+SHARE_UNITS = ("MHz/V", "uA")
+
+
+def run_cpu_s(folder):
+    """CPU time of every ngspice run below folder, from their cpu_s.txt."""
+    files = sorted(Path(folder).rglob("cpu_s.txt"))
+    if not files:
+        raise BenchError(f"no ngspice run below {folder}")
+    total = 0.0
+    for path in files:
+        try:
+            total += float(path.read_text().strip())
+        except ValueError:
+            raise BenchError(f"{path} holds no CPU time") from None
+    return total
+
+
+def check_model(corner, folder):
+    """The model bench's figures from MODEL_RUNS (derived) against PRESENT_RUNS
+    (full) at one trim code, band and window, one row a figure."""
+    folder = Path(folder)
+    trimmed = trim_code(corner, folder / "trim")
+    figures = {}
+    for name, runs in (("full", PRESENT_RUNS), ("derived", MODEL_RUNS)):
+        blocks = measure_blocks(corner, folder / name, "model", runs, trimmed)
+        figures[name] = model_figures(corner, blocks, folder / name, runs)
+        figures[name]["cpu_s"] = run_cpu_s(folder / name)
+    rows = []
+    for quantity, unit, tolerance in CHECK_FIGURES + (("cpu_s", "s", float("inf")),):
+        full = float(figures["full"][quantity])
+        if unit in SHARE_UNITS:
+            tolerance = tolerance * abs(full)
+        rows.append({"quantity": quantity, "derived": float(figures["derived"][quantity]), "full": full,
+                     "unit": unit, "tolerance": tolerance})
+    return rows
 
 
 # ============================================================================
@@ -1120,12 +1277,22 @@ def show(name, value):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop"):
-        print("usage: python3 -m model.loop_bench model|loop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("model", "loop", "check"):
+        print("usage: python3 -m model.loop_bench model|loop|check", file=sys.stderr)
         return 2
     mode = argv[1]
     started = time.time()
     corner = ngspice.corner()
+    if mode == "check":
+        rows = check_model(corner, Path(corner.folder) / "loop_bench_check")
+        for row in rows:
+            print(f"{row['quantity']:24s} derived {row['derived']:12.6g} full {row['full']:12.6g} {row['unit']:7s} "
+                  f"tolerance {row['tolerance']:.3g}")
+        outside = [row["quantity"] for row in rows if not abs(row["derived"] - row["full"]) <= row["tolerance"]]
+        if outside:
+            print("outside tolerance: " + ", ".join(outside), file=sys.stderr)
+            return 1
+        return 0
     folder = Path(corner.folder) / f"loop_bench_{mode}"
     blocks = measure_blocks(corner, folder, mode)
 

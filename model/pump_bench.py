@@ -2,6 +2,8 @@
 # pump_bench.py    PFD and charge-pump currents, reset and charge
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 
 from model import measure, ngspice
@@ -15,8 +17,12 @@ OFFSET     = 2 * NS
 NEAR_LEADS = (-30 * PS, -15 * PS, 0.0, 15 * PS, 30 * PS)
 NEAR_SPAN  = 20 * PS
 QUIET      = 3 * NS
-WARM_UP    = 2
-CYCLES     = 3
+# One warm-up cycle and one window cycle gave the currents of two and three
+# (the full window) within 0.3 %, and reset, delay and charge within 0.1 %, at ss.
+WARM_UP    = 1
+CYCLES     = 1
+FULL_WARM_UP = 2
+FULL_CYCLES  = 3
 STOP       = FIRST_EDGE + OFFSET + (WARM_UP + CYCLES) * PERIOD
 STEP       = 5 * PS
 VCTRL_LOW  = 0.40
@@ -134,7 +140,11 @@ def bias_lines(vdd, code=ngspice.MID_TRIM):
     return lines
 
 
-def transient_deck(corner, vctrl, lead, code=ngspice.MID_TRIM):
+def stop_time(warm_up=WARM_UP, cycles=CYCLES):
+    return FIRST_EDGE + OFFSET + (warm_up + cycles) * PERIOD
+
+
+def transient_deck(corner, vctrl, lead, code=ngspice.MID_TRIM, stop=STOP):
     """REF and FB through 50 ohm; lead is the time by which REF leads FB (negative when FB leads)."""
     vdd = corner.vdd
     ref_delay = FIRST_EDGE + max(-lead, 0.0)
@@ -152,7 +162,7 @@ def transient_deck(corner, vctrl, lead, code=ngspice.MID_TRIM):
         f"VCTRL VCTRL 0 {vctrl}",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}",
+        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
         "wrdata pump.txt i(VCTRL) v(REF) v(FB) v(UP) v(DN) v(UPB)",
         ".endc",
     ]
@@ -185,26 +195,31 @@ def static_deck(corner, vctrl_values, code=ngspice.MID_TRIM):
 # Bench
 # ============================================================================
 
-def _window_charge(table, vdd):
+def _window_charge(table, vdd, warm_up=WARM_UP, cycles=CYCLES):
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
-    if ref.size < WARM_UP + 1:
-        raise PumpError(f"{ref.size} reference edges, expected at least {WARM_UP + 1}")
-    start = ref[WARM_UP] - QUIET
-    return charge(table["time"], table["i_vctrl"], start, start + CYCLES * PERIOD) / CYCLES, start
+    if ref.size < warm_up + 1:
+        raise PumpError(f"{ref.size} reference edges, expected at least {warm_up + 1}")
+    start = ref[warm_up] - QUIET
+    return charge(table["time"], table["i_vctrl"], start, start + cycles * PERIOD) / cycles, start
 
 
-def _edges_in(edges, start):
-    chosen = edges[(edges >= start) & (edges < start + CYCLES * PERIOD)]
-    if chosen.size != CYCLES:
-        raise PumpError(f"{chosen.size} edges in the window, expected {CYCLES}")
+def _edges_in(edges, start, cycles=CYCLES):
+    chosen = edges[(edges >= start) & (edges < start + cycles * PERIOD)]
+    if chosen.size != cycles:
+        raise PumpError(f"{chosen.size} edges in the window, expected {cycles}")
     return chosen
 
 
-def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2, sweep=True):
+def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2, sweep=True, warm_up=WARM_UP,
+         cycles=CYCLES):
     """Pump currents at three control voltages (or at the middle one alone
     without sweep), PFD reset and delay, leakage, charge per cycle, and the
-    small-signal gain at vctrl_lock and the trim code."""
+    small-signal gain at vctrl_lock and the trim code, each charge averaged
+    over cycles reference cycles after warm_up."""
+    if warm_up < 1 or cycles < 1:
+        raise PumpError(f"need a warm-up cycle and a window cycle, got {warm_up} and {cycles}")
     vdd = corner.vdd
+    stop = stop_time(warm_up, cycles)
     vctrl_values = [VCTRL_LOW, VCTRL_MID, round(vdd - HEADROOM, 3)] if sweep else [VCTRL_MID]
     if not VCTRL_LOW <= vctrl_lock <= vdd - HEADROOM:
         raise PumpError(f"lock point {vctrl_lock:.3f} V outside the pump's range")
@@ -213,10 +228,10 @@ def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2,
         for name, lead in (("lock", 0.0), ("up", OFFSET), ("dn", -OFFSET)):
             keys.append((vctrl, name))
             jobs.append((folder / f"pump_{name}_{vctrl:.2f}".replace(".", "p"),
-                         transient_deck(corner, vctrl, lead, code), ()))
+                         transient_deck(corner, vctrl, lead, code, stop), ()))
     for index, lead in enumerate(NEAR_LEADS):
         keys.append(("near", index))
-        jobs.append((folder / f"pump_near{index}", transient_deck(corner, vctrl_lock, lead, code), ()))
+        jobs.append((folder / f"pump_near{index}", transient_deck(corner, vctrl_lock, lead, code, stop), ()))
     static_folder = folder / "pump_static"
     jobs.append((static_folder, static_deck(corner, vctrl_values, code),
                  [f"leak_{index}" for index in range(len(vctrl_values))] + BIAS_NAMES + ["idd"]))
@@ -224,22 +239,22 @@ def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2,
     static = results[-1]
 
     tables = {key: ngspice.read_table(job[0] / "pump.txt", COLUMNS) for key, job in zip(keys, jobs)}
-    charges = {key: _window_charge(table, vdd)[0] for key, table in tables.items()}
+    charges = {key: _window_charge(table, vdd, warm_up, cycles)[0] for key, table in tables.items()}
     i_up = [pulse_current(charges[(v, "up")], charges[(v, "lock")], OFFSET) for v in vctrl_values]
     i_dn = [-pulse_current(charges[(v, "dn")], charges[(v, "lock")], OFFSET) for v in vctrl_values]
     lock_lead, i_small = small_signal_gain(NEAR_LEADS, [charges[("near", index)] for index in range(len(NEAR_LEADS))])
 
     lock = tables[(VCTRL_MID, "lock")]
-    _, start = _window_charge(lock, vdd)
+    _, start = _window_charge(lock, vdd, warm_up, cycles)
     drives = (vdd - lock["upb"], lock["dn"])
-    widths = [pulse_widths(lock["time"], drive, vdd / 2, start, start + CYCLES * PERIOD) for drive in drives]
-    if any(width.size != CYCLES for width in widths):
-        raise PumpError(f"reset pulses in the window: {[width.size for width in widths]}, expected {CYCLES} each")
+    widths = [pulse_widths(lock["time"], drive, vdd / 2, start, start + cycles * PERIOD) for drive in drives]
+    if any(width.size != cycles for width in widths):
+        raise PumpError(f"reset pulses in the window: {[width.size for width in widths]}, expected {cycles} each")
 
     leading = tables[(VCTRL_MID, "up")]
-    _, start = _window_charge(leading, vdd)
-    ref = _edges_in(measure.crossings(leading["time"], leading["ref"], vdd / 2, "rise"), start)
-    switch_on = _edges_in(measure.crossings(leading["time"], leading["upb"], vdd / 2, "fall"), start)
+    _, start = _window_charge(leading, vdd, warm_up, cycles)
+    ref = _edges_in(measure.crossings(leading["time"], leading["ref"], vdd / 2, "rise"), start, cycles)
+    switch_on = _edges_in(measure.crossings(leading["time"], leading["upb"], vdd / 2, "fall"), start, cycles)
     delay = switch_on - ref
     if np.any(delay <= 0) or np.any(delay > OFFSET):
         raise PumpError(f"UPB does not follow REF: delays {delay}")
@@ -264,3 +279,42 @@ def pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2,
         "bias_a": {name[3:]: static[name] for name in BIAS_NAMES},
         "idd_static_a": static["idd"],
     }
+
+
+# ============================================================================
+# Window against the full window
+# ============================================================================
+
+CHECK_FIGURES = (
+    ("icp_a",              "uA", 1e6,  0.01),
+    ("icp_small_a",        "uA", 1e6,  0.01),
+    ("reset_s",            "ps", 1e12, 2.0),
+    ("pfd_delay_s",        "ps", 1e12, 2.0),
+    ("charge_per_cycle_c", "fC", 1e15, 0.02),
+)
+
+
+def pump_full(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM, workers=2, sweep=True):
+    return pump(corner, folder, vctrl_lock, code, workers, sweep, FULL_WARM_UP, FULL_CYCLES)
+
+
+def check_pump(corner, folder, vctrl_lock=VCTRL_MID, code=ngspice.MID_TRIM):
+    """The pump bench at its window (derived) against the full window, one row a
+    figure; the currents' tolerance is 1 % of the full value."""
+    folder = Path(folder)
+    full = pump_full(corner, folder / "full", vctrl_lock, code)
+    derived = pump(corner, folder / "derived", vctrl_lock, code)
+    rows = []
+    for key, unit, scale, tolerance in CHECK_FIGURES:
+        value = scale * full[key]
+        if unit == "uA":
+            tolerance *= abs(value)
+        rows.append({"quantity": key, "derived": scale * derived[key], "full": value, "unit": unit,
+                     "tolerance": tolerance})
+    for index, vctrl in enumerate(full["vctrl_v"]):
+        for key in ("i_up_a", "i_dn_a"):
+            value = 1e6 * full[key][index]
+            rows.append({"quantity": f"{key}_{vctrl:.2f}v", "derived": 1e6 * derived[key][index], "full": value,
+                         "unit": "uA", "tolerance": 0.01 * abs(value)})
+    return rows
+
