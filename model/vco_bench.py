@@ -26,6 +26,10 @@ TOP_LEVEL   = ROOT / "spice" / "pll_top.spice"
 F_TARGET    = 4.0e9
 CODES       = 32
 CENTRE_BAND = 16
+
+# Band runs between the end bands and the terms fitted to them (bank_table.fitted_ends)
+FIT_BANDS   = (12, 20)
+FIT_BITS    = (4,)
 WORKERS     = int(os.environ.get("VCO_BENCH_WORKERS", "3"))
 
 # Every ngspice run of this bench takes a slot, so runs in the background and in the foreground
@@ -1227,16 +1231,19 @@ def band_table(corner, folder, trim, vb_v):
     """Every band at both ends of the control range from the bank's capacitance at every code.
 
     Bands 0 and 31 run at both ends (code 0 also at VDD), at 50 steps a cycle like the full table,
-    and fix the coil and the tank's fixed capacitance at each end. The bank deck drives every code
-    between the frequencies and swings of the two end bands there. The centre band's shape runs
-    beside them.
+    and the bank deck drives every code between their frequencies and swings there. The bands in
+    FIT_BANDS run at both ends as well, and each end's tank is fitted to all four runs with the
+    bow and the bits in FIT_BITS as terms. The centre band's shape runs beside them.
     """
     folder = Path(folder)
     bottom_v, top_v = control_ends(corner)
     jobs = [_band_job(corner, folder / "bands", 0, [bottom_v, top_v, corner.vdd], trim),
             _band_job(corner, folder / "bands", CODES - 1, [bottom_v, top_v], trim)]
+    jobs += [_band_job(corner, folder / "bands", band, [bottom_v, top_v], trim) for band in FIT_BANDS]
     results = _run(jobs + _shape_jobs(corner, folder, trim))
-    fast, slow, shape = results[0], results[1], results[2:]
+    fast, slow = results[0], results[1]
+    fitted = dict(zip(FIT_BANDS, results[2:2 + len(FIT_BANDS)]))
+    shape = results[2 + len(FIT_BANDS):]
 
     # bank capacitance at each end
     def capacitance(end):
@@ -1244,8 +1251,14 @@ def band_table(corner, folder, trim, vb_v):
             return bank_table.bank_capacitance(corner, folder / f"bank_e{end}", vb_v, (bottom_v, top_v)[end],
                                                fast[end][:2], slow[end][:2])
     step_s = 1.0 / (F_TARGET * EDGE_STEPS)
-    ends = [bank_table.derived_ends(values, fast[end][0], slow[end][0], step_s)[0]
-            for end, values in enumerate(_map(capacitance, [0, 1]))]
+    ends = []
+    for end, values in enumerate(_map(capacitance, [0, 1])):
+        runs = {0: fast[end][0], CODES - 1: slow[end][0], **{band: rows[end][0] for band, rows in fitted.items()}}
+        frequencies, _ = bank_table.fitted_ends(values, runs, step_s, FIT_BITS, quadratic=True)
+        plain = bank_table.derived_ends(values, fast[end][0], slow[end][0], step_s)[0]
+        moved = 100.0 * np.max(np.abs(frequencies / plain - 1.0))
+        print(f"# end {end}: fit moves the plain tank's bands by up to {moved:.4f} %", flush=True)
+        ends.append(frequencies)
     table = _assemble(ends, shape, corner, trim, {0: fast})
 
     # band 16 from the fit against its own shape runs
