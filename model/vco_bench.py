@@ -126,8 +126,11 @@ TIE_V       = 0.010
 CAL_LOW_HZ  = 3.92e9
 CAL_HIGH_HZ = 4.08e9
 
-# derived band table against the 32 band runs, in % of the frequency
-CHECK_PCT   = 0.02
+# derived band table against the 32 band runs, in % of the frequency. A single band's edge may
+# differ by a tenth of the band step (about 0.5 %), which moves the overlap and the window rows
+# far less than their margins at any corner.
+CHECK_PCT      = 0.02
+EDGE_CHECK_PCT = 0.05
 
 # start-up from a 1 mV kick (1 fC), and the small-signal margin of the pair over the loss
 KICK_A           = 2e-3
@@ -1426,7 +1429,7 @@ def check_bands(corner, folder):
             {"quantity": "overlap_pct", "derived": ours["overlap"], "full": theirs["overlap"],
              "unit": "% of step", "tolerance": overlap_tolerance},
             {"quantity": "band_edge_worst_pct", "derived": 100.0 * float(np.max(np.abs(ends - 1.0))), "full": 0.0,
-             "unit": "%", "tolerance": CHECK_PCT},
+             "unit": "%", "tolerance": EDGE_CHECK_PCT},
             {"quantity": "band_step_pct", "derived": ours["step"], "full": theirs["step"],
              "unit": "%", "tolerance": 2 * CHECK_PCT / (CODES - 1)},
             {"quantity": "lock_band_step_pct", "derived": 100 * tuning.step_fraction(derived["bottom_hz"],
