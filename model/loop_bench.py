@@ -40,22 +40,22 @@ WARMUP_S        = (19e-9, 30e-9)   # saved part of the warm-up run
 
 # The PFD's static phase error moves with the FB edge rate (23 ps against 37 ps
 # at tt for 100 and 50 ps edges), so FB gets the same 100 ps edge as REF.
-SETTLE_STOP_S   = 5e-6
 SETTLE_PHASE_S  = 1e-9       # FB starts late by this much, and VCTRL at VCEN
 SETTLE_TOL_S    = 80e-12
-SETTLE_STEP_S   = 25e-12     # largest step at trtol 1, one halving inside the study (Design Failures, section 13)
 SETTLE_TRTOL    = 1          # ngspice's default 7 let the step grow over the PFD's pulses
 SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
 LOCK_AVERAGE    = 16         # reference cycles
+LOCK_LIMIT_S    = 4e-6       # lock_time and settle rows
 SETTLE_SUMMARY  = "settle.json"
 TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
 # The band choice runs at the middle trim code, and the trim moves the lock
 # point by up to about 55 mV (ff_hot), so the points reach 80 mV either side.
-LOCK_POINTS_V   = (-0.080, -0.040, 0.0, 0.040, 0.080)
+# Three points fit the lock point within 0.1 mV of five and its Kvco within 0.3 %.
+LOCK_POINTS_V   = (-0.080, 0.0, 0.080)
 BANDWIDTH_MHZ   = (1.4, 2.6)
 
 # Supply ripple: one transient steps VDD with VB held, then VB, then both back,
@@ -70,6 +70,29 @@ RIPPLE_START_S  = 10e-9
 RIPPLE_SETTLE_S = 14e-9
 RIPPLE_HOLD_S   = 2e-9
 RIPPLE_STEPS    = 200        # steps a VCO cycle
+
+
+
+@dataclasses.dataclass(frozen=True)
+class SettleSettings:
+    """Length and step control of a settling run; stop_s None takes the stop from the model."""
+    step_s: float
+    stop_s: float = None
+    trtol: float = SETTLE_TRTOL
+    window_s: float = STATIC_WINDOW_S
+
+
+# The earlier run, 5 us at a 25 ps largest step, is kept for the comparison
+# of the two. At tt a 100 ps step moved the lock time by 0.06 us and the
+# settling time by 0.1 ns against 25 ps.
+SETTLE_BEFORE = SettleSettings(step_s=25e-12, stop_s=5e-6)
+SETTLE_NOW    = SettleSettings(step_s=100e-12)
+
+# Stop from the sampled model's lock time: its margin, the grid it is rounded
+# up to, and the longest stop, which still judges a lock time at the row's limit.
+STOP_MARGIN     = 1.5
+STOP_GRID_S     = 0.25e-6
+STOP_LONGEST_S  = LOCK_LIMIT_S + STATIC_WINDOW_S
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -491,7 +514,8 @@ wrdata node.txt cb cp
     return ngspice.deck("VCTRL node capacitance", corner, body)
 
 
-def settle_deck(corner, fit, start_v, vcen_v, c_vctrl_f, code=ngspice.MID_TRIM):
+def settle_deck(corner, fit, start_v, vcen_v, c_vctrl_f, code=ngspice.MID_TRIM, stop_s=SETTLE_BEFORE.stop_s,
+                settings=SETTLE_NOW):
     """PFD, pump, filter and bias as transistors around pll_phase_vco."""
     vdd = corner.vdd
     first_edge = 2e-9
@@ -525,8 +549,8 @@ XLAUX   ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 
 {CONTROL}
 * Every node of a run at a few ps a step takes several GB, so only the table's nodes are kept.
 save v(ref) v(fb) v(vctrl)
-option trtol={SETTLE_TRTOL}
-tran {SETTLE_STEP_S / 2:.3e} {SETTLE_STOP_S:.3e} 0 {SETTLE_STEP_S:.3e}
+option trtol={settings.trtol:g}
+tran {settings.step_s / 2:.3e} {stop_s:.3e} 0 {settings.step_s:.3e}
 wrdata settle.txt v(ref) v(fb) v(vctrl)
 .endc
 """
@@ -932,7 +956,39 @@ def model_figures(corner, blocks, folder):
 # Loop bench
 # ============================================================================
 
-def settle(corner, folder, blocks):
+def settle_stop(model_lock_s, settings=SETTLE_NOW):
+    """Stop of a settling run: the settings' own, or the model's lock time with its margin and
+    the final window, rounded up to the grid and no longer than the row's limit needs. A model
+    that does not lock (None) gets the longest stop."""
+    if settings.stop_s is not None:
+        return settings.stop_s
+    if model_lock_s is None:
+        return LOCK_LIMIT_S + settings.window_s
+    if not np.isfinite(model_lock_s) or model_lock_s <= 0:
+        raise BenchError(f"model lock time {model_lock_s!r} gives no stop")
+    wanted = STOP_MARGIN * model_lock_s + settings.window_s
+    return float(min(STOP_GRID_S * np.ceil(wanted / STOP_GRID_S - 1e-9), LOCK_LIMIT_S + settings.window_s))
+
+
+def model_lock_time(params, lock_distance_v, cycles=round(STOP_LONGEST_S * F_REF)):
+    """Lock time of the sampled model from the settling run's start, read as the run is; None
+    when it does not lock within the cycles."""
+    ref = PERIOD * np.arange(cycles)
+    model = loopmodel.settle_model(params, SETTLE_PHASE_S, lock_distance_v, cycles)
+    try:
+        return lock_time(ref, model)
+    except measure.MeasurementError:
+        return None
+
+
+def check_length(stop_s, lock_s, window_s=STATIC_WINDOW_S):
+    """A run whose lock time reaches into its final window is too short to give it."""
+    if lock_s is not None and lock_s + window_s > stop_s:
+        raise measure.MeasurementError(f"lock at {lock_s * 1e6:.3f} us leaves no {window_s * 1e6:.1f} us final "
+                                       f"window before the stop at {stop_s * 1e6:.2f} us")
+
+
+def settle(corner, folder, blocks, settings=SETTLE_NOW):
     """Settling time and lock time of one run from VCEN, with the lock point
     at the far window edge and FB 1 ns late, each None with the reason when
     not found."""
@@ -940,23 +996,28 @@ def settle(corner, folder, blocks):
     fit = dict(blocks["edge_fit"], lpf_nets=lpf_nets(corner))
     vcen = blocks["band"]["vcen_v"]
     c_vctrl = blocks["node"]["bank_f"] + blocks["node"]["wire_f"]
-    ngspice.run(folder, settle_deck(corner, fit, vcen, vcen, c_vctrl, blocks["trim"]))
+    params = parameters(blocks, fit["kvco"])
+    distance = vcen - fit["v_lock"]
+    model_lock = model_lock_time(params, distance)
+    stop = settle_stop(model_lock, settings)
+    ngspice.run(folder, settle_deck(corner, fit, vcen, vcen, c_vctrl, blocks["trim"], stop, settings))
     ref, record = settle_record(folder, corner.vdd)
 
-    result = {"static_s": float(np.mean(record[ref > SETTLE_STOP_S - STATIC_WINDOW_S])), "settle_s": None,
-              "lock_s": None, "lock_distance_v": vcen - fit["v_lock"]}
+    result = {"static_s": float(np.mean(record[ref > ref[-1] - settings.window_s])), "settle_s": None,
+              "lock_s": None, "lock_distance_v": distance, "stop_s": stop, "step_s": settings.step_s,
+              "model_lock_s": model_lock}
     try:
         result["settle_s"] = measure.settle_time(ref, record, SETTLE_TOL_S, start=0.0)
     except measure.MeasurementError as error:
         result["error"] = f"settling run: {error}"
     try:
-        result["lock_s"] = lock_time(ref, record)
+        result["lock_s"] = lock_time(ref, record, window=settings.window_s)
+        check_length(stop, result["lock_s"], settings.window_s)
     except measure.MeasurementError as error:
         result["lock_error"] = f"lock time: {error}"
 
     # the sampled model from the same start, for comparison
-    params = parameters(blocks, fit["kvco"])
-    model = loopmodel.settle_model(params, SETTLE_PHASE_S, result["lock_distance_v"], ref.size)
+    model = loopmodel.settle_model(params, SETTLE_PHASE_S, distance, ref.size)
     result["model_s"] = measure.settle_time(ref, model, SETTLE_TOL_S, start=0.0)
     write_settle_summary(folder / SETTLE_SUMMARY, corner.vdd, params, vcen, fit["v_lock"], result)
     return result
@@ -975,10 +1036,10 @@ def settle_record(folder, vdd):
 
 def write_settle_summary(path, vdd, params, vcen_v, v_lock_v, result):
     """Start, loop parameters and figures of a settling run, beside its table."""
-    summary = {"vdd_v": vdd, "step_s": SETTLE_STEP_S, "stop_s": SETTLE_STOP_S, "phase_s": SETTLE_PHASE_S,
-               "vcen_v": vcen_v, "v_lock_v": v_lock_v, "vctrl_error_v": vcen_v - v_lock_v,
-               "loop": dataclasses.asdict(params)}
-    summary.update({key: result.get(key) for key in ("static_s", "settle_s", "lock_s", "model_s")})
+    summary = {"vdd_v": vdd, "phase_s": SETTLE_PHASE_S, "vcen_v": vcen_v, "v_lock_v": v_lock_v,
+               "vctrl_error_v": vcen_v - v_lock_v, "loop": dataclasses.asdict(params)}
+    summary.update({key: result.get(key) for key in ("step_s", "stop_s", "static_s", "settle_s", "lock_s", "model_s",
+                                                     "model_lock_s")})
     Path(path).write_text(json.dumps(summary, indent=1) + "\n")
 
 
@@ -1111,6 +1172,42 @@ def worst_step_error(steps):
 
 
 # ============================================================================
+# Settling runs before and after
+# ============================================================================
+
+def settle_comparison(before, now):
+    """Lock and settling times of two settling runs and their differences (us), each run's
+    figure required."""
+    figures = {}
+    for label, result in (("before", before), ("now", now)):
+        for key in ("lock", "settle"):
+            value = result.get(f"{key}_s")
+            if value is None or not np.isfinite(value):
+                reason = result.get("lock_error" if key == "lock" else "error", "no figure")
+                raise BenchError(f"{label} settling run: {reason}")
+            figures[f"{key}_{label}_us"] = value * 1e6
+        figures[f"stop_{label}_us"] = result["stop_s"] * 1e6
+        figures[f"step_{label}_ps"] = result["step_s"] * 1e12
+        figures[f"static_{label}_ps"] = result["static_s"] * 1e12
+    for key in ("lock", "settle", "static"):
+        unit = "ps" if key == "static" else "us"
+        figures[f"{key}_diff_{unit}"] = figures[f"{key}_now_{unit}"] - figures[f"{key}_before_{unit}"]
+    return figures
+
+
+def check_loop(corner, folder):
+    """Both settling runs, the earlier settings and the present ones, from one set of blocks."""
+    folder = Path(folder)
+    blocks = measure_blocks(corner, folder, "loop")
+    before, now = run_parallel([(settle, (corner, folder / "settle_before", blocks, SETTLE_BEFORE)),
+                                (settle, (corner, folder / "settle", blocks, SETTLE_NOW))])
+    figures = settle_comparison(before, now)
+    for name, value in figures.items():
+        show(name, value)
+    return figures
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
@@ -1119,12 +1216,15 @@ def show(name, value):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop"):
-        print("usage: python3 -m model.loop_bench model|loop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("model", "loop", "check"):
+        print("usage: python3 -m model.loop_bench model|loop|check", file=sys.stderr)
         return 2
     mode = argv[1]
     started = time.time()
     corner = ngspice.corner()
+    if mode == "check":
+        check_loop(corner, Path(corner.folder) / "loop_bench_check")
+        return 0
     folder = Path(corner.folder) / f"loop_bench_{mode}"
     blocks = measure_blocks(corner, folder, mode)
 
@@ -1165,7 +1265,10 @@ def main(argv):
             label = "" if entry["step_s"] == STEP_S else f"{name} "
             for cycle, (measured, model) in enumerate(zip(entry["difference"], entry["model"])):
                 print(f"{label}cycle {cycle}: transistors {measured * 1e12:8.3f} ps, model {model * 1e12:8.3f} ps")
-        show("settle_step_ps", SETTLE_STEP_S * 1e12)
+        show("settle_step_ps", settling["step_s"] * 1e12)
+        show("settle_stop_us", settling["stop_s"] * 1e6)
+        if settling["model_lock_s"] is not None:
+            show("lock_model_us", settling["model_lock_s"] * 1e6)
         show("static_phase_ps", settling["static_s"] * 1e12)
         show("settle_model_us", settling["model_s"] * 1e6)
         show("lock_distance_mv", settling["lock_distance_v"] * 1e3)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop_bench, loopmodel, measure
+from model import loop_bench, loopmodel, measure, ngspice
 from model.loop_bench import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -395,19 +395,89 @@ def test_lock_time_fails_when_the_run_is_too_short():
         loop_bench.lock_time(edges, record[:-1])
 
 
+# ============================================================================
+# Settling run length
+# ============================================================================
+
+@pytest.mark.parametrize("model_lock, stop", [(1.76e-6, 3.25e-6), (1.0e-6, 2.0e-6), (1.01e-6, 2.25e-6),
+                                              (3.1e-6, 4.5e-6), (None, 4.5e-6)])
+def test_settle_stop_from_the_model(model_lock, stop):
+    assert loop_bench.settle_stop(model_lock) == pytest.approx(stop)
+
+
+def test_settle_stop_of_fixed_settings_ignores_the_model():
+    assert loop_bench.settle_stop(1.0e-6, loop_bench.SETTLE_BEFORE) == 5e-6
+    assert loop_bench.settle_stop(None, loop_bench.SETTLE_BEFORE) == 5e-6
+
+
+@pytest.mark.parametrize("model_lock", [0.0, -1e-6, float("nan"), float("inf")])
+def test_settle_stop_rejects_a_bad_model_lock(model_lock):
+    with pytest.raises(BenchError):
+        loop_bench.settle_stop(model_lock)
+
+
+def test_check_length_fails_a_lock_inside_the_final_window():
+    loop_bench.check_length(3.25e-6, 2.7e-6)
+    loop_bench.check_length(3.25e-6, None)
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.check_length(3.25e-6, 2.8e-6)
+
+
+def test_model_lock_time_matches_the_lock_time_of_its_record():
+    distance = -0.086
+    cycles = round(loop_bench.STOP_LONGEST_S * loop_bench.F_REF)
+    ref = loop_bench.PERIOD * np.arange(cycles)
+    record = loopmodel.settle_model(SUMMARY_LOOP, loop_bench.SETTLE_PHASE_S, distance, cycles)
+    expected = loop_bench.lock_time(ref, record)
+    assert 0.3e-6 < expected < 4e-6
+    assert loop_bench.model_lock_time(SUMMARY_LOOP, distance) == pytest.approx(expected)
+
+
+def test_model_lock_time_is_none_when_the_model_does_not_lock():
+    slow = loopmodel.LoopParameters(icp_a=1e-6, r_ohm=33.3e3, c1_f=16.5e-12, c2_f=0.69e-12,
+                                    kvco_hz_per_v=20e6, n=32, f_ref_hz=125e6, delay_s=1.9e-9)
+    assert loop_bench.model_lock_time(slow, -0.086) is None
+
+
+def settle_result(lock_s, settle_s, stop_s=5e-6, step_s=25 * PS, static_s=5.9 * PS):
+    return {"lock_s": lock_s, "settle_s": settle_s, "stop_s": stop_s, "step_s": step_s, "static_s": static_s}
+
+
+def test_settle_comparison_signs():
+    before = settle_result(1.38e-6, 0.425e-6)
+    now = settle_result(1.32e-6, 0.4249e-6, stop_s=3.25e-6, step_s=100 * PS, static_s=6.1 * PS)
+    figures = loop_bench.settle_comparison(before, now)
+    assert figures["lock_diff_us"] == pytest.approx(-0.06)
+    assert figures["settle_diff_us"] == pytest.approx(-0.0001)
+    assert figures["static_diff_ps"] == pytest.approx(0.2)
+    assert figures["stop_now_us"] == pytest.approx(3.25) and figures["step_before_ps"] == pytest.approx(25)
+    swapped = loop_bench.settle_comparison(now, before)
+    assert swapped["lock_diff_us"] == pytest.approx(0.06)
+
+
+@pytest.mark.parametrize("key", ["lock_s", "settle_s"])
+def test_settle_comparison_needs_every_figure(key):
+    missing = dict(settle_result(1.3e-6, 0.4e-6), **{key: None}, lock_error="lock time: short")
+    with pytest.raises(BenchError):
+        loop_bench.settle_comparison(settle_result(1.3e-6, 0.4e-6), missing)
+    with pytest.raises(BenchError):
+        loop_bench.settle_comparison(missing, settle_result(1.3e-6, 0.4e-6))
+
+
 SUMMARY_LOOP = loopmodel.LoopParameters(icp_a=57e-6, r_ohm=33.3e3, c1_f=16.5e-12, c2_f=0.69e-12,
                                         kvco_hz_per_v=257e6, n=32, f_ref_hz=125e6, delay_s=1.9e-9)
 
 
 def test_settle_summary_round_trip(tmp_path):
     path = tmp_path / loop_bench.SETTLE_SUMMARY
-    result = {"static_s": 0.2 * PS, "settle_s": 1.0e-6, "lock_s": None, "model_s": 0.99e-6, "lock_error": "x"}
+    result = {"static_s": 0.2 * PS, "settle_s": 1.0e-6, "lock_s": None, "model_s": 0.99e-6, "lock_error": "x",
+              "step_s": 100 * PS, "stop_s": 3.25e-6}
     loop_bench.write_settle_summary(path, 1.71, SUMMARY_LOOP, 0.806, 0.723, result)
     summary = loop_bench.read_settle_summary(path)
     assert summary["loop"] == SUMMARY_LOOP
     assert summary["vctrl_error_v"] == pytest.approx(0.083)
     assert summary["phase_s"] == loop_bench.SETTLE_PHASE_S
-    assert summary["step_s"] == loop_bench.SETTLE_STEP_S
+    assert summary["step_s"] == 100 * PS and summary["stop_s"] == 3.25e-6
     assert summary["lock_s"] is None and summary["settle_s"] == 1.0e-6
     assert "lock_error" not in summary
 
@@ -518,3 +588,13 @@ def test_ripple_segments_are_evenly_spaced():
         [1.8, 1.8 + loop_bench.RIPPLE_VDD_STEP, 1.8 + loop_bench.RIPPLE_VDD_STEP, 1.8])
     assert [level(vb_points, when) for when in middle] == pytest.approx(
         [1.44, 1.44, 1.44 + loop_bench.RIPPLE_VB_STEP, 1.44])
+
+
+def test_settle_deck_takes_its_stop_and_step():
+    corner = ngspice.Corner(name="tt", process="tt", vdd=1.8, temp=27, res="typ", cap="typ", header=Path("h.spice"),
+                            netlist=Path("n.spice"), folder=Path("."))
+    fit = {"v_lock": 0.96, "kvco": 183e6, "kvco2": -1.4e8, "lpf_nets": ["ZERO"]}
+    now = loop_bench.settle_deck(corner, fit, 0.88, 0.88, 0.4e-12, 16, 3.25e-6, loop_bench.SETTLE_NOW)
+    assert "\ntran 5.000e-11 3.250e-06 0 1.000e-10\n" in now
+    before = loop_bench.settle_deck(corner, fit, 0.88, 0.88, 0.4e-12, 16, 5e-6, loop_bench.SETTLE_BEFORE)
+    assert "\ntran 1.250e-11 5.000e-06 0 2.500e-11\n" in before and "option trtol=1\n" in before

@@ -138,7 +138,7 @@ def loop_folder(tmp_path, phase_s=loop_bench.SETTLE_PHASE_S, printed_shift_us=0.
     """A loop run folder with a printed figure list, a settling table and its summary."""
     run = tmp_path / make_plots.SETTLE_RUN
     run.mkdir(parents=True)
-    ref = 2e-9 + loop_bench.PERIOD * np.arange(round(loop_bench.SETTLE_STOP_S / loop_bench.PERIOD) - 1)
+    ref = 2e-9 + loop_bench.PERIOD * np.arange(round(loop_bench.SETTLE_BEFORE.stop_s / loop_bench.PERIOD) - 1)
     model = loopmodel.settle_model(LOOP, loop_bench.SETTLE_PHASE_S, VCEN_V - V_LOCK_V, ref.size)
     fb = ref + model + STATIC_S - loop_bench.SETTLE_PHASE_S + phase_s
     ref_points, fb_points = clock(ref), clock(fb)
