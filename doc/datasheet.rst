@@ -517,30 +517,47 @@ latency. It prints the lock band and the far window edge that it used,
 which are those of the oscillator bench at the same corner. It then makes
 two kinds of run.
 
-The settling run keeps the bias, PFD, pump and filter as transistors and
-replaces the VCO and dividers by a phase-domain model fitted to the
-measured tuning curve at that corner (``spice/pll_phase_vco.spice``). The
-lock point is placed at the window edge farther from VCEN, and the run starts
-with VCTRL at VCEN and FB 1 ns late, as after calibration, and lasts 5 us.
-settle_us is the time after which the phase error stays within 80 ps to the
-end. lock_time_us is the time after which the mean of the phase error over
-16 reference cycles stays within 1 ps of its final value. The mean is needed
-because each edge of this run carries about 0.7 ps rms of time-step noise.
-The run holds ngspice's truncation-error factor trtol at 1 with a largest
-step of 25 ps. At the default trtol of 7 and a 50 ps step the phase error
-jumped by several picoseconds late in the run, and the 6.25 ps step that
-cured it cost about 1200 CPU-seconds a corner (Design Failures, section 13).
+The settling run (``benches/settle.sp``) keeps the bias, PFD, pump and
+filter as transistors and replaces the VCO and dividers by a phase-domain
+model fitted to the measured tuning curve at that corner
+(``spice/pll_phase_vco.spice``). The lock point is placed at the window edge
+farther from VCEN, and the run starts with VCTRL at VCEN and FB 1 ns late,
+as after calibration. settle_us is the time after which the phase error
+stays within 80 ps to the end. lock_time_us is the time after which the mean
+of the phase error over 16 reference cycles stays within 1 ps of its mean
+over the last 0.5 us. The mean is needed because each edge of this run
+carries about 0.7 ps rms of time-step noise. The run holds ngspice's
+truncation-error factor trtol at 1 with a largest step of 100 ps. At the
+default trtol of 7 and a 50 ps step the phase error jumped by several
+picoseconds late in the run, and the 6.25 ps step that cured it cost about
+1200 CPU-seconds a corner (Design Failures, section 13).
+
+The run stops at 1.5 times the sampled model's lock time plus the 0.5 us
+final window, rounded up to 0.25 us and no later than 4.5 us. The lock time
+must end before the final window starts, or the bench fails. The settle row
+reads a 5 us run, so a run that stops earlier must show that the error stays
+within 80 ps to 5 us. The largest error of its final window, added to the
+largest error of the sampled model from the start of that window to 5 us,
+must stay within 80 ps, or the bench fails. Both figures are printed
+(settle_final_peak_ps and settle_model_beyond_ps).
 
 The ten-cycle runs are all transistors (``spice/pll_top.spice`` with the
 lock band's code as DC levels and the window and duty clocks held low). A
 warm-up run, with REF a copy of FB through 50 ohm, gives the state from
 which the ten-cycle runs start with the same .ic and step control: one
-without a reference step, one with a 100 ps step and one with a 20 ps step. The cycle-by-cycle difference of
-their feedback phase records is the step response, which cancels the preset
-error and the integration's frequency error. tenref_slips counts feedback
-periods that do not hold 32 VCO periods and cycles where the difference
-departs from the model by more than half a VCO period. power_mw is the
-supply power of the run without the step.
+without a reference step, one with a 100 ps step and one with a 20 ps step.
+Every run is at a fixed step of 50 steps a VCO cycle, the warm-up included,
+so that the ten-cycle runs start in the warm-up's own steady state. The
+cycle-by-cycle difference of their feedback phase records is the step
+response, which cancels the preset error and the integration's frequency
+error. tenref_slips counts feedback periods that do not hold 32 VCO periods
+and cycles where the difference departs from the model by more than half a
+VCO period. power_mw is the supply power of the run without the step.
+
+The lock point and its Kvco come from a quadratic through three tuning
+points at the lock band and trim code (80 mV either side of the band
+choice's lock point and the point itself), and a fourth point at the far
+window edge gives the fit of the settling run's phase-domain model.
 
 The model bench (``python3 -m model.loop_bench model``) builds the sampled
 z-domain model of ``model/loopmodel.py`` from the pump gain, R,

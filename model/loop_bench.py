@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import json
+import re
 import resource
 import sys
 import time
@@ -17,7 +18,6 @@ from model import loopmodel, measure, ngspice, noise, tuning
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "pll_top.spice"
 VCO_LEVEL = ROOT / "spice" / "pll_vco.spice"
-PHASE_VCO = ROOT / "spice" / "pll_phase_vco.spice"
 
 F_REF = 125e6
 RATIO = 32
@@ -32,17 +32,12 @@ STEPS_S         = (100e-12, 20e-12)   # reference steps of the ten-cycle runs, e
 STEP_S          = STEPS_S[0]  # the step whose sign and cycles are printed unlabelled
 TEN_CYCLES      = 10
 LEAD_S          = 1.0e-9     # first reference edge of the ten-cycle run
-# Trap runs the tank 0.033 % slow at 100 steps a cycle, the same in every run
-# of a pair, so the paired difference cancels it and the ten-cycle runs use
-# half the steps that a frequency comparison needs.
-STEPS_PER_CYCLE = 100        # fixed step of the ten-cycle run, per VCO cycle
 WARMUP_S        = (19e-9, 30e-9)   # saved part of the warm-up run
 
 # The PFD's static phase error moves with the FB edge rate (23 ps against 37 ps
 # at tt for 100 and 50 ps edges), so FB gets the same 100 ps edge as REF.
 SETTLE_PHASE_S  = 1e-9       # FB starts late by this much, and VCTRL at VCEN
 SETTLE_TOL_S    = 80e-12
-SETTLE_TRTOL    = 1          # ngspice's default 7 let the step grow over the PFD's pulses
 SETTLE_EDGE_S   = 100e-12    # FB edge of the phase-domain model
 STATIC_WINDOW_S = 0.5e-6     # end of the settling run read as the static phase error
 LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final value
@@ -56,6 +51,7 @@ KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
 # point by up to about 55 mV (ff_hot), so the points reach 80 mV either side.
 # Three points fit the lock point within 0.1 mV of five and its Kvco within 0.3 %.
 LOCK_POINTS_V   = (-0.080, 0.0, 0.080)
+LOCK_POINTS_FULL_V = (-0.080, -0.040, 0.0, 0.040, 0.080)
 BANDWIDTH_MHZ   = (1.4, 2.6)
 
 # Supply ripple: one transient steps VDD with VB held, then VB, then both back,
@@ -78,7 +74,6 @@ class SettleSettings:
     """Length and step control of a settling run; stop_s None takes the stop from the model."""
     step_s: float
     stop_s: float = None
-    trtol: float = SETTLE_TRTOL
     window_s: float = STATIC_WINDOW_S
 
 
@@ -88,11 +83,38 @@ class SettleSettings:
 SETTLE_BEFORE = SettleSettings(step_s=25e-12, stop_s=5e-6)
 SETTLE_NOW    = SettleSettings(step_s=100e-12)
 
+
+@dataclasses.dataclass(frozen=True)
+class TenrefSettings:
+    """Fixed steps of the ten-cycle runs and of their warm-up, per VCO cycle."""
+    steps_per_cycle: int
+    warmup_steps_per_cycle: int
+
+    @property
+    def step_s(self):
+        return 1 / (F_OUT * self.steps_per_cycle)
+
+    @property
+    def warmup_step_s(self):
+        return 1 / (F_OUT * self.warmup_steps_per_cycle)
+
+
+# Trap runs the tank 0.13 % slow at 50 steps a cycle, the same in every run of
+# a pair, so the paired difference cancels it. The warm-up runs at the step of
+# the ten-cycle runs, so that they start in the warm-up's own steady state.
+TENREF_BEFORE = TenrefSettings(steps_per_cycle=100, warmup_steps_per_cycle=100)
+TENREF_NOW    = TenrefSettings(steps_per_cycle=50, warmup_steps_per_cycle=50)
+
 # Stop from the sampled model's lock time: its margin, the grid it is rounded
 # up to, and the longest stop, which still judges a lock time at the row's limit.
 STOP_MARGIN     = 1.5
 STOP_GRID_S     = 0.25e-6
 STOP_LONGEST_S  = LOCK_LIMIT_S + STATIC_WINDOW_S
+
+# The settle row reads a 5 us run. A shorter run stands for it when its final
+# window, added to the sampled model's largest error from there to 5 us, stays
+# within the row's 80 ps.
+SETTLE_ROW_S    = 5e-6
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -514,47 +536,25 @@ wrdata node.txt cb cp
     return ngspice.deck("VCTRL node capacitance", corner, body)
 
 
-def settle_deck(corner, fit, start_v, vcen_v, c_vctrl_f, code=ngspice.MID_TRIM, stop_s=SETTLE_BEFORE.stop_s,
+SETTLE_DECK = "settle.sp"
+SETTLE_LPF_IC = re.compile(r"v\(xlpf\.(\w+)\)", re.IGNORECASE)
+
+
+def settle_deck(corner, fit, vcen_v, c_vctrl_f, code=ngspice.MID_TRIM, stop_s=SETTLE_BEFORE.stop_s,
                 settings=SETTLE_NOW):
-    """PFD, pump, filter and bias as transistors around pll_phase_vco."""
-    vdd = corner.vdd
-    first_edge = 2e-9
-    # PH is the FB phase less f_ref*time; the first FB edge comes SETTLE_PHASE_S after the first reference edge.
-    phase0 = (-F_REF * (first_edge + SETTLE_PHASE_S)) % 1
-    lpf_ic = " ".join(f"v(xlpf.{net})={start_v:.6f}" for net in fit["lpf_nets"])
-    body = f"""
-VDD     vdd    0  {vdd}
-VEN     en     0  {vdd}
-VREFS   refs   0  PULSE(0 {vdd} {first_edge - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
-RREF    refs   ref  50
-CREF    ref    0  20f
-VPRE    vpre   0  {vcen_v:.6f}
-xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux rlo rhi pll_bias
-xpfd    vdd 0 ref fb up upb dn dnb                 pll_pfd
-{ngspice.trim_sources(vdd, code)}
-xcp     vdd 0 up upb dn dnb ibcp t0 t1 t2 t3 t4 0 vpre vctrl  pll_cp
-xlpf    vctrl 0                                    pll_lpf
-xphase  vctrl fb vdd 0 pll_phase_vco f_lock={F_OUT:.6e} v_lock={fit["v_lock"]:.6f} kvco={fit["kvco"]:.6e}
-+ kvco2={fit["kvco2"]:.6e} ratio={RATIO} f_ref={F_REF:.6e} c_vctrl={c_vctrl_f:.4e} edge={SETTLE_EDGE_S:.3e}
+    """benches/settle.sp at the corner, from VCEN to stop_s at the settings' largest step."""
+    text = ngspice.plain_deck(SETTLE_DECK, corner, {
+        "vdd": float(corner.vdd), "vcen": float(vcen_v), "v_lock": float(fit["v_lock"]),
+        "kvco": float(fit["kvco"]), "kvco2": float(fit["kvco2"]), "c_vctrl": float(c_vctrl_f),
+        "trim": int(code), "stop": float(stop_s), "step": float(settings.step_s), "lead": SETTLE_PHASE_S,
+        "edge": SETTLE_EDGE_S})
 
-* bias loads, diodes as at each consumer
-XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLWIN   ibwin  ibwin  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XLAUX   ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-
-.ic v(vctrl)={start_v:.6f} {lpf_ic} v(xphase.ph)={phase0:.6f}
-.control
-{CONTROL}
-* Every node of a run at a few ps a step takes several GB, so only the table's nodes are kept.
-save v(ref) v(fb) v(vctrl)
-option trtol={settings.trtol:g}
-tran {settings.step_s / 2:.3e} {stop_s:.3e} 0 {settings.step_s:.3e}
-wrdata settle.txt v(ref) v(fb) v(vctrl)
-.endc
-"""
-    return ngspice.deck("settling run", corner, body, includes=[PHASE_VCO])
+    # The deck names the filter's inner nodes, so they must be the netlist's own.
+    named = sorted({net.upper() for net in SETTLE_LPF_IC.findall(text)})
+    if named != sorted(net.upper() for net in fit["lpf_nets"]):
+        raise BenchError(f"{SETTLE_DECK} starts pll_lpf nodes {', '.join(named)}, the netlist has "
+                         + ", ".join(fit["lpf_nets"]))
+    return text
 
 
 def top_instance(vdd, band, ref_net, code=ngspice.MID_TRIM, preset=False):
@@ -575,7 +575,7 @@ CLOADN  clkn   0  100f
 """
 
 
-def warmup_deck(corner, band, v_lock, lpf_nets, kick_v, code=ngspice.MID_TRIM):
+def warmup_deck(corner, band, v_lock, lpf_nets, kick_v, code=ngspice.MID_TRIM, settings=TENREF_NOW):
     """The whole loop with REF a copy of FB, so that the PFD sits idle, run
     until the oscillator and dividers are steady. Its state becomes the
     start of both ten-cycle runs."""
@@ -589,7 +589,7 @@ CREF    ref    0  20f
 .ic v(vctrl)={v_lock:.6f} {lpf_ic} v(xtop.outp)={vdd - kick_v:.6f} v(xtop.outn)={vdd + kick_v:.6f}
 .control
 {CONTROL}
-tran 2.5p {WARMUP_S[1]:.4e} {WARMUP_S[0]:.4e} 2.5p
+tran {settings.warmup_step_s:.4e} {WARMUP_S[1]:.4e} {WARMUP_S[0]:.4e} {settings.warmup_step_s:.4e}
 write warmup.raw
 .endc
 """
@@ -600,9 +600,9 @@ def wrap_ic(body):
     return "\n".join(wrap(line) if line.startswith(".ic") else line for line in body.splitlines())
 
 
-def tenref_deck(corner, band, ic_line, alters, edges, stop_s, code=ngspice.MID_TRIM):
+def tenref_deck(corner, band, ic_line, alters, edges, stop_s, code=ngspice.MID_TRIM, settings=TENREF_NOW):
     vdd = corner.vdd
-    step = 1 / (F_OUT * STEPS_PER_CYCLE)
+    step = settings.step_s
     alter_text = "\n".join(alters)
     body = top_instance(vdd, band, "ref", code) + f"""
 VREFS   refs   0  PWL({reference_pwl(vdd, edges, stop_s=stop_s)})
@@ -611,6 +611,8 @@ CREF    ref    0  20f
 {wrap(ic_line)}
 .control
 {CONTROL}
+* Only the table's vectors are kept, which cut the CPU time of a run by about 14 % at 50 steps a cycle.
+save v(ref) v(fb) v(xtop.outp) v(xtop.outn) i(vdd)
 {alter_text}
 tran {step:.4e} {stop_s:.4e} 0 {step:.4e} uic
 wrdata tenref.txt v(ref) v(fb) v(xtop.outp, xtop.outn) i(vdd)
@@ -789,7 +791,7 @@ def measure_node(corner, folder, band, vctrl_v, vcen_v, code):
     return {"bank_f": bank, "pump_f": pump, "wire_f": wires}
 
 
-def measure_blocks(corner, folder, mode):
+def measure_blocks(corner, folder, mode, lock_offsets_v=LOCK_POINTS_V):
     """Everything the loop needs at this corner, from the block benches."""
     from model import divider_bench, pump_bench, vco_bench
 
@@ -802,7 +804,7 @@ def measure_blocks(corner, folder, mode):
     edge = far_edge(band["vctrl_v"], band["edge_low_v"], band["edge_high_v"])
 
     # lock point and Kvco from their own points at 200 steps a cycle
-    lock_points = [band["vctrl_v"] + offset for offset in LOCK_POINTS_V]
+    lock_points = [band["vctrl_v"] + offset for offset in lock_offsets_v]
     if mode == "model":
         centres = [band["edge_low_v"], band["vcen_v"], band["edge_high_v"]]
         points = tuning_points(centres)
@@ -843,10 +845,23 @@ def measure_blocks(corner, folder, mode):
     return {
         "band": band, "code": code, "trim": trim, "centre_trim": centre_trim, "kvco": kvco,
         "centres": centres, "lock": lock, "edge_fit": edge_fit,
+        "lock_curve": None if mode == "model" else {
+            "offsets_v": tuple(lock_offsets_v), "vctrl_v": lock_points, "frequency_hz": curve[:len(lock_points)]},
         "pump": pump, "icp_a": icp, "icp_small_a": float(pump["icp_small_a"]),
         "filter": filter_values, "node": node, "c2_f": c2,
         "delay_s": float(pump["pfd_delay_s"] + divider_delay), "divider_delay_s": float(divider_delay),
     }
+
+
+def with_lock_points(blocks, offsets_v):
+    """The blocks with the lock point and Kvco fitted to some of their own tuning points."""
+    curve = blocks["lock_curve"]
+    index = [curve["offsets_v"].index(offset) for offset in offsets_v]
+    vctrl = [curve["vctrl_v"][item] for item in index]
+    frequency = np.asarray(curve["frequency_hz"])[index]
+    lock = tuning_fit(vctrl, frequency)
+    return dict(blocks, lock=lock, lock_curve={"offsets_v": tuple(offsets_v), "vctrl_v": vctrl,
+                                               "frequency_hz": frequency})
 
 
 def pushing(corner, folder, band, vctrl_v, trim):
@@ -988,6 +1003,27 @@ def check_length(stop_s, lock_s, window_s=STATIC_WINDOW_S):
                                        f"window before the stop at {stop_s * 1e6:.2f} us")
 
 
+def settled_to_row_length(ref_edges, record, params, distance_v, window_s=STATIC_WINDOW_S):
+    """Largest error of the run's final window and of the sampled model from that window to
+    SETTLE_ROW_S; raises when the two together leave the settling tolerance."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    record = np.asarray(record, dtype=float)
+    start = ref_edges[-1] - window_s
+    final = float(np.max(np.abs(record[ref_edges > start])))
+    cycles = round((SETTLE_ROW_S - ref_edges[0]) * F_REF) + 1
+    model = loopmodel.settle_model(params, SETTLE_PHASE_S, distance_v, cycles)
+    times = ref_edges[0] + PERIOD * np.arange(cycles)
+    beyond = model[times > start]
+    if beyond.size == 0:
+        raise measure.MeasurementError("the run reaches the settle row's length, so no model record is read")
+    beyond = float(np.max(np.abs(beyond)))
+    if final + beyond > SETTLE_TOL_S:
+        raise measure.MeasurementError(f"final window reaches {final * 1e12:.1f} ps and the model "
+                                       f"{beyond * 1e12:.1f} ps to {SETTLE_ROW_S * 1e6:.0f} us, beyond "
+                                       f"{SETTLE_TOL_S * 1e12:.0f} ps together")
+    return final, beyond
+
+
 def settle(corner, folder, blocks, settings=SETTLE_NOW):
     """Settling time and lock time of one run from VCEN, with the lock point
     at the far window edge and FB 1 ns late, each None with the reason when
@@ -1000,7 +1036,7 @@ def settle(corner, folder, blocks, settings=SETTLE_NOW):
     distance = vcen - fit["v_lock"]
     model_lock = model_lock_time(params, distance)
     stop = settle_stop(model_lock, settings)
-    ngspice.run(folder, settle_deck(corner, fit, vcen, vcen, c_vctrl, blocks["trim"], stop, settings))
+    ngspice.run(folder, settle_deck(corner, fit, vcen, c_vctrl, blocks["trim"], stop, settings))
     ref, record = settle_record(folder, corner.vdd)
 
     result = {"static_s": float(np.mean(record[ref > ref[-1] - settings.window_s])), "settle_s": None,
@@ -1008,6 +1044,9 @@ def settle(corner, folder, blocks, settings=SETTLE_NOW):
               "model_lock_s": model_lock}
     try:
         result["settle_s"] = measure.settle_time(ref, record, SETTLE_TOL_S, start=0.0)
+        if stop < SETTLE_ROW_S:
+            result["final_peak_s"], result["model_beyond_s"] = settled_to_row_length(
+                ref, record, params, distance, settings.window_s)
     except measure.MeasurementError as error:
         result["error"] = f"settling run: {error}"
     try:
@@ -1088,13 +1127,13 @@ def lock_time(ref_edges, record, tolerance=LOCK_TOL_S, window=STATIC_WINDOW_S):
                                hold_fraction=0.1)
 
 
-def warm_start(corner, folder, blocks):
+def warm_start(corner, folder, blocks, settings=TENREF_NOW):
     """The .ic line and inductor currents that start both ten-cycle runs
     LEAD_S before an FB edge."""
     folder = Path(folder)
     kick = 0.1 * blocks["band"]["amplitude_v"]
     ngspice.run(folder, warmup_deck(corner, blocks["code"], blocks["lock"]["v_lock"], lpf_nets(corner), kick,
-                                           blocks["trim"]))
+                                    blocks["trim"], settings))
     names, data = read_raw(folder / "warmup.raw")
     lowered = [name.lower() for name in names]
     fb = data[:, lowered.index("v(fb)")]
@@ -1107,26 +1146,37 @@ def warm_start(corner, folder, blocks):
     return initial_conditions(values, {"ref": 0.0, "refs": 0.0})
 
 
-def tenref(corner, folder, blocks):
+def tenref_runs():
+    """Reference step of each ten-cycle run by its folder name."""
+    return {"plain": 0.0, **{f"step{round(step * 1e12)}": step for step in STEPS_S}}
+
+
+def tenref(corner, folder, blocks, settings=TENREF_NOW):
     folder = Path(folder)
-    ic_line, alters = warm_start(corner, folder / "warmup", blocks)
+    ic_line, alters = warm_start(corner, folder / "warmup", blocks, settings)
     stop = LEAD_S + TEN_CYCLES * PERIOD + 0.6e-9
-    runs = {"plain": 0.0, **{f"step{round(step * 1e12)}": step for step in STEPS_S}}
+    runs = tenref_runs()
     jobs = []
     for name, step in runs.items():
         edges = step_edges(LEAD_S, TEN_CYCLES, step)
         jobs.append((folder / name, tenref_deck(corner, blocks["code"], ic_line, alters, edges, stop,
-                                                blocks["trim"]), ()))
+                                                blocks["trim"], settings), ()))
     # all three at once, beside the settling run
     ngspice.run_all(jobs)
+    return tenref_figures(corner.vdd, folder, parameters(blocks, blocks["lock"]["kvco"]))
 
+
+def tenref_figures(vdd, folder, params):
+    """Slips, first correction, step error and power of the three ten-cycle runs in folder."""
+    folder = Path(folder)
+    runs = tenref_runs()
     records = {}
     for name, step in runs.items():
         table = increasing(ngspice.read_table(folder / name / "tenref.txt", ["ref", "fb", "vco", "supply"]))
         records[name] = {
             "table": table,
-            "ref": measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise"),
-            "fb": measure.crossings(table["time"], table["fb"], corner.vdd / 2, "rise"),
+            "ref": measure.crossings(table["time"], table["ref"], vdd / 2, "rise"),
+            "fb": measure.crossings(table["time"], table["fb"], vdd / 2, "rise"),
             "vco": measure.crossings(table["time"], table["vco"], 0.0, "rise"),
         }
         placed, seen = step_edges(LEAD_S, TEN_CYCLES, step), records[name]["ref"]
@@ -1135,7 +1185,6 @@ def tenref(corner, folder, blocks):
 
     plain = records["plain"]
     record_plain = measure.phase_record(plain["ref"], plain["fb"])
-    params = parameters(blocks, blocks["lock"]["kvco"])
     slipped = measure.slips(plain["fb"], plain["vco"], RATIO)
     steps = {}
     for name, step in runs.items():
@@ -1157,7 +1206,7 @@ def tenref(corner, folder, blocks):
         "tenref_slips": slipped,
         "tenref_sign": first["sign"],
         "step_error_pct": worst_step_error(steps),
-        "power_mw": -corner.vdd * supply * 1e3,
+        "power_mw": -vdd * supply * 1e3,
         "tenref_first_phase_ps": record_plain[0] * 1e12,
         "steps": steps,
     }
@@ -1172,39 +1221,62 @@ def worst_step_error(steps):
 
 
 # ============================================================================
-# Settling runs before and after
+# Derived runs against full runs
 # ============================================================================
 
-def settle_comparison(before, now):
-    """Lock and settling times of two settling runs and their differences (us), each run's
-    figure required."""
-    figures = {}
-    for label, result in (("before", before), ("now", now)):
-        for key in ("lock", "settle"):
-            value = result.get(f"{key}_s")
-            if value is None or not np.isfinite(value):
-                reason = result.get("lock_error" if key == "lock" else "error", "no figure")
-                raise BenchError(f"{label} settling run: {reason}")
-            figures[f"{key}_{label}_us"] = value * 1e6
-        figures[f"stop_{label}_us"] = result["stop_s"] * 1e6
-        figures[f"step_{label}_ps"] = result["step_s"] * 1e12
-        figures[f"static_{label}_ps"] = result["static_s"] * 1e12
-    for key in ("lock", "settle", "static"):
-        unit = "ps" if key == "static" else "us"
-        figures[f"{key}_diff_{unit}"] = figures[f"{key}_now_{unit}"] - figures[f"{key}_before_{unit}"]
-    return figures
+# quantity, unit, tolerance
+CHECK_ROWS = (
+    ("lock_time_us",       "us",    0.1),
+    ("settle_us",          "us",    0.016),
+    ("static_phase_ps",    "ps",    1.0),
+    ("step_error_pct",     "%",     2.0),
+    ("tenref_sign",        "",      0.0),
+    ("tenref_slips",       "",      0.0),
+    ("power_mw",           "mW",    0.2),
+    ("v_lock_v",           "V",     1e-3),
+    ("kvco_lock_mhz_per_v", "MHz/V", 2.0),
+)
+
+
+def loop_figures(blocks, settling, ten):
+    """The compared figures of one set of runs; a figure that a run did not give raises."""
+    for key in ("lock", "settle"):
+        if settling.get(f"{key}_s") is None:
+            reason = settling.get("lock_error" if key == "lock" else "error", "no figure")
+            raise BenchError(f"settling run at {settling['step_s'] * 1e12:.0f} ps: {reason}")
+    if "error" in settling or "lock_error" in settling:
+        raise BenchError(settling.get("error") or settling["lock_error"])
+    return {
+        "lock_time_us": settling["lock_s"] * 1e6, "settle_us": settling["settle_s"] * 1e6,
+        "static_phase_ps": settling["static_s"] * 1e12, "step_error_pct": ten["step_error_pct"],
+        "tenref_sign": ten["tenref_sign"], "tenref_slips": ten["tenref_slips"], "power_mw": ten["power_mw"],
+        "v_lock_v": blocks["lock"]["v_lock"], "kvco_lock_mhz_per_v": blocks["lock"]["kvco"] / 1e6,
+    }
+
+
+def check_rows(derived, full):
+    return [{"quantity": name, "derived": float(derived[name]), "full": float(full[name]), "unit": unit,
+             "tolerance": tolerance} for name, unit, tolerance in CHECK_ROWS]
 
 
 def check_loop(corner, folder):
-    """Both settling runs, the earlier settings and the present ones, from one set of blocks."""
+    """The loop bench's runs beside the full runs they replace, from one set of blocks: the
+    lock point from three of the five tuning points, the settling run stopped from the model
+    at a 100 ps step against 5 us at 25 ps, and the ten-cycle runs with their warm-up at 50
+    steps a VCO cycle against 100."""
     folder = Path(folder)
-    blocks = measure_blocks(corner, folder, "loop")
-    before, now = run_parallel([(settle, (corner, folder / "settle_before", blocks, SETTLE_BEFORE)),
-                                (settle, (corner, folder / "settle", blocks, SETTLE_NOW))])
-    figures = settle_comparison(before, now)
-    for name, value in figures.items():
-        show(name, value)
-    return figures
+    full_blocks = measure_blocks(corner, folder, "loop", LOCK_POINTS_FULL_V)
+    blocks = with_lock_points(full_blocks, LOCK_POINTS_V)
+    settle_full, settling, ten_full, ten = run_parallel([
+        (settle, (corner, folder / "settle_full", full_blocks, SETTLE_BEFORE)),
+        (settle, (corner, folder / "settle", blocks, SETTLE_NOW)),
+        (tenref, (corner, folder / "tenref_full", full_blocks, TENREF_BEFORE)),
+        (tenref, (corner, folder / "tenref", blocks, TENREF_NOW)),
+    ])
+    rows = check_rows(loop_figures(blocks, settling, ten), loop_figures(full_blocks, settle_full, ten_full))
+    for row in rows:
+        print(f"# {row['quantity']:20s} derived {row['derived']:.6g} full {row['full']:.6g} {row['unit']}")
+    return rows
 
 
 # ============================================================================
@@ -1223,8 +1295,9 @@ def main(argv):
     started = time.time()
     corner = ngspice.corner()
     if mode == "check":
-        check_loop(corner, Path(corner.folder) / "loop_bench_check")
-        return 0
+        rows = check_loop(corner, Path(corner.folder) / "loop_bench_check")
+        misses = [row for row in rows if abs(row["derived"] - row["full"]) > row["tolerance"] + 1e-12]
+        return 1 if misses else 0
     folder = Path(corner.folder) / f"loop_bench_{mode}"
     blocks = measure_blocks(corner, folder, mode)
 
@@ -1272,6 +1345,9 @@ def main(argv):
         show("static_phase_ps", settling["static_s"] * 1e12)
         show("settle_model_us", settling["model_s"] * 1e6)
         show("lock_distance_mv", settling["lock_distance_v"] * 1e3)
+        if "final_peak_s" in settling:
+            show("settle_final_peak_ps", settling["final_peak_s"] * 1e12)
+            show("settle_model_beyond_ps", settling["model_beyond_s"] * 1e12)
         failed = [settling[key] for key in ("error", "lock_error") if key in settling]
         if failed:
             for reason in failed:

@@ -443,25 +443,57 @@ def settle_result(lock_s, settle_s, stop_s=5e-6, step_s=25 * PS, static_s=5.9 * 
     return {"lock_s": lock_s, "settle_s": settle_s, "stop_s": stop_s, "step_s": step_s, "static_s": static_s}
 
 
-def test_settle_comparison_signs():
-    before = settle_result(1.38e-6, 0.425e-6)
-    now = settle_result(1.32e-6, 0.4249e-6, stop_s=3.25e-6, step_s=100 * PS, static_s=6.1 * PS)
-    figures = loop_bench.settle_comparison(before, now)
-    assert figures["lock_diff_us"] == pytest.approx(-0.06)
-    assert figures["settle_diff_us"] == pytest.approx(-0.0001)
-    assert figures["static_diff_ps"] == pytest.approx(0.2)
-    assert figures["stop_now_us"] == pytest.approx(3.25) and figures["step_before_ps"] == pytest.approx(25)
-    swapped = loop_bench.settle_comparison(now, before)
-    assert swapped["lock_diff_us"] == pytest.approx(0.06)
+def test_check_rows_pair_each_quantity():
+    names = [name for name, _, _ in loop_bench.CHECK_ROWS]
+    derived = {name: float(index) for index, name in enumerate(names)}
+    full = {name: value + 0.5 for name, value in derived.items()}
+    rows = loop_bench.check_rows(derived, full)
+    assert [row["quantity"] for row in rows] == names
+    assert all(row["full"] - row["derived"] == 0.5 and row["tolerance"] >= 0 for row in rows)
+    assert {row["quantity"]: row["tolerance"] for row in rows}["tenref_slips"] == 0
+
+
+def settle_result(lock_s, settle_s, stop_s=5e-6, step_s=25 * PS, static_s=5.9 * PS):
+    return {"lock_s": lock_s, "settle_s": settle_s, "stop_s": stop_s, "step_s": step_s, "static_s": static_s}
 
 
 @pytest.mark.parametrize("key", ["lock_s", "settle_s"])
-def test_settle_comparison_needs_every_figure(key):
+def test_loop_figures_need_every_figure(key):
+    ten = {"step_error_pct": 4.3, "tenref_sign": 1, "tenref_slips": 0, "power_mw": 17.8}
+    blocks = {"lock": {"v_lock": 0.85, "kvco": 215e6}}
+    figures = loop_bench.loop_figures(blocks, settle_result(1.3e-6, 0.4e-6), ten)
+    assert figures["lock_time_us"] == pytest.approx(1.3) and figures["kvco_lock_mhz_per_v"] == pytest.approx(215)
     missing = dict(settle_result(1.3e-6, 0.4e-6), **{key: None}, lock_error="lock time: short")
     with pytest.raises(BenchError):
-        loop_bench.settle_comparison(settle_result(1.3e-6, 0.4e-6), missing)
-    with pytest.raises(BenchError):
-        loop_bench.settle_comparison(missing, settle_result(1.3e-6, 0.4e-6))
+        loop_bench.loop_figures(blocks, missing, ten)
+
+
+def test_lock_points_are_a_subset_of_the_full_points():
+    assert set(loop_bench.LOCK_POINTS_V) < set(loop_bench.LOCK_POINTS_FULL_V)
+    vctrl = [0.85 + offset for offset in loop_bench.LOCK_POINTS_FULL_V]
+    frequency = [4e9 + 215e6 * (v - 0.85) - 1e8 * (v - 0.85) ** 2 for v in vctrl]
+    blocks = {"lock": None, "lock_curve": {"offsets_v": loop_bench.LOCK_POINTS_FULL_V, "vctrl_v": vctrl,
+                                           "frequency_hz": np.array(frequency)}}
+    three = loop_bench.with_lock_points(blocks, loop_bench.LOCK_POINTS_V)
+    assert three["lock"]["v_lock"] == pytest.approx(0.85) and three["lock"]["kvco"] == pytest.approx(215e6)
+    assert three["lock_curve"]["vctrl_v"] == [vctrl[0], vctrl[2], vctrl[4]]
+    assert blocks["lock"] is None
+
+
+def test_settled_to_row_length_reads_the_model_beyond_the_stop():
+    distance = -0.086
+    cycles = round(3.25e-6 * loop_bench.F_REF)
+    ref = 2e-9 + loop_bench.PERIOD * np.arange(cycles)
+    record = loopmodel.settle_model(SUMMARY_LOOP, loop_bench.SETTLE_PHASE_S, distance, cycles) + 6 * PS
+    final, beyond = loop_bench.settled_to_row_length(ref, record, SUMMARY_LOOP, distance)
+    assert final == pytest.approx(6 * PS, abs=1 * PS) and beyond < 1 * PS
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.settled_to_row_length(ref, record + 75 * PS, SUMMARY_LOOP, distance)
+
+
+def test_tenref_settings_steps():
+    assert loop_bench.TENREF_NOW.step_s == pytest.approx(5e-12)
+    assert loop_bench.TENREF_BEFORE.warmup_step_s == pytest.approx(2.5e-12)
 
 
 SUMMARY_LOOP = loopmodel.LoopParameters(icp_a=57e-6, r_ohm=33.3e3, c1_f=16.5e-12, c2_f=0.69e-12,
@@ -590,11 +622,26 @@ def test_ripple_segments_are_evenly_spaced():
         [1.44, 1.44, 1.44 + loop_bench.RIPPLE_VB_STEP, 1.44])
 
 
+LPF_NETS = ["RZ1", "RZ2", "RZ3", "RZ4", "RZ5", "RZ6", "RZ7", "RZ8", "RZ9", "ZERO"]
+
+
+def settle_corner():
+    return ngspice.Corner(name="tt", process="tt", vdd=1.8, temp=27, res="typ", cap="typ", header=Path("h.spice"),
+                          netlist=Path("n.spice"), folder=Path("."))
+
+
 def test_settle_deck_takes_its_stop_and_step():
-    corner = ngspice.Corner(name="tt", process="tt", vdd=1.8, temp=27, res="typ", cap="typ", header=Path("h.spice"),
-                            netlist=Path("n.spice"), folder=Path("."))
-    fit = {"v_lock": 0.96, "kvco": 183e6, "kvco2": -1.4e8, "lpf_nets": ["ZERO"]}
-    now = loop_bench.settle_deck(corner, fit, 0.88, 0.88, 0.4e-12, 16, 3.25e-6, loop_bench.SETTLE_NOW)
-    assert "\ntran 5.000e-11 3.250e-06 0 1.000e-10\n" in now
-    before = loop_bench.settle_deck(corner, fit, 0.88, 0.88, 0.4e-12, 16, 5e-6, loop_bench.SETTLE_BEFORE)
-    assert "\ntran 1.250e-11 5.000e-06 0 2.500e-11\n" in before and "option trtol=1\n" in before
+    fit = {"v_lock": 0.96, "kvco": 183e6, "kvco2": -1.4e8, "lpf_nets": LPF_NETS}
+    now = loop_bench.settle_deck(settle_corner(), fit, 0.88, 0.4e-12, 16, 3.25e-6, loop_bench.SETTLE_NOW)
+    assert "\n.param stop = 3.25e-06\n" in now and "\n.param step = 1e-10\n" in now
+    assert "\n.param vcen = 0.88\n" in now and "\n.param trim = 16\n" in now
+    assert "\n.include n.spice\n" in now and "pll_cp.spice" not in now
+    before = loop_bench.settle_deck(settle_corner(), fit, 0.88, 0.4e-12, 16, 5e-6, loop_bench.SETTLE_BEFORE)
+    assert "\n.param stop = 5e-06\n" in before and "\n.param step = 2.5e-11\n" in before
+    assert ".option trtol=1\n" in before
+
+
+def test_settle_deck_refuses_other_filter_nodes():
+    fit = {"v_lock": 0.96, "kvco": 183e6, "kvco2": -1.4e8, "lpf_nets": LPF_NETS[:-1]}
+    with pytest.raises(loop_bench.BenchError, match="pll_lpf"):
+        loop_bench.settle_deck(settle_corner(), fit, 0.88, 0.4e-12, 16, 3.25e-6)
