@@ -101,7 +101,9 @@ class TenrefSettings:
 
 # Trap runs the tank 0.13 % slow at 50 steps a cycle, the same in every run of
 # a pair, so the paired difference cancels it. The warm-up runs at the step of
-# the ten-cycle runs, so that they start in the warm-up's own steady state.
+# the ten-cycle runs, so that they start in the warm-up's own steady state. At
+# tt and 50 steps, the state of a 5 ps warm-up gave the step responses of the
+# 2.5 ps warm-up's state within 0.04 ps, and a first phase 0.4 ps apart.
 TENREF_BEFORE = TenrefSettings(steps_per_cycle=100, warmup_steps_per_cycle=100)
 TENREF_NOW    = TenrefSettings(steps_per_cycle=50, warmup_steps_per_cycle=50)
 
@@ -1224,12 +1226,18 @@ def worst_step_error(steps):
 # Derived runs against full runs
 # ============================================================================
 
+# Tolerances are what each row can take without a change of verdict. The lock
+# time moves by up to 0.08 us with the largest step (25 to 100 ps at tt), and
+# the settling time is read at reference edges, 8 ns apart. At 50 steps a cycle
+# the worse step error at tt fell from 4.6 to 2.8 % of the step, and the
+# corners' step errors lie under 10 % against a limit of 20 %.
+
 # quantity, unit, tolerance
 CHECK_ROWS = (
     ("lock_time_us",       "us",    0.1),
     ("settle_us",          "us",    0.016),
     ("static_phase_ps",    "ps",    1.0),
-    ("step_error_pct",     "%",     2.0),
+    ("step_error_pct",     "%",     3.0),
     ("tenref_sign",        "",      0.0),
     ("tenref_slips",       "",      0.0),
     ("power_mw",           "mW",    0.2),
