@@ -13,6 +13,7 @@
 .include ../build/pll_cp.spice
 .include ../build/pll_lpf.spice
 .include ../spice/pll_phase_vco.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ============================================================================
 * Parameters
