@@ -49,7 +49,8 @@ TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
 # The band choice runs at the middle trim code, and the trim moves the lock
 # point by up to about 55 mV (ff_hot), so the points reach 80 mV either side.
-# Three points fit the lock point within 0.1 mV of five and its Kvco within 0.3 %.
+# At ss and ff_hot, three points fit the lock point within 0.1 mV of five and
+# its Kvco within 0.3 %.
 LOCK_POINTS_V   = (-0.080, 0.0, 0.080)
 LOCK_POINTS_FULL_V = (-0.080, -0.040, 0.0, 0.040, 0.080)
 BANDWIDTH_MHZ   = (1.4, 2.6)
@@ -78,8 +79,9 @@ class SettleSettings:
 
 
 # The earlier run, 5 us at a 25 ps largest step, is kept for the comparison
-# of the two. At tt a 100 ps step moved the lock time by 0.06 us and the
-# settling time by 0.1 ns against 25 ps.
+# of the two. At tt a 100 ps step moved the lock time by 0.07 us and the
+# settling time by 0.2 ns against 25 ps, and at ss, ss_cold and ff_hot the
+# lock time by under 0.01 us.
 SETTLE_BEFORE = SettleSettings(step_s=25e-12, stop_s=5e-6)
 SETTLE_NOW    = SettleSettings(step_s=100e-12)
 
@@ -1227,7 +1229,7 @@ def worst_step_error(steps):
 # ============================================================================
 
 # Tolerances are what each row can take without a change of verdict. The lock
-# time moves by up to 0.08 us with the largest step (25 to 100 ps at tt), and
+# time moved by 0.07 us at tt with the largest step (25 to 100 ps), and
 # the settling time is read at reference edges, 8 ns apart. At 50 steps a cycle
 # the worse step error at tt fell from 4.6 to 2.8 % of the step, and the
 # corners' step errors lie under 10 % against a limit of 20 %.
