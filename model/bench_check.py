@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 """Each cheaper measurement of the sign-off benches beside the full run it
 replaces, at one corner (make bench_check). Prints one line a quantity and
-writes check.json; exits 1 when a quantity differs by more than its tolerance."""
+writes check.json; exits 1 when a quantity differs by more than its tolerance or a part
+fails to run."""
 
 import json
 import resource
@@ -58,26 +59,40 @@ def function(module_name, name):
     return found
 
 
+def guarded(part, check, corner, folder):
+    """A part's rows, or the exception that stopped it, so that the other parts still report."""
+    try:
+        return check(corner, folder)
+    except Exception as error:
+        return error
+
+
 def main():
     from model.loop_bench import run_parallel
 
     corner = ngspice.corner()
     folder = Path(corner.folder) / "bench_check"
-    calls = [(function(module, name), (corner, folder / part)) for part, module, name in PARTS]
+    calls = [(guarded, (part, function(module, name), corner, folder / part)) for part, module, name in PARTS]
     results = run_parallel(calls)
-    rows = [row for (part, _, _), result in zip(PARTS, results) for row in compare(part, result)]
+    failed = [(part, result) for (part, _, _), result in zip(PARTS, results) if isinstance(result, Exception)]
+    rows = [row for (part, _, _), result in zip(PARTS, results) if not isinstance(result, Exception)
+            for row in compare(part, result)]
 
     for row in rows:
         verdict = "agrees" if row["agrees"] else "DIFFERS"
         print(f"# {row['part']:8s} {row['quantity']:28s} derived {row['derived']:.6g} full {row['full']:.6g} "
               f"{row['unit']}, difference {row['difference']:+.3g} within {row['tolerance']:.3g}: {verdict}")
+    for part, error in failed:
+        print(f"# {part:8s} failed: {error}")
     misses = [row for row in rows if not row["agrees"]]
-    (Path(corner.folder) / "check.json").write_text(json.dumps({"corner": corner.name, "rows": rows}, indent=1))
+    (Path(corner.folder) / "check.json").write_text(json.dumps(
+        {"corner": corner.name, "rows": rows, "failed": {part: str(error) for part, error in failed}}, indent=1))
     print(f"quantities = {len(rows)}")
     print(f"misses = {len(misses)}")
+    print(f"failed_parts = {len(failed)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 1 if misses else 0
+    return 1 if misses or failed else 0
 
 
 if __name__ == "__main__":
