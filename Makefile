@@ -91,7 +91,7 @@ trim_study: setup netlist layout
 # datasheet.
 bench_check: setup netlist layout
 	signoff sim benches/bench_check.toml check -j 5 --out build/bench_check > build/bench_check.log 2>&1; \
-	status=$$?; grep -h "DIFFERS\|misses" build/bench_check/spec/check/*/command.log; tail -n 3 build/bench_check.log; \
+	status=$$?; grep -h "DIFFERS\|misses\|failed" build/bench_check/spec/check/*/command.log; tail -n 3 build/bench_check.log; \
 	exit $$status
 
 crossings: setup netlist layout
