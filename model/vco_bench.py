@@ -68,6 +68,7 @@ WINDOW_READ       = "window_read.sp"
 DETECTOR_CYCLES   = 384
 READ_FINE         = 6
 READ_GAP_V        = 0.04
+READ_RETRIES      = 2
 COMPARATOR_LEAD_V = 0.002
 
 # The amplitude detector's hold settles with about 10 ns after the tank starts; at 20 ns it still
@@ -936,9 +937,9 @@ def _window(corner, folder, amplitude_v, centre=None):
 
     One run settles the detector, an operating point with the detector held predicts EH, EL and
     VCEN, and one run for each threshold, from that point, takes the comparators' decisions about
-    its prediction. Where a flip falls outside the fine levels about its prediction, the
-    thresholds come from _window_full, whose coarse sweep covers only WINDOW_SPAN either side of
-    centre when given.
+    its prediction. A flip outside the fine levels about its prediction is read again with the
+    levels moved toward it, and after READ_RETRIES such reads the thresholds come from
+    _window_full, whose coarse sweep covers only WINDOW_SPAN either side of centre when given.
     """
     folder = Path(folder) / "window"
     common = {"vdd": corner.vdd, "amplitude": amplitude_v, "frequency": F_TARGET,
@@ -957,37 +958,57 @@ def _window(corner, folder, amplitude_v, centre=None):
                          for key in ("el", "vcen", "eh"))
 
     # one read a threshold, its coarse levels last
-    reads = (("low", low, (low + middle) / 2, low - READ_GAP_V),
+    reads = [("low", low, (low + middle) / 2, low - READ_GAP_V),
              ("centre", middle, (middle + high) / 2, None),
-             ("high", high, high + READ_GAP_V, None))
-    jobs, records = [], []
-    for name, region, first, second in reads:
-        count = READ_FINE + (1 if second is None else 2)
-        edges = window_bench.CLOCK_DELAY + window_bench.CLOCK_PERIOD * np.arange(count)
-        text = ngspice.plain_deck(WINDOW_READ, corner, {
-            **held, "region": region, "half": step / 2, "coarse1": round(first, 6),
-            "coarse2": round(first if second is None else second, 6), "period": window_bench.CLOCK_PERIOD,
-            "delay": window_bench.CLOCK_DELAY, "stop": edges[-1] + window_bench.READ_DELAY + 1e-9})
-        jobs.append((folder / name, text, ("window_done",)))
-        records.append((folder / name / "window.txt", edges))
-    _spice_all(jobs)
+             ("high", high, high + READ_GAP_V, None)]
     vctrl, bits = [], {name: [] for name in window_bench.OUTPUTS}
-    for path, edges in records:
-        table = ngspice.read_table(path, ("vctrl",) + window_bench.OUTPUTS + ("vb", "vcen"))
-        levels, decisions = window_bench._decide(table, edges, corner.vdd)
-        vctrl.append(levels)
-        for name in window_bench.OUTPUTS:
-            bits[name].append(decisions[name])
-    vctrl = np.concatenate(vctrl)
-    bits = {name: np.concatenate(values) for name, values in bits.items()}
-    flips = window_bench._flips(vctrl, bits)
 
-    # a flip off its fine levels falls back to the two sweeps
+    def run_reads(chosen, attempt):
+        jobs, records = [], []
+        for name, region, first, second in chosen:
+            count = READ_FINE + (1 if second is None else 2)
+            edges = window_bench.CLOCK_DELAY + window_bench.CLOCK_PERIOD * np.arange(count)
+            text = ngspice.plain_deck(WINDOW_READ, corner, {
+                **held, "region": region, "half": step / 2, "coarse1": round(first, 6),
+                "coarse2": round(first if second is None else second, 6), "period": window_bench.CLOCK_PERIOD,
+                "delay": window_bench.CLOCK_DELAY, "stop": edges[-1] + window_bench.READ_DELAY + 1e-9})
+            run = folder / (name if attempt == 0 else f"{name}{attempt}")
+            jobs.append((run, text, ("window_done",)))
+            records.append((run / "window.txt", edges))
+        _spice_all(jobs)
+        for path, edges in records:
+            table = ngspice.read_table(path, ("vctrl",) + window_bench.OUTPUTS + ("vb", "vcen"))
+            levels, decisions = window_bench._decide(table, edges, corner.vdd)
+            vctrl.append(levels)
+            for name in window_bench.OUTPUTS:
+                bits[name].append(decisions[name])
+        levels = np.concatenate(vctrl)
+        return window_bench._flips(levels, {name: np.concatenate(values) for name, values in bits.items()})
+
+    # A flip off its fine levels is read again with the fine levels moved toward it, READ_RETRIES
+    # times, and then falls back to the two sweeps.
     span = READ_FINE * step / 2
-    outside = [name for (name, region, _, _), flip in zip(reads, flips) if not abs(flip - region) < span]
+    regions = {name: region for name, region, _, _ in reads}
+    chosen = reads
+    for attempt in range(READ_RETRIES + 1):
+        flips = run_reads(chosen, attempt)
+        found = dict(zip(("low", "centre", "high"), flips))
+        outside = [name for name in regions if not abs(found[name] - regions[name]) < span]
+        # a flip beyond every level read has no side to move toward
+        if not outside or attempt == READ_RETRIES or not all(np.isfinite(found[name]) for name in outside):
+            break
+        chosen = []
+        for name, region, first, second in reads:
+            if name in outside:
+                regions[name] = round(regions[name] + np.sign(found[name] - regions[name]) * 2 * span, 6)
+                chosen.append((name, regions[name], first, second))
+        print(f"# window: {', '.join(outside)} flip off its fine levels, read again about "
+              + ", ".join(f"{regions[name]:.3f}" for name in outside) + " V", flush=True)
     if outside:
         print(f"# window: {', '.join(outside)} flip off its prediction, thresholds from both sweeps", flush=True)
         return _window_full(corner, folder.parent, amplitude_v, centre)
+    vctrl = np.concatenate(vctrl)
+    bits = {name: np.concatenate(values) for name, values in bits.items()}
 
     edge_low, middle, edge_high = flips
     errors = window_bench.table_errors(vctrl, bits["vc_hi"], bits["vc_mid"], bits["vc_lo"], edge_low, middle,

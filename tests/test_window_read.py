@@ -99,12 +99,22 @@ def test_flips_about_their_predictions_give_the_thresholds(monkeypatch, corner, 
     assert ".param region = 0.965" in decks["high"] and ".param stop = 1n" in decks["point"]
 
 
-def test_a_flip_off_its_prediction_falls_back_to_both_sweeps(monkeypatch, corner, tmp_path):
-    fake_runs(monkeypatch, (0.791, 0.881, 0.975), {})
+def test_a_flip_off_its_prediction_is_read_again_beside_it(monkeypatch, corner, tmp_path):
+    decks = {}
+    fake_runs(monkeypatch, (0.791, 0.881, 0.975), decks)
+    monkeypatch.setattr(vco_bench, "_window_full", lambda *arguments: pytest.fail("fell back"))
+    result = vco_bench._window(corner, tmp_path, 0.378, 0.88)
+    assert result["edge_high_v"] == pytest.approx(0.975, abs=1e-6)
+    assert result["table_errors"] == 0
+    assert ".param region = 0.977" in decks["high1"] and "low1" not in decks
+
+
+def test_a_flip_far_off_its_prediction_falls_back_to_both_sweeps(monkeypatch, corner, tmp_path):
+    fake_runs(monkeypatch, (0.791, 0.881, 1.02), {})
     calls = []
     monkeypatch.setattr(vco_bench, "_window_full", lambda corner, folder, amplitude, centre:
-                        calls.append((folder, amplitude, centre)) or {"edge_high_v": 0.975})
-    assert vco_bench._window(corner, tmp_path, 0.378, 0.88) == {"edge_high_v": 0.975}
+                        calls.append((folder, amplitude, centre)) or {"edge_high_v": 1.02})
+    assert vco_bench._window(corner, tmp_path, 0.378, 0.88) == {"edge_high_v": 1.02}
     assert calls == [(tmp_path, 0.378, 0.88)]
 
 
