@@ -273,9 +273,11 @@ A step of VCTRL couples through the comparator's input pair into EH and EL,
 whose kick decays with their own 72 ns. At ff_hot a step of 40 mV one level
 before the upper edge's fine levels moved that flip up by one fine step,
 so every read starts at its first fine level, and its coarse levels come
-after the fine ones. A flip outside the six levels of its prediction repeats
-the read with a coarse sweep over 0.2 V either side of VCEN and a fine sweep
-about each coarse flip, each settling 0.3 us from the tank's start.
+after the fine ones. A flip outside the six levels of its prediction is read
+again with the six levels moved 12 mV toward it, up to twice. A flip still
+outside, or beyond every level read, repeats the read with a coarse sweep
+over 0.2 V either side of VCEN and a fine sweep about each coarse flip, each
+settling 0.3 us from the tank's start.
 
 The two reads were compared by ``vco_bench.check_window`` at three corners,
 with a tolerance of one fine step (2 mV) on the flips and 1 mV on VB and
