@@ -123,7 +123,10 @@ Two commands do all the set-up on a fresh machine (Python packages from
 CI (`benches/crossings.toml`, results in `doc/crossings.rst`), and
 `make trim_study` finds the lock band's trim for a coil of Q 9, 11 and 13 at
 the five corners, outside CI (`benches/trim_study.toml`, results in the
-datasheet, section 5.1). The
+datasheet, section 5.1). `make bench_check` runs each cheaper measurement of
+the vco, model and loop benches beside the full run that it replaces at the
+five corners, outside CI (`benches/bench_check.toml`, results in the
+datasheet, section 9). The
 schematics in `xschem/` are the sources, and `make netlist` turns them into
 SPICE with xschem.
 
