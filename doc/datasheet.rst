@@ -837,46 +837,73 @@ every failing case counts in row logic_bench.
 ==================
 
 Every bench simulates each deck that it reads, and no run is copied from
-one bench to another. The window run, the band choice and the trim searches
-are therefore simulated once by the oscillator bench and once each by the
-model and loop benches, which need them for their own operating point. Every
-ngspice run holds one of eight core tokens, so the benches of a sign-off run
-together never run more decks than cores, and each run writes its own CPU
-time beside its deck.
+one bench to another. The window read, the band table, the band choice and
+the trim searches are therefore simulated once by the oscillator bench and
+once each by the model and loop benches, which need them for their own
+operating point. Every ngspice run holds one of eight core tokens, so the
+benches of a sign-off run together never run more decks than cores, and
+each run writes its own CPU time beside its deck. CPU time per step rises by
+30 to 50 % when every core is busy, so figures of runs made at different
+loads differ by that much.
 
-The CPU time of each run kind of the oscillator and loop benches, each run
-alone at tt by ``signoff sim signoff/pll.toml vco --corner tt`` and ``loop
---corner tt`` at commit 86df54d, each bench in a run of its own so that no run was copied (extracted bank), is given
-below in CPU-seconds. At tt every trim search ended after its first trial,
-so the other corners, whose searches take four to ten trials, cost more.
+Each quantity is read by the cheapest run that gives it to the precision
+that its row needs, as listed below.
 
-=================================== ========= ==========
-Run kind                            vco       loop
-=================================== ========= ==========
-Window thresholds, two passes       263       259
-Trim trials, 57 to 75 each          281       129
-Band survey, 7 runs at 50 steps               64
-Band choice, 5 runs at 200 steps    153       161
-32 band runs and 5 shape points     550
-Steady tail steps, 9 runs           339
-Start-up margins and kicks          214
-Divider climb                       42        11
-Tuning points, 6 at 200 steps                 211
-Pump bench, 9 runs                            115
-Settling run, 5 us                            502
-Warm-up and three ten-cycle runs              852
-Operating points, filter, node      5         4
-Whole bench                         1848      2309
-=================================== ========= ==========
+============================ ================================================
+Quantity                     Run
+============================ ================================================
+Window thresholds            a 96 ns detector run, the operating point with
+                             the detector held, one read a threshold
+Trim word                    the amplitude law from two or three 8.5 ns runs,
+                             one trial run at the final word
+Band table                   the bank deck at every code at both ends, bands
+                             0, 12, 20 and 31, the centre band's shape
+Band choice                  the band table, one run at VCEN
+Tail steps                   11 ns runs from the operating point, 26 ns where
+                             not settled
+Kicked start-up              13 ns runs, 20 ns where not grown and flat
+Settling                     stopped at 1.5 times the model's lock time plus
+                             0.5 us, 100 ps largest step
+Ten-cycle runs and warm-up   50 steps a VCO cycle
+Kvco points                  100 steps a cycle, trap's error taken out
+Supply pushing               one 5 ns run a level from its operating point
+Pump bench                   one warm-up and one window cycle
+Charge kicks                 100 steps a cycle
+============================ ================================================
 
-The deck benches at tt (duty with its 16 samples, window, window_start,
-pump_trim and outbuf) took 262 CPU-seconds together in one ``signoff sim``
-run at commit 71edef5, whose decks are those of commit 86df54d. With the model bench near 1500 to 2000
-CPU-seconds a corner, the whole sign-off needs about 500 CPU-minutes of
-ngspice, five times the budget of 100 on this machine (pending rows
-loop_bench_cost and vco_bench_cost). The largest single runs are the
-ten-cycle transistor runs (229 to 275 CPU-seconds each at tt) and the
-settling run (502), both under the architecture's 10 minutes.
+The CPU time of each kind of run at tt is given below in CPU-seconds, from
+``signoff sim signoff/pll.toml vco --corner tt`` and ``model --corner tt``
+at commit a9ab2da, run side by side, and ``loop --corner tt`` at commit
+8de0b03 beside ``make bench_check``, so every figure was taken on a busy
+machine (extracted bank).
+
+=================================== ========= ========= ==========
+Run kind                            vco       model     loop
+=================================== ========= ========= ==========
+Window read                         72        76        89
+Trim searches and trials            281       194       221
+Band table                          137       136       155
+Band choice                         37        33        33
+Calibrated range, 2 runs            71
+Tail steps, 9 runs                  143
+Start-up margins and kicks          167
+Divider climb                       42        14        18
+Tuning points                                 121       167
+Pump bench                                    118       64
+Charge kicks                                  128
+Supply levels                                 58
+Noise, filter, node, operating pts  4         12        1
+Settling run                                            252
+Warm-up and three ten-cycle runs                        641
+Whole bench                         953       893       1643
+=================================== ========= ========= ==========
+
+The same benches took 1848 (vco) and 2309 (loop) CPU-seconds at tt at
+commit 86df54d, each run alone, and the model bench 1825 in the CI run of
+commit d8f2a93. SIGNOFF_CPU_TABLE
+
+The derived figures were compared with the full runs that they replace by
+``make bench_check`` at the five corners (commit 8de0b03). BENCH_CHECK_TABLE
 
 10. Open items
 ==============

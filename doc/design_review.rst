@@ -603,8 +603,8 @@ read.
 The drawn bank, its own sign-off, the extraction in the loop and the cost of
 the sign-off were read as a fifth review, with the CI run of commit 86df54d
 and a count of the CPU time of its ngspice runs by kind. BR marks a finding
-on the built design. Only BR-1 is mended so far; the others stand open in
-the pending list.
+on the built design. BR-1 and BR-4 are mended, BR-2 and BR-5 in part, and
+the others stand open in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -630,11 +630,19 @@ the pending list.
        against 100 on this machine, so CI cannot pass on a machine of two
        cores.
      - high
-     - Open. Each quantity is to be read by its cheapest sufficient run
-       (trim from the amplitude law, band table from the bank's
-       capacitance, window from its settled edge nodes, a settling run no
-       longer than its rows need).
-     - Pending rows loop_bench_cost and vco_bench_cost.
+     - Partly. The trim word comes from the amplitude law of short runs,
+       confirmed by one trial at the final word. The band table comes from
+       the bank's capacitance at every code and four band runs, the band
+       choice from that table, confirmed at VCEN. The window is read from a
+       held detector, one run a threshold. The tail steps and kicked runs
+       stop once settled, the settling run stops from the sampled model's
+       lock time, and the ten-cycle runs, supply levels, Kvco points, pump
+       window and charge kicks use fewer steps or cycles. Each derived
+       figure is compared with its full run by ``make bench_check`` at five
+       corners (datasheet section 9). The sign-off still needs more than the
+       budget.
+     - Datasheet section 9; pending rows loop_bench_cost and
+       vco_bench_cost.
    * - BR-3
      - en_vco drives nothing on transistors, so the tank starts with the
        bias.
@@ -645,17 +653,25 @@ the pending list.
      - The tail step is 10 % of IB_VCO at the middle range, about 6.7 % of
        the tail at range 1.5.
      - medium
-     - Open.
-     - Pending row tail_step_lock_word.
+     - Mended. The step is 10 % of IB_VCO read by one operating point at
+       the lock band and word, range bits included, and the own row
+       tail_step (9.5 to 10.5 %) judges the step that the tail takes.
+     - Row tail_step at five corners in the sign-off run of datasheet
+       section 9.
    * - BR-5
      - The calibrated range (band 31 at the window's lower edge to band 0 at
        its upper edge) is judged by no row.
      - medium
-     - Partly. The cocotb cases calibrated_range_ends at 122.5 and
-       127.5 MHz run on each corner's tables, and fail at ff and ff_hot on
-       the schematic bank's tables. The rows cal_low and cal_high are not
-       built.
-     - Pending rows pll:spec:logic_bench and cal_range.
+     - Partly. The own rows cal_low (band 31 at the window's lower edge,
+       at most 3.92 GHz) and cal_high (band 0 at its upper edge, at least
+       4.08 GHz) are measured on transistors with the extracted bank at
+       200 steps a cycle, with their margins in band steps. The cocotb
+       cases calibrated_range_ends at 122.5 and 127.5 MHz run on each
+       corner's tables, and still fail at ff and ff_hot on the schematic
+       bank's tables, which are not regenerated yet.
+     - Rows cal_low and cal_high at five corners in the sign-off run of
+       datasheet section 9; pending rows pll:spec:logic_bench and
+       logic_tables_drawn_bank.
    * - BR-6
      - The extraction holds no line resistance.
      - medium

@@ -43,12 +43,23 @@ def compare(part, rows):
         if absent:
             raise CheckError(f"{part}: row without " + ", ".join(absent))
         derived, full, tolerance = (float(row[key]) for key in ("derived", "full", "tolerance"))
-        if not (np.isfinite(derived) and np.isfinite(full) and np.isfinite(tolerance) and tolerance >= 0):
+        # an infinite tolerance marks a figure that is printed beside the others and not judged (CPU time)
+        if not (np.isfinite(derived) and np.isfinite(full) and tolerance >= 0 and not np.isnan(tolerance)):
             raise CheckError(f"{part} {row['quantity']}: derived {derived}, full {full}, tolerance {tolerance}")
         difference = derived - full
         judged.append({**row, "part": part, "derived": derived, "full": full, "tolerance": tolerance,
-                       "difference": difference, "agrees": bool(abs(difference) <= tolerance + 1e-12)})
+                       "difference": difference, "judged": bool(np.isfinite(tolerance)),
+                       "agrees": bool(abs(difference) <= tolerance + 1e-12)})
     return judged
+
+
+def show(row):
+    if not row["judged"]:
+        verdict = "not judged"
+    else:
+        verdict = f"within {row['tolerance']:.3g}: " + ("agrees" if row["agrees"] else "DIFFERS")
+    print(f"# {row['part']:8s} {row['quantity']:28s} derived {row['derived']:.6g} full {row['full']:.6g} "
+          f"{row['unit']}, difference {row['difference']:+.3g} {verdict}", flush=True)
 
 
 def function(module_name, name):
@@ -60,11 +71,18 @@ def function(module_name, name):
 
 
 def guarded(part, check, corner, folder):
-    """A part's rows, or the exception that stopped it, so that the other parts still report."""
+    """A part's judged rows, printed as soon as the part ends, or the exception that stopped it, so
+    that the other parts still report."""
     try:
-        return check(corner, folder)
+        rows = compare(part, check(corner, folder))
     except Exception as error:
+        print(f"# {part:8s} failed: {error}", flush=True)
         return error
+    for row in rows:
+        show(row)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "rows.json").write_text(json.dumps(rows, indent=1, default=float))
+    return rows
 
 
 def main():
@@ -75,18 +93,11 @@ def main():
     calls = [(guarded, (part, function(module, name), corner, folder / part)) for part, module, name in PARTS]
     results = run_parallel(calls)
     failed = [(part, result) for (part, _, _), result in zip(PARTS, results) if isinstance(result, Exception)]
-    rows = [row for (part, _, _), result in zip(PARTS, results) if not isinstance(result, Exception)
-            for row in compare(part, result)]
-
-    for row in rows:
-        verdict = "agrees" if row["agrees"] else "DIFFERS"
-        print(f"# {row['part']:8s} {row['quantity']:28s} derived {row['derived']:.6g} full {row['full']:.6g} "
-              f"{row['unit']}, difference {row['difference']:+.3g} within {row['tolerance']:.3g}: {verdict}")
-    for part, error in failed:
-        print(f"# {part:8s} failed: {error}")
-    misses = [row for row in rows if not row["agrees"]]
+    rows = [row for result in results if not isinstance(result, Exception) for row in result]
+    misses = [row for row in rows if row["judged"] and not row["agrees"]]
     (Path(corner.folder) / "check.json").write_text(json.dumps(
-        {"corner": corner.name, "rows": rows, "failed": {part: str(error) for part, error in failed}}, indent=1))
+        {"corner": corner.name, "rows": rows, "failed": {part: str(error) for part, error in failed}}, indent=1,
+        default=float))
     print(f"quantities = {len(rows)}")
     print(f"misses = {len(misses)}")
     print(f"failed_parts = {len(failed)}")

@@ -41,3 +41,20 @@ def test_every_part_names_its_function():
     assert {part for part, _, _ in bench_check.PARTS} == {"window", "trim", "bands", "vcorest", "loop", "model"}
     with pytest.raises(bench_check.CheckError):
         bench_check.function("model.vco_bench", "check_nothing")
+
+
+def test_an_infinite_tolerance_is_printed_and_not_judged():
+    judged = bench_check.compare("model", [row(600.0, 900.0, math.inf)])
+    assert judged[0]["judged"] is False and judged[0]["agrees"] is True
+
+
+def test_a_part_reports_its_rows_or_its_error(tmp_path, capsys):
+    rows = bench_check.guarded("window", lambda corner, folder: [row(1.0, 1.3)], None, tmp_path / "window")
+    assert rows[0]["agrees"] is False and (tmp_path / "window" / "rows.json").is_file()
+
+    def broken(corner, folder):
+        raise RuntimeError("no deck")
+
+    assert isinstance(bench_check.guarded("trim", broken, None, tmp_path / "trim"), RuntimeError)
+    printed = capsys.readouterr().out
+    assert "DIFFERS" in printed and "trim     failed: no deck" in printed
