@@ -903,7 +903,35 @@ commit 86df54d, each run alone, and the model bench 1825 in the CI run of
 commit d8f2a93. SIGNOFF_CPU_TABLE
 
 The derived figures were compared with the full runs that they replace by
-``make bench_check`` at the five corners (commit 8de0b03). BENCH_CHECK_TABLE
+``make bench_check`` at the five corners at commit 8de0b03. That run stopped
+at its comparison step at tt, ss and ff_hot, because the model part returns
+its CPU time as a row of infinite tolerance, which the comparison refused,
+and it was stopped at ff and ss_cold for the same reason. Only the loop
+part prints its rows as it ends, so its rows below are what the run gave,
+at four corners (derived against full). ff was stopped before its loop
+part ended. The comparison now prints every part's rows as it ends and
+leaves such a row unjudged, and its complete run is still open.
+
+======= ============= =============== =============== ============ ===============
+Corner  lock_time_us  settle_us       Static phase ps Step error % Kvco MHz/V
+======= ============= =============== =============== ============ ===============
+tt      1.320 / 1.401 0.4261 / 0.4258 6.13 / 5.86     2.86 / 4.56  215.05 / 215.65
+ss      2.339 / 2.319 0.4719 / 0.4719 2.22 / 2.23     2.71 / 4.59  195.59 / 196.10
+ss_cold 3.081 / 3.108 1.0348 / 1.0358 0.71 / 0.79     3.24 / 5.06  228.24 / 228.95
+ff_hot  1.566 / 1.559 0.3661 / 0.3661 2.37 / 2.34     2.40 / 2.80  177.94 / 178.42
+======= ============= =============== =============== ============ ===============
+
+At every one of these corners tenref_sign read 1 and tenref_slips 0 in both,
+power agreed within 0.003 mW and the lock point within 0.11 mV. Each
+other part was compared by calling its check alone on the commit that added
+it. The window read agreed within one fine step at tt, ss_cold and ff_hot
+(section 5). The trim word was equal at tt (16), ss_cold (31) and ff_hot (0)
+at band 16. The band table's worst band edge was 0.031 % off the 32 band
+runs at tt, with f_low and f_high equal and the overlap 469 against 476 %
+of step. At tt am_fm read 0.04731 against 0.04635 %, window_steps 1.6374
+against 1.6384, and the model's figures agreed within 0.2 % (bandwidth
+1.6839 against 1.6855 MHz, jitter 0.5801 against 0.5799 ps), except the
+supply ripple (Design Failures, section 16).
 
 10. Open items
 ==============

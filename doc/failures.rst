@@ -315,7 +315,7 @@ and every wait is a count of clk cycles. The steps are listed below with the
 number of times each runs in the longest calibration, which takes 2450
 cycles (39.2 us) from enable to calibration done.
 
-=============================================  ==========  =======  ====
+=============================================  ==========  =======  ===========
 Step                                           clk cycles  us       Worst count
 =============================================  ==========  =======  ===========
 Enable and bias start, VB precharged           126         2.02     1
