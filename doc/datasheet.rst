@@ -617,10 +617,17 @@ measured at the lock point and scaled to each edge by the large-signal
 currents there. step_error_pct is the worse of the two paired steps.
 
 supply_ripple_dbc is the largest sideband that 1 mV of VDD ripple gives from
-0.1 to 20 MHz. One transient steps VDD with VB held and then VB, which gives
-the core's pushing and the varactors' pushing from VB, and an AC run gives
-the transfer from VDD to VB through pll_window's divider and filter. Their
-sum passes through the loop's error transfer. The jitter, spur and phase-noise figures are
+0.1 to 20 MHz. Three runs of ``benches/ripple_level.sp``, each from its own
+operating point at 200 steps a cycle and read from 3 to 5 ns, hold the
+nominal supply, VDD raised by 30 mV with VB held, and both VDD and VB
+raised, which gives the core's pushing and the varactors' pushing from VB.
+An AC run gives the transfer from VDD to VB through pll_window's divider and
+filter. Their sum passes through the loop's error transfer. In the CI run of
+commit cc6080c the row misses at ff (-39.80 dBc) and ss_cold (-39.93 dBc)
+against -40, at 1.13 MHz, and reads -41.13, -46.14 and -45.88 dBc at tt, ss
+and ff_hot. The single stepped run used before read -47.6 dBc at tt because
+its drift correction missed the recovery after each step (Design Failures,
+section 16). The jitter, spur and phase-noise figures are
 estimates (section 6.1).
 
 The settling run and the step response at tt are shown below.
@@ -900,7 +907,29 @@ Whole bench                         953       893       1643
 
 The same benches took 1848 (vco) and 2309 (loop) CPU-seconds at tt at
 commit 86df54d, each run alone, and the model bench 1825 in the CI run of
-commit d8f2a93. SIGNOFF_CPU_TABLE
+commit d8f2a93.
+
+The command benches of the CI run of commit cc6080c (``.ci/run`` in a fresh
+clone) took the CPU-seconds below, summed from each ngspice run's own CPU
+time. For its first 50 minutes that run shared the eight cores with ``make
+bench_check``, so its runs were slowed as noted above (the oscillator bench
+took 1452 CPU-seconds at tt there against 953 alone). The deck benches
+(duty, window_start, pump_trim, outbuf) are run by signoff itself and write
+no CPU time of their own. They took 262 CPU-seconds at tt at commit 71edef5.
+
+========= ======= ======= ======= ======= ======= ==========
+Bench     tt      ss      ff      ss_cold ff_hot  CPU-min
+========= ======= ======= ======= ======= ======= ==========
+vco       1452    1274    2219    1857    1473    137.9
+model     1255    1176    1664    1061    960     101.9
+loop      1560    1403    1755    1642    1438    130.0
+window    71      66      63      62      70      5.5
+drift             127             165             4.9
+========= ======= ======= ======= ======= ======= ==========
+
+The command benches took 380 CPU-minutes of ngspice in that run, against
+about 500 before, which is still nearly four times the 100 CPU-minutes of
+the budget (pending rows loop_bench_cost and vco_bench_cost).
 
 The derived figures were compared with the full runs that they replace by
 ``make bench_check`` at the five corners at commit 8de0b03. That run stopped
@@ -948,6 +977,13 @@ the unranged centre search and the transient of a range step in lock open.
 The rows missed in the sign-off run of section 4 are listed there with
 their best figures and reasons, and so is the cost of the oscillator, model
 and loop benches, which is over the architecture's CPU budget (section 9).
+
+The supply ripple row misses at ff and ss_cold by 0.2 and 0.07 dB now that
+the pushing is read from one run a supply level (section 6). The rows
+cal_low and cal_high are met at the five corners of the CI run of commit
+cc6080c (3.682, 3.471, 3.908, 3.465 and 3.906 GHz, and 4.348, 4.147, 4.553,
+4.169 and 4.524 GHz at tt, ss, ff, ss_cold and ff_hot), with the least
+margins 0.81 band steps at the low end at ff and 2.52 at the high end at ss.
 
 The review of the drawn bank and of the sign-off's cost (Design Review,
 section 6) left BR-2 to BR-8 open: the cost itself, the VCO enable, the tail

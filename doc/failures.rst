@@ -1442,8 +1442,10 @@ Supply pushing read from one stepped run
    and VB's as -198 MHz/V, and the sideband as -47.6 dBc. One run a level,
    each from its own operating point, reads -11.08 and -183.7 MHz/V and
    -41.1 dBc, and a stepped run with a 30 ns start and 20 ns a level reads
-   -4.35 and -187.7 MHz/V. The level runs are now the measurement, and the
-   row supply_ripple keeps only about 1 dB of margin at tt.
+   -4.35 and -187.7 MHz/V. The level runs are now the measurement. The row
+   supply_ripple keeps about 1 dB of margin at tt and misses at ff
+   (-39.80 dBc) and ss_cold (-39.93 dBc) in the CI run of commit cc6080c,
+   where the VB pushing through the VB network dominates.
 
 Band table from the bank driven alone
    The bank's capacitance at every code, driven at the tank's swing and
