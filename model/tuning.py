@@ -366,11 +366,6 @@ def predicted_flags(amplitude, vdd, guard=TRIM_GUARD):
     return high, low, clear
 
 
-def neighbour_word(word):
-    """The word one LSB above, or below at the top code."""
-    return word + 1 if trim_code(word) < (1 << TRIM_BITS) - 1 else word - 1
-
-
 def derived_search(predict, real, vdd, ranged=False, guard=TRIM_GUARD, prefetch=None):
     """The word that the logic's search ends on, from the amplitude law with real trials where needed.
 

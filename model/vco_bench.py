@@ -1108,25 +1108,6 @@ def _predict_band(vcen, shape_v, shape_f, bottom, top):
     return best
 
 
-def survey_band(corner, folder, vcen, trim):
-    """First guess of the lock band from the centre band's shape and two bands 8 codes off, at 50 steps a cycle."""
-    folder = Path(folder)
-    middle = 0.5 * corner.vdd
-    shape_v = np.linspace(CONTROL_MARGIN, corner.vdd - CONTROL_MARGIN, 5)
-    jobs = _point_jobs(corner, folder / "survey", CENTRE_BAND, shape_v, EDGE_STEPS, trim=trim)
-    jobs += [job for band in (CENTRE_BAND - 8, CENTRE_BAND + 8)
-             for job in _point_jobs(corner, folder / "survey", band, [middle], EDGE_STEPS, trim=trim)]
-    results = _run(jobs)
-    shape_f = np.array([row[0][0] for row in results[:5]])
-
-    # every code's curve as the centre band's, shifted in log frequency
-    surveyed = [np.log(results[5][0][0]), np.log(np.interp(middle, shape_v, shape_f)), np.log(results[6][0][0])]
-    fit = np.polyfit([CENTRE_BAND - 8, CENTRE_BAND, CENTRE_BAND + 8], surveyed, 2)
-    scale = np.exp(np.polyval(fit, np.arange(CODES))) / np.interp(middle, shape_v, shape_f)
-    guess, _ = _predict_band(vcen, shape_v, shape_f, shape_f[0] * scale, shape_f[-1] * scale)
-    return guess
-
-
 def nearest_band(measured, vcen):
     """The band whose lock point lies nearest VCEN, the lower code on a tie, and its distance (V);
     bands whose lock point is None are passed over."""
