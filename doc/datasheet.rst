@@ -279,8 +279,8 @@ outside, or beyond every level read, repeats the read with a coarse sweep
 over 0.2 V either side of VCEN and a fine sweep about each coarse flip, each
 settling 0.3 us from the tank's start.
 
-The two reads were compared by ``vco_bench.check_window`` at three corners,
-with a tolerance of one fine step (2 mV) on the flips and 1 mV on VB and
+The two reads were compared by ``vco_bench.check_window``, called alone at
+tt, ss_cold and ff_hot at commit 5216961 on the extracted bank, with a tolerance of one fine step (2 mV) on the flips and 1 mV on VB and
 VCEN. The table below gives both reads in volts.
 
 ========= ============ ======== ======== ======== ======== ========
@@ -623,7 +623,7 @@ nominal supply, VDD raised by 30 mV with VB held, and both VDD and VB
 raised, which gives the core's pushing and the varactors' pushing from VB.
 An AC run gives the transfer from VDD to VB through pll_window's divider and
 filter. Their sum passes through the loop's error transfer. In the CI run of
-commit cc6080c the row misses at ff (-39.80 dBc) and ss_cold (-39.93 dBc)
+commit cc6080c (model bench, extracted bank) the row misses at ff (-39.80 dBc) and ss_cold (-39.93 dBc)
 against -40, at 1.13 MHz, and reads -41.13, -46.14 and -45.88 dBc at tt, ss
 and ff_hot. The single stepped run used before read -47.6 dBc at tt because
 its drift correction missed the recovery after each step (Design Failures,
@@ -910,7 +910,7 @@ commit 86df54d, each run alone, and the model bench 1825 in the CI run of
 commit d8f2a93.
 
 The command benches of the CI run of commit cc6080c (``.ci/run`` in a fresh
-clone) took the CPU-seconds below, summed from each ngspice run's own CPU
+clone, extracted bank) took the CPU-seconds below, summed from each ngspice run's own CPU
 time. For its first 50 minutes that run shared the eight cores with ``make
 bench_check``, so its runs were slowed as noted above (the oscillator bench
 took 1452 CPU-seconds at tt there against 953 alone). The deck benches
@@ -937,7 +937,7 @@ at its comparison step at tt, ss and ff_hot, because the model part returns
 its CPU time as a row of infinite tolerance, which the comparison refused,
 and it was stopped at ff and ss_cold for the same reason. Only the loop
 part prints its rows as it ends, so its rows below are what the run gave,
-at four corners (derived against full). ff was stopped before its loop
+at four corners (derived against full, extracted bank). ff was stopped before its loop
 part ended. The comparison now prints every part's rows as it ends and
 leaves such a row unjudged, and its complete run is still open.
 
@@ -953,14 +953,16 @@ ff_hot  1.566 / 1.559 0.3661 / 0.3661 2.37 / 2.34     2.40 / 2.80  177.94 / 178.
 At every one of these corners tenref_sign read 1 and tenref_slips 0 in both,
 power agreed within 0.003 mW and the lock point within 0.11 mV. Each
 other part was compared by calling its check alone on the commit that added
-it. The window read agreed within one fine step at tt, ss_cold and ff_hot
-(section 5). The trim word was equal at tt (16), ss_cold (31) and ff_hot (0)
-at band 16. The band table's worst band edge was 0.031 % off the 32 band
-runs at tt, with f_low and f_high equal and the overlap 469 against 476 %
-of step. At tt am_fm read 0.04731 against 0.04635 %, window_steps 1.6374
-against 1.6384, and the model's figures agreed within 0.2 % (bandwidth
-1.6839 against 1.6855 MHz, jitter 0.5801 against 0.5799 ps), except the
-supply ripple (Design Failures, section 16).
+it, on the extracted bank. The window read agreed within one fine step at
+tt, ss_cold and ff_hot (section 5, commit 5216961). The trim word was equal
+at tt (16), ss_cold (31) and ff_hot (0) at band 16 (commit 70e8cbb). The
+band table's worst band edge was 0.031 % off the 32 band runs at tt, with
+f_low and f_high equal and the overlap 469 against 476 % of step (commit
+2615bee). At tt am_fm read 0.04731 against 0.04635 % and window_steps
+1.6374 against 1.6384 (commit 7866dfc), and the model bench's figures agreed
+within 0.2 % (bandwidth 1.6839 against 1.6855 MHz, jitter 0.5801 against
+0.5799 ps, commit ab7a98a), except the supply ripple (Design Failures,
+section 16).
 
 10. Open items
 ==============
@@ -983,7 +985,8 @@ the pushing is read from one run a supply level (section 6). The rows
 cal_low and cal_high are met at the five corners of the CI run of commit
 cc6080c (3.682, 3.471, 3.908, 3.465 and 3.906 GHz, and 4.348, 4.147, 4.553,
 4.169 and 4.524 GHz at tt, ss, ff, ss_cold and ff_hot), with the least
-margins 0.81 band steps at the low end at ff and 2.52 at the high end at ss.
+margins 0.81 band steps at the low end at ff and 2.52 at the high end at ss
+(oscillator bench, extracted bank).
 
 The review of the drawn bank and of the sign-off's cost (Design Review,
 section 6) left BR-2 to BR-8 open: the cost itself, the VCO enable, the tail

@@ -1438,7 +1438,8 @@ Supply pushing read from one stepped run
    straight-line drift out of the four windows. After each step the
    frequency recovers with about 4.5 ns, and the start-up creep is still
    0.14 MHz/ns at 10 ns, so the straight line under-corrected each segment
-   by about 0.6 MHz. At tt the run read the core's pushing as +8.65 MHz/V
+   by about 0.6 MHz. At tt (model bench functions called alone at commit
+   3897a70, extracted bank) the run read the core's pushing as +8.65 MHz/V
    and VB's as -198 MHz/V, and the sideband as -47.6 dBc. One run a level,
    each from its own operating point, reads -11.08 and -183.7 MHz/V and
    -41.1 dBc, and a stepped run with a 30 ns start and 20 ns a level reads
@@ -1451,11 +1452,11 @@ Band table from the bank driven alone
    The bank's capacitance at every code, driven at the tank's swing and
    frequency, with bands 0 and 31 fitting the coil and a fixed capacitance,
    put band edges up to 0.064 % (bottom of the control range) and 0.097 %
-   (top) off the 32 band runs at tt. The error follows bank bits 3 and 4
+   (top) off the 32 band runs at tt (commit 52a95b1, extracted bank). The error follows bank bits 3 and 4
    and did not move with a drive at each code's own frequency and swing or
    a longer settle, so the running tank sees those bits differently from
    the bank driven alone. Bands 12 and 20 were added to the fit with a bow
-   and a bit-4 term, which leaves 0.031 %. Fitted to all 32 bands, three
+   and a bit-4 term, which leaves 0.031 % (commit 2615bee). Fitted to all 32 bands, three
    such terms still leave 0.0195 %, so 0.02 % needs a bank deck that sees
    what the tank sees rather than a better fit.
 
@@ -1463,24 +1464,40 @@ Window flip moved by the VCTRL step
    A step of VCTRL kicks the window's edge nodes EH and EL through the
    comparators' input pair, and the kick decays with their 72 ns time
    constant. A single read of 22 levels put the upper flip at ff_hot 2 mV
-   high (1.003 against 1.001 V). The read now runs each threshold alone and
+   high (1.003 against 1.001 V, commit 8bd3362, extracted bank). The read now runs each threshold alone and
    starts it at its first fine level.
 
 Trim confirmation dearer than the search
    Confirming the derived word and its neighbour with two trial runs cost
    183 CPU-s at tt, where the full search ends on its first trial (about
-   77). The search now confirms the final word alone, and the amplitude per
+   77; commit 70e8cbb, extracted bank). The search now confirms the final word alone, and the amplitude per
    unit comes from short runs at the lock word and its neighbour.
 
 CPU time taken under load
-   The same 200-step deck cost 2.9 ms a step on a quiet machine and 4.7 ms
-   with the load average at 10, so CPU-seconds of runs taken at different
+   The same 200-step deck of the model bench cost 2.9 ms a step on a quiet
+   machine and 4.7 ms with the load average at 10 (tt, commit 3897a70), so CPU-seconds of runs taken at different
    loads cannot be compared. Cost figures in the datasheet come from whole
    bench runs, and each comparison of two settings ran both at one load.
 
 Ten-cycle runs at 50 steps a cycle
-   At tt the paired step response at 50 steps a cycle read a model error of
+   At tt (loop bench functions called alone at commit 35de3db, extracted
+   bank) the paired step response at 50 steps a cycle read a model error of
    2.78 % of the step against 4.59 % at 100 steps, with the same sign, no
    slip and a first phase 0.01 ps apart. The trap error that the pair
    cancels is larger at 50 steps, but the row's 20 % limit is far off, and
    the runs cost 138 to 146 CPU-s each against 229 to 275.
+
+Window read falling back at ff
+   In make bench_check at commit 8de0b03 the held read's lower flip at ff
+   lay outside the six fine levels about its prediction, so every bench
+   ran the two sweeps there (about 240 CPU-s each). A flip off its levels
+   is now read again with the levels moved 12 mV toward it, up to twice,
+   and in the CI run of commit cc6080c every bench at ff found the flip in
+   its second read.
+
+Comparison stopped by a CPU row
+   The first make bench_check run (commit 8de0b03) computed every part at
+   five corners and then refused the model part's CPU time, a row of
+   infinite tolerance, so it printed only the loop part's rows. Each part
+   now prints and keeps its rows as it ends, and a row of infinite
+   tolerance is printed and not judged.
