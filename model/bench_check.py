@@ -22,6 +22,7 @@ PARTS = (
     ("trim",    "model.vco_bench",  "check_trim"),
     ("bands",   "model.vco_bench",  "check_bands"),
     ("vcorest", "model.vco_bench",  "check_vcorest"),
+    ("calibration", "model.loop_bench", "check_calibration"),
     ("loop",    "model.loop_bench", "check_loop"),
     ("model",   "model.loop_bench", "check_model"),
 )

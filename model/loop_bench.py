@@ -44,7 +44,7 @@ LOCK_TOL_S      = 1e-12      # lock time: phase error within this of its final v
 LOCK_AVERAGE    = 16         # reference cycles
 LOCK_LIMIT_S    = 4e-6       # lock_time and settle rows
 SETTLE_SUMMARY  = "settle.json"
-TUNING_STEPS    = 200        # steps a cycle of the loop's own tuning points
+TUNING_STEPS    = 200        # steps a cycle of the tuning points before trap's correction
 
 KVCO_SPAN_V     = 0.020      # half span of each Kvco difference
 # The band choice runs at the middle trim code, and the trim moves the lock
@@ -750,42 +750,43 @@ wrdata vbnet.txt real(v(vb)) imag(v(vb))
 # Block measurements
 # ============================================================================
 
-def trim_code(corner, folder):
+def trim_code(corner, folder, light=False):
     """Trim code, lock band and centre code as the logic finds them.
 
     The search runs at the centre band with VCTRL preset to VCEN and div16
     in reset, the band is chosen at the code it found from the band table by
     the choice that the oscillator bench makes too, and the search runs again at the lock band,
-    again at VCEN. The window comes from the oscillator bench's own window
-    read, so both benches see one VCEN and one pair of edges. The band choice waits for the centre code, because at
+    again at VCEN. The band choice waits for the centre code, because at
     ff_hot the middle code's amplitude moved the lock point of the chosen
     band below the window once the code was trimmed.
+
+    By default the window comes from the comparators' reads and each word is
+    confirmed by a trial, as the oscillator bench finds them. light takes the
+    window from its nodes with the detector held and each word from the
+    amplitude law alone, which is what the loop benches need.
     """
     from model import vco_bench
 
     folder = Path(folder)
     bias = vco_bench.operating_point(corner, folder)
     vcen_op = bias["vcen_op"]
+    target = tuning.amplitude_target(corner.vdd)
+    if light:
+        search = lambda *arguments, **options: (vco_bench.law_trim(*arguments, **options), {})
+        window_of = vco_bench.window_nodes
+    else:
+        search = vco_bench.search_trim
+        window_of = lambda corner, folder, amplitude: vco_bench._window(corner, folder, amplitude, vcen_op)
     centre_code, window = run_parallel([
-        (lambda: vco_bench.search_trim(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen_op)[0], ()),
-        (vco_bench._window, (corner, folder / "band", tuning.amplitude_target(corner.vdd), vcen_op)),
+        (lambda: search(corner, folder / "trim_centre", vco_bench.CENTRE_BAND, vcen_op)[0], ()),
+        (window_of, (corner, folder / "band", target)),
     ])
     vcen = window["vcen_v"]
     table = vco_bench.band_table(corner, folder / "band" / "table", centre_code, bias["vb_op"])
     band = vco_bench.choose_band(corner, folder / "band", vcen, centre_code, table)
-    lock_code, _ = vco_bench.search_trim(corner, folder / "trim_lock", int(band["band"]), vcen, ranged=True)
+    lock_code, _ = search(corner, folder / "trim_lock", int(band["band"]), vcen, ranged=True)
     band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=band["predicted_band"])
     return int(lock_code), band, int(centre_code)
-
-
-def trimmed_curve(corner, folder, band, code, points, steps=TUNING_STEPS):
-    """Frequency at each control voltage at the trim code, one run a point."""
-    from model import vco_bench
-
-    jobs = [job for index, vctrl in enumerate(points)
-            for job in vco_bench._point_jobs(corner, Path(folder) / f"point{index}", band, [vctrl], steps,
-                                             trim=code)]
-    return np.array([row[0][0] for row in vco_bench._run(jobs)])
 
 
 def trap_corrected(frequency_hz, steps, f_nominal=F_OUT):
@@ -859,7 +860,7 @@ def measure_blocks(corner, folder, mode, runs=None, trimmed=None, lock_offsets_v
 
     folder = Path(folder)
     runs = runs or MODEL_RUNS
-    trim, band, centre_trim = trimmed or trim_code(corner, folder / "trim")
+    trim, band, centre_trim = trimmed or trim_code(corner, folder / "trim", light=True)
     for key in ("band", "vctrl_v", "kvco_hz_per_v", "vcen_v", "edge_low_v", "edge_high_v", "amplitude_v"):
         if key not in band or not np.isfinite(band[key]):
             raise BenchError(f"choose_band gave no {key}")
@@ -874,8 +875,7 @@ def measure_blocks(corner, folder, mode, runs=None, trimmed=None, lock_offsets_v
     else:
         points = lock_points + [edge]
 
-    tuning = (tuning_runs, (corner, folder / "tuning", code, trim, points, runs)) if mode == "model" else \
-        (trimmed_curve, (corner, folder / "tuning", code, trim, points, TUNING_STEPS))
+    tuning = (tuning_runs, (corner, folder / "tuning", code, trim, points, runs))
     curve, pump, filter_values, node, divider_delay = run_parallel([
         tuning,
         (pump_bench.pump, (corner, folder / "pump", band["vctrl_v"], trim, 1, mode == "model",
@@ -1114,7 +1114,7 @@ def check_model(corner, folder):
     """The model bench's figures from MODEL_RUNS (derived) against PRESENT_RUNS
     (full) at one trim code, band and window, one row a figure."""
     folder = Path(folder)
-    trimmed = trim_code(corner, folder / "trim")
+    trimmed = trim_code(corner, folder / "trim", light=True)
     figures = {}
     for name, runs in (("full", PRESENT_RUNS), ("derived", MODEL_RUNS)):
         blocks = measure_blocks(corner, folder / name, "model", runs, trimmed)
@@ -1426,6 +1426,22 @@ def loop_figures(blocks, settling, ten):
 def check_rows(derived, full):
     return [{"quantity": name, "derived": float(derived[name]), "full": float(full[name]), "unit": unit,
              "tolerance": tolerance} for name, unit, tolerance in CHECK_ROWS]
+
+
+def check_calibration(corner, folder):
+    """The loop benches' light calibration against the oscillator bench's, which reads the window's
+    comparators and confirms each word by a trial: codes within one, ranges and band equal."""
+    folder = Path(folder)
+    (light, light_band, light_centre), (full, full_band, full_centre) = run_parallel([
+        (trim_code, (corner, folder / "light", True)), (trim_code, (corner, folder / "full", False))])
+    rows = [("centre_code", light_centre, full_centre, "code", 1),
+            ("lock_code", tuning.trim_code(light), tuning.trim_code(full), "code", 1),
+            ("lock_range", tuning.trim_range(light), tuning.trim_range(full), "range", 0),
+            ("lock_band", light_band["band"], full_band["band"], "band", 0),
+            ("vcen_v", light_band["vcen_v"], full_band["vcen_v"], "V", 1e-3),
+            ("band_vctrl_v", light_band["vctrl_v"], full_band["vctrl_v"], "V", 5e-3)]
+    return [{"quantity": name, "derived": float(derived), "full": float(reference), "unit": unit,
+             "tolerance": tolerance} for name, derived, reference, unit, tolerance in rows]
 
 
 def check_loop(corner, folder):

@@ -70,6 +70,7 @@ READ_FINE         = 6
 READ_GAP_V        = 0.04
 READ_RETRIES      = 2
 COMPARATOR_LEAD_V = 0.002
+NODE_EDGE_V       = 0.003
 
 # The amplitude detector's hold settles with about 10 ns after the tank starts; at 20 ns it still
 # read 12 mV low at ss and let AMP_HI pass a tank 5.9 % over the target. The logic reads after
@@ -667,6 +668,21 @@ def _law(corner, folder, band, vctrl, first, temperature, divider_reset, extra=N
     return tuning.amplitude_law(nearest, [amplitudes[word] for word in nearest]), amplitudes
 
 
+def law_trim(corner, folder, band, vctrl, temperature=None, divider_reset=True, ranged=False):
+    """The TRIM word that the search reaches on the amplitude law alone, against the ideal
+    thresholds, with no trial run. The oscillator bench confirms its words with trials, and the
+    loop benches take this one, which make bench_check holds within one code of the confirmed."""
+    search = tuning.ranged_trim_search if ranged else tuning.trim_search
+    law, amplitudes = _law(corner, Path(folder), band, vctrl, {}, temperature, divider_reset)
+    guess, _ = search(lambda word: tuning.amplitude_flags(law(word), corner.vdd))
+    law, amplitudes = _law(corner, Path(folder), band, vctrl, amplitudes, temperature, divider_reset, guess)
+    word, _ = search(lambda word: tuning.amplitude_flags(law(word), corner.vdd))
+    print(f"# trim band {band}: law from short runs at words " +
+          " ".join(f"{key}:{value:.4f}" for key, value in sorted(amplitudes.items())) + f"; word {word} untried",
+          flush=True)
+    return word
+
+
 def search_trim(corner, folder, band, vctrl, temperature=None, divider_reset=True, ranged=False):
     """The trim search at one band and control voltage, with the word predicted from the amplitude
     law; returns the TRIM word and a reading for every trial.
@@ -800,8 +816,13 @@ def check_trim(corner, folder):
         name = f"band{band:02d}" + ("_ranged" if ranged else "")
         derived, _ = search_trim(corner, folder / name / "derived", band, vcen, ranged=ranged)
         full, _ = search_trim_full(corner, folder / name / "full", band, vcen, ranged=ranged)
+        law = law_trim(corner, folder / name / "law", band, vcen, ranged=ranged)
         rows.append({"quantity": f"trim_word_{name}", "derived": derived, "full": full, "unit": "word",
                      "tolerance": 0})
+        rows.append({"quantity": f"law_code_{name}", "derived": tuning.trim_code(law),
+                     "full": tuning.trim_code(full), "unit": "code", "tolerance": 1})
+        rows.append({"quantity": f"law_range_{name}", "derived": tuning.trim_range(law),
+                     "full": tuning.trim_range(full), "unit": "range", "tolerance": 0})
     return rows
 
 
@@ -932,6 +953,28 @@ def _window_run(corner, folder, levels, amplitude_v, settle=FINE_SETTLE):
     return vctrl, bits, float(np.mean(table["vb"][settled])), float(np.mean(table["vcen"][settled]))
 
 
+def _window_point(corner, folder, amplitude_v):
+    """The detector settled from the tank's start, and the operating point with it held: the
+    detector's levels and EH, EL, VCEN and VB there."""
+    common = {"vdd": corner.vdd, "amplitude": amplitude_v, "frequency": F_TARGET,
+              "steps": window_bench.STEPS_PER_CYCLE}
+    detector = _spice(folder / "detector", ngspice.plain_deck(WINDOW_DETECTOR, corner, {
+        **common, "cycles": DETECTOR_CYCLES}), wanted=("detx", "dx", "dy"))
+    held = {**common, **{name: detector[name] for name in ("detx", "dx", "dy")}}
+    start = _spice(folder / "point", ngspice.plain_deck(WINDOW_READ, corner, {**held, "stop": "1n"}),
+                   wanted=("eh_start", "el_start", "vcen_start", "vb_start"))
+    return held, start
+
+
+def window_nodes(corner, folder, amplitude_v):
+    """Window edges and centre as the voltages of EL, EH and VCEN with the detector held, without
+    the comparators' reads. The loop benches take these, since the reads moved the edges by
+    about one fine step (2 mV) and no loop row turns on that."""
+    _, start = _window_point(corner, Path(folder) / "window", amplitude_v)
+    return dict(vb_v=start["vb_start"], vcen_v=start["vcen_start"], edge_low_v=start["el_start"],
+                edge_high_v=start["eh_start"])
+
+
 def _window(corner, folder, amplitude_v, centre=None):
     """Window thresholds of pll_window at the corner, fed by pll_bias, at a tank amplitude.
 
@@ -942,17 +985,7 @@ def _window(corner, folder, amplitude_v, centre=None):
     _window_full, whose coarse sweep covers only WINDOW_SPAN either side of centre when given.
     """
     folder = Path(folder) / "window"
-    common = {"vdd": corner.vdd, "amplitude": amplitude_v, "frequency": F_TARGET,
-              "steps": window_bench.STEPS_PER_CYCLE}
-
-    # detector settled from the tank's start
-    detector = _spice(folder / "detector", ngspice.plain_deck(WINDOW_DETECTOR, corner, {
-        **common, "cycles": DETECTOR_CYCLES}), wanted=("detx", "dx", "dy"))
-    held = {**common, **{name: detector[name] for name in ("detx", "dx", "dy")}}
-
-    # thresholds predicted at the held operating point
-    start = _spice(folder / "point", ngspice.plain_deck(WINDOW_READ, corner, {**held, "stop": "1n"}),
-                   wanted=("eh_start", "el_start", "vcen_start", "vb_start"))
+    held, start = _window_point(corner, folder, amplitude_v)
     step = window_bench.FINE_STEP_V
     low, middle, high = (round((np.floor((start[f"{key}_start"] + COMPARATOR_LEAD_V) / step) + 0.5) * step, 6)
                          for key in ("el", "vcen", "eh"))
@@ -1055,8 +1088,16 @@ def check_window(corner, folder):
         full = pending.result()
     tolerances = {"vb_v": 1e-3, "vcen_v": 1e-3, "edge_low_v": window_bench.FINE_STEP_V,
                   "mid_v": window_bench.FINE_STEP_V, "edge_high_v": window_bench.FINE_STEP_V}
-    return [{"quantity": name, "derived": derived[name], "full": full[name], "unit": "V", "tolerance": tolerance}
+    rows = [{"quantity": name, "derived": derived[name], "full": full[name], "unit": "V", "tolerance": tolerance}
             for name, tolerance in tolerances.items()]
+
+    # the loop benches' window from its nodes; 3 mV at an edge moves the model's Kvco there by
+    # well under 1 %
+    nodes = window_nodes(corner, folder / "nodes", amplitude)
+    rows += [{"quantity": f"nodes_{name}", "derived": nodes[name], "full": full[name], "unit": "V",
+              "tolerance": tolerance} for name, tolerance in (("vcen_v", 1e-3), ("edge_low_v", NODE_EDGE_V),
+                                                              ("edge_high_v", NODE_EDGE_V))]
+    return rows
 
 
 # ============================================================================

@@ -38,7 +38,8 @@ def test_no_rows_raises():
 
 
 def test_every_part_names_its_function():
-    assert {part for part, _, _ in bench_check.PARTS} == {"window", "trim", "bands", "vcorest", "loop", "model"}
+    assert {part for part, _, _ in bench_check.PARTS} == {"window", "trim", "bands", "vcorest", "calibration", "loop",
+                                                          "model"}
     with pytest.raises(bench_check.CheckError):
         bench_check.function("model.vco_bench", "check_nothing")
 

@@ -734,3 +734,44 @@ def test_settle_deck_refuses_other_filter_nodes():
     fit = {"v_lock": 0.96, "kvco": 183e6, "kvco2": -1.4e8, "lpf_nets": LPF_NETS[:-1]}
     with pytest.raises(loop_bench.BenchError, match="pll_lpf"):
         loop_bench.settle_deck(settle_corner(), fit, 0.88, 0.4e-12, 16, 3.25e-6)
+
+
+def test_light_trim_code_takes_law_words_and_window_nodes(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from model import vco_bench
+
+    laws = []
+
+    def law(corner, folder, band, vctrl, temperature=None, divider_reset=True, ranged=False):
+        laws.append((band, vctrl, divider_reset, ranged))
+        return 21 if band == vco_bench.CENTRE_BAND else 23
+
+    def refused(*arguments, **options):
+        raise AssertionError("the light calibration runs no trial and no comparator read")
+
+    monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.81, "vb_op": 1.44})
+    monkeypatch.setattr(vco_bench, "law_trim", law)
+    monkeypatch.setattr(vco_bench, "search_trim", refused)
+    monkeypatch.setattr(vco_bench, "_window", refused)
+    monkeypatch.setattr(vco_bench, "window_nodes", lambda corner, folder, amplitude: {
+        "vcen_v": 0.83, "edge_low_v": 0.74, "edge_high_v": 0.92})
+    monkeypatch.setattr(vco_bench, "band_table", lambda corner, folder, trim, vb: "table")
+    monkeypatch.setattr(vco_bench, "choose_band", lambda corner, folder, vcen, trim, table: {
+        "band": 9, "vctrl_v": 0.77, "predicted_band": 8})
+    code, band, centre = loop_bench.trim_code(SimpleNamespace(vdd=1.8), tmp_path, light=True)
+    assert (code, band["band"], centre) == (23, 9, 21)
+    assert (band["edge_low_v"], band["edge_high_v"]) == (0.74, 0.92)
+    assert laws == [(vco_bench.CENTRE_BAND, 0.81, True, False), (9, 0.83, True, True)]
+
+
+def test_check_calibration_rows(monkeypatch, tmp_path):
+    def trim_code(corner, folder, light=False):
+        band = {"band": 9, "vcen_v": 0.83, "vctrl_v": 0.771 if light else 0.770}
+        return (22 if light else 23), band, 16
+
+    monkeypatch.setattr(loop_bench, "trim_code", trim_code)
+    rows = {row["quantity"]: row for row in loop_bench.check_calibration(None, tmp_path)}
+    assert (rows["lock_code"]["derived"], rows["lock_code"]["full"], rows["lock_code"]["tolerance"]) == (22, 23, 1)
+    assert rows["lock_band"]["tolerance"] == 0 and rows["lock_range"]["tolerance"] == 0
+    assert rows["band_vctrl_v"]["derived"] == pytest.approx(0.771)

@@ -104,6 +104,17 @@ def test_bench_search_matches_the_full_search(monkeypatch, capsys, millivolts, o
     assert all(f"code {word:2d}:" in printed for word in log)
 
 
+@pytest.mark.parametrize("millivolts, offset, ranged", [(9.5, 0.0, False), (12.0, -0.05, False), (5.5, 0.0, True),
+                                                        (30.0, 0.0, True)])
+def test_law_word_runs_no_trial_and_matches_ideal_comparators(monkeypatch, millivolts, offset, ranged):
+    log = []
+    vco_bench, corner = bench_tank(monkeypatch, tank(millivolts, offset), log)
+    full, _ = vco_bench.search_trim_full(corner, "unused", 16, 0.9, ranged=ranged)
+    log.clear()
+    assert vco_bench.law_trim(corner, "unused", 16, 0.9, ranged=ranged) == full
+    assert log == []
+
+
 def test_bench_search_reads_the_trials_inside_the_guard(monkeypatch):
     # 10 mV a unit puts word 13 at 0.370 V, 0.3 % of the target over the low threshold
     log = []

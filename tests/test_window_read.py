@@ -137,7 +137,12 @@ def test_check_rows_hold_both_reads(monkeypatch, corner, tmp_path):
     monkeypatch.setattr(vco_bench, "operating_point", lambda corner, folder: {"vcen_op": 0.88})
     monkeypatch.setattr(vco_bench, "_window", lambda corner, folder, amplitude, centre: derived)
     monkeypatch.setattr(vco_bench, "_window_full", lambda corner, folder, amplitude, centre: full)
+    monkeypatch.setattr(vco_bench, "window_nodes", lambda corner, folder, amplitude: dict(
+        vb_v=1.44, vcen_v=0.8785, edge_low_v=0.7885, edge_high_v=0.9637))
     rows = {row["quantity"]: row for row in vco_bench.check_window(corner, tmp_path)}
-    assert set(rows) == {"vb_v", "vcen_v", "edge_low_v", "mid_v", "edge_high_v"}
+    assert set(rows) == {"vb_v", "vcen_v", "edge_low_v", "mid_v", "edge_high_v", "nodes_vcen_v",
+                         "nodes_edge_low_v", "nodes_edge_high_v"}
+    assert (rows["nodes_edge_high_v"]["derived"], rows["nodes_edge_high_v"]["full"]) == (0.9637, 0.967)
+    assert rows["nodes_edge_low_v"]["tolerance"] == vco_bench.NODE_EDGE_V
     assert (rows["edge_high_v"]["derived"], rows["edge_high_v"]["full"]) == (0.965, 0.967)
     assert rows["mid_v"]["tolerance"] == STEP and rows["vcen_v"]["tolerance"] == 1e-3
