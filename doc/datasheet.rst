@@ -861,8 +861,15 @@ Quantity                     Run
 ============================ ================================================
 Window thresholds            a 96 ns detector run, the operating point with
                              the detector held, one read a threshold
+                             (oscillator bench)
+Window for the model and     the same detector run and operating point; the
+loop benches                 edges and VCEN are the voltages of EL, EH and
+                             VCEN there, with no read
 Trim word                    the amplitude law from two or three 8.5 ns runs,
-                             one trial run at the final word
+                             one trial run at the final word (oscillator
+                             bench)
+Trim word for the model and  the amplitude law from two or three 8.5 ns runs
+loop benches                 alone, with no trial
 Band table                   the bank deck at every code at both ends, bands
                              0, 12, 20 and 31, the centre band's shape
 Band choice                  the band table, one run at VCEN
@@ -872,42 +879,60 @@ Kicked start-up              13 ns runs, 20 ns where not grown and flat
 Settling                     stopped at 1.5 times the model's lock time plus
                              0.5 us, 100 ps largest step
 Ten-cycle runs and warm-up   50 steps a VCO cycle
-Kvco points                  100 steps a cycle, trap's error taken out
+Kvco points                  100 steps a cycle, trap's error taken out (model
+                             and loop benches)
 Supply pushing               one 5 ns run a level from its operating point
 Pump bench                   one warm-up and one window cycle
 Charge kicks                 100 steps a cycle
 ============================ ================================================
 
 The CPU time of each kind of run at tt is given below in CPU-seconds, from
-``signoff sim signoff/pll.toml vco --corner tt`` and ``model --corner tt``
-at commit a9ab2da, run side by side, and ``loop --corner tt`` at commit
-8de0b03 beside ``make bench_check``, so every figure was taken on a busy
-machine (extracted bank).
+``signoff sim signoff/pll.toml vco --corner tt``, ``model --corner tt`` and
+``loop --corner tt`` at commit 627e799, the three run side by side on the
+eight cores (extracted bank).
 
 =================================== ========= ========= ==========
 Run kind                            vco       model     loop
 =================================== ========= ========= ==========
-Window read                         72        76        89
-Trim searches and trials            281       194       221
-Band table                          137       136       155
-Band choice                         37        33        33
-Calibrated range, 2 runs            71
-Tail steps, 9 runs                  143
-Start-up margins and kicks          167
-Divider climb                       42        14        18
-Tuning points                                 121       167
-Pump bench                                    118       64
-Charge kicks                                  128
-Supply levels                                 58
-Noise, filter, node, operating pts  4         12        1
-Settling run                                            252
-Warm-up and three ten-cycle runs                        641
-Whole bench                         953       893       1643
+Window read or nodes                65        14        14
+Trim searches, trials and reads     263       37        39
+Band table                          117       107       110
+Band choice                         26        27        28
+Calibrated range, 2 runs            52
+Tail steps, 9 runs                  140
+Start-up margins and kicks          184
+Divider climb                       37        12        12
+Tuning points                                 87        60
+Pump bench                                    91        54
+Charge kicks                                  115
+Supply levels                                 54
+Noise, filter, node, operating pts  5         14        4
+Settling run                                            228
+Warm-up and three ten-cycle runs                        474
+Whole bench                         887       557       1022
 =================================== ========= ========= ==========
 
-The same benches took 1848 (vco) and 2309 (loop) CPU-seconds at tt at
-commit 86df54d, each run alone, and the model bench 1825 in the CI run of
-commit d8f2a93.
+The trim searches of the oscillator bench are the centre and lock searches
+(79 and 88), the trim tracked at the lock point with div16 running (72) and
+the two reads of the amplitude per unit (24). The model and loop benches'
+calibration (window, trim words, band table and choice) took 187 and 193
+CPU-seconds, against 439 and 498 (their trim searches alone 194 and 221)
+at commits a9ab2da and 8de0b03 on a busier machine, where they read
+the window's comparators and confirmed each word by a trial as the
+oscillator bench does. Their tuning points, at 100 steps a cycle with
+trap's error taken out in both benches now, took 87 and 60 against 121
+and 167. In these runs at tt the model and loop benches found the
+oscillator bench's trim code (16), lock band (14) and VCEN (0.878538 V),
+and window edges 0.5 and 1.2 mV inside its reads (0.788493 against
+0.788998 V and 0.963748 against 0.964993 V). The model bench read a
+bandwidth of 1.6899 MHz, a jitter of 0.5801 ps and a supply ripple of
+-41.13 dBc, against 1.6839 MHz and 0.5801 ps at commit ab7a98a and -41.13
+dBc in the CI run of commit cc6080c, and the loop bench a lock time of
+1.333 us against 1.320 us in make bench_check at commit 8de0b03.
+
+The same benches took 953 (vco, commit a9ab2da), 893 (model) and 1643
+(loop, commit 8de0b03, beside ``make bench_check``) CPU-seconds at tt, and
+1848 (vco) and 2309 (loop) at commit 86df54d, each run alone.
 
 The command benches of the CI run of commit cc6080c (``.ci/run`` in a fresh
 clone, extracted bank) took the CPU-seconds below, summed from each ngspice run's own CPU

@@ -637,10 +637,13 @@ the others stand open in the pending list.
        held detector, one run a threshold. The tail steps and kicked runs
        stop once settled, the settling run stops from the sampled model's
        lock time, and the ten-cycle runs, supply levels, Kvco points, pump
-       window and charge kicks use fewer steps or cycles. Each derived
+       window and charge kicks use fewer steps or cycles. The model and loop
+       benches take the window from its nodes with the detector held and
+       each trim word from the amplitude law alone, which cut their
+       calibration from 439 and 498 to 187 and 193 CPU-s at tt. Each derived
        figure is compared with its full run by ``make bench_check`` at five
-       corners (datasheet section 9). The sign-off still needs more than the
-       budget.
+       corners (datasheet section 9). The sign-off still needs about twice
+       the budget (Design Failures, section 16).
      - Datasheet section 9; pending rows loop_bench_cost and
        vco_bench_cost.
    * - BR-3

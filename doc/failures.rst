@@ -1501,3 +1501,31 @@ Comparison stopped by a CPU row
    infinite tolerance, so it printed only the loop part's rows. Each part
    now prints and keeps its rows as it ends, and a row of infinite
    tolerance is printed and not judged.
+
+Solver options for a cheaper step
+   The kit's models leave each step's cost in the device evaluation (4.2
+   of 6.1 s of a 5.5 ns band run at 50 steps a cycle, tt), so ngspice's
+   device bypass and a looser reltol were tried on copies of the decks of
+   the loop bench at commit 627e799 (tt, extracted bank, all runs of one
+   comparison at one load). On the band run, bypass cut the CPU time by
+   18 %, reltol 1e-3 by 33 % and both by 48 %, and moved the frequency by
+   -26, -104 and -330 ppm and the amplitude by -0.13, -0.09 and -0.88 %:
+   too much for the band table, the trim and am_fm. On the ten-cycle pair,
+   bypass left the CPU time as it was (127.1 against 127.1 CPU-s) and the
+   paired step response within 0.23 ps, but moved the plain run's
+   feedback phase by 18 ps over ten cycles (about 230 ppm of the tank's
+   frequency). On the settling run it cut 22 % (178 against 228 CPU-s)
+   and moved the static phase error from 6.09 to 6.28 ps. None was taken.
+
+Sign-off over its CPU budget
+   At commit 627e799 the three command benches took 2466 CPU-seconds at
+   tt run side by side (datasheet section 9), which over five corners is
+   about 205 CPU-minutes before the load of a whole sign-off run, against
+   the budget of 100. One step of pll_top at 50 steps a VCO cycle costs
+   about 7.8 ms (127 CPU-s for the 16,300 steps of a ten-cycle run), and
+   the warm-up and three ten-cycle runs that the ten-cycle rows and the
+   20 ps step of FL-1 need take 474 CPU-s a corner, 40 CPU-minutes in
+   all, before any other run. The remaining cost is spread over the
+   oscillator rows (tail steps, start-up, trim, band table), each already
+   at the cheapest run found to hold its row. The budget needs fewer
+   transistor runs at 4 GHz, not cheaper steps.
