@@ -9,7 +9,9 @@
 * swing. A small-signal AC point would sit every switch at Vds = 0, where
 * the model's source and drain swap and the off capacitance jumps by up to
 * 3 fF a bit. The step error is the largest difference of one step from the
-* mean step, in mean steps (LSB).
+* mean step, in mean steps (LSB). OUTN's current gives its side the same way,
+* and the side difference is the largest gap between the two sides' values
+* over all codes, in LSB.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/pll_vco_bank.spice
@@ -39,6 +41,7 @@ let level = v(vdd)
 set supply = $&level
 setplot const
 let cside = vector(32)
+let cnside = vector(32)
 let code  = 0
 while code < 32
   let bit0 = code - 2 * floor(code / 2)
@@ -61,10 +64,14 @@ while code < 32
   let quadrature = -i(VOP) * cos(2 * pi * 4e9 * time)
   let swingout   = (v(outp) - v(outn)) * sin(2 * pi * 4e9 * time)
   let cval = integ(quadrature)[length(time) - 1] / integ(swingout)[length(time) - 1] * 2 / (2 * pi * 4e9)
+  let nquadrature = i(VON) * cos(2 * pi * 4e9 * time)
+  let cnval = integ(nquadrature)[length(time) - 1] / integ(swingout)[length(time) - 1] * 2 / (2 * pi * 4e9)
   set cstring = $&cval
+  set cnstring = $&cnval
   destroy all
   setplot const
   let cside[code] = $cstring
+  let cnside[code] = $cnstring
   let code = code + 1
 end
 let steps = vector(31)
@@ -79,6 +86,9 @@ let step_min_lsb   = vecmin(steps) / mean(steps)
 let step_max_lsb   = vecmax(steps) / mean(steps)
 let c_code0_ff     = 1e15 * cside[0]
 let c_code31_ff    = 1e15 * cside[31]
-print lsb_ff step_error_lsb step_min_lsb step_max_lsb c_code0_ff c_code31_ff
+let side_diff_lsb  = vecmax(abs(cside - cnside)) / mean(steps)
+let cn_code0_ff    = 1e15 * cnside[0]
+let cn_code31_ff   = 1e15 * cnside[31]
+print lsb_ff step_error_lsb step_min_lsb step_max_lsb c_code0_ff c_code31_ff side_diff_lsb cn_code0_ff cn_code31_ff
 .endc
 .end

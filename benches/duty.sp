@@ -55,12 +55,12 @@
 
 VDD  vdd 0 {vdd}
 VEN  en  0 {vdd}
-Xbias vdd 0 en ib_cp ib_vco ib_div ib_buf ib_win ib_aux 0 0 pll_bias
+Xbias vdd 0 en ib_cp ib_vco ib_div ib_buf ib_win ib_aux 0 0 en pll_bias
 
 * other bias outputs into their consumers' diodes
-Xcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 L=1 W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-Xvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6 nrd=0.029 nrs=0.029
-Xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5  nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 nrd=0.058 nrs=0.058
+Xcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
+Xvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+Xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * the window's IB diode
 Xwin ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145

@@ -16,10 +16,10 @@
 VDD  vdd 0 {vdd}
 VEN  en  0 {vdd}
 
-Xbias vdd 0 en ib_cp ib_vco ib_div ib_buf ib_win ib_aux 0 0 pll_bias
-Xvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 L=1   W=10 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6 nrd=0.029  nrs=0.029
-Xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 L=1   W=5  nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 nrd=0.058  nrs=0.058
-Xbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+Xbias vdd 0 en ib_cp ib_vco ib_div ib_buf ib_win ib_aux 0 0 en pll_bias
+Xvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+Xdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+Xbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 Xwin ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145  nrs=0.145
 Xmon ib_aux ib_aux 0 0 sky130_fd_pr__nfet_01v8 L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145  nrs=0.145
 

@@ -61,7 +61,7 @@ VRHI    rhi    0  {vdd * (floor(trim / 64) - 2 * floor(trim / 128))}
 * Loop
 * ============================================================================
 
-xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux rlo rhi pll_bias
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux rlo rhi en pll_bias
 xpfd    vdd 0 ref fb up upb dn dnb                 pll_pfd
 xcp     vdd 0 up upb dn dnb ibcp t0 t1 t2 t3 t4 0 vpre vctrl  pll_cp
 xlpf    vctrl 0                                    pll_lpf
@@ -69,9 +69,9 @@ xphase  vctrl fb vdd 0 pll_phase_vco f_lock={ratio * f_ref} v_lock={v_lock} kvco
 + kvco2={kvco2} ratio={ratio} f_ref={f_ref} c_vctrl={c_vctrl} edge={edge}
 
 * Bias loads, diodes as at each consumer
-XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XLWIN   ibwin  ibwin  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XLAUX   ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 

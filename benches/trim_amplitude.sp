@@ -81,7 +81,7 @@ ISTEP  0      IBVCO   0
 * Bias outputs through ammeters
 * ============================================================================
 
-xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX RLO RHI            pll_bias
+xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX RLO RHI EN            pll_bias
 VSCP   SCP    IBCP    0
 VSVCO  SVCO   IBVCO   0
 VSDIV  SDIV   IBDIV   0
@@ -103,7 +103,7 @@ xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
 * Next stages
 * ============================================================================
 
-XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0
 XDAUX  IBAUX  IBAUX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 CFB    FB     0       5f
 CAHI   AMPHI  0       10f

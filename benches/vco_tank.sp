@@ -29,6 +29,8 @@
 .param kick    = 2m
 .param tstep   = 5p
 .param tstop   = 11n
+* EN_VCO low in the operating point and rising at this time, or held high where negative
+.param en_vco_at = -1
 * each coil half's loss; the last .param line of a name is the one kept
 .param coil_rs = 2.3
 
@@ -42,6 +44,8 @@ VDD    VDD    0       {vdd}
 VDDV   VDDO   0       {vdd}
 VSS    VSS    0       0
 VEN    EN     0       {vdd}
+VENVCO ENVCO  0       PWL(0 {en_vco_at < 0 ? vdd : 0} {max(en_vco_at, 0) + 1p} {en_vco_at < 0 ? vdd : 0}
++                         {max(en_vco_at, 0) + 101p} {vdd})
 VRSTB  RSTB   0       {vdd}
 VCLK   CLK    0       0
 VACLK  ACK    0       0
@@ -72,7 +76,7 @@ ISTEP  0      IBVCO   {istep}
 * Bias and blocks
 * ============================================================================
 
-xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX RLO RHI            pll_bias
+xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX RLO RHI ENVCO         pll_bias
 VSCP   SCP    IBCP    0
 VSVCO  SVCO   IBVCO   0
 VSDIV  SDIV   IBDIV   0
@@ -87,7 +91,7 @@ xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
 
 * next stages
-XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0
 XDAUX  IBAUX  IBAUX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 CFB    FB     0       5f
 CAHI   AMPHI  0       10f

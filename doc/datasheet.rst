@@ -105,7 +105,7 @@ below. Currents flow into the named port.
 ============== ======================================================== =====================================================
 Cell           Function                                                 Ports
 ============== ======================================================== =====================================================
-pll_bias       beta multiplier with res_high_po and start-up            VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX RLO RHI
+pll_bias       beta multiplier with res_high_po and start-up, EN_VCO    VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX RLO RHI EN_VCO
 pll_pfd        tri-state PFD of two dfrtp flip-flops, delayed reset     VDD VSS REF FB UP UPB DN DNB
 pll_cp         current-steering pump, replica follower, preset switch   VDD VSS UP UPB DN DNB IB T0..T4 PRESET VPRE VCTRL
 pll_lpf        R and C1 in series, C2 in parallel                       VCTRL VSS
@@ -127,12 +127,19 @@ Section 4.1 gives each output's current at the five corners.
 Output  Current  Consumer
 ======= ======== ====================================
 IB_CP   20 uA    pll_cp (24 to 55 units), ranged with IB_VCO
-IB_VCO  100 uA   pll_vco_core (24 to 55 units), 0.5 with RLO, 1.5 with RHI
+IB_VCO  100 uA   pll_vco_core (24 to 55 units), 0.5 with RLO, 1.5 with RHI, off while EN_VCO is low
 IB_DIV  50 uA    pll_div2
 IB_BUF  50 uA    pll_outbuf
 IB_WIN  20 uA    pll_window
 IB_AUX  10 uA    pll_duty_mon
 ======= ======== ====================================
+
+EN_VCO gates IB_VCO behind the range switches: a pfet passes the whole
+output while EN_VCO is high, and while it is low the cascodes run into VSS
+and an nfet holds IB_VCO at VSS, so the tail's diode and gates sit at 0 V
+and the mirrors of the other outputs never move (own row tail_off, the
+oscillator's supply current with EN_VCO low at the trim word of every tail
+unit and the high range, at most 1 uA).
 
 A bank bit at VDD switches its capacitors into the tank, so code 0 is the
 fastest band and code 31 the slowest. The VCO frequency rises with VCTRL.
@@ -743,6 +750,27 @@ reg_wdata[7:0]  in        write data, taken at the clk edge that samples reg_we
 reg_we          in        write enable
 reg_rdata[7:0]  out       read data, registered, one clk edge after reg_addr
 =============== ========= ===================================================
+
+Every output of pll_ctrl that reaches the analog side drives a port of
+pll_top, and each deck drives that port as the logic holds it (listed by
+reading ``spice/pll_top.spice`` and ``rtl/pll_ctrl.sv``):
+
+=============== =========== =====================================================
+pll_ctrl output pll_top     Net and load in pll_top
+=============== =========== =====================================================
+band[4:0]       B4 to B0    bank switches of pll_vco_bank
+trim[4:0]       T4 to T0    tail units of pll_vco_core and pump units of pll_cp
+rng_lo rng_hi   RLO RHI     range switches of IB_VCO and IB_CP in pll_bias
+preset          PRESET      preset switch and source gating of pll_cp
+div_rst_n       DIV_RSTB    reset of pll_div16
+en_bias         EN          enable of pll_bias and the VB one-shot of pll_window
+en_vco          EN_VCO      IB_VCO gate of pll_bias
+wclk            WCLK        window comparators' clock of pll_window
+aclk            ACLK        amplitude comparators' clock of pll_window
+dclk            DCLK        clock of pll_duty_mon
+=============== =========== =====================================================
+
+reg_rdata and the register inputs stay in the logic's own interface.
 
 The registers are listed below. The register port is synchronous to clk.
 Sticky flags are cleared by writing 1, and an event in the same cycle wins

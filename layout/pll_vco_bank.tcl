@@ -195,10 +195,14 @@ foreach {bit centre_x centre_y sp_y sn_y gate_y} $switches {
     set pitch [expr {$fingers == 1 ? 0.44 : 0.48}]
     set first_x [expr {$centre_x - $fingers * $pitch / 2.0}]
 
-    # drain stripes to SP, source stripes to SN
+    # Stripes alternate between SP and SN. A switch of two or more fingers has
+    # one stripe more on the side of its outer stripes, which bit 1 gives to SP
+    # and bits 2 to 4 to SN: with each bit's lines, that keeps the two sides'
+    # capacitance within about a fifth of an LSB at every code.
+    set outer_sn [expr {$bit >= 2}]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set x [expr {$first_x + $stripe * $pitch}]
-        set y [expr {$stripe % 2 ? $sn_y : $sp_y}]
+        set y [expr {($stripe % 2) != $outer_sn ? $sn_y : $sp_y}]
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
         cut via1 0.26 $x $y
     }

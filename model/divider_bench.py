@@ -177,7 +177,7 @@ def _tank_source(frequency_hz, amplitude_v, vdd):
             f"rtn tn ckn {SOURCE_OHM}\n")
 
 
-BIAS_SOURCE = """xbias vddi 0 vddi bcp bvco ib bbuf bwin baux 0 0 pll_bias
+BIAS_SOURCE = """xbias vddi 0 vddi bcp bvco ib bbuf bwin baux 0 0 vddi pll_bias
 xdcp  bcp  bcp  0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xdvco bvco bvco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 xdbuf bbuf bbuf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0

@@ -592,6 +592,7 @@ def top_instance(vdd, band, ref_net, code=ngspice.MID_TRIM, preset=False):
     return f"""
 VDD     vdd    0  {vdd}
 VEN     en     0  {vdd}
+VENVCO  en_vco 0  {vdd}
 VPRESET preset 0  {vdd if preset else 0}
 VRSTB   rstb   0  {vdd}
 VWCLK   wclk   0  0
@@ -599,7 +600,7 @@ VACLK   aclk   0  0
 VDCLK   dclk   0  0
 {band_sources(vdd, band)}
 {ngspice.trim_sources(vdd, code)}
-xtop    vdd 0 {ref_net} en preset rstb b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 rlo rhi wclk aclk dclk clkp clkn fb vctrl vcen
+xtop    vdd 0 {ref_net} en en_vco preset rstb b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 rlo rhi wclk aclk dclk clkp clkn fb vctrl vcen
 + vc_hi vc_mid vc_lo duty_hi amp_hi amp_lo pll_top
 CLOADP  clkp   0  100f
 CLOADN  clkn   0  100f
@@ -693,13 +694,13 @@ VVB    VB     0       {pwl(vb_points)}
 VCT    VCS    0       {vctrl_v:.6f}
 RCT    VCS    VCTRL   500
 CCT    VCTRL  0       1p
-xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBWIN IBAUX RLO RHI      pll_bias
+xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBWIN IBAUX RLO RHI EN      pll_bias
 xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
 xwin   VDD VSS EN OUTP OUTN VCTRL IBWIN CLK ACLK VBW VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
 xdiv2  VDD VSS OUTP OUTN D2P D2N IBDIV                            pll_div2
 xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
-XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0
 XDAUX  IBAUX  IBAUX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 CFB    FB     0       5f
 CCKP   CLKP   0       100f
@@ -726,13 +727,13 @@ VEN     en     0  {vdd}
 VWCLK   wclk   0  0
 VACLK   aclk   0  0
 VCB     vcb    0  {vctrl_v:.6f}
-xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux 0 0  pll_bias
+xbias   vdd 0 en ibcp ibvco ibdiv ibbuf ibwin ibaux 0 0 en  pll_bias
 xbank   vdd vdd vcb vb b0 b1 b2 b3 b4 vdd 0      pll_vco_bank
 xwin    vdd 0 en vdd vdd vcb ibwin wclk aclk vb vcen hi mid lo amphi amplo  pll_window
-XLCP    ibcp   ibcp   0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLCP    ibcp   ibcp   0 0  sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
+XLVCO   ibvco  ibvco  0 0  sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XLDIV   ibdiv  ibdiv  0 0  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XLBUF   ibbuf  ibbuf  0 0  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XLAUX   ibaux  ibaux  0 0  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .control
 {CONTROL}

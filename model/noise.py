@@ -464,10 +464,10 @@ VACLK  ACLK   0  0
 VCT    VCTRL  0  {vctrl_v:.6f}
 {bits}
 {ngspice.trim_sources(vdd, code)}
-xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBWIN IBAUX RLO RHI      pll_bias
+xbias  VDD VSS EN IBCP IBVCO IBDIV IBBUF IBWIN IBAUX RLO RHI EN      pll_bias
 xvco   VDD VSS IBVCO VCTRL VB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 OUTP OUTN  pll_vco
 xwin   VDD VSS EN OUTP OUTN VCTRL IBWIN CLK ACLK VB VCEN VCHI VCMID VCLO AMPHI AMPLO  pll_window
-XDCP   IBCP IBCP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XDCP   IBCP IBCP VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0
 XDAUX  IBAUX IBAUX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * tank held, currents read through unit transresistances

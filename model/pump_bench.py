@@ -131,7 +131,7 @@ def worst_mismatch_pct(i_up, i_dn):
 
 def bias_lines(vdd, code=ngspice.MID_TRIM):
     lines = [f"VDD VDD 0 {vdd}",
-             "XB VDD 0 VDD IBCP IBVCO IBDIV IBBUF IBWIN IBAUX RLO RHI pll_bias",
+             "XB VDD 0 VDD IBCP IBVCO IBDIV IBBUF IBWIN IBAUX RLO RHI VDD pll_bias",
              "VIB IBCP IBPUMP 0",
              ngspice.trim_sources(vdd, code)]
     for net, units in LOADS.items():

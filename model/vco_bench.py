@@ -144,8 +144,10 @@ STARTUP_GROWN    = 0.80
 STARTUP_GAIN     = 10
 STARTUP_SWEEP    = (2.8e9, 5.6e9, 29)
 # The kicked runs end at STARTUP_SHORT once grown and flat: the envelope's last STARTUP_FINAL
-# within STARTUP_FLAT of the one before. A run that is not is run again to STARTUP_STOP.
-STARTUP_SHORT    = 13e-9
+# within STARTUP_FLAT of the one before. A run that is not is run again to STARTUP_STOP. Started
+# from EN_VCO rising, band 31 at tt reached 80 % only at 16.5 ns, so every run now goes to
+# STARTUP_STOP at once and none is run twice.
+STARTUP_SHORT    = 20e-9
 STARTUP_FLAT     = 0.02
 PAIR_DEVICE      = "m.xvco.xcore.xm1.msky130_fd_pr__nfet_01v8"
 
@@ -180,7 +182,8 @@ def _steps(levels, first, hold, settle, ramp=100e-12):
 
 
 def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ngspice.MID_TRIM, probes=False,
-         clock=False, temperature=None, aclk_at=None, divider_reset=False, kick_a=KICK_A, analysis=None):
+         clock=False, temperature=None, aclk_at=None, divider_reset=False, kick_a=KICK_A, analysis=None,
+         en_vco_at=None):
     """The VCO with its real loads: bias, window, dividers and output buffer.
 
     stop = 0 gives an operating point that prints the bias currents, the tail and VCEN. probes and
@@ -188,7 +191,8 @@ def deck(corner, band, vctrl_points, tail_points, stop, steps_per_cycle, trim=ng
     aclk_at gives one ACLK pulse at that time and adds AMP_HI and AMP_LO to the table. divider_reset
     holds div16 in reset, as the logic does during its trim searches. kick_a is the start-up pulse's
     current for 80 ps, and analysis replaces the transient or operating point with control lines of
-    the caller's, with the kick's AC drive of 1 A into OUTP.
+    the caller's, with the kick's AC drive of 1 A into OUTP. en_vco_at None holds EN_VCO high, as the
+    logic does once the tank runs; a time lets it rise there from low, and inf holds it low.
     """
     vdd = corner.vdd
     bits = "\n".join(f"VB{bit:<3d} B{bit}     0       {vdd if band >> bit & 1 else 0.0}" for bit in range(5))
@@ -216,6 +220,7 @@ VDD    VDD    0       {vdd}
 VDDV   VDDO   0       {vdd}
 VSS    VSS    0       0
 VEN    EN     0       {vdd}
+{en_vco_source(vdd, en_vco_at)}
 VRSTB  RSTB   0       {0.0 if divider_reset else vdd}
 VCLK   CLK    0       0
 {f"VACLK  ACK    0       PULSE(0 {vdd} {aclk_at:.4e} 100p 100p {ACLK_HIGH - 100e-12:.4e} 1)" if aclk_at is not None
@@ -233,7 +238,7 @@ CCT    VCTRL  0       1p
 ISTEP  0      IBVCO   {_pwl(tail_points)}
 
 * bias outputs through ammeters
-xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX RLO RHI            pll_bias
+xbias  VDD VSS EN SCP SVCO SDIV SBUF SWIN SAUX RLO RHI ENVCO         pll_bias
 VSCP   SCP    IBCP    0
 VSVCO  SVCO   IBVCO   0
 VSDIV  SDIV   IBDIV   0
@@ -249,7 +254,7 @@ xdiv16 VDD VSS D2P D2N RSTB FB                                    pll_div16
 xbuf   VDD VSS OUTP OUTN IBBUF CLKP CLKN                          pll_outbuf
 
 * next stages
-XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XDCP   IBCP   IBCP  VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0
 XDAUX  IBAUX  IBAUX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 CFB    FB     0       5f
 CAHI   AMPHI  0       10f
@@ -269,6 +274,15 @@ set wr_singlescale
     if temperature is not None:
         corner = header_at(corner, temperature)
     return ngspice.deck(f"oscillator bench, band {band}, trim {trim}", corner, coil_line() + body, includes=LEVELS)
+
+
+def en_vco_source(vdd, rise_at=None):
+    """EN_VCO as the logic drives it: high (None), low (inf), or rising at rise_at with a 100 ps edge."""
+    if rise_at is None:
+        return f"VENVCO ENVCO  0       {vdd}"
+    if np.isinf(rise_at):
+        return "VENVCO ENVCO  0       0"
+    return f"VENVCO ENVCO  0       PWL(0 0 {rise_at + 1e-12:.4e} 0 {rise_at + 101e-12:.4e} {vdd})"
 
 
 def coil_line():
@@ -293,11 +307,14 @@ def coil_loss():
     return float(found[0]) * (11 / float(q) if q else 1.0)
 
 
-def tank_deck(corner, band, vctrl, trim, step_a, stop, steps_per_cycle=STEADY_STEPS, kick_a=KICK_A):
-    """benches/vco_tank.sp at the corner: tail step in place from the operating point, kick at t = 0."""
+def tank_deck(corner, band, vctrl, trim, step_a, stop, steps_per_cycle=STEADY_STEPS, kick_a=KICK_A,
+              en_vco_at=None):
+    """benches/vco_tank.sp at the corner: tail step in place from the operating point, kick at t = 0,
+    and EN_VCO held high or, where en_vco_at is given, low in the operating point and rising then."""
     parameters = {"vdd": float(corner.vdd), "band": int(band), "trim": int(trim), "vctrl": float(vctrl),
                   "istep": float(step_a), "kick": float(kick_a), "tstep": 1.0 / (F_TARGET * steps_per_cycle),
-                  "tstop": float(stop), "coil_rs": coil_loss()}
+                  "tstop": float(stop), "coil_rs": coil_loss(),
+                  "en_vco_at": -1.0 if en_vco_at is None else float(en_vco_at)}
     return ngspice.plain_deck(TANK_DECK, corner, parameters)
 
 
@@ -512,6 +529,19 @@ def lock_tail(corner, folder, band, word, vctrl):
     if not values["ib_vco"] > 1e-6 or not values["tail"] > 1e-4:
         raise BenchError(f"lock word {word:#04x}: bias currents out of range: {values}")
     return values["ib_vco"]
+
+
+OFF_TRIM = 31 + 64   # every tail unit and the high range: the most tail width that could leak
+
+
+def off_point(corner, folder):
+    """Tail current (A) and IB_VCO (A) with EN_VCO low and EN high, from one operating point at the
+    widest trim word."""
+    values = _spice(Path(folder) / "op_off", deck(corner, CENTRE_BAND, [(0.0, 0.9)], [(0.0, 0.0)], 0, 1, OFF_TRIM,
+                                                 en_vco_at=float("inf")), ("tail", "ib_vco", "ib_cp"))
+    if not values["ib_cp"] > 1e-6:
+        raise BenchError(f"bias off with EN_VCO low: {values}")
+    return values
 
 
 def operating_point(corner, folder):
@@ -830,7 +860,7 @@ def check_trim(corner, folder):
 # Window thresholds, biased from pll_bias
 # ============================================================================
 
-WINDOW_BIAS = """XWBIAS vdd vss vdd wcp wvco wdiv wbuf ib waux 0 0 pll_bias
+WINDOW_BIAS = """XWBIAS vdd vss vdd wcp wvco wdiv wbuf ib waux 0 0 vdd pll_bias
 XWD1 wcp wcp vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XWD2 wvco wvco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 XWD3 wdiv wdiv vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -881,10 +911,11 @@ def startup_margins(corner, folder, trim, ends_v, bands=range(CODES), own_op=Fal
 
 
 def startup_growth_full(corner, folder, band, vctrl, trim):
-    """Kick of 1 mV a side at t = 0: the envelope's first reading, its final value and the time at
-    which it first reaches STARTUP_GROWN of that (None where it never does)."""
+    """EN_VCO rising at t = 0 from its operating point with the tail off, and a kick of 1 mV a side
+    then: the envelope's first reading, its final value and the time at which it first reaches
+    STARTUP_GROWN of that (None where it never does)."""
     text = deck(corner, band, [(0.0, vctrl)], [(0.0, 0.0)], STARTUP_STOP, EDGE_STEPS, trim,
-                kick_a=STARTUP_KICK_A)
+                kick_a=STARTUP_KICK_A, en_vco_at=0.0)
     _spice(folder, text)
     table = _table(folder, STARTUP_STOP)
     return envelope_growth(table["time"], 0.5 * (table["outp"] - table["outn"]), 1.0 / F_TARGET)
@@ -895,10 +926,10 @@ def startup_growth(corner, folder, band, vctrl, trim):
     has grown to STARTUP_GROWN of its final envelope and that envelope is flat: its last
     STARTUP_FINAL within STARTUP_FLAT of the one before. A run that is not grown and flat by then is
     run to STARTUP_STOP, which decides."""
-    _spice(folder, tank_deck(corner, band, vctrl, trim, 0.0, STARTUP_SHORT, EDGE_STEPS, STARTUP_KICK_A))
+    _spice(folder, tank_deck(corner, band, vctrl, trim, 0.0, STARTUP_SHORT, EDGE_STEPS, STARTUP_KICK_A, 0.0))
     table = _table(folder, STARTUP_SHORT)
     reading = envelope_growth(table["time"], 0.5 * (table["outp"] - table["outn"]), 1.0 / F_TARGET)
-    if reading["time_s"] is not None and abs(reading["flat"]) <= STARTUP_FLAT:
+    if STARTUP_SHORT >= STARTUP_STOP or (reading["time_s"] is not None and abs(reading["flat"]) <= STARTUP_FLAT):
         return reading
     print(f"# start-up band {band}: not grown and flat in {STARTUP_SHORT * 1e9:.0f} ns (envelope moved "
           f"{100 * reading['flat']:.1f} %), run to {STARTUP_STOP * 1e9:.0f} ns", flush=True)
@@ -1518,6 +1549,8 @@ def bench(corner, folder):
     bias = operating_point(corner, folder)
     figures.update(**{f"ib_{name}_ua": 1e6 * bias[f"ib_{name}"] for name in BIAS_OUTPUTS})
     figures.update(vcen_op_v=bias["vcen_op"], vb_op_v=bias["vb_op"])
+    off = off_point(corner, folder)
+    figures.update(tail_off_ua=1e6 * off["tail"], ib_vco_off_ua=1e6 * off["ib_vco"])
     top_op = top_operating_point(corner, folder)
     figures.update(**{f"top_ib_{name}_ua": 1e6 * top_op[f"top_ib_{name}"] for name in BIAS_OUTPUTS})
     figures.update(top_vcen_v=top_op["top_vcen"], top_vb_v=top_op["top_vb"])

@@ -288,11 +288,11 @@ VSS  vss  0 0
 VEN  en   0 {vdd}
 
 * bias, the monitor's diode on IB_AUX
-xbias vdd vss en ib_cp ib_vco ib_div ib_buf ib_win ib_aux 0 0 pll_bias
-XDCP ib_cp  ib_cp  vss vss sky130_fd_pr__nfet_01v8 L=1 W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XDVC ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6 nrd=0.029 nrs=0.029
-XDDV ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 L=1 W=5  nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 nrd=0.058 nrs=0.058
-XDBF ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xbias vdd vss en ib_cp ib_vco ib_div ib_buf ib_win ib_aux 0 0 en pll_bias
+XDCP ib_cp  ib_cp  vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
+XDVC ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+XDDV ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XDBF ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XDDM ib_aux ib_aux vss vss sky130_fd_pr__nfet_01v8 L=1 W=2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 VIB  ib_win ib    0
 

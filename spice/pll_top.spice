@@ -4,14 +4,14 @@
 
 .include pll_vco.spice
 
-.subckt pll_top VDD VSS REF EN PRESET DIV_RSTB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 RLO RHI WCLK ACLK DCLK
+.subckt pll_top VDD VSS REF EN EN_VCO PRESET DIV_RSTB B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 RLO RHI WCLK ACLK DCLK
 + CLKP CLKN FB VCTRL VCEN VC_HI VC_MID VC_LO DUTY_HI AMP_HI AMP_LO
 
 * ============================================================================
 * Blocks
 * ============================================================================
 
-xbias   VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX RLO RHI    pll_bias
+xbias   VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX RLO RHI EN_VCO pll_bias
 xpfd    VDD VSS REF FB UP UPB DN DNB                                   pll_pfd
 xcp     VDD VSS UP UPB DN DNB IB_CP T0 T1 T2 T3 T4 PRESET VCEN VCTRL   pll_cp
 xlpf    VCTRL VSS                                                      pll_lpf
@@ -60,6 +60,7 @@ CWCLKN   CLKN     VSS   3f
 
 * controls and comparator outputs from and to the logic, 150 um
 CWEN     EN       VSS   22f
+CWENVCO  EN_VCO   VSS   22f
 CWPRE    PRESET   VSS   22f
 CWRSTB   DIV_RSTB VSS   22f
 CWB0     B0       VSS   22f

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 PORTS = {
-    "pll_bias":     "VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX RLO RHI",
+    "pll_bias":     "VDD VSS EN IB_CP IB_VCO IB_DIV IB_BUF IB_WIN IB_AUX RLO RHI EN_VCO",
     "pll_pfd":      "VDD VSS REF FB UP UPB DN DNB",
     "pll_cp":       "VDD VSS UP UPB DN DNB IB T0 T1 T2 T3 T4 PRESET VPRE VCTRL",
     "pll_lpf":      "VCTRL VSS",

@@ -74,6 +74,7 @@ def test_growing_envelope_is_not_flat():
 
 
 def test_kicked_run_not_flat_runs_to_full_length(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco_bench, "STARTUP_SHORT", 13e-9)
     time = np.arange(0.0, vco_bench.STARTUP_SHORT, 5e-12)
     half = 1e-3 * np.exp(time / 2e-9) * np.sin(2 * np.pi * 4e9 * time)
     monkeypatch.setattr(vco_bench, "tank_deck", lambda *arguments: "")
@@ -82,3 +83,22 @@ def test_kicked_run_not_flat_runs_to_full_length(monkeypatch, tmp_path):
     monkeypatch.setattr(vco_bench, "startup_growth_full", lambda corner, folder, *rest: {"full": str(folder)})
     reading = vco_bench.startup_growth(None, tmp_path, 31, 0.4, 16)
     assert reading == {"full": str(tmp_path / "full")}
+
+
+def test_kicked_run_at_full_length_is_not_run_again(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco_bench, "STARTUP_SHORT", vco_bench.STARTUP_STOP)
+    time = np.arange(0.0, vco_bench.STARTUP_STOP, 5e-12)
+    half = 1e-3 * np.exp(time / 2e-9) * np.sin(2 * np.pi * 4e9 * time)
+    monkeypatch.setattr(vco_bench, "tank_deck", lambda *arguments: "")
+    monkeypatch.setattr(vco_bench, "_spice", lambda *arguments: {})
+    monkeypatch.setattr(vco_bench, "_table", lambda folder, stop: {"time": time, "outp": half, "outn": -half})
+    monkeypatch.setattr(vco_bench, "startup_growth_full", lambda *arguments: pytest.fail("run twice"))
+    reading = vco_bench.startup_growth(None, tmp_path, 31, 0.4, 16)
+    assert reading["final_v"] > 0
+
+
+def test_en_vco_source_high_low_and_rising():
+    assert vco_bench.en_vco_source(1.8).split()[-1] == "1.8"
+    assert vco_bench.en_vco_source(1.8, float("inf")).split()[-1] == "0"
+    rising = vco_bench.en_vco_source(1.8, 0.0)
+    assert rising.startswith("VENVCO ENVCO  0       PWL(0 0 ") and rising.endswith(" 1.8)")

@@ -18,6 +18,7 @@ C {opin.sym} -400 30 0 0 {name=p8 lab=IB_WIN}
 C {opin.sym} -400 70 0 0 {name=p9 lab=IB_AUX}
 C {ipin.sym} -400 110 0 0 {name=p10 lab=RLO}
 C {ipin.sym} -400 150 0 0 {name=p11 lab=RHI}
+C {ipin.sym} -400 190 0 0 {name=p12 lab=EN_VCO}
 T {Enable} -40 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MEN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l1 lab=ENB}
@@ -147,7 +148,7 @@ C {lab_pin.sym} 820 2090 0 1 {name=l80 lab=VDD}
 C {lab_pin.sym} 820 2120 0 1 {name=l81 lab=VDD}
 T {5 x 10 uA, fixed half; range units below} 840 2165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2120 0 0 {name=MK_VCO L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2150 0 1 {name=l82 lab=IB_VCO}
+C {lab_pin.sym} 1220 2150 0 1 {name=l82 lab=IVI}
 C {lab_pin.sym} 1180 2120 0 0 {name=l83 lab=VPC}
 C {lab_pin.sym} 1220 2090 0 1 {name=l84 lab=C_VCO}
 C {lab_pin.sym} 1220 2120 0 1 {name=l85 lab=VDD}
@@ -275,7 +276,7 @@ C {lab_pin.sym} 1220 3550 0 1 {name=r47 lab=VSS}
 C {lab_pin.sym} 1220 3520 0 1 {name=r48 lab=VSS}
 T {RHI inverter} 1240 3565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MSVL1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3830 0 1 {name=r201 lab=IB_VCO}
+C {lab_pin.sym} 20 3830 0 1 {name=r201 lab=IVI}
 C {lab_pin.sym} -20 3800 0 0 {name=r202 lab=RLO}
 C {lab_pin.sym} 20 3770 0 1 {name=r203 lab=D_VCOL}
 C {lab_pin.sym} 20 3800 0 1 {name=r204 lab=VDD}
@@ -287,7 +288,7 @@ C {lab_pin.sym} 420 3830 0 1 {name=r207 lab=D_VCOL}
 C {lab_pin.sym} 420 3800 0 1 {name=r208 lab=VSS}
 T {to VSS with RLO} 440 3845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 3800 0 0 {name=MSVH1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3830 0 1 {name=r209 lab=IB_VCO}
+C {lab_pin.sym} 820 3830 0 1 {name=r209 lab=IVI}
 C {lab_pin.sym} 780 3800 0 0 {name=r210 lab=RHIB}
 C {lab_pin.sym} 820 3770 0 1 {name=r211 lab=D_VCOH}
 C {lab_pin.sym} 820 3800 0 1 {name=r212 lab=VDD}
@@ -322,3 +323,35 @@ C {lab_pin.sym} 2780 3800 0 0 {name=r230 lab=RHIB}
 C {lab_pin.sym} 2820 3830 0 1 {name=r231 lab=D_CPH}
 C {lab_pin.sym} 2820 3800 0 1 {name=r232 lab=VSS}
 T {to VSS unless RHI} 2840 3845 0 0 0.2 0.2 {}
+T {Oscillator enable: IB_VCO, range legs included, reaches its output only while EN_VCO is high;
+the cascode keeps running into VSS, so VP and VPC never move} -40 4080 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4280 0 0 {name=MEVI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4310 0 1 {name=e1 lab=ENVB}
+C {lab_pin.sym} -20 4280 0 0 {name=e2 lab=EN_VCO}
+C {lab_pin.sym} 20 4250 0 1 {name=e3 lab=VDD}
+C {lab_pin.sym} 20 4280 0 1 {name=e4 lab=VDD}
+T {EN_VCO inverter} 40 4325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4280 0 0 {name=MEVI2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 4310 0 1 {name=e5 lab=VSS}
+C {lab_pin.sym} 380 4280 0 0 {name=e6 lab=EN_VCO}
+C {lab_pin.sym} 420 4250 0 1 {name=e7 lab=ENVB}
+C {lab_pin.sym} 420 4280 0 1 {name=e8 lab=VSS}
+T {EN_VCO inverter} 440 4325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 4280 0 0 {name=MEVP L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 4310 0 1 {name=e9 lab=IB_VCO}
+C {lab_pin.sym} 780 4280 0 0 {name=e10 lab=ENVB}
+C {lab_pin.sym} 820 4250 0 1 {name=e11 lab=IVI}
+C {lab_pin.sym} 820 4280 0 1 {name=e12 lab=VDD}
+T {pass, 150 uA at range 1.5 with about 20 mV drop} 840 4325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 4280 0 0 {name=MEVD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 4310 0 1 {name=e13 lab=VSS}
+C {lab_pin.sym} 1180 4280 0 0 {name=e14 lab=ENVB}
+C {lab_pin.sym} 1220 4250 0 1 {name=e15 lab=IVI}
+C {lab_pin.sym} 1220 4280 0 1 {name=e16 lab=VSS}
+T {off: the legs run into VSS} 1240 4325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 4280 0 0 {name=MEVC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 4310 0 1 {name=e17 lab=VSS}
+C {lab_pin.sym} 1580 4280 0 0 {name=e18 lab=ENVB}
+C {lab_pin.sym} 1620 4250 0 1 {name=e19 lab=IB_VCO}
+C {lab_pin.sym} 1620 4280 0 1 {name=e20 lab=VSS}
+T {off: the tail's diode and gates to VSS} 1640 4325 0 0 0.2 0.2 {}

@@ -44,6 +44,9 @@ T {RLO} -75 16 0 0 0.2 0.2 {}
 L 7 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=RHI dir=in}
 T {RHI} -75 36 0 0 0.2 0.2 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=EN_VCO dir=in}
+T {EN_VCO} -75 56 0 0 0.2 0.2 {}
 T {@symname} -60 170 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}
 T {pll_bias.sym    beta-multiplier current reference} -60 210 0 0 0.1 0.1 {hide=instance}
