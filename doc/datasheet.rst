@@ -466,6 +466,20 @@ Mean step at tt, ss, ff            15.47, 18.68, 12.59 fF
 Step error at tt, ss, ff (<= 0.5)  0.085, 0.100, 0.105 LSB
 ================================== ===========================
 
+The bank bench also reads OUTN's capacitance at every code and prints the
+largest difference between the two sides (own row side_balance, at most
+0.25 LSB). Every switch had both outer stripes of its diffusion on SP, one
+stripe more than on SN, which left SP about 2 fF heavier a switch of two or
+more fingers while it is off: 0.81 LSB at tt. The outer stripes of bits 2,
+3 and 4 now go to SN and those of bit 1 to SP, which reads 0.244, 0.269 and
+0.215 LSB at tt, ss and ff (``signoff sim signoff/vco_bank.toml bank`` at
+commit ea6fd25), with the step error at 0.219, 0.221 and 0.218 LSB. The
+largest gap is at code 3, where the switches of bits 2 to 4 are off and
+leave OUTN 3.8 fF heavier at tt; one stripe of about 2 fF is half the
+row's 3.9 fF, so the row stays open (pending row
+vco_bank:spec:side_balance) until the lines of SP and SN are drawn to
+equal length or the lighter side gets a matching junction.
+
 About 46 fF of each side's wiring is the coupling MIM's top-plate metal over
 its own bottom plate, which Magic extracts as wiring although the kit's MIM
 model may already hold part of it in its perimeter term. It is simulated as
@@ -526,13 +540,13 @@ the pair's gm at each operating point and sweeps the differential admittance
 from 2.8 to 5.6 GHz. The margin is gm/2 over the loss, which is the real part
 of the admittance where its imaginary part crosses zero plus gm/2. The
 margin is least at band 31 and the low end of the control range, where the
-coil's parallel loss is highest. The bench also starts the tank from a 1 mV
-kick (12 uA for 80 ps) at both ends of bands 0 and 31 and of the band of
-least margin, and finds the time at which the envelope first reaches 80 %
-of its final value. A kicked run ends at 13 ns when it has grown and its
-envelope over the last 3 ns is within 2 % of the 3 ns before. A run that is
-not grown and flat by then is run again to 20 ns, which decides the row. The
-gm of the margin deck is read at the AC sweep's own operating point. The
+coil's parallel loss is highest. The bench also starts the tank as the
+logic does, from EN_VCO rising at t = 0 with the bias running and a 1 mV
+kick (12 uA for 80 ps) at the same time, at both ends of bands 0 and 31 and
+of the band of least margin, and finds the time from EN_VCO at which the
+envelope first reaches 80 % of its final value. Every kicked run lasts
+20 ns, which decides the row. The gm of the margin deck is read at the AC
+sweep's own operating point. The
 other band ends are judged by their margin alone, since a margin above 1 is
 growth.
 
@@ -551,6 +565,17 @@ ff       14          1.98       3.818          2.08         4.5 ns
 ss_cold  31          1.51       3.406          1.98         8.5 ns
 ff_hot   0           1.41       3.829          1.51         9.3 ns
 ======== =========== ========== ============== ============ ==========
+
+Started from EN_VCO rising, the tank takes longer than from a kick with
+the tail already running: IB_VCO charges the tail's diode and gates, about
+0.5 pF, with its own 100 uA, so the diode's node reads 0.19 V at 1 ns,
+0.48 V at 2 ns and 0.84 V at 5 ns, and the tank grows from what is left of
+the kick. At tt band 31 reached 80 % at 16.5 ns against 7.0 ns from a kick
+with the tail running, and band 0 at 11.0 and 10.5 ns against 4.5 and 4.0
+ns (oscillator bench at tt on the change of commit ea6fd25, and commit
+627e799 before it). The logic waits 1 us after EN_VCO before its first
+read. With EN_VCO low the oscillator draws 0.19 nA at tt at the trim word
+of every tail unit and the high range (row tail_off, same run).
 
 The row startup_margin asks for 2 and is open. The coil takes 60 to 73 % of
 the loss, so only a wider pair raises the margin at the same tail current,

@@ -603,8 +603,8 @@ read.
 The drawn bank, its own sign-off, the extraction in the loop and the cost of
 the sign-off were read as a fifth review, with the CI run of commit 86df54d
 and a count of the CPU time of its ngspice runs by kind. BR marks a finding
-on the built design. BR-1 and BR-4 are mended, BR-2 and BR-5 in part, and
-the others stand open in the pending list.
+on the built design. BR-1, BR-3 and BR-4 are mended, BR-2, BR-5 and BR-7
+in part, and the others stand open in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -650,8 +650,14 @@ the others stand open in the pending list.
      - en_vco drives nothing on transistors, so the tank starts with the
        bias.
      - medium
-     - Open.
-     - Pending row review_br3_br8.
+     - Mended. pll_bias takes EN_VCO: a pfet passes IB_VCO, range legs
+       included, while it is high, and while it is low the legs run into
+       VSS and an nfet holds IB_VCO at VSS. pll_top brings EN_VCO out, every
+       deck drives it as the logic holds it, and the kicked start-up runs
+       from EN_VCO rising. The datasheet lists each output of pll_ctrl with
+       the port of pll_top that it drives.
+     - Own row tail_off at five corners; the kicked start-up of row
+       startup_growth (datasheet section 5.3).
    * - BR-4
      - The tail step is 10 % of IB_VCO at the middle range, about 6.7 % of
        the tail at range 1.5.
@@ -684,10 +690,18 @@ the others stand open in the pending list.
      - The switch nodes load the P side more than the N side, and no row
        reads the difference.
      - low
-     - Open.
-     - Pending row review_br3_br8.
+     - Partly. The bank bench reads both sides and the own row
+       side_balance judges their largest difference; the outer stripes of
+       bits 2 to 4 moved to SN, from 0.81 to 0.244 LSB at tt, but ss reads
+       0.269 against 0.25.
+     - Row side_balance of signoff/vco_bank.toml; pending row
+       vco_bank:spec:side_balance.
    * - BR-8
      - No circuit fault is judged by a row of the model.
      - medium
-     - Open.
+     - Open. Two slips were planted in a copy and run by the model bench
+       at ss: the replica amplifier's inputs swapped stopped the pump
+       bench's gain search, which is a crash and no catch, and the reset
+       buffer replaced by a delay cell left jitter at 0.711 ps and ref_spur
+       at -77.2 dBc.
      - Pending row review_br3_br8.

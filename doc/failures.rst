@@ -1529,3 +1529,29 @@ Sign-off over its CPU budget
    oscillator rows (tail steps, start-up, trim, band table), each already
    at the cheapest run found to hold its row. The budget needs fewer
    transistor runs at 4 GHz, not cheaper steps.
+
+17. Enable, bias loads and the bank's sides
+-------------------------------------------
+
+Bias outputs loaded unlike pll_top
+   The decks that leave out a block loaded its bias output with a diode of
+   their own: IB_CP with one nfet of W 2 / L 1 against the pump's 14 units
+   of W 1.2 / L 2, IB_VCO with W 10 / L 1 against the core's W 5 / L 0.5,
+   and IB_DIV and IB_BUF with W 5 / L 1 against W 4 / L 0.5. Every such
+   load is now the consumer's own diode, multiplier included, and a test
+   reads each deck's loads against the consumers' netlists.
+
+Start-up from EN_VCO slower than from a running tail
+   With IB_VCO held at VSS until EN_VCO rises, the tail's diode and gates
+   charge from the 100 uA of IB_VCO alone and reach 0.84 V only after about
+   5 ns (tt), so band 31 grew to 80 % at 16.5 ns against 7.0 ns from a
+   kick with the tail running. A kick 1 ns after EN_VCO read 16.0 ns and
+   was still growing at 20 ns, so the kick stays at EN_VCO's edge.
+
+Bank sides unbalanced by the switches' stripes
+   Each switch of two or more fingers had both outer diffusion stripes on
+   SP, about 2 fF more than SN while off, and the sides differed by 0.81
+   LSB at tt. Moving the outer stripes of bits 2 and 4 to SN gave 0.39 LSB,
+   and of bits 2 to 4 0.244, 0.269 and 0.215 LSB at tt, ss and ff, still
+   over 0.25 at ss, because any two bits with their extra stripe on one
+   side reach the limit.
