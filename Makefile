@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS   := $(basename $(notdir $(wildcard xschem/pll_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all setup netlist loop test signoff crossings trim_study bench_check clean
+.PHONY: all setup netlist loop test signoff crossings trim_study bench_check line_study clean
 
 all: netlist
 
@@ -93,6 +93,12 @@ bench_check: setup netlist layout
 	signoff sim benches/bench_check.toml check -j 5 --out build/bench_check > build/bench_check.log 2>&1; \
 	status=$$?; grep -h "DIFFERS\|misses\|failed" build/bench_check/spec/check/*/command.log; tail -n 3 build/bench_check.log; \
 	exit $$status
+
+# The bank's switch lines with their resistance against the capacitance-only
+# extraction at ss; outside CI, recorded in the datasheet.
+line_study: setup netlist layout
+	signoff sim benches/line_study.toml lines --out build/line_study > build/line_study.log 2>&1; \
+	status=$$?; tail -n 3 build/line_study.log; exit $$status
 
 crossings: setup netlist layout
 	@mkdir -p build/crossings

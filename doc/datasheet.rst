@@ -480,6 +480,35 @@ row's 3.9 fF, so the row stays open (pending row
 vco_bank:spec:side_balance) until the lines of SP and SN are drawn to
 equal length or the lighter side gets a matching junction.
 
+The extraction holds capacitance only. ``make line_study`` adds each switch
+net's line resistance, from the squares that ``layout/pll_vco_bank.tcl``
+records as it draws the lines and tracks and the kit's sheet resistance
+(Magic's extraction styles: metal2 0.145 and metal3 0.056 ohm a square at
+ss), in series with the net's switch in a copy of the netlist, and runs the
+start-up margin at both ends of every band and the band table at ss with
+and without it (``signoff sim benches/line_study.toml lines``, trim word 20,
+working tree of the commit that adds the study). Each net's resistance is
+taken from its switch to the far end of its farthest line, as if all of its
+units sat there, so the figures bound the lines' cost from above.
+
+============================ ============= ================
+Figure at ss                 Capacitance   With the lines
+============================ ============= ================
+SP1 and SN1 (ohm)                          25.5 and 22.4
+SP4 and SN4 (ohm)                          18.4 and 17.2
+Least start-up margin        1.344         1.057
+Band 31 bottom, f_low (GHz)  3.4188        3.4373
+Band 0 top, f_high (GHz)     4.1725        4.1729
+============================ ============= ================
+
+The least margin falls by 21.4 % (by up to 23.8 % at another band end), so
+the tank's loss at band 31 rises by about 27 %, far above the 2 % of the
+margin that a line may cost. Widening the lines is not drawn yet: the
+lines of bits 2 to 4 sit 0.37 to 0.45 um off their rows' centres under the
+unit MIMs, so a wider line needs the rows' drops and pitch redrawn, and the
+study's bound should first be narrowed by placing each unit's tap along its
+line (pending row review_br3_br8).
+
 About 46 fF of each side's wiring is the coupling MIM's top-plate metal over
 its own bottom plate, which Magic extracts as wiring although the kit's MIM
 model may already hold part of it in its perimeter term. It is simulated as

@@ -684,8 +684,12 @@ in part, and the others stand open in the pending list.
    * - BR-6
      - The extraction holds no line resistance.
      - medium
-     - Open.
-     - Pending row review_br3_br8.
+     - Partly. ``make line_study`` adds each switch line's resistance to a
+       copy of the extraction and reads the start-up margin and band edges
+       at ss: with every net's resistance at its far end the least margin
+       falls from 1.344 to 1.057. No line is widened yet.
+     - make line_study (datasheet section 5.2); pending row
+       review_br3_br8.
    * - BR-7
      - The switch nodes load the P side more than the N side, and no row
        reads the difference.

@@ -1555,3 +1555,11 @@ Bank sides unbalanced by the switches' stripes
    and of bits 2 to 4 0.244, 0.269 and 0.215 LSB at tt, ss and ff, still
    over 0.25 at ss, because any two bits with their extra stripe on one
    side reach the limit.
+
+Switch lines as resistive as the switches
+   Bit 1's lines are 0.3 um metal2 over about 55 um and the lines of bits 2
+   to 4 0.6 um over 50 to 60 um, 9 to 25 ohm a net at ss from their squares,
+   against a few ohm for a switch of 8 or 16 fingers. With each net's
+   resistance at its far end the least start-up margin at ss fell from
+   1.344 to 1.057 (make line_study), so the lines, not the switches, set
+   the bank's loss at band 31.

@@ -69,6 +69,7 @@ load pll_vco_bank
 # Pitches keep 1.34 um (capm.11) from each MIM to its neighbour's plate
 set pitch_x 6.3
 set pitch_y 4.8
+set wiring  {}
 set sides   {P N N P P N N P}
 set rows    {4 3 4 2 - 4 3 4}
 set middle  {SP1 SN1 SN0 SP0 VSS VSS SN1 SP1}
@@ -161,12 +162,14 @@ for {set row 1} {$row <= 8} {incr row} {
         }
         rect metal2 $left [expr {$line_y - $half}] $reach($net) [expr {$line_y + $half}]
         if {[info exists track($net)]} {cut via2 0.28 $track($net) $line_y}
+        lappend wiring [list line $net metal2 $left $line_y $reach($net) $line_y $line_width($net)]
     }
 }
 
 foreach net [array names span] {
     lassign $span($net) low high
     rect metal3 [expr {$track($net) - 0.2}] $low [expr {$track($net) + 0.2}] $high
+    lappend wiring [list track $net metal3 $track($net) $low $track($net) $high 0.4]
 }
 
 # Tank buses, over 3 um wide so that all of each counts as large metal4 (met4.5a)
@@ -190,6 +193,8 @@ set switches {
 }
 
 foreach {bit centre_x centre_y sp_y sn_y gate_y} $switches {
+    lappend wiring [list switch SP$bit metal2 $centre_x $sp_y $centre_x $sp_y 0] \
+        [list switch SN$bit metal2 $centre_x $sn_y $centre_x $sn_y 0]
     set fingers [expr {1 << $bit}]
     place $switch($bit) $centre_x $centre_y
     set pitch [expr {$fingers == 1 ? 0.44 : 0.48}]
@@ -339,4 +344,11 @@ pin VSS  11 metal1 -49.2 -40.0 -48.4 -39.0
 select top cell
 file mkdir [file join $root build gds]
 gds write [file join $root build gds pll_vco_bank.gds]
+
+# The switch lines and tracks as drawn (kind, net, layer, x1 y1 x2 y2 in um, width), for the
+# study of their resistance (make line_study)
+set record [open [file join $root build gds pll_vco_bank.wiring] w]
+puts $record "# kind net layer x1 y1 x2 y2 width, um; written by layout/pll_vco_bank.tcl"
+foreach item $wiring {puts $record $item}
+close $record
 quit -noprompt
