@@ -915,10 +915,15 @@ the target). Each band's frequency at VCEN comes from the oscillator bench's
 band table, scaled to the band choice's 200-step reading of the lock band,
 and the model runs the band search as pll_band_search does. The cases at the
 five corners check that the logic's band is the table's lock band and that
-its trim lies within one code of the oscillator bench's. With the tables of
-the CI run of commit 3a40f4b both equal the benches' at all five corners
-(``signoff sim signoff/pll.toml logic logic_windows`` at commit ead510c,
-model).
+its trim lies within one code of the oscillator bench's. The tables now
+come from the CI run of commit 1f79856 on the drawn bank, and each also
+holds the tank's growth time from EN_VCO rising (the oscillator bench's
+longest kicked start-up, 10.75 to 18.75 ns), before which the model's
+tank gives no amplitude and no clock. On them band and trim agree with
+the benches' at four corners; at ss_cold the model steps the range where
+the transistors did not
+(``python3 tb/cocotb/run.py``, 53 of 55 cases, pending row
+pll:spec:logic_bench).
 Its cases are listed in ``tb/cocotb/test_pll_ctrl.py``, and
 every failing case counts in row logic_bench.
 
@@ -1100,10 +1105,11 @@ section 6) left BR-2 to BR-8 open: the cost itself, the VCO enable, the tail
 step at the lock word, the calibrated range, the bank lines' resistance, the
 balance of the bank's sides and a circuit fault judged by a row of the
 model. The cocotb cases at 122.5 and 127.5 MHz on each corner's tables, which
-stand for the calibrated range, fail at ff and ff_hot at 122.5 MHz on the
-tables of the schematic bank (``python3 tb/cocotb/run.py --case
-calibrated_range_ends`` at the commit that adds the cases, 48 of the bench's 50 cases passing), because there band 31's lock
-point lies below the window's lower edge.
+stand for the calibrated range, pass at every corner on the tables of the
+drawn bank (``python3 tb/cocotb/run.py`` on the tables of the CI run of
+commit 1f79856, 53 of 55 cases passing); the two listed misses are
+calibration_and_lock at ss_cold and range_step_in_lock at ff_hot (pending
+row pll:spec:logic_bench).
 
 The two passive crossings (ss transistors with passives low, ff transistors
 with passives high) are run outside CI by ``make crossings`` and recorded in

@@ -603,8 +603,8 @@ read.
 The drawn bank, its own sign-off, the extraction in the loop and the cost of
 the sign-off were read as a fifth review, with the CI run of commit 86df54d
 and a count of the CPU time of its ngspice runs by kind. BR marks a finding
-on the built design. BR-1, BR-3 and BR-4 are mended, BR-2, BR-5 and BR-7
-in part, and the others stand open in the pending list.
+on the built design. BR-1, BR-3, BR-4 and BR-5 are mended, BR-2, BR-6 and
+BR-7 in part, and BR-8 stands open in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -671,16 +671,18 @@ in part, and the others stand open in the pending list.
      - The calibrated range (band 31 at the window's lower edge to band 0 at
        its upper edge) is judged by no row.
      - medium
-     - Partly. The own rows cal_low (band 31 at the window's lower edge,
+     - Mended. The own rows cal_low (band 31 at the window's lower edge,
        at most 3.92 GHz) and cal_high (band 0 at its upper edge, at least
        4.08 GHz) are measured on transistors with the extracted bank at
        200 steps a cycle, with their margins in band steps. The cocotb
        cases calibrated_range_ends at 122.5 and 127.5 MHz run on each
-       corner's tables, and still fail at ff and ff_hot on the schematic
-       bank's tables, which are not regenerated yet.
-     - Rows cal_low and cal_high at five corners in the sign-off run of
-       datasheet section 9; pending rows pll:spec:logic_bench and
-       logic_tables_drawn_bank.
+       corner's tables, and pass at every corner on the drawn bank's
+       tables (CI run of commit 1f79856).
+     - Rows cal_low and cal_high at five corners (CI run of commit
+       1f79856: 3.682, 3.471, 3.908, 3.465 and 3.906 GHz, and 4.349,
+       4.147, 4.553, 4.169 and 4.524 GHz at tt, ss, ff, ss_cold and ff_hot,
+       the least margins 0.82 band steps at the low end at ff and 2.59 at
+       the high end at ss); cases calibrated_range_ends.
    * - BR-6
      - The extraction holds no line resistance.
      - medium

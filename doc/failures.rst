@@ -1563,3 +1563,23 @@ Switch lines as resistive as the switches
    resistance at its far end the least start-up margin at ss fell from
    1.344 to 1.057 (make line_study), so the lines, not the switches, set
    the bank's loss at band 31.
+
+Duty scan's turn lost in the buffer's ringing
+   In the CI run of commit 1f79856 one mismatch sample of the duty bench at
+   ss_cold (sample 14) gave no value: CLKP's duty swung by about 7 % over
+   the first 4 ns after the clocks started and by about 3 % for the rest of
+   the record, more than the 2.2 % step by which the scan turns, so the
+   post script found no turn in the duty record. The turn is now read from
+   the first flip of DUTY_HI, at which the bench turns the scan, and a flip
+   within 8 ns of the clocks' start fails. The 79 other samples of that run
+   read the same error within 0.0007 % of period, and sample 14 reads
+   0.4875 % (post script run again on the run's records). Whether the
+   buffer's duty ringing is a weakness of pll_outbuf in that sample is not
+   studied yet.
+
+Logic tables refused the band choice of one run
+   The band choice runs each candidate at VCEN alone since the choice was
+   made cheaper, but the logic tables' reader still took a band entry of
+   one point as garbled, so no table could be written from a sign-off run
+   of the drawn bank. An entry needs one point or more now, and the band
+   ends are still checked to hold both ends of the control range.

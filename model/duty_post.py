@@ -26,10 +26,12 @@ STEP    = 25e-12    # s, step of the model of the averages, after that
 LEAD    = 3e-9      # s before the scan from which the averages are modelled
 RC_SPAN = (5e-9, 80e-9)
 FIT_RMS = 0.5e-3    # V, the probed averages must follow their RC this closely
-SPAN    = 4         # cycles over which the duty changes at the turn's step
 SLACK   = 1e-9      # s by which the turn is known
 WINDOW  = 0.025     # half width, in parts of a period of CLKP's duty, of the cycles fitted about the flip
 FEWEST  = 40        # cycles wanted in the duty fit
+# s after CLKP starts in which the buffer's duty may still ring (about 7 % either way over the first
+# 4 ns at ss_cold in one mismatch sample, and 3 % for the rest of its record); a flip there fails
+SETTLE  = 8e-9
 
 
 # ============================================================================
@@ -94,25 +96,6 @@ def cycle_mean(time, value, level):
     area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
     return rises[:-1] + np.diff(rises) / 2, np.diff(np.interp(rises, time, area)) / np.diff(rises)
 
-
-def turn_time(centres, duty, span=SPAN):
-    """Rough time of the scan's turn, and 1 when the duty rises before it or -1.
-
-    The scan steps back by twice its lead at the turn: the largest change of duty over span cycles.
-    Span cycles cover the pattern of four cycles that the duty of single cycles shows at ss_cold.
-    """
-    if duty.size < 4 * span:
-        raise MeasurementError(f"{duty.size} cycles, too few to find the turn of the scan")
-    change = duty[span:] - duty[:-span]
-    step = int(np.argmax(np.abs(change[span:]))) + span
-    if abs(change[step]) < 10 * np.median(np.abs(change)) or step > change.size - span:
-        raise MeasurementError("the duty scan does not turn inside the record")
-    return (centres[step] + centres[step + span]) / 2, (-1 if change[step] > 0 else 1)
-
-
-# ============================================================================
-# The averages
-# ============================================================================
 
 def rc_response(value, step, rc, start, block=4096):
     """First-order RC response to value, linear between points step apart, from start at the first point.
@@ -241,6 +224,24 @@ def scan_start(record):
     return edges[0]
 
 
+def flag_turn(record, live):
+    """Time of the scan's turn and 1 when the duty rises before it or -1, from DUTY_HI: the bench
+    turns the scan at the first flip of the flag after the clocks' start.
+
+    The turn is read from the flag rather than from CLKP's duty, because in one mismatch sample at
+    ss_cold the buffer's duty swung by about 3 % for the whole record, more than the turn's step.
+    """
+    level = float(np.median(record["vdd"])) / 2
+    after = record["time"] > live
+    rises = crossings(record["time"][after], record["duty_hi"][after], level, "rise")
+    falls = crossings(record["time"][after], record["duty_hi"][after], level, "fall")
+    if rises.size + falls.size == 0:
+        raise MeasurementError("DUTY_HI never flips after the clocks start, so the scan does not turn")
+    if falls.size == 0 or (rises.size and rises[0] < falls[0]):
+        return float(rises[0]), 1
+    return float(falls[0]), -1
+
+
 def flip_decisions(record, turn, sense, live):
     """Decision times of the flag's last flip of the scan's first way, before the turn, and its last flip back.
 
@@ -283,7 +284,11 @@ def flip_point(record):
     live = scan_start(record)
     after = record["time"] > live
     centres, duty = cycle_duty(record["time"][after], record["clkp"][after], level)
-    turn, sense = turn_time(centres, duty)
+    early = (record["time"] > live) & (record["time"] < live + SETTLE)
+    if crossings(record["time"][early], record["duty_hi"][early], level, "both").size:
+        raise MeasurementError(f"the monitor flipped within {1e9 * SETTLE:g} ns of the clocks' start, "
+                               "while the buffer's duty may still ring")
+    turn, sense = flag_turn(record, live)
     flips, period = flip_decisions(record, turn, sense, live)
     # The 4 GHz ripple on the averages is the same at every decision, as at a steady duty, so it is smoothed.
     grid, held, fits = averages(record, live, np.median(np.diff(centres)))

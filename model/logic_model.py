@@ -76,6 +76,7 @@ class Corner:
     lock_band_ghz:   float
     lock_band:       int
     div_max_ghz:     float
+    startup_time_ns:      float
     trim_lock_code:  int
     amp_code_a:      int
     amp_a_v:         float
@@ -110,8 +111,8 @@ class Corner:
                                                                        for name in TRIM_CODES]:
             if getattr(self, name) != int(getattr(self, name)) or not 0 <= getattr(self, name) <= last:
                 raise TableError(f"{self.name}: {name} is not a code from 0 to {last}")
-        for name in ("vdd_v", "kvco_mhz_per_v", "lock_band_ghz", "div_max_ghz", "r_kohm", "c1_pf", "c2_pf",
-                     "icp_ua"):
+        for name in ("vdd_v", "kvco_mhz_per_v", "lock_band_ghz", "div_max_ghz", "startup_time_ns", "r_kohm", "c1_pf",
+                     "c2_pf", "icp_ua"):
             if getattr(self, name) <= 0:
                 raise TableError(f"{self.name}: {name} must be positive")
 
@@ -279,6 +280,7 @@ class AnalogModel:
         self.band, self.trim, self.range_scale = CENTRE_BAND, MID_TRIM, 1.0
         self._tuning_key = None
         self.preset, self.div_run, self.en_bias, self.en_vco = True, False, False, False
+        self.en_vco_at = None
         self._set_loop()
 
     # ------------------------------------------------------------------------
@@ -304,8 +306,15 @@ class AnalogModel:
         if div_run is not None and bool(div_run) != self.div_run:
             self.div_run = bool(div_run)
             self.fb_phase = 0.0
-        if en_vco is not None:
+        if en_vco is not None and bool(en_vco) != self.en_vco:
             self.en_vco = bool(en_vco)
+            self.en_vco_at = self.time if self.en_vco else None
+
+    @property
+    def tank_on(self):
+        """The tank runs once its growth time from EN_VCO rising (the oscillator bench's kicked
+        start-up, startup_time_ns) has passed; before that it gives no amplitude and no clock."""
+        return self.en_vco and self.time - self.en_vco_at >= self.corner.startup_time_ns * 1e-9
 
     def _set_loop(self):
         loop = self.corner.loop(self.trim, self.range_scale)
@@ -380,7 +389,7 @@ class AnalogModel:
     # ------------------------------------------------------------------------
 
     def amplitude(self):
-        if not self.en_vco:
+        if not self.tank_on:
             return 0.0
         return self.corner.amplitude(self.band, self.trim, self.range_scale) * self.amp_scale
 
@@ -440,7 +449,7 @@ class AnalogModel:
         replica at VB, so the null is taken at the present VCEN. A fixed table
         VCEN put the lock point off the window centre by VB's slow tail, which
         is still 0.15 mV about 25 us after enable."""
-        key = (self.corner, self.band, self.trim, self.range_scale, self.amp_scale, self.en_vco)
+        key = (self.corner, self.band, self.trim, self.range_scale, self.amp_scale, self.tank_on)
         if key != self._tuning_key:
             corner = self.corner
             target = AMP_TARGET * corner.vdd_v
@@ -453,7 +462,7 @@ class AnalogModel:
 
     def frequency(self, vctrl):
         """VCO frequency, Hz, with the residual amplitude pull about the null."""
-        if not self.en_vco:
+        if not self.tank_on:
             return 0.0
         f_centre, kvco, centre, pull = self._tuning()
         return (f_centre + kvco * (vctrl - centre)) * (1 + pull * (vctrl - centre))
@@ -482,7 +491,7 @@ class AnalogModel:
             v2 = min(max(v2, low), high)
             v1 = min(max(v1, low), high)
             integral = dt * (min(max(self.v2, low), high) + v2) / 2
-        if not (self.div_run and self.en_vco) or self.forced is not None:
+        if not (self.div_run and self.tank_on) or self.forced is not None:
             return self.fb_phase, v1, v2
         offset, slope = rate
         return self.fb_phase + max(offset * dt + slope * integral, 0.0), v1, v2
@@ -493,7 +502,7 @@ class AnalogModel:
             start, period, index = self.forced
             edge = start + index * period / 2
             return (edge, 1 - index % 2) if edge <= horizon else None
-        if not (self.div_run and self.en_vco):
+        if not (self.div_run and self.tank_on):
             return None
         rate = self._rate(self.vctrl(self.time))
         goal = (math.floor(self.fb_phase * 2) + 1) / 2
@@ -535,9 +544,9 @@ class AnalogModel:
         if dt <= 0:
             return
         # An edge that falls on the horizon is left for the next event.
-        rate = self._rate(self.vctrl(self.time)) if self.div_run and self.en_vco else (0.0, 0.0)
+        rate = self._rate(self.vctrl(self.time)) if self.div_run and self.tank_on else (0.0, 0.0)
         phase, self.v1, self.v2 = self._ahead(dt, rate)
-        if self.forced is None and self.div_run and self.en_vco:
+        if self.forced is None and self.div_run and self.tank_on:
             goal = (math.floor(self.fb_phase * 2) + 1) / 2
             self.fb_phase = min(phase, goal - 1e-12)
         self._settle_vb(time)

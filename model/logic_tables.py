@@ -52,6 +52,7 @@ PRINTED = {
     "kvco_mhz_per_v":  ("vco",    "kvco_mhz_per_v"),
     "lock_band":       ("vco",    "lock_band"),
     "div_max_ghz":     ("vco",    "div_max_ghz"),
+    "startup_time_ns":      ("vco",    "startup_time_ns"),
     "trim_lock_code":  ("vco",    "trim_lock_code"),
     "amp_code_a":      ("vco",    "amp_code_a"),
     "amp_a_v":         ("vco",    "amp_a_v"),
@@ -137,7 +138,7 @@ def band_figures(path, printed_figures):
         curves = []
         for entry in entries:
             points, frequencies = entry["vctrl_v"], entry["frequency_hz"]
-            if (len(points) != len(frequencies) or len(points) < 2
+            if (len(points) != len(frequencies) or not points
                     or not all(_number(value) for value in [entry["band"], entry["trim"], *points, *frequencies])):
                 raise ValueError(f"band entry {entry.get('band')!r} is garbled")
             curves.append((int(entry["band"]), entry["trim"], points, frequencies))

@@ -185,20 +185,29 @@ def test_mean_of_a_clock_with_even_edges_is_its_duty():
     assert mean / VDD == pytest.approx([0.4, 0.55, 0.6], abs=1e-6)
 
 
-def test_turn_of_a_stepped_scan():
-    centres = (np.arange(200) + 0.5) * PERIOD
-    duty = 0.5 + 1e6 * centres
-    duty[120:] -= 0.022 + 2e6 * (centres[120:] - centres[120])
-    turn, sense = duty_post.turn_time(centres, duty)
-    assert (turn, sense) == (pytest.approx(centres[120], abs=3 * PERIOD), 1)
-    turn, sense = duty_post.turn_time(centres, 1 - duty)
-    assert (turn, sense) == (pytest.approx(centres[120], abs=3 * PERIOD), -1)
+def test_turn_is_the_first_flip_of_the_flag(scan):
+    data = scan.record()
+    live = duty_post.scan_start(data)
+    turn, sense = duty_post.flag_turn(data, live)
+    assert sense == 1 and turn == pytest.approx(scan.turn, abs=2e-9)
+    data["duty_hi"] = VDD - data["duty_hi"]
+    assert duty_post.flag_turn(data, live)[1] == -1
 
 
-def test_turn_needs_a_turn():
-    centres = (np.arange(200) + 0.5) * PERIOD
-    with pytest.raises(MeasurementError):
-        duty_post.turn_time(centres, 0.45 + 1e5 * centres)
+def test_turn_needs_a_flip(scan):
+    data = scan.record()
+    data["duty_hi"] = np.zeros(data["time"].size)
+    with pytest.raises(MeasurementError, match="never flips"):
+        duty_post.flag_turn(data, duty_post.scan_start(data))
+
+
+def test_a_flip_while_the_buffer_settles_fails(scan):
+    data = scan.record()
+    live = duty_post.scan_start(data)
+    early = (data["time"] > live + 2e-9) & (data["time"] < live + 3e-9)
+    data["duty_hi"] = np.where(early, VDD - data["duty_hi"], data["duty_hi"])
+    with pytest.raises(MeasurementError, match="ring"):
+        duty_post.flip_error(data)
 
 
 # ============================================================================
@@ -288,7 +297,7 @@ def test_a_flag_that_never_flips_back_fails(scan):
 def test_a_flag_that_never_flips_fails(scan):
     data = scan.record()
     data["duty_hi"] = np.zeros(data["time"].size)
-    with pytest.raises(MeasurementError, match="never rises"):
+    with pytest.raises(MeasurementError, match="never flips"):
         duty_post.flip_error(data)
 
 

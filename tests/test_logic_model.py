@@ -16,7 +16,7 @@ from model.logic_model import (AMP_TARGET, F_REF_HZ, N_DIVIDE, RAIL_MARGIN, Anal
 # codes of offset: 0.378 V, the target at 1.8 V, at code 16 on the lock band
 BAND_TABLE = tuple(3.96 * 1.005 ** (16 - band) for band in range(32))
 TT = dict(name="tt", vdd_v=1.8, vcen_v=0.84, window_lo_v=0.755, window_hi_v=0.925, kvco_mhz_per_v=230.0,
-          band_table_ghz=BAND_TABLE, lock_band_ghz=BAND_TABLE[14], lock_band=14, div_max_ghz=8.0, trim_lock_code=16,
+          band_table_ghz=BAND_TABLE, lock_band_ghz=BAND_TABLE[14], lock_band=14, div_max_ghz=8.0, startup_time_ns=16.5, trim_lock_code=16,
           amp_code_a=16, amp_a_v=0.378, amp_code_b=17, amp_b_v=0.3885, amp_hi_pct=3.2, amp_lo_pct=-3.07,
           r_kohm=27.0, c1_pf=14.7, c2_pf=0.65, icp_ua=68.0)
 PERIOD  = 8e-9
@@ -28,6 +28,11 @@ FIXTURE = Path(__file__).resolve().parent / "cases" / "logic_run"
 
 def corner(**changes):
     return Corner(**{**TT, **changes})
+
+
+def grow(model):
+    """Move the model past the tank's growth time after EN_VCO rose."""
+    model.advance(model.time + model.corner.startup_time_ns * 1e-9)
 
 
 def run(model, until):
@@ -45,6 +50,7 @@ def run(model, until):
 def released(tt, band, preset_s=3e-6):
     model = AnalogModel(tt)
     model.set_controls(en_bias=1, en_vco=1, band=band, trim=16, preset=1)
+    grow(model)
     run(model, preset_s)
     model.set_controls(preset=0, div_run=1)
     return model
@@ -246,6 +252,7 @@ def test_amplitude_comparators(scale, expected):
     # thresholds at +3.2 and -3.07 % of the target, as the window bench measured them at tt
     model = AnalogModel(corner())
     model.set_controls(en_bias=1, en_vco=1, band=14, trim=16)
+    grow(model)
     model.amp_scale = scale
     assert model.amplitude() == pytest.approx(scale * AMP_TARGET * 1.8)
     assert model.read_amplitude() == expected
@@ -286,6 +293,7 @@ def test_preset_charges_c1_through_r():
     tt = corner()
     model = AnalogModel(tt)
     model.set_controls(en_bias=1, en_vco=1, preset=1)
+    grow(model)
     run(model, 2e-6)
     model.v1 = 0.5
     start, centre = model.time, model.vcen(model.time)
@@ -346,6 +354,7 @@ def trial(table, bands, c1_v, preset_cycles=32, loop_cycles=250, samples=4):
     before left it, and the code steps through bands every clk cycle."""
     model = AnalogModel(table)
     model.set_controls(en_bias=1, en_vco=1, band=bands[0], trim=table.trim_lock_code, preset=1)
+    grow(model)
     run(model, 3e-6)
     model.v1 = c1_v
     time, trace = model.time, []
@@ -366,6 +375,7 @@ def settle_point(table, bands):
     amplitude pull, average to N f_ref: where a loop that steps through the bands comes to rest."""
     model = AnalogModel(table)
     model.set_controls(en_bias=1, en_vco=1, band=bands[0], trim=table.trim_lock_code, preset=1)
+    grow(model)
     run(model, 3e-6)
     centre = model.vcen(model.time)
 
@@ -457,3 +467,15 @@ def test_load_table(tmp_path):
         load_table(path)
     with pytest.raises(TableError, match="straddle"):
         corner(window_lo_v=0.85)
+
+
+def test_tank_starts_after_its_growth_time():
+    model = AnalogModel(corner())
+    model.set_controls(en_bias=1, en_vco=1, band=14, trim=16, preset=1, div_run=1)
+    assert model.amplitude() == 0.0 and model.frequency(0.84) == 0.0
+    model.advance(model.time + 0.99 * 16.5e-9)
+    assert model.amplitude() == 0.0
+    model.advance(model.time + 0.02 * 16.5e-9)
+    assert model.amplitude() > 0.0 and model.frequency(0.84) > 0.0
+    model.set_controls(en_vco=0)
+    assert model.amplitude() == 0.0

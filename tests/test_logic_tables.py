@@ -14,7 +14,8 @@ from model.logic_model import FIGURES, TableError, load_table
 from model.logic_tables import CORNERS, FigureError, main, tables_from_run
 
 VCO = dict(vcen_v=0.84, window_lo_v=0.755, window_hi_v=0.925, kvco_mhz_per_v=230.0, lock_band=14,
-           div_max_ghz=8.0, trim_lock_code=16, amp_code_a=16, amp_a_v=0.378, amp_code_b=17, amp_b_v=0.3885)
+           div_max_ghz=8.0, startup_time_ns=16.5, trim_lock_code=16, amp_code_a=16, amp_a_v=0.378, amp_code_b=17,
+           amp_b_v=0.3885)
 # Bands 0.5 % apart, band 16 at 3.96 GHz at VCEN at 50 steps a cycle; the band
 # choice reads band 14 0.13 % faster at 200 steps
 BAND_TABLE = [3.96e9 * 1.005 ** (16 - band) for band in range(32)]
@@ -310,6 +311,19 @@ def test_band_file_known_answer(tmp_path):
     assert model.band_frequency(16) == pytest.approx(3.96e9 * 1.0013, rel=1e-12)
 
 
+def test_band_choice_of_one_run_at_vcen(tmp_path):
+    # the band choice runs each candidate at VCEN alone, as the oscillator bench writes it now
+    run = make_run(tmp_path / "run")
+    path = run / "spec" / "vco" / "tt" / "logic_tables.json"
+    data = json.loads(path.read_text())
+    choice = data["bands"][-2]
+    middle = len(choice["vctrl_v"]) // 2
+    choice["vctrl_v"], choice["frequency_hz"] = [choice["vctrl_v"][middle]], [choice["frequency_hz"][middle]]
+    path.write_text(json.dumps(data))
+    figures = tables_from_run(run, RUN, commit="abc1234")["tt"]["figures"]
+    assert figures["lock_band_ghz"] == pytest.approx(LOCK_BAND_HZ / 1e9, rel=1e-12)
+
+
 def load_table_from(figures, name="tt"):
     from model.logic_model import Corner
     return Corner(name=name, **{**figures, "band_table_ghz": tuple(figures["band_table_ghz"])})
@@ -321,6 +335,7 @@ def load_table_from(figures, name="tt"):
     (lambda data: data["bands"].pop(32), "no shape of the centre band"),
     (lambda data: data["bands"][5]["frequency_hz"].pop(), "garbled"),
     (lambda data: data["bands"][5]["frequency_hz"].__setitem__(0, "3.9e9"), "garbled"),
+    (lambda data: data["bands"][-2].update(vctrl_v=[], frequency_hz=[]), "garbled"),
     (lambda data: data.update(lock_band=15), "not the same run"),
     (lambda data: data["bands"][-2]["frequency_hz"].__setitem__(1, 4.2e9), "in the band choice against"),
     (lambda data: data.pop("vcen_v"), "vcen_v"),

@@ -133,6 +133,26 @@ async def calibrated_range_ends(dut, name, f_ref_mhz):
 
 
 # ============================================================================
+# BR-3: the tank starts from EN_VCO
+# ============================================================================
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.parametrize(name=CORNERS)
+async def startup_from_en_vco(dut, name):
+    # The model's tank gives no amplitude and no clock until the oscillator
+    # bench's growth time from EN_VCO rising (startup_time_ns) has passed; the
+    # first amplitude read must come after it and see the running tank.
+    bench = await locked_bench(dut, name)
+    table, rise = bench.model.corner, bench.model.en_vco_at
+    assert rise is not None and bench.amplitude_reads, "en_vco never rose, or no amplitude was read"
+    grown = rise + table.startup_time_ns * 1e-9
+    first = bench.amplitude_reads[0][0]
+    dut._log.info("%s: en_vco at %.3f us, tank grown %.1f ns later, first amplitude read %.3f us after en_vco",
+                  name, rise * 1e6, table.startup_time_ns, (first - rise) * 1e6)
+    assert first > grown, f"first amplitude read {first * 1e9:.1f} ns before the tank grows at {grown * 1e9:.1f} ns"
+
+
+# ============================================================================
 # DR-4: decisions on the window centre
 # ============================================================================
 
