@@ -89,9 +89,12 @@ trim_study: setup netlist layout
 # Every cheaper measurement of the vco, model and loop benches against the
 # full run it replaces, at the five corners; outside CI, recorded in the
 # datasheet.
+# PARTS=window,trim runs only those parts, into build/bench_check_PARTS.
+CHECK_OUT = build/bench_check$(if $(PARTS),_$(subst $(comma),_,$(PARTS)))
+comma := ,
 bench_check: setup netlist layout
-	signoff sim benches/bench_check.toml check -j 5 --out build/bench_check > build/bench_check.log 2>&1; \
-	status=$$?; grep -h "DIFFERS\|misses\|failed" build/bench_check/spec/check/*/command.log; tail -n 3 build/bench_check.log; \
+	BENCH_CHECK_PARTS="$(PARTS)" signoff sim benches/bench_check.toml check -j 5 --out $(CHECK_OUT) > $(CHECK_OUT).log 2>&1; \
+	status=$$?; grep -h "DIFFERS\|misses\|failed" $(CHECK_OUT)/spec/check/*/command.log; tail -n 3 $(CHECK_OUT).log; \
 	exit $$status
 
 # The bank's switch lines with their resistance against the capacitance-only

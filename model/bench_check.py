@@ -7,6 +7,7 @@ writes check.json; exits 1 when a quantity differs by more than its tolerance or
 fails to run."""
 
 import json
+import os
 import resource
 import sys
 from pathlib import Path
@@ -86,14 +87,26 @@ def guarded(part, check, corner, folder):
     return rows
 
 
+def chosen_parts(names):
+    """The parts named in BENCH_CHECK_PARTS (comma separated), or every part; an unknown name raises."""
+    if not names:
+        return PARTS
+    wanted = [name.strip() for name in names.split(",") if name.strip()]
+    unknown = sorted(set(wanted) - {part for part, _, _ in PARTS})
+    if unknown:
+        raise CheckError("no part " + ", ".join(unknown))
+    return tuple(entry for entry in PARTS if entry[0] in wanted)
+
+
 def main():
     from model.loop_bench import run_parallel
 
     corner = ngspice.corner()
     folder = Path(corner.folder) / "bench_check"
-    calls = [(guarded, (part, function(module, name), corner, folder / part)) for part, module, name in PARTS]
+    parts = chosen_parts(os.environ.get("BENCH_CHECK_PARTS", ""))
+    calls = [(guarded, (part, function(module, name), corner, folder / part)) for part, module, name in parts]
     results = run_parallel(calls)
-    failed = [(part, result) for (part, _, _), result in zip(PARTS, results) if isinstance(result, Exception)]
+    failed = [(part, result) for (part, _, _), result in zip(parts, results) if isinstance(result, Exception)]
     rows = [row for result in results if not isinstance(result, Exception) for row in result]
     misses = [row for row in rows if row["judged"] and not row["agrees"]]
     (Path(corner.folder) / "check.json").write_text(json.dumps(

@@ -786,7 +786,8 @@ def trim_code(corner, folder, light=False):
     table = vco_bench.band_table(corner, folder / "band" / "table", centre_code, bias["vb_op"])
     band = vco_bench.choose_band(corner, folder / "band", vcen, centre_code, table)
     lock_code, _ = search(corner, folder / "trim_lock", int(band["band"]), vcen, ranged=True)
-    band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=band["predicted_band"])
+    band.update(edge_low_v=window["edge_low_v"], edge_high_v=window["edge_high_v"], band_guess=band["predicted_band"],
+                step_hz=vco_bench.F_TARGET * tuning.step_fraction(table["bottom_hz"], table["top_hz"], int(band["band"])))
     return int(lock_code), band, int(centre_code)
 
 

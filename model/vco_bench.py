@@ -1729,21 +1729,13 @@ TOLERANCES = {"am_fm_pct": 0.003, "window_steps": 0.01, "amplitude_error_pct": 0
 
 
 def lock_inputs(corner, folder):
-    """Lock band, TRIM word, centre code, VCEN and window edges as the benches find them, and one
-    bank step (Hz) at VCEN beside the lock band from the band choice's candidates."""
+    """Lock band, TRIM word, centre code, VCEN and window edges as the benches find them, and the bank
+    step (Hz) beside the lock band from the band table, as the bench's window_steps takes it."""
     from model import loop_bench
 
     word, band, centre_code = loop_bench.trim_code(corner, folder)
-    lock_band, vcen = int(band["band"]), band["vcen_v"]
-    candidates = band["candidates"]
-    at_vcen = {key: float(np.interp(vcen, entry["points_v"], entry["frequency_hz"]))
-               for key, entry in candidates.items() if len(entry["points_v"]) >= 2}
-    beside = [key for key in at_vcen if abs(key - lock_band) == 1]
-    if lock_band not in at_vcen or not beside:
-        raise BenchError(f"band choice gave no neighbour of band {lock_band} at VCEN")
-    step_hz = max(abs(at_vcen[key] - at_vcen[lock_band]) for key in beside)
-    return {"band": lock_band, "word": int(word), "centre_code": int(centre_code), "vcen_v": vcen,
-            "edge_low_v": band["edge_low_v"], "edge_high_v": band["edge_high_v"], "step_hz": step_hz}
+    return {"band": int(band["band"]), "word": int(word), "centre_code": int(centre_code), "vcen_v": band["vcen_v"],
+            "edge_low_v": band["edge_low_v"], "edge_high_v": band["edge_high_v"], "step_hz": float(band["step_hz"])}
 
 
 def tail_step_figures(corner, lock, runs):

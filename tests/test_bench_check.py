@@ -59,3 +59,10 @@ def test_a_part_reports_its_rows_or_its_error(tmp_path, capsys):
     assert isinstance(bench_check.guarded("trim", broken, None, tmp_path / "trim"), RuntimeError)
     printed = capsys.readouterr().out
     assert "DIFFERS" in printed and "trim     failed: no deck" in printed
+
+
+def test_parts_by_name():
+    assert bench_check.chosen_parts("") == bench_check.PARTS
+    assert [part for part, _, _ in bench_check.chosen_parts("vcorest, window")] == ["window", "vcorest"]
+    with pytest.raises(bench_check.CheckError):
+        bench_check.chosen_parts("vcorest,nopart")

@@ -312,7 +312,8 @@ def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
     monkeypatch.setattr(vco_bench, "_window", lambda corner, folder, amplitude, centre: {
         "vcen_v": 0.83, "edge_low_v": 0.74, "edge_high_v": 0.92})
     tables = []
-    monkeypatch.setattr(vco_bench, "band_table", lambda corner, folder, trim, vb: tables.append((trim, vb)) or "table")
+    table = {"bottom_hz": [4.2e9 * 0.99 ** band for band in range(32)], "top_hz": [4.5e9 * 0.99 ** band for band in range(32)]}
+    monkeypatch.setattr(vco_bench, "band_table", lambda corner, folder, trim, vb: tables.append((trim, vb)) or table)
     chosen_at = []
 
     def choose(corner, folder, vcen, trim, table):
@@ -327,7 +328,9 @@ def test_trim_code_searches_centre_band_then_lock_band(monkeypatch, tmp_path):
     assert searches[0] == (vco_bench.CENTRE_BAND, 0.81, True, False)
     assert searches[-1] == (9, 0.83, True, True)   # the lock band's search is ranged
     # the band is chosen at the centre code and the window's VCEN, as the logic chooses it
-    assert tables == [(21, 1.44)] and chosen_at == [(0.83, 21, "table")]
+    assert tables == [(21, 1.44)] and chosen_at == [(0.83, 21, table)]
+    # the bank step beside the lock band, from the band table as the oscillator bench takes it
+    assert band["step_hz"] == pytest.approx(4e9 * (1 / 0.99 - 1), rel=1e-9)
 
 
 def test_pump_gain_scales_with_large_signal_current():
@@ -756,7 +759,8 @@ def test_light_trim_code_takes_law_words_and_window_nodes(monkeypatch, tmp_path)
     monkeypatch.setattr(vco_bench, "_window", refused)
     monkeypatch.setattr(vco_bench, "window_nodes", lambda corner, folder, amplitude: {
         "vcen_v": 0.83, "edge_low_v": 0.74, "edge_high_v": 0.92})
-    monkeypatch.setattr(vco_bench, "band_table", lambda corner, folder, trim, vb: "table")
+    monkeypatch.setattr(vco_bench, "band_table", lambda corner, folder, trim, vb: {
+        "bottom_hz": [4.2e9 * 0.99 ** band for band in range(32)], "top_hz": [4.5e9 * 0.99 ** band for band in range(32)]})
     monkeypatch.setattr(vco_bench, "choose_band", lambda corner, folder, vcen, trim, table: {
         "band": 9, "vctrl_v": 0.77, "predicted_band": 8})
     code, band, centre = loop_bench.trim_code(SimpleNamespace(vdd=1.8), tmp_path, light=True)
