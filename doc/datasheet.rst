@@ -1021,37 +1021,71 @@ The same benches took 953 (vco, commit a9ab2da), 893 (model) and 1643
 (loop, commit 8de0b03, beside ``make bench_check``) CPU-seconds at tt, and
 1848 (vco) and 2309 (loop) at commit 86df54d, each run alone.
 
-The command benches of the CI run of commit cc6080c (``.ci/run`` in a fresh
-clone, extracted bank) took the CPU-seconds below, summed from each ngspice run's own CPU
-time. For its first 50 minutes that run shared the eight cores with ``make
-bench_check``, so its runs were slowed as noted above (the oscillator bench
-took 1452 CPU-seconds at tt there against 953 alone). The deck benches
-(duty, window_start, pump_trim, outbuf) are run by signoff itself and write
-no CPU time of their own. They took 262 CPU-seconds at tt at commit 71edef5.
+The command benches of the CI run of commit 7a003f5 (``.ci/run`` in a
+fresh clone beside the shared folder with an empty HOME, extracted bank,
+about 69 minutes of wall time) took the CPU-seconds below, summed from each
+ngspice run's own CPU time. For its first 50 minutes that run shared the
+eight cores with ``make bench_check``, so its runs were slowed as noted
+above. The deck benches (duty, window_start, pump_trim, outbuf) are run by
+signoff itself and write no CPU time of their own; they took 262 CPU-seconds
+at tt at commit 71edef5.
 
 ========= ======= ======= ======= ======= ======= ==========
 Bench     tt      ss      ff      ss_cold ff_hot  CPU-min
 ========= ======= ======= ======= ======= ======= ==========
-vco       1452    1274    2219    1857    1473    137.9
-model     1255    1176    1664    1061    960     101.9
-loop      1560    1403    1755    1642    1438    130.0
-window    71      66      63      62      70      5.5
-drift             127             165             4.9
+vco       1207    1215    2142    1268    1206    117.3
+model     867     831     998     714     689     68.3
+loop      1153    1227    1431    1265    1158    103.9
+window    69      64      67      67      62      5.5
+drift             210             184             6.6
 ========= ======= ======= ======= ======= ======= ==========
 
-The command benches took 380 CPU-minutes of ngspice in that run, against
-about 500 before, which is still nearly four times the 100 CPU-minutes of
-the budget (pending rows loop_bench_cost and vco_bench_cost).
+The command benches took 302 CPU-minutes of ngspice in that run, against
+380 in the CI run of commit cc6080c (also shared with ``make bench_check``)
+and about 500 before, still about three times the 100 CPU-minutes of the
+budget (pending rows loop_bench_cost and vco_bench_cost). At ff the
+oscillator bench took 2142 CPU-seconds against about 1210 at the other
+corners, because its tail-step runs were not settled in 11 ns and ran
+again to 26 ns, and its trim searches took two trials each where the law
+missed its word.
 
-The derived figures were compared with the full runs that they replace by
-``make bench_check`` at the five corners at commit 8de0b03. That run stopped
-at its comparison step at tt, ss and ff_hot, because the model part returns
-its CPU time as a row of infinite tolerance, which the comparison refused,
-and it was stopped at ff and ss_cold for the same reason. Only the loop
-part prints its rows as it ends, so its rows below are what the run gave,
-at four corners (derived against full, extracted bank). ff was stopped before its loop
-part ended. The comparison now prints every part's rows as it ends and
-leaves such a row unjudged, and its complete run is still open.
+``make bench_check`` ran again at commit 627e799 at the five corners (run
+beside the CI runs of commits 1f79856 and 7a003f5, so on a machine with 14
+to 18 runs waiting for eight cores). Every corner reached the bench's
+120-minute limit before its trim, loop and model parts ended, so those
+parts gave no rows in that run. What each part gave is listed below
+(derived against full, extracted bank).
+
+=========== ========================= ============================================
+Part        Corners that ended        Result
+=========== ========================= ============================================
+window      tt ss ff ss_cold ff_hot   all rows within their tolerance except the
+                                      lower edge at ff (read 0.787 against 0.791
+                                      V, 4 mV against 2) and the lower edge from
+                                      the nodes at ss_cold (0.6449 against 0.6510
+                                      V, 6.1 mV against 3)
+bands       tt ss ff_hot              lock band equal; worst band edge 0.031,
+                                      0.044 and 0.031 % against 0.05
+calibration tt ss ff_hot              the light calibration gave the oscillator
+                                      bench's centre code (16, 20, 0), lock code
+                                      (16, 10, 2), range, lock band (14, 5, 26),
+                                      VCEN and band lock point at each
+vcorest     none                      failed at every corner in that run (the
+                                      one-run band choice gave no neighbour band
+                                      for the bank step); run again alone at
+                                      commit 7a003f5 (``make bench_check
+                                      PARTS=vcorest``), it agreed at all five
+                                      corners: am_fm within 0.0016 %, window
+                                      steps within 0.0032, tail step within
+                                      0.011 %, start-up margin and every
+                                      kicked run's time equal
+=========== ========================= ============================================
+
+The earlier run at commit 8de0b03 stopped at its comparison step at tt, ss and ff_hot,
+because the model part returns its CPU time as a row of infinite
+tolerance, which the comparison refused, and it was stopped at ff and
+ss_cold for the same reason. Only the loop part printed its rows, listed
+below at four corners (derived against full, extracted bank).
 
 ======= ============= =============== =============== ============ ===============
 Corner  lock_time_us  settle_us       Static phase ps Step error % Kvco MHz/V
@@ -1063,18 +1097,13 @@ ff_hot  1.566 / 1.559 0.3661 / 0.3661 2.37 / 2.34     2.40 / 2.80  177.94 / 178.
 ======= ============= =============== =============== ============ ===============
 
 At every one of these corners tenref_sign read 1 and tenref_slips 0 in both,
-power agreed within 0.003 mW and the lock point within 0.11 mV. Each
-other part was compared by calling its check alone on the commit that added
-it, on the extracted bank. The window read agreed within one fine step at
-tt, ss_cold and ff_hot (section 5, commit 5216961). The trim word was equal
-at tt (16), ss_cold (31) and ff_hot (0) at band 16 (commit 70e8cbb). The
-band table's worst band edge was 0.031 % off the 32 band runs at tt, with
-f_low and f_high equal and the overlap 469 against 476 % of step (commit
-2615bee). At tt am_fm read 0.04731 against 0.04635 % and window_steps
-1.6374 against 1.6384 (commit 7866dfc), and the model bench's figures agreed
-within 0.2 % (bandwidth 1.6839 against 1.6855 MHz, jitter 0.5801 against
-0.5799 ps, commit ab7a98a), except the supply ripple (Design Failures,
-section 16).
+power agreed within 0.003 mW and the lock point within 0.11 mV. The trim
+word was equal at tt (16), ss_cold (31) and ff_hot (0) at band 16 (check
+called alone at commit 70e8cbb), and the model bench's figures agreed
+within 0.2 % at tt (bandwidth 1.6839 against 1.6855 MHz, jitter 0.5801
+against 0.5799 ps, commit ab7a98a), except the supply ripple (Design
+Failures, section 16). A complete run of the trim, loop and model parts at
+five corners is still open (pending row bench_check).
 
 10. Open items
 ==============
@@ -1092,19 +1121,21 @@ The rows missed in the sign-off run of section 4 are listed there with
 their best figures and reasons, and so is the cost of the oscillator, model
 and loop benches, which is over the architecture's CPU budget (section 9).
 
-The supply ripple row misses at ff and ss_cold by 0.2 and 0.07 dB now that
-the pushing is read from one run a supply level (section 6). The rows
-cal_low and cal_high are met at the five corners of the CI run of commit
-cc6080c (3.682, 3.471, 3.908, 3.465 and 3.906 GHz, and 4.348, 4.147, 4.553,
-4.169 and 4.524 GHz at tt, ss, ff, ss_cold and ff_hot), with the least
-margins 0.81 band steps at the low end at ff and 2.52 at the high end at ss
-(oscillator bench, extracted bank).
+The supply ripple row misses at ff and ss_cold by 0.19 and 0.04 dB now that
+the pushing is read from one run a supply level (section 6; -39.81 and
+-39.96 dBc in the CI run of commit 7a003f5). The rows cal_low and cal_high
+are met at the five corners of the CI run of commit 1f79856 (3.682, 3.471,
+3.908, 3.465 and 3.906 GHz, and 4.349, 4.147, 4.553, 4.169 and 4.524 GHz at
+tt, ss, ff, ss_cold and ff_hot), with the least margins 0.82 band steps at
+the low end at ff and 2.59 at the high end at ss (oscillator bench,
+extracted bank).
 
-The review of the drawn bank and of the sign-off's cost (Design Review,
-section 6) left BR-2 to BR-8 open: the cost itself, the VCO enable, the tail
-step at the lock word, the calibrated range, the bank lines' resistance, the
-balance of the bank's sides and a circuit fault judged by a row of the
-model. The cocotb cases at 122.5 and 127.5 MHz on each corner's tables, which
+Of the review of the drawn bank and of the sign-off's cost (Design Review,
+section 6) the cost itself (BR-2), the bank lines' resistance (BR-6, whose
+study puts the start-up margin at ss at 1.057 at most), the balance of the
+bank's sides (BR-7, 0.269 LSB at ss against 0.25) and a circuit fault judged
+by a row of the model (BR-8) stay open; the VCO enable, the tail step at the
+lock word and the calibrated range are mended. The cocotb cases at 122.5 and 127.5 MHz on each corner's tables, which
 stand for the calibrated range, pass at every corner on the tables of the
 drawn bank (``python3 tb/cocotb/run.py`` on the tables of the CI run of
 commit 1f79856, 53 of 55 cases passing); the two listed misses are

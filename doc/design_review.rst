@@ -642,8 +642,9 @@ BR-7 in part, and BR-8 stands open in the pending list.
        each trim word from the amplitude law alone, which cut their
        calibration from 439 and 498 to 187 and 193 CPU-s at tt. Each derived
        figure is compared with its full run by ``make bench_check`` at five
-       corners (datasheet section 9). The sign-off still needs about twice
-       the budget (Design Failures, section 16).
+       corners (datasheet section 9). The sign-off still needs about three
+       times the budget: 302 CPU-minutes of ngspice in the CI run of commit
+       7a003f5 (Design Failures, section 16).
      - Datasheet section 9; pending rows loop_bench_cost and
        vco_bench_cost.
    * - BR-3

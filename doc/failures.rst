@@ -1521,7 +1521,8 @@ Sign-off over its CPU budget
    At commit 627e799 the three command benches took 2466 CPU-seconds at
    tt run side by side (datasheet section 9), which over five corners is
    about 205 CPU-minutes before the load of a whole sign-off run, against
-   the budget of 100. One step of pll_top at 50 steps a VCO cycle costs
+   the budget of 100; the CI run of commit 7a003f5, shared for most of its
+   time with make bench_check, took 302. One step of pll_top at 50 steps a VCO cycle costs
    about 7.8 ms (127 CPU-s for the 16,300 steps of a ten-cycle run), and
    the warm-up and three ten-cycle runs that the ten-cycle rows and the
    20 ps step of FL-1 need take 474 CPU-s a corner, 40 CPU-minutes in
@@ -1583,3 +1584,19 @@ Logic tables refused the band choice of one run
    one point as garbled, so no table could be written from a sign-off run
    of the drawn bank. An entry needs one point or more now, and the band
    ends are still checked to hold both ends of the control range.
+
+Comparison run out of time beside the CI runs
+   make bench_check at commit 627e799 shared the eight cores with two CI
+   runs and a study (load average 14 to 18), and every corner reached the
+   bench's 120-minute limit with its trim, loop and model parts unfinished.
+   The vcorest part failed at every corner of that run, because the band
+   choice, which now runs the chosen band alone, gave no neighbour band for
+   the bank step; the step is now taken from the band table, as the
+   oscillator bench takes it, and the part agreed when run alone.
+
+Window edges from the nodes at ss_cold
+   The loop benches' lower window edge, read from EL with the detector held,
+   lay 6.1 mV under the comparator's read at ss_cold (0.6449 against 0.6510
+   V), against 0.5 mV at tt, because the comparator's offset and kick grow
+   in the cold slow corner. It moves only where the loop benches take the
+   far edge's Kvco; the tolerance of 3 mV is kept and the miss is listed.
