@@ -25,10 +25,10 @@ VDD  vdd  0 {vdd}
 VSS  vss  0 0
 
 XWBIAS vdd vss vdd wcp wvco wdiv wbuf ib waux 0 0 vdd pll_bias
-XWD1 wcp  wcp  vss vss sky130_fd_pr__nfet_01v8 L=1   W=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XWD1 wcp  wcp  vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 mult=14 m=14 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0
 XWD2 wvco wvco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
-XWD3 wdiv wdiv vss vss sky130_fd_pr__nfet_01v8 L=1   W=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XWD4 wbuf wbuf vss vss sky130_fd_pr__nfet_01v8 L=1   W=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XWD3 wdiv wdiv vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XWD4 wbuf wbuf vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 XWD5 waux waux vss vss sky130_fd_pr__nfet_01v8 L=1   W=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * ============================================================================

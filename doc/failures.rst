@@ -1540,7 +1540,11 @@ Bias outputs loaded unlike pll_top
    of W 1.2 / L 2, IB_VCO with W 10 / L 1 against the core's W 5 / L 0.5,
    and IB_DIV and IB_BUF with W 5 / L 1 against W 4 / L 0.5. Every such
    load is now the consumer's own diode, multiplier included, and a test
-   reads each deck's loads against the consumers' netlists.
+   reads each deck's loads against the consumers' netlists. The first fix
+   found the loads by their nets' names (ib_cp, IBCP), so the window decks
+   and the divider bench, whose outputs are wcp or bcp, kept one W 2 / L 1
+   diode on IB_CP, IB_DIV and IB_BUF; the test now takes each output by its
+   place in the pll_bias instance, and those loads are mended too.
 
 Start-up from EN_VCO slower than from a running tail
    With IB_VCO held at VSS until EN_VCO rises, the tail's diode and gates

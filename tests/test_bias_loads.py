@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CONSUMER = {"cp": "pll_cp", "vco": "pll_vco_core", "div": "pll_div2", "buf": "pll_outbuf",
-            "win": "pll_window", "aux": "pll_duty_mon"}
-LOAD = re.compile(r"(?im)^X\w+\s+(ib_?(cp|vco|div|buf|win|aux))\s+(ib_?(?:cp|vco|div|buf|win|aux))\s+\S+\s+\S+\s+"
-                  r"sky130_fd_pr__nfet_01v8\s+(.*)$")
+CONSUMER = {"IB_CP": "pll_cp", "IB_VCO": "pll_vco_core", "IB_DIV": "pll_div2", "IB_BUF": "pll_outbuf",
+            "IB_WIN": "pll_window", "IB_AUX": "pll_duty_mon"}
+INSTANCE = re.compile(r"(?im)^\s*(?:[A-Z_]+\s*=\s*\"*)?[\"(]*\s*(x\w+(?:\s+[^\s=]+)+)\s+pll_bias\b")
+DIODE = re.compile(r"(?im)^X\w+\s+(\w+)\s+(\w+)\s+\S+\s+\S+\s+sky130_fd_pr__nfet_01v8\s+(.*)$")
 SIZE = re.compile(r"(?i)\b(W|L|m|mult)\s*=\s*([0-9.]+)")
 DECKS = sorted(ROOT.glob("benches/*.sp")) + sorted(ROOT.glob("model/*.py"))
 
@@ -38,12 +38,33 @@ def diode(block):
     pytest.fail(f"{block} has no diode on IB")
 
 
+def bias_ports():
+    """Ports of pll_bias in its netlist's order."""
+    netlist = ROOT / "build" / "pll_bias.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} missing: run make netlist")
+    for line in netlist.read_text().splitlines():
+        if line.lower().startswith(".subckt pll_bias "):
+            return line.split()[2:]
+    pytest.fail("no .subckt pll_bias")
+
+
 def loads():
+    """(deck, output, size) of every diode-connected nfet on a bias output of a pll_bias instance,
+    the outputs found by their place in the instance, whatever the deck names them."""
+    ports = bias_ports()
     found = []
     for path in DECKS:
-        for match in LOAD.finditer(path.read_text()):
-            if match.group(1).lower() == match.group(3).lower():
-                found.append((path.relative_to(ROOT).as_posix(), match.group(2).lower(), size(match.group(4))))
+        text = path.read_text()
+        outputs = {}
+        for match in INSTANCE.finditer(text):
+            nodes = match.group(1).split()[1:]
+            if len(nodes) == len(ports):
+                outputs.update({node.lower(): port for node, port in zip(nodes, ports) if port in CONSUMER})
+        for match in DIODE.finditer(text):
+            drain, gate, rest = match.group(1).lower(), match.group(2).lower(), match.group(3)
+            if drain == gate and drain in outputs:
+                found.append((path.relative_to(ROOT).as_posix(), outputs[drain], size(rest)))
     return found
 
 
