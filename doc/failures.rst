@@ -1604,3 +1604,27 @@ Window edges from the nodes at ss_cold
    V), against 0.5 mV at tt, because the comparator's offset and kick grow
    in the cold slow corner. It moves only where the loop benches take the
    far edge's Kvco; the tolerance of 3 mV is kept and the miss is listed.
+
+18. PFD cells and the loop bandwidth
+------------------------------------
+
+Pump gain from PFD cells without junctions
+   The benches simulated the six kit cells of pll_pfd from the kit's plain
+   netlists, which carry no junction areas and no wiring. From the kit's
+   layouts, extracted, the PFD's pulse grows more slowly with the phase
+   error near lock, and at ff_hot the pump's small-signal gain at the lock
+   point fell from 71.04 to 67.60 uA, 15 % above the large-signal current
+   instead of 21 %. The bandwidth at the window's upper edge there read
+   1.355 MHz against 1.4 (model bench at ff_hot, signoff sim). Every bench
+   that holds pll_pfd now simulates its kit cells from their extracted
+   layouts, and the pump bench loads REF, FB, UP, UPB, DN, DNB and IB_CP
+   with pll_top's wire estimates.
+
+PFD started with DN set
+   With the extracted cells the operating point at ss_cold left the FB
+   flip-flop of pll_pfd set in some runs of the pump bench. The first REF
+   edge then only cleared it, the run with REF 2 ns ahead held DN for 6 ns
+   a cycle, and the bench read UP as -140 uA and stopped. REF and FB now
+   share one extra edge 2.5 ns ahead of the first pair, which leaves the
+   PFD idle from any state. At tt the pump's figures moved by 0.4 % or less
+   with it.

@@ -13,6 +13,13 @@ PS = 1e-12
 
 PERIOD     = 8 * NS
 FIRST_EDGE = 3 * NS
+# The flip-flops of pll_pfd power up in either state, and with DN set the
+# first REF edge only clears it, so a run with REF 2 ns ahead held DN for 6 ns
+# a cycle (ss_cold, kit cells extracted). REF and FB therefore share one extra
+# edge ahead of the first, which leaves the PFD idle from any state with no
+# more disturbance than a pulse in lock.
+FLUSH_EDGE = 0.5 * NS
+FLUSH_HIGH = 1 * NS
 OFFSET     = 2 * NS
 NEAR_LEADS = (-30 * PS, -15 * PS, 0.0, 15 * PS, 30 * PS)
 NEAR_SPAN  = 20 * PS
@@ -33,6 +40,10 @@ COLUMNS    = ["i_vctrl", "ref", "fb", "up", "dn", "upb"]
 # Consumer diodes on the other bias outputs, nfet W=2 L=1 per 10 uA
 LOADS = {"IBVCO": 10, "IBDIV": 5, "IBBUF": 5, "IBWIN": 2, "IBAUX": 2}
 BIAS_NAMES = ["ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_win", "ib_aux"]
+
+# pll_top's wire estimates, by this deck's net and pll_top's
+TOP   = Path(__file__).resolve().parents[1] / "spice" / "pll_top.spice"
+WIRES = {"REF": "REF", "FB": "FB", "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB", "IBCP": "IB_CP"}
 
 
 class PumpError(RuntimeError):
@@ -140,6 +151,17 @@ def bias_lines(vdd, code=ngspice.MID_TRIM):
     return lines
 
 
+def wire_lines():
+    from model.loop_bench import wire_capacitance
+
+    text = TOP.read_text()
+    return [f"CW{net} {net} 0 {wire_capacitance(text, top):.6g}" for net, top in WIRES.items()]
+
+
+def flush_pulse(vdd):
+    return f"pulse(0 {vdd} {FLUSH_EDGE:.4e} 100p 100p {FLUSH_HIGH:.4e} 1)"
+
+
 def stop_time(warm_up=WARM_UP, cycles=CYCLES):
     return FIRST_EDGE + OFFSET + (warm_up + cycles) * PERIOD
 
@@ -150,11 +172,13 @@ def transient_deck(corner, vctrl, lead, code=ngspice.MID_TRIM, stop=STOP):
     ref_delay = FIRST_EDGE + max(-lead, 0.0)
     fb_delay = FIRST_EDGE + max(lead, 0.0)
     high = PERIOD / 2 - 100 * PS
-    body = bias_lines(vdd, code) + [
+    body = bias_lines(vdd, code) + wire_lines() + [
         f"VREF REFS 0 pulse(0 {vdd} {ref_delay:.4e} 100p 100p {high:.4e} {PERIOD:.4e})",
         f"VFB FBS 0 pulse(0 {vdd} {fb_delay:.4e} 100p 100p {high:.4e} {PERIOD:.4e})",
-        "RREF REFS REF 50",
-        "RFB FBS FB 50",
+        f"VREFX REFX REFS {flush_pulse(vdd)}",
+        f"VFBX FBX FBS {flush_pulse(vdd)}",
+        "RREF REFX REF 50",
+        "RFB FBX FB 50",
         "XPFD VDD 0 REF FB UP UPB DN DNB pll_pfd",
         "XCP VDD 0 UP UPB DN DNB IBPUMP T0 T1 T2 T3 T4 PRESET VPRE VCTRL pll_cp",
         "VPRESET PRESET 0 0",
@@ -197,6 +221,7 @@ def static_deck(corner, vctrl_values, code=ngspice.MID_TRIM):
 
 def _window_charge(table, vdd, warm_up=WARM_UP, cycles=CYCLES):
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    ref = ref[ref > FLUSH_EDGE + FLUSH_HIGH]
     if ref.size < warm_up + 1:
         raise PumpError(f"{ref.size} reference edges, expected at least {warm_up + 1}")
     start = ref[warm_up] - QUIET

@@ -183,6 +183,37 @@ def test_deck_delays_fb_when_ref_leads(tmp_path):
     assert re.search(r"^VCTRL VCTRL 0 0.9$", text, re.M)
 
 
+def test_deck_flushes_both_inputs_before_the_first_edge(tmp_path):
+    corner = SimpleNamespace(vdd=VDD, header=Path(tmp_path / "header.spice"), netlist=Path(tmp_path / "cells.spice"))
+    for lead in (OFFSET, 0.0, -OFFSET):
+        text = transient_deck(corner, 0.9, lead)
+        flushes = {name: re.search(rf"^{name} \S+ \S+ pulse\(0 \S+ (\S+) 100p 100p (\S+) 1\)$", text, re.M)
+                   for name in ("VREFX", "VFBX")}
+        assert all(flushes.values())
+        edges = {name: [float(value) for value in match.groups()] for name, match in flushes.items()}
+        assert edges["VREFX"] == edges["VFBX"]
+        edge, high = edges["VREFX"]
+        assert edge + high + 100 * PS < pump_bench.FIRST_EDGE
+        assert re.search(r"^RREF REFX REF 50$", text, re.M) and re.search(r"^RFB FBX FB 50$", text, re.M)
+
+
+def test_window_skips_the_flush_edge():
+    record = reference_record(OFFSET)
+    flushed = dict(record)
+    flushed["ref"] = record["ref"] + pulse_train(record["time"], [pump_bench.FLUSH_EDGE], pump_bench.FLUSH_HIGH, VDD,
+                                                 edge=100 * PS)
+    flushed["i_vctrl"] = record["i_vctrl"] + pulse_train(record["time"], [pump_bench.FLUSH_EDGE], RESET, 3 * ICP)
+    assert pump_bench._window_charge(flushed, VDD) == pytest.approx(pump_bench._window_charge(record, VDD), rel=1e-9)
+
+
+def test_deck_loads_the_nets_as_pll_top(tmp_path):
+    corner = SimpleNamespace(vdd=VDD, header=Path(tmp_path / "header.spice"), netlist=Path(tmp_path / "cells.spice"))
+    text = transient_deck(corner, 0.9, 0.0)
+    wires = {net: float(value) for net, value in re.findall(r"^CW\w+ (\w+) 0 (\S+)$", text, re.M)}
+    assert wires == pytest.approx({"REF": 20e-15, "FB": 20e-15, "UP": 5e-15, "UPB": 5e-15, "DN": 5e-15,
+                                   "DNB": 5e-15, "IBCP": 30e-15})
+
+
 def test_deck_holds_the_trim_code(tmp_path):
     corner = SimpleNamespace(vdd=VDD, header=Path(tmp_path / "header.spice"), netlist=Path(tmp_path / "cells.spice"))
     text = transient_deck(corner, 0.9, 0.0, code=5)
