@@ -18,6 +18,11 @@ ff_cap_high, since ss_cold and ff_hot have become sign-off corners. The
 trimmed design was run at both with the benches and commands of that target
 (its parts side by side, one ``signoff sim benches/crossings.toml`` run per
 bench and corner) at commit eac4d7e; the rows and figures are in section 1.1.
+The model and pump benches were run again at both crossings once pll_pfd's
+kit cells were simulated from their extracted layouts and the filter's R was
+set to 32 kohm (``signoff sim benches/crossings.toml model --corner ...`` and
+``pump`` at the commit that sets 32 kohm), and their rows and figures in
+section 1.1 are from those runs; the other benches were not run again.
 The older record of the untrimmed design at four crossings follows from
 section 1.2 on.
 
@@ -35,8 +40,8 @@ window             vco   min 1.0 steps           1.858 met      2.067 met
 divider_range      vco   min 0 %                 10 met         10 met
 window_truth_table vco   max 0 decisions         0 met          0 met
 duty_error         duty  -1.5 to 1.5 % of period -0.279 met     -0.077 met
-bandwidth          model 1.4 to 2.6 MHz          1.394 missed   2.524 met
-phase_margin       model min 55 deg              61.37 met      61.56 met
+bandwidth          model 1.4 to 2.6 MHz          1.490 met      2.568 met
+phase_margin       model min 55 deg              62.21 met      59.02 met
 lock               loop  max 0 cycles            0 met          0 met
 lock_sign          loop  min 1                   1 met          1 met
 settle             loop  max 4 us                0.372 met      1.085 met
@@ -59,23 +64,24 @@ VCEN (V)                       vco   0.886        0.885
 Window edges (V)               vco   0.807, 0.963 0.787, 0.983
 Crossing against VCEN (mV)     vco   +54.8        -0.5
 Kvco at VCEN (MHz/V)           vco   183          250
-Kvco at the upper edge (MHz/V) model 155          206
+Kvco at the upper edge (MHz/V) model 153          194
 Lock time (us)                 loop  2.72         2.95
-Jitter, estimate (ps rms)      model 0.54         0.63
-Supply ripple sideband (dBc)   model -60.0        -44.8
-PFD reset pulse (ps)           pump  345.5        180.4
-Pump current at code 16 (uA)   pump  94.3         36.0
+Jitter, estimate (ps rms)      model 0.63         0.64
+Supply ripple sideband (dBc)   model -46.7        -42.2
+PFD reset pulse (ps)           pump  513.1        262.9
+Pump current at code 16 (uA)   pump  94.4         36.1
 ============================== ===== ============ ============
 
-Three figures miss. At ff_cap_high the res_high_po corner and the cold
+Two figures miss. At ff_cap_high the res_high_po corner and the cold
 leave IB_VCO at 63.5 uA, the trim runs to its end code and the amplitude
 stays 10.9 % under the target; the tail-step curves then cross at VCEN, but
 the smaller swing steepens the frequency change for a tail step, and am_fm
-reads 0.052 % at both edges. At ss_cap_low the loop bandwidth at the upper
-window edge is 1.394 MHz, 0.4 % under its limit, where Kvco falls to
-155 MHz/V. The PFD reset pulse lies outside the 200 to 300 ps of the
-architecture at both crossings (345.5 and 180.4 ps), as it did before the
-trim. All three stay on the pending list.
+reads 0.052 % at both edges. The PFD reset pulse at ss_cap_low lies outside
+the 200 to 300 ps of the architecture (513.1 ps). Both stay on the pending
+list. The loop bandwidth spans 1.490 MHz at ss_cap_low's upper window edge
+to 2.568 MHz at ff_cap_high's lower edge, where it read 1.394 and 2.524 MHz
+with the kit's plain PFD cells and the 30 kohm filter at commit eac4d7e.
+With those plain cells the reset pulse was 345.5 and 180.4 ps.
 
 1.2 The untrimmed design at four crossings
 ------------------------------------------

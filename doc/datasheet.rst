@@ -80,7 +80,7 @@ Oscillator gain at VCEN         178 to 255 MHz/V             CI run b2d0f4f, fiv
 Bank                            5 bits, LSB about 14 fF      unit MIM 2.92 um square
 Control range                   0.40 V to VDD - 0.40 V       band edges taken here
 Charge pump                     IB_CP / 14 x (24 + code)     same code as the tail trim
-Filter                          R 30 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
+Filter                          R 32 kohm, C1 14.75 pF       C2 0.2 pF MIM plus node
 Node capacitance on VCTRL       about 0.47 pF                counted in C2
 Window half-width               0.23 of the tank amplitude   about 85 mV at tt
 Window centre                   replica source + 3 taps      about 132 mV at tt (section 5)
@@ -96,7 +96,9 @@ varactor could cancel and the curves did not cross, so the tail was raised to
 
 Each leaf block is one xschem schematic in ``xschem/``, netlisted to SPICE
 with xschem. pll_vco_bank is also drawn (section 5.2), and the benches
-simulate its extraction. The
+simulate its extraction. The six kit cells of pll_pfd are simulated from
+the kit's layouts, extracted with their junctions and wiring, and not from
+the kit's plain netlists. The
 level ``pll_vco`` (core, bank, coil and tank straps) and the top level
 ``pll_top`` (every block with estimated wire loads on the nets between them)
 are hand-written SPICE in ``spice/``. The blocks and their ports are listed
@@ -675,7 +677,14 @@ C1, C2 with the node capacitance, the oscillator gain and the loop delay
 the window's lower edge, centre and upper edge, and the printed figure is
 the worst of the three. The pump's small-signal gain (icp_small_ua) is
 measured at the lock point and scaled to each edge by the large-signal
-currents there. step_error_pct is the worse of the two paired steps.
+currents there. The pump bench drives REF and FB through 50 ohm with
+100 ps edges and loads the PFD's and pump's nets with pll_top's wire
+estimates. Its runs begin with one edge on REF and FB together, 2.5 ns
+ahead of the first measured pair, because the PFD's flip-flops can take
+either state at the operating point and a set DN flip-flop would turn the
+sign of a 2 ns lead. The own row bandwidth_upper_edge judges the bandwidth
+at the window's upper edge at ff_hot, where Kvco is least. step_error_pct
+is the worse of the two paired steps.
 
 supply_ripple_dbc is the largest sideband that 1 mV of VDD ripple gives from
 0.1 to 20 MHz. Three runs of ``benches/ripple_level.sp``, each from its own
@@ -1145,7 +1154,9 @@ row pll:spec:logic_bench).
 The two passive crossings (ss transistors with passives low, ff transistors
 with passives high) are run outside CI by ``make crossings`` and recorded in
 the document Corner Crossings, section 1.1, for the trimmed design at commit
-eac4d7e. Every row met there except am_fm at ff_cap_high (0.0522 %, the trim
-at its end code and the amplitude 10.9 % under the target) and the loop
-bandwidth at ss_cap_low (1.394 MHz at the upper window edge); the PFD reset
-pulse is 345.5 and 180.4 ps there, outside the architecture's 200 to 300 ps.
+eac4d7e, with the model and pump benches run again at the commit that sets
+the filter's 32 kohm. Every row met there except am_fm at ff_cap_high
+(0.0522 %, the trim at its end code and the amplitude 10.9 % under the
+target). The loop bandwidth spans 1.490 to 2.568 MHz over both crossings,
+and the PFD reset pulse is 513.1 and 262.9 ps there, outside the
+architecture's 200 to 300 ps at ss_cap_low.

@@ -11,10 +11,11 @@ Design review
 The plan was read against the specification once for each kind of failure
 (ordinary operation, limits and mode changes, budgets) and once as a whole.
 Every finding below came with a failing case worked out in closed form. A
-second reading of the plan added the cases W-1 to W-3, and B-1 was found in
-a block bench. The table gives each case, its severity, the fix taken into
-the plan, and the test or run that covers it today. Where nothing covers a
-case yet, the table says so and names the part that will carry it.
+second reading of the plan added the cases W-1 to W-3, and B-1 and B-2 were
+found in block benches. The table gives each case, its severity, the fix
+taken into the plan, and the test or run that covers it today. Where
+nothing covers a case yet, the table says so and names the part that will
+carry it.
 
 2. Findings
 -----------
@@ -204,6 +205,13 @@ The findings and their coverage are listed below.
        whose duty shifts from tt to ss cancel, and the last cross-coupling of
        the two chains is twice as strong.
      - duty bench at every corner with 16 mismatch samples (row duty_error).
+   * - B-2
+     - Found in the model bench. With pll_pfd's kit cells extracted, the
+       pump's gain falls 5 % and ff_hot's upper window edge reads
+       1.355 MHz.
+     - low
+     - R from 30 to 32 kohm.
+     - Own row bandwidth_upper_edge.
 
 3. Review of the first loop
 ---------------------------

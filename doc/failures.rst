@@ -1628,3 +1628,16 @@ PFD started with DN set
    share one extra edge 2.5 ns ahead of the first pair, which leaves the
    PFD idle from any state. At tt the pump's figures moved by 0.4 % or less
    with it.
+
+Bandwidth short at the upper window edge
+   With the extracted cells the bandwidth at ff_hot's upper window edge
+   read 1.355 MHz against 1.4. The filter's R was raised from 30 to
+   32 kohm (ten units of L 12.85 um instead of 11.95 um), which reads
+   1.429 MHz there (model bench at ff_hot, signoff sim at the commit that
+   sets it). A first try of 34 kohm (L 13.55 um) read
+   1.488 MHz at ff_hot and 2.405 MHz at ss_cold's lower edge, but
+   2.664 MHz at ff_cap_high's lower edge, over 2.6 (model bench of make
+   crossings), so it was left out. Over the corners and the crossings the
+   highest and lowest bandwidths (ff_cap_high's lower edge and ff_hot's
+   upper edge) differ by a factor of 1.80 against the 1.86 of the limits,
+   so R is set near the middle of what is left.
