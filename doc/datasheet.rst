@@ -693,9 +693,9 @@ nominal supply, VDD raised by 30 mV with VB held, and both VDD and VB
 raised, which gives the core's pushing and the varactors' pushing from VB.
 An AC run gives the transfer from VDD to VB through pll_window's divider and
 filter. Their sum passes through the loop's error transfer. In the CI run of
-commit cc6080c (model bench, extracted bank) the row misses at ff (-39.80 dBc) and ss_cold (-39.93 dBc)
-against -40, at 1.13 MHz, and reads -41.13, -46.14 and -45.88 dBc at tt, ss
-and ff_hot. The single stepped run used before read -47.6 dBc at tt because
+commit a9412b8 (model bench, extracted bank and PFD cells) the row misses at
+ff (-39.95 dBc at 1.13 MHz) against -40, and reads -41.30, -46.39, -40.15
+and -46.10 dBc at tt, ss, ss_cold and ff_hot. The single stepped run used before read -47.6 dBc at tt because
 its drift correction missed the recovery after each step (Design Failures,
 section 16). The jitter, spur and phase-noise figures are
 estimates (section 6.1).
@@ -738,14 +738,21 @@ The estimate is made in ``model/noise.py`` as follows.
 The estimate leaves out the dividers, noise on VB and VCTRL acting through
 the varactors, tail noise through the residual AM-to-FM, kicks into the tail
 node, PFD timing noise and the pump's noise while only one switch is on. The
-pump dominates the estimate (about 0.78 ps of 0.81 ps at ss), against 0.4 ps
-in the jitter budget of the architecture (section 5). Its largest source is the bias mirror of the pump's
-PMOS current, whose noise the 1 to 3.5 mirror ratio multiplies.
+pump dominates the estimate (0.86 ps of 0.90 ps at ss in the CI run of
+commit a9412b8), against 0.4 ps in the jitter budget of the architecture
+(section 5). Its largest source is the bias mirror of the pump's PMOS
+current, whose noise the 1 to 3.5 mirror ratio multiplies. The pump's share
+follows the length of the PFD's reset pulse, which is 358, 512, 263, 488
+and 332 ps at tt, ss, ff, ss_cold and ff_hot with the extracted kit cells
+(the same run's pump bench), longer than the 200 to 300 ps of the
+architecture.
 
-The pump's small-signal gain near lock is about 17 % above its large-signal
-current, because the PFD's output pulse grows by 1.2 ps per ps of phase
-error within 30 ps of lock. The model uses the small-signal gain, and the 20 ps
-paired step, which stays inside that region, checks it.
+The pump's small-signal gain at the lock point is 15.8, 13.2, 18.4, 14.6
+and 15.4 % above its large-signal current at tt, ss, ff, ss_cold and ff_hot
+(CI run of commit a9412b8). In the same run the difference of the UP and
+DN pulses grows by 1.09 to 1.11 ps per ps of phase error within 30 ps of
+lock. The model uses the small-signal gain, and the 20 ps paired step,
+which stays inside that region, checks it.
 
 7. Duty monitor
 ===============
@@ -925,7 +932,8 @@ band table, scaled to the band choice's 200-step reading of the lock band,
 and the model runs the band search as pll_band_search does. The cases at the
 five corners check that the logic's band is the table's lock band and that
 its trim lies within one code of the oscillator bench's. The tables now
-come from the CI run of commit 1f79856 on the drawn bank, and each also
+come from the CI run of commit a9412b8 on the drawn bank and the extracted
+PFD cells, and each also
 holds the tank's growth time from EN_VCO rising (the oscillator bench's
 longest kicked start-up, 10.75 to 18.75 ns), before which the model's
 tank gives no amplitude and no clock. On them band and trim agree with
@@ -1058,6 +1066,29 @@ corners, because its tail-step runs were not settled in 11 ns and ran
 again to 26 ns, and its trim searches took two trials each where the law
 missed its word.
 
+The CI run of commit a9412b8 (``.ci/run`` in a fresh clone beside the
+shared folder with an empty HOME, about 57 minutes of wall time, the
+machine otherwise idle) took the CPU-seconds below, 359 CPU-minutes in all.
+
+========= ======= ======= ======= ======= ======= ==========
+Bench     tt      ss      ff      ss_cold ff_hot  CPU-min
+========= ======= ======= ======= ======= ======= ==========
+vco       1138    1072    2366    1078    1028    111.4
+model     716     686     847     850     915     66.9
+loop      1748    1530    2134    2160    2084    160.9
+window    83      77      79      81      81      6.7
+drift             459             350             13.5
+========= ======= ======= ======= ======= ======= ==========
+
+Against the idle CI run of commit a59edec (247 CPU-minutes) the oscillator
+and window benches, whose circuits had not changed, took 1.37 and 1.40
+times as long, so this machine is slower, and the drift bench 2.1 times.
+The loop bench took 1.57 times as long. With pll_pfd's kit cells extracted
+a run of pll_top costs about 15 % more (the ten-cycle warm-up at tt took
+126.5 against 110.4 CPU-seconds with the kit's plain cells, the two run
+side by side on this machine), and the settling runs stop later because
+the lock times are longer (1.76 against 1.33 us at tt).
+
 ``make bench_check`` ran again at commit 627e799 at the five corners (run
 beside the CI runs of commits 1f79856 and 7a003f5, so on a machine with 14
 to 18 runs waiting for eight cores). Every corner reached the bench's
@@ -1130,9 +1161,9 @@ The rows missed in the sign-off run of section 4 are listed there with
 their best figures and reasons, and so is the cost of the oscillator, model
 and loop benches, which is over the architecture's CPU budget (section 9).
 
-The supply ripple row misses at ff and ss_cold by 0.19 and 0.04 dB now that
-the pushing is read from one run a supply level (section 6; -39.81 and
--39.96 dBc in the CI run of commit 7a003f5). The rows cal_low and cal_high
+The supply ripple row misses at ff by 0.05 dB now that the pushing is read
+from one run a supply level (section 6; -39.95 dBc in the CI run of commit
+a9412b8, where ss_cold reads -40.15 dBc). The rows cal_low and cal_high
 are met at the five corners of the CI run of commit 1f79856 (3.682, 3.471,
 3.908, 3.465 and 3.906 GHz, and 4.349, 4.147, 4.553, 4.169 and 4.524 GHz at
 tt, ss, ff, ss_cold and ff_hot), with the least margins 0.82 band steps at
@@ -1146,8 +1177,9 @@ bank's sides (BR-7, 0.269 LSB at ss against 0.25) and a circuit fault judged
 by a row of the model (BR-8) stay open; the VCO enable, the tail step at the
 lock word and the calibrated range are mended. The cocotb cases at 122.5 and 127.5 MHz on each corner's tables, which
 stand for the calibrated range, pass at every corner on the tables of the
-drawn bank (``python3 tb/cocotb/run.py`` on the tables of the CI run of
-commit 1f79856, 53 of 55 cases passing); the two listed misses are
+drawn bank (``python3 tb/cocotb/run.py`` on the tables of the CI runs of
+commits 1f79856 and a9412b8, 53 of 55 cases passing on each); the two
+listed misses are
 calibration_and_lock at ss_cold and range_step_in_lock at ff_hot (pending
 row pll:spec:logic_bench).
 

@@ -34,7 +34,7 @@ C {lab_pin.sym} -80 640 0 0 {name=l9 lab=QU}
 C {lab_pin.sym} -80 680 0 0 {name=l10 lab=QD}
 C {lab_pin.sym} -80 720 0 0 {name=l11 lab=HOLD}
 C {lab_pin.sym} 80 680 0 1 {name=l12 lab=RSTB}
-T {one stage, sets the 250 ps pulse} 40 725 0 0 0.2 0.2 {}
+T {one stage, sets the reset pulse} 40 725 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 400 680 0 0 {name=XR2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 660 0 0 {name=l13 lab=QU}
 C {lab_pin.sym} 340 700 0 0 {name=l14 lab=QD}
