@@ -1626,18 +1626,21 @@ PFD started with DN set
    edge then only cleared it, the run with REF 2 ns ahead held DN for 6 ns
    a cycle, and the bench read UP as -140 uA and stopped. REF and FB now
    share one extra edge 2.5 ns ahead of the first pair, which leaves the
-   PFD idle from any state. At tt the pump's figures moved by 0.4 % or less
-   with it.
+   PFD idle from any state. A first try put the extra edge on the leading
+   input alone, so the near-lock runs of either sign began with a long
+   pulse of opposite sign, and at tt the small-signal gain of the one-cycle
+   window read 85.2 uA against 64.6 uA of the full window. With the shared edge every run
+   begins with a pulse as in lock, and at tt the pump's figures moved by
+   0.4 % or less.
 
 Bandwidth short at the upper window edge
    With the extracted cells the bandwidth at ff_hot's upper window edge
    read 1.355 MHz against 1.4. The filter's R was raised from 30 to
    32 kohm (ten units of L 12.85 um instead of 11.95 um), which reads
-   1.429 MHz there (model bench at ff_hot, signoff sim at the commit that
-   sets it). A first try of 34 kohm (L 13.55 um) read
-   1.488 MHz at ff_hot and 2.405 MHz at ss_cold's lower edge, but
-   2.664 MHz at ff_cap_high's lower edge, over 2.6 (model bench of make
-   crossings), so it was left out. Over the corners and the crossings the
+   1.429 MHz there (model bench at ff_hot, CI run of commit a9412b8). A
+   first try of 34 kohm (L 13.55 um) read 1.488 MHz at ff_hot and
+   2.405 MHz at ss_cold's lower edge, but 2.664 MHz at ff_cap_high's lower
+   edge, over 2.6 (model bench of make crossings), so it was left out. Over the corners and the crossings the
    highest and lowest bandwidths (ff_cap_high's lower edge and ff_hot's
    upper edge) differ by a factor of 1.80 against the 1.86 of the limits,
    so R is set near the middle of what is left.

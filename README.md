@@ -146,7 +146,7 @@ SPICE with xschem.
 | rtl/ | pll_ctrl and its modules (SystemVerilog) |
 | tb/ | cocotb bench, Icarus reset test, analog model tables per corner |
 | model/ | loop model, measurements and the command benches |
-| signoff/ | pll.toml, vco_bank.toml, the locked limits, the pending list |
+| signoff/ | pll.toml, vco_bank.toml, the locked limits, the pending list, the PFD's kit cells (cells/) |
 | doc/ | datasheet, design review, design failures, plots |
 | tests/ | model and measurement tests, cases/, fixtures/ |
 
